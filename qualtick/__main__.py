@@ -1,0 +1,48 @@
+# Command line
+import argparse
+import json
+import sys
+
+from . import characterise, dataset, kit, spice
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="qualtick")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("characterise", help="measure a cell at a corner and store its labels")
+    run.add_argument("--cell", required=True)
+    run.add_argument("--corner", required=True)
+    run.add_argument("--no-cache", action="store_true")
+    lib = commands.add_parser("liberty", help="write a corner's library from stored labels")
+    lib.add_argument("--corner", required=True)
+    lib.add_argument("--cells", nargs="+", required=True)
+    replay = commands.add_parser("replay", help="simulate the fixed sample of stored labels again")
+    replay.add_argument("--sample", default="tests/cases/replay_sample.toml")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "characterise":
+            rows, info = characterise.characterise(args.cell, args.corner, use_cache=not args.no_cache)
+            header = kit.read_header()
+            indices = {"delay": header.templates["delay_template_7x7"]["index_1"],
+                       "load": header.templates["delay_template_7x7"]["index_2"],
+                       "constraint": header.templates["constraint_template_7x7"]["index_1"]}
+            run_text = (f"python -m qualtick characterise --cell {args.cell} --corner {args.corner}, "
+                        f"commit {dataset.commit()}, ngspice {spice.ngspice_version()}, {json.dumps(info)}")
+            path = f"data/direct/{args.corner}/{args.cell}.csv"
+            dataset.write(path, rows, args.cell, args.corner, indices, run_text)
+            print(f"wrote {path}: {len(rows)} labels, {json.dumps(info)}")
+        elif args.command == "liberty":
+            from . import liberty
+            path = liberty.write_corner(args.corner, args.cells)
+            print(f"wrote {path}")
+        elif args.command == "replay":
+            from . import replay
+            return replay.main(args.sample)
+    except (kit.KitError, spice.DeckError, dataset.DatasetError) as error:
+        print(f"qualtick: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

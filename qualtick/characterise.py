@@ -1,0 +1,108 @@
+# Characterisation of one cell at one corner
+import sys
+import time
+
+from . import arcs, kit, spice
+
+TABLES = ("rise_constraint", "fall_constraint")
+
+
+def energy_fj(charge, current, window_ps, vdd):
+    """Supply energy of an event less the leakage over its window, in fJ."""
+    return (-vdd * charge - (-vdd * current) * window_ps * 1e-12) * 1e15
+
+
+def build_decks(cell, corner, header, netlist, slews, loads, constraint_slews=None, default_tolerance=False):
+    constraint_slews = constraint_slews or slews
+    decks = {"c2q": [], "search": [], "capacitance": [], "walk": []}
+    for slew in slews:
+        decks["c2q"].append(arcs.clock_to_output(cell, corner, header, netlist, [slew], loads, default_tolerance))
+    for arc in cell["constraint"]:
+        for table in TABLES:
+            for d_slew in constraint_slews:
+                decks["search"].append(arcs.constraint(cell, corner, header, netlist, arc, table, d_slew,
+                                                       constraint_slews, default_tolerance=default_tolerance))
+    decks["capacitance"].append(arcs.capacitance(cell, corner, header, netlist, slews, default_tolerance))
+    walk, nodes = arcs.leakage_walk(cell, corner, header, netlist)
+    decks["walk"].append(walk)
+    return decks, nodes
+
+
+def leakage_states(cell, corner, netlist, walk, nodes, use_cache=True):
+    """Leakage per state from DC operating points; a state whose DC solution fails is reported missing."""
+    states, missing = {}, []
+    for snapshot in walk.results:
+        deck = arcs.leakage_state(cell, corner, netlist, snapshot, nodes)
+        try:
+            row = spice.run(deck, use_cache)[0]
+        except spice.DeckError as error:
+            missing.append((snapshot, str(error)))
+            continue
+        key = (int(row["clock"]), int(row["data"]), int(row["stored"]))
+        states[key] = row["current"] * corner.vdd * 1e12
+    return states, missing
+
+
+def labels_from(cell, corner, decks, states):
+    """Label rows: (group, pin, related_pin, timing_type, table, when, index_1, index_2, value)."""
+    delay = cell["delay"][0]
+    output, clock = delay["pin"], delay["related_pin"]
+    rows = []
+    for deck in decks["c2q"]:
+        for r in deck.results:
+            slew, load = r["slew"], r["cload"]
+            for edge in ("rise", "fall"):
+                rows.append(("timing", output, clock, delay["timing_type"], f"cell_{edge}", "", slew, load,
+                             r[f"d_{edge}"] * 1e12))
+                rows.append(("timing", output, clock, delay["timing_type"], f"{edge}_transition", "", slew, load,
+                             r[f"t_{edge}"] * 1e12))
+                load_energy = load * corner.vdd ** 2 if edge == "rise" else 0.0
+                energy = energy_fj(r[f"q_{edge}"], r[f"i_{edge}"], r[f"w_{edge}"], corner.vdd) - load_energy
+                rows.append(("internal_power", output, clock, "", f"{edge}_power", "", slew, load, energy))
+    for deck in decks["search"]:
+        arc_name = deck.name.split()
+        pin, timing_type, table = arc_name[1], arc_name[2], arc_name[3]
+        for r in deck.results:
+            rows.append(("constraint", pin, clock, timing_type, table, "", r["sd"], r["sc"], r["value"]))
+    for r in decks["capacitance"][0].results:
+        for pin in (p["name"] for p in cell["pin"] if p["direction"] == "input"):
+            for edge in ("rise", "fall"):
+                name = f"{pin.lower()}_{edge}"
+                capacitance = abs(r[f"q_{name}"]) / corner.vdd * 1e15
+                rows.append(("capacitance", pin, "", "", f"{edge}_capacitance", "", r["slew"], 0.0, capacitance))
+                energy = energy_fj(r[f"e_{name}"], r[f"l_{name}"], r["window"], corner.vdd)
+                rows.append(("passive_power", pin, "", "", f"{edge}_power", "", r["slew"], 0.0, energy))
+    clock_pin = next(p["name"] for p in cell["pin"] if p.get("clock"))
+    data_pin = next(p["name"] for p in cell["pin"] if p["direction"] == "input" and not p.get("clock"))
+    out = next(p for p in cell["pin"] if p["direction"] == "output")
+    for (c, d, s), power in sorted(states.items()):
+        level = out["stored_one"] if s else 1 - out["stored_one"]
+        when = f"({'' if c else '!'}{clock_pin} * {'' if d else '!'}{data_pin} * {'' if level else '!'}{output})"
+        rows.append(("leakage", "", "", "", "leakage_power", when, 0.0, 0.0, power))
+    return rows
+
+
+def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_cache=True, slews=None, loads=None):
+    started = time.time()
+    cell = arcs.load_cell(cell_name)
+    corner = arcs.load_corners()[corner_name]
+    header = kit.read_header()
+    netlist = kit.write_netlist(cell_name, netlist_folder)
+    slews = slews or header.templates["delay_template_7x7"]["index_1"]
+    loads = loads or header.templates["delay_template_7x7"]["index_2"]
+    decks, nodes = build_decks(cell, corner, header, netlist, slews, loads)
+    everything = [d for group in decks.values() for d in group]
+    print(f"{cell_name} at {corner_name}: {len(everything)} decks", file=sys.stderr, flush=True)
+    spice.run_all(everything, use_cache)
+    states, missing = leakage_states(cell, corner, netlist, decks["walk"][0], nodes, use_cache)
+    rows = labels_from(cell, corner, decks, states)
+    trials = [r["trials"] for d in decks["search"] for r in d.results]
+    info = {
+        "decks": len(everything),
+        "searches": len(trials),
+        "trials": sum(trials),
+        "wall_s": round(time.time() - started, 1),
+        "missing_leakage": [
+            "{}{}{}".format(int(s["clock"]), int(s["data"]), int(s["stored"])) for s, _ in missing],
+    }
+    return rows, info

@@ -1,0 +1,15 @@
+* $cell clock to output, both output edges, $corner
+.param vdd=$vdd dvth=$dvth slew=5p cload=0.72f dslew=$dslew tq=$tq
+.include $models
+.include $netlist
+.temp $temp
+$options
+Vdd VDD 0 PWL(0 0 20p {vdd})
+Vss VSS 0 0
+$sources
+X1 $ports $kit_name
+Cload $output 0 {cload}
+.control
+$loop
+.endc
+.end

@@ -1,0 +1,64 @@
+# Replay of stored labels in ngspice
+import sys
+import tomllib
+from pathlib import Path
+
+from . import arcs, characterise, dataset, kit, spice
+
+RELATIVE = 0.01
+ABSOLUTE_PS = 0.5
+
+
+def agrees(stored, fresh):
+    return abs(fresh - stored) <= max(RELATIVE * abs(stored), ABSOLUTE_PS)
+
+
+def simulate(point, header, corners):
+    """The label of one sample point, measured afresh without the cache."""
+    cell = arcs.load_cell(point["cell"])
+    corner = corners[point["corner"]]
+    netlist = kit.write_netlist(point["cell"])
+    if point["group"] == "timing":
+        deck = arcs.clock_to_output(cell, corner, header, netlist, [point["index_1"]], [point["index_2"]])
+        row = spice.run(deck, use_cache=False, expected=1)[0]
+        edge = "rise" if "rise" in point["table"] else "fall"
+        key = "d_" if point["table"].startswith("cell_") else "t_"
+        return row[key + edge] * 1e12
+    if point["group"] == "constraint":
+        arc = next(a for a in cell["constraint"]
+                   if a["pin"] == point["pin"] and a["timing_type"] == point["timing_type"])
+        deck = arcs.constraint(cell, corner, header, netlist, arc, point["table"], point["index_1"],
+                               [point["index_2"]])
+        return spice.run(deck, use_cache=False, expected=1)[0]["value"]
+    raise dataset.DatasetError(f"replay has no rule for group {point['group']}")
+
+
+def main(sample_path):
+    sample = tomllib.loads(Path(sample_path).read_text())
+    points = sample.get("point", [])
+    if not points:
+        raise dataset.DatasetError(f"{sample_path} lists no point")
+    header = kit.read_header()
+    corners = arcs.load_corners()
+    misses = 0
+    for number, point in enumerate(points, 1):
+        path = Path("data/direct") / point["corner"] / f"{point['cell']}.csv"
+        rows, _ = dataset.read(path)
+        first, second, values = dataset.table(rows, point["group"], point.get("pin", "QN"),
+                                              point.get("related_pin", "CLK"), point["timing_type"],
+                                              point["table"])
+        if point["index_1"] not in first or point["index_2"] not in second:
+            raise dataset.DatasetError(f"sample point {number} is not on the stored grid")
+        stored = values[first.index(point["index_1"])][second.index(point["index_2"])]
+        fresh = simulate(point, header, corners)
+        verdict = "agrees" if agrees(stored, fresh) else "MISS"
+        misses += verdict == "MISS"
+        print(f"replay {number}/{len(points)} {point['cell']} {point['corner']} {point['table']} "
+              f"{point['index_1']:g}/{point['index_2']:g}: stored {stored:.5g} ps, fresh {fresh:.5g} ps, {verdict}",
+              flush=True)
+    print(f"replay: {len(points) - misses} of {len(points)} points agree")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "tests/cases/replay_sample.toml"))

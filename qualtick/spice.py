@@ -1,0 +1,152 @@
+# ngspice runner
+import hashlib
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+
+BUILD = Path(os.environ.get("QUALTICK_BUILD", "build"))
+# measures named try_* belong to search trials, whose failure fails the trial and not the deck
+TRIAL_ERROR = re.compile(r"^\s*(Error: measure\s+try_\w+|meas \w+ try_\w+ .*failed!|Error: &?try_\w+: no such)")
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I)
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+class DeckError(Exception):
+    pass
+
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+    netlist: Path
+    process: str
+    results: list = field(default_factory=list)
+
+
+_version = None
+
+
+def ngspice_version():
+    global _version
+    if _version is None:
+        try:
+            out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
+        except FileNotFoundError:
+            raise DeckError("ngspice is not on PATH")
+        match = re.search(r"ngspice-(\S+)", out)
+        if not match:
+            raise DeckError("ngspice did not print its version")
+        _version = match.group(1)
+    return _version
+
+
+def _digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+_file_digests = {}
+
+
+def cache_key(deck):
+    parts = [deck.text]
+    for path in (deck.netlist, kit.model_path(deck.process), kit.osdi_path()):
+        path = Path(path)
+        stamp = (str(path), path.stat().st_mtime_ns, path.stat().st_size)
+        if stamp not in _file_digests:
+            _file_digests[stamp] = _digest(path)
+        parts.append(_file_digests[stamp])
+    parts.append(ngspice_version())
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()
+
+
+def parse_results(output):
+    """RESULT lines as a list of dicts; any ngspice error or unparsed value raises."""
+    rows = []
+    for line in output.splitlines():
+        if TRIAL_ERROR.match(line):
+            continue
+        if ERROR.match(line):
+            raise DeckError(f"ngspice error: {line.strip()}")
+        if not line.startswith("RESULT"):
+            continue
+        fields = line.split()[1:]
+        if len(fields) % 2:
+            raise DeckError(f"RESULT line with a missing value: {line.strip()}")
+        row = {}
+        for key, value in zip(fields[0::2], fields[1::2]):
+            if NUMBER.match(value):
+                row[key] = float(value)
+            elif key in ("kind", "status", "table", "edge"):
+                row[key] = value
+            else:
+                raise DeckError(f"RESULT value does not parse: {key}={value}")
+        rows.append(row)
+    if not rows:
+        raise DeckError("deck printed no RESULT line")
+    for row in rows:
+        if row.get("status") == "fail":
+            from .search import FAIL_CODES
+            code = int(row.get("code", 0))
+            raise DeckError(f"search failed with code {code}, {FAIL_CODES.get(code, 'no reason given')}: {row}")
+    return rows
+
+
+def spiceinit():
+    return f"set num_threads=1\nset ngbehavior=hsa\nosdi {kit.osdi_path()}\n"
+
+
+def run(deck, use_cache=True, expected=None):
+    key = cache_key(deck)
+    cache = BUILD / "cache" / f"{key}.json"
+    if use_cache and cache.is_file():
+        deck.results = json.loads(cache.read_text())["results"]
+        return deck.results
+    folder = BUILD / "runs" / key[:16]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "deck.sp").write_text(deck.text)
+    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    output = proc.stdout + proc.stderr
+    (folder / "ngspice.log").write_text(output)
+    if proc.returncode != 0:
+        raise DeckError(f"{deck.name}: ngspice exited {proc.returncode}, see {folder}/ngspice.log")
+    try:
+        results = parse_results(output)
+    except DeckError as error:
+        raise DeckError(f"{deck.name}: {error} (log {folder}/ngspice.log)")
+    if expected is not None and len(results) != expected:
+        raise DeckError(f"{deck.name}: {len(results)} RESULT lines where {expected} were due")
+    deck.results = results
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps({"deck": deck.name, "results": results}))
+    return results
+
+
+def run_all(decks, use_cache=True, workers=None):
+    """Run decks on a pool as wide as the machine; every failure is reported, none is defaulted."""
+    workers = workers or os.cpu_count() or 1
+    failures = []
+    done = 0
+
+    def one(deck):
+        try:
+            run(deck, use_cache)
+        except DeckError as error:
+            failures.append(str(error))
+        return deck
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for _ in pool.map(one, decks):
+            done += 1
+            print(f"  {done}/{len(decks)} decks finished", file=sys.stderr, flush=True)
+    if failures:
+        raise DeckError("; ".join(failures))
+    return decks
