@@ -16,6 +16,8 @@ def main(argv=None):
     lib = commands.add_parser("liberty", help="write a corner's library from stored labels")
     lib.add_argument("--corner", required=True)
     lib.add_argument("--cells", nargs="+", required=True)
+    netlist = commands.add_parser("netlist", help="write the ngspice-ready netlists of kit cells")
+    netlist.add_argument("--cells", nargs="+", required=True)
     replay = commands.add_parser("replay", help="simulate the fixed sample of stored labels again")
     replay.add_argument("--sample", default="tests/cases/replay_sample.toml")
     args = parser.parse_args(argv)
@@ -35,6 +37,9 @@ def main(argv=None):
             from . import liberty
             path = liberty.write_corner(args.corner, args.cells)
             print(f"wrote {path}")
+        elif args.command == "netlist":
+            for cell in args.cells:
+                print(f"wrote {kit.write_netlist(cell)}")
         elif args.command == "replay":
             from . import replay
             return replay.main(args.sample)

@@ -1,0 +1,31 @@
+# Qualtick job control
+PYTHON ?= python3
+CORNER ?= tt_0p70v_25c
+CELLS ?= DFFHQNx1
+
+.PHONY: install tt netlists lib test replay pending signoff ci
+
+install:
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+
+tt: install
+	for cell in $(CELLS); do $(PYTHON) -m qualtick characterise --cell $$cell --corner $(CORNER) || exit 1; done
+	$(PYTHON) -m qualtick liberty --corner $(CORNER) --cells $(CELLS)
+
+netlists:
+	$(PYTHON) -m qualtick netlist --cells $(CELLS)
+
+lib: netlists
+	$(PYTHON) -m qualtick liberty --corner $(CORNER) --cells $(CELLS)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+replay:
+	$(PYTHON) -m qualtick replay
+
+pending:
+	$(PYTHON) -m qualtick.pending signoff/pending
+
+signoff: lib
+	signoff run signoff/qualtick.toml
