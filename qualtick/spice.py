@@ -73,7 +73,7 @@ def parse_results(output):
     for line in output.splitlines():
         if TRIAL_ERROR.match(line):
             continue
-        if ERROR.match(line):
+        if ERROR.search(line):
             raise DeckError(f"ngspice error: {line.strip()}")
         if not line.startswith("RESULT"):
             continue

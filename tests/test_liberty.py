@@ -1,0 +1,60 @@
+# Liberty writer: units and the written cell
+import copy
+
+import pytest
+
+from qualtick import arcs, liberty
+
+
+def rows_with_setup(value):
+    rows = []
+    for table in ("rise_constraint", "fall_constraint"):
+        for timing_type in ("setup_rising", "hold_rising"):
+            for a in (5.0, 320.0):
+                for b in (5.0, 320.0):
+                    rows.append(("constraint", "D", "CLK", timing_type, table, "", a, b, value))
+    for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        for a in (5.0, 320.0):
+            for b in (0.72, 46.08):
+                rows.append(("timing", "QN", "CLK", "rising_edge", table, "", a, b, 50.0))
+    for table in ("rise_power", "fall_power"):
+        for a in (5.0, 320.0):
+            for b in (0.72, 46.08):
+                rows.append(("internal_power", "QN", "CLK", "", table, "", a, b, 0.5))
+    for pin in ("CLK", "D"):
+        for edge in ("rise", "fall"):
+            rows.append(("capacitance", pin, "", "", f"{edge}_capacitance", "", 40.0, 0.0, 0.5))
+    rows.append(("leakage", "", "", "", "leakage_power", "(CLK * D * !QN)", 0.0, 0.0, 150.0))
+    return rows
+
+
+def setup_values(text):
+    block = text[text.index("timing_type : setup_rising"):]
+    block = block[block.index("values"):]
+    return [float(x) for x in block[block.index('"') + 1:block.index('"', block.index('"') + 1)].split(",")]
+
+
+def test_setup_in_ps_under_a_ps_header(header):
+    text = liberty.cell_group(arcs.load_cell("DFFHQNx1"), rows_with_setup(12.5), header, 0.2916)
+    assert setup_values(text) == [12.5, 12.5]
+
+
+def test_setup_scaled_under_an_ns_header(header):
+    ns_header = copy.copy(header)
+    ns_header.time_unit_ps = 1000.0
+    text = liberty.cell_group(arcs.load_cell("DFFHQNx1"), rows_with_setup(12.5), ns_header, 0.2916)
+    assert setup_values(text) == [0.0125, 0.0125]
+
+
+def test_missing_table_fails(header):
+    rows = [r for r in rows_with_setup(12.5) if r[3] != "hold_rising"]
+    with pytest.raises(Exception, match="hold_rising"):
+        liberty.cell_group(arcs.load_cell("DFFHQNx1"), rows, header, 0.2916)
+
+
+def test_header_takes_the_corner(header):
+    corner = arcs.load_corners()["ss_0p63v_100c"]
+    text = liberty.header_for(header, corner, "qualtick_ss")
+    assert "nom_voltage : 0.63;" in text and "nom_temperature : 100;" in text
+    assert "voltage_map (VDD, 0.63);" in text and "temperature : 100;" in text
+    assert "library (qualtick_ss)" in text and "0.7;" not in text

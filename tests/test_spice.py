@@ -1,0 +1,45 @@
+# Runner: RESULT parsing and the cache key
+import pytest
+
+from qualtick import spice
+
+
+def test_results_parse():
+    rows = spice.parse_results("junk\nRESULT kind c2q slew 40 d_rise 8.7E-11\n")
+    assert rows == [{"kind": "c2q", "slew": 40.0, "d_rise": 8.7e-11}]
+
+
+@pytest.mark.parametrize("output, message", [
+    ("nothing here\n", "no RESULT"),
+    ("RESULT kind c2q d_rise \n", "missing value"),
+    ("RESULT kind c2q d_rise nan-ish\n", "does not parse"),
+    ("Error: measure  d_rise  trig(TARG) : out of interval\nRESULT kind c2q d_rise 1e-11\n", "ngspice error"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 8e-09\nRESULT kind c2q d_rise 1e-11\n", "ngspice error"),
+    ("RESULT kind search code 5 status fail\n", "code 5, trial limit"),
+])
+def test_bad_output_fails(output, message):
+    with pytest.raises(spice.DeckError, match=message):
+        spice.parse_results(output)
+
+
+def test_failed_trial_measure_is_not_a_deck_error():
+    output = ("Error: measure  try_d  trig(TARG) : out of interval\n"
+              " meas tran try_d trig v(CLK) val=0.35 rise=2 targ v(QN) val=0.35 fall=1 td=1e-10 failed!\n"
+              "RESULT kind search value 12.5 status ok\n")
+    assert spice.parse_results(output)[0]["value"] == 12.5
+
+
+def test_cache_key_follows_the_deck(dff_netlist):
+    deck = spice.Deck("a", "* title\nR1 a 0 1k\n.end\n", dff_netlist, "tt")
+    other = spice.Deck("a", "* title\nR1 a 0 2k\n.end\n", dff_netlist, "tt")
+    assert spice.cache_key(deck) == spice.cache_key(spice.Deck("b", deck.text, dff_netlist, "tt"))
+    assert spice.cache_key(deck) != spice.cache_key(other)
+    assert spice.cache_key(deck) != spice.cache_key(spice.Deck("a", deck.text, dff_netlist, "ss"))
+
+
+def test_failed_run_is_not_cached(tmp_path, monkeypatch, dff_netlist):
+    monkeypatch.setattr(spice, "BUILD", tmp_path)
+    deck = spice.Deck("broken", "* broken deck\nR1 a 0 1k\n.control\necho nothing\n.endc\n.end\n", dff_netlist, "tt")
+    with pytest.raises(spice.DeckError):
+        spice.run(deck)
+    assert not (tmp_path / "cache").exists() or not list((tmp_path / "cache").iterdir())
