@@ -29,17 +29,31 @@ def build_decks(cell, corner, header, netlist, slews, loads, constraint_slews=No
 
 
 def leakage_states(cell, corner, netlist, walk, nodes, use_cache=True):
-    """Leakage per state from DC operating points; a state whose DC solution fails is reported missing."""
+    """Leakage per state from DC operating points started at the walk's nets.
+
+    A solution counts only when the output holds the level of the stored value; a state with no
+    such solution is reported missing, never filled in.
+    """
+    output = next(p for p in cell["pin"] if p["direction"] == "output")
     states, missing = {}, []
     for snapshot in walk.results:
-        deck = arcs.leakage_state(cell, corner, netlist, snapshot, nodes)
-        try:
-            row = spice.run(deck, use_cache)[0]
-        except spice.DeckError as error:
-            missing.append((snapshot, str(error)))
-            continue
-        key = (int(row["clock"]), int(row["data"]), int(row["stored"]))
-        states[key] = row["current"] * corner.vdd * 1e12
+        key = (int(snapshot["clock"]), int(snapshot["data"]), int(snapshot["stored"]))
+        level = output["stored_one"] if key[2] else 1 - output["stored_one"]
+        reasons = []
+        for gmin_start in (False, True):
+            deck = arcs.leakage_state(cell, corner, netlist, snapshot, nodes, gmin_start)
+            try:
+                row = spice.run(deck, use_cache)[0]
+            except spice.DeckError as error:
+                reasons.append(str(error).split(":")[1].strip())
+                continue
+            if abs(row["output"] - level * corner.vdd) > 0.1 * corner.vdd:
+                reasons.append(f"DC solution holds the other stored value ({output['name']} at {row['output']:.3g} V)")
+                continue
+            states[key] = row["current"] * corner.vdd * 1e12
+            break
+        else:
+            missing.append((snapshot, "; ".join(reasons)))
     return states, missing
 
 

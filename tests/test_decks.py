@@ -1,0 +1,106 @@
+# Decks against ngspice's default tolerances, a plain transient and second simulations
+import math
+
+import pytest
+
+from qualtick import arcs, characterise, spice
+
+SLEW, LOAD = 40.0, 5.76
+
+
+@pytest.fixture(scope="module")
+def dff():
+    return arcs.load_cell("DFFHQNx1")
+
+
+def test_clock_to_output_at_default_tolerances(dff, tt, header, dff_netlist):
+    fast = spice.run(arcs.clock_to_output(dff, tt, header, dff_netlist, [SLEW], [LOAD]), use_cache=False)[0]
+    plain = spice.run(arcs.clock_to_output(dff, tt, header, dff_netlist, [SLEW], [LOAD], default_tolerance=True),
+                      use_cache=False)[0]
+    for key in ("d_rise", "d_fall", "t_rise", "t_fall", "q_rise", "q_fall"):
+        print(f"{key}: abstol 1e-11 {fast[key]:.5g}, default {plain[key]:.5g}")
+        assert fast[key] == pytest.approx(plain[key], rel=0.005)
+
+
+def search(dff, tt, header, netlist, **options):
+    arc = dff["constraint"][0]
+    deck = arcs.constraint(dff, tt, header, netlist, arc, "rise_constraint", 80.0, [SLEW], **options)
+    return spice.run(deck, use_cache=False)[0], deck
+
+
+def test_search_at_default_tolerances(dff, tt, header, dff_netlist):
+    fast, _ = search(dff, tt, header, dff_netlist)
+    plain, _ = search(dff, tt, header, dff_netlist, default_tolerance=True)
+    print(f"reference {fast['ref']:.4g} / {plain['ref']:.4g} ps, setup {fast['value']} / {plain['value']} ps")
+    assert fast["ref"] == pytest.approx(plain["ref"], rel=0.005)
+    # the bisection stops at a 0.25 ps bracket, which is the finest the value can agree to
+    assert abs(fast["value"] - plain["value"]) <= 0.25
+
+
+def plain_trial(dff, tt, header, netlist, skew, deck):
+    """One transient at a fixed skew, judged here by the capture rule."""
+    far, tq, c0, _ = arcs.constraint_timeline(tt, 80.0, SLEW)
+    wave = arcs.Wave(header, tt.vdd)
+    edge = c0 + 2 * tq
+    head = deck.text[:deck.text.index(".control")]
+    control = "\n".join([
+        ".control",
+        f"alterparam sd = 80p", f"alterparam sc = {SLEW:g}p", f"alterparam tq = {tq:g}p",
+        f"alterparam c0 = {c0:g}p", f"alterparam skew = {skew:g}p", "reset",
+        f"tran 1p {c0 + 3 * tq:g}p uic",
+        f"meas tran delay trig v(CLK) val=0.35 rise=2 targ v(QN) val=0.35 fall=1 td={edge - wave.start(SLEW):g}p",
+        f"meas tran late find v(QN) at={c0 + 3 * tq - wave.start(SLEW) - 1:g}p",
+        'echo "RESULT kind plain delay $&delay late $&late"', ".endc", ".end", ""])
+    text = head + control
+    try:
+        row = spice.run(spice.Deck("plain trial", text, deck.netlist, "tt"), use_cache=False)[0]
+    except spice.DeckError:
+        return None
+    return row
+
+
+def test_setup_confirmed_by_plain_transients(dff, tt, header, dff_netlist):
+    found, deck = search(dff, tt, header, dff_netlist)
+    at_value = plain_trial(dff, tt, header, dff_netlist, found["value"], deck)
+    short = plain_trial(dff, tt, header, dff_netlist, found["value"] - 1.0, deck)
+    limit = 1.10 * found["ref"]
+    print(f"setup {found['value']} ps: delay {at_value['delay'] * 1e12:.2f} ps at it, limit {limit:.2f} ps")
+    assert at_value["delay"] * 1e12 <= limit and at_value["late"] < 0.07
+    failed_short = short is None or short["delay"] * 1e12 > limit or short["late"] >= 0.07
+    assert failed_short
+
+
+def test_capacitance_against_rc_charging(dff, tt, header, dff_netlist):
+    rows = spice.run(arcs.capacitance(dff, tt, header, dff_netlist, [SLEW]), use_cache=False)
+    charge_over_swing = abs(rows[0]["q_d_rise"]) / tt.vdd * 1e15
+    # a 20 kOhm source charges the pin; with a near-linear load t50 = R C ln 2
+    text = "\n".join([
+        "* D pin charged through a resistor",
+        f".include {arcs.kit.model_path('tt')}", f".include {dff_netlist.resolve()}",
+        ".param dvth=0", ".temp 25", "Vdd VDD 0 PWL(0 0 20p 0.7)", "Vss VSS 0 0", "Vclk CLK 0 0",
+        "Vstep S 0 PWL(0 0 300p 0 301p 0.7)", "Rs S D 20k",
+        "X1 VSS VDD CLK D QN DFFHQNx1_ASAP7_75t_R", "Cload QN 0 0.72f",
+        ".control", "tran 0.1p 500p uic", "meas tran t50 when v(D)=0.35 rise=1",
+        'echo "RESULT kind rc t50 $&t50"', ".endc", ".end", ""])
+    t50 = spice.run(spice.Deck("rc", text, dff_netlist, "tt"), use_cache=False)[0]["t50"] - 300.5e-12
+    rc = t50 / (20e3 * math.log(2)) * 1e15
+    print(f"D rise capacitance: charge over swing {charge_over_swing:.4f} fF, RC charging {rc:.4f} fF")
+    assert rc == pytest.approx(charge_over_swing, rel=0.25)
+
+
+def test_leakage_against_a_long_transient(dff, tt, header, dff_netlist):
+    walk, nodes = arcs.leakage_walk(dff, tt, header, dff_netlist)
+    spice.run(walk)
+    states, _ = characterise.leakage_states(dff, tt, dff_netlist, walk, nodes)
+    snapshot = walk.results[0]
+    key = (int(snapshot["clock"]), int(snapshot["data"]), int(snapshot["stored"]))
+    # the same state held from the walk's nets for 20 ns, which settles toward the DC current
+    deck = arcs.leakage_state(dff, tt, dff_netlist, snapshot, nodes)
+    deck.text = deck.text.replace(".nodeset", ".ic").replace(
+        "\nop\nlet ileak = -i(Vdd)\nlet vq = v(QN)\n",
+        "\ntran 1p 20n\nmeas tran ia find i(Vdd) at=20n\nmeas tran vl find v(QN) at=20n\nlet ileak = -ia\nlet vq = vl\n")
+    row = spice.run(deck, use_cache=False)[0]
+    transient = row["current"] * tt.vdd * 1e12
+    print(f"leakage {key}: DC {states[key]:.1f} pW, 20 ns transient {transient:.1f} pW")
+    assert row["output"] > 0.9 * tt.vdd
+    assert transient == pytest.approx(states[key], rel=0.2)
