@@ -343,3 +343,4 @@ def leakage_state(cell, corner, netlist, snapshot, nodes, gmin_start=False):
     text = text.replace("Vdd VDD 0 PWL(0 0 20p {vdd})", "Vdd VDD 0 {vdd}" + extra)
     state = "{}{}{}".format(int(snapshot["clock"]), int(snapshot["data"]), int(snapshot["stored"]))
     return deck(f"{cell['name']} leakage {state} {corner.name}", text, cell, corner, netlist)
+

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -29,6 +30,7 @@ class Deck:
     netlist: Path
     process: str
     results: list = field(default_factory=list)
+    seconds: float = 0.0
 
 
 _version = None
@@ -113,7 +115,9 @@ def run(deck, use_cache=True, expected=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "deck.sp").write_text(deck.text)
+    started = time.perf_counter()
     proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    deck.seconds = time.perf_counter() - started
     output = proc.stdout + proc.stderr
     (folder / "ngspice.log").write_text(output)
     if proc.returncode != 0:

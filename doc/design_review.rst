@@ -1,0 +1,96 @@
+Design review findings
+======================
+
+This table follows each finding of the design review of the Qualtick plan, and each case of the second review, to the change it caused and the test or run that covers it. A finding whose part is not built yet names the step that will cover it, and that part stands on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 1
+     - DHLx1 ``setup_falling``: Q follows D while CLK is high, so a clock-to-output pushout from the closing edge has no event, and no latch constraint is found.
+     - high
+     - Each constraint arc in ``qualtick/cells/*.toml`` names its decision event (``event``). The latch will use the D-to-Q pushout with the value held after the closing edge, and latch hold a glitch bound.
+     - Not built: DHLx1 comes with the issue on DFFHQx4, DHLx1 and ICGx2, whose test checks latch setup and hold against a plain transient. Pending as ``qualtick:liberty:DHLx1_ASAP7_75t_R/tt_0p70v_25c/present``.
+   * - 2
+     - ICGx2 ENA setup and hold, and removal on DFFASRHQNx1: a correct result leaves the output still, so there is no delay to measure; an end-of-window check misses a runt pulse.
+     - high
+     - The capture rule judges the output over the whole window from the latest allowed settling time to the clock's next edge (``qualtick/search.py``), so a runt fails. The no-edge rule for clock gates is not built yet.
+     - ``tests/test_search.py::test_runt_pulse_fails_the_capture_rule`` (ideal flop whose output turns back at 30 % of the supply). ICGx2 and the removal arcs are pending with their cells.
+   * - 3
+     - A reference delay taken at a seeded safe end is itself pushed out, so the limit grows and setup is optimistic.
+     - high
+     - The reference is measured once per index point at a far skew that no seed moves, confirmed within 1 % at twice that skew, and held fixed through the bisection.
+     - ``tests/test_search.py::test_seeded_inside_pushout_agrees_with_unseeded``: a search seeded 1 ps above the answer agrees with an unseeded one within 0.25 ps, and both with the hand value of the ideal flop.
+   * - 4
+     - A 3 x 3 constraint table read by bilinear lookup misses the kit's own values by up to 9.3 ps, and growing the grid after labelling voids every row.
+     - high
+     - Direct libraries are measured on the kit's 7 x 7 index. The expansion of 3 x 3 label tables and the index freeze are part of ``qualtick/table.py``; ``qualtick/dataset.py`` already stores the index points in each file's header and refuses a file on another grid.
+     - Not built: ``table.py`` and the expansion measurement come with the issue on DFFHQx4, DHLx1 and ICGx2. Pending as ``plan:table``.
+   * - 5
+     - CI on a fresh clone would take 52 to 113 minutes on 2 cores.
+     - high
+     - Libraries are written from committed labels, CI replays a fixed sample of five labels without the cache, and each fault's build remakes only the library or runs one test file. ``.ci/run`` prints the time of each step.
+     - ``.ci/run`` step times; the closing note of each issue gives the time on all cores and on two.
+   * - 6
+     - One feature point needs about 615 searches, and SDFHx2 runs take 2 to 4 times as long as DFFHQNx1.
+     - high
+     - Costs are measured per deck kind before the study is sized.
+     - ``python -m qualtick.cost DFFHQNx1 tt_0p70v_25c``, in ``reports/engine.md``. The other five cells and 0.50 V come with the cost survey of the next issue.
+   * - 7
+     - At -40 C ``signoff``'s runs do not converge, and a replay through the same decks and cache cannot fail.
+     - high
+     - The replay runs without the cache (``qualtick/replay.py``). Cold-corner settings for ``signoff`` are not tried yet.
+     - ``python -m qualtick replay`` in CI. Cold corners pending as ``plan:cold`` and their ``liberty`` rows.
+   * - 8
+     - DFFHQNx1 internal power has negative entries and VSS leakage is zero, so a logarithmic fit gives NaN or flips a sign.
+     - medium
+     - Not built: regression comes with the dataset step. Energy is stored signed as measured.
+     - Pending as ``plan:dataset``.
+   * - 9
+     - kNN misses 5 % over the supply range, and degree-2 and degree-3 fits are underdetermined at small budgets.
+     - medium
+     - Not built: regression comes with the study.
+     - Pending as ``plan:study``.
+   * - 10
+     - A search that doubles its bracket four times cannot reach 0.25 ps within 16 trials.
+     - medium
+     - The trial limit is 2 + 4 + ceil(log2(16 W / 0.25 ps)) for a first width W, and the first width scales with the corner's speed.
+     - ``tests/test_search.py::test_trial_limit_reached_fails`` (a limit one short of the trials used fails with code 5) and ``test_trial_limit_formula``.
+   * - 11
+     - Committed labels at every point on every grid would reach 17 to 24 MB.
+     - medium
+     - Full 7 x 7 tables are stored only for direct libraries; one cell at one corner is 560 rows (about 25 kB).
+     - Size check not written yet; it comes with the dataset step (``plan:dataset``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Change
+     - Test or run, status
+   * - 1
+     - Leakage, internal power and capacitance are written with no accuracy check, and a replay through the same deck misses a method error such as load energy left in internal power.
+     - Internal energy excludes the load's CV² for a rising output and the leakage over the window. Pin capacitance and leakage are each compared with a second simulation. Classes of unseen-point error for these figures need the regression step.
+     - ``tests/test_decks.py::test_capacitance_against_rc_charging`` and ``test_leakage_against_a_long_transient``; ``signoff``'s arcs check compares capacitance, three leakage states and energy within a factor of 1.35. No independent check of internal energy yet (named in the closing note). Those classes are pending as ``plan:dataset``.
+   * - 2
+     - The worst side state is chosen at one index point but written for the whole table, so a state whose constraint grows faster with slew is optimistic elsewhere.
+     - Not built: side states come with ICGx2 and SDFHx2. The cell descriptions will measure every side state at every table point and write the largest value per entry, or ``when`` tables where the states differ by more than the bound.
+     - Pending with ICGx2 and SDFHx2 (``qualtick:liberty:ICGx2_ASAP7_75t_R/tt_0p70v_25c/present``, ``qualtick:liberty:SDFHx2_ASAP7_75t_R/tt_0p70v_25c/present``).
+   * - 3
+     - The unseen points that gate the production model are also the only set that chooses it.
+     - Not built: the study will choose sampler, regressor and budget by cross-validation on the pool, and use the unseen points only to gate the frozen choice.
+     - Pending as ``plan:study``.

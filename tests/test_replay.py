@@ -1,0 +1,28 @@
+# Replay bound: 1 % or 0.5 ps, whichever is larger
+import pytest
+
+from qualtick import dataset, replay
+
+
+@pytest.mark.parametrize("stored, fresh, agrees", [
+    (100.0, 101.0, True), (100.0, 101.01, False), (101.01, 100.0, True), (100.0, 98.99, False),
+    (10.0, 10.5, True), (10.0, 10.51, False), (10.51, 10.0, False),
+    (-3.0, -3.5, True), (-3.0, -2.49, False),
+])
+def test_bound_just_past_each_limit(stored, fresh, agrees):
+    assert replay.agrees(stored, fresh) is agrees
+
+
+def test_empty_sample_fails(tmp_path):
+    path = tmp_path / "sample.toml"
+    path.write_text("# nothing\n")
+    with pytest.raises(dataset.DatasetError, match="lists no point"):
+        replay.main(path)
+
+
+def test_point_off_the_stored_grid_fails(tmp_path):
+    path = tmp_path / "sample.toml"
+    path.write_text('[[point]]\ncell = "DFFHQNx1"\ncorner = "tt_0p70v_25c"\ngroup = "timing"\n'
+                    'timing_type = "rising_edge"\ntable = "cell_rise"\nindex_1 = 41.0\nindex_2 = 5.76\n')
+    with pytest.raises(dataset.DatasetError, match="not on the stored grid"):
+        replay.main(path)

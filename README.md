@@ -1,0 +1,61 @@
+# Qualtick
+
+Qualtick characterises ASAP7 R-flavour sequential cells in ngspice and writes Liberty libraries that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs on the kit's SPICE netlist. The kit's Liberty is read only for its header (units, thresholds, templates and the driver waveform) and, in tests, to compare against.
+
+The design is described in the architecture document of the project, and the status of each finding of its design review is kept in `doc/design_review.rst`.
+
+## Quick start
+
+You need the machine's ngspice 45, the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 and the `signoff` command.
+
+To characterise DFFHQNx1 at `tt_0p70v_25c` and write `build/lib/tt_0p70v_25c.lib`, run:
+
+```
+make tt
+```
+
+This installs the Python packages of `pyproject.toml`, runs every deck of the cell (about 27 core-minutes, 4.5 minutes on 8 cores), stores the labels in `data/direct/tt_0p70v_25c/DFFHQNx1.csv` and writes the library from them. Finished decks are cached in `build/cache/`, so a second run only writes the library.
+
+To run the tests, run:
+
+```
+make test
+```
+
+The tests run ngspice on the kit's cells and on small test circuits in `tests/cases/`, and take about two minutes.
+
+## Sign-off
+
+The project needs the `signoff` command of this machine. `make signoff` writes the netlists and the library from the stored labels and runs `signoff run signoff/qualtick.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending` with its reason, and the library is not released while that list holds a row.
+
+## Cells
+
+| Cell | Kit cell | Status |
+|---|---|---|
+| DFFHQNx1 | DFFHQNx1_ASAP7_75t_R | characterised at tt_0p70v_25c |
+| DFFHQx4 | DFFHQx4_ASAP7_75t_R | pending |
+| DHLx1 | DHLx1_ASAP7_75t_R | pending |
+| ICGx2 | ICGx2_ASAP7_75t_R | pending |
+| SDFHx2 | SDFHx2_ASAP7_75t_R | pending |
+| ASYNC_DFFHx1 | DFFASRHQNx1_ASAP7_75t_R | pending |
+
+The kit has no ASYNC_DFFHx1. Its nearest cell, the asynchronous set and reset flop DFFASRHQNx1, stands in under its own name.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `python -m qualtick characterise --cell C --corner K` | runs every deck of cell C at corner K and writes `data/direct/K/C.csv` |
+| `python -m qualtick liberty --corner K --cells C ...` | writes `build/lib/K.lib` from the stored labels |
+| `python -m qualtick netlist --cells C ...` | writes the ngspice-ready netlists to `build/netlists/` |
+| `python -m qualtick replay` | measures the fixed sample of `tests/cases/replay_sample.toml` again, without the cache |
+| `python -m qualtick.pending` | prints `signoff/pending` and fails if an accuracy gate stands on it |
+| `python -m qualtick.cost C K` | times one deck of each kind for cell C at corner K |
+
+Long commands print a count of finished decks. Each ngspice process runs in its own folder under `build/runs/` with one thread, and as many processes run at once as the machine has cores.
+
+## Measurement
+
+Delays are taken at 50 % of the supply and transitions between 10 % and 90 %, as the kit's header gives. Input edges follow the kit's normalised driver waveform scaled to the slew. Setup and hold are found by bisection of the skew inside the deck: a trial passes when the new (setup) or old (hold) value is captured, the clock-to-output delay is at most 1.1 times the delay at a far skew, and the output holds within 10 % of its rail until the clock falls. The search stops at a 0.25 ps bracket and reports its passing end.
+
+Internal energy is the energy drawn from VDD over the event, less the leakage over the same window and, for a rising output, less the load's CV². Pin capacitance is the charge drawn by the pin over its swing. Leakage is the VDD current of a DC operating point started from the nets of a transient that set each state, and a solution counts only if the output holds the stored value.
