@@ -1,0 +1,82 @@
+# Constraints against the kit's own tables
+import re
+import statistics
+import sys
+from pathlib import Path
+
+from . import arcs, dataset, kit
+
+BOUND_PCT = 25.0
+NEAR_ZERO_PS = 2.0
+KIT_TABLES = {"tt": "platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"}
+
+
+def kit_tables(text, kit_name):
+    """Constraint tables of one cell in a kit Liberty: {(pin, timing_type, table): rows}."""
+    start = text.find(f"cell ({kit_name})")
+    if start < 0:
+        raise dataset.DatasetError(f"the kit Liberty has no cell {kit_name}")
+    end = text.find("\n  cell (", start + 1)
+    body = text[start:end if end > 0 else len(text)]
+    tables = {}
+    for pin_match in re.finditer(r"\n    pin \((\w+)\) \{", body):
+        pin_end = body.find("\n    pin (", pin_match.end())
+        pin_body = body[pin_match.end():pin_end if pin_end > 0 else len(body)]
+        for timing in re.finditer(r"timing \(\) \{(.*?)\n      \}", pin_body, re.S):
+            block = timing.group(1)
+            kind = re.search(r"timing_type : (\w+);", block)
+            if not kind or not kind.group(1).startswith(("setup", "hold")):
+                continue
+            for table in ("rise_constraint", "fall_constraint"):
+                found = re.search(table + r" \(\w+\) \{.*?values \((.*?)\);", block, re.S)
+                if found:
+                    rows = [[float(x) for x in line.split(",")] for line in re.findall(r'"([^"]+)"', found.group(1))]
+                    tables[(pin_match.group(1), kind.group(1), table)] = rows
+    return tables
+
+
+def entry_error_pct(ours, theirs):
+    """Relative error; kit values within 2 ps of zero are judged against 2 ps."""
+    return abs(ours - theirs) / max(abs(theirs), NEAR_ZERO_PS) * 100.0
+
+
+def median_error(pairs):
+    if not pairs:
+        raise dataset.DatasetError("no constraint entry to compare")
+    return statistics.median(entry_error_pct(ours, theirs) for ours, theirs in pairs)
+
+
+def pairs_for(cell_name, corner_name, kit_text, data="data/direct"):
+    cell = arcs.load_cell(cell_name)
+    rows, _ = dataset.read(Path(data) / corner_name / f"{cell_name}.csv")
+    theirs = kit_tables(kit_text, cell["kit_name"])
+    pairs = []
+    for arc in cell["constraint"]:
+        for table in ("rise_constraint", "fall_constraint"):
+            key = (arc["pin"], arc["timing_type"], table)
+            if key not in theirs:
+                raise dataset.DatasetError(f"the kit has no {table} for {cell_name} {arc['pin']} {arc['timing_type']}")
+            _, _, ours = dataset.table(rows, "constraint", arc["pin"], arc["related_pin"], arc["timing_type"], table)
+            if len(ours) != len(theirs[key]) or len(ours[0]) != len(theirs[key][0]):
+                raise dataset.DatasetError(f"{cell_name} {key}: table shapes differ from the kit's")
+            for row_ours, row_theirs in zip(ours, theirs[key]):
+                pairs.extend(zip(row_ours, row_theirs))
+    return pairs
+
+
+def main(corner_name="tt_0p70v_25c", *cells):
+    corner = arcs.load_corners()[corner_name]
+    path = Path(kit._env("FLOW_HOME")) / KIT_TABLES[corner.process]
+    text = path.read_text()
+    pairs = []
+    for name in cells or ("DFFHQNx1",):
+        cell_pairs = pairs_for(name, corner_name, text)
+        print(f"  {name}: {len(cell_pairs)} entries, median error {median_error(cell_pairs):.1f} %")
+        pairs.extend(cell_pairs)
+    median = median_error(pairs)
+    print(f"kit median error of constraints at {corner_name}: {median:.1f} % (bound {BOUND_PCT:g} %)")
+    return 0 if median <= BOUND_PCT else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(*sys.argv[1:]))

@@ -51,6 +51,7 @@ The kit has no ASYNC_DFFHx1. Its nearest cell, the asynchronous set and reset fl
 | `python -m qualtick replay` | measures the fixed sample of `tests/cases/replay_sample.toml` again, without the cache |
 | `python -m qualtick.pending` | prints `signoff/pending` and fails if an accuracy gate stands on it |
 | `python -m qualtick.cost C K` | times one deck of each kind for cell C at corner K |
+| `python -m qualtick.kitcompare K C ...` | median error of the stored setup and hold tables against the kit's TT tables (bound 25 %) |
 
 Long commands print a count of finished decks. Each ngspice process runs in its own folder under `build/runs/` with one thread, and as many processes run at once as the machine has cores.
 
