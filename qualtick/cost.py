@@ -28,15 +28,17 @@ def measure(cell_name, corner_name):
     walk, nodes = arcs.leakage_walk(cell, corner, header, netlist)
     spice.run(walk, use_cache=False)
     rows.append(("leakage walk", walk.seconds, 1, 1))
-    total = 0.0
+    total, failed = 0.0, 0
     for snapshot in walk.results:
         state = arcs.leakage_state(cell, corner, netlist, snapshot, nodes)
+        # a state without a DC solution still costs its run, so it is timed and counted
         try:
             spice.run(state, use_cache=False)
         except spice.DeckError:
-            pass
+            failed += 1
         total += state.seconds
-    rows.append(("leakage DC points, plain Newton start", total, len(walk.results), len(walk.results)))
+    rows.append((f"leakage DC points, plain Newton start, {failed} without a solution", total,
+                 len(walk.results), len(walk.results)))
     return rows
 
 

@@ -136,7 +136,7 @@ def run(deck, use_cache=True, expected=None):
 
 def run_all(decks, use_cache=True, workers=None):
     """Run decks on a pool as wide as the machine; every failure is reported, none is defaulted."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     failures = []
     done = 0
 
