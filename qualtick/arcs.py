@@ -77,10 +77,6 @@ class Wave:
         body = "\n+ ".join(f"{t} {v}" for t, v in points)
         return f"{name} {node} 0 PWL(\n+ {body})"
 
-    def end(self, slew):
-        """Time from the 50 % point to the end of an edge."""
-        return (self.times[-1] - self.half) * slew
-
     def start(self, slew):
         return self.half * slew
 
@@ -105,11 +101,11 @@ def common(cell, corner, netlist, default_tolerance=False):
     )
 
 
-def deck(name, text, cell, corner, netlist):
+def deck(name, text, corner, netlist):
     return spice.Deck(name=name, text=text, netlist=Path(netlist), process=corner.process)
 
 
-def control(points, body):
+def control(points):
     """One ngspice session over every index point: alterparam, reset, tran, meas, echo."""
     lines = []
     for values, steps in points:
@@ -117,7 +113,7 @@ def control(points, body):
             lines.append(f"alterparam {key} = {value}")
         lines.append("reset")
         lines.extend(steps)
-    return "\n".join(lines + [body] if body else lines)
+    return "\n".join(lines)
 
 
 def clock_to_output(cell, corner, header, netlist, slews, loads, default_tolerance=False):
@@ -160,9 +156,8 @@ def clock_to_output(cell, corner, header, netlist, slews, loads, default_toleran
             points.append(({"slew": ps(slew), "cload": f"{load:g}f", "tq": ps(tq), "c0": ps(c0)}, steps))
     values = common(cell, corner, netlist, default_tolerance)
     text = render("clock_to_output.sp", **values, dslew=ps(20), tq=ps(100), sources="\n".join(sources),
-                  output=output, loop=control(points, None))
-    text = text.replace(".param vdd", ".param c0=100p\n.param vdd", 1)
-    return deck(f"{cell['name']} clock_to_output {corner.name}", text, cell, corner, netlist)
+                  output=output, loop=control(points))
+    return deck(f"{cell['name']} clock_to_output {corner.name}", text, corner, netlist)
 
 
 def output_edge(cell, output, captured):
@@ -218,13 +213,12 @@ def constraint(cell, corner, header, netlist, arc, table, d_slew, clock_slews, p
         points.append(({"sd": ps(d_slew), "sc": ps(sc), "tq": ps(tq), "c0": ps(c0)}, steps))
     values = common(cell, corner, netlist, default_tolerance)
     text = render("constraint.sp", **values, pin=pin, timing_type=arc["timing_type"], cload=f"{load:g}f",
-                  sources=clock_source + "\n" + data_source, output=output, loop=control(points, None))
-    text = text.replace(".param vdd", ".param c0=100p\n.param vdd", 1)
+                  sources=clock_source + "\n" + data_source, output=output, loop=control(points))
     name = f"{cell['name']} {pin} {arc['timing_type']} {table} sd={d_slew:g} {corner.name}"
-    return deck(name, text, cell, corner, netlist)
+    return deck(name, text, corner, netlist)
 
 
-def capacitance(cell, corner, header, netlist, slews, default_tolerance=False):
+def capacitance(cell, corner, header, netlist, slews):
     """Charge over swing and the supply energy of every input edge that leaves the output still."""
     wave = Wave(header, corner.vdd)
     clock = next(p["name"] for p in cell["pin"] if p.get("clock"))
@@ -255,14 +249,11 @@ def capacitance(cell, corner, header, netlist, slews, default_tolerance=False):
         fields.append(f"window {0.8 * tq:g}")
         steps.append('echo "RESULT kind capacitance ' + " ".join(fields) + '"')
         points.append(({"slew": ps(slew), "tq": ps(tq), "c0": ps(c0)}, steps))
-    values = common(cell, corner, netlist, True)
-    if not default_tolerance:
-        values["options"] = ""
+    values = common(cell, corner, netlist, default_tolerance=True)
     output = next(p["name"] for p in cell["pin"] if p["direction"] == "output")
     text = render("capacitance.sp", **values, slew=ps(slews[0]), tq=ps(100), sources="\n".join(sources),
-                  loads=f"Cload {output} 0 0.72f", loop=control(points, None))
-    text = text.replace(".param vdd", ".param c0=100p\n.param vdd", 1)
-    return deck(f"{cell['name']} capacitance {corner.name}", text, cell, corner, netlist)
+                  loads=f"Cload {output} 0 0.72f", loop=control(points))
+    return deck(f"{cell['name']} capacitance {corner.name}", text, corner, netlist)
 
 
 # leakage states in the order one transient visits them: (clock, data, stored), measured or not
@@ -318,9 +309,8 @@ def leakage_walk(cell, corner, header, netlist, hold_ps=400.0, step="5p"):
     values = common(cell, corner, netlist, True)
     output = next(p["name"] for p in cell["pin"] if p["direction"] == "output")
     text = render("leakage.sp", **values, tq=ps(tq), sources="\n".join(sources),
-                  loads=f"Cload {output} 0 0.72f", loop=control([({"slew": ps(20), "c0": ps(c0)}, steps)], None))
-    text = text.replace(".param vdd", ".param c0=100p slew=20p\n.param vdd", 1)
-    return deck(f"{cell['name']} leakage walk {corner.name}", text, cell, corner, netlist), nodes
+                  loads=f"Cload {output} 0 0.72f", loop=control([({"slew": ps(20), "c0": ps(c0)}, steps)]))
+    return deck(f"{cell['name']} leakage walk {corner.name}", text, corner, netlist), nodes
 
 
 def leakage_state(cell, corner, netlist, snapshot, nodes, gmin_start=False):
@@ -342,5 +332,5 @@ def leakage_state(cell, corner, netlist, snapshot, nodes, gmin_start=False):
     extra = "\n.options noopiter" if gmin_start else ""
     text = text.replace("Vdd VDD 0 PWL(0 0 20p {vdd})", "Vdd VDD 0 {vdd}" + extra)
     state = "{}{}{}".format(int(snapshot["clock"]), int(snapshot["data"]), int(snapshot["stored"]))
-    return deck(f"{cell['name']} leakage {state} {corner.name}", text, cell, corner, netlist)
+    return deck(f"{cell['name']} leakage {state} {corner.name}", text, corner, netlist)
 

@@ -22,7 +22,7 @@ def build_decks(cell, corner, header, netlist, slews, loads, constraint_slews=No
             for d_slew in constraint_slews:
                 decks["search"].append(arcs.constraint(cell, corner, header, netlist, arc, table, d_slew,
                                                        constraint_slews, default_tolerance=default_tolerance))
-    decks["capacitance"].append(arcs.capacitance(cell, corner, header, netlist, slews, default_tolerance))
+    decks["capacitance"].append(arcs.capacitance(cell, corner, header, netlist, slews))
     walk, nodes = arcs.leakage_walk(cell, corner, header, netlist)
     decks["walk"].append(walk)
     return decks, nodes

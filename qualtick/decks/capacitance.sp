@@ -1,5 +1,5 @@
 * $cell pin capacitance, charge over swing, $corner
-.param vdd=$vdd dvth=$dvth slew=$slew tq=$tq
+.param vdd=$vdd dvth=$dvth slew=$slew tq=$tq c0=100p
 .include $models
 .include $netlist
 .temp $temp

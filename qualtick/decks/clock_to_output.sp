@@ -1,5 +1,5 @@
 * $cell clock to output, both output edges, $corner
-.param vdd=$vdd dvth=$dvth slew=5p cload=0.72f dslew=$dslew tq=$tq
+.param vdd=$vdd dvth=$dvth slew=5p cload=0.72f dslew=$dslew tq=$tq c0=100p
 .include $models
 .include $netlist
 .temp $temp

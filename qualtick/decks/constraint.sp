@@ -1,5 +1,5 @@
 * $cell $pin $timing_type search, $corner
-.param vdd=$vdd dvth=$dvth sd=5p sc=5p skew=0 cload=$cload tq=100p
+.param vdd=$vdd dvth=$dvth sd=5p sc=5p skew=0 cload=$cload tq=100p c0=100p
 .include $models
 .include $netlist
 .temp $temp

@@ -1,5 +1,5 @@
 * $cell leakage per state, $corner
-.param vdd=$vdd dvth=$dvth tq=$tq
+.param vdd=$vdd dvth=$dvth tq=$tq c0=100p slew=20p
 .include $models
 .include $netlist
 .temp $temp
