@@ -313,7 +313,15 @@ def leakage_walk(cell, corner, header, netlist, hold_ps=400.0, step="5p"):
     return deck(f"{cell['name']} leakage walk {corner.name}", text, corner, netlist), nodes
 
 
-def leakage_state(cell, corner, netlist, snapshot, nodes, gmin_start=False):
+LEAKAGE_METHODS = {
+    "newton": "",
+    "gmin": "\n.options noopiter",
+    # reltol 1e-2 moved the current by 0.4 to 0.9 % on states where the default converges
+    "relaxed": "\n.options reltol=1e-2",
+}
+
+
+def leakage_state(cell, corner, netlist, snapshot, nodes, method="newton"):
     """DC operating point of one state, started from the walk's nets, and its supply current."""
     clock = next(p["name"] for p in cell["pin"] if p.get("clock"))
     data = next(p["name"] for p in cell["pin"] if p["direction"] == "input" and not p.get("clock"))
@@ -329,8 +337,7 @@ def leakage_state(cell, corner, netlist, snapshot, nodes, gmin_start=False):
                   loads=f"Cload {output} 0 0.72f", loop="\n".join(steps))
     # the plain Newton start fails on some clock-low states at 25 C, and gmin stepping can land in
     # the other stored state, so the caller checks the output level of every solution
-    extra = "\n.options noopiter" if gmin_start else ""
-    text = text.replace("Vdd VDD 0 PWL(0 0 20p {vdd})", "Vdd VDD 0 {vdd}" + extra)
+    text = text.replace("Vdd VDD 0 PWL(0 0 20p {vdd})", "Vdd VDD 0 {vdd}" + LEAKAGE_METHODS[method])
     state = "{}{}{}".format(int(snapshot["clock"]), int(snapshot["data"]), int(snapshot["stored"]))
     return deck(f"{cell['name']} leakage {state} {corner.name}", text, corner, netlist)
 

@@ -35,13 +35,13 @@ def leakage_states(cell, corner, netlist, walk, nodes, use_cache=True):
     such solution is reported missing, never filled in.
     """
     output = next(p for p in cell["pin"] if p["direction"] == "output")
-    states, missing = {}, []
+    states, missing, methods = {}, [], {}
     for snapshot in walk.results:
         key = (int(snapshot["clock"]), int(snapshot["data"]), int(snapshot["stored"]))
         level = output["stored_one"] if key[2] else 1 - output["stored_one"]
         reasons = []
-        for gmin_start in (False, True):
-            deck = arcs.leakage_state(cell, corner, netlist, snapshot, nodes, gmin_start)
+        for method in arcs.LEAKAGE_METHODS:
+            deck = arcs.leakage_state(cell, corner, netlist, snapshot, nodes, method)
             try:
                 row = spice.run(deck, use_cache)[0]
             except spice.DeckError as error:
@@ -51,10 +51,11 @@ def leakage_states(cell, corner, netlist, walk, nodes, use_cache=True):
                 reasons.append(f"DC solution holds the other stored value ({output['name']} at {row['output']:.3g} V)")
                 continue
             states[key] = row["current"] * corner.vdd * 1e12
+            methods["{}{}{}".format(*key)] = method
             break
         else:
             missing.append((snapshot, "; ".join(reasons)))
-    return states, missing
+    return states, missing, methods
 
 
 def labels_from(cell, corner, decks, states):
@@ -108,7 +109,7 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
     everything = [d for group in decks.values() for d in group]
     print(f"{cell_name} at {corner_name}: {len(everything)} decks", file=sys.stderr, flush=True)
     spice.run_all(everything, use_cache)
-    states, missing = leakage_states(cell, corner, netlist, decks["walk"][0], nodes, use_cache)
+    states, missing, methods = leakage_states(cell, corner, netlist, decks["walk"][0], nodes, use_cache)
     rows = labels_from(cell, corner, decks, states)
     trials = [r["trials"] for d in decks["search"] for r in d.results]
     info = {
@@ -116,6 +117,7 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
         "searches": len(trials),
         "trials": sum(trials),
         "wall_s": round(time.time() - started, 1),
+        "leakage_methods": methods,
         "missing_leakage": [
             "{}{}{}".format(int(s["clock"]), int(s["data"]), int(s["stored"])) for s, _ in missing],
     }

@@ -91,7 +91,7 @@ def test_capacitance_against_rc_charging(dff, tt, header, dff_netlist):
 def test_leakage_against_a_long_transient(dff, tt, header, dff_netlist):
     walk, nodes = arcs.leakage_walk(dff, tt, header, dff_netlist)
     spice.run(walk)
-    states, _ = characterise.leakage_states(dff, tt, dff_netlist, walk, nodes)
+    states, _, _ = characterise.leakage_states(dff, tt, dff_netlist, walk, nodes)
     snapshot = walk.results[0]
     key = (int(snapshot["clock"]), int(snapshot["data"]), int(snapshot["stored"]))
     # the same state held from the walk's nets for 20 ns, which settles toward the DC current
