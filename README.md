@@ -59,4 +59,4 @@ Long commands print a count of finished decks. Each ngspice process runs in its 
 
 Delays are taken at 50 % of the supply and transitions between 10 % and 90 %, as the kit's header gives. Input edges follow the kit's normalised driver waveform scaled to the slew. Setup and hold are found by bisection of the skew inside the deck: a trial passes when the new (setup) or old (hold) value is captured, the clock-to-output delay is at most 1.1 times the delay at a far skew, and the output holds within 10 % of its rail until the clock falls. The search stops at a 0.25 ps bracket and reports its passing end.
 
-Internal energy is the energy drawn from VDD over the event, less the leakage over the same window and, for a rising output, less the load's CV². Pin capacitance is the charge drawn by the pin over its swing. Leakage is the VDD current of a DC operating point started from the nets of a transient that set each state, and a solution counts only if the output holds the stored value.
+Internal energy is the energy drawn from VDD over the event, less the leakage over the same window and, for a rising output, less the load's CV². Pin capacitance is the charge drawn by the pin over its swing. Leakage is the VDD current of a DC operating point started from the nets of a transient that set each state, and a solution counts only if the output holds the stored value. Where the plain Newton start fails, gmin stepping is tried, and then a start with `reltol=1e-2`.
