@@ -137,7 +137,9 @@ def clock_to_output(cell, corner, header, netlist, slews, loads, default_toleran
         for load in loads:
             tq = corner.speed * (200 + 2 * slew + 16 * load)
             c0 = 50 + 1.5 * slew
-            steps = ["tran 5p {} uic".format(ps(c0 + 5.5 * tq))]
+            # a 5 ps step lengthened a 19 ps output edge by 4 %, so the step follows the edge
+            step = min(5.0, max(0.5, (10 + 6 * load) / 25))
+            steps = ["tran {} {} uic".format(ps(step), ps(c0 + 5.5 * tq))]
             fields = [f"slew {slew:g} cload {load:g}"]
             for number, edge in ((2, one_edge), (3, zero_edge)):
                 start = c0 + (number * 2 - 2) * tq - wave.start(slew)
