@@ -14,7 +14,7 @@ To characterise DFFHQNx1 at `tt_0p70v_25c` and write `build/lib/tt_0p70v_25c.lib
 make tt
 ```
 
-This installs the Python packages of `pyproject.toml`, runs every deck of the cell (27 core-minutes, just under 5 minutes on 8 cores), stores the labels in `data/direct/tt_0p70v_25c/DFFHQNx1.csv` and writes the library from them. Finished decks are cached in `build/cache/`, so a second run only writes the library.
+This installs the Python packages of `pyproject.toml`, runs every deck of the cell (28 core-minutes, just under 5 minutes on 8 cores), stores the labels in `data/direct/tt_0p70v_25c/DFFHQNx1.csv` and writes the library from them. Finished decks are cached in `build/cache/`, so a second run only writes the library.
 
 To run the tests, run:
 
