@@ -14,7 +14,7 @@ The whole library was measured by `python -m qualtick characterise --cell DFFHQN
 | leakage walk | 1 | one transient through every state |
 | leakage DC points | 8 to 20 | one operating point per state and start method, until one holds the stored value |
 
-The seconds per deck kind were measured by `python -m qualtick.cost DFFHQNx1 tt_0p70v_25c` at commit 2f85bb9, one ngspice process at a time and without the cache. A transient is one `tran` of a deck, and a constraint value costs two reference transients and its bisection trials.
+The seconds per deck kind were measured by `python -m qualtick.cost DFFHQNx1 tt_0p70v_25c` at commit e2d8bf9, one ngspice process at a time and without the cache. A transient is one `tran` of a deck, and a constraint value costs two reference transients and its bisection trials.
 
 | Deck | Seconds | Points | Transients | Seconds per transient |
 |---|---|---|---|---|
@@ -31,7 +31,7 @@ Over the whole library, the 196 constraint values took 1,610 bisection trials, o
 
 ## Accuracy
 
-`signoff run signoff/qualtick.toml` at commit 2f85bb9 ended in SIGNOFF OPEN. The checks lock, logic, liberty (for DFFHQNx1), arcs (20 of 20 items), reference and faults (2 of 2) passed, and liberty is open for the five cells and seven corners that are not built, each on `signoff/pending`.
+`signoff run signoff/qualtick.toml` at commit 1246399 ended in SIGNOFF OPEN. The checks lock, logic, liberty (for DFFHQNx1), arcs (20 of 20 items), reference and faults (2 of 2) passed, and liberty is open for the five cells and seven corners that are not built, each on `signoff/pending`.
 
 | Item of the arcs check | Library | ngspice (signoff) | Error |
 |---|---|---|---|
