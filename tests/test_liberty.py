@@ -58,3 +58,14 @@ def test_header_takes_the_corner(header):
     assert "nom_voltage : 0.63;" in text and "nom_temperature : 100;" in text
     assert "voltage_map (VDD, 0.63);" in text and "temperature : 100;" in text
     assert "library (qualtick_ss)" in text and "0.7;" not in text
+
+
+@pytest.mark.parametrize("rise, fall", [(0.6, 0.5), (0.5, 0.6)])
+def test_pin_capacitance_takes_the_greater_edge(header, rise, fall):
+    rows = [r for r in rows_with_setup(12.5) if r[0] != "capacitance"]
+    for pin in ("CLK", "D"):
+        rows.append(("capacitance", pin, "", "", "rise_capacitance", "", 40.0, 0.0, rise))
+        rows.append(("capacitance", pin, "", "", "fall_capacitance", "", 40.0, 0.0, fall))
+    text = liberty.cell_group(arcs.load_cell("DFFHQNx1"), rows, header, 0.2916)
+    assert "      capacitance : 0.6;" in text
+    assert f"      rise_capacitance : {rise:g};" in text and f"      fall_capacitance : {fall:g};" in text

@@ -71,3 +71,18 @@ def test_runt_pulse_fails_the_capture_rule(ideal, tt, header, tmp_path):
     row = run(ideal, tt, header, netlist=runt)
     print(f"runt window ends at 40 ps, search found {row['value']} ps")
     assert 40.0 <= row["value"] <= 40.0 + search.STOP_PS
+
+
+@pytest.mark.parametrize("a, agrees", [(3.9, True), (4.2, False)])
+def test_reference_just_inside_and_past_one_percent(ideal, tt, header, tmp_path, a, agrees):
+    # a larger a spreads the delays at the far skew and at twice it: 0.98 % at 3.9 ps, 1.05 % at 4.2 ps
+    far = arcs.constraint_timeline(tt, 40, 40)[0]
+    spread = 1 - (1 + a / (2 * far - S0)) / (1 + a / (far - S0))
+    print(f"a = {a} ps: reference spread {spread * 100:.3f} %")
+    netlist = tmp_path / "spread_flop.sp"
+    netlist.write_text(open(NETLIST).read().replace("a=2p", f"a={a}p"))
+    if agrees:
+        assert run(ideal, tt, header, netlist=netlist)["status"] == "ok"
+    else:
+        with pytest.raises(spice.DeckError, match="code 2"):
+            run(ideal, tt, header, netlist=netlist)
