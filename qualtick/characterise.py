@@ -110,6 +110,10 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
     print(f"{cell_name} at {corner_name}: {len(everything)} decks", file=sys.stderr, flush=True)
     spice.run_all(everything, use_cache)
     states, missing, methods = leakage_states(cell, corner, netlist, decks["walk"][0], nodes, use_cache)
+    for snapshot, reason in missing:
+        print("{} at {}: leakage state clock {:g} data {:g} stored {:g} left out: {}".format(
+            cell_name, corner_name, snapshot["clock"], snapshot["data"], snapshot["stored"], reason),
+            file=sys.stderr, flush=True)
     rows = labels_from(cell, corner, decks, states)
     trials = [r["trials"] for d in decks["search"] for r in d.results]
     info = {
