@@ -13,6 +13,7 @@ def main(argv=None):
     run.add_argument("--cell", required=True)
     run.add_argument("--corner", required=True)
     run.add_argument("--no-cache", action="store_true")
+    run.add_argument("--pushout", type=float, default=0.10, help="clock-to-output pushout that ends a constraint")
     lib = commands.add_parser("liberty", help="write a corner's library from stored labels")
     lib.add_argument("--corner", required=True)
     lib.add_argument("--cells", nargs="+", required=True)
@@ -23,12 +24,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "characterise":
-            rows, info = characterise.characterise(args.cell, args.corner, use_cache=not args.no_cache)
+            rows, info = characterise.characterise(args.cell, args.corner, use_cache=not args.no_cache,
+                                                   pushout=args.pushout)
             header = kit.read_header()
             indices = {"delay": header.templates["delay_template_7x7"]["index_1"],
                        "load": header.templates["delay_template_7x7"]["index_2"],
                        "constraint": header.templates["constraint_template_7x7"]["index_1"]}
-            run_text = (f"python -m qualtick characterise --cell {args.cell} --corner {args.corner}, "
+            run_text = (f"python -m qualtick characterise --cell {args.cell} --corner {args.corner} "
+                        f"--pushout {args.pushout:g}, "
                         f"commit {dataset.commit()}, ngspice {spice.ngspice_version()}, {json.dumps(info)}")
             path = f"data/direct/{args.corner}/{args.cell}.csv"
             dataset.write(path, rows, args.cell, args.corner, indices, run_text)

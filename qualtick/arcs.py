@@ -209,7 +209,7 @@ def constraint(cell, corner, header, netlist, arc, table, d_slew, clock_slews, p
         else:
             start, span = "$prev", width or 8 * corner.speed
         fields = f"table {table} sd {d_slew:g} sc {sc:g}"
-        steps += search.bisection(event, start, span, limit or search.trial_limit(span), pushout,
+        steps += search.bisection(event, start, span, limit or search.trial_limit(span),
                                   (-far, 2 * far), fields)
         steps.append('set prev = "$hi"')
         points.append(({"sd": ps(d_slew), "sc": ps(sc), "tq": ps(tq), "c0": ps(c0)}, steps))

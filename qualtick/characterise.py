@@ -12,7 +12,8 @@ def energy_fj(charge, current, window_ps, vdd):
     return (-vdd * charge - (-vdd * current) * window_ps * 1e-12) * 1e15
 
 
-def build_decks(cell, corner, header, netlist, slews, loads, constraint_slews=None, default_tolerance=False):
+def build_decks(cell, corner, header, netlist, slews, loads, constraint_slews=None, default_tolerance=False,
+                pushout=0.10):
     constraint_slews = constraint_slews or slews
     decks = {"c2q": [], "search": [], "capacitance": [], "walk": []}
     for slew in slews:
@@ -21,7 +22,8 @@ def build_decks(cell, corner, header, netlist, slews, loads, constraint_slews=No
         for table in TABLES:
             for d_slew in constraint_slews:
                 decks["search"].append(arcs.constraint(cell, corner, header, netlist, arc, table, d_slew,
-                                                       constraint_slews, default_tolerance=default_tolerance))
+                                                       constraint_slews, pushout=pushout,
+                                                       default_tolerance=default_tolerance))
     decks["capacitance"].append(arcs.capacitance(cell, corner, header, netlist, slews))
     walk, nodes = arcs.leakage_walk(cell, corner, header, netlist)
     decks["walk"].append(walk)
@@ -97,7 +99,8 @@ def labels_from(cell, corner, decks, states):
     return rows
 
 
-def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_cache=True, slews=None, loads=None):
+def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_cache=True, slews=None, loads=None,
+                 pushout=0.10):
     started = time.time()
     cell = arcs.load_cell(cell_name)
     corner = arcs.load_corners()[corner_name]
@@ -105,7 +108,7 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
     netlist = kit.write_netlist(cell_name, netlist_folder)
     slews = slews or header.templates["delay_template_7x7"]["index_1"]
     loads = loads or header.templates["delay_template_7x7"]["index_2"]
-    decks, nodes = build_decks(cell, corner, header, netlist, slews, loads)
+    decks, nodes = build_decks(cell, corner, header, netlist, slews, loads, pushout=pushout)
     everything = [d for group in decks.values() for d in group]
     print(f"{cell_name} at {corner_name}: {len(everything)} decks", file=sys.stderr, flush=True)
     spice.run_all(everything, use_cache)

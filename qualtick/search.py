@@ -38,7 +38,7 @@ class Event:
     tstop: float
 
 
-def _trial(event, pushout, lines, indent="  "):
+def _trial(event, lines, indent="  "):
     """Lines that run one trial at skew $s and leave 1 or 0 in $pass."""
     half = event.vdd / 2
     rail = RAIL_SHARE * event.vdd
@@ -104,7 +104,7 @@ def reference(event, far_ps, pushout, lines):
     ]
 
 
-def bisection(event, seed, width, limit, pushout, bounds, fields):
+def bisection(event, seed, width, limit, bounds, fields):
     """Control lines for one search; seed may be a control variable such as $prev."""
     low_bound, high_bound = bounds
     lines = [
@@ -137,7 +137,7 @@ def bisection(event, seed, width, limit, pushout, bounds, fields):
         "  end",
         "  if $phase lt 4",
     ]
-    _trial(event, pushout, lines, indent="    ")
+    _trial(event, lines, indent="    ")
     lines += [
         # safe end: widen upwards while it fails
         "    if $phase eq 1",

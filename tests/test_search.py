@@ -86,3 +86,9 @@ def test_reference_just_inside_and_past_one_percent(ideal, tt, header, tmp_path,
     else:
         with pytest.raises(spice.DeckError, match="code 2"):
             run(ideal, tt, header, netlist=netlist)
+
+
+def test_pushout_argument_moves_the_value_as_the_formula_says(ideal, tt, header):
+    row = run(ideal, tt, header, pushout=0.20)
+    print(f"pushout 20 %: hand {hand_setup(tt, 0.20):.3f} ps, found {row['value']} ps")
+    assert 0 <= row["value"] - hand_setup(tt, 0.20) <= search.STOP_PS

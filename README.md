@@ -45,7 +45,7 @@ The kit has no ASYNC_DFFHx1. Its nearest cell, the asynchronous set and reset fl
 
 | Command | What it does |
 |---|---|
-| `python -m qualtick characterise --cell C --corner K` | runs every deck of cell C at corner K and writes `data/direct/K/C.csv` |
+| `python -m qualtick characterise --cell C --corner K [--pushout 0.10]` | runs every deck of cell C at corner K and writes `data/direct/K/C.csv`; the pushout is the share by which the clock-to-output delay may grow before a constraint trial fails |
 | `python -m qualtick liberty --corner K --cells C ...` | writes `build/lib/K.lib` from the stored labels |
 | `python -m qualtick netlist --cells C ...` | writes the ngspice-ready netlists to `build/netlists/` |
 | `python -m qualtick replay` | measures the fixed sample of `tests/cases/replay_sample.toml` again, without the cache |
