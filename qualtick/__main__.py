@@ -27,9 +27,7 @@ def main(argv=None):
             rows, info = characterise.characterise(args.cell, args.corner, use_cache=not args.no_cache,
                                                    pushout=args.pushout)
             header = kit.read_header()
-            indices = {"delay": header.templates["delay_template_7x7"]["index_1"],
-                       "load": header.templates["delay_template_7x7"]["index_2"],
-                       "constraint": header.templates["constraint_template_7x7"]["index_1"]}
+            indices = header.indices()
             run_text = (f"python -m qualtick characterise --cell {args.cell} --corner {args.corner} "
                         f"--pushout {args.pushout:g}, "
                         f"commit {dataset.commit()}, ngspice {spice.ngspice_version()}, {json.dumps(info)}")

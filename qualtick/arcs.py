@@ -310,8 +310,9 @@ def leakage_walk(cell, corner, header, netlist, hold_ps=400.0, step="5p"):
     sources = [wave.source("Vclk", clock, 0, edges["clock"]), wave.source("Vdata", data, 0, edges["data"])]
     values = common(cell, corner, netlist, True)
     output = next(p["name"] for p in cell["pin"] if p["direction"] == "output")
-    text = render("leakage.sp", **values, tq=ps(tq), sources="\n".join(sources),
-                  loads=f"Cload {output} 0 0.72f", loop=control([({"slew": ps(20), "c0": ps(c0)}, steps)]))
+    text = render("leakage.sp", **values, tq=ps(tq), supply="Vdd VDD 0 PWL(0 0 20p {vdd})",
+                  sources="\n".join(sources), loads=f"Cload {output} 0 0.72f",
+                  loop=control([({"slew": ps(20), "c0": ps(c0)}, steps)]))
     return deck(f"{cell['name']} leakage walk {corner.name}", text, corner, netlist), nodes
 
 
@@ -335,11 +336,10 @@ def leakage_state(cell, corner, netlist, snapshot, nodes, method="newton"):
             int(snapshot["clock"]), int(snapshot["data"]), int(snapshot["stored"]))]
     values = common(cell, corner, netlist, True)
     output = next(p["name"] for p in cell["pin"] if p["direction"] == "output")
-    text = render("leakage.sp", **values, tq=ps(100), sources="\n".join(sources + nodeset),
-                  loads=f"Cload {output} 0 0.72f", loop="\n".join(steps))
     # the plain Newton start fails on some clock-low states at 25 C, and gmin stepping can land in
     # the other stored state, so the caller checks the output level of every solution
-    text = text.replace("Vdd VDD 0 PWL(0 0 20p {vdd})", "Vdd VDD 0 {vdd}" + LEAKAGE_METHODS[method])
+    text = render("leakage.sp", **values, tq=ps(100), supply="Vdd VDD 0 {vdd}" + LEAKAGE_METHODS[method],
+                  sources="\n".join(sources + nodeset), loads=f"Cload {output} 0 0.72f", loop="\n".join(steps))
     state = "{}{}{}".format(int(snapshot["clock"]), int(snapshot["data"]), int(snapshot["stored"]))
     return deck(f"{cell['name']} leakage {state} {corner.name}", text, corner, netlist)
 

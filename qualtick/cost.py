@@ -1,7 +1,7 @@
 # Cost of one deck of each kind
 import sys
 
-from . import arcs, characterise, kit, spice
+from . import arcs, kit, spice
 
 
 def measure(cell_name, corner_name):

@@ -147,6 +147,12 @@ class Header:
     waveform_voltage: list = field(default_factory=list)
     waveform_time: list = field(default_factory=list)
 
+    def indices(self):
+        """Index points of the written tables, as stored in every label file's header."""
+        return {"delay": self.templates["delay_template_7x7"]["index_1"],
+                "load": self.templates["delay_template_7x7"]["index_2"],
+                "constraint": self.templates["constraint_template_7x7"]["index_1"]}
+
     def waveform(self, slew_ps):
         """Driver edge as (time ps, share of swing), scaled to a 10-90 % slew."""
         return [(t * slew_ps, v) for t, v in zip(self.waveform_time, self.waveform_voltage)]

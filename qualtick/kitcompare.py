@@ -8,7 +8,6 @@ from . import arcs, dataset, kit
 
 BOUND_PCT = 25.0
 NEAR_ZERO_PS = 2.0
-KIT_TABLES = {"tt": "platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"}
 
 
 def kit_tables(text, kit_name):
@@ -47,8 +46,9 @@ def median_error(pairs):
 
 
 def pairs_for(cell_name, corner_name, kit_text, data="data/direct"):
+    """Entry pairs (ours, kit's) on the kit's index, which the label file must share."""
     cell = arcs.load_cell(cell_name)
-    rows, _ = dataset.read(Path(data) / corner_name / f"{cell_name}.csv")
+    rows, _ = dataset.read(Path(data) / corner_name / f"{cell_name}.csv", kit.parse_header(kit_text).indices())
     theirs = kit_tables(kit_text, cell["kit_name"])
     pairs = []
     for arc in cell["constraint"]:
@@ -65,9 +65,10 @@ def pairs_for(cell_name, corner_name, kit_text, data="data/direct"):
 
 
 def main(corner_name="tt_0p70v_25c", *cells):
-    corner = arcs.load_corners()[corner_name]
-    path = Path(kit._env("FLOW_HOME")) / KIT_TABLES[corner.process]
-    text = path.read_text()
+    # the header's own library holds the kit's TT tables, the only process compared so far
+    if arcs.load_corners()[corner_name].process != "tt":
+        raise dataset.DatasetError(f"no kit tables are compared at {corner_name}")
+    text = kit.header_path().read_text()
     pairs = []
     for name in cells or ("DFFHQNx1",):
         cell_pairs = pairs_for(name, corner_name, text)
@@ -79,4 +80,8 @@ def main(corner_name="tt_0p70v_25c", *cells):
 
 
 if __name__ == "__main__":
-    sys.exit(main(*sys.argv[1:]))
+    try:
+        sys.exit(main(*sys.argv[1:]))
+    except (kit.KitError, dataset.DatasetError) as error:
+        print(f"kitcompare: {error}")
+        sys.exit(1)

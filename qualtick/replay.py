@@ -43,7 +43,7 @@ def main(sample_path):
     misses = 0
     for number, point in enumerate(points, 1):
         path = Path("data/direct") / point["corner"] / f"{point['cell']}.csv"
-        rows, _ = dataset.read(path)
+        rows, _ = dataset.read(path, header.indices())
         first, second, values = dataset.table(rows, point["group"], point.get("pin", "QN"),
                                               point.get("related_pin", "CLK"), point["timing_type"],
                                               point["table"])

@@ -1,12 +1,9 @@
 # Constraint median against the kit's TT tables
-import os
-from pathlib import Path
-
 import pytest
 
-from qualtick import dataset, kitcompare
+from qualtick import dataset, kit, kitcompare
 
-KIT = Path(os.environ["FLOW_HOME"]) / kitcompare.KIT_TABLES["tt"]
+KIT = kit.header_path()
 
 
 def test_stored_constraints_within_the_bound():
@@ -45,3 +42,11 @@ def test_missing_cell_fails():
 def test_nothing_to_compare_fails():
     with pytest.raises(dataset.DatasetError, match="no constraint entry"):
         kitcompare.median_error([])
+
+
+def test_labels_on_another_index_fail():
+    text = kit.header_path().read_text()
+    constraint = text.index("lu_table_template (constraint_template_7x7)")
+    moved = text[:constraint] + text[constraint:].replace('"5, 10, 20, 40, 80, 160, 320"', '"5, 10, 20, 40, 80, 160, 330"', 1)
+    with pytest.raises(dataset.DatasetError, match="index constraint differs"):
+        kitcompare.pairs_for("DFFHQNx1", "tt_0p70v_25c", moved)

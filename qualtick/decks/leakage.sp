@@ -4,7 +4,7 @@
 .include $netlist
 .temp $temp
 $options
-Vdd VDD 0 PWL(0 0 20p {vdd})
+$supply
 Vss VSS 0 0
 $sources
 X1 $ports $kit_name
