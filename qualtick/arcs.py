@@ -319,7 +319,7 @@ def leakage_walk(cell, corner, header, netlist, hold_ps=400.0, step="5p"):
 LEAKAGE_METHODS = {
     "newton": "",
     "gmin": "\n.options noopiter",
-    # reltol 1e-2 moved the current by 0.4 to 0.9 % on states where the default converges
+    # reltol 1e-2 moved the current by 0.9 % on a state where the default converges (tests/test_decks.py)
     "relaxed": "\n.options reltol=1e-2",
 }
 

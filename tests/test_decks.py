@@ -104,3 +104,22 @@ def test_leakage_against_a_long_transient(dff, tt, header, dff_netlist):
     print(f"leakage {key}: DC {states[key]:.1f} pW, 20 ns transient {transient:.1f} pW")
     assert row["output"] > 0.9 * tt.vdd
     assert transient == pytest.approx(states[key], rel=0.2)
+
+
+def test_leakage_start_methods_agree(dff, tt, header, dff_netlist):
+    walk, nodes = arcs.leakage_walk(dff, tt, header, dff_netlist)
+    spice.run(walk)
+    by_state = {(int(s["clock"]), int(s["data"]), int(s["stored"])): s for s in walk.results}
+
+    def current(state, method):
+        deck = arcs.leakage_state(dff, tt, dff_netlist, by_state[state], nodes, method)
+        return spice.run(deck, use_cache=False)[0]["current"] * tt.vdd * 1e12
+
+    # the relaxed start against the default where both converge, and against gmin stepping where
+    # the default fails; QN holds the stored value in all four solutions
+    newton, relaxed_high = current((1, 0, 0), "newton"), current((1, 0, 0), "relaxed")
+    gmin, relaxed_low = current((0, 0, 0), "gmin"), current((0, 0, 0), "relaxed")
+    print(f"CLK high, D low, QN high: default {newton:.1f} pW, reltol 1e-2 {relaxed_high:.1f} pW")
+    print(f"CLK low, D low, QN high: gmin stepping {gmin:.1f} pW, reltol 1e-2 {relaxed_low:.1f} pW")
+    assert relaxed_high == pytest.approx(newton, rel=0.02)
+    assert relaxed_low == pytest.approx(gmin, rel=0.10)
