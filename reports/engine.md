@@ -46,11 +46,11 @@ Over the whole library, the 196 constraint values took 1,610 bisection trials, o
 
 In the same run, the median error of the delay and transition tables against the kit's TT tables was 5.5 %, and that of the setup and hold tables 19.1 %. The project's own comparison (`python -m qualtick.kitcompare`, run in `tests/test_kitcompare.py`) gives the same 19.1 % over 196 entries, against a bound of 25 %. Setup and hold at the four points that `signoff` chose held, and each was disturbed 30 % short of it. Pin capacitance, leakage in two states and the energy of CLK, D and QN lay within the factor of 1.35 that `signoff` allows: its leakage runs gave 146.3 pW where the library has 145.2 pW (CLK high, D high, QN low) and 188.9 pW where it has 199.3 pW (CLK low, D high, QN high).
 
-The project's own checks of figures that `signoff` compares only roughly are in `tests/test_decks.py` and `tests/test_labels.py`. D's rise capacitance, 0.545 fF by charge over swing, is 0.432 fF by the time constant of a 20 kΩ charging resistor, a 21 % spread for a pin whose load changes over the swing. The leakage of the state CLK high, D low, QN high is 147.1 pW at the DC point and 156 pW after a 20 ns transient from the same nets. Internal energy of QN changes by less than a tenth of the load's 22.2 fJ of CV² between 0.72 and 46.08 fF, so no load energy is left in it.
+The project's own checks of figures that `signoff` compares only roughly were printed by `python -m pytest -s tests/test_decks.py tests/test_labels.py` at commit 50c3397. D's rise capacitance, 0.5452 fF by charge over swing, is 0.4322 fF by the time constant of a 20 kΩ charging resistor, a 21 % spread for a pin whose load changes over the swing. The leakage of the state CLK high, D low, QN high is 147.1 pW at the DC point and 156.2 pW after a 20 ns transient from the same nets. Internal energy of QN changes by at most 0.12 fJ between 0.72 and 46.08 fF (rise energy at 5 ps: 0.9989 and 0.8808 fJ), against 22.2 fJ of load CV² over that range, so no load energy is left in it. In the same run, a setup of 14.25 ps at 80 ps on D and 40 ps on CLK gave 66.04 ps of clock-to-output delay in a plain transient, under the 66.16 ps limit, and failed 1 ps short.
 
 ## Leakage start methods
 
-The leakage of a state is the VDD current of a DC operating point started from the nets of the walk transient. Four of the eight states (CLK low) have no plain Newton solution in ngspice 45. Two of them converge by gmin stepping to the right stored value, and the two with QN low land in the other stored value that way, so they take a start with `reltol=1e-2`, which moved the current by 0.4 to 0.9 % on the CLK-high states where both converge. On the state CLK low, D low, QN high, gmin stepping and the relaxed start differ by 5.4 % (174.4 and 165.5 pW), and the library keeps the gmin value. Every solution counts only when QN holds the level of the stored value.
+The leakage of a state is the VDD current of a DC operating point started from the nets of the walk transient. Four of the eight states (CLK low) have no plain Newton solution in ngspice 45 (`python -m qualtick.cost DFFHQNx1 tt_0p70v_25c` at commit e2d8bf9). Two of them converge by gmin stepping to the right stored value, and the two with QN low land in the other stored value that way, so they take a start with `reltol=1e-2`. Every solution counts only when QN holds the level of the stored value. In `tests/test_decks.py::test_leakage_start_methods_agree` at commit 50c3397, the relaxed start gave 145.8 pW where the default gives 147.1 pW (CLK high, D low, QN high), and 165.5 pW where gmin stepping gives 174.4 pW (CLK low, D low, QN high). The library keeps the gmin value for that state.
 
 ## Open items
 
