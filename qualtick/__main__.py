@@ -14,6 +14,8 @@ def main(argv=None):
     run.add_argument("--corner", required=True)
     run.add_argument("--no-cache", action="store_true")
     run.add_argument("--pushout", type=float, default=0.10, help="clock-to-output pushout that ends a constraint")
+    run.add_argument("--without-leakage", action="store_true", help="leave the leakage states out")
+    run.add_argument("--out", help="label file (default data/direct/CORNER/CELL.csv)")
     lib = commands.add_parser("liberty", help="write a corner's library from stored labels")
     lib.add_argument("--corner", required=True)
     lib.add_argument("--cells", nargs="+", required=True)
@@ -25,13 +27,13 @@ def main(argv=None):
     try:
         if args.command == "characterise":
             rows, info = characterise.characterise(args.cell, args.corner, use_cache=not args.no_cache,
-                                                   pushout=args.pushout)
+                                                   pushout=args.pushout, with_leakage=not args.without_leakage)
             header = kit.read_header()
             indices = header.indices()
             run_text = (f"python -m qualtick characterise --cell {args.cell} --corner {args.corner} "
-                        f"--pushout {args.pushout:g}, "
+                        f"--pushout {args.pushout:g}{' --without-leakage' if args.without_leakage else ''}, "
                         f"commit {dataset.commit()}, ngspice {spice.ngspice_version()}, {json.dumps(info)}")
-            path = f"data/direct/{args.corner}/{args.cell}.csv"
+            path = args.out or f"data/direct/{args.corner}/{args.cell}.csv"
             dataset.write(path, rows, args.cell, args.corner, indices, run_text)
             print(f"wrote {path}: {len(rows)} labels, {json.dumps(info)}")
         elif args.command == "liberty":

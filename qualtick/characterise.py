@@ -1,8 +1,13 @@
 # Characterisation of one cell at one corner
+import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from functools import partial
 
-from . import arcs, kit, spice
+from . import kit, spice
+from .decks import capacitance, clock_to_output, common, constraint, leakage, start
 
 TABLES = ("rise_constraint", "fall_constraint")
 
@@ -12,22 +17,69 @@ def energy_fj(charge, current, window_ps, vdd):
     return (-vdd * charge - (-vdd * current) * window_ps * 1e-12) * 1e15
 
 
-def build_decks(cell, corner, header, netlist, slews, loads, constraint_slews=None, default_tolerance=False,
-                pushout=0.10):
+@dataclass
+class Job:
+    """One deck to be built from the settled state of its input levels and stored value."""
+    name: str
+    kind: str
+    levels: tuple
+    stored: int
+    build: object
+    probe: object
+
+
+def jobs(cell, corner, header, netlist, slews, loads, constraint_slews=None, default_tolerance=False,
+         pushout=0.10, use_cache=True):
     constraint_slews = constraint_slews or slews
-    decks = {"c2q": [], "search": [], "capacitance": [], "walk": []}
+    found = []
+    levels, stored = clock_to_output.start_levels(cell)
     for slew in slews:
-        decks["c2q"].append(arcs.clock_to_output(cell, corner, header, netlist, [slew], loads, default_tolerance))
+        found.append(Job(
+            f"{cell['name']} clock_to_output {slew:g} ps", "c2q", levels, stored,
+            partial(clock_to_output.deck, cell, corner, header, netlist, slews=[slew], loads=loads,
+                    default_tolerance=default_tolerance),
+            clock_to_output.probe(cell, corner, header, netlist, slew, loads[0], use_cache)))
     for arc in cell["constraint"]:
         for table in TABLES:
+            levels, stored = constraint.start_levels(cell, arc, table)
             for d_slew in constraint_slews:
-                decks["search"].append(arcs.constraint(cell, corner, header, netlist, arc, table, d_slew,
-                                                       constraint_slews, pushout=pushout,
-                                                       default_tolerance=default_tolerance))
-    decks["capacitance"].append(arcs.capacitance(cell, corner, header, netlist, slews))
-    walk, nodes = arcs.leakage_walk(cell, corner, header, netlist)
-    decks["walk"].append(walk)
-    return decks, nodes
+                found.append(Job(
+                    f"{cell['name']} {arc['pin']} {arc['timing_type']} {table} sd={d_slew:g}", "search",
+                    levels, stored,
+                    partial(constraint.deck, cell, corner, header, netlist, arc=arc, table=table, d_slew=d_slew,
+                            clock_slews=constraint_slews, pushout=pushout, default_tolerance=default_tolerance),
+                    constraint.probe(cell, corner, header, netlist, arc, table, d_slew, constraint_slews[0],
+                                     use_cache, pushout=pushout)))
+    levels, stored = capacitance.start_levels(cell)
+    found.append(Job(f"{cell['name']} capacitance", "capacitance", levels, stored,
+                     partial(capacitance.deck, cell, corner, header, netlist, slews=slews,
+                             default_tolerance=default_tolerance),
+                     capacitance.probe(cell, corner, header, netlist, slews[0], use_cache)))
+    return found
+
+
+def build_decks(starts, found, workers=None):
+    """Settled state of every job, then its deck; a start that fails is reported, never defaulted."""
+    failures = []
+
+    def one(job):
+        try:
+            state = starts.state(job.levels, job.stored, job.probe, job.name)
+        except spice.DeckError as error:
+            failures.append(str(error))
+            return None
+        return job.kind, job.build(state=state), state.method
+
+    with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
+        built = list(pool.map(one, found))
+    if failures:
+        raise spice.DeckError("; ".join(failures))
+    decks = {"c2q": [], "search": [], "capacitance": []}
+    methods = {}
+    for kind, deck, method in built:
+        decks[kind].append(deck)
+        methods[deck.name] = method
+    return decks, methods
 
 
 def leakage_states(cell, corner, netlist, walk, nodes, use_cache=True):
@@ -42,8 +94,8 @@ def leakage_states(cell, corner, netlist, walk, nodes, use_cache=True):
         key = (int(snapshot["clock"]), int(snapshot["data"]), int(snapshot["stored"]))
         level = output["stored_one"] if key[2] else 1 - output["stored_one"]
         reasons = []
-        for method in arcs.LEAKAGE_METHODS:
-            deck = arcs.leakage_state(cell, corner, netlist, snapshot, nodes, method)
+        for method in leakage.METHODS:
+            deck = leakage.state(cell, corner, netlist, snapshot, nodes, method)
             try:
                 row = spice.run(deck, use_cache)[0]
             except spice.DeckError as error:
@@ -100,19 +152,25 @@ def labels_from(cell, corner, decks, states):
 
 
 def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_cache=True, slews=None, loads=None,
-                 pushout=0.10):
+                 pushout=0.10, with_leakage=True):
     started = time.time()
-    cell = arcs.load_cell(cell_name)
-    corner = arcs.load_corners()[corner_name]
+    cell = common.load_cell(cell_name)
+    corner = common.corner(corner_name)
     header = kit.read_header()
     netlist = kit.write_netlist(cell_name, netlist_folder)
     slews = slews or header.templates["delay_template_7x7"]["index_1"]
     loads = loads or header.templates["delay_template_7x7"]["index_2"]
-    decks, nodes = build_decks(cell, corner, header, netlist, slews, loads, pushout=pushout)
+    starts = start.Starts(cell, corner, header, netlist, use_cache)
+    walk, nodes = starts.walk()
+    found = jobs(cell, corner, header, netlist, slews, loads, pushout=pushout, use_cache=use_cache)
+    print(f"{cell_name} at {corner_name}: settling the start of {len(found)} decks", file=sys.stderr, flush=True)
+    decks, start_methods = build_decks(starts, found)
     everything = [d for group in decks.values() for d in group]
     print(f"{cell_name} at {corner_name}: {len(everything)} decks", file=sys.stderr, flush=True)
     spice.run_all(everything, use_cache)
-    states, missing, methods = leakage_states(cell, corner, netlist, decks["walk"][0], nodes, use_cache)
+    states, missing, methods = {}, [], {}
+    if with_leakage:
+        states, missing, methods = leakage_states(cell, corner, netlist, walk, nodes, use_cache)
     for snapshot, reason in missing:
         print("{} at {}: leakage state clock {:g} data {:g} stored {:g} left out: {}".format(
             cell_name, corner_name, snapshot["clock"], snapshot["data"], snapshot["stored"], reason),
@@ -124,7 +182,8 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
         "searches": len(trials),
         "trials": sum(trials),
         "wall_s": round(time.time() - started, 1),
-        "leakage_methods": methods,
+        "start_methods": sorted(set(start_methods.values())),
+        "leakage_methods": methods if with_leakage else "not measured",
         "missing_leakage": [
             "{}{}{}".format(int(s["clock"]), int(s["data"]), int(s["stored"])) for s, _ in missing],
     }

@@ -4,7 +4,8 @@ import statistics
 import sys
 from pathlib import Path
 
-from . import arcs, dataset, kit
+from . import dataset, kit
+from .decks import common
 
 BOUND_PCT = 25.0
 NEAR_ZERO_PS = 2.0
@@ -47,7 +48,7 @@ def median_error(pairs):
 
 def pairs_for(cell_name, corner_name, kit_text, data="data/direct"):
     """Entry pairs (ours, kit's) on the kit's index, which the label file must share."""
-    cell = arcs.load_cell(cell_name)
+    cell = common.load_cell(cell_name)
     rows, _ = dataset.read(Path(data) / corner_name / f"{cell_name}.csv", kit.parse_header(kit_text).indices())
     theirs = kit_tables(kit_text, cell["kit_name"])
     pairs = []
@@ -66,7 +67,7 @@ def pairs_for(cell_name, corner_name, kit_text, data="data/direct"):
 
 def main(corner_name="tt_0p70v_25c", *cells):
     # the header's own library holds the kit's TT tables, the only process compared so far
-    if arcs.load_corners()[corner_name].process != "tt":
+    if common.corner(corner_name).process != "tt":
         raise dataset.DatasetError(f"no kit tables are compared at {corner_name}")
     text = kit.header_path().read_text()
     pairs = []

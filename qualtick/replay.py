@@ -3,7 +3,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import arcs, characterise, dataset, kit, spice
+from . import dataset, kit, spice
+from .decks import clock_to_output, common, constraint, start
 
 RELATIVE = 0.01
 ABSOLUTE_PS = 0.5
@@ -14,12 +15,16 @@ def agrees(stored, fresh):
 
 
 def simulate(point, header, corners):
-    """The label of one sample point, measured afresh without the cache."""
-    cell = arcs.load_cell(point["cell"])
+    """The label of one sample point, measured afresh without the cache, settled start included."""
+    cell = common.load_cell(point["cell"])
     corner = corners[point["corner"]]
     netlist = kit.write_netlist(point["cell"])
+    starts = start.Starts(cell, corner, header, netlist, use_cache=False)
     if point["group"] == "timing":
-        deck = arcs.clock_to_output(cell, corner, header, netlist, [point["index_1"]], [point["index_2"]])
+        slew, load = point["index_1"], point["index_2"]
+        levels, stored = clock_to_output.start_levels(cell)
+        state = starts.state(levels, stored, clock_to_output.probe(cell, corner, header, netlist, slew, load, False))
+        deck = clock_to_output.deck(cell, corner, header, netlist, state, [slew], [load])
         row = spice.run(deck, use_cache=False, expected=1)[0]
         edge = "rise" if "rise" in point["table"] else "fall"
         key = "d_" if point["table"].startswith("cell_") else "t_"
@@ -27,8 +32,11 @@ def simulate(point, header, corners):
     if point["group"] == "constraint":
         arc = next(a for a in cell["constraint"]
                    if a["pin"] == point["pin"] and a["timing_type"] == point["timing_type"])
-        deck = arcs.constraint(cell, corner, header, netlist, arc, point["table"], point["index_1"],
-                               [point["index_2"]])
+        d_slew, clock_slew = point["index_1"], point["index_2"]
+        levels, stored = constraint.start_levels(cell, arc, point["table"])
+        probe = constraint.probe(cell, corner, header, netlist, arc, point["table"], d_slew, clock_slew, False)
+        state = starts.state(levels, stored, probe)
+        deck = constraint.deck(cell, corner, header, netlist, state, arc, point["table"], d_slew, [clock_slew])
         return spice.run(deck, use_cache=False, expected=1)[0]["value"]
     raise dataset.DatasetError(f"replay has no rule for group {point['group']}")
 
@@ -39,7 +47,7 @@ def main(sample_path):
     if not points:
         raise dataset.DatasetError(f"{sample_path} lists no point")
     header = kit.read_header()
-    corners = arcs.load_corners()
+    corners = common.load_corners()
     misses = 0
     for number, point in enumerate(points, 1):
         path = Path("data/direct") / point["corner"] / f"{point['cell']}.csv"

@@ -15,7 +15,9 @@ FAIL_CODES = {
     4: "unsafe end still passes after 4 doublings",
     5: "trial limit reached without a 0.25 ps bracket",
     6: "bracket left the deck's skew range",
+    7: "output did not start at the level of the stored value",
 }
+WRONG_START = 7
 
 
 def trial_limit(width_ps):
@@ -50,7 +52,7 @@ def _trial(event, lines, indent="  "):
         "let sv = $s * 1e-12",
         "alterparam skew = $&sv",
         "reset",
-        f"tran 5p {event.tstop:.6g}p uic",
+        f"tran 5p {event.tstop:.6g}p",
         "let try_d = -1",
         "let try_x = -1",
         f"meas tran try_d trig v({event.clock}) val={half:g} {event.clock_edge}={event.clock_number} "
@@ -74,7 +76,7 @@ def reference(event, far_ps, pushout, lines):
         lines += [
             f"alterparam skew = {skew:.6g}p",
             "reset",
-            f"tran 5p {event.tstop:.6g}p uic",
+            f"tran 5p {event.tstop:.6g}p",
             f"let {name} = -1",
             f"let {name}_settle = -1",
             f"meas tran {name} trig v({event.clock}) val={half:g} {event.clock_edge}={event.clock_number} "

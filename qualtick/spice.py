@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -90,14 +91,14 @@ def parse_results(output):
                 row[key] = value
             else:
                 raise DeckError(f"RESULT value does not parse: {key}={value}")
-        rows.append(row)
-    if not rows:
-        raise DeckError("deck printed no RESULT line")
-    for row in rows:
+        # a failure printed by the deck is reported ahead of the errors that follow from it
         if row.get("status") == "fail":
             from .search import FAIL_CODES
             code = int(row.get("code", 0))
-            raise DeckError(f"search failed with code {code}, {FAIL_CODES.get(code, 'no reason given')}: {row}")
+            raise DeckError(f"{row['kind']} failed with code {code}, {FAIL_CODES.get(code, 'no reason given')}: {row}")
+        rows.append(row)
+    if not rows:
+        raise DeckError("deck printed no RESULT line")
     return rows
 
 
@@ -105,8 +106,20 @@ def spiceinit():
     return f"set num_threads=1\nset ngbehavior=hsa\nosdi {kit.osdi_path()}\n"
 
 
+_locks = {}
+_locks_guard = threading.Lock()
+
+
 def run(deck, use_cache=True, expected=None):
+    """Run one deck in its own folder; two threads given the same deck share one run."""
     key = cache_key(deck)
+    with _locks_guard:
+        lock = _locks.setdefault(key, threading.Lock())
+    with lock:
+        return _run(deck, key, use_cache, expected)
+
+
+def _run(deck, key, use_cache, expected):
     cache = BUILD / "cache" / f"{key}.json"
     if use_cache and cache.is_file():
         deck.results = json.loads(cache.read_text())["results"]

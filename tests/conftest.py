@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from qualtick import arcs, kit
+from qualtick import kit
+from qualtick.decks import common
 
 CASES = Path(__file__).parent / "cases"
 
@@ -15,12 +16,12 @@ def header():
 
 @pytest.fixture(scope="session")
 def tt():
-    return arcs.load_corners()["tt_0p70v_25c"]
+    return common.corner("tt_0p70v_25c")
 
 
 @pytest.fixture(scope="session")
 def ideal():
-    cell = arcs.load_cell("ideal_flop", CASES)
+    cell = common.load_cell("ideal_flop", CASES)
     cell["name"] = "IDEALFLOP"
     return cell
 
@@ -28,3 +29,8 @@ def ideal():
 @pytest.fixture(scope="session")
 def dff_netlist():
     return kit.write_netlist("DFFHQNx1")
+
+
+@pytest.fixture(scope="session")
+def wave(header, tt):
+    return common.Wave(header, tt.vdd)

@@ -3,80 +3,108 @@ import math
 
 import pytest
 
-from qualtick import arcs, characterise, spice
+from qualtick import characterise, spice
+from qualtick.decks import capacitance, clock_to_output, common, constraint, leakage, start
 
 SLEW, LOAD = 40.0, 5.76
 
 
 @pytest.fixture(scope="module")
 def dff():
-    return arcs.load_cell("DFFHQNx1")
+    return common.load_cell("DFFHQNx1")
 
 
-def test_clock_to_output_at_default_tolerances(dff, tt, header, dff_netlist):
-    fast = spice.run(arcs.clock_to_output(dff, tt, header, dff_netlist, [SLEW], [LOAD]), use_cache=False)[0]
-    plain = spice.run(arcs.clock_to_output(dff, tt, header, dff_netlist, [SLEW], [LOAD], default_tolerance=True),
-                      use_cache=False)[0]
+@pytest.fixture(scope="module")
+def starts(dff, tt, header, dff_netlist):
+    return start.Starts(dff, tt, header, dff_netlist)
+
+
+def test_clock_to_output_at_default_tolerances(dff, tt, header, dff_netlist, starts):
+    state = starts.state(*clock_to_output.start_levels(dff))
+    fast = spice.run(clock_to_output.deck(dff, tt, header, dff_netlist, state, [SLEW], [LOAD]), use_cache=False)[0]
+    plain = spice.run(clock_to_output.deck(dff, tt, header, dff_netlist, state, [SLEW], [LOAD],
+                                           default_tolerance=True), use_cache=False)[0]
     for key in ("d_rise", "d_fall", "t_rise", "t_fall", "q_rise", "q_fall"):
         print(f"{key}: abstol 1e-11 {fast[key]:.5g}, default {plain[key]:.5g}")
         assert fast[key] == pytest.approx(plain[key], rel=0.005)
 
 
-def search(dff, tt, header, netlist, **options):
+def test_capacitance_at_default_tolerances(dff, tt, header, dff_netlist, starts):
+    state = starts.state(*capacitance.start_levels(dff))
+    fast = spice.run(capacitance.deck(dff, tt, header, dff_netlist, state, [SLEW]), use_cache=False)[0]
+    plain = spice.run(capacitance.deck(dff, tt, header, dff_netlist, state, [SLEW], default_tolerance=True),
+                      use_cache=False)[0]
+    for key in ("q_d_rise", "q_d_fall", "q_clk_rise", "q_clk_fall", "e_clk_rise", "e_clk_fall"):
+        print(f"{key}: abstol 1e-11 {fast[key]:.5g}, default {plain[key]:.5g}")
+        assert fast[key] == pytest.approx(plain[key], rel=0.005)
+
+
+def search(dff, tt, header, netlist, starts, table="rise_constraint", d_slew=80.0, **options):
     arc = dff["constraint"][0]
-    deck = arcs.constraint(dff, tt, header, netlist, arc, "rise_constraint", 80.0, [SLEW], **options)
+    state = starts.state(*constraint.start_levels(dff, arc, table))
+    deck = constraint.deck(dff, tt, header, netlist, state, arc, table, d_slew, [SLEW], **options)
     return spice.run(deck, use_cache=False)[0], deck
 
 
-def test_search_at_default_tolerances(dff, tt, header, dff_netlist):
-    fast, _ = search(dff, tt, header, dff_netlist)
-    plain, _ = search(dff, tt, header, dff_netlist, default_tolerance=True)
+def test_search_at_default_tolerances(dff, tt, header, dff_netlist, starts):
+    fast, _ = search(dff, tt, header, dff_netlist, starts)
+    plain, _ = search(dff, tt, header, dff_netlist, starts, default_tolerance=True)
     print(f"reference {fast['ref']:.4g} / {plain['ref']:.4g} ps, setup {fast['value']} / {plain['value']} ps")
     assert fast["ref"] == pytest.approx(plain["ref"], rel=0.005)
     # the bisection stops at a 0.25 ps bracket, which is the finest the value can agree to
     assert abs(fast["value"] - plain["value"]) <= 0.25
 
 
-def plain_trial(dff, tt, header, netlist, skew, deck):
-    """One transient at a fixed skew, judged here by the capture rule."""
-    far, tq, c0, _ = arcs.constraint_timeline(tt, 80.0, SLEW)
-    wave = arcs.Wave(header, tt.vdd)
-    edge = c0 + 2 * tq
-    head = deck.text[:deck.text.index(".control")]
+def test_setup_does_not_depend_on_idle_time(dff, tt, header, dff_netlist, starts, wave):
+    # the measured clock edge moves from t0 to 2 t0 after the start
+    t0 = constraint.timeline(tt, wave, 80.0, SLEW)[2]
+    first, _ = search(dff, tt, header, dff_netlist, starts)
+    doubled, _ = search(dff, tt, header, dff_netlist, starts, idle=constraint.IDLE_PS + t0)
+    print(f"D rise setup at (80, 40) ps: {first['value']} ps with the edge at {t0:.1f} ps, "
+          f"{doubled['value']} ps with it at {2 * t0:.1f} ps")
+    assert abs(doubled["value"] - first["value"]) < 0.25
+
+
+def plain_trial(tt, wave, skew, deck):
+    """One transient from the deck's own DC point at a fixed skew, judged here by the capture rule."""
+    far, high, t0 = constraint.timeline(tt, wave, 80.0, SLEW)
+    head = deck.text[:deck.text.index(".control")].replace(".ic v(", ".nodeset v(")
+    edge = t0 - wave.start(SLEW)
     control = "\n".join([
         ".control",
-        f"alterparam sd = 80p", f"alterparam sc = {SLEW:g}p", f"alterparam tq = {tq:g}p",
-        f"alterparam c0 = {c0:g}p", f"alterparam skew = {skew:g}p", "reset",
-        f"tran 1p {c0 + 3 * tq:g}p uic",
-        f"meas tran delay trig v(CLK) val=0.35 rise=2 targ v(QN) val=0.35 fall=1 td={edge - wave.start(SLEW):g}p",
-        f"meas tran late find v(QN) at={c0 + 3 * tq - wave.start(SLEW) - 1:g}p",
-        'echo "RESULT kind plain delay $&delay late $&late"', ".endc", ".end", ""])
-    text = head + control
+        "alterparam sd = 80p", f"alterparam sc = {SLEW:g}p", f"alterparam t0 = {t0:g}p",
+        f"alterparam high = {high:g}p", f"alterparam skew = {skew:g}p", "reset",
+        "op", "let qn0 = v(QN)", 'set qn0 = "$&qn0"',
+        f"tran 1p {t0 + high:g}p",
+        f"meas tran delay trig v(CLK) val=0.35 rise=1 targ v(QN) val=0.35 fall=1 td={edge:g}p",
+        f"meas tran late find v(QN) at={t0 + high - wave.start(SLEW) - 1:g}p",
+        'echo "RESULT kind plain delay $&delay late $&late start $qn0"', ".endc", ".end", ""])
     try:
-        row = spice.run(spice.Deck("plain trial", text, deck.netlist, "tt"), use_cache=False)[0]
+        return spice.run(spice.Deck("plain trial", head + control, deck.netlist, "tt"), use_cache=False)[0]
     except spice.DeckError:
         return None
-    return row
 
 
-def test_setup_confirmed_by_plain_transients(dff, tt, header, dff_netlist):
-    found, deck = search(dff, tt, header, dff_netlist)
-    at_value = plain_trial(dff, tt, header, dff_netlist, found["value"], deck)
-    short = plain_trial(dff, tt, header, dff_netlist, found["value"] - 1.0, deck)
+def test_setup_confirmed_by_plain_transients(dff, tt, header, dff_netlist, starts, wave):
+    found, deck = search(dff, tt, header, dff_netlist, starts)
+    at_value = plain_trial(tt, wave, found["value"], deck)
+    short = plain_trial(tt, wave, found["value"] - 1.0, deck)
     limit = 1.10 * found["ref"]
-    print(f"setup {found['value']} ps: delay {at_value['delay'] * 1e12:.2f} ps at it, limit {limit:.2f} ps")
+    print(f"setup {found['value']} ps: delay {at_value['delay'] * 1e12:.2f} ps at it, limit {limit:.2f} ps; "
+          f"1 ps short: {short}")
+    assert at_value["start"] > 0.63
     assert at_value["delay"] * 1e12 <= limit and at_value["late"] < 0.07
-    failed_short = short is None or short["delay"] * 1e12 > limit or short["late"] >= 0.07
-    assert failed_short
+    assert short is None or short["delay"] * 1e12 > limit or short["late"] >= 0.07
 
 
-def test_capacitance_against_rc_charging(dff, tt, header, dff_netlist):
-    rows = spice.run(arcs.capacitance(dff, tt, header, dff_netlist, [SLEW]), use_cache=False)
+def test_capacitance_against_rc_charging(dff, tt, header, dff_netlist, starts):
+    state = starts.state(*capacitance.start_levels(dff))
+    rows = spice.run(capacitance.deck(dff, tt, header, dff_netlist, state, [SLEW]), use_cache=False)
     charge_over_swing = abs(rows[0]["q_d_rise"]) / tt.vdd * 1e15
     # a 20 kOhm source charges the pin; with a near-linear load t50 = R C ln 2
     text = "\n".join([
         "* D pin charged through a resistor",
-        f".include {arcs.kit.model_path('tt')}", f".include {dff_netlist.resolve()}",
+        f".include {common.kit.model_path('tt')}", f".include {dff_netlist.resolve()}",
         ".param dvth=0", ".temp 25", "Vdd VDD 0 PWL(0 0 20p 0.7)", "Vss VSS 0 0", "Vclk CLK 0 0",
         "Vstep S 0 PWL(0 0 300p 0 301p 0.7)", "Rs S D 20k",
         "X1 VSS VDD CLK D QN DFFHQNx1_ASAP7_75t_R", "Cload QN 0 0.72f",
@@ -89,13 +117,13 @@ def test_capacitance_against_rc_charging(dff, tt, header, dff_netlist):
 
 
 def test_leakage_against_a_long_transient(dff, tt, header, dff_netlist):
-    walk, nodes = arcs.leakage_walk(dff, tt, header, dff_netlist)
+    walk, nodes = leakage.walk(dff, tt, header, dff_netlist)
     spice.run(walk)
     states, _, _ = characterise.leakage_states(dff, tt, dff_netlist, walk, nodes)
     snapshot = walk.results[0]
     key = (int(snapshot["clock"]), int(snapshot["data"]), int(snapshot["stored"]))
     # the same state held from the walk's nets for 20 ns, which settles toward the DC current
-    deck = arcs.leakage_state(dff, tt, dff_netlist, snapshot, nodes)
+    deck = leakage.state(dff, tt, dff_netlist, snapshot, nodes)
     deck.text = deck.text.replace(".nodeset", ".ic").replace(
         "\nop\nlet ileak = -i(Vdd)\nlet vq = v(QN)\n",
         "\ntran 1p 20n\nmeas tran ia find i(Vdd) at=20n\nmeas tran vl find v(QN) at=20n\nlet ileak = -ia\nlet vq = vl\n")
@@ -107,12 +135,12 @@ def test_leakage_against_a_long_transient(dff, tt, header, dff_netlist):
 
 
 def test_leakage_start_methods_agree(dff, tt, header, dff_netlist):
-    walk, nodes = arcs.leakage_walk(dff, tt, header, dff_netlist)
+    walk, nodes = leakage.walk(dff, tt, header, dff_netlist)
     spice.run(walk)
     by_state = {(int(s["clock"]), int(s["data"]), int(s["stored"])): s for s in walk.results}
 
     def current(state, method):
-        deck = arcs.leakage_state(dff, tt, dff_netlist, by_state[state], nodes, method)
+        deck = leakage.state(dff, tt, dff_netlist, by_state[state], nodes, method)
         return spice.run(deck, use_cache=False)[0]["current"] * tt.vdd * 1e12
 
     # the relaxed start against the default where both converge, and against gmin stepping where

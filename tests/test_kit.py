@@ -47,11 +47,11 @@ def test_wrong_kit_name_stops():
 
 
 def test_corners_with_wrong_kit_stop(tmp_path):
-    from qualtick import arcs
+    from qualtick.decks import common
     path = tmp_path / "limits.toml"
     path.write_text('kind = "models"\nkit = "nokit"\n[[corner]]\nname = "x"\nprocess = "tt"\nvdd = 0.7\ntemp = 25\n')
     with pytest.raises(kit.KitError, match="nokit"):
-        arcs.load_corners(path)
+        common.load_corners(path)
 
 
 @pytest.mark.parametrize("damage, message", [

@@ -3,7 +3,8 @@ import copy
 
 import pytest
 
-from qualtick import arcs, liberty
+from qualtick import liberty
+from qualtick.decks import common
 
 
 def rows_with_setup(value):
@@ -35,25 +36,25 @@ def setup_values(text):
 
 
 def test_setup_in_ps_under_a_ps_header(header):
-    text = liberty.cell_group(arcs.load_cell("DFFHQNx1"), rows_with_setup(12.5), header, 0.2916)
+    text = liberty.cell_group(common.load_cell("DFFHQNx1"), rows_with_setup(12.5), header, 0.2916)
     assert setup_values(text) == [12.5, 12.5]
 
 
 def test_setup_scaled_under_an_ns_header(header):
     ns_header = copy.copy(header)
     ns_header.time_unit_ps = 1000.0
-    text = liberty.cell_group(arcs.load_cell("DFFHQNx1"), rows_with_setup(12.5), ns_header, 0.2916)
+    text = liberty.cell_group(common.load_cell("DFFHQNx1"), rows_with_setup(12.5), ns_header, 0.2916)
     assert setup_values(text) == [0.0125, 0.0125]
 
 
 def test_missing_table_fails(header):
     rows = [r for r in rows_with_setup(12.5) if r[3] != "hold_rising"]
     with pytest.raises(Exception, match="hold_rising"):
-        liberty.cell_group(arcs.load_cell("DFFHQNx1"), rows, header, 0.2916)
+        liberty.cell_group(common.load_cell("DFFHQNx1"), rows, header, 0.2916)
 
 
 def test_header_takes_the_corner(header):
-    corner = arcs.load_corners()["ss_0p63v_100c"]
+    corner = common.corner("ss_0p63v_100c")
     text = liberty.header_for(header, corner, "qualtick_ss")
     assert "nom_voltage : 0.63;" in text and "nom_temperature : 100;" in text
     assert "voltage_map (VDD, 0.63);" in text and "temperature : 100;" in text
@@ -66,6 +67,6 @@ def test_pin_capacitance_takes_the_greater_edge(header, rise, fall):
     for pin in ("CLK", "D"):
         rows.append(("capacitance", pin, "", "", "rise_capacitance", "", 40.0, 0.0, rise))
         rows.append(("capacitance", pin, "", "", "fall_capacitance", "", 40.0, 0.0, fall))
-    text = liberty.cell_group(arcs.load_cell("DFFHQNx1"), rows, header, 0.2916)
+    text = liberty.cell_group(common.load_cell("DFFHQNx1"), rows, header, 0.2916)
     assert "      capacitance : 0.6;" in text
     assert f"      rise_capacitance : {rise:g};" in text and f"      fall_capacitance : {fall:g};" in text

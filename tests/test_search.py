@@ -1,21 +1,24 @@
 # Constraint search on the ideal flop, whose setup follows from its formula
 import pytest
 
-from qualtick import arcs, search, spice
+from qualtick import search, spice
+from qualtick.decks import constraint, start
 
 NETLIST = "tests/cases/ideal_flop.sp"
 S0, A, D0 = 10.0, 2.0, 50.0
+# the ideal flop has no nets of its own, so its settled state pins nothing
+EMPTY = start.State((), 0, (), "no nets to settle")
 
 
 def hand_setup(tt, pushout=0.10):
     """Skew at which d0*(1 + a/(s - s0)) reaches (1 + p) times the far-skew delay."""
-    far = arcs.constraint_timeline(tt, 40, 40)[0]
+    far = constraint.far_skew(tt, 40, 40)
     reference = D0 * (1 + A / (far - S0))
     return S0 + A / ((1 + pushout) * reference / D0 - 1)
 
 
 def run(ideal, tt, header, netlist=NETLIST, **options):
-    deck = arcs.constraint(ideal, tt, header, netlist, ideal["constraint"][0], "rise_constraint", 40, [40],
+    deck = constraint.deck(ideal, tt, header, netlist, EMPTY, ideal["constraint"][0], "rise_constraint", 40, [40],
                            **options)
     return spice.run(deck, use_cache=False)[0]
 
@@ -76,7 +79,7 @@ def test_runt_pulse_fails_the_capture_rule(ideal, tt, header, tmp_path):
 @pytest.mark.parametrize("a, agrees", [(3.9, True), (4.2, False)])
 def test_reference_just_inside_and_past_one_percent(ideal, tt, header, tmp_path, a, agrees):
     # a larger a spreads the delays at the far skew and at twice it: 0.98 % at 3.9 ps, 1.05 % at 4.2 ps
-    far = arcs.constraint_timeline(tt, 40, 40)[0]
+    far = constraint.far_skew(tt, 40, 40)
     spread = 1 - (1 + a / (2 * far - S0)) / (1 + a / (far - S0))
     print(f"a = {a} ps: reference spread {spread * 100:.3f} %")
     netlist = tmp_path / "spread_flop.sp"

@@ -4,11 +4,12 @@
 .include $netlist
 .temp $temp
 $options
-Vdd VDD 0 PWL(0 0 20p {vdd})
+Vdd VDD 0 {vdd}
 Vss VSS 0 0
 $sources
 X1 $ports $kit_name
 Cload $output 0 {cload}
+$start
 .control
 $loop
 .endc

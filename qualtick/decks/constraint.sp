@@ -1,14 +1,15 @@
 * $cell $pin $timing_type search, $corner
-.param vdd=$vdd dvth=$dvth sd=5p sc=5p skew=0 cload=$cload tq=100p c0=100p
+.param vdd=$vdd dvth=$dvth sd=5p sc=5p skew=0 cload=$cload t0=100p high=100p
 .include $models
 .include $netlist
 .temp $temp
 $options
-Vdd VDD 0 PWL(0 0 20p {vdd})
+Vdd VDD 0 {vdd}
 Vss VSS 0 0
 $sources
 X1 $ports $kit_name
 Cload $output 0 {cload}
+$start
 .control
 $loop
 .endc

@@ -1,0 +1,175 @@
+# Deck rendering shared by every deck kind
+import string
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import kit, search, spice
+
+DECKS = Path(__file__).parent
+CELLS = Path(__file__).parent.parent / "cells"
+LIMITS = "signoff/qualtick.limits.toml"
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    dvth: float
+
+    @property
+    def speed(self):
+        """Rough slow-down against tt at 0.7 V, used only to size idle time in decks."""
+        factor = (0.7 - 0.25) / max(self.vdd - 0.25 - self.dvth, 0.05)
+        return max(1.0, factor ** 1.5) * (1.0 if self.temp > -10 else 1.3)
+
+
+def load_corners(path=LIMITS):
+    data = tomllib.loads(Path(path).read_text())
+    kit.check_kit(data.get("kit", ""))
+    corners = {}
+    for entry in data["corner"]:
+        corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                        float(entry["temp"]), float(entry.get("params", {}).get("dvth", 0.0)))
+    return corners
+
+
+def corner(name, path=LIMITS):
+    corners = load_corners(path)
+    if name not in corners:
+        raise kit.KitError(f"unknown corner '{name}'; the specification has {', '.join(corners)}")
+    return corners[name]
+
+
+def load_cell(name, folder=CELLS):
+    path = Path(folder) / f"{name}.toml"
+    if not path.is_file():
+        raise kit.KitError(f"no cell description {path}")
+    cell = tomllib.loads(path.read_text())
+    cell["name"] = name
+    return cell
+
+
+def clock_pin(cell):
+    return next(p["name"] for p in cell["pin"] if p.get("clock"))
+
+
+def data_pin(cell):
+    return next(p["name"] for p in cell["pin"] if p["direction"] == "input" and not p.get("clock"))
+
+
+def output_pin(cell):
+    return next(p for p in cell["pin"] if p["direction"] == "output")
+
+
+def output_level(cell, stored):
+    """Level of the output pin while the cell stores the value stored."""
+    one = output_pin(cell)["stored_one"]
+    return one if stored else 1 - one
+
+
+def ps(value):
+    return f"{value:.6g}p"
+
+
+class Wave:
+    """Piecewise-linear pin drive that follows the kit's normalised driver waveform."""
+
+    def __init__(self, header, vdd):
+        self.times = header.waveform_time
+        self.shares = header.waveform_voltage
+        self.vdd = vdd
+        self.half = self.time_at(0.5)
+
+    def time_at(self, share):
+        for (t0, v0), (t1, v1) in zip(zip(self.times, self.shares), zip(self.times[1:], self.shares[1:])):
+            if v0 <= share <= v1:
+                return t0 + (share - v0) / (v1 - v0) * (t1 - t0)
+        raise ValueError(f"share {share} outside the driver waveform")
+
+    def source(self, name, node, initial, edges):
+        """edges: (50 % time, new level 0 or 1, slew) as deck expressions, in time order."""
+        points = [("0", f"{initial * self.vdd:.6g}")]
+        level = initial
+        for t50, new, slew in edges:
+            if new == level:
+                raise ValueError(f"{name}: edge at {t50} does not change the level")
+            for t, share in zip(self.times, self.shares):
+                value = share if new else 1.0 - share
+                points.append((f"{{{t50}+({t - self.half:.6g})*{slew}}}", f"{value * self.vdd:.6g}"))
+            level = new
+        body = "\n+ ".join(f"{t} {v}" for t, v in points)
+        return f"{name} {node} 0 PWL(\n+ {body})"
+
+    def start(self, slew):
+        return self.half * slew
+
+    def end(self, slew):
+        return (self.times[-1] - self.half) * slew
+
+
+def render(template, **values):
+    text = (DECKS / template).read_text()
+    return string.Template(text).substitute(values)
+
+
+def template_values(cell, corner, netlist, default_tolerance=False):
+    return dict(
+        cell=cell["name"],
+        corner=corner.name,
+        vdd=f"{corner.vdd:g}",
+        dvth=f"{corner.dvth:g}",
+        temp=f"{corner.temp:g}",
+        models=str(kit.model_path(corner.process)),
+        netlist=str(Path(netlist).resolve()),
+        ports=" ".join(cell["ports"]),
+        kit_name=cell["kit_name"],
+        options="" if default_tolerance else ".options abstol=1e-11",
+    )
+
+
+def make_deck(name, text, corner, netlist):
+    return spice.Deck(name=name, text=text, netlist=Path(netlist), process=corner.process)
+
+
+def control(points):
+    """One ngspice session over every index point: alterparam, reset, tran, meas, echo."""
+    lines = []
+    for values, steps in points:
+        for key, value in values.items():
+            lines.append(f"alterparam {key} = {value}")
+        lines.append("reset")
+        lines.extend(steps)
+    return "\n".join(lines)
+
+
+def start_check(output, level, vdd):
+    """Lines that fail the deck when the output does not start at the level of the stored value."""
+    return [
+        "let start_v = -1",
+        f"meas tran start_v find v({output}) at=0.5p",
+        f"let wrong = abs(start_v - {level * vdd:g}) gt {search.RAIL_SHARE * vdd:g}",
+        "if $&wrong eq 1",
+        f'  echo "RESULT kind start output $&start_v code {search.WRONG_START} status fail"',
+        "end",
+    ]
+
+
+def cell_nodes(cell, netlist):
+    """Nets inside the cell's own subcircuit, which set its stored state."""
+    nodes, inside = set(), False
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = fields[1] == cell["kit_name"]
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields[0][0] in "Nn":
+            nodes.update(f for f in fields[1:5] if f not in cell["ports"])
+        elif inside and fields[0][0] in "RrCcBb":
+            nodes.update(f for f in fields[1:3] if f not in cell["ports"] and f != "0")
+    return sorted(nodes)

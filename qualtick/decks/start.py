@@ -1,0 +1,189 @@
+# Settled start of the timing, capacitance and energy decks
+import sys
+import threading
+from dataclasses import dataclass
+
+from .. import search, spice
+from . import common, leakage
+
+MAX_DOUBLINGS = 4
+SETTLED_SHARE = 0.001
+SETTLED_PS = 0.25
+BASE_LENGTH_PS = 20000.0
+
+# DC start methods in the order tried; reltol 1e-2 is the last resort, as for leakage
+DC_METHODS = {
+    "newton": "",
+    "gmin": ".options noopiter",
+    "relaxed": ".options reltol=1e-2",
+}
+
+
+@dataclass(frozen=True)
+class State:
+    """Node voltages that every transient of a deck starts from, pinned as initial conditions."""
+    levels: tuple
+    stored: int
+    nodes: tuple
+    method: str
+
+    def initial_conditions(self):
+        return "\n".join(f".ic v(x1.{node})={volts:.6g}" for node, volts in self.nodes)
+
+
+class StartError(spice.DeckError):
+    pass
+
+
+def _values(cell, corner, netlist, sources, initial, method, steps):
+    values = common.template_values(cell, corner, netlist)
+    return common.render("start.sp", **values, method=method, sources="\n".join(sources),
+                         initial=initial, loop="\n".join(steps))
+
+
+def _sources(corner, levels):
+    return [f"V{pin.lower()} {pin} 0 {level * corner.vdd:g}" for pin, level in levels]
+
+
+def _read_nodes(row, nodes):
+    return tuple((node, row[f"n{number}"]) for number, node in enumerate(nodes))
+
+
+def _check_output(cell, corner, row, stored, what):
+    level = common.output_level(cell, stored)
+    output = common.output_pin(cell)["name"]
+    if abs(row["output"] - level * corner.vdd) > search.RAIL_SHARE * corner.vdd:
+        raise StartError(f"{what} holds the other stored value ({output} at {row['output']:.3g} V, "
+                         f"wanted {level * corner.vdd:g} V)")
+
+
+def settle_deck(cell, corner, netlist, levels, stored, initial, length_ps):
+    """Transient with the inputs held, started from initial node voltages, read at its end."""
+    nodes = common.cell_nodes(cell, netlist)
+    output = common.output_pin(cell)["name"]
+    at = common.ps(0.999 * length_ps)
+    steps = [f"tran {common.ps(length_ps / 400)} {common.ps(length_ps)}",
+             f"meas tran output find v({output}) at={at}"]
+    fields = ["output $&output"]
+    for number, node in enumerate(nodes):
+        steps.append(f"meas tran n{number} find v(x1.{node}) at={at}")
+        fields.append(f"n{number} $&n{number}")
+    steps.append('echo "RESULT kind settle ' + " ".join(fields) + '"')
+    text = _values(cell, corner, netlist, _sources(corner, levels), initial, "", steps)
+    state = "".join(str(level) for _, level in levels) + str(stored)
+    name = f"{cell['name']} settle {state} {length_ps:g}ps {corner.name}"
+    return common.make_deck(name, text, corner, netlist), nodes
+
+
+def dc_deck(cell, corner, netlist, levels, stored, guess, method):
+    """DC operating point with every net of the cell set near a settled guess."""
+    nodes = common.cell_nodes(cell, netlist)
+    output = common.output_pin(cell)["name"]
+    nodeset = "\n".join(f".nodeset v(x1.{node})={volts:.6g}" for node, volts in guess)
+    steps = ["op", f"let output = v({output})"]
+    fields = ["output $&output"]
+    for number, node in enumerate(nodes):
+        steps.append(f"let n{number} = v(x1.{node})")
+        fields.append(f"n{number} $&n{number}")
+    steps.append('echo "RESULT kind dc ' + " ".join(fields) + '"')
+    text = _values(cell, corner, netlist, _sources(corner, levels), nodeset, DC_METHODS[method], steps)
+    state = "".join(str(level) for _, level in levels) + str(stored)
+    name = f"{cell['name']} dc start {state} {method} {corner.name}"
+    return common.make_deck(name, text, corner, netlist), nodes
+
+
+def walk_snapshot(walk, cell, levels, stored):
+    """The walk's nets in the state with these clock and data levels and this stored value."""
+    clock, data = common.clock_pin(cell), common.data_pin(cell)
+    wanted = dict(levels)
+    for row in walk.results:
+        if (row["clock"], row["data"], row["stored"]) == (wanted[clock], wanted[data], stored):
+            return row
+    raise StartError(f"the leakage walk of {cell['name']} never visits {clock}={wanted[clock]} "
+                     f"{data}={wanted[data]} with {stored} stored")
+
+
+class Starts:
+    """Settled states of one cell at one corner, each computed once and shared by its decks."""
+
+    def __init__(self, cell, corner, header, netlist, use_cache=True, method="auto"):
+        if method not in ("auto", "dc", "transient"):
+            raise ValueError(f"unknown start method {method}")
+        self.cell, self.corner, self.header, self.netlist = cell, corner, header, netlist
+        self.use_cache, self.method = use_cache, method
+        self.base_ps = BASE_LENGTH_PS * corner.speed
+        self._walk = None
+        self._dc = {}
+        self.reasons = {}
+        self._lock = threading.Lock()
+        self._state_locks = {}
+
+    def walk(self):
+        with self._lock:
+            if self._walk is None:
+                deck, nodes = leakage.walk(self.cell, self.corner, self.header, self.netlist)
+                spice.run(deck, self.use_cache)
+                self._walk = (deck, nodes)
+        return self._walk
+
+    def settled(self, levels, stored, length_ps):
+        """Nets at the end of a settling transient of the given length."""
+        walk, walk_nodes = self.walk()
+        snapshot = walk_snapshot(walk, self.cell, levels, stored)
+        initial = "\n".join(f".ic v(x1.{node})={snapshot[f'n{k}']:.6g}" for k, node in enumerate(walk_nodes))
+        deck, nodes = settle_deck(self.cell, self.corner, self.netlist, levels, stored, initial, length_ps)
+        row = spice.run(deck, self.use_cache, expected=1)[0]
+        _check_output(self.cell, self.corner, row, stored, f"settling transient of {length_ps:g} ps")
+        return State(levels, stored, _read_nodes(row, nodes), f"transient {length_ps:g} ps")
+
+    def dc(self, levels, stored):
+        """DC operating point near the settled nets, or None where no method holds the stored value."""
+        key = (levels, stored)
+        with self._lock:
+            lock = self._state_locks.setdefault(key, threading.Lock())
+        with lock:
+            if key not in self._dc:
+                guess = self.settled(levels, stored, self.base_ps)
+                self._dc[key] = None
+                reasons = []
+                for method in DC_METHODS:
+                    deck, nodes = dc_deck(self.cell, self.corner, self.netlist, levels, stored, guess.nodes, method)
+                    try:
+                        row = spice.run(deck, self.use_cache, expected=1)[0]
+                        _check_output(self.cell, self.corner, row, stored, f"DC point ({method})")
+                    except spice.DeckError as error:
+                        reasons.append(f"{method}: {str(error).splitlines()[0][:160]}")
+                        continue
+                    self._dc[key] = State(levels, stored, _read_nodes(row, nodes), f"dc {method}")
+                    break
+                self.reasons[key] = reasons
+            return self._dc[key]
+
+    def state(self, levels, stored, probe=None, name="deck"):
+        """The settled state of one deck: a DC point, else a settling transient lengthened until the
+        deck's first result holds within 0.1 % or 0.25 ps between two lengths."""
+        levels = tuple(levels)
+        if self.method != "transient":
+            found = self.dc(levels, stored)
+            if found is not None:
+                return found
+            if self.method == "dc":
+                raise StartError(f"{name}: no DC point holds the stored value ({'; '.join(self.reasons[levels, stored])})")
+        if probe is None:
+            raise StartError(f"{name}: no DC point, and no first result to settle a transient by")
+        history = []
+        length = self.base_ps
+        for doubling in range(MAX_DOUBLINGS + 1):
+            state = self.settled(levels, stored, length)
+            value, unit = probe(state)
+            history.append((length, value))
+            if len(history) > 1:
+                last = history[-2][1]
+                allowed = max(SETTLED_SHARE * abs(value), SETTLED_PS if unit == "ps" else 0.0)
+                if abs(value - last) < allowed:
+                    print(f"  {name}: settled after {length:g} ps ({last:.6g} then {value:.6g} {unit})",
+                          file=sys.stderr, flush=True)
+                    return state
+            length *= 2
+        moves = ", ".join(f"{value:.6g} {unit} at {length:g} ps" for length, value in history)
+        raise StartError(f"{name}: start did not settle after {MAX_DOUBLINGS} doublings ({moves})")
