@@ -94,3 +94,44 @@ Second review
      - The unseen points that gate the production model are also the only set that chooses it.
      - Not built: the study will choose sampler, regressor and budget by cross-validation on the pool, and use the unseen points only to gate the frozen choice.
      - Pending as ``plan:study``.
+
+Review of the settled start and the predict-and-confirm search
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 13
+     - At ``tt_0p50v_m40c_dvth50_direct`` no DC point exists, and a settling transient with CLK held low lets the power-up choose the stored value, so one setup table starts with its new value already stored and fails.
+     - high
+     - Every deck starts from a settled state of its own input levels and stored value (``qualtick/decks/start.py``). The settling transient starts from the nets of the leakage walk in the wanted state, a DC point is solved from its end where one exists, and the output level is checked against the wanted value in the start and again in every deck.
+     - ``tests/test_start.py::test_start_in_the_other_stored_value_fails`` and ``test_deck_started_in_the_other_stored_value_fails``. Both setup tables and both hold tables of DFFHQNx1 searched at the cold corner in the run named in ``reports/engine.md``.
+
+Cases measured for the settled start
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Case
+     - Change
+     - Test or run, status
+   * - DFFHQNx1 D rise setup at 80 ps on D and 40 ps on CLK came out 14.25 ps from a ``uic`` power-up and 15.06 ps from a DC point (kit 15.1 ps), because a stack node of the D stage was still moving before the measured edge.
+     - Every timing and capacitance deck starts from a settled state pinned as ``.ic`` on every net of the cell, and the deck's idle time no longer sets the state.
+     - ``tests/test_decks.py::test_setup_does_not_depend_on_idle_time`` (edge at twice the time after the start, within 0.25 ps) and ``test_setup_confirmed_by_plain_transients`` (a plain transient from its own DC point passes at the value and fails 1 ps short). The value is now 15.0 ps.
+   * - The capacitance deck at ``tt_0p50v_m40c_dvth50_direct`` did not finish at ngspice's default tolerance.
+     - The capacitance deck runs at the timing decks' ``abstol=1e-11``.
+     - ``tests/test_decks.py::test_capacitance_at_default_tolerances`` (within 0.5 %), and the cold-corner run in ``reports/engine.md``.
+   * - At 0.50 V and -40 C no DC start (plain, gmin, ``reltol=1e-2``) solved any leakage state of DFFHQNx1 from the walk's nets.
+     - The start solves the DC point from the end of a settling transient, and falls back to that transient, doubled in length until the deck's first result holds within 0.1 % or 0.25 ps, where no DC point holds the value. Leakage at the cold corners waits for its own step.
+     - ``tests/test_start.py`` (a settling transient accepted and within 0.25 ps of the DC start, a netlist that keeps moving fails after 4 doublings, the limit just inside and past in both orders). Cold leakage pending as ``plan:cold/leakage``.
+   * - ``characterise --corner tt_9v`` ended in a ``KeyError`` traceback, and a label of ``nan`` was written into the library.
+     - An unknown corner stops with the names of the known ones, and a label that is not a finite number is refused when written and when read.
+     - ``tests/test_dataset.py::test_unknown_corner_names_the_known_ones``, ``test_value_that_is_not_finite_fails_to_load``, ``test_value_that_is_not_finite_is_not_written`` and ``test_library_from_labels_that_are_not_finite_is_not_written`` (``nan`` and ``inf``).
