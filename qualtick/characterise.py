@@ -2,6 +2,7 @@
 import os
 import sys
 import time
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from functools import partial
@@ -182,7 +183,7 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
         "searches": len(trials),
         "trials": sum(trials),
         "wall_s": round(time.time() - started, 1),
-        "start_methods": sorted(set(start_methods.values())),
+        "start_methods": dict(Counter(start_methods.values())),
         "leakage_methods": methods if with_leakage else "not measured",
         "missing_leakage": [
             "{}{}{}".format(int(s["clock"]), int(s["data"]), int(s["stored"])) for s, _ in missing],
