@@ -16,6 +16,8 @@ def main(argv=None):
     run.add_argument("--pushout", type=float, default=0.10, help="clock-to-output pushout that ends a constraint")
     run.add_argument("--without-leakage", action="store_true", help="leave the leakage states out")
     run.add_argument("--out", help="label file (default data/direct/CORNER/CELL.csv)")
+    run.add_argument("--keep-going", action="store_true",
+                     help="write the labels of the decks that finished, name the others and exit 1")
     lib = commands.add_parser("liberty", help="write a corner's library from stored labels")
     lib.add_argument("--corner", required=True)
     lib.add_argument("--cells", nargs="+", required=True)
@@ -27,15 +29,21 @@ def main(argv=None):
     try:
         if args.command == "characterise":
             rows, info = characterise.characterise(args.cell, args.corner, use_cache=not args.no_cache,
-                                                   pushout=args.pushout, with_leakage=not args.without_leakage)
+                                                   pushout=args.pushout, with_leakage=not args.without_leakage,
+                                                   keep_going=args.keep_going)
             header = kit.read_header()
             indices = header.indices()
             run_text = (f"python -m qualtick characterise --cell {args.cell} --corner {args.corner} "
-                        f"--pushout {args.pushout:g}{' --without-leakage' if args.without_leakage else ''}, "
+                        f"--pushout {args.pushout:g}{' --without-leakage' if args.without_leakage else ''}"
+                        f"{' --keep-going' if args.keep_going else ''}, "
                         f"commit {dataset.commit()}, ngspice {spice.ngspice_version()}, {json.dumps(info)}")
             path = args.out or f"data/direct/{args.corner}/{args.cell}.csv"
             dataset.write(path, rows, args.cell, args.corner, indices, run_text)
             print(f"wrote {path}: {len(rows)} labels, {json.dumps(info)}")
+            if info["failed_decks"]:
+                print(f"qualtick: {len(info['failed_decks'])} decks failed and their labels are left out: "
+                      + ", ".join(info["failed_decks"]), file=sys.stderr)
+                return 1
         elif args.command == "liberty":
             from . import liberty
             path = liberty.write_corner(args.corner, args.cells)

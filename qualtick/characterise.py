@@ -59,28 +59,28 @@ def jobs(cell, corner, header, netlist, slews, loads, constraint_slews=None, def
     return found
 
 
-def build_decks(starts, found, workers=None):
+def build_decks(starts, found, workers=None, keep_going=False):
     """Settled state of every job, then its deck; a start that fails is reported, never defaulted."""
-    failures = []
+    failures = {}
 
     def one(job):
         try:
             state = starts.state(job.levels, job.stored, job.probe, job.name)
         except spice.DeckError as error:
-            failures.append(str(error))
+            failures[job.name] = str(error)
             return None
         return job.kind, job.build(state=state), state.method
 
     with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         built = list(pool.map(one, found))
-    if failures:
-        raise spice.DeckError("; ".join(failures))
+    if failures and not keep_going:
+        raise spice.DeckError("; ".join(failures.values()))
     decks = {"c2q": [], "search": [], "capacitance": []}
     methods = {}
-    for kind, deck, method in built:
+    for kind, deck, method in filter(None, built):
         decks[kind].append(deck)
         methods[deck.name] = method
-    return decks, methods
+    return decks, methods, failures
 
 
 def leakage_states(cell, corner, netlist, walk, nodes, use_cache=True):
@@ -134,12 +134,12 @@ def labels_from(cell, corner, decks, states):
         pin, timing_type, table = arc_name[1], arc_name[2], arc_name[3]
         for r in deck.results:
             rows.append(("constraint", pin, clock, timing_type, table, "", r["sd"], r["sc"], r["value"]))
-    for r in decks["capacitance"][0].results:
+    for r in (r for deck in decks["capacitance"] for r in deck.results):
         for pin in (p["name"] for p in cell["pin"] if p["direction"] == "input"):
             for edge in ("rise", "fall"):
                 name = f"{pin.lower()}_{edge}"
-                capacitance = abs(r[f"q_{name}"]) / corner.vdd * 1e15
-                rows.append(("capacitance", pin, "", "", f"{edge}_capacitance", "", r["slew"], 0.0, capacitance))
+                charge = abs(r[f"q_{name}"]) / corner.vdd * 1e15
+                rows.append(("capacitance", pin, "", "", f"{edge}_capacitance", "", r["slew"], 0.0, charge))
                 energy = energy_fj(r[f"e_{name}"], r[f"l_{name}"], r["window"], corner.vdd)
                 rows.append(("passive_power", pin, "", "", f"{edge}_power", "", r["slew"], 0.0, energy))
     clock_pin = next(p["name"] for p in cell["pin"] if p.get("clock"))
@@ -153,7 +153,7 @@ def labels_from(cell, corner, decks, states):
 
 
 def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_cache=True, slews=None, loads=None,
-                 pushout=0.10, with_leakage=True):
+                 pushout=0.10, with_leakage=True, keep_going=False):
     started = time.time()
     cell = common.load_cell(cell_name)
     corner = common.corner(corner_name)
@@ -165,10 +165,10 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
     walk, nodes = starts.walk()
     found = jobs(cell, corner, header, netlist, slews, loads, pushout=pushout, use_cache=use_cache)
     print(f"{cell_name} at {corner_name}: settling the start of {len(found)} decks", file=sys.stderr, flush=True)
-    decks, start_methods = build_decks(starts, found)
+    decks, start_methods, failures = build_decks(starts, found, keep_going=keep_going)
     everything = [d for group in decks.values() for d in group]
     print(f"{cell_name} at {corner_name}: {len(everything)} decks", file=sys.stderr, flush=True)
-    spice.run_all(everything, use_cache)
+    failures.update(spice.run_all(everything, use_cache, keep_going=keep_going))
     states, missing, methods = {}, [], {}
     if with_leakage:
         states, missing, methods = leakage_states(cell, corner, netlist, walk, nodes, use_cache)
@@ -178,14 +178,19 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
             file=sys.stderr, flush=True)
     rows = labels_from(cell, corner, decks, states)
     trials = [r["trials"] for d in decks["search"] for r in d.results]
+    transients = sum(trials) + 2 * len(trials)
     info = {
         "decks": len(everything),
         "searches": len(trials),
         "trials": sum(trials),
+        "transients": transients,
         "wall_s": round(time.time() - started, 1),
         "start_methods": dict(Counter(start_methods.values())),
         "leakage_methods": methods if with_leakage else "not measured",
         "missing_leakage": [
             "{}{}{}".format(int(s["clock"]), int(s["data"]), int(s["stored"])) for s, _ in missing],
+        "failed_decks": sorted(failures),
     }
+    for name, reason in sorted(failures.items()):
+        print(f"{cell_name} at {corner_name}: {name} left out: {reason}", file=sys.stderr, flush=True)
     return rows, info

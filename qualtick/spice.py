@@ -147,23 +147,27 @@ def _run(deck, key, use_cache, expected):
     return results
 
 
-def run_all(decks, use_cache=True, workers=None):
-    """Run decks on a pool as wide as the machine; every failure is reported, none is defaulted."""
+def run_all(decks, use_cache=True, workers=None, keep_going=False):
+    """Run decks on a pool as wide as the machine; every failure is reported, none is defaulted.
+
+    With keep_going the failures are returned by deck name, and those decks keep no results.
+    """
     workers = workers or len(os.sched_getaffinity(0))
-    failures = []
+    failures = {}
     done = 0
 
     def one(deck):
         try:
             run(deck, use_cache)
         except DeckError as error:
-            failures.append(str(error))
+            deck.results = []
+            failures[deck.name] = str(error)
         return deck
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         for _ in pool.map(one, decks):
             done += 1
             print(f"  {done}/{len(decks)} decks finished", file=sys.stderr, flush=True)
-    if failures:
-        raise DeckError("; ".join(failures))
-    return decks
+    if failures and not keep_going:
+        raise DeckError("; ".join(failures.values()))
+    return failures

@@ -39,10 +39,11 @@ def test_netlist_that_keeps_moving_fails(dff, tt, header, dff_netlist, tmp_path)
     end = text.index(".ends", text.index(".subckt DFFHQNx1_ASAP7_75t_R "))
     drifting = tmp_path / "DFFHQNx1_drifting.sp"
     drifting.write_text(text[:end] + open(DRIFT).read() + text[end:])
-    _, levels, stored, probe = setup_probe(dff, tt, header, drifting)
+    levels, stored = clock_to_output.start_levels(dff)
+    probe = clock_to_output.probe(dff, tt, header, drifting, 40.0, 0.72)
     starts = start.Starts(dff, tt, header, drifting, method="transient")
     with pytest.raises(start.StartError, match="did not settle after 4 doublings") as failure:
-        starts.state(levels, stored, probe, "drifting setup")
+        starts.state(levels, stored, probe, "drifting clock to output")
     print(failure.value)
 
 
@@ -105,3 +106,9 @@ def test_settling_limit_just_inside_and_past(tt, values, unit, settles_at):
 def test_unknown_start_method_fails(dff, tt, header, dff_netlist):
     with pytest.raises(ValueError, match="unknown start method"):
         start.Starts(dff, tt, header, dff_netlist, method="uic")
+
+
+@pytest.mark.parametrize("value, text", [(20000.0, "20000p"), (1404000.0, "1404000p"), (175500.5, "175500p"),
+                                         (0.5, "0.5p"), (1e-5, "0p")])
+def test_times_are_written_without_an_exponent(value, text):
+    assert common.ps(value) == text

@@ -71,7 +71,11 @@ def output_level(cell, stored):
 
 
 def ps(value):
-    return f"{value:.6g}p"
+    # ngspice's meas drops a scale suffix that follows an exponent, so times are never written as 1e+06p
+    text = f"{value:.6g}"
+    if "e" in text:
+        text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return text + "p"
 
 
 class Wave:

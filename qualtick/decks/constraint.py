@@ -83,12 +83,13 @@ def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, 
 
 
 def probe(cell, corner, header, netlist, arc, table, d_slew, clock_slew, use_cache=True, **options):
-    """First result of a search deck: the reference delay at the first index point, in ps."""
+    """First result of a search deck: the constraint at its first index point, in ps.
+
+    The reference delay alone is not enough here: at 0.50 V and -40 C it held within 0.01 ps from
+    87 ns to 2.8 us of settling while the setup it decides moved by 1.2 ps.
+    """
     def first(state):
-        row = spice.run(deck(cell, corner, header, netlist, state, arc, table, d_slew, [clock_slew],
-                             reference_only=True, **options), use_cache, expected=1)[0]
-        if row["code"] != 0:
-            raise spice.DeckError(f"reference failed with code {row['code']:g}, "
-                                  f"{search.FAIL_CODES[int(row['code'])]}")
-        return row["ref"], "ps"
+        row = spice.run(deck(cell, corner, header, netlist, state, arc, table, d_slew, [clock_slew], **options),
+                        use_cache, expected=1)[0]
+        return row["value"], "ps"
     return first
