@@ -69,7 +69,7 @@ def build_decks(starts, found, workers=None, keep_going=False):
         except spice.DeckError as error:
             failures[job.name] = str(error)
             return None
-        return job.kind, job.build(state=state), state.method
+        return job.name, job.kind, job.build(state=state), state.method
 
     with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         built = list(pool.map(one, found))
@@ -77,9 +77,9 @@ def build_decks(starts, found, workers=None, keep_going=False):
         raise spice.DeckError("; ".join(failures.values()))
     decks = {"c2q": [], "search": [], "capacitance": []}
     methods = {}
-    for kind, deck, method in filter(None, built):
+    for name, kind, deck, method in filter(None, built):
         decks[kind].append(deck)
-        methods[deck.name] = method
+        methods[name] = method
     return decks, methods, failures
 
 

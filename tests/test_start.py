@@ -112,3 +112,22 @@ def test_unknown_start_method_fails(dff, tt, header, dff_netlist):
                                          (0.5, "0.5p"), (1e-5, "0p")])
 def test_times_are_written_without_an_exponent(value, text):
     assert common.ps(value) == text
+
+
+def test_settling_table_at_tt():
+    from qualtick import settling
+    rows = {(table, how, length): value for table, how, length, value in
+            settling.measure("DFFHQNx1", "tt_0p70v_25c", doublings=1)}
+    for table in ("rise_constraint", "fall_constraint"):
+        found = {how: value for (name, how, _), value in rows.items() if name == table}
+        print(table, {key: value for key, value in rows.items() if key[0] == table})
+        assert found["dc"] is not None and abs(found["late"] - found["dc"]) < 0.25
+        lengths = sorted(length for (name, how, length) in rows if name == table and how == "transient")
+        assert len(lengths) == 2 and lengths[1] == 2 * lengths[0]
+        assert abs(rows[table, "transient", lengths[1]] - found["dc"]) <= 0.5
+
+
+def test_settling_command_with_an_unknown_corner_fails(capsys):
+    from qualtick import settling
+    assert settling.main(["DFFHQNx1", "tt_9v"]) == 1
+    assert "unknown corner 'tt_9v'" in capsys.readouterr().err

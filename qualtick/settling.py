@@ -1,0 +1,66 @@
+# Setup against the length of the settling transient
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from . import kit, spice
+from .decks import common, constraint, start
+
+
+def measure(cell_name, corner_name, d_slew=80.0, clock_slew=40.0, doublings=start.MAX_DOUBLINGS, late_ps=2000.0):
+    """Setup of both tables from the DC start, with the measured edge moved later, and from settling
+    transients of the base length doubled up to the given count; None where a start has no solution."""
+    cell = common.load_cell(cell_name)
+    corner = common.corner(corner_name)
+    header = kit.read_header()
+    netlist = kit.write_netlist(cell_name)
+    arc = next(a for a in cell["constraint"] if a["timing_type"].startswith("setup"))
+    starts = start.Starts(cell, corner, header, netlist)
+
+    def search(table, state, idle=constraint.IDLE_PS):
+        deck = constraint.deck(cell, corner, header, netlist, state, arc, table, d_slew, [clock_slew], idle=idle)
+        return spice.run(deck, expected=1)[0]["value"]
+
+    def one(job):
+        table, how, length = job
+        levels, stored = constraint.start_levels(cell, arc, table)
+        if how == "transient":
+            return search(table, starts.settled(tuple(levels), stored, length))
+        state = starts.dc(tuple(levels), stored)
+        if state is None:
+            return None
+        return search(table, state, constraint.IDLE_PS + (late_ps if how == "late" else 0.0))
+
+    jobs = []
+    for table in ("rise_constraint", "fall_constraint"):
+        jobs += [(table, "dc", 0.0), (table, "late", 0.0)]
+        jobs += [(table, "transient", starts.base_ps * 2 ** k) for k in range(doublings + 1)]
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        values = list(pool.map(one, jobs))
+    return [(table, how, length, value) for (table, how, length), value in zip(jobs, values)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m qualtick.settling")
+    parser.add_argument("cell")
+    parser.add_argument("corner")
+    parser.add_argument("--d-slew", type=float, default=80.0)
+    parser.add_argument("--clock-slew", type=float, default=40.0)
+    parser.add_argument("--doublings", type=int, default=start.MAX_DOUBLINGS)
+    args = parser.parse_args(argv)
+    try:
+        rows = measure(args.cell, args.corner, args.d_slew, args.clock_slew, args.doublings)
+    except (kit.KitError, spice.DeckError) as error:
+        print(f"settling: {error}", file=sys.stderr)
+        return 1
+    print(f"| table | start | setup at {args.d_slew:g} ps on D, {args.clock_slew:g} ps on CLK |")
+    print("|---|---|---|")
+    names = {"dc": "DC point", "late": "DC point, measured edge 2 ns later"}
+    for table, how, length, value in rows:
+        start_name = names.get(how, f"settling transient of {length / 1000:g} ns")
+        print(f"| {table} | {start_name} | {'no DC point' if value is None else f'{value:.2f} ps'} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
