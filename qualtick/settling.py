@@ -8,8 +8,9 @@ from .decks import common, constraint, start
 
 
 def measure(cell_name, corner_name, d_slew=80.0, clock_slew=40.0, doublings=start.MAX_DOUBLINGS, late_ps=2000.0):
-    """Setup of both tables from the DC start, with the measured edge moved later, and from settling
-    transients of the base length doubled up to the given count; None where a start has no solution."""
+    """Setup and reference delay of both tables from the DC start, with the measured edge moved later,
+    and from settling transients of the base length doubled up to the given count; None where a start
+    has no solution."""
     cell = common.load_cell(cell_name)
     corner = common.corner(corner_name)
     header = kit.read_header()
@@ -19,7 +20,8 @@ def measure(cell_name, corner_name, d_slew=80.0, clock_slew=40.0, doublings=star
 
     def search(table, state, idle=constraint.IDLE_PS):
         deck = constraint.deck(cell, corner, header, netlist, state, arc, table, d_slew, [clock_slew], idle=idle)
-        return spice.run(deck, expected=1)[0]["value"]
+        row = spice.run(deck, expected=1)[0]
+        return row["value"], row["ref"]
 
     def one(job):
         table, how, length = job
@@ -53,12 +55,15 @@ def main(argv=None):
     except (kit.KitError, spice.DeckError) as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1
-    print(f"| table | start | setup at {args.d_slew:g} ps on D, {args.clock_slew:g} ps on CLK |")
-    print("|---|---|---|")
+    print(f"| table | start | setup at {args.d_slew:g} ps on D, {args.clock_slew:g} ps on CLK | reference delay |")
+    print("|---|---|---|---|")
     names = {"dc": "DC point", "late": "DC point, measured edge 2 ns later"}
     for table, how, length, value in rows:
         start_name = names.get(how, f"settling transient of {length / 1000:g} ns")
-        print(f"| {table} | {start_name} | {'no DC point' if value is None else f'{value:.2f} ps'} |")
+        if value is None:
+            print(f"| {table} | {start_name} | no DC point | |")
+        else:
+            print(f"| {table} | {start_name} | {value[0]:.2f} ps | {value[1]:.3f} ps |")
     return 0
 
 

@@ -116,7 +116,7 @@ def test_times_are_written_without_an_exponent(value, text):
 
 def test_settling_table_at_tt():
     from qualtick import settling
-    rows = {(table, how, length): value for table, how, length, value in
+    rows = {(table, how, length): value[0] for table, how, length, value in
             settling.measure("DFFHQNx1", "tt_0p70v_25c", doublings=1)}
     for table in ("rise_constraint", "fall_constraint"):
         found = {how: value for (name, how, _), value in rows.items() if name == table}
