@@ -111,7 +111,7 @@ Review of the settled start and the predict-and-confirm search
      - At ``tt_0p50v_m40c_dvth50_direct`` no DC point exists, and a settling transient with CLK held low lets the power-up choose the stored value, so one setup table starts with its new value already stored and fails.
      - high
      - Every deck starts from a settled state of its own input levels and stored value (``qualtick/decks/start.py``). The settling transient starts from the nets of the leakage walk in the wanted state, a DC point is solved from its end where one exists, and the output level is checked against the wanted value in the start and again in every deck.
-     - ``tests/test_start.py::test_start_in_the_other_stored_value_fails`` and ``test_deck_started_in_the_other_stored_value_fails``. Both setup tables and both hold tables of DFFHQNx1 searched at the cold corner in the run named in ``reports/engine.md``.
+     - ``tests/test_start.py::test_start_in_the_other_stored_value_fails`` and ``test_deck_started_in_the_other_stored_value_fails``. At the cold corner both setup tables and the D rise hold table of DFFHQNx1 were searched in full, from DC points with ``reltol=1e-2`` (characterisation at 87d688a in ``reports/engine.md``). The D fall hold state has no DC point there, and its rows at 160 and 320 ps on D do not settle within 4 doublings, so they are pending as ``plan:cold/DFFHQNx1/hold_fall``.
 
 Cases measured for the settled start
 ------------------------------------
@@ -131,7 +131,7 @@ Cases measured for the settled start
      - ``tests/test_decks.py::test_capacitance_at_default_tolerances`` (within 0.5 %), and the cold-corner run in ``reports/engine.md``.
    * - At 0.50 V and -40 C no DC start (plain, gmin, ``reltol=1e-2``) solved any leakage state of DFFHQNx1 from the walk's nets.
      - The start solves the DC point from the end of a settling transient, and falls back to that transient, doubled in length until the deck's first result holds within 0.1 % or 0.25 ps, where no DC point holds the value. Leakage at the cold corners waits for its own step.
-     - ``tests/test_start.py`` (a settling transient accepted and within 0.25 ps of the DC start, a netlist that keeps moving fails after 4 doublings, the limit just inside and past in both orders). Cold leakage pending as ``plan:cold/leakage``.
+     - ``tests/test_start.py`` (a settling transient accepted and within 0.25 ps of the DC start, a netlist that keeps moving fails after 4 doublings, the limit just inside and past in both orders). ``python -m qualtick.settling`` at the cold corner showed a reference delay that holds while the setup still moves, so constraint decks settle on their first constraint value (``reports/engine.md``). Cold leakage pending as ``plan:cold/leakage``.
    * - ``characterise --corner tt_9v`` ended in a ``KeyError`` traceback, and a label of ``nan`` was written into the library.
      - An unknown corner stops with the names of the known ones, and a label that is not a finite number is refused when written and when read.
      - ``tests/test_dataset.py::test_unknown_corner_names_the_known_ones``, ``test_value_that_is_not_finite_fails_to_load``, ``test_value_that_is_not_finite_is_not_written`` and ``test_library_from_labels_that_are_not_finite_is_not_written`` (``nan`` and ``inf``).

@@ -14,7 +14,7 @@ To characterise DFFHQNx1 at `tt_0p70v_25c` and write `build/lib/tt_0p70v_25c.lib
 make tt
 ```
 
-This installs the Python packages of `pyproject.toml`, runs every deck of the cell (28 core-minutes, just under 5 minutes on 8 cores), stores the labels in `data/direct/tt_0p70v_25c/DFFHQNx1.csv` and writes the library from them. Finished decks are cached in `build/cache/`, so a second run only writes the library.
+This installs the Python packages of `pyproject.toml`, runs every deck of the cell (22.5 core-minutes, just over 4 minutes on 8 cores, in the run named in `reports/engine.md`), stores the labels in `data/direct/tt_0p70v_25c/DFFHQNx1.csv` and writes the library from them. Finished decks are cached in `build/cache/`, so a second run only writes the library.
 
 To run the tests, run:
 
@@ -45,12 +45,13 @@ The kit has no ASYNC_DFFHx1. Its nearest cell, the asynchronous set and reset fl
 
 | Command | What it does |
 |---|---|
-| `python -m qualtick characterise --cell C --corner K [--pushout 0.10] [--without-leakage] [--out F]` | runs every deck of cell C at corner K and writes `data/direct/K/C.csv` (or F); the pushout is the share by which the clock-to-output delay may grow before a constraint trial fails |
+| `python -m qualtick characterise --cell C --corner K [--pushout 0.10] [--without-leakage] [--keep-going] [--out F]` | runs every deck of cell C at corner K and writes `data/direct/K/C.csv` (or F); the pushout is the share by which the clock-to-output delay may grow before a constraint trial fails; with `--keep-going` the labels of the decks that finished are written, the others are named, and the command exits 1 |
 | `python -m qualtick liberty --corner K --cells C ...` | writes `build/lib/K.lib` from the stored labels |
 | `python -m qualtick netlist --cells C ...` | writes the ngspice-ready netlists to `build/netlists/` |
 | `python -m qualtick replay` | measures the fixed sample of `tests/cases/replay_sample.toml` again, without the cache |
 | `python -m qualtick.pending` | prints `signoff/pending` and fails if an accuracy gate stands on it |
 | `python -m qualtick.cost C K` | times one deck of each kind for cell C at corner K |
+| `python -m qualtick.settling C K [--d-slew 80] [--clock-slew 40] [--doublings 4]` | searches both setup tables of cell C at corner K from the DC start and from settling transients of growing length |
 | `python -m qualtick.kitcompare K C ...` | median error of the stored setup and hold tables against the kit's TT tables (bound 25 %) |
 
 Long commands print a count of finished decks. Each ngspice process runs in its own folder under `build/runs/` with one thread, and as many processes run at once as the machine has cores.
@@ -59,6 +60,6 @@ Long commands print a count of finished decks. Each ngspice process runs in its 
 
 Delays are taken at 50 % of the supply and transitions between 10 % and 90 %, as the kit's header gives. Input edges follow the kit's normalised driver waveform scaled to the slew. Setup and hold are found by bisection of the skew inside the deck: a trial passes when the new (setup) or old (hold) value is captured, the clock-to-output delay is at most 1.1 times the delay at a far skew, and the output holds within 10 % of its rail until the clock falls. The search stops at a 0.25 ps bracket and reports its passing end.
 
-Every timing and capacitance deck starts from a settled state with the inputs at their first levels and the cell holding the wanted value, never from a power-up. The state is found once per cell, corner and input state. A settling transient with the inputs held, started from the nets of the leakage walk, gives a guess, and a DC operating point is solved from it (plain Newton, then gmin stepping, then `reltol=1e-2`). Where none of these holds the stored value, the state is the end of the settling transient itself, which is doubled in length, at most 4 times, until the deck's first result moves by less than 0.1 % or 0.25 ps. Every net of the cell is then given as `.ic` to each transient, and each deck checks that the output starts at the level of the stored value. A start that does not settle, or that holds the other value, is a deck error.
+Every timing and capacitance deck starts from a settled state with the inputs at their first levels and the cell holding the wanted value, never from a power-up. The state is found once per cell, corner and input state. A settling transient with the inputs held, started from the nets of the leakage walk, gives a guess, and a DC operating point is solved from it (plain Newton, then gmin stepping, then `reltol=1e-2`). Where none of these holds the stored value, the state is the end of the settling transient itself, which is doubled in length, at most 4 times, until the deck's first result (for a constraint deck, its first constraint value) moves by less than 0.1 % or 0.25 ps. Every net of the cell is then given as `.ic` to each transient, and each deck checks that the output starts at the level of the stored value. A start that does not settle, or that holds the other value, is a deck error.
 
 Internal energy is the energy drawn from VDD over the event, less the leakage over the same window and, for a rising output, less the load's CV². Pin capacitance is the charge drawn by the pin over its swing. Leakage is the VDD current of a DC operating point started from the nets of a transient that set each state, and a solution counts only if the output holds the stored value. Where the plain Newton start fails, gmin stepping is tried, and then a start with `reltol=1e-2`.

@@ -15,21 +15,22 @@ Each timing and capacitance deck starts from the settled state of its input leve
 
 The start methods at tt come from `python -m qualtick characterise --cell DFFHQNx1 --corner tt_0p70v_25c --no-cache` at commit 97cd01f, and those at the cold corner from the same command with `--corner tt_0p50v_m40c_dvth50_direct --without-leakage --no-cache --keep-going` at commit 87d688a. At the cold corner plain Newton and gmin stepping failed for every state.
 
-A settling transient is enough for a delay but not always for a constraint. At the cold corner, with D rising and falling at 80 ps and CLK at 40 ps, the reference delay held within 0.01 ps from 87.75 ns to 2.8 µs of settling, while the setup moved as follows (a probe with `Starts.settled` and the search deck at commit 87d688a):
+A settling transient is enough for a delay but not always for a constraint. `python -m qualtick.settling DFFHQNx1 tt_0p50v_m40c_dvth50_direct --doublings 5` at commit a45e264 searched D rise and fall setup at 80 ps on D and 40 ps on CLK from each start. The reference delay held within 0.01 ps from 87.75 ns to 2.8 µs of settling, while the setup moved:
 
-| Settling transient | D rise setup | D fall setup |
+| Start | D rise setup | D fall setup |
 |---|---|---|
-| 87.75 ns | 70.61 ps | 13.85 ps |
+| settling transient of 87.75 ns | 70.61 ps | 13.85 ps |
 | 175.5 ns | 70.75 ps | 13.99 ps |
 | 351 ns | 71.02 ps | 14.26 ps |
 | 702 ns | 71.30 ps | 14.53 ps |
 | 1.404 µs | 71.02 ps | 14.81 ps |
 | 2.808 µs | 71.30 ps | 15.08 ps |
 | DC point, `reltol=1e-2` | 71.43 ps | 15.90 ps |
+| DC point, measured edge 2 ns later | 71.43 ps | 15.90 ps |
 
 The D fall setup approaches the DC value from below, so a constraint deck settles on its first constraint value, not on its reference delay. With that rule, the D fall hold at 5 to 40 ps on D settled after 175.5 ns and at 80 ps after 351 ns. At 160 and 320 ps on D it still moved after 4 doublings (−40.45, −40.86, −41.13, −41.41 and −41.68 ps, and −101.19, −101.60, −102.01, −102.42 and −102.97 ps, from 87.75 ns to 1.404 µs), so those two rows are not measured and stand on `signoff/pending`.
 
-The project's own checks of the start were printed by `python -m pytest -s tests/test_start.py tests/test_decks.py` at commit 87d688a:
+The project's own checks of the start were printed by `python -m pytest -s tests` at commit a45e264:
 
 | Check | Result |
 |---|---|
@@ -50,7 +51,7 @@ The labels of commit 2f85bb9 (first engine) are compared with those of commit 97
 | hold_rising rise_constraint | −0.98 ps | −1.00 ps | −1.75 ps | −0.50 ps | 80, 320 ps: 5.25 to 3.50 ps |
 | hold_rising fall_constraint | −1.06 ps | −1.00 ps | −2.25 ps | −0.50 ps | 320, 80 ps: 13.00 to 10.75 ps |
 
-At 320 ps on D and 160 ps on CLK the D fall setup is 2.00 ps from the DC start, 2.00 ps with the measured edge 2 ns later, and 1.75 ps from a settling transient, so the old 5.50 ps came from the power-up.
+At 320 ps on D and 160 ps on CLK, `python -m qualtick.settling DFFHQNx1 tt_0p70v_25c --d-slew 320 --clock-slew 160` at commit a45e264 gave a D fall setup of 2.00 ps from the DC start and with the measured edge 2 ns later, and 1.50, 1.75, 1.75, 2.00 and 2.00 ps from settling transients of 20 to 320 ns, so the old 5.50 ps came from the power-up.
 
 Delays and transitions moved by at most 0.036 ps (cell_fall at 5 ps and 0.72 fF, 48.522 to 48.558 ps), or 0.07 %. The QN fall energy dropped by 0.094 to 0.097 fJ in every entry (at most 9.2 %), because the window of the old deck held the falling edge of D. D's rise capacitance rose from 0.5425 to 0.5601 fF at 40 ps (at most 3.2 %), because the stack node of the D stage now starts at 0.666 V, settled, instead of about 0.52 V. The other capacitances and passive energies moved by at most 0.4 %, except D's rise energy (3.3 %). Leakage is unchanged.
 
@@ -116,7 +117,7 @@ The clock-to-output decks step at most (10 ps + 6 ps/fF × load) / 25, between 0
 
 ## Second simulations
 
-The project's own checks of figures that `signoff` compares only roughly were printed by `python -m pytest -s tests/test_decks.py tests/test_labels.py` at commit 50c3397, first engine. D's rise capacitance, 0.5452 fF by charge over swing, is 0.4322 fF by the time constant of a 20 kΩ charging resistor, a 21 % spread for a pin whose load changes over the swing. The leakage of the state CLK high, D low, QN high is 147.1 pW at the DC point and 156.2 pW after a 20 ns transient from the same nets. Internal energy of QN changes by at most 0.12 fJ between 0.72 and 46.08 fF, against 22.2 fJ of load CV² over that range, so no load energy is left in it.
+The project's own checks of figures that `signoff` compares only roughly were printed by `python -m pytest -s tests` at commit a45e264. D's rise capacitance, 0.5602 fF by charge over swing from the settled start, is 0.4322 fF by the time constant of a 20 kΩ charging resistor, a 23 % spread against the test's bound of 25 % (21 % with the first engine's 0.5452 fF). The leakage of the state CLK high, D low, QN high is 147.1 pW at the DC point and 156.2 pW after a 20 ns transient from the same nets. Internal energy of QN changes by at most 0.12 fJ between 0.72 and 46.08 fF (rise energy at 5 ps: 1.001 and 0.882 fJ), against 22.2 fJ of load CV² over that range, so no load energy is left in it.
 
 ## Leakage start methods
 
