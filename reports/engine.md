@@ -57,11 +57,11 @@ Delays and transitions moved by at most 0.036 ps (cell_fall at 5 ps and 0.72 fF,
 
 ## Kit comparison and sign-off
 
-`signoff run signoff/qualtick.toml` on the library of commit 97cd01f ended in SIGNOFF OPEN, with lock, logic, reference, arcs (20 of 20) and faults (2 of 2) passing and liberty open for the cells and corners on `signoff/pending`. For the labels of 2f85bb9, `signoff run signoff/qualtick.toml --only reference,arcs` ran in the same session on a library written from them.
+`signoff run signoff/qualtick.toml` at commit 8f4691f, on the library written from the labels of commit 97cd01f, ended in SIGNOFF OPEN, with lock, logic, reference, arcs (20 of 20) and faults (2 of 2) passing and liberty open for the cells and corners on `signoff/pending`. For the labels of 2f85bb9, `signoff run signoff/qualtick.toml --only reference,arcs` ran at commit 87d688a on a library written from them, and `python -m qualtick.kitcompare` gave its figure from the same labels.
 
 | Figure | 2f85bb9 | 97cd01f |
 |---|---|---|
-| constraint median against the kit, `python -m qualtick.kitcompare` (bound 25 %) | 19.1 % | 24.1 % |
+| constraint median against the kit, `python -m qualtick.kitcompare` at 8f4691f (bound 25 %) | 19.1 % | 24.1 % |
 | constraint median against the kit, `signoff` figure | 19.10 % | 24.49 % |
 | delay and transition median against the kit, `signoff` reference | 4.20 % | 4.16 % |
 | QN rise plus fall energy at 5 ps, 0.72 fF, library against `signoff`'s ngspice | 2.055 against 1.961 fJ | 1.964 against 1.961 fJ |
