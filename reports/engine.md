@@ -57,7 +57,7 @@ Delays and transitions moved by at most 0.036 ps (cell_fall at 5 ps and 0.72 fF,
 
 ## Kit comparison and sign-off
 
-`signoff run signoff/qualtick.toml` at commit 8f4691f, on the library written from the labels of commit 97cd01f, ended in SIGNOFF OPEN, with lock, logic, reference, arcs (20 of 20) and faults (2 of 2) passing and liberty open for the cells and corners on `signoff/pending`. For the labels of 2f85bb9, `signoff run signoff/qualtick.toml --only reference,arcs` ran at commit 87d688a on a library written from them, and `python -m qualtick.kitcompare` gave its figure from the same labels.
+`signoff run signoff/qualtick.toml` at commit 8f4691f, on the library written from the labels of commit 97cd01f, ended in SIGNOFF OPEN, with lock, logic, reference, arcs (20 of 20) and faults (2 of 2) passing and liberty open for the cells and corners on `signoff/pending`. For the labels of 2f85bb9, `signoff run signoff/qualtick.toml --only reference,arcs` ran at commit 87d688a on a library written from them, and the kit comparison of `qualtick.kitcompare` (its `pairs_for` and `median_error`, called on those labels) gave its figure.
 
 | Figure | 2f85bb9 | 97cd01f |
 |---|---|---|
