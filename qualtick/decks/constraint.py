@@ -5,12 +5,6 @@ from . import common
 IDLE_PS = 20.0
 
 
-def output_edge(cell, output, captured):
-    level = next(p for p in cell["pin"] if p["name"] == output)["stored_one"]
-    level = level if captured else 1 - level
-    return "rise" if level else "fall"
-
-
 def start_levels(cell, arc, table):
     """The constrained pin at its old value with the clock low; setup starts from the old value
     stored and hold from the new one, so a passing trial is always a visible output edge."""
@@ -35,8 +29,7 @@ def timeline(corner, wave, sd, sc, idle=IDLE_PS):
 
 
 def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, pushout=0.10,
-         seed=None, width=None, limit=None, default_tolerance=False, load=None, idle=IDLE_PS,
-         reference_only=False):
+         seed=None, width=None, limit=None, default_tolerance=False, load=None, idle=IDLE_PS):
     """One search per index point along a row of constrained-pin slew d_slew, from a settled state."""
     wave = common.Wave(header, corner.vdd)
     pin, clock, output = arc["pin"], arc["related_pin"], arc["output"]
@@ -54,31 +47,26 @@ def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, 
         window_end = t0 + high - wave.start(sc)
         event = search.Event(clock=clock, clock_edge="rise", clock_number=1,
                              start=t0 - wave.start(sc), middle=t0, output=output,
-                             output_edge=output_edge(cell, output, captured),
+                             output_edge="rise" if common.output_level(cell, captured) else "fall",
                              window_end=window_end, vdd=corner.vdd, tstop=window_end + 10)
         steps = []
         search.reference(event, far, pushout, steps)
         steps += common.start_check(output, common.output_level(cell, stored), corner.vdd)
         fields = f"table {table} sd {d_slew:g} sc {sc:g}"
-        if reference_only:
-            steps.append(f'echo "RESULT kind reference {fields} ref $ref ref2 $ref2 code $code"')
+        if number == 0 or seed is not None:
+            start = 0.0 if seed is None else seed
+            span = width or 64 * corner.speed
         else:
-            if number == 0 or seed is not None:
-                start = 0.0 if seed is None else seed
-                span = width or 64 * corner.speed
-            else:
-                start, span = "$prev", width or 8 * corner.speed
-            steps += search.bisection(event, start, span, limit or search.trial_limit(span),
-                                      (-far, 2 * far), fields)
-            steps.append('set prev = "$hi"')
+            start, span = "$prev", width or 8 * corner.speed
+        steps += search.bisection(event, start, span, limit or search.trial_limit(span), (-far, 2 * far), fields)
+        steps.append('set prev = "$hi"')
         points.append(({"sd": common.ps(d_slew), "sc": common.ps(sc), "t0": common.ps(t0),
                         "high": common.ps(high)}, steps))
     values = common.template_values(cell, corner, netlist, default_tolerance)
     text = common.render("constraint.sp", **values, pin=pin, timing_type=arc["timing_type"], cload=f"{load:g}f",
                          sources=clock_source + "\n" + data_source, output=output,
                          start=state.initial_conditions(), loop=common.control(points))
-    kind = "reference" if reference_only else "search"
-    name = f"{cell['name']} {pin} {arc['timing_type']} {table} sd={d_slew:g} {corner.name} {kind}"
+    name = f"{cell['name']} {pin} {arc['timing_type']} {table} sd={d_slew:g} {corner.name} search"
     return common.make_deck(name, text, corner, netlist)
 
 

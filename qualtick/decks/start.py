@@ -35,7 +35,7 @@ class StartError(spice.DeckError):
     pass
 
 
-def _values(cell, corner, netlist, sources, initial, method, steps):
+def _render(cell, corner, netlist, sources, initial, method, steps):
     values = common.template_values(cell, corner, netlist)
     return common.render("start.sp", **values, method=method, sources="\n".join(sources),
                          initial=initial, loop="\n".join(steps))
@@ -69,7 +69,7 @@ def settle_deck(cell, corner, netlist, levels, stored, initial, length_ps):
         steps.append(f"meas tran n{number} find v(x1.{node}) at={at}")
         fields.append(f"n{number} $&n{number}")
     steps.append('echo "RESULT kind settle ' + " ".join(fields) + '"')
-    text = _values(cell, corner, netlist, _sources(corner, levels), initial, "", steps)
+    text = _render(cell, corner, netlist, _sources(corner, levels), initial, "", steps)
     state = "".join(str(level) for _, level in levels) + str(stored)
     name = f"{cell['name']} settle {state} {length_ps:g}ps {corner.name}"
     return common.make_deck(name, text, corner, netlist), nodes
@@ -86,7 +86,7 @@ def dc_deck(cell, corner, netlist, levels, stored, guess, method):
         steps.append(f"let n{number} = v(x1.{node})")
         fields.append(f"n{number} $&n{number}")
     steps.append('echo "RESULT kind dc ' + " ".join(fields) + '"')
-    text = _values(cell, corner, netlist, _sources(corner, levels), nodeset, DC_METHODS[method], steps)
+    text = _render(cell, corner, netlist, _sources(corner, levels), nodeset, DC_METHODS[method], steps)
     state = "".join(str(level) for _, level in levels) + str(stored)
     name = f"{cell['name']} dc start {state} {method} {corner.name}"
     return common.make_deck(name, text, corner, netlist), nodes
@@ -173,7 +173,7 @@ class Starts:
             raise StartError(f"{name}: no DC point, and no first result to settle a transient by")
         history = []
         length = self.base_ps
-        for doubling in range(MAX_DOUBLINGS + 1):
+        for _ in range(MAX_DOUBLINGS + 1):
             state = self.settled(levels, stored, length)
             value, unit = probe(state)
             history.append((length, value))
