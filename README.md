@@ -22,7 +22,7 @@ To run the tests, run:
 make test
 ```
 
-The tests run ngspice on the kit's cells and on small test circuits in `tests/cases/`, and take about two minutes.
+The tests run ngspice on the kit's cells and on small test circuits in `tests/cases/`, and take about four minutes.
 
 ## Sign-off
 
