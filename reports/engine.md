@@ -6,6 +6,8 @@ DFFHQNx1 is characterised directly on the kit's 7 Ã— 7 index at TT, 0.70 V, 25 Â
 
 Each timing and capacitance deck starts from the settled state of its input levels and stored value (README, Measurement). The state is pinned as `.ic` on the 186 nets of the cell, so every transient of a deck starts from the same state, and the deck checks the output level at 0.5 ps.
 
+ngspice's `wrnodev` writes every net as an `.ic` line, but a `uic` start from such lines is not settled. In a probe deck at tt (run on 2026-12-20 and not kept), the stack node of the D stage fell from 0.584 V to 0.390 V in the first picosecond and QN dipped by 30 mV, because the model's internal nodes start at zero. A transient without `uic` solves its first point with the `.ic` nets held, and started with both nodes unmoved, so the decks use that. `snsave` and `snload` were not tried.
+
 | State (CLK, D, stored) | Used by | tt_0p70v_25c | tt_0p50v_m40c_dvth50_direct |
 |---|---|---|---|
 | 0, 0, 0 | clock to output, capacitance, D rise setup | DC, Newton | DC, `reltol=1e-2` |
