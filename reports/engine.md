@@ -102,7 +102,7 @@ Core-minutes are the user and system time of the command and its ngspice process
 | tt_0p50v_m40c_dvth50_direct, no leakage | settled start, reference settling, ab1496f | 36 | 53.7 | 9 min 22 s | 11.1 | 13.1 |
 | tt_0p50v_m40c_dvth50_direct, no leakage | settled start, constraint settling, 87d688a | 34 of 36 | 53.1 | 9 min 41 s | 11.1 | 13.1 |
 
-The first engine needed 112.8 core-minutes at the cold corner without leakage, and its capacitance deck did not finish there (architecture, Budgets). At tt the starts cost one settling transient and one DC point for each of four states, and the shorter windows saved 19 % of the core time. At the cold corner the failed DC attempts take 15 to 30 s each and are never cached, so every run repeats them.
+The first engine needed 112.8 core-minutes at the cold corner without leakage, and its capacitance deck did not finish there (architecture, Budgets). At tt the starts cost one settling transient and one DC point for each of four states, and the whole library took 19 % less core time than with the first engine. At the cold corner every state first fails plain Newton and gmin stepping, and a failed run is never cached, so every run repeats those attempts.
 
 The seconds per deck kind below come from `python -m qualtick.cost DFFHQNx1 tt_0p70v_25c` at commit e2d8bf9, first engine, and are kept until the search rework measures them again.
 
