@@ -104,16 +104,17 @@ Core-minutes are the user and system time of the command and its ngspice process
 
 The first engine needed 112.8 core-minutes at the cold corner without leakage, and its capacitance deck did not finish there (architecture, Budgets). At tt the starts cost one settling transient and one DC point for each of four states, and the whole library took 19 % less core time than with the first engine. At the cold corner every state first fails plain Newton and gmin stepping, and a failed run is never cached, so every run repeats those attempts.
 
-The seconds per deck kind below come from `python -m qualtick.cost DFFHQNx1 tt_0p70v_25c` at commit e2d8bf9, first engine, and are kept until the search rework measures them again.
+The seconds per deck kind come from `python -m qualtick.cost DFFHQNx1 tt_0p70v_25c`, one ngspice process at a time and without the cache, at commit e2d8bf9 (first engine) and at commit ba25dc7 (settled start). The leakage DC decks are the same in both runs and took 33.2 s and 55.7 s, so the machine was slower in the second run and the seconds compare only roughly.
 
-| Deck | Seconds | Points | Transients | Seconds per transient |
-|---|---|---|---|---|
-| clock to output, 7 loads at 320 ps | 24.1 | 7 | 7 | 3.44 |
-| setup_rising rise_constraint, 7 CLK slews at 320 ps on D | 70.3 | 7 | 75 | 0.94 |
-| hold_rising rise_constraint, 7 CLK slews at 320 ps on D | 60.5 | 7 | 68 | 0.89 |
-| capacitance and passive energy, 7 slews | 5.9 | 7 | 7 | 0.84 |
-| leakage walk | 1.3 | 1 | 1 | 1.34 |
-| leakage DC points, plain Newton start, all 8 states (4 without a solution) | 33.2 | 8 | 8 | 4.16 |
+| Deck | First engine: seconds, transients, per transient | Settled start: seconds, transients, per transient |
+|---|---|---|
+| clock to output, 7 loads at 320 ps | 24.1, 7, 3.44 | 30.5, 7, 4.36 |
+| setup_rising rise_constraint, 7 CLK slews at 320 ps on D | 70.3, 75, 0.94 | 41.3, 75, 0.55 |
+| hold_rising rise_constraint, 7 CLK slews at 320 ps on D | 60.5, 68, 0.89 | 39.5, 68, 0.58 |
+| capacitance and passive energy, 7 slews | 5.9, 7, 0.84 | 3.9, 7, 0.56 |
+| leakage walk | 1.3, 1, 1.34 | 2.1, 1, 2.14 |
+| settled start of one state (settling transient and DC point) | | 0.7, 2, 0.35 |
+| leakage DC points, plain Newton start, all 8 states (4 without a solution) | 33.2, 8, 4.16 | 55.7, 8, 6.97 |
 
 The clock-to-output decks step at most (10 ps + 6 ps/fF × load) / 25, between 0.5 and 5 ps, because a 5 ps step lengthened the 19 ps rise transition at 0.72 fF by 4 % (18.45 ps at 0.57 ps steps, 18.44 ps at 0.2 ps, 19.25 ps at 5 ps, at 80 ps input slew).
 
