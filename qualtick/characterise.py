@@ -93,9 +93,9 @@ def leakage_states(cell, corner, netlist, walk, nodes, use_cache=True):
     states, missing, methods = {}, [], {}
     for snapshot in walk.results:
         key = (int(snapshot["clock"]), int(snapshot["data"]), int(snapshot["stored"]))
-        level = output["stored_one"] if key[2] else 1 - output["stored_one"]
+        level = common.output_level(cell, key[2])
         reasons = []
-        for method in leakage.METHODS:
+        for method in common.DC_METHODS:
             deck = leakage.state(cell, corner, netlist, snapshot, nodes, method)
             try:
                 row = spice.run(deck, use_cache)[0]

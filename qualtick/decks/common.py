@@ -26,6 +26,15 @@ class Corner:
         return max(1.0, factor ** 1.5) * (1.0 if self.temp > -10 else 1.3)
 
 
+# DC start methods in the order tried; reltol 1e-2 moved a leakage current by 0.9 % on a state where
+# the default converges (tests/test_decks.py), so it is the last resort
+DC_METHODS = {
+    "newton": "",
+    "gmin": ".options noopiter",
+    "relaxed": ".options reltol=1e-2",
+}
+
+
 def load_corners(path=LIMITS):
     data = tomllib.loads(Path(path).read_text())
     kit.check_kit(data.get("kit", ""))

@@ -18,14 +18,6 @@ WALK = [
     ("data", 1, (0, 1, 1), True),
 ]
 
-METHODS = {
-    "newton": "",
-    "gmin": "\n.options noopiter",
-    # reltol 1e-2 moved the current by 0.9 % on a state where the default converges (tests/test_decks.py)
-    "relaxed": "\n.options reltol=1e-2",
-}
-
-
 def internal_nodes(cell, netlist):
     """Nets of the cell's own devices, which a DC solution of a stored state is pinned by."""
     nodes, inside = set(), False
@@ -79,7 +71,8 @@ def state(cell, corner, netlist, snapshot, nodes, method="newton"):
     values = common.template_values(cell, corner, netlist, True)
     # the plain Newton start fails on some clock-low states at 25 C, and gmin stepping can land in
     # the other stored state, so the caller checks the output level of every solution
-    text = common.render("leakage.sp", **values, tq=common.ps(100), supply="Vdd VDD 0 {vdd}" + METHODS[method],
+    supply = "\n".join(filter(None, ["Vdd VDD 0 {vdd}", common.DC_METHODS[method]]))
+    text = common.render("leakage.sp", **values, tq=common.ps(100), supply=supply,
                          sources="\n".join(sources + nodeset), loads=f"Cload {output} 0 0.72f",
                          loop="\n".join(steps))
     label = "{}{}{}".format(int(snapshot["clock"]), int(snapshot["data"]), int(snapshot["stored"]))

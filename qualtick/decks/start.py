@@ -11,13 +11,6 @@ SETTLED_SHARE = 0.001
 SETTLED_PS = 0.25
 BASE_LENGTH_PS = 20000.0
 
-# DC start methods in the order tried; reltol 1e-2 is the last resort, as for leakage
-DC_METHODS = {
-    "newton": "",
-    "gmin": ".options noopiter",
-    "relaxed": ".options reltol=1e-2",
-}
-
 
 @dataclass(frozen=True)
 class State:
@@ -86,7 +79,7 @@ def dc_deck(cell, corner, netlist, levels, stored, guess, method):
         steps.append(f"let n{number} = v(x1.{node})")
         fields.append(f"n{number} $&n{number}")
     steps.append('echo "RESULT kind dc ' + " ".join(fields) + '"')
-    text = _render(cell, corner, netlist, _sources(corner, levels), nodeset, DC_METHODS[method], steps)
+    text = _render(cell, corner, netlist, _sources(corner, levels), nodeset, common.DC_METHODS[method], steps)
     state = "".join(str(level) for _, level in levels) + str(stored)
     name = f"{cell['name']} dc start {state} {method} {corner.name}"
     return common.make_deck(name, text, corner, netlist), nodes
@@ -146,7 +139,7 @@ class Starts:
                 guess = self.settled(levels, stored, self.base_ps)
                 self._dc[key] = None
                 reasons = []
-                for method in DC_METHODS:
+                for method in common.DC_METHODS:
                     deck, nodes = dc_deck(self.cell, self.corner, self.netlist, levels, stored, guess.nodes, method)
                     try:
                         row = spice.run(deck, self.use_cache, expected=1)[0]
