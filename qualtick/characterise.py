@@ -29,9 +29,8 @@ class Job:
     probe: object
 
 
-def jobs(cell, corner, header, netlist, slews, loads, constraint_slews=None, default_tolerance=False,
-         pushout=0.10, use_cache=True):
-    constraint_slews = constraint_slews or slews
+def jobs(cell, corner, header, netlist, slews, loads, default_tolerance=False, use_cache=True):
+    """Clock-to-output and capacitance decks, each independent of the others."""
     found = []
     levels, stored = clock_to_output.start_levels(cell)
     for slew in slews:
@@ -40,17 +39,6 @@ def jobs(cell, corner, header, netlist, slews, loads, constraint_slews=None, def
             partial(clock_to_output.deck, cell, corner, header, netlist, slews=[slew], loads=loads,
                     default_tolerance=default_tolerance),
             clock_to_output.probe(cell, corner, header, netlist, slew, loads[0], use_cache)))
-    for arc in cell["constraint"]:
-        for table in TABLES:
-            levels, stored = constraint.start_levels(cell, arc, table)
-            for d_slew in constraint_slews:
-                found.append(Job(
-                    f"{cell['name']} {arc['pin']} {arc['timing_type']} {table} sd={d_slew:g}", "search",
-                    levels, stored,
-                    partial(constraint.deck, cell, corner, header, netlist, arc=arc, table=table, d_slew=d_slew,
-                            clock_slews=constraint_slews, pushout=pushout, default_tolerance=default_tolerance),
-                    constraint.probe(cell, corner, header, netlist, arc, table, d_slew, constraint_slews[0],
-                                     use_cache, pushout=pushout)))
     levels, stored = capacitance.start_levels(cell)
     found.append(Job(f"{cell['name']} capacitance", "capacitance", levels, stored,
                      partial(capacitance.deck, cell, corner, header, netlist, slews=slews,
@@ -59,27 +47,75 @@ def jobs(cell, corner, header, netlist, slews, loads, constraint_slews=None, def
     return found
 
 
-def build_decks(starts, found, workers=None, keep_going=False):
-    """Settled state of every job, then its deck; a start that fails is reported, never defaulted."""
-    failures = {}
+def run_job(starts, job, use_cache=True):
+    state = starts.state(job.levels, job.stored, job.probe, job.name)
+    deck = job.build(state=state)
+    spice.run(deck, use_cache)
+    print(f"  {job.name} finished", file=sys.stderr, flush=True)
+    return deck, state.method
 
-    def one(job):
+
+def search_rows(cell, corner, header, netlist, starts, references, arc, table, slews, pushout=0.10,
+                use_cache=True, keep_going=False, default_tolerance=False):
+    """The rows of one constraint table in order of constrained-pin slew, each predicted from the
+    last two rows that finished; a failed row is reported and left out of the predictions."""
+    decks, methods, failures = [], {}, {}
+    finished = []
+    levels, stored = constraint.start_levels(cell, arc, table)
+    for d_slew in slews:
+        name = f"{cell['name']} {arc['pin']} {arc['timing_type']} {table} sd={d_slew:g}"
         try:
-            state = starts.state(job.levels, job.stored, job.probe, job.name)
+            shared = references.get(arc, table)
+            options = dict(pushout=pushout, neighbours=finished[:2], default_tolerance=default_tolerance)
+            probe = constraint.probe(cell, corner, header, netlist, arc, table, d_slew, slews[0], shared,
+                                     use_cache, **options)
+            state = starts.state(levels, stored, probe, name)
+            deck = constraint.deck(cell, corner, header, netlist, state, arc, table, d_slew, slews, shared,
+                                   **options)
+            spice.run(deck, use_cache)
         except spice.DeckError as error:
-            failures[job.name] = str(error)
-            return None
-        return job.name, job.kind, job.build(state=state), state.method
+            if not keep_going:
+                raise
+            failures[name] = str(error)
+            continue
+        print(f"  {name}: {sum(r['trials'] for r in deck.results):g} trials", file=sys.stderr, flush=True)
+        decks.append(deck)
+        methods[name] = state.method
+        finished.insert(0, [r["value"] for r in deck.results])
+    return decks, methods, failures
 
-    with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
-        built = list(pool.map(one, found))
-    if failures and not keep_going:
-        raise spice.DeckError("; ".join(failures.values()))
+
+def run_everything(cell, corner, header, netlist, starts, references, found, slews, pushout=0.10,
+                   use_cache=True, keep_going=False, default_tolerance=False, workers=None):
+    """Constraint tables, one row after another and longest first, and the other decks on one pool."""
     decks = {"c2q": [], "search": [], "capacitance": []}
-    methods = {}
-    for name, kind, deck, method in filter(None, built):
-        decks[kind].append(deck)
-        methods[name] = method
+    methods, failures = {}, {}
+    workers = workers or len(os.sched_getaffinity(0))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        tables = [pool.submit(search_rows, cell, corner, header, netlist, starts, references, arc, table, slews,
+                              pushout, use_cache, keep_going, default_tolerance)
+                  for arc in cell["constraint"] for table in TABLES]
+        others = [(job, pool.submit(run_job, starts, job, use_cache)) for job in found]
+        try:
+            for future in tables:
+                table_decks, table_methods, table_failures = future.result()
+                decks["search"] += table_decks
+                methods.update(table_methods)
+                failures.update(table_failures)
+            for job, future in others:
+                try:
+                    deck, method = future.result()
+                except spice.DeckError as error:
+                    if not keep_going:
+                        raise
+                    failures[job.name] = str(error)
+                    continue
+                decks[job.kind].append(deck)
+                methods[job.name] = method
+        except spice.DeckError:
+            # decks already running finish; none that waits is started
+            pool.shutdown(cancel_futures=True)
+            raise
     return decks, methods, failures
 
 
@@ -161,14 +197,17 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
     netlist = kit.write_netlist(cell_name, netlist_folder)
     slews = slews or header.templates["delay_template_7x7"]["index_1"]
     loads = loads or header.templates["delay_template_7x7"]["index_2"]
+    constraint_slews = header.indices()["constraint"]
     starts = start.Starts(cell, corner, header, netlist, use_cache)
     walk, nodes = starts.walk()
-    found = jobs(cell, corner, header, netlist, slews, loads, pushout=pushout, use_cache=use_cache)
-    print(f"{cell_name} at {corner_name}: settling the start of {len(found)} decks", file=sys.stderr, flush=True)
-    decks, start_methods, failures = build_decks(starts, found, keep_going=keep_going)
-    everything = [d for group in decks.values() for d in group]
-    print(f"{cell_name} at {corner_name}: {len(everything)} decks", file=sys.stderr, flush=True)
-    failures.update(spice.run_all(everything, use_cache, keep_going=keep_going))
+    references = constraint.References(cell, corner, header, netlist, starts, constraint_slews,
+                                       max(constraint_slews), use_cache)
+    found = jobs(cell, corner, header, netlist, slews, loads, use_cache=use_cache)
+    print(f"{cell_name} at {corner_name}: {len(found)} decks and {2 * len(cell['constraint'])} constraint tables",
+          file=sys.stderr, flush=True)
+    decks, start_methods, failures = run_everything(cell, corner, header, netlist, starts, references, found,
+                                                    constraint_slews, pushout, use_cache, keep_going)
+    everything = [d for group in decks.values() for d in group] + list(references.decks.values())
     states, missing, methods = {}, [], {}
     if with_leakage:
         states, missing, methods = leakage_states(cell, corner, netlist, walk, nodes, use_cache)
@@ -178,12 +217,14 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
             file=sys.stderr, flush=True)
     rows = labels_from(cell, corner, decks, states)
     trials = [r["trials"] for d in decks["search"] for r in d.results]
-    transients = sum(trials) + 2 * len(trials)
+    reference_points = sum(len(d.results) for d in references.decks.values())
     info = {
         "decks": len(everything),
         "searches": len(trials),
         "trials": sum(trials),
-        "transients": transients,
+        "reference_points": reference_points,
+        "transients": sum(trials) + 2 * reference_points,
+        "fallbacks": sum(int(r.get("fallback", 0)) for d in decks["search"] for r in d.results),
         "wall_s": round(time.time() - started, 1),
         "start_methods": dict(Counter(start_methods.values())),
         "leakage_methods": methods if with_leakage else "not measured",

@@ -30,15 +30,22 @@ def measure(cell_name, corner_name):
     deck = clock_to_output.deck(cell, corner, header, netlist, state, [slews[-1]], loads)
     spice.run(deck, use_cache=False)
     rows.append(("clock_to_output, 7 loads at 320 ps", deck.seconds, len(loads), len(loads)))
+    references = constraint.References(cell, corner, header, netlist, starts, slews, slews[-1], use_cache=False)
     for arc in cell["constraint"]:
+        shared = references.get(arc, "rise_constraint")
+        deck = references.decks[references.key(arc, "rise_constraint")]
+        rows.append((f"shared reference of {arc['timing_type']} rise_constraint, 7 clock slews", deck.seconds,
+                     len(deck.results), 2 * len(deck.results)))
         levels, stored = constraint.start_levels(cell, arc, "rise_constraint")
-        probe = constraint.probe(cell, corner, header, netlist, arc, "rise_constraint", slews[-1], slews[0], False)
+        probe = constraint.probe(cell, corner, header, netlist, arc, "rise_constraint", slews[-1], slews[0], shared,
+                                 False)
         arc_state = starts.state(levels, stored, probe)
-        deck = constraint.deck(cell, corner, header, netlist, arc_state, arc, "rise_constraint", slews[-1], slews)
+        deck = constraint.deck(cell, corner, header, netlist, arc_state, arc, "rise_constraint", slews[-1], slews,
+                               shared)
         spice.run(deck, use_cache=False)
-        trials = sum(r["trials"] for r in deck.results) + 2 * len(deck.results)
-        rows.append((f"{arc['timing_type']} rise_constraint, 7 points at 320 ps on {arc['pin']}",
-                     deck.seconds, len(deck.results), trials))
+        trials = sum(r["trials"] for r in deck.results)
+        rows.append((f"{arc['timing_type']} rise_constraint, 7 points at 320 ps on {arc['pin']}, "
+                     "predicted along the row", deck.seconds, len(deck.results), trials))
     deck = capacitance.deck(cell, corner, header, netlist, state, slews)
     spice.run(deck, use_cache=False)
     rows.append(("capacitance and passive power, 7 slews", deck.seconds, len(slews), len(slews)))

@@ -33,10 +33,16 @@ def simulate(point, header, corners):
         arc = next(a for a in cell["constraint"]
                    if a["pin"] == point["pin"] and a["timing_type"] == point["timing_type"])
         d_slew, clock_slew = point["index_1"], point["index_2"]
+        # a reference of its own at this clock slew, and a search from plain bisection
+        references = constraint.References(cell, corner, header, netlist, starts, [clock_slew],
+                                           max(header.indices()["constraint"]), use_cache=False)
+        shared = references.get(arc, point["table"])
         levels, stored = constraint.start_levels(cell, arc, point["table"])
-        probe = constraint.probe(cell, corner, header, netlist, arc, point["table"], d_slew, clock_slew, False)
+        probe = constraint.probe(cell, corner, header, netlist, arc, point["table"], d_slew, clock_slew, shared,
+                                 False)
         state = starts.state(levels, stored, probe)
-        deck = constraint.deck(cell, corner, header, netlist, state, arc, point["table"], d_slew, [clock_slew])
+        deck = constraint.deck(cell, corner, header, netlist, state, arc, point["table"], d_slew, [clock_slew],
+                               shared)
         return spice.run(deck, use_cache=False, expected=1)[0]["value"]
     raise dataset.DatasetError(f"replay has no rule for group {point['group']}")
 

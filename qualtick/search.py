@@ -6,6 +6,9 @@ STOP_PS = 0.25
 MAX_DOUBLINGS = 4
 REFERENCE_AGREEMENT = 0.01
 RAIL_SHARE = 0.10
+SECOND_TRIAL_PS = 0.5
+TAU_SHARE = 0.10
+PREDICT_TRIALS = 4
 
 # failure codes printed by the deck
 FAIL_CODES = {
@@ -20,9 +23,16 @@ FAIL_CODES = {
 WRONG_START = 7
 
 
-def trial_limit(width_ps):
-    """2 end checks, 4 doublings, and the bisection of a bracket up to 16 W wide."""
-    return 2 + MAX_DOUBLINGS + math.ceil(math.log2(16 * width_ps / STOP_PS))
+def trial_limit(width_ps, predicted=False):
+    """2 end checks, 4 doublings and the bisection of a bracket up to 16 W wide, after the
+    predicted, second, secant and confirming trials where the search starts from a prediction."""
+    first = PREDICT_TRIALS if predicted else 0
+    return first + 2 + MAX_DOUBLINGS + math.ceil(math.log2(16 * width_ps / STOP_PS))
+
+
+def grid_width(width_ps):
+    """First bracket width rounded up to a multiple of 0.5 ps, so that its ends lie on the 0.25 ps grid."""
+    return 2 * STOP_PS * math.ceil(width_ps / (2 * STOP_PS))
 
 
 @dataclass
@@ -40,9 +50,22 @@ class Event:
     tstop: float
 
 
-def _trial(event, lines, indent="  "):
-    """Lines that run one trial at skew $s and leave 1 or 0 in $pass."""
+@dataclass(frozen=True)
+class Reference:
+    """Far-skew delay, its confirmation at twice the skew, and the output's settling time, in ps."""
+    delay: float
+    confirmation: float
+    settle: float
+
+
+def _delay_measure(event, name):
     half = event.vdd / 2
+    return (f"meas tran {name} trig v({event.clock}) val={half:g} {event.clock_edge}={event.clock_number} "
+            f"targ v({event.output}) val={half:g} {event.output_edge}=1 td={event.start:.6g}p")
+
+
+def _trial(event, start_check, lines, indent="    "):
+    """Lines that run one trial at skew $s and leave 1 or 0 in $pass and the transformed delay in $u."""
     rail = RAIL_SHARE * event.vdd
     if event.output_edge == "fall":
         extreme, holds = "max", f"try_x lt {rail:g}"
@@ -53,34 +76,42 @@ def _trial(event, lines, indent="  "):
         "alterparam skew = $&sv",
         "reset",
         f"tran 5p {event.tstop:.6g}p",
+        *start_check,
         "let try_d = -1",
         "let try_x = -1",
-        f"meas tran try_d trig v({event.clock}) val={half:g} {event.clock_edge}={event.clock_number} "
-        f"targ v({event.output}) val={half:g} {event.output_edge}=1 td={event.start:.6g}p",
+        _delay_measure(event, "try_d"),
         # the new rail must hold from the latest allowed settling time to the window's end
         f"let tw = {event.middle:.6g}e-12 + $lim * 1e-12 + 2 * $settle * 1e-12",
         f"meas tran try_x {extreme} v({event.output}) from=$&tw to={event.window_end:.6g}p",
-        f"let ok = (try_d gt 0) and (try_d le $lim * 1e-12) and ({holds})",
+        f"let cap = (try_d gt 0) and ({holds})",
+        "let ok = cap and (try_d le $lim * 1e-12)",
         'set pass = "$&ok"',
+        # a failed capture counts as u = 1, the limit of a delay pushed out without end
+        "set u = 1",
+        "if $&cap eq 1",
+        "  let uv = 1 - exp(-(try_d * 1e12 - $lim) / $tau)",
+        '  set u = "$&uv"',
+        "end",
         "let nn = $n + 1",
         'set n = "$&nn"',
     ]
     lines.extend(indent + line for line in body)
 
 
-def reference(event, far_ps, pushout, lines):
-    """Reference delay at the far skew, confirmed at twice that skew, held fixed."""
+def reference(event, far_ps, start_check, fields):
+    """Reference delay at the far skew and at twice it, reported for the searches that share it."""
     half = event.vdd / 2
     settle_level = RAIL_SHARE * event.vdd if event.output_edge == "fall" else event.vdd * (1 - RAIL_SHARE)
+    lines = []
     for name, skew in (("ref", far_ps), ("ref2", 2 * far_ps)):
         lines += [
             f"alterparam skew = {skew:.6g}p",
             "reset",
             f"tran 5p {event.tstop:.6g}p",
+            *start_check,
             f"let {name} = -1",
             f"let {name}_settle = -1",
-            f"meas tran {name} trig v({event.clock}) val={half:g} {event.clock_edge}={event.clock_number} "
-            f"targ v({event.output}) val={half:g} {event.output_edge}=1 td={event.start:.6g}p",
+            _delay_measure(event, name),
             f"meas tran {name}_settle trig v({event.output}) val={half:g} {event.output_edge}=1 "
             f"td={event.start:.6g}p targ v({event.output}) val={settle_level:g} {event.output_edge}=1 "
             f"td={event.start:.6g}p",
@@ -90,9 +121,25 @@ def reference(event, far_ps, pushout, lines):
             f'set {name}_settle = "$&{name}_s"',
         ]
     lines += [
-        "set code = 0",
         "let bad = ($ref le 0) or ($ref_settle le 0) or ($ref2 le 0)",
-        'if $&bad eq 1',
+        "if $&bad eq 1",
+        f'  echo "RESULT kind reference {fields} code 1 status fail"',
+        "else",
+        f'  echo "RESULT kind reference {fields} ref $ref ref2 $ref2 settle $ref_settle status ok"',
+        "end",
+    ]
+    return lines
+
+
+def use_reference(shared, pushout):
+    """Control lines that take a shared reference, check its confirmation and set the pushout limit."""
+    return [
+        f"set ref = {shared.delay:.8g}",
+        f"set ref2 = {shared.confirmation:.8g}",
+        f"set settle = {shared.settle:.8g}",
+        "set code = 0",
+        "let bad = ($ref le 0) or ($settle le 0) or ($ref2 le 0)",
+        "if $&bad eq 1",
         "  set code = 1",
         "else",
         f"  let gap = abs($ref2 - $ref) / $ref gt {REFERENCE_AGREEMENT:g}",
@@ -102,115 +149,208 @@ def reference(event, far_ps, pushout, lines):
         "end",
         f"let lv = $ref * {1 + pushout:.6g}",
         'set lim = "$&lv"',
-        'set settle = "$ref_settle"',
+        f"let tv = $ref * {TAU_SHARE:g}",
+        'set tau = "$&tv"',
     ]
 
 
-def bisection(event, seed, width, limit, bounds, fields):
-    """Control lines for one search; seed may be a control variable such as $prev."""
-    low_bound, high_bound = bounds
-    lines = [
-        f"let c0v = {seed} - {width / 2:.6g}",
-        'set lo = "$&c0v"',
-        f"let c1v = {seed} + {width / 2:.6g}",
-        'set hi = "$&c1v"',
-        f"set w = {width:.6g}",
-        "set n = 0",
-        "set dbl = 0",
-        "set phase = 1",
-        "if $code ne 0",
-        "  set phase = 9",
+def _choose_predicted(width):
+    """Trial choice while the prediction holds: the prediction, a trial 0.5 ps away on the side of
+    the crossing, a secant step on u, and the confirming trial 0.25 ps from the secant's."""
+    grid = STOP_PS
+    return [
+        "if $mode eq 1",
+        "  if $n eq 0",
+        '    set s = "$pv"',
+        "  end",
+        "  if $n eq 1",
+        "    if $pass eq 1",
+        f"      let sv2 = $s1 - {SECOND_TRIAL_PS:g}",
+        "    else",
+        f"      let sv2 = $s1 + {SECOND_TRIAL_PS:g}",
+        "    end",
+        '    set s = "$&sv2"',
+        "  end",
+        "  if $n eq 2",
+        "    let same = abs($u2 - $u1) lt 1e-6",
+        "    if $&same eq 1",
+        "      set mode = 2",
+        "      set fb = 1",
+        "    else",
+        "      let x = $s1 - $u1 * ($s2 - $s1) / ($u2 - $u1)",
+        # keep the step within one first bracket width of the two trials
+        f"      let xa = ($s1 lt $s2) * $s1 + ($s1 ge $s2) * $s2 - {width:g}",
+        f"      let xb = ($s1 lt $s2) * $s2 + ($s1 ge $s2) * $s1 + {width:g}",
+        "      let x = x * (x ge xa) + xa * (x lt xa)",
+        "      let x = x * (x le xb) + xb * (x gt xb)",
+        f"      let cv = ceil(x / {grid:g}) * {grid:g}",
+        "      if $haslo eq 1",
+        f"        let cv = cv * (cv ge $lo + {grid:g}) + ($lo + {grid:g}) * (cv lt $lo + {grid:g})",
+        "      end",
+        "      if $hashi eq 1",
+        f"        let cv = cv * (cv le $hi - {grid:g}) + ($hi - {grid:g}) * (cv gt $hi - {grid:g})",
+        "      end",
+        '      set s = "$&cv"',
+        "    end",
+        "  end",
+        "  if $n eq 3",
+        "    if $pass eq 1",
+        f"      let sv3 = $hi - {grid:g}",
+        "    else",
+        f"      let sv3 = $lo + {grid:g}",
+        "    end",
+        '    set s = "$&sv3"',
+        "  end",
+        f"  if $n ge {PREDICT_TRIALS}",
+        "    set mode = 2",
+        "    set fb = 1",
+        "  end",
         "end",
-        "while $phase lt 4",
-        "  if $phase eq 1",
-        '    set s = "$hi"',
+    ]
+
+
+def _choose_bracket(width):
+    """Trial choice by bisection: the safe end first, an open end widened by doubling, then the
+    grid point nearest the middle of the bracket."""
+    grid = STOP_PS
+    return [
+        "if $mode eq 2",
+        "  if $haslo eq 1",
+        "    if $hashi eq 1",
+        f"      let mv = floor(($lo + $hi) / {2 * grid:g}) * {grid:g}",
+        "    else",
+        "      let mv = $lo + $w",
+        "      set kind = 2",
+        "    end",
+        "  else",
+        "    if $hashi eq 1",
+        "      let mv = $hi - $w",
+        "      set kind = 1",
+        "    else",
+        f"      let mv = $seed + {width / 2:g}",
+        "      set kind = 3",
+        "    end",
         "  end",
-        "  if $phase eq 2",
-        '    set s = "$lo"',
-        "  end",
-        "  if $phase eq 3",
-        "    let mv = ($lo + $hi) / 2",
-        '    set s = "$&mv"',
-        "  end",
+        '  set s = "$&mv"',
+        "end",
+    ]
+
+
+def search(event, start_check, first, width, limit, bounds, fields):
+    """Control lines for one search.
+
+    first is ("predict", expression) for a search that starts from a predicted value, where the
+    expression may use control variables such as $a0, or ("bracket", seed) for plain bisection
+    from a first bracket of the given width around the seed.
+    """
+    low_bound, high_bound = bounds
+    width = grid_width(width)
+    grid = STOP_PS
+    how, start = first
+    lines = [
+        "set n = 0",
+        "set haslo = 0",
+        "set hashi = 0",
+        "set lo = 0",
+        "set hi = 0",
+        "set dbl = 0",
+        "set fb = 0",
+        "set pass = 0",
+        f"set w = {width:g}",
+    ]
+    if how == "predict":
+        # the prediction, on the grid and inside the deck's skew range
+        lines += [
+            f"let pv = floor(({start}) / {grid:g} + 0.5) * {grid:g}",
+            f"let pv = pv * (pv ge {low_bound + width:.6g}) + {low_bound + width:.6g} * (pv lt {low_bound + width:.6g})",
+            f"let pv = pv * (pv le {high_bound - width:.6g}) + {high_bound - width:.6g} * (pv gt {high_bound - width:.6g})",
+            'set pv = "$&pv"',
+            "set mode = 1",
+        ]
+    else:
+        lines += [f"set seed = {grid * round(start / grid):g}", "set mode = 2"]
+    lines += [
+        "set done = 0",
+        "if $code ne 0",
+        "  set done = 9",
+        "end",
+        "while $done eq 0",
+        "  set kind = 0",
+    ]
+    lines += ["  " + line for line in _choose_predicted(width) + _choose_bracket(width)]
+    lines += [
         f"  let out = ($s gt {high_bound:.6g}) or ($s lt {low_bound:.6g})",
         "  if $&out eq 1",
         "    set code = 6",
-        "    set phase = 9",
+        "    set done = 9",
         "  end",
-        "  if $phase lt 4",
+        "  if $done eq 0",
     ]
-    _trial(event, lines, indent="    ")
+    _trial(event, start_check, lines)
     lines += [
-        # safe end: widen upwards while it fails
-        "    if $phase eq 1",
-        "      if $pass eq 1",
-        "        set phase = 2",
-        "      else",
-        f"        if $dbl ge {MAX_DOUBLINGS}",
-        "          set code = 3",
-        "          set phase = 9",
-        "        else",
-        "          let wv = $w * 2",
-        '          set w = "$&wv"',
-        '          set lo = "$hi"',
-        "          let hv = $hi + $w",
-        '          set hi = "$&hv"',
-        "          let dv = $dbl + 1",
-        '          set dbl = "$&dv"',
-        "          set lofail = 1",
-        "        end",
-        "      end",
+        "    if $pass eq 1",
+        '      set hi = "$s"',
+        "      set hashi = 1",
         "    else",
-        # unsafe end: widen downwards while it passes
-        "      if $phase eq 2",
-        "        if $pass eq 0",
-        "          set phase = 3",
-        "        else",
-        f"          if $dbl ge {MAX_DOUBLINGS}",
-        "            set code = 4",
-        "            set phase = 9",
-        "          else",
-        "            let wv = $w * 2",
-        '            set w = "$&wv"',
-        '            set hi = "$lo"',
-        "            let lv2 = $lo - $w",
-        '            set lo = "$&lv2"',
-        "            let dv = $dbl + 1",
-        '            set dbl = "$&dv"',
-        "          end",
-        "        end",
+        '      set lo = "$s"',
+        "      set haslo = 1",
+        "    end",
+        "    if $n eq 1",
+        '      set s1 = "$s"',
+        '      set u1 = "$u"',
+        "    end",
+        "    if $n eq 2",
+        '      set s2 = "$s"',
+        '      set u2 = "$u"',
+        "    end",
+        # an end probed from the bracket's one known side that leaves it open widens the next probe
+        "    set widen = 0",
+        "    if $kind eq 1",
+        "      if $pass eq 1",
+        "        set widen = 4",
+        "      end",
+        "    end",
+        "    if $kind ge 2",
+        "      if $pass eq 0",
+        "        set widen = 3",
+        "      end",
+        "    end",
+        "    if $widen ne 0",
+        f"      if $dbl ge {MAX_DOUBLINGS}",
+        '        set code = "$widen"',
+        "        set done = 9",
         "      else",
-        "        if $pass eq 1",
-        '          set hi = "$s"',
-        "        else",
-        '          set lo = "$s"',
+        "        let wv = $w * 2",
+        '        set w = "$&wv"',
+        "        let dv = $dbl + 1",
+        '        set dbl = "$&dv"',
+        "      end",
+        "    end",
+        "  end",
+        "  if $done eq 0",
+        "    if $haslo eq 1",
+        "      if $hashi eq 1",
+        "        let gv = $hi - $lo",
+        f"        if $&gv le {grid + 1e-9:g}",
+        "          set done = 4",
         "        end",
         "      end",
         "    end",
-        # a lower end found failing while the upper one was widened needs no trial
-        "    if $phase eq 2",
-        "      if $lofail eq 1",
-        "        set phase = 3",
-        "      end",
-        "    end",
-        "    if $phase eq 3",
-        "      let gv = $hi - $lo",
-        f"      if $&gv le {STOP_PS:g}",
-        "        set phase = 4",
-        "      end",
-        "    end",
-        "    if $phase lt 4",
-        f"      if $n ge {limit}",
-        "        set code = 5",
-        "        set phase = 9",
-        "      end",
+        "  end",
+        "  if $done eq 0",
+        f"    if $n ge {limit}",
+        "      set code = 5",
+        "      set done = 9",
         "    end",
         "  end",
         "end",
+    ]
+    predicted = " predicted $pv fallback $fb" if how == "predict" else ""
+    lines += [
         "if $code eq 0",
-        f'  echo "RESULT kind search {fields} value $hi lo $lo trials $n ref $ref ref2 $ref2 status ok"',
+        f'  echo "RESULT kind search {fields} value $hi lo $lo trials $n{predicted} ref $ref ref2 $ref2 status ok"',
         "else",
         f'  echo "RESULT kind search {fields} trials $n code $code status fail"',
         "end",
     ]
-    return ["set lofail = 0"] + lines
+    return lines

@@ -133,12 +133,13 @@ def _run(deck, key, use_cache, expected):
     deck.seconds = time.perf_counter() - started
     output = proc.stdout + proc.stderr
     (folder / "ngspice.log").write_text(output)
-    if proc.returncode != 0:
-        raise DeckError(f"{deck.name}: ngspice exited {proc.returncode}, see {folder}/ngspice.log")
+    # a failure the deck printed is the reason, ahead of the exit status that follows from it
     try:
         results = parse_results(output)
     except DeckError as error:
         raise DeckError(f"{deck.name}: {error} (log {folder}/ngspice.log)")
+    if proc.returncode != 0:
+        raise DeckError(f"{deck.name}: ngspice exited {proc.returncode}, see {folder}/ngspice.log")
     if expected is not None and len(results) != expected:
         raise DeckError(f"{deck.name}: {len(results)} RESULT lines where {expected} were due")
     deck.results = results

@@ -10,16 +10,30 @@ S0, A, D0 = 10.0, 2.0, 50.0
 EMPTY = start.State((), 0, (), "no nets to settle")
 
 
-def hand_setup(tt, pushout=0.10):
+def hand_setup(tt, pushout=0.10, a=A):
     """Skew at which d0*(1 + a/(s - s0)) reaches (1 + p) times the far-skew delay."""
     far = constraint.far_skew(tt, 40, 40)
-    reference = D0 * (1 + A / (far - S0))
-    return S0 + A / ((1 + pushout) * reference / D0 - 1)
+    reference = D0 * (1 + a / (far - S0))
+    return S0 + a / ((1 + pushout) * reference / D0 - 1)
 
 
-def run(ideal, tt, header, netlist=NETLIST, **options):
-    deck = constraint.deck(ideal, tt, header, netlist, EMPTY, ideal["constraint"][0], "rise_constraint", 40, [40],
-                           **options)
+def hand_answer(tt, pushout=0.10):
+    """The least passing skew on the 0.25 ps grid."""
+    grid = search.STOP_PS
+    value = hand_setup(tt, pushout)
+    return grid * -(-value // grid)
+
+
+def references(ideal, tt, header, netlist=NETLIST, slews=(40,)):
+    deck = constraint.reference_deck(ideal, tt, header, netlist, EMPTY, ideal["constraint"][0], "rise_constraint",
+                                     list(slews), 40)
+    return constraint.read_references(spice.run(deck, use_cache=False))
+
+
+def run(ideal, tt, header, netlist=NETLIST, shared=None, d_slew=40, **options):
+    shared = shared or references(ideal, tt, header, netlist)
+    deck = constraint.deck(ideal, tt, header, netlist, EMPTY, ideal["constraint"][0], "rise_constraint", d_slew,
+                           [40], shared, **options)
     return spice.run(deck, use_cache=False)[0]
 
 
@@ -30,6 +44,32 @@ def test_unseeded_search_finds_the_hand_value(ideal, tt, header):
     assert row["value"] - row["lo"] <= search.STOP_PS
 
 
+def test_exact_prediction_ends_in_four_trials(ideal, tt, header):
+    row = run(ideal, tt, header, predictions=[hand_answer(tt)])
+    print(f"predicted {hand_answer(tt)} ps: found {row['value']} ps in {row['trials']:g} trials")
+    assert row["value"] == hand_answer(tt)
+    assert row["trials"] <= 4 and row["fallback"] == 0
+
+
+@pytest.mark.parametrize("miss", [10.0, -10.0, 0.5, -0.5])
+def test_wrong_prediction_agrees_with_bisection(ideal, tt, header, miss):
+    unseeded = run(ideal, tt, header)
+    row = run(ideal, tt, header, predictions=[hand_setup(tt) + miss])
+    print(f"prediction {miss:+g} ps off: {row['value']} ps in {row['trials']:g} trials "
+          f"(fallback {row['fallback']:g}); bisection {unseeded['value']} ps in {unseeded['trials']:g}")
+    assert abs(row["value"] - unseeded["value"]) <= search.STOP_PS
+    assert row["value"] - row["lo"] <= search.STOP_PS
+    if abs(miss) > 1:
+        assert row["fallback"] == 1
+
+
+def test_prediction_where_nothing_is_captured_recovers(ideal, tt, header):
+    # below s0 the output never moves, so both predicted trials fail with u = 1
+    row = run(ideal, tt, header, predictions=[S0 - 5.0])
+    print(f"prediction {S0 - 5.0} ps: {row['value']} ps in {row['trials']:g} trials")
+    assert row["value"] == hand_answer(tt) and row["fallback"] == 1
+
+
 def test_seeded_inside_pushout_agrees_with_unseeded(ideal, tt, header):
     # a seed 1 ps above the answer puts the first safe end in the pushed-out region
     unseeded = run(ideal, tt, header)["value"]
@@ -37,16 +77,20 @@ def test_seeded_inside_pushout_agrees_with_unseeded(ideal, tt, header):
     assert abs(seeded - unseeded) <= search.STOP_PS
 
 
-def test_trial_limit_reached_fails(ideal, tt, header):
-    used = int(run(ideal, tt, header)["trials"])
-    assert run(ideal, tt, header, limit=used)["status"] == "ok"
+@pytest.mark.parametrize("options", [{}, {"predictions": [30.0]}])
+def test_trial_limit_reached_fails(ideal, tt, header, options):
+    used = int(run(ideal, tt, header, **options)["trials"])
+    print(f"{options or 'bisection'}: {used} trials")
+    assert run(ideal, tt, header, limit=used, **options)["status"] == "ok"
     with pytest.raises(spice.DeckError, match="code 5"):
-        run(ideal, tt, header, limit=used - 1)
+        run(ideal, tt, header, limit=used - 1, **options)
 
 
 def test_trial_limit_formula():
     assert search.trial_limit(64) == 2 + 4 + 12
     assert search.trial_limit(8) == 2 + 4 + 9
+    assert search.trial_limit(8, predicted=True) == 4 + 2 + 4 + 9
+    assert search.grid_width(8.1) == 8.5 and search.grid_width(8.0) == 8.0
 
 
 def test_safe_end_that_keeps_failing_fails(ideal, tt, header):
@@ -66,29 +110,39 @@ def test_failed_measure_is_a_failing_trial(ideal, tt, header):
     assert row["lo"] < hand_setup(tt) <= row["value"]
 
 
-def test_runt_pulse_fails_the_capture_rule(ideal, tt, header, tmp_path):
+@pytest.mark.parametrize("options", [{}, {"predictions": [39.75]}])
+def test_runt_pulse_fails_the_capture_rule(ideal, tt, header, tmp_path, options):
     # between s0 and srunt the output crosses half the supply and turns back
     text = open(NETLIST).read().replace("srunt=10p", "srunt=40p")
     runt = tmp_path / "runt_flop.sp"
     runt.write_text(text)
-    row = run(ideal, tt, header, netlist=runt)
-    print(f"runt window ends at 40 ps, search found {row['value']} ps")
+    row = run(ideal, tt, header, netlist=runt, **options)
+    print(f"runt window ends at 40 ps, search found {row['value']} ps in {row['trials']:g} trials")
     assert 40.0 <= row["value"] <= 40.0 + search.STOP_PS
 
 
 @pytest.mark.parametrize("a, agrees", [(3.9, True), (4.2, False)])
-def test_reference_just_inside_and_past_one_percent(ideal, tt, header, tmp_path, a, agrees):
+def test_shared_reference_just_inside_and_past_one_percent(ideal, tt, header, tmp_path, a, agrees):
     # a larger a spreads the delays at the far skew and at twice it: 0.98 % at 3.9 ps, 1.05 % at 4.2 ps
     far = constraint.far_skew(tt, 40, 40)
     spread = 1 - (1 + a / (2 * far - S0)) / (1 + a / (far - S0))
     print(f"a = {a} ps: reference spread {spread * 100:.3f} %")
     netlist = tmp_path / "spread_flop.sp"
     netlist.write_text(open(NETLIST).read().replace("a=2p", f"a={a}p"))
-    if agrees:
-        assert run(ideal, tt, header, netlist=netlist)["status"] == "ok"
-    else:
-        with pytest.raises(spice.DeckError, match="code 2"):
-            run(ideal, tt, header, netlist=netlist)
+    shared = references(ideal, tt, header, netlist)
+    # every search that takes the reference, at two constrained-pin slews and from a prediction
+    for options in ({"d_slew": 5}, {"d_slew": 320}, {"d_slew": 40, "predictions": [30.0]}):
+        if agrees:
+            assert run(ideal, tt, header, netlist=netlist, shared=shared, **options)["status"] == "ok"
+        else:
+            with pytest.raises(spice.DeckError, match="code 2"):
+                run(ideal, tt, header, netlist=netlist, shared=shared, **options)
+
+
+def test_reference_is_shared_across_constrained_pin_slews(ideal, tt, header):
+    shared = references(ideal, tt, header)
+    rows = [run(ideal, tt, header, shared=shared, d_slew=d_slew) for d_slew in (5, 320)]
+    assert rows[0]["ref"] == rows[1]["ref"] == shared[40].delay
 
 
 def test_pushout_argument_moves_the_value_as_the_formula_says(ideal, tt, header):

@@ -12,20 +12,20 @@ def dff():
     return common.load_cell("DFFHQNx1")
 
 
-def setup_probe(dff, tt, header, netlist):
+def test_settling_transient_is_accepted_and_agrees_with_the_dc_start(dff, tt, header, dff_netlist):
     arc = dff["constraint"][0]
     levels, stored = constraint.start_levels(dff, arc, "rise_constraint")
-    return arc, levels, stored, constraint.probe(dff, tt, header, netlist, arc, "rise_constraint", 80.0, 40.0)
-
-
-def test_settling_transient_is_accepted_and_agrees_with_the_dc_start(dff, tt, header, dff_netlist):
-    arc, levels, stored, probe = setup_probe(dff, tt, header, dff_netlist)
-    dc = start.Starts(dff, tt, header, dff_netlist).state(levels, stored)
-    settled = start.Starts(dff, tt, header, dff_netlist, method="transient").state(levels, stored, probe)
-    results = {}
-    for state in (dc, settled):
-        deck = constraint.deck(dff, tt, header, dff_netlist, state, arc, "rise_constraint", 80.0, [40.0])
+    results, methods = {}, []
+    # the reference deck and the search each start the same way
+    for method in ("auto", "transient"):
+        starts = start.Starts(dff, tt, header, dff_netlist, method=method)
+        shared = constraint.References(dff, tt, header, dff_netlist, starts, [40.0], 80.0).get(arc, "rise_constraint")
+        probe = constraint.probe(dff, tt, header, dff_netlist, arc, "rise_constraint", 80.0, 40.0, shared)
+        state = starts.state(levels, stored, probe)
+        deck = constraint.deck(dff, tt, header, dff_netlist, state, arc, "rise_constraint", 80.0, [40.0], shared)
         results[state.method] = spice.run(deck)[0]
+        methods.append(state)
+    dc, settled = methods
     print(", ".join(f"{method}: setup {row['value']} ps, reference {row['ref']:.3f} ps"
                     for method, row in results.items()))
     assert dc.method.startswith("dc") and settled.method.startswith("transient")

@@ -1,8 +1,16 @@
 # Constraint deck: one setup or hold search per index point along a row
+import threading
+
 from .. import search, spice
 from . import common
 
 IDLE_PS = 20.0
+
+
+def captured_value(arc, table):
+    """The value a passing trial captures: the new one for setup, the old one for hold."""
+    new = 1 if table == "rise_constraint" else 0
+    return new if arc["timing_type"].startswith("setup") else 1 - new
 
 
 def start_levels(cell, arc, table):
@@ -28,56 +36,164 @@ def timeline(corner, wave, sd, sc, idle=IDLE_PS):
     return far, high, t0
 
 
-def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, pushout=0.10,
-         seed=None, width=None, limit=None, default_tolerance=False, load=None, idle=IDLE_PS):
-    """One search per index point along a row of constrained-pin slew d_slew, from a settled state."""
+def _event(cell, corner, wave, arc, captured, d_slew, sc, idle):
+    far, high, t0 = timeline(corner, wave, d_slew, sc, idle)
+    window_end = t0 + high - wave.start(sc)
+    event = search.Event(clock=arc["related_pin"], clock_edge="rise", clock_number=1,
+                         start=t0 - wave.start(sc), middle=t0, output=arc["output"],
+                         output_edge="rise" if common.output_level(cell, captured) else "fall",
+                         window_end=window_end, vdd=corner.vdd, tstop=window_end + 10)
+    values = {"sd": common.ps(d_slew), "sc": common.ps(sc), "t0": common.ps(t0), "high": common.ps(high)}
+    return far, event, values
+
+
+def _render(cell, corner, netlist, state, arc, new, setup, points, default_tolerance, load, header):
     wave = common.Wave(header, corner.vdd)
-    pin, clock, output = arc["pin"], arc["related_pin"], arc["output"]
-    new = 1 if table == "rise_constraint" else 0
-    setup = arc["timing_type"].startswith("setup")
-    captured = new if setup else 1 - new
-    _, stored = start_levels(cell, arc, table)
+    pin, clock = arc["pin"], arc["related_pin"]
     clock_source = wave.source("Vclk", clock, 0, [("t0", 1, "sc"), ("t0+high", 0, "sc")])
-    skewed = "t0-skew" if setup else "t0+skew"
-    data_source = wave.source("Vdata", pin, 1 - new, [(skewed, new, "sd")])
+    data_source = wave.source("Vdata", pin, 1 - new, [("t0-skew" if setup else "t0+skew", new, "sd")])
     load = header.templates["delay_template_7x7"]["index_2"][0] if load is None else load
-    points = []
-    for number, sc in enumerate(clock_slews):
-        far, high, t0 = timeline(corner, wave, d_slew, sc, idle)
-        window_end = t0 + high - wave.start(sc)
-        event = search.Event(clock=clock, clock_edge="rise", clock_number=1,
-                             start=t0 - wave.start(sc), middle=t0, output=output,
-                             output_edge="rise" if common.output_level(cell, captured) else "fall",
-                             window_end=window_end, vdd=corner.vdd, tstop=window_end + 10)
-        steps = []
-        search.reference(event, far, pushout, steps)
-        steps += common.start_check(output, common.output_level(cell, stored), corner.vdd)
-        fields = f"table {table} sd {d_slew:g} sc {sc:g}"
-        if number == 0 or seed is not None:
-            start = 0.0 if seed is None else seed
-            span = width or 64 * corner.speed
-        else:
-            start, span = "$prev", width or 8 * corner.speed
-        steps += search.bisection(event, start, span, limit or search.trial_limit(span), (-far, 2 * far), fields)
-        steps.append('set prev = "$hi"')
-        points.append(({"sd": common.ps(d_slew), "sc": common.ps(sc), "t0": common.ps(t0),
-                        "high": common.ps(high)}, steps))
     values = common.template_values(cell, corner, netlist, default_tolerance)
-    text = common.render("constraint.sp", **values, pin=pin, timing_type=arc["timing_type"], cload=f"{load:g}f",
-                         sources=clock_source + "\n" + data_source, output=output,
+    return common.render("constraint.sp", **values, pin=pin, timing_type=arc["timing_type"], cload=f"{load:g}f",
+                         sources=clock_source + "\n" + data_source, output=arc["output"],
                          start=state.initial_conditions(), loop=common.control(points))
-    name = f"{cell['name']} {pin} {arc['timing_type']} {table} sd={d_slew:g} {corner.name} search"
+
+
+def reference_deck(cell, corner, header, netlist, state, arc, table, clock_slews, d_slew,
+                   default_tolerance=False, load=None, idle=IDLE_PS):
+    """Far-skew reference of one table, once per clock slew, from the same start as its searches.
+
+    Setup and hold keep references of their own: at tt the D fall hold deck's own reference at
+    40 ps on CLK was 59.77 ps where the setup deck that captures the same value gave 60.14 ps,
+    and that spread moved the hold by up to 1 ps.
+    """
+    wave = common.Wave(header, corner.vdd)
+    new = 1 if table == "rise_constraint" else 0
+    captured = captured_value(arc, table)
+    _, stored = start_levels(cell, arc, table)
+    check = common.start_check(arc["output"], common.output_level(cell, stored), corner.vdd)
+    points = []
+    for sc in clock_slews:
+        far, event, values = _event(cell, corner, wave, arc, captured, d_slew, sc, idle)
+        points.append((values, search.reference(event, far, check, f"sc {sc:g}")))
+    setup = arc["timing_type"].startswith("setup")
+    text = _render(cell, corner, netlist, state, arc, new, setup, points, default_tolerance, load, header)
+    name = f"{cell['name']} {arc['pin']} {arc['timing_type']} {table} sd={d_slew:g} {corner.name} reference"
     return common.make_deck(name, text, corner, netlist)
 
 
-def probe(cell, corner, header, netlist, arc, table, d_slew, clock_slew, use_cache=True, **options):
+def first_trial(j, corner, predictions, neighbours, seed, width):
+    """How the search at the j-th point of a row starts, and its first bracket width.
+
+    A given prediction comes first. Otherwise the nearest earlier row's value at this clock slew,
+    moved by this row's offset from it at the previous clock slew, and at the first clock slew a
+    straight line through the two nearest rows. On the committed tt labels of DFFHQNx1 the offset
+    rule was within 0.25 ps at the median, where a straight line through the row's last two
+    answers was 1.75 ps off and the neighbouring row's value alone 3.5 ps; at the first clock slew
+    the line through two rows was 1.5 ps off and the nearest row alone 4.4 ps.
+    """
+    if seed is not None:
+        return ("bracket", seed), width or 64 * corner.speed
+    close = width or 8 * corner.speed
+    rows = neighbours or []
+    if predictions is not None and predictions[j] is not None:
+        return ("predict", f"{predictions[j]:.6g}"), close
+    if rows and j >= 1:
+        return ("predict", f"{rows[0][j]:.6g} + $a{j - 1} - ({rows[0][j - 1]:.6g})"), close
+    if j >= 2:
+        return ("predict", f"2 * $a{j - 1} - $a{j - 2}"), close
+    if len(rows) >= 2:
+        return ("predict", f"{2 * rows[0][0] - rows[1][0]:.6g}"), close
+    if rows:
+        return ("predict", f"{rows[0][0]:.6g}"), close
+    if j == 1:
+        return ("predict", "$a0"), close
+    return ("bracket", 0.0), width or 64 * corner.speed
+
+
+def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, references, pushout=0.10,
+         predictions=None, neighbours=None, seed=None, width=None, limit=None, default_tolerance=False,
+         load=None, idle=IDLE_PS):
+    """One search per index point along a row of constrained-pin slew d_slew, from a settled state.
+
+    references holds the shared far-skew reference per clock slew. predictions (per clock slew) or
+    the answers of earlier rows, nearest first, start each search near its value; seed starts plain
+    bisection.
+    """
+    wave = common.Wave(header, corner.vdd)
+    new = 1 if table == "rise_constraint" else 0
+    setup = arc["timing_type"].startswith("setup")
+    captured = captured_value(arc, table)
+    _, stored = start_levels(cell, arc, table)
+    check = common.start_check(arc["output"], common.output_level(cell, stored), corner.vdd)
+    points = []
+    for j, sc in enumerate(clock_slews):
+        far, event, values = _event(cell, corner, wave, arc, captured, d_slew, sc, idle)
+        first, span = first_trial(j, corner, predictions, neighbours, seed, width)
+        steps = search.use_reference(references[sc], pushout)
+        fields = f"table {table} sd {d_slew:g} sc {sc:g}"
+        trials = limit or search.trial_limit(search.grid_width(span), first[0] == "predict")
+        steps += search.search(event, check, first, span, trials, (-far, 2 * far), fields)
+        steps.append(f'set a{j} = "$hi"')
+        points.append((values, steps))
+    text = _render(cell, corner, netlist, state, arc, new, setup, points, default_tolerance, load, header)
+    name = f"{cell['name']} {arc['pin']} {arc['timing_type']} {table} sd={d_slew:g} {corner.name} search"
+    return common.make_deck(name, text, corner, netlist)
+
+
+def read_references(rows):
+    return {row["sc"]: search.Reference(row["ref"], row["ref2"], row["settle"]) for row in rows}
+
+
+class References:
+    """Shared far-skew references of one cell at one corner, one deck per constraint table, each run
+    once and reused by every row of the table."""
+
+    def __init__(self, cell, corner, header, netlist, starts, clock_slews, d_slew, use_cache=True,
+                 default_tolerance=False):
+        self.cell, self.corner, self.header, self.netlist = cell, corner, header, netlist
+        self.starts, self.clock_slews, self.d_slew = starts, list(clock_slews), d_slew
+        self.use_cache, self.default_tolerance = use_cache, default_tolerance
+        self.decks = {}
+        self._found = {}
+        self._lock = threading.Lock()
+        self._key_locks = {}
+
+    def deck(self, arc, table, state, clock_slews=None):
+        return reference_deck(self.cell, self.corner, self.header, self.netlist, state, arc, table,
+                              clock_slews or self.clock_slews, self.d_slew, self.default_tolerance)
+
+    @staticmethod
+    def key(arc, table):
+        return arc["pin"], arc["related_pin"], arc["timing_type"], table
+
+    def get(self, arc, table):
+        key = self.key(arc, table)
+        with self._lock:
+            lock = self._key_locks.setdefault(key, threading.Lock())
+        with lock:
+            if key not in self._found:
+                def probe(state):
+                    first = self.deck(arc, table, state, self.clock_slews[:1])
+                    return spice.run(first, self.use_cache, expected=1)[0]["ref"], "ps"
+
+                name = f"{self.cell['name']} {arc['pin']} {arc['timing_type']} {table} reference"
+                state = self.starts.state(*start_levels(self.cell, arc, table), probe, name)
+                deck = self.deck(arc, table, state)
+                spice.run(deck, self.use_cache, expected=len(self.clock_slews))
+                self.decks[key] = deck
+                self._found[key] = read_references(deck.results)
+            return self._found[key]
+
+
+def probe(cell, corner, header, netlist, arc, table, d_slew, clock_slew, references, use_cache=True, **options):
     """First result of a search deck: the constraint at its first index point, in ps.
 
     The reference delay alone is not enough here: at 0.50 V and -40 C it held within 0.01 ps from
     87 ns to 2.8 us of settling while the setup it decides moved by 1.2 ps.
     """
     def first(state):
-        row = spice.run(deck(cell, corner, header, netlist, state, arc, table, d_slew, [clock_slew], **options),
-                        use_cache, expected=1)[0]
+        row = spice.run(deck(cell, corner, header, netlist, state, arc, table, d_slew, [clock_slew], references,
+                             **options), use_cache, expected=1)[0]
         return row["value"], "ps"
     return first
