@@ -218,6 +218,8 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
     rows = labels_from(cell, corner, decks, states)
     trials = [r["trials"] for d in decks["search"] for r in d.results]
     reference_points = sum(len(d.results) for d in references.decks.values())
+    # seconds of the ngspice runs themselves; a deck read from the cache counts none
+    search_seconds = sum(d.seconds for d in decks["search"]) + sum(d.seconds for d in references.decks.values())
     info = {
         "decks": len(everything),
         "searches": len(trials),
@@ -225,6 +227,7 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
         "reference_points": reference_points,
         "transients": sum(trials) + 2 * reference_points,
         "fallbacks": sum(int(r.get("fallback", 0)) for d in decks["search"] for r in d.results),
+        "search_seconds": round(search_seconds, 1),
         "wall_s": round(time.time() - started, 1),
         "start_methods": dict(Counter(start_methods.values())),
         "leakage_methods": methods if with_leakage else "not measured",
