@@ -28,8 +28,8 @@ First review
    * - 3
      - A reference delay taken at a seeded safe end is itself pushed out, so the limit grows and setup is optimistic.
      - high
-     - The reference is measured once per index point at a far skew that no seed moves, confirmed within 1 % at twice that skew, and held fixed through the bisection.
-     - ``tests/test_search.py::test_seeded_inside_pushout_agrees_with_unseeded``: a search seeded 1 ps above the answer agrees with an unseeded one within 0.25 ps, and both with the hand value of the ideal flop.
+     - The reference is measured at a far skew that no seed or prediction moves, confirmed within 1 % at twice that skew, and held fixed through the search. It is measured once per table and clock slew in a deck of its own and shared by the table's rows.
+     - ``tests/test_search.py::test_seeded_inside_pushout_agrees_with_unseeded``: a search seeded 1 ps above the answer agrees with an unseeded one within 0.25 ps, and both with the hand value of the ideal flop. ``test_wrong_prediction_agrees_with_bisection``: predictions 10 ps and 0.5 ps too high and too low end within 0.25 ps of plain bisection.
    * - 4
      - A 3 x 3 constraint table read by bilinear lookup misses the kit's own values by up to 9.3 ps, and growing the grid after labelling voids every row.
      - high
@@ -63,8 +63,8 @@ First review
    * - 10
      - A search that doubles its bracket four times cannot reach 0.25 ps within 16 trials.
      - medium
-     - The trial limit is 2 + 4 + ceil(log2(16 W / 0.25 ps)) for a first width W, and the first width scales with the corner's speed.
-     - ``tests/test_search.py::test_trial_limit_reached_fails`` (a limit one short of the trials used fails with code 5) and ``test_trial_limit_formula``.
+     - The trial limit is 2 + 4 + ceil(log2(16 W / 0.25 ps)) for a first width W, and 4 more for a search that starts from a prediction (the predicted, second, secant and confirming trials). The first width scales with the corner's speed.
+     - ``tests/test_search.py::test_trial_limit_reached_fails`` (a limit one short of the trials used fails with code 5, for bisection and for a predicted search) and ``test_trial_limit_formula``.
    * - 11
      - Committed labels at every point on every grid would reach 17 to 24 MB.
      - medium
@@ -107,11 +107,31 @@ Review of the settled start and the predict-and-confirm search
      - Severity
      - Fix
      - Test or run, status
+   * - 12
+     - DHLx1 ``setup_falling`` decides on the D-to-Q delay, which grows from 21 to 52 ps over the D index, so a reference shared across D slews fails every search or allows 166 % of pushout.
+     - high
+     - References are kept per table and per slew of the pin whose edge starts the pushout measurement (``qualtick/decks/constraint.py``, ``References``). For a flop that pin is the clock, so the rows of a table (D slews) share one reference deck. The latch's key will add the D slew.
+     - ``tests/test_decks.py::test_reference_holds_across_data_slews`` probes the sharing on DFFHQNx1 per table: the reference at 40 ps on CLK moves by at most 0.010 ps between 5 and 320 ps on D (bound 0.1 %). The latch searched at two D slews against a plain transient comes with DHLx1, pending as ``qualtick:liberty:DHLx1_ASAP7_75t_R/tt_0p70v_25c/present``.
    * - 13
      - At ``tt_0p50v_m40c_dvth50_direct`` no DC point exists, and a settling transient with CLK held low lets the power-up choose the stored value, so one setup table starts with its new value already stored and fails.
      - high
      - Every deck starts from a settled state of its own input levels and stored value (``qualtick/decks/start.py``). The settling transient starts from the nets of the leakage walk in the wanted state, a DC point is solved from its end where one exists, and the output level is checked against the wanted value in the start and again in every deck.
      - ``tests/test_start.py::test_start_in_the_other_stored_value_fails`` and ``test_deck_started_in_the_other_stored_value_fails``. At the cold corner both setup tables and the D rise hold table of DFFHQNx1 were searched in full, from DC points with ``reltol=1e-2`` (characterisation at 87d688a in ``reports/engine.md``). The D fall hold state has no DC point there, and its rows at 160 and 320 ps on D do not settle within 4 doublings, so they are pending as ``plan:cold/DFFHQNx1/hold_fall``.
+   * - 14
+     - Two DC start methods gave 174.4 and 165.5 pW for one leakage state of DFFHQNx1 at tt, so labels of one state from two methods would miss or hide a 5 % error.
+     - medium
+     - Every characterisation records the start method of each leakage state in the run line of its label file. One method per state over the whole feature box, the one that converges at the coldest and lowest supply, belongs to the dataset step.
+     - Not built: the dataset test that refuses a state labelled by two methods is pending as ``plan:dataset``.
+   * - 15
+     - Leave-one-out at budget 40 fits folds of 39 points, which the point-count rule makes quadratic, while the chosen 40-point fit is cubic.
+     - medium
+     - Not built: the degree will be set by the budget and used in every fold and the final fit, and written to ``production.toml``.
+     - Pending as ``plan:study``, with the test that fold and final degrees agree.
+   * - 16
+     - Random and greedy alone pick about 53 distinct pool points of 60, and held-out points carry 13 table points each, so the study costs more than first thought.
+     - medium
+     - The whole pool and the held-out midpoints are costed from the transients per search and seconds per search transient measured after the search rework.
+     - Cost section of ``reports/engine.md``: RUNS_16.
 
 Cases measured for the settled start
 ------------------------------------

@@ -70,6 +70,26 @@ def test_setup_does_not_depend_on_idle_time(dff, tt, header, dff_netlist, starts
     assert abs(doubled["value"] - first["value"]) < 0.25
 
 
+def test_reference_holds_across_data_slews(dff, tt, header, dff_netlist, starts):
+    # one reference serves a whole table, so it must not depend on the D slew; 0.1 % of 60 ps moves
+    # the 10 % pushout limit by 0.07 ps, under a third of the 0.25 ps grid
+    found = {}
+    for arc in dff["constraint"]:
+        for table in ("rise_constraint", "fall_constraint"):
+            state = starts.state(*constraint.start_levels(dff, arc, table))
+            for d_slew in (5.0, 320.0):
+                deck = constraint.reference_deck(dff, tt, header, dff_netlist, state, arc, table, [SLEW], d_slew)
+                found[arc["timing_type"], table, d_slew] = constraint.read_references(spice.run(deck))[SLEW].delay
+            first, last = found[arc["timing_type"], table, 5.0], found[arc["timing_type"], table, 320.0]
+            print(f"{arc['timing_type']} {table} reference at {SLEW:g} ps on CLK: {first:.3f} ps at 5 ps on D, "
+                  f"{last:.3f} ps at 320 ps")
+            assert abs(first - last) <= 0.001 * first
+    # setup and hold that capture the same value start from different histories of D
+    print(f"QN fall: setup {found['setup_rising', 'rise_constraint', 320.0]:.3f} ps, "
+          f"hold {found['hold_rising', 'fall_constraint', 320.0]:.3f} ps; QN rise: setup "
+          f"{found['setup_rising', 'fall_constraint', 320.0]:.3f} ps, hold {found['hold_rising', 'rise_constraint', 320.0]:.3f} ps")
+
+
 def plain_trial(tt, wave, skew, deck):
     """One transient from the deck's own DC point at a fixed skew, judged here by the capture rule."""
     far, high, t0 = constraint.timeline(tt, wave, 80.0, SLEW)

@@ -139,6 +139,15 @@ def test_shared_reference_just_inside_and_past_one_percent(ideal, tt, header, tm
                 run(ideal, tt, header, netlist=netlist, shared=shared, **options)
 
 
+def test_missing_or_garbled_reference_fails(ideal, tt, header):
+    with pytest.raises(spice.DeckError, match="no shared reference at 40 ps on CLK"):
+        run(ideal, tt, header, shared={80.0: search.Reference(50.5, 50.3, 5.0)})
+    with pytest.raises(spice.DeckError, match="code 1"):
+        run(ideal, tt, header, shared={40.0: search.Reference(-1.0, 50.3, 5.0)})
+    with pytest.raises(spice.DeckError, match="reference row without 'ref2'"):
+        constraint.read_references([{"sc": 40.0, "ref": 50.5, "settle": 5.0}])
+
+
 def test_reference_is_shared_across_constrained_pin_slews(ideal, tt, header):
     shared = references(ideal, tt, header)
     rows = [run(ideal, tt, header, shared=shared, d_slew=d_slew) for d_slew in (5, 320)]

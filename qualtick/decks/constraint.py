@@ -126,8 +126,11 @@ def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, 
     captured = captured_value(arc, table)
     _, stored = start_levels(cell, arc, table)
     check = common.start_check(arc["output"], common.output_level(cell, stored), corner.vdd)
+    name = f"{cell['name']} {arc['pin']} {arc['timing_type']} {table} sd={d_slew:g} {corner.name} search"
     points = []
     for j, sc in enumerate(clock_slews):
+        if sc not in references:
+            raise spice.DeckError(f"{name}: no shared reference at {sc:g} ps on {arc['related_pin']}")
         far, event, values = _event(cell, corner, wave, arc, captured, d_slew, sc, idle)
         first, span = first_trial(j, corner, predictions, neighbours, seed, width)
         steps = search.use_reference(references[sc], pushout)
@@ -137,12 +140,18 @@ def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, 
         steps.append(f'set a{j} = "$hi"')
         points.append((values, steps))
     text = _render(cell, corner, netlist, state, arc, new, setup, points, default_tolerance, load, header)
-    name = f"{cell['name']} {arc['pin']} {arc['timing_type']} {table} sd={d_slew:g} {corner.name} search"
     return common.make_deck(name, text, corner, netlist)
 
 
 def read_references(rows):
-    return {row["sc"]: search.Reference(row["ref"], row["ref2"], row["settle"]) for row in rows}
+    """References by clock slew from the RESULT rows of a reference deck."""
+    found = {}
+    for row in rows:
+        try:
+            found[row["sc"]] = search.Reference(row["ref"], row["ref2"], row["settle"])
+        except KeyError as missing:
+            raise spice.DeckError(f"reference row without {missing}: {row}")
+    return found
 
 
 class References:

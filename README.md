@@ -58,7 +58,9 @@ Long commands print a count of finished decks. Each ngspice process runs in its 
 
 ## Measurement
 
-Delays are taken at 50 % of the supply and transitions between 10 % and 90 %, as the kit's header gives. Input edges follow the kit's normalised driver waveform scaled to the slew. Setup and hold are found by bisection of the skew inside the deck: a trial passes when the new (setup) or old (hold) value is captured, the clock-to-output delay is at most 1.1 times the delay at a far skew, and the output holds within 10 % of its rail until the clock falls. The search stops at a 0.25 ps bracket and reports its passing end.
+Delays are taken at 50 % of the supply and transitions between 10 % and 90 %, as the kit's header gives. Input edges follow the kit's normalised driver waveform scaled to the slew. Setup and hold are searched in the skew inside the deck. A trial passes when the new (setup) or old (hold) value is captured, the clock-to-output delay is at most 1.1 times the reference delay, and the output holds within 10 % of its rail until the clock falls. The reference is the delay at a far skew, confirmed within 1 % at twice that skew. It is measured once per table and clock slew and shared by every D slew of the table.
+
+A search starts from a predicted value on the 0.25 ps grid: the value you pass in, or else the previous row's value at the same clock slew moved by this row's offset from it at the previous clock slew. The first row of a table is predicted along the row. A second trial 0.5 ps away and a secant step on u = 1 − exp(−(d − limit)/τ), with τ a tenth of the reference and a failed capture taken as u = 1, aim at the crossing, and a passing and a failing trial 0.25 ps apart end the search. When a trial contradicts the prediction, the search bisects inside the bracket it knows, widening an open end by doubling at most 4 times. It reports the passing end, and a search that reaches 4 + 2 + 4 + ceil(log2(16 W / 0.25 ps)) trials for a first width W (8 ps times the corner's speed) fails. The first value of each table has no prediction and is found by bisection alone.
 
 Every timing and capacitance deck starts from a settled state with the inputs at their first levels and the cell holding the wanted value, never from a power-up. The state is found once per cell, corner and input state. A settling transient with the inputs held, started from the nets of the leakage walk, gives a guess, and a DC operating point is solved from it (plain Newton, then gmin stepping, then `reltol=1e-2`). Where none of these holds the stored value, the state is the end of the settling transient itself, which is doubled in length, at most 4 times, until the deck's first result (for a constraint deck, its first constraint value) moves by less than 0.1 % or 0.25 ps. Every net of the cell is then given as `.ic` to each transient, and each deck checks that the output starts at the level of the stored value. A start that does not settle, or that holds the other value, is a deck error.
 
