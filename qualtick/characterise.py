@@ -189,7 +189,7 @@ def labels_from(cell, corner, decks, states):
 
 
 def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_cache=True, slews=None, loads=None,
-                 pushout=0.10, with_leakage=True, keep_going=False):
+                 pushout=0.10, with_leakage=True, keep_going=False, constraint_slews=None):
     started = time.time()
     cell = common.load_cell(cell_name)
     corner = common.corner(corner_name)
@@ -197,7 +197,7 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
     netlist = kit.write_netlist(cell_name, netlist_folder)
     slews = slews or header.templates["delay_template_7x7"]["index_1"]
     loads = loads or header.templates["delay_template_7x7"]["index_2"]
-    constraint_slews = header.indices()["constraint"]
+    constraint_slews = constraint_slews or header.indices()["constraint"]
     starts = start.Starts(cell, corner, header, netlist, use_cache)
     walk, nodes = starts.walk()
     references = constraint.References(cell, corner, header, netlist, starts, constraint_slews,

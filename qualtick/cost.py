@@ -1,8 +1,10 @@
-# Cost of one deck of each kind
+# Cost of one deck of each kind, and of one feature point
+import argparse
+import resource
 import sys
 import time
 
-from . import kit, spice
+from . import characterise, dataset, kit, spice
 from .decks import capacitance, clock_to_output, common, constraint, leakage, start
 
 
@@ -63,13 +65,41 @@ def measure(cell_name, corner_name):
     return rows
 
 
-def main(cell_name, corner_name):
+def label_point(cell_name, corner_name):
+    """Whole characterisation of one cell on the label grid, as the study runs it at a feature
+    point, without the cache; core seconds are those of this process and its ngspice runs."""
+    before = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    started = time.perf_counter()
+    _, info = characterise.characterise(cell_name, corner_name, use_cache=False, slews=list(dataset.LABEL_SLEWS),
+                                        loads=list(dataset.LABEL_LOADS), keep_going=True,
+                                        constraint_slews=list(dataset.LABEL_SLEWS))
+    after = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    core = sum(a.ru_utime + a.ru_stime - b.ru_utime - b.ru_stime for a, b in zip(after, before))
+    return info, core, time.perf_counter() - started
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m qualtick.cost")
+    parser.add_argument("cell")
+    parser.add_argument("corner")
+    parser.add_argument("--label-grid", action="store_true",
+                        help="characterise the cell on the 3 x 3 label grid and report the cost of that point")
+    args = parser.parse_args(argv)
+    if args.label_grid:
+        info, core, wall = label_point(args.cell, args.corner)
+        searches = max(info["searches"], 1)
+        print(f"{args.cell} at {args.corner}, label grid: {core / 60:.2f} core-minutes, {wall:.0f} s on the clock")
+        print(f"  {info['searches']} searches, {info['transients'] / searches:.2f} transients and "
+              f"{info['trials'] / searches:.2f} trials per value, "
+              f"{info['search_seconds'] / max(info['transients'], 1):.3f} s per search transient, "
+              f"{info['fallbacks']} fallbacks, failed decks: {info['failed_decks'] or 'none'}")
+        return 1 if info["failed_decks"] else 0
     print("| deck | seconds | points | transients | seconds per transient |")
     print("|---|---|---|---|---|")
-    for name, seconds, points, runs in measure(cell_name, corner_name):
+    for name, seconds, points, runs in measure(args.cell, args.corner):
         print(f"| {name} | {seconds:.1f} | {points} | {runs:g} | {seconds / runs:.2f} |")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(*sys.argv[1:]))
+    sys.exit(main())

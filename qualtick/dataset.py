@@ -6,6 +6,9 @@ import subprocess
 from pathlib import Path
 
 COLUMNS = ["group", "pin", "related_pin", "timing_type", "table", "when", "index_1", "index_2", "value"]
+# label grid of every two-dimensional table at a feature point
+LABEL_SLEWS = (5.0, 40.0, 320.0)
+LABEL_LOADS = (0.72, 5.76, 46.08)
 
 
 class DatasetError(Exception):

@@ -158,3 +158,32 @@ def test_pushout_argument_moves_the_value_as_the_formula_says(ideal, tt, header)
     row = run(ideal, tt, header, pushout=0.20)
     print(f"pushout 20 %: hand {hand_setup(tt, 0.20):.3f} ps, found {row['value']} ps")
     assert 0 <= row["value"] - hand_setup(tt, 0.20) <= search.STOP_PS
+
+
+def test_trials_reported_are_the_transients_ngspice_ran(ideal, tt, header):
+    # the cost figures count trials from the RESULT lines; ngspice's log counts every transient
+    shared_deck = constraint.reference_deck(ideal, tt, header, NETLIST, EMPTY, ideal["constraint"][0],
+                                            "rise_constraint", [10, 40], 40)
+    shared = constraint.read_references(spice.run(shared_deck, use_cache=False))
+    deck = constraint.deck(ideal, tt, header, NETLIST, EMPTY, ideal["constraint"][0], "rise_constraint", 40,
+                           [10, 40], shared)
+    rows = spice.run(deck, use_cache=False)
+    for ran, counted in ((shared_deck, 2 * len(shared)), (deck, sum(r["trials"] for r in rows))):
+        log = spice.BUILD / "runs" / spice.cache_key(ran)[:16] / "ngspice.log"
+        transients = log.read_text().count("Initial Transient Solution")
+        print(f"{ran.name}: {transients} transients in the log, {counted:g} counted")
+        assert transients == counted
+
+
+@pytest.mark.parametrize("answers, expected", [
+    ((0.0, 1.0, 2.5), 1.5), ((0.0, 1.0, 3.0), 2.0), ((0.0, 1.0, 3.5), 2.0), ((0.0, 1.0, 1.5), 1.0),
+    ((0.0, 1.0, 0.5), 1.0), ((0.0, -1.0, -2.5), 1.5), ((0.0, 0.25, 1.0), 1.5), ((0.0, 0.5, 1.4), 1.8),
+])
+def test_first_row_growth(tmp_path, answers, expected, dff_netlist):
+    # the ratio of the last two steps, 1.5 after a step of at most 0.25 ps, kept between 1 and 2
+    lines = [f"set a{k} = {value:g}" for k, value in enumerate(answers)] + constraint.growth(3)
+    text = "\n".join(["* growth of the first row", "V1 a 0 1", "R1 a 0 1k", ".control", "op", *lines,
+                      'echo "RESULT kind growth value $&growth"', ".endc", ".end", ""])
+    row = spice.run(spice.Deck("growth", text, dff_netlist, "tt"), use_cache=False)[0]
+    print(f"answers {answers}: growth {row['value']:g}")
+    assert row["value"] == pytest.approx(expected)

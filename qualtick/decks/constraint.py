@@ -5,6 +5,8 @@ from .. import search, spice
 from . import common
 
 IDLE_PS = 20.0
+# first bracket width of a predicted search per unit of corner speed; plain bisection takes 64
+PREDICTED_WIDTH_PS = 4.0
 
 
 def captured_value(arc, table):
@@ -87,21 +89,23 @@ def first_trial(j, corner, predictions, neighbours, seed, width):
 
     A given prediction comes first. Otherwise the nearest earlier row's value at this clock slew,
     moved by this row's offset from it at the previous clock slew, and at the first clock slew a
-    straight line through the two nearest rows. On the committed tt labels of DFFHQNx1 the offset
-    rule was within 0.25 ps at the median, where a straight line through the row's last two
-    answers was 1.75 ps off and the neighbouring row's value alone 3.5 ps; at the first clock slew
-    the line through two rows was 1.5 ps off and the nearest row alone 4.4 ps.
+    straight line through the two nearest rows. The first row of a table is extrapolated along
+    itself, its last step grown by the ratio of its last two steps (1.5 where only one is known,
+    and kept between 1 and 2), because the clock index doubles from point to point and the
+    constraint grows between linearly in the index and linearly in the slew.
     """
     if seed is not None:
         return ("bracket", seed), width or 64 * corner.speed
-    close = width or 8 * corner.speed
+    close = width or PREDICTED_WIDTH_PS * corner.speed
     rows = neighbours or []
     if predictions is not None and predictions[j] is not None:
         return ("predict", f"{predictions[j]:.6g}"), close
     if rows and j >= 1:
         return ("predict", f"{rows[0][j]:.6g} + $a{j - 1} - ({rows[0][j - 1]:.6g})"), close
-    if j >= 2:
-        return ("predict", f"2 * $a{j - 1} - $a{j - 2}"), close
+    if j >= 3:
+        return ("predict", f"$a{j - 1} + ($a{j - 1} - $a{j - 2}) * growth"), close
+    if j == 2:
+        return ("predict", "$a1 + ($a1 - $a0) * 1.5"), close
     if len(rows) >= 2:
         return ("predict", f"{2 * rows[0][0] - rows[1][0]:.6g}"), close
     if rows:
@@ -109,6 +113,18 @@ def first_trial(j, corner, predictions, neighbours, seed, width):
     if j == 1:
         return ("predict", "$a0"), close
     return ("bracket", 0.0), width or 64 * corner.speed
+
+
+def growth(j):
+    """Control lines that set the vector growth from the last three answers of the row."""
+    return [
+        f"let step = $a{j - 1} - $a{j - 2}",
+        f"let before = $a{j - 2} - $a{j - 3}",
+        "let small = abs(before) le 0.25",
+        "let growth = (1 - small) * step / (before + small) + small * 1.5",
+        "let growth = growth * (growth ge 1) + (growth lt 1)",
+        "let growth = growth * (growth le 2) + 2 * (growth gt 2)",
+    ]
 
 
 def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, references, pushout=0.10,
@@ -134,6 +150,8 @@ def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, 
         far, event, values = _event(cell, corner, wave, arc, captured, d_slew, sc, idle)
         first, span = first_trial(j, corner, predictions, neighbours, seed, width)
         steps = search.use_reference(references[sc], pushout)
+        if first[0] == "predict" and "growth" in first[1]:
+            steps += growth(j)
         fields = f"table {table} sd {d_slew:g} sc {sc:g}"
         trials = limit or search.trial_limit(search.grid_width(span), first[0] == "predict")
         steps += search.search(event, check, first, span, trials, (-far, 2 * far), fields)
