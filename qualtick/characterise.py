@@ -58,7 +58,7 @@ def run_job(starts, job, use_cache=True):
 def search_rows(cell, corner, header, netlist, starts, references, arc, table, slews, pushout=0.10,
                 use_cache=True, keep_going=False, default_tolerance=False):
     """The rows of one constraint table in order of constrained-pin slew, each predicted from the
-    last two rows that finished; a failed row is reported and left out of the predictions."""
+    last three rows that finished; a failed row is reported and left out of the predictions."""
     decks, methods, failures = [], {}, {}
     finished = []
     levels, stored = constraint.start_levels(cell, arc, table)
@@ -66,7 +66,7 @@ def search_rows(cell, corner, header, netlist, starts, references, arc, table, s
         name = f"{cell['name']} {arc['pin']} {arc['timing_type']} {table} sd={d_slew:g}"
         try:
             shared = references.get(arc, table)
-            options = dict(pushout=pushout, neighbours=finished[:2], default_tolerance=default_tolerance)
+            options = dict(pushout=pushout, neighbours=finished[:3], default_tolerance=default_tolerance)
             probe = constraint.probe(cell, corner, header, netlist, arc, table, d_slew, slews[0], shared,
                                      use_cache, **options)
             state = starts.state(levels, stored, probe, name)

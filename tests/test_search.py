@@ -181,7 +181,7 @@ def test_trials_reported_are_the_transients_ngspice_ran(ideal, tt, header):
 ])
 def test_first_row_growth(tmp_path, answers, expected, dff_netlist):
     # the ratio of the last two steps, 1.5 after a step of at most 0.25 ps, kept between 1 and 2
-    lines = [f"set a{k} = {value:g}" for k, value in enumerate(answers)] + constraint.growth(3)
+    lines = [f"set a{k} = {value:g}" for k, value in enumerate(answers)] + constraint.growth("$a0", "$a1", "$a2")
     text = "\n".join(["* growth of the first row", "V1 a 0 1", "R1 a 0 1k", ".control", "op", *lines,
                       'echo "RESULT kind growth value $&growth"', ".endc", ".end", ""])
     row = spice.run(spice.Deck("growth", text, dff_netlist, "tt"), use_cache=False)[0]

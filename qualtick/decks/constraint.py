@@ -85,41 +85,42 @@ def reference_deck(cell, corner, header, netlist, state, arc, table, clock_slews
 
 
 def first_trial(j, corner, predictions, neighbours, seed, width):
-    """How the search at the j-th point of a row starts, and its first bracket width.
+    """How the search at the j-th point of a row starts: the first trial, the first bracket width,
+    and the control lines that the first trial needs.
 
     A given prediction comes first. Otherwise the nearest earlier row's value at this clock slew,
-    moved by this row's offset from it at the previous clock slew, and at the first clock slew a
-    straight line through the two nearest rows. The first row of a table is extrapolated along
-    itself, its last step grown by the ratio of its last two steps (1.5 where only one is known,
-    and kept between 1 and 2), because the clock index doubles from point to point and the
-    constraint grows between linearly in the index and linearly in the slew.
+    moved by this row's offset from it at the previous clock slew. The first row of a table is
+    extrapolated along itself, and the first clock slew of the other rows along the column, each
+    from its last step grown by the ratio of its last two steps (1.5 where only one is known, and
+    kept between 1 and 2), because both indices double from point to point and the constraint
+    grows between linearly in the index and linearly in the slew.
     """
     if seed is not None:
-        return ("bracket", seed), width or 64 * corner.speed
+        return ("bracket", seed), width or 64 * corner.speed, []
     close = width or PREDICTED_WIDTH_PS * corner.speed
     rows = neighbours or []
     if predictions is not None and predictions[j] is not None:
-        return ("predict", f"{predictions[j]:.6g}"), close
+        return ("predict", f"{predictions[j]:.6g}"), close, []
     if rows and j >= 1:
-        return ("predict", f"{rows[0][j]:.6g} + $a{j - 1} - ({rows[0][j - 1]:.6g})"), close
-    if j >= 3:
-        return ("predict", f"$a{j - 1} + ($a{j - 1} - $a{j - 2}) * growth"), close
-    if j == 2:
-        return ("predict", "$a1 + ($a1 - $a0) * 1.5"), close
-    if len(rows) >= 2:
-        return ("predict", f"{2 * rows[0][0] - rows[1][0]:.6g}"), close
+        return ("predict", f"{rows[0][j]:.6g} + $a{j - 1} - ({rows[0][j - 1]:.6g})"), close, []
     if rows:
-        return ("predict", f"{rows[0][0]:.6g}"), close
-    if j == 1:
-        return ("predict", "$a0"), close
-    return ("bracket", 0.0), width or 64 * corner.speed
+        line = [f"{row[0]:.6g}" for row in reversed(rows[:3])]
+    else:
+        line = [f"$a{k}" for k in range(max(j - 3, 0), j)]
+    if len(line) == 3:
+        return ("predict", f"{line[2]} + ({line[2]} - ({line[1]})) * growth"), close, growth(*line)
+    if len(line) == 2:
+        return ("predict", f"{line[1]} + ({line[1]} - ({line[0]})) * 1.5"), close, []
+    if len(line) == 1:
+        return ("predict", line[0]), close, []
+    return ("bracket", 0.0), width or 64 * corner.speed, []
 
 
-def growth(j):
-    """Control lines that set the vector growth from the last three answers of the row."""
+def growth(first, second, third):
+    """Control lines that set the vector growth from three answers along a row or column."""
     return [
-        f"let step = $a{j - 1} - $a{j - 2}",
-        f"let before = $a{j - 2} - $a{j - 3}",
+        f"let step = {third} - ({second})",
+        f"let before = {second} - ({first})",
         "let small = abs(before) le 0.25",
         "let growth = (1 - small) * step / (before + small) + small * 1.5",
         "let growth = growth * (growth ge 1) + (growth lt 1)",
@@ -148,10 +149,8 @@ def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, 
         if sc not in references:
             raise spice.DeckError(f"{name}: no shared reference at {sc:g} ps on {arc['related_pin']}")
         far, event, values = _event(cell, corner, wave, arc, captured, d_slew, sc, idle)
-        first, span = first_trial(j, corner, predictions, neighbours, seed, width)
-        steps = search.use_reference(references[sc], pushout)
-        if first[0] == "predict" and "growth" in first[1]:
-            steps += growth(j)
+        first, span, before = first_trial(j, corner, predictions, neighbours, seed, width)
+        steps = search.use_reference(references[sc], pushout) + before
         fields = f"table {table} sd {d_slew:g} sc {sc:g}"
         trials = limit or search.trial_limit(search.grid_width(span), first[0] == "predict")
         steps += search.search(event, check, first, span, trials, (-far, 2 * far), fields)
