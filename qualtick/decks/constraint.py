@@ -6,7 +6,7 @@ from . import common
 
 IDLE_PS = 20.0
 # first bracket width of a predicted search per unit of corner speed; plain bisection takes 64
-PREDICTED_WIDTH_PS = 4.0
+PREDICTED_WIDTH_PS = 2.0
 
 
 def captured_value(arc, table):
