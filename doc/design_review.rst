@@ -131,7 +131,7 @@ Review of the settled start and the predict-and-confirm search
      - Random and greedy alone pick about 53 distinct pool points of 60, and held-out points carry 13 table points each, so the study costs more than first thought.
      - medium
      - The whole pool and the held-out midpoints are costed from the transients per search and seconds per search transient measured after the search rework.
-     - Cost section of ``reports/engine.md``: RUNS_16.
+     - Cost of a feature point in ``reports/engine.md``: ``python -m qualtick.cost DFFHQNx1 K --label-grid`` at the three corners at 7e19b20 puts the 60 pool points and 40 unseen points at about 102 core-hours without model predictions and 57 with exact ones, on this day's machine.
 
 Cases measured for the settled start
 ------------------------------------
@@ -155,3 +155,23 @@ Cases measured for the settled start
    * - ``characterise --corner tt_9v`` ended in a ``KeyError`` traceback, and a label of ``nan`` was written into the library.
      - An unknown corner stops with the names of the known ones, and a label that is not a finite number is refused when written and when read.
      - ``tests/test_dataset.py::test_unknown_corner_names_the_known_ones``, ``test_value_that_is_not_finite_fails_to_load``, ``test_value_that_is_not_finite_is_not_written`` and ``test_library_from_labels_that_are_not_finite_is_not_written`` (``nan`` and ``inf``).
+
+Cases measured for the predict-and-confirm search
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Case
+     - Change
+     - Test or run, status
+   * - Bisection spent 10.2, 12.0 and 13.1 transients per constraint value of DFFHQNx1 at ``tt_0p70v_25c``, ``tt_0p50v_125c_dvth50_direct`` and ``tt_0p50v_m40c_dvth50_direct``, too many to label the study.
+     - Each search starts from a predicted value, takes a second trial 0.5 ps away and a secant step on the transformed delay, and confirms a passing and a failing trial 0.25 ps apart (``qualtick/search.py``). A contradicting trial turns it into bisection inside the known bracket. The far-skew reference is measured once per table and clock slew and shared by the table's rows.
+     - ``tests/test_search.py`` on the ideal flop: an exact prediction ends in 3 trials, predictions 10 ps and 0.5 ps too high and too low agree with bisection within 0.25 ps, a prediction where nothing is captured recovers, a runt just above the capture point fails, a limit one trial short fails with code 5, a shared reference just past 1 % fails every search that uses it and one just inside passes, a missing or garbled reference fails, and the trials reported equal the transients in ngspice's log. ``characterise`` at 7e19b20 with an empty cache: 3.77, 4.08 and 4.91 transients per value, and 195 of 196 tt values equal to the committed ones, one 0.25 ps higher (``reports/engine.md``).
+   * - One reference shared by the setup and hold tables that capture the same value moved the D fall hold at tt by 0.25 to 1.0 ps at 35 of 49 points, because the hold deck's own reference (59.770 ps at 40 ps on CLK) differs from the setup deck's (60.139 ps).
+     - Each table keeps its own reference deck, shared only along the table's rows (D slews).
+     - ``tests/test_decks.py::test_reference_holds_across_data_slews`` prints the references of the four tables and bounds their spread over D slews by 0.1 %. The first version's run was not kept.
+   * - With values on the 0.25 ps grid, three more D fall hold rows at the cold corner (10, 20 and 80 ps on D) move by exactly one grid step per doubling of the settling transient and no longer settle.
+     - None; the settle rule is unchanged.
+     - ``characterise`` at 7e19b20 at ``tt_0p50v_m40c_dvth50_direct``; pending as ``plan:cold/DFFHQNx1/hold_fall`` with the values.

@@ -14,7 +14,7 @@ To characterise DFFHQNx1 at `tt_0p70v_25c` and write `build/lib/tt_0p70v_25c.lib
 make tt
 ```
 
-This installs the Python packages of `pyproject.toml`, runs every deck of the cell (22.5 core-minutes, just over 4 minutes on 8 cores, in the run named in `reports/engine.md`), stores the labels in `data/direct/tt_0p70v_25c/DFFHQNx1.csv` and writes the library from them. Finished decks are cached in `build/cache/`, so a second run only writes the library.
+This installs the Python packages of `pyproject.toml`, runs every deck of the cell (3.5 core-minutes, just over a minute on 8 cores, in the run at commit 7e19b20 named in `reports/engine.md`), stores the labels in `data/direct/tt_0p70v_25c/DFFHQNx1.csv` and writes the library from them. Finished decks are cached in `build/cache/`, so a second run only writes the library.
 
 To run the tests, run:
 
@@ -50,7 +50,7 @@ The kit has no ASYNC_DFFHx1. Its nearest cell, the asynchronous set and reset fl
 | `python -m qualtick netlist --cells C ...` | writes the ngspice-ready netlists to `build/netlists/` |
 | `python -m qualtick replay` | measures the fixed sample of `tests/cases/replay_sample.toml` again, without the cache |
 | `python -m qualtick.pending` | prints `signoff/pending` and fails if an accuracy gate stands on it |
-| `python -m qualtick.cost C K` | times one deck of each kind for cell C at corner K |
+| `python -m qualtick.cost C K [--label-grid]` | times one deck of each kind for cell C at corner K; with `--label-grid`, characterises the cell on the 3 × 3 label grid and reports the cost of that feature point |
 | `python -m qualtick.settling C K [--d-slew 80] [--clock-slew 40] [--doublings 4]` | searches both setup tables of cell C at corner K from the DC start and from settling transients of growing length |
 | `python -m qualtick.kitcompare K C ...` | median error of the stored setup and hold tables against the kit's TT tables (bound 25 %) |
 

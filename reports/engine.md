@@ -32,6 +32,8 @@ A settling transient is enough for a delay but not always for a constraint. `pyt
 
 The D fall setup approaches the DC value from below, so a constraint deck settles on its first constraint value, not on its reference delay. With that rule, the D fall hold at 5 to 40 ps on D settled after 175.5 ns and at 80 ps after 351 ns. At 160 and 320 ps on D it still moved after 4 doublings (−40.45, −40.86, −41.13, −41.41 and −41.68 ps, and −101.19, −101.60, −102.01, −102.42 and −102.97 ps, from 87.75 ns to 1.404 µs), so those two rows are not measured and stand on `signoff/pending`.
 
+With the predict-and-confirm search (`characterise` at 7e19b20) the D fall hold at 10, 20 and 80 ps on D no longer settles either. Its values now lie on the 0.25 ps grid, and the first value of each of these rows moved by 0.25 ps at every doubling (37.75 to 36.75 ps at 10 ps on D, 31.5 to 30.5 ps at 20 ps, −5.75 to −6.75 ps at 80 ps, from 87.75 ns to 1.404 µs). The bisection values of the settled-start runs lay off that grid and moved by less than 0.25 ps between two lengths there. The settle rule is unchanged, so five rows stand on `signoff/pending` and the rows at 5 and 40 ps settle after 175.5 ns.
+
 The project's own checks of the start were printed by `python -m pytest -s tests` at commit a45e264:
 
 | Check | Result |
@@ -111,6 +113,8 @@ At 320 ps on D and 160 ps on CLK, `python -m qualtick.settling DFFHQNx1 tt_0p70v
 Delays and transitions moved by at most 0.036 ps (cell_fall at 5 ps and 0.72 fF, 48.522 to 48.558 ps), or 0.07 %. The QN fall energy dropped by 0.094 to 0.097 fJ in every entry (at most 9.2 %), because the window of the old deck held the falling edge of D. D's rise capacitance rose from 0.5425 to 0.5601 fF at 40 ps (at most 3.2 %), because the stack node of the D stage now starts at 0.666 V, settled, instead of about 0.52 V. The other capacitances and passive energies moved by at most 0.4 %, except D's rise energy (3.3 %). Leakage is unchanged.
 
 ## Kit comparison and sign-off
+
+With the labels of commit 7e19b20 (predict and confirm), `signoff run signoff/qualtick.toml` at commit e459252 ended in SIGNOFF OPEN, with lock, logic, reference, arcs (20 of 20) and faults (3 of 3, the new one included) passing and liberty open for the cells and corners on `signoff/pending`. Its constraint median against the kit was 24.486 %, and `python -m qualtick.kitcompare tt_0p70v_25c DFFHQNx1` gave 24.1 %, both as before, since one value moved by 0.25 ps. The figures below are those of the settled-start labels.
 
 `signoff run signoff/qualtick.toml` at commit 8f4691f, on the library written from the labels of commit 97cd01f, ended in SIGNOFF OPEN, with lock, logic, reference, arcs (20 of 20) and faults (2 of 2) passing and liberty open for the cells and corners on `signoff/pending`. For the labels of 2f85bb9, `signoff run signoff/qualtick.toml --only reference,arcs` ran at commit 87d688a on a library written from them, and the kit comparison of `qualtick.kitcompare` (its `pairs_for` and `median_error`, called on those labels) gave its figure.
 
