@@ -44,7 +44,7 @@ First review
      - One feature point needs about 615 searches, and SDFHx2 runs take 2 to 4 times as long as DFFHQNx1.
      - high
      - Costs are measured per deck kind before the study is sized.
-     - ``python -m qualtick.cost DFFHQNx1 tt_0p70v_25c``, in ``reports/engine.md``. The other five cells and 0.50 V come with the cost survey of the next issue.
+     - ``python -m qualtick.cost DFFHQNx1 tt_0p70v_25c`` and whole characterisations at ``tt_0p70v_25c``, ``tt_0p50v_125c_dvth50_direct`` and ``tt_0p50v_m40c_dvth50_direct``, with ``--label-grid`` for one feature point, in ``reports/engine.md``. The other five cells are measured with their own issues.
    * - 7
      - At -40 C ``signoff``'s runs do not converge, and a replay through the same decks and cache cannot fail.
      - high

@@ -4,10 +4,8 @@ import json
 import os
 import re
 import subprocess
-import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -146,29 +144,3 @@ def _run(deck, key, use_cache, expected):
     cache.parent.mkdir(parents=True, exist_ok=True)
     cache.write_text(json.dumps({"deck": deck.name, "results": results}))
     return results
-
-
-def run_all(decks, use_cache=True, workers=None, keep_going=False):
-    """Run decks on a pool as wide as the machine; every failure is reported, none is defaulted.
-
-    With keep_going the failures are returned by deck name, and those decks keep no results.
-    """
-    workers = workers or len(os.sched_getaffinity(0))
-    failures = {}
-    done = 0
-
-    def one(deck):
-        try:
-            run(deck, use_cache)
-        except DeckError as error:
-            deck.results = []
-            failures[deck.name] = str(error)
-        return deck
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        for _ in pool.map(one, decks):
-            done += 1
-            print(f"  {done}/{len(decks)} decks finished", file=sys.stderr, flush=True)
-    if failures and not keep_going:
-        raise DeckError("; ".join(failures.values()))
-    return failures
