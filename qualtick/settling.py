@@ -19,12 +19,8 @@ def measure(cell_name, corner_name, d_slew=80.0, clock_slew=40.0, doublings=star
     starts = start.Starts(cell, corner, header, netlist)
 
     def search(table, state, idle=constraint.IDLE_PS):
-        deck = constraint.reference_deck(cell, corner, header, netlist, state, arc, table, [clock_slew], d_slew,
-                                         idle=idle)
-        shared = constraint.read_references(spice.run(deck, expected=1))
-        deck = constraint.deck(cell, corner, header, netlist, state, arc, table, d_slew, [clock_slew], shared,
-                               idle=idle)
-        row = spice.run(deck, expected=1)[0]
+        row, _ = constraint.measure_point(cell, corner, header, netlist, state, arc, table, d_slew, clock_slew,
+                                          idle=idle)
         return row["value"], row["ref"]
 
     def one(job):

@@ -42,13 +42,9 @@ def test_capacitance_at_default_tolerances(dff, tt, header, dff_netlist, starts)
 def search(dff, tt, header, netlist, starts, table="rise_constraint", d_slew=80.0, **options):
     """One search from plain bisection, with its reference measured the same way."""
     arc = dff["constraint"][0]
-    shared_options = {key: options[key] for key in ("default_tolerance", "idle") if key in options}
     state = starts.state(*constraint.start_levels(dff, arc, table))
-    reference = constraint.reference_deck(dff, tt, header, netlist, state, arc, table, [SLEW], d_slew,
-                                          **shared_options)
-    shared = constraint.read_references(spice.run(reference, use_cache=False))
-    deck = constraint.deck(dff, tt, header, netlist, state, arc, table, d_slew, [SLEW], shared, **options)
-    return spice.run(deck, use_cache=False)[0], deck
+    return constraint.measure_point(dff, tt, header, netlist, state, arc, table, d_slew, SLEW, use_cache=False,
+                                    **options)
 
 
 def test_search_at_default_tolerances(dff, tt, header, dff_netlist, starts):

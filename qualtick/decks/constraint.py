@@ -49,11 +49,18 @@ def _event(cell, corner, wave, arc, captured, d_slew, sc, idle):
     return far, event, values
 
 
-def _render(cell, corner, netlist, state, arc, new, setup, points, default_tolerance, load, header):
+def _start_check(cell, corner, arc, table):
+    _, stored = start_levels(cell, arc, table)
+    return common.start_check(arc["output"], common.output_level(cell, stored), corner.vdd)
+
+
+def _render(cell, corner, netlist, state, arc, table, points, default_tolerance, load, header):
     wave = common.Wave(header, corner.vdd)
     pin, clock = arc["pin"], arc["related_pin"]
+    new = 1 if table == "rise_constraint" else 0
+    skewed = "t0-skew" if arc["timing_type"].startswith("setup") else "t0+skew"
     clock_source = wave.source("Vclk", clock, 0, [("t0", 1, "sc"), ("t0+high", 0, "sc")])
-    data_source = wave.source("Vdata", pin, 1 - new, [("t0-skew" if setup else "t0+skew", new, "sd")])
+    data_source = wave.source("Vdata", pin, 1 - new, [(skewed, new, "sd")])
     load = header.templates["delay_template_7x7"]["index_2"][0] if load is None else load
     values = common.template_values(cell, corner, netlist, default_tolerance)
     return common.render("constraint.sp", **values, pin=pin, timing_type=arc["timing_type"], cload=f"{load:g}f",
@@ -70,16 +77,13 @@ def reference_deck(cell, corner, header, netlist, state, arc, table, clock_slews
     and that spread moved the hold by up to 1 ps.
     """
     wave = common.Wave(header, corner.vdd)
-    new = 1 if table == "rise_constraint" else 0
     captured = captured_value(arc, table)
-    _, stored = start_levels(cell, arc, table)
-    check = common.start_check(arc["output"], common.output_level(cell, stored), corner.vdd)
+    check = _start_check(cell, corner, arc, table)
     points = []
     for sc in clock_slews:
         far, event, values = _event(cell, corner, wave, arc, captured, d_slew, sc, idle)
         points.append((values, search.reference(event, far, check, f"sc {sc:g}")))
-    setup = arc["timing_type"].startswith("setup")
-    text = _render(cell, corner, netlist, state, arc, new, setup, points, default_tolerance, load, header)
+    text = _render(cell, corner, netlist, state, arc, table, points, default_tolerance, load, header)
     name = f"{cell['name']} {arc['pin']} {arc['timing_type']} {table} sd={d_slew:g} {corner.name} reference"
     return common.make_deck(name, text, corner, netlist)
 
@@ -138,11 +142,8 @@ def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, 
     bisection.
     """
     wave = common.Wave(header, corner.vdd)
-    new = 1 if table == "rise_constraint" else 0
-    setup = arc["timing_type"].startswith("setup")
     captured = captured_value(arc, table)
-    _, stored = start_levels(cell, arc, table)
-    check = common.start_check(arc["output"], common.output_level(cell, stored), corner.vdd)
+    check = _start_check(cell, corner, arc, table)
     name = f"{cell['name']} {arc['pin']} {arc['timing_type']} {table} sd={d_slew:g} {corner.name} search"
     points = []
     for j, sc in enumerate(clock_slews):
@@ -156,8 +157,19 @@ def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, 
         steps += search.search(event, check, first, span, trials, (-far, 2 * far), fields)
         steps.append(f'set a{j} = "$hi"')
         points.append((values, steps))
-    text = _render(cell, corner, netlist, state, arc, new, setup, points, default_tolerance, load, header)
+    text = _render(cell, corner, netlist, state, arc, table, points, default_tolerance, load, header)
     return common.make_deck(name, text, corner, netlist)
+
+
+def measure_point(cell, corner, header, netlist, state, arc, table, d_slew, clock_slew, use_cache=True, **options):
+    """One constraint value by bisection, with a reference of its own from the same start; the
+    search row and its deck."""
+    shared_options = {key: options[key] for key in ("default_tolerance", "idle") if key in options}
+    reference = reference_deck(cell, corner, header, netlist, state, arc, table, [clock_slew], d_slew,
+                               **shared_options)
+    shared = read_references(spice.run(reference, use_cache, expected=1))
+    found = deck(cell, corner, header, netlist, state, arc, table, d_slew, [clock_slew], shared, **options)
+    return spice.run(found, use_cache, expected=1)[0], found
 
 
 def read_references(rows):
