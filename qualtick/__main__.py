@@ -31,8 +31,8 @@ def main(argv=None):
             rows, info = characterise.characterise(args.cell, args.corner, use_cache=not args.no_cache,
                                                    pushout=args.pushout, with_leakage=not args.without_leakage,
                                                    keep_going=args.keep_going)
-            header = kit.read_header()
-            indices = header.indices()
+            from .decks import common
+            indices = common.indices(common.load_cell(args.cell), kit.read_header())
             run_text = (f"python -m qualtick characterise --cell {args.cell} --corner {args.corner} "
                         f"--pushout {args.pushout:g}{' --without-leakage' if args.without_leakage else ''}"
                         f"{' --keep-going' if args.keep_going else ''}, "

@@ -27,18 +27,21 @@ class Job:
     stored: int
     build: object
     probe: object
+    arc: dict = None
 
 
 def jobs(cell, corner, header, netlist, slews, loads, default_tolerance=False, use_cache=True):
-    """Clock-to-output and capacitance decks, each independent of the others."""
+    """Delay and capacitance decks, each independent of the others."""
     found = []
-    levels, stored = clock_to_output.start_levels(cell)
-    for slew in slews:
-        found.append(Job(
-            f"{cell['name']} clock_to_output {slew:g} ps", "c2q", levels, stored,
-            partial(clock_to_output.deck, cell, corner, header, netlist, slews=[slew], loads=loads,
-                    default_tolerance=default_tolerance),
-            clock_to_output.probe(cell, corner, header, netlist, slew, loads[0], use_cache)))
+    for arc in cell["delay"]:
+        levels, stored = clock_to_output.start_levels(cell, arc)
+        label = clock_to_output.deck_label(arc)
+        for slew in slews:
+            found.append(Job(
+                f"{cell['name']} {label} {slew:g} ps", "c2q", levels, stored,
+                partial(clock_to_output.deck, cell, corner, header, netlist, slews=[slew], loads=loads,
+                        default_tolerance=default_tolerance, arc=arc),
+                clock_to_output.probe(cell, corner, header, netlist, slew, loads[0], use_cache, arc), arc))
     levels, stored = capacitance.start_levels(cell)
     found.append(Job(f"{cell['name']} capacitance", "capacitance", levels, stored,
                      partial(capacitance.deck, cell, corner, header, netlist, slews=slews,
@@ -51,22 +54,28 @@ def run_job(starts, job, use_cache=True):
     state = starts.state(job.levels, job.stored, job.probe, job.name)
     deck = job.build(state=state)
     spice.run(deck, use_cache)
+    deck.arc = job.arc
     print(f"  {job.name} finished", file=sys.stderr, flush=True)
     return deck, state.method
 
 
+def side_states(arc):
+    return arc.get("sides") or [{}]
+
+
 def search_rows(cell, corner, header, netlist, starts, references, arc, table, slews, pushout=0.10,
-                use_cache=True, keep_going=False, default_tolerance=False):
+                use_cache=True, keep_going=False, default_tolerance=False, side=None):
     """The rows of one constraint table in order of constrained-pin slew, each predicted from the
     last three rows that finished; a failed row is reported and left out of the predictions."""
     decks, methods, failures = [], {}, {}
     finished = []
-    levels, stored = constraint.start_levels(cell, arc, table)
+    levels, stored = constraint.start_levels(cell, arc, table, side)
     for d_slew in slews:
-        name = f"{cell['name']} {arc['pin']} {arc['timing_type']} {table} sd={d_slew:g}"
+        name = constraint.deck_name(cell, corner, arc, table, side, d_slew, "search")
         try:
-            shared = references.get(arc, table)
-            options = dict(pushout=pushout, neighbours=finished[:3], default_tolerance=default_tolerance)
+            shared = references.get(arc, table, side, d_slew)
+            options = dict(pushout=pushout, neighbours=finished[:3], default_tolerance=default_tolerance,
+                           side=side)
             probe = constraint.probe(cell, corner, header, netlist, arc, table, d_slew, slews[0], shared,
                                      use_cache, **options)
             state = starts.state(levels, stored, probe, name)
@@ -79,6 +88,7 @@ def search_rows(cell, corner, header, netlist, starts, references, arc, table, s
             failures[name] = str(error)
             continue
         print(f"  {name}: {sum(r['trials'] for r in deck.results):g} trials", file=sys.stderr, flush=True)
+        deck.arc, deck.table, deck.when = arc, table, constraint.side_when(side)
         decks.append(deck)
         methods[name] = state.method
         finished.insert(0, [r["value"] for r in deck.results])
@@ -93,8 +103,8 @@ def run_everything(cell, corner, header, netlist, starts, references, found, sle
     workers = workers or len(os.sched_getaffinity(0))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         tables = [pool.submit(search_rows, cell, corner, header, netlist, starts, references, arc, table, slews,
-                              pushout, use_cache, keep_going, default_tolerance)
-                  for arc in cell["constraint"] for table in TABLES]
+                              pushout, use_cache, keep_going, default_tolerance, side)
+                  for arc in cell.get("constraint", []) for side in side_states(arc) for table in TABLES]
         others = [(job, pool.submit(run_job, starts, job, use_cache)) for job in found]
         try:
             for future in tables:
@@ -125,11 +135,12 @@ def leakage_states(cell, corner, netlist, walk, nodes, use_cache=True):
     A solution counts only when the output holds the level of the stored value; a state with no
     such solution is reported missing, never filled in.
     """
-    output = next(p for p in cell["pin"] if p["direction"] == "output")
+    output = common.output_pin(cell)["name"]
     states, missing, methods = {}, [], {}
     for snapshot in walk.results:
-        key = (int(snapshot["clock"]), int(snapshot["data"]), int(snapshot["stored"]))
-        level = common.output_level(cell, key[2])
+        levels, stored = leakage.snapshot_levels(cell, snapshot)
+        key = (levels, stored)
+        level = common.output_level(cell, stored, levels)
         reasons = []
         for method in common.DC_METHODS:
             deck = leakage.state(cell, corner, netlist, snapshot, nodes, method)
@@ -139,51 +150,53 @@ def leakage_states(cell, corner, netlist, walk, nodes, use_cache=True):
                 reasons.append(str(error).split(":")[1].strip())
                 continue
             if abs(row["output"] - level * corner.vdd) > 0.1 * corner.vdd:
-                reasons.append(f"DC solution holds the other stored value ({output['name']} at {row['output']:.3g} V)")
+                reasons.append(f"DC solution holds the other stored value ({output} at {row['output']:.3g} V)")
                 continue
             states[key] = row["current"] * corner.vdd * 1e12
-            methods["{}{}{}".format(*key)] = method
+            methods[state_label(levels, stored)] = method
             break
         else:
             missing.append((snapshot, "; ".join(reasons)))
     return states, missing, methods
 
 
+def state_label(levels, stored):
+    return "".join(str(level) for _, level in levels) + str(stored)
+
+
 def labels_from(cell, corner, decks, states):
     """Label rows: (group, pin, related_pin, timing_type, table, when, index_1, index_2, value)."""
-    delay = cell["delay"][0]
-    output, clock = delay["pin"], delay["related_pin"]
     rows = []
     for deck in decks["c2q"]:
+        arc = deck.arc
+        output, related = arc["pin"], arc["related_pin"]
         for r in deck.results:
             slew, load = r["slew"], r["cload"]
             for edge in ("rise", "fall"):
-                rows.append(("timing", output, clock, delay["timing_type"], f"cell_{edge}", "", slew, load,
+                rows.append(("timing", output, related, arc["timing_type"], f"cell_{edge}", "", slew, load,
                              r[f"d_{edge}"] * 1e12))
-                rows.append(("timing", output, clock, delay["timing_type"], f"{edge}_transition", "", slew, load,
+                rows.append(("timing", output, related, arc["timing_type"], f"{edge}_transition", "", slew, load,
                              r[f"t_{edge}"] * 1e12))
                 load_energy = load * corner.vdd ** 2 if edge == "rise" else 0.0
                 energy = energy_fj(r[f"q_{edge}"], r[f"i_{edge}"], r[f"w_{edge}"], corner.vdd) - load_energy
-                rows.append(("internal_power", output, clock, "", f"{edge}_power", "", slew, load, energy))
+                rows.append(("internal_power", output, related, "", f"{edge}_power", "", slew, load, energy))
     for deck in decks["search"]:
-        arc_name = deck.name.split()
-        pin, timing_type, table = arc_name[1], arc_name[2], arc_name[3]
+        arc = deck.arc
         for r in deck.results:
-            rows.append(("constraint", pin, clock, timing_type, table, "", r["sd"], r["sc"], r["value"]))
+            rows.append(("constraint", arc["pin"], arc["related_pin"], arc["timing_type"], deck.table, deck.when,
+                         r["sd"], r["sc"], r["value"]))
     for r in (r for deck in decks["capacitance"] for r in deck.results):
-        for pin in (p["name"] for p in cell["pin"] if p["direction"] == "input"):
+        for pin in common.input_pins(cell):
             for edge in ("rise", "fall"):
                 name = f"{pin.lower()}_{edge}"
                 charge = abs(r[f"q_{name}"]) / corner.vdd * 1e15
                 rows.append(("capacitance", pin, "", "", f"{edge}_capacitance", "", r["slew"], 0.0, charge))
                 energy = energy_fj(r[f"e_{name}"], r[f"l_{name}"], r["window"], corner.vdd)
                 rows.append(("passive_power", pin, "", "", f"{edge}_power", "", r["slew"], 0.0, energy))
-    clock_pin = next(p["name"] for p in cell["pin"] if p.get("clock"))
-    data_pin = next(p["name"] for p in cell["pin"] if p["direction"] == "input" and not p.get("clock"))
-    out = next(p for p in cell["pin"] if p["direction"] == "output")
-    for (c, d, s), power in sorted(states.items()):
-        level = out["stored_one"] if s else 1 - out["stored_one"]
-        when = f"({'' if c else '!'}{clock_pin} * {'' if d else '!'}{data_pin} * {'' if level else '!'}{output})"
+    output = common.output_pin(cell)["name"]
+    for (levels, stored), power in sorted(states.items()):
+        level = common.output_level(cell, stored, levels)
+        when = common.when_text(list(levels) + [(output, level)])
         rows.append(("leakage", "", "", "", "leakage_power", when, 0.0, 0.0, power))
     return rows
 
@@ -195,15 +208,16 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
     corner = common.corner(corner_name)
     header = kit.read_header()
     netlist = kit.write_netlist(cell_name, netlist_folder)
-    slews = slews or header.templates["delay_template_7x7"]["index_1"]
-    loads = loads or header.templates["delay_template_7x7"]["index_2"]
+    slews = slews or common.indices(cell, header)["delay"]
+    loads = loads or common.indices(cell, header)["load"]
     constraint_slews = constraint_slews or header.indices()["constraint"]
     starts = start.Starts(cell, corner, header, netlist, use_cache)
     walk, nodes = starts.walk()
     references = constraint.References(cell, corner, header, netlist, starts, constraint_slews,
                                        max(constraint_slews), use_cache)
     found = jobs(cell, corner, header, netlist, slews, loads, use_cache=use_cache)
-    print(f"{cell_name} at {corner_name}: {len(found)} decks and {2 * len(cell['constraint'])} constraint tables",
+    tables = sum(2 * len(side_states(arc)) for arc in cell.get("constraint", []))
+    print(f"{cell_name} at {corner_name}: {len(found)} decks and {tables} constraint tables",
           file=sys.stderr, flush=True)
     decks, start_methods, failures = run_everything(cell, corner, header, netlist, starts, references, found,
                                                     constraint_slews, pushout, use_cache, keep_going)
@@ -212,9 +226,8 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
     if with_leakage:
         states, missing, methods = leakage_states(cell, corner, netlist, walk, nodes, use_cache)
     for snapshot, reason in missing:
-        print("{} at {}: leakage state clock {:g} data {:g} stored {:g} left out: {}".format(
-            cell_name, corner_name, snapshot["clock"], snapshot["data"], snapshot["stored"], reason),
-            file=sys.stderr, flush=True)
+        print(f"{cell_name} at {corner_name}: leakage state {state_label(*leakage.snapshot_levels(cell, snapshot))} "
+              f"left out: {reason}", file=sys.stderr, flush=True)
     rows = labels_from(cell, corner, decks, states)
     trials = [r["trials"] for d in decks["search"] for r in d.results]
     reference_points = sum(len(d.results) for d in references.decks.values())
@@ -231,8 +244,7 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
         "wall_s": round(time.time() - started, 1),
         "start_methods": dict(Counter(start_methods.values())),
         "leakage_methods": methods if with_leakage else "not measured",
-        "missing_leakage": [
-            "{}{}{}".format(int(s["clock"]), int(s["data"]), int(s["stored"])) for s, _ in missing],
+        "missing_leakage": [state_label(*leakage.snapshot_levels(cell, s)) for s, _ in missing],
         "failed_decks": sorted(failures),
     }
     for name, reason in sorted(failures.items()):

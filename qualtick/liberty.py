@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import dataset, kit
+from . import arcs, dataset, kit
 from .decks import common
 
 ENERGY_GROUPS = ("internal_power", "passive_power")
@@ -55,14 +55,71 @@ def header_for(header, corner, library_name):
     return body.rstrip() + "\n"
 
 
+def sdf_cond(when):
+    return when.replace("!", "~").replace(" * ", " & ").replace(" + ", " | ")
+
+
+def constraint_groups(rows, arc):
+    """Timing groups of one constraint arc as (when, {table: values}) with the index: the side
+    states merged into one group without `when` unless some entry differs between states."""
+    whens = sorted({r[5] for r in rows if r[0] == "constraint" and r[1] == arc["pin"]
+                    and r[2] == arc["related_pin"] and r[3] == arc["timing_type"]})
+    if not whens:
+        raise dataset.DatasetError(f"no constraint tables for {arc['pin']} {arc['timing_type']}")
+    merged, index = {}, None
+    for table in ("rise_constraint", "fall_constraint"):
+        by_state = {}
+        for when in whens:
+            first, second, values = dataset.table(rows, "constraint", arc["pin"], arc["related_pin"],
+                                                  arc["timing_type"], table, when)
+            if index not in (None, (first, second)):
+                raise dataset.DatasetError(f"{arc['pin']} {arc['timing_type']}: side states on different grids")
+            index = (first, second)
+            by_state[when] = values
+        merged[table] = arcs.merge_side_states(by_state)
+    if all(len(found) == 1 for found in merged.values()):
+        return [("", {table: found[0][1] for table, found in merged.items()})], index
+    # a state that differs keeps both of its tables
+    return [(when, {table: dataset.table(rows, "constraint", arc["pin"], arc["related_pin"], arc["timing_type"],
+                                         table, when)[2] for table in merged}) for when in whens], index
+
+
+def _pin_flags(pin):
+    flags = []
+    if pin.get("clock"):
+        flags.append("      clock : true;")
+    for key in ("clock_gate_enable_pin", "clock_gate_test_pin", "clock_gate_clock_pin", "clock_gate_out_pin"):
+        if pin.get(key):
+            flags.append(f"      {key} : true;")
+    return flags
+
+
+def storage_group(cell):
+    kind = cell["storage"]
+    group = cell[kind]
+    if kind == "ff":
+        return [f"    ff ({group['state'][0]},{group['state'][1]}) {{", f'      clocked_on : "{group["clocked_on"]}";',
+                f'      next_state : "{group["next_state"]}";', "    }"]
+    if kind == "latch":
+        return [f"    latch ({group['state'][0]},{group['state'][1]}) {{", f'      enable : "{group["enable"]}";',
+                f'      data_in : "{group["data_in"]}";', "    }"]
+    if kind == "statetable":
+        rows = ", \\\n                ".join(group["table"])
+        return [f'    statetable ("{" ".join(group["inputs"])}", "{group["state"]}") {{',
+                f'      table : "{rows}";', "    }",
+                f"    pin ({group['state']}) {{", "      direction : internal;",
+                f'      internal_node : "{group["state"]}";', "    }"]
+    raise dataset.DatasetError(f"{cell['name']}: no Liberty group for storage {kind}")
+
+
 def cell_group(cell, rows, header, area):
     """One cell group in the header's units from direct or predicted labels."""
     time_scale = header.time_unit_ps
     cap_scale = header.cap_unit_ff
     energy_scale = header.cap_unit_ff
-    delay_index = header.templates["delay_template_7x7"]
-    constraint_index = header.templates["constraint_template_7x7"]
     lines = [f"  cell ({cell['kit_name']}) {{", f"    area : {area:g};"]
+    if cell.get("clock_gating_integrated_cell"):
+        lines.append(f"    clock_gating_integrated_cell : {cell['clock_gating_integrated_cell']};")
     lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
               "    pg_pin (VSS) {", "      pg_type : primary_ground;", '      voltage_name : "VSS";', "    }"]
     leakage = [r for r in rows if r[0] == "leakage"]
@@ -72,19 +129,17 @@ def cell_group(cell, rows, header, area):
         for r in leakage:
             lines += ["    leakage_power () {", f"      value : {r[8] / header.leakage_unit_pw:.6g};",
                       f'      when : "{r[5]}";', "      related_pg_pin : VDD;", "    }"]
-    delay = cell["delay"][0]
-    ff = cell["ff"]
+    max_transition = header.templates["delay_template_7x7"]["index_1"][-1]
     for pin in cell["pin"]:
         name = pin["name"]
         lines.append(f"    pin ({name}) {{")
         lines.append(f"      direction : {pin['direction']};")
+        lines += _pin_flags(pin)
         lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
         if pin["direction"] == "input":
-            if pin.get("clock"):
-                lines.append("      clock : true;")
             lines += ['      driver_waveform_rise : "PreDriver20.5:rise";',
                       '      driver_waveform_fall : "PreDriver20.5:fall";']
-            lines.append(f"      max_transition : {delay_index['index_1'][-1]:g};")
+            lines.append(f"      max_transition : {max_transition:g};")
             caps = {}
             for edge in ("rise", "fall"):
                 picked = [r for r in rows if r[0] == "capacitance" and r[1] == name and r[4] == f"{edge}_capacitance"]
@@ -97,13 +152,16 @@ def cell_group(cell, rows, header, area):
             lines.append(f"      rise_capacitance : {caps['rise']:.6g};")
             lines.append(f"      fall_capacitance : {caps['fall']:.6g};")
             for arc in (a for a in cell.get("constraint", []) if a["pin"] == name):
-                lines += ["      timing () {", f'        related_pin : "{arc["related_pin"]}";',
-                          f"        timing_type : {arc['timing_type']};"]
-                for table in ("rise_constraint", "fall_constraint"):
-                    first, second, values = dataset.table(rows, "constraint", name, arc["related_pin"],
-                                                          arc["timing_type"], table)
-                    lines += _table(table, "constraint_template_7x7", first, second, values, time_scale, 8)
-                lines.append("      }")
+                groups, (first, second) = constraint_groups(rows, arc)
+                for when, tables in groups:
+                    lines += ["      timing () {", f'        related_pin : "{arc["related_pin"]}";',
+                              f"        timing_type : {arc['timing_type']};"]
+                    if when:
+                        lines += [f'        when : "{when}";', f'        sdf_cond : "{sdf_cond(when)}";']
+                    for table in ("rise_constraint", "fall_constraint"):
+                        lines += _table(table, "constraint_template_7x7", first, second, tables[table],
+                                        time_scale, 8)
+                    lines.append("      }")
             passive = [r for r in rows if r[0] == "passive_power" and r[1] == name]
             if passive:
                 lines += ["      internal_power () {", "        related_pg_pin : VDD;"]
@@ -113,24 +171,33 @@ def cell_group(cell, rows, header, area):
                                     [r[8] for r in picked], energy_scale, 8)
                 lines.append("      }")
         else:
-            lines.append(f'      function : "{pin["function"]}";')
-            lines.append(f"      max_capacitance : {delay_index['index_2'][-1]:g};")
-            lines += ["      timing () {", f'        related_pin : "{delay["related_pin"]}";',
-                      f"        timing_sense : {delay['timing_sense']};", f"        timing_type : {delay['timing_type']};"]
-            for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                first, second, values = dataset.table(rows, "timing", name, delay["related_pin"],
-                                                      delay["timing_type"], table)
-                lines += _table(table, "delay_template_7x7", first, second, values, time_scale, 8)
-            lines.append("      }")
-            lines += ["      internal_power () {", f'        related_pin : "{delay["related_pin"]}";',
-                      "        related_pg_pin : VDD;"]
-            for table in ("rise_power", "fall_power"):
-                first, second, values = dataset.table(rows, "internal_power", name, delay["related_pin"], "", table)
-                lines += _table(table, "power_template_7x7", first, second, values, energy_scale, 8)
-            lines.append("      }")
+            if pin.get("function"):
+                lines.append(f'      function : "{pin["function"]}";')
+            else:
+                lines.append(f'      state_function : "{pin["state_function"]}";')
+            delays = [a for a in cell["delay"] if a["pin"] == name]
+            loads = sorted({r[7] for r in rows if r[0] == "timing" and r[1] == name})
+            if not loads:
+                raise dataset.DatasetError(f"no delay tables for pin {name}")
+            lines.append(f"      max_capacitance : {loads[-1]:g};")
+            for arc in delays:
+                lines += ["      timing () {", f'        related_pin : "{arc["related_pin"]}";',
+                          f"        timing_sense : {arc['timing_sense']};", f"        timing_type : {arc['timing_type']};"]
+                for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    first, second, values = dataset.table(rows, "timing", name, arc["related_pin"],
+                                                          arc["timing_type"], table)
+                    lines += _table(table, "delay_template_7x7", first, second, values, time_scale, 8)
+                lines.append("      }")
+            for arc in delays:
+                lines += ["      internal_power () {", f'        related_pin : "{arc["related_pin"]}";',
+                          "        related_pg_pin : VDD;"]
+                for table in ("rise_power", "fall_power"):
+                    first, second, values = dataset.table(rows, "internal_power", name, arc["related_pin"], "",
+                                                          table)
+                    lines += _table(table, "power_template_7x7", first, second, values, energy_scale, 8)
+                lines.append("      }")
         lines.append("    }")
-    lines += [f"    ff ({ff['state'][0]},{ff['state'][1]}) {{", f'      clocked_on : "{ff["clocked_on"]}";',
-              f'      next_state : "{ff["next_state"]}";', "    }", "  }"]
+    lines += storage_group(cell) + ["  }"]
     return "\n".join(lines) + "\n"
 
 
@@ -140,10 +207,9 @@ def write_corner(corner_name, cells, folder="build/lib", data="data/direct"):
     lef_text = kit.lef_path().read_text()
     parts = [f"/* {corner_name}: generated by qualtick.liberty from data/direct/{corner_name} */\n",
              header_for(header, corner, f"qualtick_{corner_name}")]
-    indices = header.indices()
     for name in cells:
         cell = common.load_cell(name)
-        rows, _ = dataset.read(Path(data) / corner_name / f"{name}.csv", indices)
+        rows, _ = dataset.read(Path(data) / corner_name / f"{name}.csv", common.indices(cell, header))
         parts.append(cell_group(cell, rows, header, kit.cell_area(name, lef_text)))
         print(f"  {name}: written", file=sys.stderr)
     parts.append("}\n")

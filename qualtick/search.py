@@ -38,16 +38,20 @@ def grid_width(width_ps):
 @dataclass
 class Event:
     """What decides a trial at one index point; all times in ps."""
-    clock: str          # related pin
+    clock: str          # pin whose edge starts the delay: the related pin, or the data pin of a latch
     clock_edge: str     # rise or fall
-    clock_number: int   # which crossing of the related pin is the measured edge
-    start: float        # time at which the measured edge starts
-    middle: float       # time of its 50 % point
+    clock_number: int   # which crossing of that pin is the measured edge
+    start: float        # time after which the output edge is looked for
+    middle: float       # 50 % time of the measured edge at zero skew
     output: str
     output_edge: str    # rise or fall, the edge a passing trial makes
     window_end: float   # the output must hold its new rail until here
     vdd: float
     tstop: float
+    skew_sign: int = 0  # -1 where the measured edge itself moves with the skew (latch D edge)
+    glitch: bool = False  # no output edge: the output must stay at hold_level over the window
+    hold_level: int = 0
+    window_start: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -64,8 +68,40 @@ def _delay_measure(event, name):
             f"targ v({event.output}) val={half:g} {event.output_edge}=1 td={event.start:.6g}p")
 
 
+def _glitch_trial(event, start_check, lines, indent="    "):
+    """Lines that run one trial at skew $s with no output edge: it passes when the output stays within
+    10 % of its rail over the window, and $u is the largest excursion less that bound, as a share of
+    the supply."""
+    extreme = "min" if event.hold_level else "max"
+    excursion = f"{event.vdd:g} - try_x" if event.hold_level else "try_x"
+    # the peak of a glitch is the verdict, and a 5 ps step read one 7 % low on DHLx1 at tt, where
+    # 1 ps came within 0.4 % of 0.5 ps
+    body = [
+        "let sv = $s * 1e-12",
+        "alterparam skew = $&sv",
+        "reset",
+        f"tran 1p {event.tstop:.6g}p",
+        *start_check,
+        "let try_x = -10",
+        f"meas tran try_x {extreme} v({event.output}) from={event.window_start:.6g}p to={event.window_end:.6g}p",
+        "let got = try_x gt -5",
+        f"let exc = ({excursion}) / {event.vdd:g} - {RAIL_SHARE:g}",
+        "let ok = got and (exc le 0)",
+        'set pass = "$&ok"',
+        "set u = 1",
+        "if $&got eq 1",
+        '  set u = "$&exc"',
+        "end",
+        "let nn = $n + 1",
+        'set n = "$&nn"',
+    ]
+    lines.extend(indent + line for line in body)
+
+
 def _trial(event, start_check, lines, indent="    "):
     """Lines that run one trial at skew $s and leave 1 or 0 in $pass and the transformed delay in $u."""
+    if event.glitch:
+        return _glitch_trial(event, start_check, lines, indent)
     rail = RAIL_SHARE * event.vdd
     if event.output_edge == "fall":
         extreme, holds = "max", f"try_x lt {rail:g}"
@@ -81,7 +117,7 @@ def _trial(event, start_check, lines, indent="    "):
         "let try_x = -1",
         _delay_measure(event, "try_d"),
         # the new rail must hold from the latest allowed settling time to the window's end
-        f"let tw = {event.middle:.6g}e-12 + $lim * 1e-12 + 2 * $settle * 1e-12",
+        f"let tw = {event.middle:.6g}e-12 + {event.skew_sign} * $s * 1e-12 + $lim * 1e-12 + 2 * $settle * 1e-12",
         f"meas tran try_x {extreme} v({event.output}) from=$&tw to={event.window_end:.6g}p",
         f"let cap = (try_d gt 0) and ({holds})",
         "let ok = cap and (try_d le $lim * 1e-12)",
@@ -132,7 +168,10 @@ def reference(event, far_ps, start_check, fields):
 
 
 def use_reference(shared, pushout):
-    """Control lines that take a shared reference, check its confirmation and set the pushout limit."""
+    """Control lines that take a shared reference, check its confirmation and set the pushout limit;
+    a search with no output edge takes none."""
+    if shared is None:
+        return ["set code = 0"]
     return [
         f"set ref = {shared.delay:.8g}",
         f"set ref2 = {shared.confirmation:.8g}",
@@ -346,9 +385,10 @@ def search(event, start_check, first, width, limit, bounds, fields):
         "end",
     ]
     predicted = " predicted $pv fallback $fb" if how == "predict" else ""
+    shared = "" if event.glitch else " ref $ref ref2 $ref2"
     lines += [
         "if $code eq 0",
-        f'  echo "RESULT kind search {fields} value $hi lo $lo trials $n{predicted} ref $ref ref2 $ref2 status ok"',
+        f'  echo "RESULT kind search {fields} value $hi lo $lo trials $n{predicted}{shared} status ok"',
         "else",
         f'  echo "RESULT kind search {fields} trials $n code $code status fail"',
         "end",

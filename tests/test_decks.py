@@ -142,7 +142,7 @@ def test_leakage_against_a_long_transient(dff, tt, header, dff_netlist):
     spice.run(walk)
     states, _, _ = characterise.leakage_states(dff, tt, dff_netlist, walk, nodes)
     snapshot = walk.results[0]
-    key = (int(snapshot["clock"]), int(snapshot["data"]), int(snapshot["stored"]))
+    key = leakage.snapshot_levels(dff, snapshot)
     # the same state held from the walk's nets for 20 ns, which settles toward the DC current
     deck = leakage.state(dff, tt, dff_netlist, snapshot, nodes)
     deck.text = deck.text.replace(".nodeset", ".ic").replace(
@@ -158,7 +158,7 @@ def test_leakage_against_a_long_transient(dff, tt, header, dff_netlist):
 def test_leakage_start_methods_agree(dff, tt, header, dff_netlist):
     walk, nodes = leakage.walk(dff, tt, header, dff_netlist)
     spice.run(walk)
-    by_state = {(int(s["clock"]), int(s["data"]), int(s["stored"])): s for s in walk.results}
+    by_state = {(int(s["CLK"]), int(s["D"]), int(s["stored"])): s for s in walk.results}
 
     def current(state, method):
         deck = leakage.state(dff, tt, dff_netlist, by_state[state], nodes, method)

@@ -134,7 +134,7 @@ def test_settling_command_with_an_unknown_corner_fails(capsys):
 
 
 def test_state_the_walk_never_visits_fails(dff):
-    walk = spice.Deck("walk", "", "x", "tt", results=[{"clock": 0.0, "data": 0.0, "stored": 0.0}])
+    walk = spice.Deck("walk", "", "x", "tt", results=[{"CLK": 0.0, "D": 0.0, "stored": 0.0}])
     assert start.walk_snapshot(walk, dff, (("CLK", 0), ("D", 0)), 0) is walk.results[0]
     with pytest.raises(start.StartError, match="never visits CLK=0 D=1 with 0 stored"):
         start.walk_snapshot(walk, dff, (("CLK", 0), ("D", 1)), 0)

@@ -6,32 +6,35 @@ IDLE_PS = 20.0
 
 
 def start_levels(cell):
-    return ((common.clock_pin(cell), 0), (common.data_pin(cell), 0)), 0
+    """Every input at rest and 0 stored."""
+    rest = common.rest_levels(cell)
+    return tuple((pin, rest[pin]) for pin in common.input_pins(cell)), 0
 
 
 def deck(cell, corner, header, netlist, state, slews, default_tolerance=False, idle=IDLE_PS):
-    """Data toggles with the clock low and 0 stored, then the clock toggles with data at 0."""
+    """Each input in turn leaves its rest level and returns, the clock last, with the others at rest."""
     wave = common.Wave(header, corner.vdd)
-    clock, data = common.clock_pin(cell), common.data_pin(cell)
-    sources = [
-        wave.source("Vclk", clock, 0, [("c0+2*tq", 1, "slew"), ("c0+3*tq", 0, "slew")]),
-        wave.source("Vdata", data, 0, [("c0", 1, "slew"), ("c0+tq", 0, "slew")]),
-    ]
-    events = [(data, "rise", 0), (data, "fall", 1), (clock, "rise", 2), (clock, "fall", 3)]
-    sources_by_pin = {clock: "Vclk", data: "Vdata"}
+    levels, stored = start_levels(cell)
+    sources, events = [], []
+    for k, (pin, rest) in enumerate(levels):
+        away, back = ("rise", "fall") if rest == 0 else ("fall", "rise")
+        sources.append(wave.source(f"V{pin.lower()}", pin, rest,
+                                   [(f"c0+{2 * k}*tq", 1 - rest, "slew"), (f"c0+{2 * k + 1}*tq", rest, "slew")]))
+        events += [(pin, away, 2 * k), (pin, back, 2 * k + 1)]
     output = common.output_pin(cell)["name"]
+    last = 2 * len(levels) - 1
     points = []
     for slew in slews:
         tq = corner.speed * (150 + 2 * slew)
         c0 = idle + 0.3 * tq + wave.start(slew)
-        steps = [f"tran 5p {common.ps(c0 + 3 * tq - wave.start(slew) + 0.8 * tq + 1)}"]
-        steps += common.start_check(output, common.output_level(cell, 0), corner.vdd)
+        steps = [f"tran 5p {common.ps(c0 + last * tq - wave.start(slew) + 0.8 * tq + 1)}"]
+        steps += common.start_check(output, common.output_level(cell, stored, levels), corner.vdd)
         fields = [f"slew {slew:g}"]
         for pin, edge, k in events:
             start = c0 + k * tq - wave.start(slew)
             name = f"{pin.lower()}_{edge}"
             steps += [
-                f"meas tran q_{name} integ i({sources_by_pin[pin]}) from={common.ps(start)} "
+                f"meas tran q_{name} integ i(V{pin.lower()}) from={common.ps(start)} "
                 f"to={common.ps(start + 0.8 * tq)}",
                 f"meas tran e_{name} integ i(Vdd) from={common.ps(start)} to={common.ps(start + 0.8 * tq)}",
                 f"meas tran l_{name} avg i(Vdd) from={common.ps(start - 0.3 * tq)} to={common.ps(start)}",
@@ -48,8 +51,12 @@ def deck(cell, corner, header, netlist, state, slews, default_tolerance=False, i
 
 
 def probe(cell, corner, header, netlist, slew, use_cache=True):
-    """First result of the deck: the data pin's rising charge over swing, in fF."""
+    """First result of the deck: the first input's charge over swing on leaving rest, in fF."""
+    levels, _ = start_levels(cell)
+    pin, rest = levels[0]
+    name = f"{pin.lower()}_{'rise' if rest == 0 else 'fall'}"
+
     def first(state):
         row = spice.run(deck(cell, corner, header, netlist, state, [slew]), use_cache, expected=1)[0]
-        return abs(row[f"q_{common.data_pin(cell).lower()}_rise"]) / corner.vdd * 1e15, "fF"
+        return abs(row[f"q_{name}"]) / corner.vdd * 1e15, "fF"
     return first

@@ -1,4 +1,4 @@
-# Clock-to-output deck: delay, transition and internal energy of both output edges
+# Delay decks: delay, transition and internal energy of both output edges of one arc
 from .. import spice
 from . import common
 
@@ -6,9 +6,23 @@ IDLE_PS = 20.0
 DATA_SLEW_PS = 20.0
 
 
-def start_levels(cell):
-    """Clock low, data low, 0 stored: the data pin then rises ahead of the first capturing edge."""
-    return ((common.clock_pin(cell), 0), (common.data_pin(cell), 0)), 0
+def held_levels(cell, arc, driven):
+    """Every input not driven by the deck, at its side level or else at rest."""
+    levels = common.rest_levels(cell)
+    levels.update(arc.get("side", {}))
+    return [(pin, level) for pin, level in levels.items() if pin not in driven]
+
+
+def start_levels(cell, arc=None):
+    """Edge-triggered arcs start with the clock low, data low and 0 stored, so the data pin rises ahead
+    of the first capturing edge; combinational arcs start with the related pin low at the arc's side
+    levels and stored value."""
+    arc = arc or cell["delay"][0]
+    if arc.get("deck", "clock_to_output") == "combinational":
+        levels = [(arc["related_pin"], 0)] + held_levels(cell, arc, [arc["related_pin"]])
+        return tuple(levels), arc["stored"]
+    driven = [arc["related_pin"], arc["data_pin"]]
+    return tuple([(pin, 0) for pin in driven] + held_levels(cell, arc, driven)), 0
 
 
 def timeline(corner, wave, slew, load, idle=IDLE_PS):
@@ -18,44 +32,56 @@ def timeline(corner, wave, slew, load, idle=IDLE_PS):
     return tq, c0
 
 
-def deck(cell, corner, header, netlist, state, slews, loads, default_tolerance=False, idle=IDLE_PS):
-    """Both output edges of the cell's delay arc, on slews (ps) x loads (fF), from a settled state."""
-    arc = cell["delay"][0]
+def _edge_measures(arc, output, number, edge, start, tq, vdd, trigger_edge="rise"):
+    half = vdd / 2
+    lo, hi = 0.1 * vdd, 0.9 * vdd
+    first, final = (lo, hi) if edge == "rise" else (hi, lo)
+    steps = [
+        f"meas tran d_{edge} trig v({arc['related_pin']}) val={half:g} {trigger_edge}={number} "
+        f"targ v({output}) val={half:g} {edge}=1 td={common.ps(start)}",
+        f"meas tran t_{edge} trig v({output}) val={first:g} {edge}=1 td={common.ps(start)} "
+        f"targ v({output}) val={final:g} {edge}=1 td={common.ps(start)}",
+        f"meas tran q_{edge} integ i(Vdd) from={common.ps(start)} to={common.ps(start + 0.9 * tq)}",
+        f"meas tran i_{edge} avg i(Vdd) from={common.ps(start - 0.3 * tq)} to={common.ps(start)}",
+    ]
+    fields = [" ".join(f"{m}_{edge} $&{m}_{edge}" for m in "dtqi"), f"w_{edge} {0.9 * tq:g}"]
+    return steps, fields
+
+
+def _step(load):
+    # a 5 ps step lengthened a 19 ps output edge by 4 %, so the step follows the edge
+    return min(5.0, max(0.5, (10 + 6 * load) / 25))
+
+
+def deck(cell, corner, header, netlist, state, slews, loads, default_tolerance=False, idle=IDLE_PS, arc=None):
+    """Both output edges of an edge-triggered arc, on slews (ps) x loads (fF), from a settled state."""
+    arc = arc or cell["delay"][0]
+    if arc.get("deck", "clock_to_output") == "combinational":
+        return combinational(cell, corner, header, netlist, state, slews, loads, arc, default_tolerance, idle)
     output = arc["pin"]
-    stored_one = next(p for p in cell["pin"] if p["name"] == output)["stored_one"]
     wave = common.Wave(header, corner.vdd)
     clock, data = arc["related_pin"], arc["data_pin"]
+    levels, _ = start_levels(cell, arc)
+    held = held_levels(cell, arc, [clock, data])
     # the clock captures 1 at c0 and 0 at c0+3tq; data moves a whole half period away from each
     sources = [
         wave.source("Vclk", clock, 0, [("c0", 1, "slew"), ("c0+tq", 0, "slew"), ("c0+3*tq", 1, "slew")]),
         wave.source("Vdata", data, 0, [("c0-tq", 1, "dslew"), ("c0+2*tq", 0, "dslew")]),
-    ]
-    half = corner.vdd / 2
-    lo, hi = 0.1 * corner.vdd, 0.9 * corner.vdd
-    one_edge = "rise" if stored_one else "fall"
-    zero_edge = "fall" if stored_one else "rise"
+    ] + [f"V{pin.lower()} {pin} 0 {level * corner.vdd:g}" for pin, level in held]
+    one_edge = "rise" if common.output_level(cell, 1, levels) else "fall"
+    zero_edge = "fall" if one_edge == "rise" else "rise"
     points = []
     for slew in slews:
         for load in loads:
             tq, c0 = timeline(corner, wave, slew, load, idle)
-            # a 5 ps step lengthened a 19 ps output edge by 4 %, so the step follows the edge
-            step = min(5.0, max(0.5, (10 + 6 * load) / 25))
             last = c0 + 3 * tq - wave.start(slew)
-            steps = ["tran {} {}".format(common.ps(step), common.ps(last + 0.9 * tq + 1))]
-            steps += common.start_check(output, common.output_level(cell, 0), corner.vdd)
+            steps = ["tran {} {}".format(common.ps(_step(load)), common.ps(last + 0.9 * tq + 1))]
+            steps += common.start_check(output, common.output_level(cell, 0, levels), corner.vdd)
             fields = [f"slew {slew:g} cload {load:g}"]
             for number, edge, start in ((1, one_edge, c0 - wave.start(slew)), (2, zero_edge, last)):
-                first, final = (lo, hi) if edge == "rise" else (hi, lo)
-                steps += [
-                    f"meas tran d_{edge} trig v({clock}) val={half:g} rise={number} "
-                    f"targ v({output}) val={half:g} {edge}=1 td={common.ps(start)}",
-                    f"meas tran t_{edge} trig v({output}) val={first:g} {edge}=1 td={common.ps(start)} "
-                    f"targ v({output}) val={final:g} {edge}=1 td={common.ps(start)}",
-                    f"meas tran q_{edge} integ i(Vdd) from={common.ps(start)} to={common.ps(start + 0.9 * tq)}",
-                    f"meas tran i_{edge} avg i(Vdd) from={common.ps(start - 0.3 * tq)} to={common.ps(start)}",
-                ]
-                fields.append(" ".join(f"{m}_{edge} $&{m}_{edge}" for m in "dtqi"))
-                fields.append(f"w_{edge} {0.9 * tq:g}")
+                more, more_fields = _edge_measures(arc, output, number, edge, start, tq, corner.vdd)
+                steps += more
+                fields += more_fields
             steps.append('echo "RESULT kind c2q ' + " ".join(fields) + '"')
             points.append(({"slew": common.ps(slew), "cload": f"{load:g}f", "tq": common.ps(tq),
                             "c0": common.ps(c0)}, steps))
@@ -63,14 +89,61 @@ def deck(cell, corner, header, netlist, state, slews, loads, default_tolerance=F
     text = common.render("clock_to_output.sp", **values, dslew=common.ps(DATA_SLEW_PS), tq=common.ps(100),
                          sources="\n".join(sources), output=output, start=state.initial_conditions(),
                          loop=common.control(points))
-    return common.make_deck(f"{cell['name']} clock_to_output {corner.name}", text, corner, netlist)
+    return common.make_deck(f"{cell['name']} {deck_label(arc)} {corner.name}", text, corner, netlist)
 
 
-def probe(cell, corner, header, netlist, slew, load, use_cache=True):
-    """First result of a deck at one slew and load: the delay of the edge that stores 1, in ps."""
-    edge = "rise" if common.output_pin(cell)["stored_one"] else "fall"
+def deck_label(arc):
+    if arc.get("deck", "clock_to_output") == "combinational":
+        return f"{arc['related_pin']}_to_{arc['pin']}"
+    return "clock_to_output"
+
+
+def combinational(cell, corner, header, netlist, state, slews, loads, arc, default_tolerance=False, idle=IDLE_PS):
+    """A positive-unate arc: the related pin rises at c0 and falls at c0+tq with the side levels held."""
+    if arc["timing_sense"] != "positive_unate":
+        raise spice.DeckError(f"{cell['name']}: the combinational deck measures positive-unate arcs only")
+    output, related = arc["pin"], arc["related_pin"]
+    wave = common.Wave(header, corner.vdd)
+    levels, stored = start_levels(cell, arc)
+    held = held_levels(cell, arc, [related])
+    sources = [wave.source("Vrel", related, 0, [("c0", 1, "slew"), ("c0+tq", 0, "slew")])]
+    sources += [f"V{pin.lower()} {pin} 0 {level * corner.vdd:g}" for pin, level in held]
+    points = []
+    for slew in slews:
+        for load in loads:
+            tq = corner.speed * (200 + 2 * slew + 16 * load)
+            c0 = idle + 0.3 * tq + wave.start(slew)
+            rise_start = c0 - wave.start(slew)
+            fall_start = c0 + tq - wave.start(slew)
+            steps = ["tran {} {}".format(common.ps(_step(load)), common.ps(fall_start + 0.9 * tq + 1))]
+            steps += common.start_check(output, common.output_level(cell, stored, levels), corner.vdd)
+            fields = [f"slew {slew:g} cload {load:g}"]
+            for edge, start in (("rise", rise_start), ("fall", fall_start)):
+                more, more_fields = _edge_measures(arc, output, 1, edge, start, tq, corner.vdd, edge)
+                steps += more
+                fields += more_fields
+            steps.append('echo "RESULT kind c2q ' + " ".join(fields) + '"')
+            points.append(({"slew": common.ps(slew), "cload": f"{load:g}f", "tq": common.ps(tq),
+                            "c0": common.ps(c0)}, steps))
+    values = common.template_values(cell, corner, netlist, default_tolerance)
+    text = common.render("clock_to_output.sp", **values, dslew=common.ps(DATA_SLEW_PS), tq=common.ps(100),
+                         sources="\n".join(sources), output=output, start=state.initial_conditions(),
+                         loop=common.control(points))
+    return common.make_deck(f"{cell['name']} {deck_label(arc)} {corner.name}", text, corner, netlist)
+
+
+def probe(cell, corner, header, netlist, slew, load, use_cache=True, arc=None):
+    """First result of a deck at one slew and load: the delay of the edge that stores 1 (or the rising
+    edge of a combinational arc), in ps."""
+    arc = arc or cell["delay"][0]
+    levels, _ = start_levels(cell, arc)
+    if arc.get("deck", "clock_to_output") == "combinational":
+        edge = "rise"
+    else:
+        edge = "rise" if common.output_level(cell, 1, levels) else "fall"
 
     def first(state):
-        row = spice.run(deck(cell, corner, header, netlist, state, [slew], [load]), use_cache, expected=1)[0]
+        row = spice.run(deck(cell, corner, header, netlist, state, [slew], [load], arc=arc), use_cache,
+                        expected=1)[0]
         return row[f"d_{edge}"] * 1e12, "ps"
     return first

@@ -1,4 +1,5 @@
 # Deck rendering shared by every deck kind
+import re
 import string
 import tomllib
 from dataclasses import dataclass
@@ -61,6 +62,15 @@ def load_cell(name, folder=CELLS):
     return cell
 
 
+def indices(cell, header):
+    """Written index of the cell's tables: the header's, with the load index scaled as the kit scales
+    it for stronger cells."""
+    found = dict(header.indices())
+    scale = cell.get("load_scale", 1)
+    found["load"] = [round(load * scale, 6) for load in found["load"]]
+    return found
+
+
 def clock_pin(cell):
     return next(p["name"] for p in cell["pin"] if p.get("clock"))
 
@@ -69,14 +79,126 @@ def data_pin(cell):
     return next(p["name"] for p in cell["pin"] if p["direction"] == "input" and not p.get("clock"))
 
 
+def input_pins(cell):
+    """Inputs in the order the capacitance deck toggles them: data and side pins, then the clock."""
+    pins = [p["name"] for p in cell["pin"] if p["direction"] == "input"]
+    return [p for p in pins if p != clock_pin(cell)] + [clock_pin(cell)]
+
+
+def rest_levels(cell):
+    """Level of every input while it is not the one being driven."""
+    return {p["name"]: p.get("rest", 0) for p in cell["pin"] if p["direction"] == "input"}
+
+
 def output_pin(cell):
     return next(p for p in cell["pin"] if p["direction"] == "output")
 
 
-def output_level(cell, stored):
-    """Level of the output pin while the cell stores the value stored."""
-    one = output_pin(cell)["stored_one"]
-    return one if stored else 1 - one
+class LogicError(ValueError):
+    pass
+
+
+def evaluate(text, values):
+    """Value of a Liberty function string such as "CLK & IQ" or "(SE * SI) + (!SE * D)"."""
+    cleaned = []
+    for token in re.findall(r"[A-Za-z_][A-Za-z_0-9]*|\S", text):
+        # two operands side by side are an AND in Liberty
+        if cleaned and (token[0].isalnum() or token in "_(!") and (cleaned[-1][0].isalnum() or cleaned[-1] in "_)'"):
+            cleaned.append("&")
+        cleaned.append(token)
+    position = 0
+
+    def peek():
+        return cleaned[position] if position < len(cleaned) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return cleaned[position - 1]
+
+    def operand():
+        token = take() if peek() is not None else None
+        if token == "!":
+            value = 1 - operand()
+        elif token == "(":
+            value = either()
+            if peek() != ")":
+                raise LogicError(f"unbalanced parentheses in '{text}'")
+            take()
+        elif token in ("0", "1"):
+            value = int(token)
+        elif token is not None and re.match(r"[A-Za-z_]", token):
+            if token not in values:
+                raise LogicError(f"'{text}' needs the level of {token}")
+            value = int(values[token])
+        else:
+            raise LogicError(f"'{text}' does not parse at {token!r}")
+        while peek() == "'":
+            take()
+            value = 1 - value
+        return value
+
+    def both():
+        value = operand()
+        while peek() in ("&", "*"):
+            take()
+            value &= operand()
+        return value
+
+    def exclusive():
+        value = both()
+        while peek() == "^":
+            take()
+            value ^= both()
+        return value
+
+    def either():
+        value = exclusive()
+        while peek() in ("|", "+"):
+            take()
+            value |= exclusive()
+        return value
+
+    result = either()
+    if position != len(cleaned):
+        raise LogicError(f"'{text}' has text left over at {cleaned[position]!r}")
+    return result
+
+
+def state_names(cell):
+    group = cell.get(cell["storage"], {})
+    state = group.get("state", ["IQ", "IQN"])
+    return state if isinstance(state, list) else [state]
+
+
+def output_level(cell, stored, levels=()):
+    """Level of the output pin while the cell stores the value stored, with the given input levels."""
+    names = state_names(cell)
+    values = dict(levels)
+    values[names[0]] = stored
+    if len(names) > 1:
+        values[names[1]] = 1 - stored
+    pin = output_pin(cell)
+    return evaluate(pin.get("function") or pin["state_function"], values)
+
+
+def transparent_value(cell, levels):
+    """The value a latch passes through at these input levels, or None while it holds."""
+    rule = cell.get("transparent")
+    if rule is None:
+        return None
+    levels = dict(levels)
+    if not evaluate(rule["when"], levels):
+        return None
+    return evaluate(rule["value"], levels)
+
+
+def when_text(levels, negate="!", join=" * "):
+    """Liberty `when` (or with ~ and &, SDF condition) of a set of pin levels."""
+    terms = [f"{'' if level else negate}{pin}" for pin, level in levels]
+    if not terms:
+        return ""
+    return terms[0] if len(terms) == 1 else "(" + join.join(terms) + ")"
 
 
 def ps(value):

@@ -15,13 +15,42 @@ def captured_value(arc, table):
     return new if arc["timing_type"].startswith("setup") else 1 - new
 
 
-def start_levels(cell, arc, table):
-    """The constrained pin at its old value with the clock low; setup starts from the old value
-    stored and hold from the new one, so a passing trial is always a visible output edge."""
+def event_kind(arc, table):
+    """clock_to_output, data_to_output (latch setup) or glitch (no output edge)."""
+    event = arc["event"]
+    return event[table] if isinstance(event, dict) else event
+
+
+def closing_edge_falls(arc):
+    return arc["timing_type"].endswith("_falling")
+
+
+def side_levels(cell, arc, side=None):
+    """Every input other than the related and constrained pins: the side state, else at rest."""
+    levels = common.rest_levels(cell)
+    levels.update(side or {})
+    return [(pin, level) for pin, level in levels.items() if pin not in (arc["pin"], arc["related_pin"])]
+
+
+def start_levels(cell, arc, table, side=None):
+    """The constrained pin at its old value and the related pin before its edge. A latch that is open
+    at these levels stores what it passes; otherwise setup starts from the old value stored and hold
+    from the new one, so a passing trial of a flop is always a visible output edge."""
     new = 1 if table == "rise_constraint" else 0
-    setup = arc["timing_type"].startswith("setup")
-    stored = 1 - new if setup else new
-    return ((arc["related_pin"], 0), (arc["pin"], 1 - new)), stored
+    clock_level = 1 if closing_edge_falls(arc) else 0
+    levels = ((arc["related_pin"], clock_level), (arc["pin"], 1 - new)) + tuple(side_levels(cell, arc, side))
+    stored = common.transparent_value(cell, levels)
+    if stored is None:
+        stored = 1 - new if arc["timing_type"].startswith("setup") else new
+    return levels, stored
+
+
+def window_levels(arc, levels):
+    """Input levels after the related edge, with the constrained pin at its new value."""
+    after = dict(levels)
+    after[arc["related_pin"]] = 1 - after[arc["related_pin"]]
+    after[arc["pin"]] = 1 - after[arc["pin"]]
+    return tuple(after.items())
 
 
 def far_skew(corner, sd, sc):
@@ -38,38 +67,84 @@ def timeline(corner, wave, sd, sc, idle=IDLE_PS):
     return far, high, t0
 
 
-def _event(cell, corner, wave, arc, captured, d_slew, sc, idle):
+def _event(cell, corner, wave, arc, table, side, d_slew, sc, idle):
     far, high, t0 = timeline(corner, wave, d_slew, sc, idle)
-    window_end = t0 + high - wave.start(sc)
-    event = search.Event(clock=arc["related_pin"], clock_edge="rise", clock_number=1,
-                         start=t0 - wave.start(sc), middle=t0, output=arc["output"],
-                         output_edge="rise" if common.output_level(cell, captured) else "fall",
-                         window_end=window_end, vdd=corner.vdd, tstop=window_end + 10)
+    levels, stored = start_levels(cell, arc, table, side)
+    before = common.output_level(cell, stored, levels)
+    after = common.output_level(cell, captured_value(arc, table), window_levels(arc, levels))
+    kind = event_kind(arc, table)
+    name = f"{cell['name']} {arc['pin']} {arc['timing_type']} {table}"
+    if (kind == "glitch") != (before == after):
+        raise spice.DeckError(f"{name}: a passing trial {'moves' if before != after else 'leaves'} "
+                              f"{arc['output']}, which does not fit the event {kind}")
+    settle_time = 4 * 60 * corner.speed
+    common_fields = dict(output=arc["output"], vdd=corner.vdd, output_edge="rise" if after else "fall")
+    if kind == "clock_to_output" and not closing_edge_falls(arc):
+        window_end = t0 + high - wave.start(sc)
+        event = search.Event(clock=arc["related_pin"], clock_edge="rise", clock_number=1,
+                             start=t0 - wave.start(sc), middle=t0, window_end=window_end,
+                             tstop=window_end + 10, **common_fields)
+    elif kind == "data_to_output" and closing_edge_falls(arc):
+        window_end = t0 + wave.end(sc) + settle_time
+        event = search.Event(clock=arc["pin"], clock_edge="rise" if after else "fall", clock_number=1,
+                             start=1.0, middle=t0, window_end=window_end, tstop=window_end + 10,
+                             skew_sign=-1, **common_fields)
+    elif kind == "glitch" and not closing_edge_falls(arc):
+        # the output stays still over the whole clock-high phase that follows
+        window_end = t0 + high + wave.end(sc)
+        event = search.Event(clock=arc["related_pin"], clock_edge="rise", clock_number=1,
+                             start=t0 - wave.start(sc), middle=t0, window_end=window_end,
+                             tstop=window_end + 10, glitch=True, hold_level=before,
+                             window_start=t0 - wave.start(sc), **common_fields)
+    elif kind == "glitch":
+        # the latch holds its old value from the start until well after the latest data edge
+        window_end = t0 + 2 * far + wave.end(d_slew) + settle_time
+        event = search.Event(clock=arc["related_pin"], clock_edge="fall", clock_number=1,
+                             start=1.0, middle=t0, window_end=window_end, tstop=window_end + 10,
+                             glitch=True, hold_level=before, window_start=1.0, **common_fields)
+    else:
+        raise spice.DeckError(f"{name}: no deck for the event {kind} on a "
+                              f"{'falling' if closing_edge_falls(arc) else 'rising'} related edge")
     values = {"sd": common.ps(d_slew), "sc": common.ps(sc), "t0": common.ps(t0), "high": common.ps(high)}
     return far, event, values
 
 
-def _start_check(cell, corner, arc, table):
-    _, stored = start_levels(cell, arc, table)
-    return common.start_check(arc["output"], common.output_level(cell, stored), corner.vdd)
+def _start_check(cell, corner, arc, table, side):
+    levels, stored = start_levels(cell, arc, table, side)
+    return common.start_check(arc["output"], common.output_level(cell, stored, levels), corner.vdd)
 
 
-def _render(cell, corner, netlist, state, arc, table, points, default_tolerance, load, header):
+def _render(cell, corner, netlist, state, arc, table, side, points, default_tolerance, load, header):
     wave = common.Wave(header, corner.vdd)
     pin, clock = arc["pin"], arc["related_pin"]
     new = 1 if table == "rise_constraint" else 0
     skewed = "t0-skew" if arc["timing_type"].startswith("setup") else "t0+skew"
-    clock_source = wave.source("Vclk", clock, 0, [("t0", 1, "sc"), ("t0+high", 0, "sc")])
+    if closing_edge_falls(arc):
+        clock_source = wave.source("Vclk", clock, 1, [("t0", 0, "sc")])
+    else:
+        clock_source = wave.source("Vclk", clock, 0, [("t0", 1, "sc"), ("t0+high", 0, "sc")])
     data_source = wave.source("Vdata", pin, 1 - new, [(skewed, new, "sd")])
+    held = [f"V{name.lower()} {name} 0 {level * corner.vdd:g}" for name, level in side_levels(cell, arc, side)]
     load = header.templates["delay_template_7x7"]["index_2"][0] if load is None else load
     values = common.template_values(cell, corner, netlist, default_tolerance)
     return common.render("constraint.sp", **values, pin=pin, timing_type=arc["timing_type"], cload=f"{load:g}f",
-                         sources=clock_source + "\n" + data_source, output=arc["output"],
+                         sources="\n".join([clock_source, data_source] + held), output=arc["output"],
                          start=state.initial_conditions(), loop=common.control(points))
 
 
+def side_when(side):
+    """The `when` of a side state, such as !SE."""
+    return common.when_text(sorted((side or {}).items()))
+
+
+def deck_name(cell, corner, arc, table, side, d_slew, what):
+    when = side_when(side)
+    return (f"{cell['name']} {arc['pin']} {arc['timing_type']} {table} sd={d_slew:g}"
+            f"{' when ' + when if when else ''} {corner.name} {what}")
+
+
 def reference_deck(cell, corner, header, netlist, state, arc, table, clock_slews, d_slew,
-                   default_tolerance=False, load=None, idle=IDLE_PS):
+                   default_tolerance=False, load=None, idle=IDLE_PS, side=None):
     """Far-skew reference of one table, once per clock slew, from the same start as its searches.
 
     Setup and hold keep references of their own: at tt the D fall hold deck's own reference at
@@ -77,15 +152,16 @@ def reference_deck(cell, corner, header, netlist, state, arc, table, clock_slews
     and that spread moved the hold by up to 1 ps.
     """
     wave = common.Wave(header, corner.vdd)
-    captured = captured_value(arc, table)
-    check = _start_check(cell, corner, arc, table)
+    check = _start_check(cell, corner, arc, table, side)
     points = []
     for sc in clock_slews:
-        far, event, values = _event(cell, corner, wave, arc, captured, d_slew, sc, idle)
+        far, event, values = _event(cell, corner, wave, arc, table, side, d_slew, sc, idle)
+        if event.glitch:
+            raise spice.DeckError(f"{deck_name(cell, corner, arc, table, side, d_slew, 'reference')}: "
+                                  "a search with no output edge has no reference")
         points.append((values, search.reference(event, far, check, f"sc {sc:g}")))
-    text = _render(cell, corner, netlist, state, arc, table, points, default_tolerance, load, header)
-    name = f"{cell['name']} {arc['pin']} {arc['timing_type']} {table} sd={d_slew:g} {corner.name} reference"
-    return common.make_deck(name, text, corner, netlist)
+    text = _render(cell, corner, netlist, state, arc, table, side, points, default_tolerance, load, header)
+    return common.make_deck(deck_name(cell, corner, arc, table, side, d_slew, "reference"), text, corner, netlist)
 
 
 def first_trial(j, corner, predictions, neighbours, seed, width):
@@ -134,41 +210,48 @@ def growth(first, second, third):
 
 def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, references, pushout=0.10,
          predictions=None, neighbours=None, seed=None, width=None, limit=None, default_tolerance=False,
-         load=None, idle=IDLE_PS):
+         load=None, idle=IDLE_PS, side=None):
     """One search per index point along a row of constrained-pin slew d_slew, from a settled state.
 
-    references holds the shared far-skew reference per clock slew. predictions (per clock slew) or
-    the answers of earlier rows, nearest first, start each search near its value; seed starts plain
-    bisection.
+    references holds the shared far-skew reference per clock slew (None for a search with no output
+    edge). predictions (per clock slew) or the answers of earlier rows, nearest first, start each
+    search near its value; seed starts plain bisection.
     """
     wave = common.Wave(header, corner.vdd)
-    captured = captured_value(arc, table)
-    check = _start_check(cell, corner, arc, table)
-    name = f"{cell['name']} {arc['pin']} {arc['timing_type']} {table} sd={d_slew:g} {corner.name} search"
+    check = _start_check(cell, corner, arc, table, side)
+    name = deck_name(cell, corner, arc, table, side, d_slew, "search")
     points = []
     for j, sc in enumerate(clock_slews):
-        if sc not in references:
+        far, event, values = _event(cell, corner, wave, arc, table, side, d_slew, sc, idle)
+        if event.glitch:
+            shared = None
+        elif references is None or sc not in references:
             raise spice.DeckError(f"{name}: no shared reference at {sc:g} ps on {arc['related_pin']}")
-        far, event, values = _event(cell, corner, wave, arc, captured, d_slew, sc, idle)
+        else:
+            shared = references[sc]
         first, span, before = first_trial(j, corner, predictions, neighbours, seed, width)
-        steps = search.use_reference(references[sc], pushout) + before
+        steps = search.use_reference(shared, pushout) + before
         fields = f"table {table} sd {d_slew:g} sc {sc:g}"
         trials = limit or search.trial_limit(search.grid_width(span), first[0] == "predict")
         steps += search.search(event, check, first, span, trials, (-far, 2 * far), fields)
         steps.append(f'set a{j} = "$hi"')
         points.append((values, steps))
-    text = _render(cell, corner, netlist, state, arc, table, points, default_tolerance, load, header)
+    text = _render(cell, corner, netlist, state, arc, table, side, points, default_tolerance, load, header)
     return common.make_deck(name, text, corner, netlist)
 
 
-def measure_point(cell, corner, header, netlist, state, arc, table, d_slew, clock_slew, use_cache=True, **options):
+def measure_point(cell, corner, header, netlist, state, arc, table, d_slew, clock_slew, use_cache=True,
+                  side=None, **options):
     """One constraint value by bisection, with a reference of its own from the same start; the
     search row and its deck."""
-    shared_options = {key: options[key] for key in ("default_tolerance", "idle") if key in options}
-    reference = reference_deck(cell, corner, header, netlist, state, arc, table, [clock_slew], d_slew,
-                               **shared_options)
-    shared = read_references(spice.run(reference, use_cache, expected=1))
-    found = deck(cell, corner, header, netlist, state, arc, table, d_slew, [clock_slew], shared, **options)
+    shared = None
+    if event_kind(arc, table) != "glitch":
+        shared_options = {key: options[key] for key in ("default_tolerance", "idle") if key in options}
+        reference = reference_deck(cell, corner, header, netlist, state, arc, table, [clock_slew], d_slew,
+                                   side=side, **shared_options)
+        shared = read_references(spice.run(reference, use_cache, expected=1))
+    found = deck(cell, corner, header, netlist, state, arc, table, d_slew, [clock_slew], shared, side=side,
+                 **options)
     return spice.run(found, use_cache, expected=1)[0], found
 
 
@@ -184,8 +267,10 @@ def read_references(rows):
 
 
 class References:
-    """Shared far-skew references of one cell at one corner, one deck per constraint table, each run
-    once and reused by every row of the table."""
+    """Shared far-skew references of one cell at one corner, each run once and reused by every row
+    of its table: per clock slew for a clock-to-output event, taken at the largest constrained-pin
+    slew, and per constrained-pin slew for a latch's data-to-output event, whose delay grows with
+    that slew."""
 
     def __init__(self, cell, corner, header, netlist, starts, clock_slews, d_slew, use_cache=True,
                  default_tolerance=False):
@@ -197,34 +282,48 @@ class References:
         self._lock = threading.Lock()
         self._key_locks = {}
 
-    def deck(self, arc, table, state, clock_slews=None):
-        return reference_deck(self.cell, self.corner, self.header, self.netlist, state, arc, table,
-                              clock_slews or self.clock_slews, self.d_slew, self.default_tolerance)
-
     @staticmethod
-    def key(arc, table):
-        return arc["pin"], arc["related_pin"], arc["timing_type"], table
+    def key(arc, table, side=None, d_slew=None):
+        per_row = d_slew if event_kind(arc, table) == "data_to_output" else None
+        return arc["pin"], arc["related_pin"], arc["timing_type"], table, side_when(side), per_row
 
-    def get(self, arc, table):
-        key = self.key(arc, table)
+    def get(self, arc, table, side=None, d_slew=None):
+        """References by clock slew for the row at d_slew, or None where the search needs none."""
+        kind = event_kind(arc, table)
+        if kind == "glitch":
+            return None
+        per_row = kind == "data_to_output"
+        if per_row and d_slew is None:
+            raise spice.DeckError(f"{self.cell['name']} {arc['pin']} {table}: a data-to-output reference "
+                                  "needs the row's constrained-pin slew")
+        key = self.key(arc, table, side, d_slew)
+        ref_slew = d_slew if per_row else self.d_slew
+        slews = self.clock_slews[:1] if per_row else self.clock_slews
         with self._lock:
             lock = self._key_locks.setdefault(key, threading.Lock())
         with lock:
             if key not in self._found:
-                def probe(state):
-                    first = self.deck(arc, table, state, self.clock_slews[:1])
-                    return spice.run(first, self.use_cache, expected=1)[0]["ref"], "ps"
+                def build(state, clock_slews):
+                    return reference_deck(self.cell, self.corner, self.header, self.netlist, state, arc, table,
+                                          clock_slews, ref_slew, self.default_tolerance, side=side)
 
-                name = f"{self.cell['name']} {arc['pin']} {arc['timing_type']} {table} reference"
-                state = self.starts.state(*start_levels(self.cell, arc, table), probe, name)
-                deck = self.deck(arc, table, state)
-                spice.run(deck, self.use_cache, expected=len(self.clock_slews))
+                def probe(state):
+                    return spice.run(build(state, slews[:1]), self.use_cache, expected=1)[0]["ref"], "ps"
+
+                name = deck_name(self.cell, self.corner, arc, table, side, ref_slew, "reference")
+                state = self.starts.state(*start_levels(self.cell, arc, table, side), probe, name)
+                deck = build(state, slews)
+                spice.run(deck, self.use_cache, expected=len(slews))
                 self.decks[key] = deck
-                self._found[key] = read_references(deck.results)
+                found = read_references(deck.results)
+                if per_row:
+                    found = {sc: found[slews[0]] for sc in self.clock_slews}
+                self._found[key] = found
             return self._found[key]
 
 
-def probe(cell, corner, header, netlist, arc, table, d_slew, clock_slew, references, use_cache=True, **options):
+def probe(cell, corner, header, netlist, arc, table, d_slew, clock_slew, references, use_cache=True, side=None,
+          **options):
     """First result of a search deck: the constraint at its first index point, in ps.
 
     The reference delay alone is not enough here: at 0.50 V and -40 C it held within 0.01 ps from
@@ -232,6 +331,6 @@ def probe(cell, corner, header, netlist, arc, table, d_slew, clock_slew, referen
     """
     def first(state):
         row = spice.run(deck(cell, corner, header, netlist, state, arc, table, d_slew, [clock_slew], references,
-                             **options), use_cache, expected=1)[0]
+                             side=side, **options), use_cache, expected=1)[0]
         return row["value"], "ps"
     return first

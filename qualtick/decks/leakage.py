@@ -1,22 +1,28 @@
 # Leakage decks: one walk through every state, then a DC point per state
+import re
 from pathlib import Path
 
 from . import common
 
-# leakage states in the order one transient visits them: (clock, data, stored), measured or not
-WALK = [
-    ("clock", 1, (1, 0, 0), False),
-    ("clock", 0, (0, 0, 0), False),
-    ("clock", 1, (1, 0, 0), True),
-    ("data", 1, (1, 1, 0), True),
-    ("clock", 0, (0, 1, 0), True),
-    ("data", 0, (0, 0, 0), True),
-    ("data", 1, (0, 1, 0), False),
-    ("clock", 1, (1, 1, 1), True),
-    ("data", 0, (1, 0, 1), True),
-    ("clock", 0, (0, 0, 1), True),
-    ("data", 1, (0, 1, 1), True),
-]
+class WalkError(ValueError):
+    pass
+
+
+def walk_steps(cell):
+    """The cell's leakage walk as (input levels, stored value, measured) per step."""
+    walk = cell.get("walk")
+    if not walk:
+        raise WalkError(f"{cell['name']} has no leakage walk")
+    inputs = walk["inputs"]
+    steps = []
+    for text in walk["steps"]:
+        match = re.fullmatch(r"([01]+) ([01])(\*?)", text)
+        if not match or len(match.group(1)) != len(inputs):
+            raise WalkError(f"{cell['name']}: walk step '{text}' is not {len(inputs)} levels, a stored value and an optional *")
+        levels = tuple(zip(inputs, (int(c) for c in match.group(1))))
+        steps.append((levels, int(match.group(2)), bool(match.group(3))))
+    return steps
+
 
 def internal_nodes(cell, netlist):
     """Nets of the cell's own devices, which a DC solution of a stored state is pinned by."""
@@ -31,26 +37,40 @@ def internal_nodes(cell, netlist):
 
 
 def walk(cell, corner, header, netlist, hold_ps=400.0, step="5p"):
-    """One transient through every state of clock, data and stored value; prints each state's nets."""
+    """One transient through the cell's states from a power-up with every input low; prints the
+    supply current and the nets of each measured state."""
     wave = common.Wave(header, corner.vdd)
-    clock, data = common.clock_pin(cell), common.data_pin(cell)
     nodes = internal_nodes(cell, netlist)
-    edges = {"clock": [], "data": []}
+    steps_in = walk_steps(cell)
+    inputs = [pin for pin, _ in steps_in[0][0]]
+    rest = {pin: 0 for pin in inputs}
+    edges = {pin: [] for pin in inputs}
     tq = hold_ps * corner.speed
     c0 = 100.0
-    steps = [f"tran {step} {common.ps(c0 + len(WALK) * tq)} uic"]
-    for k, (pin, level, state, measured) in enumerate(WALK):
-        edges[pin].append((f"c0+{k}*tq", level, "slew"))
+    steps = [f"tran {step} {common.ps(c0 + len(steps_in) * tq)} uic"]
+    levels_now = dict(rest)
+    for k, (levels, stored, measured) in enumerate(steps_in):
+        for pin, level in levels:
+            if level != levels_now[pin]:
+                edges[pin].append((f"c0+{k}*tq", level, "slew"))
+                levels_now[pin] = level
         if not measured:
             continue
         at = common.ps(c0 + (k + 0.95) * tq)
         steps.append(f"meas tran iavg avg i(Vdd) from={common.ps(c0 + (k + 0.5) * tq)} to={at}")
-        fields = ["current $&iavg"]
+        steps.append(f"meas tran vout find v({common.output_pin(cell)['name']}) at={at}")
+        fields = ["current $&iavg output $&vout"]
         for number, node in enumerate(nodes):
             steps.append(f"meas tran n{number} find v(x1.{node}) at={at}")
             fields.append(f"n{number} $&n{number}")
-        steps.append('echo "RESULT kind snapshot clock {} data {} stored {} '.format(*state) + " ".join(fields) + '"')
-    sources = [wave.source("Vclk", clock, 0, edges["clock"]), wave.source("Vdata", data, 0, edges["data"])]
+        state = " ".join(f"{pin} {level}" for pin, level in levels)
+        steps.append(f'echo "RESULT kind snapshot {state} stored {stored} ' + " ".join(fields) + '"')
+    sources = []
+    for pin in inputs:
+        if edges[pin]:
+            sources.append(wave.source(f"V{pin.lower()}", pin, 0, edges[pin]))
+        else:
+            sources.append(f"V{pin.lower()} {pin} 0 0")
     values = common.template_values(cell, corner, netlist, True)
     output = common.output_pin(cell)["name"]
     text = common.render("leakage.sp", **values, tq=common.ps(tq), supply="Vdd VDD 0 PWL(0 0 20p {vdd})",
@@ -59,15 +79,22 @@ def walk(cell, corner, header, netlist, hold_ps=400.0, step="5p"):
     return common.make_deck(f"{cell['name']} leakage walk {corner.name}", text, corner, netlist), nodes
 
 
+def snapshot_levels(cell, snapshot):
+    """Input levels and stored value of a walk snapshot."""
+    inputs = cell["walk"]["inputs"]
+    return tuple((pin, int(snapshot[pin])) for pin in inputs), int(snapshot["stored"])
+
+
 def state(cell, corner, netlist, snapshot, nodes, method="newton"):
     """DC operating point of one state, started from the walk's nets, and its supply current."""
-    clock, data = common.clock_pin(cell), common.data_pin(cell)
+    levels, stored = snapshot_levels(cell, snapshot)
     output = common.output_pin(cell)["name"]
-    sources = [f"Vclk {clock} 0 {snapshot['clock'] * corner.vdd:g}", f"Vdata {data} 0 {snapshot['data'] * corner.vdd:g}"]
+    sources = [f"V{pin.lower()} {pin} 0 {level * corner.vdd:g}" for pin, level in levels]
     nodeset = [f".nodeset v(x1.{node})={snapshot[f'n{k}']:.6g}" for k, node in enumerate(nodes)]
+    label = "".join(str(level) for _, level in levels) + str(stored)
+    state_text = " ".join(f"{pin} {level}" for pin, level in levels)
     steps = ["op", "let ileak = -i(Vdd)", f"let vq = v({output})",
-             'echo "RESULT kind leakage clock {} data {} stored {} current $&ileak output $&vq"'.format(
-                 int(snapshot["clock"]), int(snapshot["data"]), int(snapshot["stored"]))]
+             f'echo "RESULT kind leakage {state_text} stored {stored} current $&ileak output $&vq"']
     values = common.template_values(cell, corner, netlist, True)
     # the plain Newton start fails on some clock-low states at 25 C, and gmin stepping can land in
     # the other stored state, so the caller checks the output level of every solution
@@ -75,5 +102,4 @@ def state(cell, corner, netlist, snapshot, nodes, method="newton"):
     text = common.render("leakage.sp", **values, tq=common.ps(100), supply=supply,
                          sources="\n".join(sources + nodeset), loads=f"Cload {output} 0 0.72f",
                          loop="\n".join(steps))
-    label = "{}{}{}".format(int(snapshot["clock"]), int(snapshot["data"]), int(snapshot["stored"]))
     return common.make_deck(f"{cell['name']} leakage {label} {corner.name}", text, corner, netlist)

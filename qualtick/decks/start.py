@@ -42,8 +42,8 @@ def _read_nodes(row, nodes):
     return tuple((node, row[f"n{number}"]) for number, node in enumerate(nodes))
 
 
-def _check_output(cell, corner, row, stored, what):
-    level = common.output_level(cell, stored)
+def _check_output(cell, corner, row, levels, stored, what):
+    level = common.output_level(cell, stored, levels)
     output = common.output_pin(cell)["name"]
     if abs(row["output"] - level * corner.vdd) > search.RAIL_SHARE * corner.vdd:
         raise StartError(f"{what} holds the other stored value ({output} at {row['output']:.3g} V, "
@@ -86,14 +86,14 @@ def dc_deck(cell, corner, netlist, levels, stored, guess, method):
 
 
 def walk_snapshot(walk, cell, levels, stored):
-    """The walk's nets in the state with these clock and data levels and this stored value."""
-    clock, data = common.clock_pin(cell), common.data_pin(cell)
+    """The walk's nets in the state with these input levels and this stored value."""
     wanted = dict(levels)
     for row in walk.results:
-        if (row["clock"], row["data"], row["stored"]) == (wanted[clock], wanted[data], stored):
+        have, have_stored = leakage.snapshot_levels(cell, row)
+        if dict(have) == wanted and have_stored == stored:
             return row
-    raise StartError(f"the leakage walk of {cell['name']} never visits {clock}={wanted[clock]} "
-                     f"{data}={wanted[data]} with {stored} stored")
+    state = " ".join(f"{pin}={level}" for pin, level in levels)
+    raise StartError(f"the leakage walk of {cell['name']} never visits {state} with {stored} stored")
 
 
 class Starts:
@@ -126,7 +126,7 @@ class Starts:
         initial = "\n".join(f".ic v(x1.{node})={snapshot[f'n{k}']:.6g}" for k, node in enumerate(walk_nodes))
         deck, nodes = settle_deck(self.cell, self.corner, self.netlist, levels, stored, initial, length_ps)
         row = spice.run(deck, self.use_cache, expected=1)[0]
-        _check_output(self.cell, self.corner, row, stored, f"settling transient of {length_ps:g} ps")
+        _check_output(self.cell, self.corner, row, levels, stored, f"settling transient of {length_ps:g} ps")
         return State(levels, stored, _read_nodes(row, nodes), f"transient {length_ps:g} ps")
 
     def dc(self, levels, stored):
@@ -143,7 +143,7 @@ class Starts:
                     deck, nodes = dc_deck(self.cell, self.corner, self.netlist, levels, stored, guess.nodes, method)
                     try:
                         row = spice.run(deck, self.use_cache, expected=1)[0]
-                        _check_output(self.cell, self.corner, row, stored, f"DC point ({method})")
+                        _check_output(self.cell, self.corner, row, levels, stored, f"DC point ({method})")
                     except spice.DeckError as error:
                         reasons.append(f"{method}: {str(error).splitlines()[0][:160]}")
                         continue

@@ -21,7 +21,6 @@ direction = "input"
 name = "QN"
 direction = "output"
 function = "IQN"
-stored_one = 0
 
 [[constraint]]
 pin = "D"
