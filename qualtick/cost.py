@@ -14,8 +14,8 @@ def measure(cell_name, corner_name):
     corner = common.corner(corner_name)
     header = kit.read_header()
     netlist = kit.write_netlist(cell_name)
-    slews = header.templates["delay_template_7x7"]["index_1"]
-    loads = header.templates["delay_template_7x7"]["index_2"]
+    slews = common.indices(cell, header)["delay"]
+    loads = common.indices(cell, header)["load"]
     rows = []
 
     # time the settled starts first, since every other deck needs one
@@ -78,13 +78,83 @@ def label_point(cell_name, corner_name):
     return info, core, time.perf_counter() - started
 
 
+def _core_seconds(deck, use_cache=False):
+    """ngspice core-seconds of one deck run on its own."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(deck, use_cache=use_cache)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def survey(cell_name, corner_name):
+    """Core-seconds of one clock-to-output run at the largest slew and load, and of one search of each
+    constraint arc at the largest slews, by bisection and again predicted from the bisection's answer;
+    every deck without the cache and one after another."""
+    cell = common.load_cell(cell_name)
+    corner = common.corner(corner_name)
+    header = kit.read_header()
+    netlist = kit.write_netlist(cell_name)
+    index = common.indices(cell, header)
+    slew, load = index["delay"][-1], index["load"][-1]
+    rows = []
+    starts = start.Starts(cell, corner, header, netlist, use_cache=False)
+
+    # time the clock-to-output point after its settled start
+    arc = cell["delay"][0]
+    levels, stored = clock_to_output.start_levels(cell, arc)
+    state = starts.state(levels, stored, clock_to_output.probe(cell, corner, header, netlist, slew, load, False, arc))
+    deck = clock_to_output.deck(cell, corner, header, netlist, state, [slew], [load], arc=arc)
+    rows.append((f"{arc['related_pin']} to {arc['pin']} {arc['timing_type']}, {slew:g} ps, {load:g} fF",
+                 _core_seconds(deck), 1, ""))
+
+    # time one search per constraint arc at the largest slews, rise_constraint, first side state
+    largest = index["constraint"][-1]
+    for arc in cell.get("constraint", []):
+        side = (arc.get("sides") or [None])[0]
+        table = "rise_constraint"
+        kind = constraint.event_kind(arc, table)
+        levels, stored = constraint.start_levels(cell, arc, table, side)
+        state = starts.state(levels, stored)
+        shared, reference_seconds = None, 0.0
+        if kind != "glitch":
+            reference = constraint.reference_deck(cell, corner, header, netlist, state, arc, table, [largest],
+                                                  largest, side=side)
+            reference_seconds = _core_seconds(reference)
+            shared = constraint.read_references(reference.results)
+        name = f"{arc['pin']} {arc['timing_type']} {table} ({kind.replace('_', ' ')})"
+        if side:
+            name += f" when {constraint.side_when(side)}"
+        bisection = constraint.deck(cell, corner, header, netlist, state, arc, table, largest, [largest], shared,
+                                    side=side)
+        seconds = _core_seconds(bisection)
+        row = bisection.results[0]
+        rows.append((f"{name}, bisection", seconds + reference_seconds, row["trials"] + (2 if shared else 0),
+                     f"{row['value']:g}"))
+        predicted = constraint.deck(cell, corner, header, netlist, state, arc, table, largest, [largest], shared,
+                                    side=side, predictions=[row["value"]])
+        seconds = _core_seconds(predicted)
+        again = predicted.results[0]
+        rows.append((f"{name}, predicted at that value", seconds + reference_seconds,
+                     again["trials"] + (2 if shared else 0), f"{again['value']:g}"))
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m qualtick.cost")
     parser.add_argument("cell")
     parser.add_argument("corner")
     parser.add_argument("--label-grid", action="store_true",
                         help="characterise the cell on the 3 x 3 label grid and report the cost of that point")
+    parser.add_argument("--survey", action="store_true",
+                        help="one clock-to-output point and one search per constraint arc at the largest slews")
     args = parser.parse_args(argv)
+    if args.survey:
+        print(f"{args.cell} at {args.corner}")
+        print("| run | core-seconds | transients | value (ps) |")
+        print("|---|---|---|---|")
+        for name, seconds, runs, value in survey(args.cell, args.corner):
+            print(f"| {name} | {seconds:.1f} | {runs:g} | {value} |", flush=True)
+        return 0
     if args.label_grid:
         info, core, wall = label_point(args.cell, args.corner)
         searches = max(info["searches"], 1)

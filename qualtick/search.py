@@ -52,6 +52,8 @@ class Event:
     glitch: bool = False  # no output edge: the output must stay at hold_level over the window
     hold_level: int = 0
     window_start: float = 0.0
+    end_shift: int = 0  # 1 where a glitch window follows a data edge that moves with the skew
+    window_floor: float = 0.0  # least window end of such a window
 
 
 @dataclass(frozen=True)
@@ -76,14 +78,29 @@ def _glitch_trial(event, start_check, lines, indent="    "):
     excursion = f"{event.vdd:g} - try_x" if event.hold_level else "try_x"
     # the peak of a glitch is the verdict, and a 5 ps step read one 7 % low on DHLx1 at tt, where
     # 1 ps came within 0.4 % of 0.5 ps
+    if event.end_shift:
+        # the window and the transient end a fixed time after the data edge, but never before the floor
+        timing = [
+            f"let we = {event.window_end:.6g} + $s",
+            f"let we = we * (we ge {event.window_floor:.6g}) + {event.window_floor:.6g} * (we lt {event.window_floor:.6g})",
+            "let ts = (we + 10) * 1e-12",
+            "let we = we * 1e-12",
+            'set ts = "$&ts"',
+            'set we = "$&we"',
+        ]
+        tstop, window_end = "$ts", "$we"
+    else:
+        timing = []
+        tstop, window_end = f"{event.tstop:.6g}p", f"{event.window_end:.6g}p"
     body = [
         "let sv = $s * 1e-12",
         "alterparam skew = $&sv",
+        *timing,
         "reset",
-        f"tran 1p {event.tstop:.6g}p",
+        f"tran 1p {tstop}",
         *start_check,
         "let try_x = -10",
-        f"meas tran try_x {extreme} v({event.output}) from={event.window_start:.6g}p to={event.window_end:.6g}p",
+        f"meas tran try_x {extreme} v({event.output}) from={event.window_start:.6g}p to={window_end}",
         "let got = try_x gt -5",
         f"let exc = ({excursion}) / {event.vdd:g} - {RAIL_SHARE:g}",
         "let ok = got and (exc le 0)",

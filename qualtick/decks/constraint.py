@@ -97,11 +97,14 @@ def _event(cell, corner, wave, arc, table, side, d_slew, sc, idle):
                              tstop=window_end + 10, glitch=True, hold_level=before,
                              window_start=t0 - wave.start(sc), **common_fields)
     elif kind == "glitch":
-        # the latch holds its old value from the start until well after the latest data edge
-        window_end = t0 + 2 * far + wave.end(d_slew) + settle_time
+        # the latch holds its old value from the start until well after both the closing edge and
+        # the data edge, which moves with the skew
+        window_end = t0 + wave.end(d_slew) + settle_time
+        floor = t0 + wave.end(sc) + settle_time
         event = search.Event(clock=arc["related_pin"], clock_edge="fall", clock_number=1,
-                             start=1.0, middle=t0, window_end=window_end, tstop=window_end + 10,
-                             glitch=True, hold_level=before, window_start=1.0, **common_fields)
+                             start=1.0, middle=t0, window_end=window_end, tstop=max(window_end, floor) + 2 * far + 10,
+                             glitch=True, hold_level=before, window_start=1.0, end_shift=1, window_floor=floor,
+                             **common_fields)
     else:
         raise spice.DeckError(f"{name}: no deck for the event {kind} on a "
                               f"{'falling' if closing_edge_falls(arc) else 'rising'} related edge")

@@ -37,13 +37,13 @@ def internal_nodes(cell, netlist):
 
 
 def walk(cell, corner, header, netlist, hold_ps=400.0, step="5p"):
-    """One transient through the cell's states from a power-up with every input low; prints the
+    """One transient through the cell's states from a power-up with every input at rest; prints the
     supply current and the nets of each measured state."""
     wave = common.Wave(header, corner.vdd)
     nodes = internal_nodes(cell, netlist)
     steps_in = walk_steps(cell)
     inputs = [pin for pin, _ in steps_in[0][0]]
-    rest = {pin: 0 for pin in inputs}
+    rest = {pin: common.rest_levels(cell)[pin] for pin in inputs}
     edges = {pin: [] for pin in inputs}
     tq = hold_ps * corner.speed
     c0 = 100.0
@@ -68,9 +68,9 @@ def walk(cell, corner, header, netlist, hold_ps=400.0, step="5p"):
     sources = []
     for pin in inputs:
         if edges[pin]:
-            sources.append(wave.source(f"V{pin.lower()}", pin, 0, edges[pin]))
+            sources.append(wave.source(f"V{pin.lower()}", pin, rest[pin], edges[pin]))
         else:
-            sources.append(f"V{pin.lower()} {pin} 0 0")
+            sources.append(f"V{pin.lower()} {pin} 0 {rest[pin] * corner.vdd:g}")
     values = common.template_values(cell, corner, netlist, True)
     output = common.output_pin(cell)["name"]
     text = common.render("leakage.sp", **values, tq=common.ps(tq), supply="Vdd VDD 0 PWL(0 0 20p {vdd})",
