@@ -30,8 +30,10 @@ class Job:
     arc: dict = None
 
 
-def jobs(cell, corner, header, netlist, slews, loads, default_tolerance=False, use_cache=True):
+def jobs(cell, corner, header, netlist, slews, loads, default_tolerance=False, use_cache=True,
+         capacitance_slews=None):
     """Delay and capacitance decks, each independent of the others."""
+    capacitance_slews = capacitance_slews or slews
     found = []
     for arc in cell["delay"]:
         levels, stored = clock_to_output.start_levels(cell, arc)
@@ -44,9 +46,9 @@ def jobs(cell, corner, header, netlist, slews, loads, default_tolerance=False, u
                 clock_to_output.probe(cell, corner, header, netlist, slew, loads[0], use_cache, arc), arc))
     levels, stored = capacitance.start_levels(cell)
     found.append(Job(f"{cell['name']} capacitance", "capacitance", levels, stored,
-                     partial(capacitance.deck, cell, corner, header, netlist, slews=slews,
+                     partial(capacitance.deck, cell, corner, header, netlist, slews=capacitance_slews,
                              default_tolerance=default_tolerance),
-                     capacitance.probe(cell, corner, header, netlist, slews[0], use_cache)))
+                     capacitance.probe(cell, corner, header, netlist, capacitance_slews[0], use_cache)))
     return found
 
 
@@ -63,17 +65,19 @@ def side_states(arc):
     return arc.get("sides") or [{}]
 
 
-def search_rows(cell, corner, header, netlist, starts, references, arc, table, slews, pushout=0.10,
+def search_rows(cell, corner, header, netlist, starts, references, arc, table, grid, pushout=0.10,
                 use_cache=True, keep_going=False, default_tolerance=False, side=None):
     """The rows of one constraint table in order of constrained-pin slew, each predicted from the
-    last three rows that finished; a failed row is reported and left out of the predictions."""
+    last three rows that finished; a failed row is reported and left out of the predictions.
+    grid holds the constrained-pin slews (rows) and the related-pin slews (columns)."""
+    d_slews, slews = grid
     decks, methods, failures = [], {}, {}
     finished = []
     levels, stored = constraint.start_levels(cell, arc, table, side)
-    for d_slew in slews:
+    for d_slew in d_slews:
         name = constraint.deck_name(cell, corner, arc, table, side, d_slew, "search")
         try:
-            shared = references.get(arc, table, side, d_slew)
+            shared = references.get(arc, table, side, d_slew, slews)
             options = dict(pushout=pushout, neighbours=finished[:3], default_tolerance=default_tolerance,
                            side=side)
             probe = constraint.probe(cell, corner, header, netlist, arc, table, d_slew, slews[0], shared,
@@ -95,15 +99,15 @@ def search_rows(cell, corner, header, netlist, starts, references, arc, table, s
     return decks, methods, failures
 
 
-def run_everything(cell, corner, header, netlist, starts, references, found, slews, pushout=0.10,
+def run_everything(cell, corner, header, netlist, starts, references, found, grids, pushout=0.10,
                    use_cache=True, keep_going=False, default_tolerance=False, workers=None):
     """Constraint tables, one row after another and longest first, and the other decks on one pool."""
     decks = {"c2q": [], "search": [], "capacitance": []}
     methods, failures = {}, {}
     workers = workers or len(os.sched_getaffinity(0))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        tables = [pool.submit(search_rows, cell, corner, header, netlist, starts, references, arc, table, slews,
-                              pushout, use_cache, keep_going, default_tolerance, side)
+        tables = [pool.submit(search_rows, cell, corner, header, netlist, starts, references, arc, table,
+                              grids[kind_of(arc)], pushout, use_cache, keep_going, default_tolerance, side)
                   for arc in cell.get("constraint", []) for side in side_states(arc) for table in TABLES]
         others = [(job, pool.submit(run_job, starts, job, use_cache)) for job in found]
         try:
@@ -201,8 +205,17 @@ def labels_from(cell, corner, decks, states):
     return rows
 
 
+def kind_of(arc):
+    """setup, hold, recovery or removal."""
+    return arc["timing_type"].split("_")[0]
+
+
 def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_cache=True, slews=None, loads=None,
-                 pushout=0.10, with_leakage=True, keep_going=False, constraint_slews=None):
+                 pushout=0.10, with_leakage=True, keep_going=False, constraint_slews=None, capacitance_slews=None,
+                 constraint_grids=None):
+    """Every deck of a cell at a corner. Delay decks run on slews x loads, the capacitance deck on
+    capacitance_slews, and each kind of constraint on its grid in constraint_grids (constrained-pin
+    slews, related-pin slews); each defaults to the written index."""
     started = time.time()
     cell = common.load_cell(cell_name)
     corner = common.corner(corner_name)
@@ -211,16 +224,20 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
     slews = slews or common.indices(cell, header)["delay"]
     loads = loads or common.indices(cell, header)["load"]
     constraint_slews = constraint_slews or header.indices()["constraint"]
+    grids = {kind_of(arc): (constraint_slews, constraint_slews) for arc in cell.get("constraint", [])}
+    grids.update(constraint_grids or {})
+    clock_slews = sorted({slew for _, columns in grids.values() for slew in columns})
+    d_slew = max((slew for rows, _ in grids.values() for slew in rows), default=max(constraint_slews))
     starts = start.Starts(cell, corner, header, netlist, use_cache)
     walk, nodes = starts.walk()
-    references = constraint.References(cell, corner, header, netlist, starts, constraint_slews,
-                                       max(constraint_slews), use_cache)
-    found = jobs(cell, corner, header, netlist, slews, loads, use_cache=use_cache)
+    references = constraint.References(cell, corner, header, netlist, starts, clock_slews, d_slew, use_cache)
+    found = jobs(cell, corner, header, netlist, slews, loads, use_cache=use_cache,
+                 capacitance_slews=capacitance_slews)
     tables = sum(2 * len(side_states(arc)) for arc in cell.get("constraint", []))
     print(f"{cell_name} at {corner_name}: {len(found)} decks and {tables} constraint tables",
           file=sys.stderr, flush=True)
     decks, start_methods, failures = run_everything(cell, corner, header, netlist, starts, references, found,
-                                                    constraint_slews, pushout, use_cache, keep_going)
+                                                    grids, pushout, use_cache, keep_going)
     everything = [d for group in decks.values() for d in group] + list(references.decks.values())
     states, missing, methods = {}, [], {}
     if with_leakage:

@@ -66,13 +66,18 @@ def measure(cell_name, corner_name):
 
 
 def label_point(cell_name, corner_name):
-    """Whole characterisation of one cell on the label grid, as the study runs it at a feature
+    """Whole characterisation of one cell on the label grid in use, as the study runs it at a feature
     point, without the cache; core seconds are those of this process and its ngspice runs."""
     before = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     started = time.perf_counter()
-    _, info = characterise.characterise(cell_name, corner_name, use_cache=False, slews=list(dataset.LABEL_SLEWS),
-                                        loads=list(dataset.LABEL_LOADS), keep_going=True,
-                                        constraint_slews=list(dataset.LABEL_SLEWS))
+    slews, loads, capacitance_slews = dataset.label_slews_and_loads()
+    cell = common.load_cell(cell_name)
+    loads = [round(load * cell.get("load_scale", 1), 6) for load in loads]
+    grids = {kind: tuple(list(axis) for axis in dataset.LABEL_GRIDS[kind]) for kind in ("setup", "hold", "recovery",
+                                                                                         "removal")}
+    _, info = characterise.characterise(cell_name, corner_name, use_cache=False, slews=slews, loads=loads,
+                                        keep_going=True, capacitance_slews=capacitance_slews,
+                                        constraint_grids=grids)
     after = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     core = sum(a.ru_utime + a.ru_stime - b.ru_utime - b.ru_stime for a, b in zip(after, before))
     return info, core, time.perf_counter() - started
@@ -144,7 +149,7 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("corner")
     parser.add_argument("--label-grid", action="store_true",
-                        help="characterise the cell on the 3 x 3 label grid and report the cost of that point")
+                        help="characterise the cell on the label grid in use and report the cost of that point")
     parser.add_argument("--survey", action="store_true",
                         help="one clock-to-output point and one search per constraint arc at the largest slews")
     args = parser.parse_args(argv)

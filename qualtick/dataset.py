@@ -6,9 +6,35 @@ import subprocess
 from pathlib import Path
 
 COLUMNS = ["group", "pin", "related_pin", "timing_type", "table", "when", "index_1", "index_2", "value"]
-# label grid of every two-dimensional table at a feature point
+# first label grid of every table at a feature point
 LABEL_SLEWS = (5.0, 40.0, 320.0)
 LABEL_LOADS = (0.72, 5.76, 46.08)
+# label grid in use per table kind: the first grid and the kit's index points that the expansion
+# needed to stay within 5 % or 2 ps of the direct tables of DFFHQNx1, DFFHQx4, DHLx1 and ICGx2 at tt
+# (python -m qualtick.table, reports/engine.md); loads of x2 and x4 cells are twice these
+LABEL_GRIDS = {
+    "delay": ((5.0, 10.0, 40.0, 320.0), (0.72, 5.76, 11.52, 46.08)),
+    "transition": (LABEL_SLEWS, LABEL_LOADS),
+    "internal energy": ((5.0, 40.0, 80.0, 320.0), (0.72, 5.76, 11.52, 23.04, 46.08)),
+    "setup": ((5.0, 40.0, 80.0, 160.0, 320.0), (5.0, 20.0, 40.0, 80.0, 320.0)),
+    "hold": (LABEL_SLEWS, (5.0, 10.0, 40.0, 320.0)),
+    "recovery": (LABEL_SLEWS, LABEL_SLEWS),
+    "removal": (LABEL_SLEWS, LABEL_SLEWS),
+    "passive energy": ((5.0, 40.0, 160.0, 320.0),),
+    "capacitance": (LABEL_SLEWS,),
+}
+
+
+def union(*axes):
+    return sorted({point for axis in axes for point in axis})
+
+
+def label_slews_and_loads():
+    """Slews and loads of the delay decks, and slews of the capacitance deck, on the label grid."""
+    grids = LABEL_GRIDS
+    slews = union(*(grids[kind][0] for kind in ("delay", "transition", "internal energy")))
+    loads = union(*(grids[kind][1] for kind in ("delay", "transition", "internal energy")))
+    return slews, loads, union(grids["passive energy"][0], grids["capacitance"][0])
 
 
 class DatasetError(Exception):

@@ -4,7 +4,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from . import dataset, kit
+from . import dataset, kit, liberty
 from .decks import common
 
 BOUND_PCT = 25.0
@@ -49,7 +49,8 @@ def median_error(pairs):
 def pairs_for(cell_name, corner_name, kit_text, data="data/direct"):
     """Entry pairs (ours, kit's) on the kit's index, which the label file must share."""
     cell = common.load_cell(cell_name)
-    rows, _ = dataset.read(Path(data) / corner_name / f"{cell_name}.csv", kit.parse_header(kit_text).indices())
+    rows, _ = dataset.read(Path(data) / corner_name / f"{cell_name}.csv",
+                           common.indices(cell, kit.parse_header(kit_text)))
     theirs = kit_tables(kit_text, cell["kit_name"])
     pairs = []
     for arc in cell["constraint"]:
@@ -57,7 +58,9 @@ def pairs_for(cell_name, corner_name, kit_text, data="data/direct"):
             key = (arc["pin"], arc["timing_type"], table)
             if key not in theirs:
                 raise dataset.DatasetError(f"the kit has no {table} for {cell_name} {arc['pin']} {arc['timing_type']}")
-            _, _, ours = dataset.table(rows, "constraint", arc["pin"], arc["related_pin"], arc["timing_type"], table)
+            # the table as written: side states merged, or the first state's where they stay apart
+            groups, _ = liberty.constraint_groups(rows, arc)
+            ours = groups[0][1][table]
             if len(ours) != len(theirs[key]) or len(ours[0]) != len(theirs[key][0]):
                 raise dataset.DatasetError(f"{cell_name} {key}: table shapes differ from the kit's")
             for row_ours, row_theirs in zip(ours, theirs[key]):

@@ -98,8 +98,15 @@ def storage_group(cell):
     kind = cell["storage"]
     group = cell[kind]
     if kind == "ff":
-        return [f"    ff ({group['state'][0]},{group['state'][1]}) {{", f'      clocked_on : "{group["clocked_on"]}";',
-                f'      next_state : "{group["next_state"]}";', "    }"]
+        lines = [f"    ff ({group['state'][0]},{group['state'][1]}) {{", f'      clocked_on : "{group["clocked_on"]}";',
+                 f'      next_state : "{group["next_state"]}";']
+        for key in ("clear", "preset"):
+            if key in group:
+                lines.append(f'      {key} : "{group[key]}";')
+        for key in ("clear_preset_var1", "clear_preset_var2"):
+            if key in group:
+                lines.append(f"      {key} : {group[key]};")
+        return lines + ["    }"]
     if kind == "latch":
         return [f"    latch ({group['state'][0]},{group['state'][1]}) {{", f'      enable : "{group["enable"]}";',
                 f'      data_in : "{group["data_in"]}";', "    }"]

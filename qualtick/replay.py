@@ -14,6 +14,14 @@ def agrees(stored, fresh):
     return abs(fresh - stored) <= max(RELATIVE * abs(stored), ABSOLUTE_PS)
 
 
+def side_of(arc, when):
+    """The side state of an arc whose `when` is given."""
+    for side in arc.get("sides") or [{}]:
+        if constraint.side_when(side) == when:
+            return side or None
+    raise dataset.DatasetError(f"{arc['pin']} {arc['timing_type']} has no side state '{when}'")
+
+
 def simulate(point, header, corners):
     """The label of one sample point, measured afresh without the cache, settled start included."""
     cell = common.load_cell(point["cell"])
@@ -21,10 +29,13 @@ def simulate(point, header, corners):
     netlist = kit.write_netlist(point["cell"])
     starts = start.Starts(cell, corner, header, netlist, use_cache=False)
     if point["group"] == "timing":
+        arc = next(a for a in cell["delay"] if a["pin"] == point["pin"] and a["related_pin"] == point["related_pin"]
+                   and a["timing_type"] == point["timing_type"])
         slew, load = point["index_1"], point["index_2"]
-        levels, stored = clock_to_output.start_levels(cell)
-        state = starts.state(levels, stored, clock_to_output.probe(cell, corner, header, netlist, slew, load, False))
-        deck = clock_to_output.deck(cell, corner, header, netlist, state, [slew], [load])
+        levels, stored = clock_to_output.start_levels(cell, arc)
+        state = starts.state(levels, stored,
+                             clock_to_output.probe(cell, corner, header, netlist, slew, load, False, arc))
+        deck = clock_to_output.deck(cell, corner, header, netlist, state, [slew], [load], arc=arc)
         row = spice.run(deck, use_cache=False, expected=1)[0]
         edge = "rise" if "rise" in point["table"] else "fall"
         key = "d_" if point["table"].startswith("cell_") else "t_"
@@ -32,17 +43,18 @@ def simulate(point, header, corners):
     if point["group"] == "constraint":
         arc = next(a for a in cell["constraint"]
                    if a["pin"] == point["pin"] and a["timing_type"] == point["timing_type"])
+        side = side_of(arc, point.get("when", ""))
         d_slew, clock_slew = point["index_1"], point["index_2"]
         # a reference of its own at this clock slew, and a search from plain bisection
         references = constraint.References(cell, corner, header, netlist, starts, [clock_slew],
                                            max(header.indices()["constraint"]), use_cache=False)
-        shared = references.get(arc, point["table"])
-        levels, stored = constraint.start_levels(cell, arc, point["table"])
+        shared = references.get(arc, point["table"], side, d_slew)
+        levels, stored = constraint.start_levels(cell, arc, point["table"], side)
         probe = constraint.probe(cell, corner, header, netlist, arc, point["table"], d_slew, clock_slew, shared,
-                                 False)
+                                 False, side=side)
         state = starts.state(levels, stored, probe)
         deck = constraint.deck(cell, corner, header, netlist, state, arc, point["table"], d_slew, [clock_slew],
-                               shared)
+                               shared, side=side)
         return spice.run(deck, use_cache=False, expected=1)[0]["value"]
     raise dataset.DatasetError(f"replay has no rule for group {point['group']}")
 
@@ -56,18 +68,20 @@ def main(sample_path):
     corners = common.load_corners()
     misses = 0
     for number, point in enumerate(points, 1):
+        for key in ("cell", "corner", "group", "pin", "related_pin", "timing_type", "table", "index_1", "index_2"):
+            if key not in point:
+                raise dataset.DatasetError(f"{sample_path}: point {number} has no {key}")
         path = Path("data/direct") / point["corner"] / f"{point['cell']}.csv"
-        rows, _ = dataset.read(path, header.indices())
-        first, second, values = dataset.table(rows, point["group"], point.get("pin", "QN"),
-                                              point.get("related_pin", "CLK"), point["timing_type"],
-                                              point["table"])
+        rows, _ = dataset.read(path, common.indices(common.load_cell(point["cell"]), header))
+        first, second, values = dataset.table(rows, point["group"], point["pin"], point["related_pin"],
+                                              point["timing_type"], point["table"], point.get("when", ""))
         if point["index_1"] not in first or point["index_2"] not in second:
             raise dataset.DatasetError(f"sample point {number} is not on the stored grid")
         stored = values[first.index(point["index_1"])][second.index(point["index_2"])]
         fresh = simulate(point, header, corners)
         verdict = "agrees" if agrees(stored, fresh) else "MISS"
         misses += verdict == "MISS"
-        print(f"replay {number}/{len(points)} {point['cell']} {point['corner']} {point['table']} "
+        print(f"replay {number}/{len(points)} {point['cell']} {point['corner']} {point['pin']} {point['table']} "
               f"{point['index_1']:g}/{point['index_2']:g}: stored {stored:.5g} ps, fresh {fresh:.5g} ps, {verdict}",
               flush=True)
     print(f"replay: {len(points) - misses} of {len(points)} points agree")

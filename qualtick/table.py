@@ -4,7 +4,8 @@ import sys
 from pathlib import Path
 from typing import NamedTuple
 
-from . import dataset
+from . import dataset, kit
+from .decks import common
 
 # kit's written index
 KIT_SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
@@ -279,6 +280,11 @@ def cell_tables(rows):
     return found
 
 
+def in_use(kind):
+    """The label grid of a kind as the dataset step labels it."""
+    return dataset.LABEL_GRIDS.get(kind.name, kind.label)
+
+
 def table_records(kind, values, label=None):
     """Expansion error records of one direct table of a kind, on its label grid or a grown one."""
     label = label or kind.label
@@ -310,6 +316,26 @@ def grow(kind, tables):
             scored.append((worst_normalised(kind, tables, trial), trial))
         worst, label = min(scored, key=lambda item: item[0])
     return label, worst, True
+
+
+# Direct labels
+
+def direct_tables(corner, cell, folder="data/direct"):
+    """Tables by kind of one committed direct label file."""
+    description = common.load_cell(cell)
+    scale = description.get("load_scale", 1)
+    indices = dict(KIT_INDICES, load=[round(load * scale, 6) for load in KIT_LOADS])
+    rows, _ = dataset.read(Path(folder) / corner / f"{cell}.csv", indices)
+    # a linear axis scaled by a constant expands the same, so a stronger cell's loads are brought
+    # back to the x1 index
+    rows = [r[:7] + (round(r[7] / scale, 6),) + r[8:] if r[0] in ("timing", "internal_power") else r for r in rows]
+    return cell_tables(rows)
+
+
+def misses_in_use(tables):
+    """Off-grid points of one cell's direct tables that miss on the label grid in use."""
+    return [(name, key, point) for name, kind in KINDS.items() for key, values in tables.get(name, [])
+            for point in table_records(kind, values, in_use(kind)) if point.miss]
 
 
 # Command
@@ -355,13 +381,12 @@ def main(argv=None):
     by_cell = {}
     for cell in cells:
         try:
-            rows, _ = dataset.read(Path("data/direct") / corner / f"{cell}.csv", KIT_INDICES)
-            by_cell[cell] = cell_tables(rows)
-        except (dataset.DatasetError, ValueError) as error:
+            by_cell[cell] = direct_tables(corner, cell)
+        except (dataset.DatasetError, ValueError, kit.KitError) as error:
             print(f"qualtick.table: {cell} at {corner}: {error}", file=sys.stderr)
             return 1
     print(f"expansion error of the label grid at {corner}; time in ps, energy as % of its table's largest "
-          f"magnitude, capacitance as % of the entry")
+          f"magnitude, capacitance as % of the entry; loads of x2 and x4 cells on the x1 index (half their own)")
     # report each cell
     overall = {}
     for cell, tables in by_cell.items():
@@ -375,6 +400,13 @@ def main(argv=None):
     print(f"all cells ({len(by_cell)})")
     for name, located in overall.items():
         print("  " + _summary(KINDS[name], located))
+    # the same on the grid in use
+    print("on the label grid in use")
+    for name, kind in KINDS.items():
+        located = [(f"{cell} ", key, p) for cell, tables in by_cell.items() for key, values in tables.get(name, [])
+                   for p in table_records(kind, values, in_use(kind))]
+        if located:
+            print(f"  {_summary(kind, located)}; grid {_grid_text(kind, in_use(kind))}")
     # grow the label grid of each kind that misses
     for name, located in overall.items():
         if not any(p.miss for _, _, p in located):

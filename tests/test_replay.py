@@ -23,6 +23,14 @@ def test_empty_sample_fails(tmp_path):
 def test_point_off_the_stored_grid_fails(tmp_path):
     path = tmp_path / "sample.toml"
     path.write_text('[[point]]\ncell = "DFFHQNx1"\ncorner = "tt_0p70v_25c"\ngroup = "timing"\n'
-                    'timing_type = "rising_edge"\ntable = "cell_rise"\nindex_1 = 41.0\nindex_2 = 5.76\n')
+                    'pin = "QN"\nrelated_pin = "CLK"\ntiming_type = "rising_edge"\ntable = "cell_rise"\nindex_1 = 41.0\nindex_2 = 5.76\n')
     with pytest.raises(dataset.DatasetError, match="not on the stored grid"):
+        replay.main(path)
+
+
+def test_point_without_its_pin_fails(tmp_path):
+    path = tmp_path / "sample.toml"
+    path.write_text('[[point]]\ncell = "DFFHQNx1"\ncorner = "tt_0p70v_25c"\ngroup = "timing"\n'
+                    'timing_type = "rising_edge"\ntable = "cell_rise"\nindex_1 = 40.0\nindex_2 = 5.76\n')
+    with pytest.raises(dataset.DatasetError, match="point 1 has no pin"):
         replay.main(path)

@@ -2,7 +2,7 @@
 import pytest
 
 from qualtick import search, spice
-from qualtick.decks import constraint, start
+from qualtick.decks import common, constraint, start
 
 NETLIST = "tests/cases/ideal_flop.sp"
 S0, A, D0 = 10.0, 2.0, 50.0
@@ -187,3 +187,42 @@ def test_first_row_growth(tmp_path, answers, expected, dff_netlist):
     row = spice.run(spice.Deck("growth", text, dff_netlist, "tt"), use_cache=False)[0]
     print(f"answers {answers}: growth {row['value']:g}")
     assert row["value"] == pytest.approx(expected)
+
+
+# Glitch bound on the ideal gate, whose pulse height falls linearly with the skew
+
+GATE_S0, GATE_K = 12.1, 20.0
+
+
+@pytest.fixture(scope="module")
+def gate():
+    return common.load_cell("ideal_gate", "tests/cases")
+
+
+def gate_search(gate, tt, header, **options):
+    deck = constraint.deck(gate, tt, header, "tests/cases/ideal_gate.sp", EMPTY, gate["constraint"][0],
+                           "fall_constraint", 40.0, [40.0], None, **options)
+    return spice.run(deck, use_cache=False)[0]
+
+
+@pytest.mark.parametrize("options", [{}, {"predictions": [20.0]}, {"predictions": [10.25]}])
+def test_glitch_bound_finds_the_hand_value(gate, tt, header, options):
+    # the pulse reaches 10 % of the supply at s0 - 0.1 k = 10.1 ps, so 10.25 ps is the least passing skew
+    row = gate_search(gate, tt, header, **options)
+    print(f"glitch bound {options or 'by bisection'}: {row['value']} ps (lo {row['lo']}) in {row['trials']:g} trials")
+    assert row["value"] == 10.25 and row["lo"] == 10.0
+
+
+def test_glitch_search_has_no_reference(gate, tt, header):
+    with pytest.raises(spice.DeckError, match="no reference"):
+        constraint.reference_deck(gate, tt, header, "tests/cases/ideal_gate.sp", EMPTY, gate["constraint"][0],
+                                  "fall_constraint", [40.0], 40.0)
+
+
+def test_event_that_does_not_fit_the_logic_fails(gate, tt, header):
+    # a falling D that leaves Q low cannot be decided on a clock-to-Q edge, nor a rising one on the bound
+    wrong = dict(gate["constraint"][0], event={"rise_constraint": "glitch", "fall_constraint": "clock_to_output"})
+    for table in ("rise_constraint", "fall_constraint"):
+        with pytest.raises(spice.DeckError, match="does not fit the event"):
+            constraint.deck(gate, tt, header, "tests/cases/ideal_gate.sp", EMPTY, wrong, table, 40.0, [40.0],
+                            {40.0: search.Reference(50.0, 50.0, 5.0)})

@@ -203,3 +203,26 @@ def test_committed_labels_give_a_record_per_off_grid_point():
             assert [(r.index_1, r.index_2) for r in records] == wanted
             assert all(math.isfinite(r.error) for r in records)
         print(f"DFFHQNx1 {name}: {len(tables)} tables, {len(wanted)} off-grid points each")
+
+
+# Gate on the committed direct labels
+
+TT_LABELS = Path("data/direct/tt_0p70v_25c")
+
+
+@pytest.mark.parametrize("cell", sorted(path.stem for path in TT_LABELS.glob("*.csv")))
+def test_expansion_on_the_label_grid_in_use_stays_within_the_bound(cell):
+    tables = table.direct_tables("tt_0p70v_25c", cell)
+    points = sum(len(table.table_records(table.KINDS[name], values, table.in_use(table.KINDS[name])))
+                 for name, found in tables.items() for _, values in found)
+    misses = table.misses_in_use(tables)
+    print(f"{cell}: {points} off-grid points, {len(misses)} beyond 5 % or 2 ps")
+    for name, key, point in misses:
+        print(f"  {name} {' '.join(k for k in key if k)} at {point.index_1:g}/{point.index_2}: "
+              f"direct {point.direct:.4g}, expanded {point.expanded:.4g}")
+    assert points > 0 and not misses
+
+
+def test_expansion_of_a_missing_label_file_fails():
+    with pytest.raises(dataset.DatasetError):
+        table.direct_tables("tt_0p70v_25c", "DFFHQNx1", folder="tests/cases/nowhere")

@@ -290,8 +290,9 @@ class References:
         per_row = d_slew if event_kind(arc, table) == "data_to_output" else None
         return arc["pin"], arc["related_pin"], arc["timing_type"], table, side_when(side), per_row
 
-    def get(self, arc, table, side=None, d_slew=None):
-        """References by clock slew for the row at d_slew, or None where the search needs none."""
+    def get(self, arc, table, side=None, d_slew=None, clock_slews=None):
+        """References by clock slew for the row at d_slew, or None where the search needs none;
+        clock_slews are the table's own columns where they are fewer than the corner's."""
         kind = event_kind(arc, table)
         if kind == "glitch":
             return None
@@ -301,7 +302,8 @@ class References:
                                   "needs the row's constrained-pin slew")
         key = self.key(arc, table, side, d_slew)
         ref_slew = d_slew if per_row else self.d_slew
-        slews = self.clock_slews[:1] if per_row else self.clock_slews
+        columns = list(clock_slews or self.clock_slews)
+        slews = columns[:1] if per_row else columns
         with self._lock:
             lock = self._key_locks.setdefault(key, threading.Lock())
         with lock:
@@ -320,7 +322,7 @@ class References:
                 self.decks[key] = deck
                 found = read_references(deck.results)
                 if per_row:
-                    found = {sc: found[slews[0]] for sc in self.clock_slews}
+                    found = {sc: found[slews[0]] for sc in columns}
                 self._found[key] = found
             return self._found[key]
 

@@ -4,6 +4,8 @@
 cell = "DFFHQNx1"
 corner = "tt_0p70v_25c"
 group = "timing"
+pin = "QN"
+related_pin = "CLK"
 timing_type = "rising_edge"
 table = "cell_rise"
 index_1 = 40.0
@@ -13,6 +15,8 @@ index_2 = 5.76
 cell = "DFFHQNx1"
 corner = "tt_0p70v_25c"
 group = "timing"
+pin = "QN"
+related_pin = "CLK"
 timing_type = "rising_edge"
 table = "cell_fall"
 index_1 = 320.0
@@ -22,6 +26,8 @@ index_2 = 46.08
 cell = "DFFHQNx1"
 corner = "tt_0p70v_25c"
 group = "timing"
+pin = "QN"
+related_pin = "CLK"
 timing_type = "rising_edge"
 table = "rise_transition"
 index_1 = 10.0
@@ -32,6 +38,7 @@ cell = "DFFHQNx1"
 corner = "tt_0p70v_25c"
 group = "constraint"
 pin = "D"
+related_pin = "CLK"
 timing_type = "setup_rising"
 table = "rise_constraint"
 index_1 = 80.0
@@ -42,7 +49,98 @@ cell = "DFFHQNx1"
 corner = "tt_0p70v_25c"
 group = "constraint"
 pin = "D"
+related_pin = "CLK"
 timing_type = "hold_rising"
 table = "fall_constraint"
 index_1 = 20.0
 index_2 = 160.0
+
+[[point]]
+cell = "DFFHQx4"
+corner = "tt_0p70v_25c"
+group = "timing"
+pin = "Q"
+related_pin = "CLK"
+timing_type = "rising_edge"
+table = "cell_rise"
+index_1 = 80.0
+index_2 = 11.52
+
+[[point]]
+cell = "DFFHQx4"
+corner = "tt_0p70v_25c"
+group = "constraint"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+index_1 = 40.0
+index_2 = 160.0
+
+[[point]]
+cell = "DHLx1"
+corner = "tt_0p70v_25c"
+group = "timing"
+pin = "Q"
+related_pin = "D"
+timing_type = "combinational"
+table = "cell_fall"
+index_1 = 20.0
+index_2 = 2.88
+
+[[point]]
+cell = "DHLx1"
+corner = "tt_0p70v_25c"
+group = "constraint"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_falling"
+table = "fall_constraint"
+index_1 = 160.0
+index_2 = 20.0
+
+[[point]]
+cell = "DHLx1"
+corner = "tt_0p70v_25c"
+group = "constraint"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_falling"
+table = "rise_constraint"
+index_1 = 10.0
+index_2 = 80.0
+
+[[point]]
+cell = "ICGx2"
+corner = "tt_0p70v_25c"
+group = "timing"
+pin = "GCLK"
+related_pin = "CLK"
+timing_type = "combinational"
+table = "cell_rise"
+index_1 = 10.0
+index_2 = 23.04
+
+[[point]]
+cell = "ICGx2"
+corner = "tt_0p70v_25c"
+group = "constraint"
+pin = "ENA"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "!SE"
+table = "fall_constraint"
+index_1 = 80.0
+index_2 = 40.0
+
+[[point]]
+cell = "ICGx2"
+corner = "tt_0p70v_25c"
+group = "constraint"
+pin = "SE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "!ENA"
+table = "fall_constraint"
+index_1 = 20.0
+index_2 = 10.0
