@@ -1,6 +1,6 @@
-# Engine report: DFFHQNx1
+# Engine report
 
-DFFHQNx1 is characterised directly on the kit's 7 × 7 index at TT, 0.70 V, 25 °C, with no threshold shift. The labels are in `data/direct/tt_0p70v_25c/DFFHQNx1.csv`, and the library is written from them by `python -m qualtick liberty --corner tt_0p70v_25c --cells DFFHQNx1`. Every deck starts from a settled state, and every setup and hold value comes from the predict-and-confirm search with a reference shared along its table. The timing and capacitance decks also run at tt_0p50v_125c_dvth50_direct and at the cold corner tt_0p50v_m40c_dvth50_direct, whose labels are measured for cost but not committed. The figures of the first engine were taken on 2026-12-19 and all others on the 8-core session machine on 2026-12-20. The search figures come from runs later on that day than the settled-start figures, when the machine ran faster: the settled-start code took 9.0 core-minutes for the tt library there, where its labels had taken 22.5 before, with the same 1,604 trials (see Cost). Compare core-minutes only within one of the tables below.
+Four cells are characterised directly on the kit's 7 × 7 index at TT, 0.70 V, 25 °C, with no threshold shift: the flops DFFHQNx1 and DFFHQx4, the latch DHLx1 and the clock gate ICGx2. Their labels are in `data/direct/tt_0p70v_25c/`, and the library is written from them by `python -m qualtick liberty --corner tt_0p70v_25c --cells DFFHQNx1 DFFHQx4 DHLx1 ICGx2`. Every deck starts from a settled state, and every setup and hold value comes from the predict-and-confirm search with a reference shared along its table. Most of the engine was worked out on DFFHQNx1, whose timing and capacitance decks also run at tt_0p50v_125c_dvth50_direct and at the cold corner tt_0p50v_m40c_dvth50_direct, with labels measured for cost but not committed. The figures of the first engine were taken on 2026-12-19 and all others on the 8-core session machine on 2026-12-20. The search figures come from runs later on that day than the settled-start figures, when the machine ran faster: the settled-start code took 9.0 core-minutes for the DFFHQNx1 library there, where its labels had taken 22.5 before, with the same 1,604 trials (see Cost). Compare core-minutes only within one of the tables below.
 
 ## Settled start
 
@@ -147,6 +147,143 @@ The constraint median now lies 0.9 points inside its bound. The settled start mo
 | rise_transition between points, 30 ps, 34.56 fF | 311.8 ps | 312.8 ps | 0.32 % |
 
 In the same run the cell worked 2 ps beyond each of the four setup and hold values that `signoff` chose and was disturbed 30 % short of them.
+
+## Latch, clock gate and x4 flop
+
+Each cell description in `qualtick/cells/` names, for every constraint table, the event that decides a trial, and the decks follow from it. A trial whose correct result is an output edge passes when that edge comes within the pushout limit and the output then holds its new rail. A trial whose correct result leaves the output still passes when the output stays within 10 % of its rail over the whole window.
+
+| Cell | Constraint tables | Event | Window of the glitch bound | Reference |
+|---|---|---|---|---|
+| DFFHQx4 | D setup and hold, both edges | clock to Q | | per table and CLK slew, shared by the D slews |
+| DHLx1 | D setup_falling, both edges | D to Q, and Q holds the new value 240 ps past the closing edge | | per table and D slew, shared by the CLK slews |
+| DHLx1 | D hold_falling, both edges | glitch bound on Q | from the start until 240 ps after both the closing edge and the D edge | none |
+| ICGx2 | ENA and SE setup rise and hold fall | clock to GCLK, a full pulse | | per table and CLK slew |
+| ICGx2 | ENA and SE setup fall and hold rise | glitch bound on GCLK | the whole clock-high phase, from the start of the rising edge to the end of the falling one | none |
+
+ENA is searched with SE low and SE with ENA low, the one state of the other pin that leaves the searched pin in control, so each ICGx2 table has a single side state and is written without `when`. The latch starts its setup and hold decks with CLK high and the clock gate with CLK low, and in both the stored value is the one that the open latch passes (`transparent` in the description). A description whose event does not fit its logic, such as a glitch bound for a table whose passing result moves the output, is refused before any deck runs.
+
+The peak of a glitch is the verdict, so glitch trials step at most 1 ps. With a 5 ps step the peak of Q at DHLx1's D rise hold (320 ps on D, 40 ps on CLK) read 0.0696 V where 2 ps gave 0.0736 V, 1 ps 0.0746 V and 0.5 ps 0.0749 V, so a 5 ps step would have put that hold 0.25 ps low (probe on 2026-12-20, not kept). The regenerative latch of ICGx2 makes runt GCLK pulses only in a window of about 0.01 ps of ENA skew: `tests/test_latch_gate.py::test_runt_gclk_pulse_fails_the_trial` found one of 0.18 V at 53.0016 ps (80 ps on ENA, 40 ps on CLK), where the deck's own trial fails, while at the setup of 59.5 ps it passes.
+
+The labels come from `python -m qualtick characterise --cell C --corner tt_0p70v_25c` with an empty cache, DFFHQx4 at commit c7d07c7 and DHLx1 and ICGx2 at eb27210, on the same machine on 2026-12-20:
+
+| Cell | Constraint values | Trials per value | Transients per value | Fell back to bisection | Wall on 8 cores | User core-minutes |
+|---|---|---|---|---|---|---|
+| DFFHQNx1 (7e19b20, for comparison) | 196 | 3.48 | 3.77 | 9 | 68 s | 3.5 |
+| DFFHQx4 | 196 | 3.43 | 3.71 | 6 | 110 s | 5.9 |
+| DHLx1 | 196 | 4.07 | 4.21 | 39 | 61 s | 3.8 |
+| ICGx2 | 392 | 3.66 | 3.80 | 44 | 116 s | 9.9 |
+
+Each plain-transient test of `tests/test_latch_gate.py` runs a transient from a DC point with node sets, not from the deck's pinned nets, at the found value and 1 ps short of it, and judges it by its own measures. At commit 7ab48b3 (`python -m pytest -s tests/test_latch_gate.py`):
+
+| Search, 40 ps on CLK | Found | At the value | 1 ps short |
+|---|---|---|---|
+| DHLx1 D rise setup, 5 ps on D | -11.25 ps | D to Q 24.73 ps, limit 25.16 ps, Q high after closing | D to Q 27.34 ps, beyond the limit |
+| DHLx1 D rise setup, 320 ps on D | 28.0 ps | D to Q 65.77 ps, limit 66.02 ps, Q high after closing | D to Q 68.73 ps, beyond the limit |
+| DHLx1 D rise hold, 5 ps on D | 14.75 ps | Q peak 0.067 V | Q peak 0.181 V |
+| DHLx1 D rise hold, 320 ps on D | -20.5 ps | Q peak 0.068 V | Q peak 0.097 V |
+| ICGx2 ENA fall setup, 80 ps on ENA | 49.25 ps | GCLK peak 0.002 V | GCLK peak 0.731 V, a full pulse |
+| ICGx2 ENA fall hold, 80 ps on ENA | -40.5 ps | CLK to GCLK 24.43 ps, limit 24.66 ps, full pulse | CLK to GCLK 25.64 ps, beyond the limit |
+
+The glitch bound is 0.07 V, 10 % of the supply. The latch's setup decides on the D-to-Q delay, whose far-skew reference grows with the D slew (22.87 ps at 5 ps on D and 60.02 ps at 320 ps, in the run above), so the latch keeps one reference per D slew and output edge, shared by the CLK slews of its row.
+
+## Kit comparison of the four cells
+
+`signoff run signoff/qualtick.toml` at commit 7ab48b3, on the library written from the labels above, ended in SIGNOFF OPEN with lock, logic (4 of 4 cells), reference, arcs (97 of 97) and faults (3 of 3) passing, and liberty open only for SDFHx2, DFFASRHQNx1 and the corners with no library. Its delay and slew median against the kit's TT tables is 4.05 % over 980 entries (DFFHQx4 furthest, at 4.9 %), and its constraint median 16.06 %. `python -m qualtick.kitcompare tt_0p70v_25c DFFHQNx1 DFFHQx4 DHLx1 ICGx2` at the same commit gave 16.1 % (bound 25 %):
+
+| Cell | Entries | Median error against the kit |
+|---|---|---|
+| DFFHQNx1 | 196 | 24.1 % |
+| DFFHQx4 | 196 | 19.7 % |
+| DHLx1 | 196 | 12.9 % |
+| ICGx2 | 392 | 10.9 % |
+
+The largest departures are ICGx2's hold with no GCLK pulse (ENA rise hold -30.25 ps at 5 ps on both pins, where the kit gives -9.9 ps). By the glitch bound, ENA may rise up to 30 ps before CLK without a GCLK pulse of 10 % of the supply, because ENA must cross the open latch before the rising edge closes it. The kit's characteriser uses a rule that is not documented in its Liberty. In the arcs check, `signoff` found that the cell works 2 ps beyond each setup and hold it chose of the three new cells, ICGx2's ENA rise hold of -38.25 ps at 10 ps on ENA and 40 ps on CLK included, and is disturbed 30 % short of each.
+
+## Table expansion
+
+`qualtick/table.py` expands a label table to the written index by a quadratic per axis, in the logarithm of a transition and linear in a load, and reads tables by bilinear lookup as OpenSTA does. `python -m qualtick.table tt_0p70v_25c DFFHQNx1 DFFHQx4 DHLx1 ICGx2` at commit 7ab48b3 compares, at every written point off the label grid, the expansion of the direct labels at the label points with the direct value. A point misses when it is off by more than 5 % or 2 ps, and for energy by more than 5 % of the table's largest magnitude. The loads of DFFHQx4 and ICGx2, which the kit indexes from 1.44 to 92.16 fF, are compared on the x1 index, which a linear axis allows.
+
+On the first 3 × 3 grid (5, 40 and 320 ps by 0.72, 5.76 and 46.08 fF, and 5, 40 and 320 ps on both constraint pins):
+
+| Table kind | Off-grid points | Misses | Worst error | Where |
+|---|---|---|---|---|
+| delay | 400 | 27 | +15.2 ps | DFFHQNx1 QN fall at 5 ps, 23.04 fF |
+| transition | 400 | 0 | -7.89 ps (0.75 of the bound) | ICGx2 GCLK rise at 320 ps, 46.08 fF |
+| setup | 400 | 39 | +5.31 ps | DHLx1 D fall setup at 160 ps on D, 320 ps on CLK |
+| hold | 400 | 16 | +3.24 ps | ICGx2 SE rise hold at 10 ps, 10 ps |
+| internal energy | 400 | 34 | 17.5 % of the table's largest | ICGx2 GCLK rise at 5 ps, 46.08 fF |
+| passive energy | 72 | 4 | 9.16 % | ICGx2 CLK rise at 160 ps |
+| capacitance | 72 | 0 | 0.65 % | DHLx1 CLK fall at 20 ps |
+
+Delay is nearly linear in load with a bend at the smallest loads, and a quadratic through 0.72, 5.76 and 46.08 fF carries that bend across the wide upper interval. The latch's setup and the clock gate's constraints change slope within the slew index. The command then grows each missing kind's grid by the kit index points that most reduce the worst error, at most two per axis, and every kind passes with the grids below. They are the label grids in use (`dataset.LABEL_GRIDS`), and `tests/test_table.py::test_expansion_on_the_label_grid_in_use_stays_within_the_bound` fails CI if a committed direct table misses on them.
+
+| Table kind | Label grid in use | Points | Worst on it |
+|---|---|---|---|
+| delay | 5, 10, 40, 320 ps by 0.72, 5.76, 11.52, 46.08 fF | 16 | 0.51 of the bound |
+| transition | 5, 40, 320 ps by 0.72, 5.76, 46.08 fF | 9 | 0.75 |
+| internal energy | 5, 40, 80, 320 ps by 0.72, 5.76, 11.52, 23.04, 46.08 fF | 20 | 0.96 |
+| setup | 5, 40, 80, 160, 320 ps on the constrained pin by 5, 20, 40, 80, 320 ps on the clock | 25 | 0.63 |
+| hold | 5, 40, 320 ps by 5, 10, 40, 320 ps | 12 | 0.93 |
+| passive energy | 5, 40, 160, 320 ps | 4 | 0.68 |
+| capacitance | 5, 40, 320 ps | 3 | 0.13 |
+
+Delay, transition and internal energy come from the same decks, so a feature point runs them on 5 × 5 slews and loads (25 points, 9 before), setup on 25 points and hold on 12, where 9 each were planned. The grids were chosen on these four cells at tt, so SDFHx2, DFFASRHQNx1 and the low-voltage corners may need more, and the grids freeze only when the dataset step labels its first point.
+
+## Cost of the six cells
+
+`python -m qualtick.cost C K --survey` at commit 7ab48b3 runs, one ngspice process after another and without the cache, one clock-to-output point at the largest slew and load and, for each constraint arc of the cell, one rise_constraint search at 320 ps on both pins, first by bisection and then predicted at the bisection's answer. Core-seconds are the ngspice processes' user and system time, and a search's include its reference deck (2 transients) where it has one. The twelve runs ran eight at a time on 2026-12-20. SDFHx2 and DFFASRHQNx1 are described only as far as their D arcs, with SE and SI low and RESETN and SETN high.
+
+| Cell | Run | tt_0p70v_25c: core-s, transients | tt_0p50v_125c_dvth50_direct: core-s, transients |
+|---|---|---|---|
+| DFFHQNx1 | CLK to QN rising_edge at 320 ps, 46.08 fF | 0.6, 1 | 2.1, 1 |
+| DFFHQNx1 | D setup_rising rise_constraint (clock to output), bisection | 2.4, 12 (10.75 ps) | 4.5, 14 (60.25 ps) |
+| DFFHQNx1 | D setup_rising rise_constraint (clock to output), predicted at that value | 1.0, 5 (10.75 ps) | 1.5, 5 (60.25 ps) |
+| DFFHQNx1 | D hold_rising rise_constraint (clock to output), bisection | 2.5, 12 (-6.5 ps) | 3.8, 13 (-35.25 ps) |
+| DFFHQNx1 | D hold_rising rise_constraint (clock to output), predicted at that value | 1.0, 5 (-6.5 ps) | 1.4, 5 (-35.25 ps) |
+| DFFHQx4 | CLK to Q rising_edge at 320 ps, 92.16 fF | 1.1, 1 | 3.5, 1 |
+| DFFHQx4 | D setup_rising rise_constraint (clock to output), bisection | 3.4, 12 (11.25 ps) | 6.0, 14 (60.5 ps) |
+| DFFHQx4 | D setup_rising rise_constraint (clock to output), predicted at that value | 1.4, 5 (11.25 ps) | 2.0, 5 (60.5 ps) |
+| DFFHQx4 | D hold_rising rise_constraint (clock to output), bisection | 3.3, 12 (-6.25 ps) | 5.6, 14 (-34.75 ps) |
+| DFFHQx4 | D hold_rising rise_constraint (clock to output), predicted at that value | 1.4, 5 (-6.25 ps) | 2.0, 5 (-34.75 ps) |
+| DHLx1 | CLK to Q rising_edge at 320 ps, 46.08 fF | 0.4, 1 | 1.2, 1 |
+| DHLx1 | D setup_falling rise_constraint (data to output), bisection | 1.5, 12 (-16.75 ps) | 2.4, 14 (5.5 ps) |
+| DHLx1 | D setup_falling rise_constraint (data to output), predicted at that value | 0.7, 5 (-16.75 ps) | 1.0, 5 (5.5 ps) |
+| DHLx1 | D hold_falling rise_constraint (glitch), bisection | 4.6, 10 (24.5 ps) | 8.8, 12 (13.25 ps) |
+| DHLx1 | D hold_falling rise_constraint (glitch), predicted at that value | 1.3, 3 (24.5 ps) | 2.3, 3 (13.25 ps) |
+| ICGx2 | CLK to GCLK combinational at 320 ps, 92.16 fF | 0.4, 1 | 1.3, 1 |
+| ICGx2 | ENA setup_rising rise_constraint (clock to output) when !SE, bisection | 2.7, 13 (127 ps) | 4.5, 14 (285.25 ps) |
+| ICGx2 | ENA setup_rising rise_constraint (clock to output) when !SE, predicted at that value | 1.1, 5 (127 ps) | 1.5, 5 (285.25 ps) |
+| ICGx2 | ENA hold_rising rise_constraint (glitch) when !SE, bisection | 12.1, 12 (-115.25 ps) | 22.3, 14 (-265 ps) |
+| ICGx2 | ENA hold_rising rise_constraint (glitch) when !SE, predicted at that value | 3.6, 3 (-115.25 ps) | 5.1, 3 (-265 ps) |
+| ICGx2 | SE setup_rising rise_constraint (clock to output) when !ENA, bisection | 3.5, 13 (130.75 ps) | 5.4, 15 (290.25 ps) |
+| ICGx2 | SE setup_rising rise_constraint (clock to output) when !ENA, predicted at that value | 1.2, 5 (130.75 ps) | 1.7, 5 (290.25 ps) |
+| ICGx2 | SE hold_rising rise_constraint (glitch) when !ENA, bisection | 12.9, 12 (-119.25 ps) | 23.8, 14 (-270.25 ps) |
+| ICGx2 | SE hold_rising rise_constraint (glitch) when !ENA, predicted at that value | 3.1, 3 (-119.25 ps) | 4.7, 3 (-270.25 ps) |
+| SDFHx2 | CLK to QN rising_edge at 320 ps, 92.16 fF | 1.3, 1 | not measured |
+| SDFHx2 | D setup_rising rise_constraint (clock to output) when (!SE * !SI), bisection | 5.4, 13 (33.75 ps) | not measured |
+| SDFHx2 | D setup_rising rise_constraint (clock to output) when (!SE * !SI), predicted at that value | 1.9, 5 (33.75 ps) | not measured |
+| SDFHx2 | D hold_rising rise_constraint (clock to output) when (!SE * !SI), bisection | 4.4, 12 (-27.5 ps) | not measured |
+| SDFHx2 | D hold_rising rise_constraint (clock to output) when (!SE * !SI), predicted at that value | 1.7, 5 (-27.5 ps) | not measured |
+| DFFASRHQNx1 | CLK to QN rising_edge at 320 ps, 46.08 fF | 1.1, 1 | 3.0, 1 |
+| DFFASRHQNx1 | D setup_rising rise_constraint (clock to output), bisection | 4.1, 12 (14.75 ps) | 7.3, 14 (70.5 ps) |
+| DFFASRHQNx1 | D setup_rising rise_constraint (clock to output), predicted at that value | 1.6, 5 (14.75 ps) | 2.9, 5 (70.5 ps) |
+| DFFASRHQNx1 | D hold_rising rise_constraint (clock to output), bisection | 4.8, 12 (-11.5 ps) | 6.6, 14 (-48 ps) |
+| DFFASRHQNx1 | D hold_rising rise_constraint (clock to output), predicted at that value | 2.0, 5 (-11.5 ps) | 2.4, 5 (-48 ps) |
+
+A glitch-bound trial costs about 1 core-second at tt against 0.2 to 0.3 for a trial that decides on an edge, because it steps at most 1 ps over the whole window. ICGx2's hold searches with no pulse are therefore its most costly, and at 0.50 V the ICGx2 constraints reach 285 ps. The predicted searches end in 5 transients with an edge (reference included) and in 3 on the glitch bound. SDFHx2 takes about twice the core-seconds of DFFHQNx1 per search at tt.
+
+SDFHx2 is not measured at tt_0p50v_125c_dvth50_direct. Its leakage walk, the transient from a `uic` power-up that supplies every settled start, advanced with steps of about 1e-14 s from 0.913 ns on and was stopped after 8 core-minutes, and with `.options method=gear` it reached 5.95 ns in 100 s at the same crawl (probe on 2026-12-20, not kept). This stands on `signoff/pending` as `plan:cost/SDFHx2/tt_0p50v_125c_dvth50_direct`.
+
+On the label grid in use (see Table expansion), `python -m qualtick.cost C tt_0p70v_25c --label-grid` at commit 7ab48b3, each run alone on 8 cores on 2026-12-20, gave:
+
+| Cell | Core-minutes | Wall on 8 cores | Searches | Trials per value | Transients per value | Seconds per search transient | Fell back |
+|---|---|---|---|---|---|---|---|
+| DFFHQNx1 | 2.77 | 65 s | 74 | 5.50 | 5.99 | 0.251 | 26 |
+| DFFHQx4 | 3.12 | 78 s | 74 | 5.53 | 6.01 | 0.260 | 26 |
+| DHLx1 | 2.21 | 37 s | 74 | 6.64 | 6.91 | 0.217 | 40 |
+| ICGx2 | 7.26 | 100 s | 143 of 148 | 5.38 | 5.64 | 0.534 | 42 |
+
+DFFHQNx1 took 1.90 core-minutes and 36 searches on the 3 × 3 grid at 7e19b20 (see Cost of a feature point). In the ICGx2 run, the row of SE rise setup at 5 ps on SE failed: one of its trial transients stopped with ngspice's `Timestep too small` at node `n_m0_d` of the clock gate's latch, although the search itself ended on all five points, and a deck whose log holds such an error is refused whole. The same row passed in the 7 × 7 characterisation, whose clock slews differ. A trial transient that ngspice aborts is not retried yet, and this stands on `signoff/pending` as `plan:search/aborted_trial`.
 
 ## Cost
 
