@@ -18,13 +18,13 @@ First review
    * - 1
      - DHLx1 ``setup_falling``: Q follows D while CLK is high, so a clock-to-output pushout from the closing edge has no event, and no latch constraint is found.
      - high
-     - Each constraint arc in ``qualtick/cells/*.toml`` names its decision event (``event``). The latch will use the D-to-Q pushout with the value held after the closing edge, and latch hold a glitch bound.
-     - Not built: DHLx1 comes with the issue on DFFHQx4, DHLx1 and ICGx2, whose test checks latch setup and hold against a plain transient. Pending as ``qualtick:liberty:DHLx1_ASAP7_75t_R/tt_0p70v_25c/present``.
+     - Each constraint table in ``qualtick/cells/*.toml`` names its decision event (``event``), and a description whose event does not fit its logic is refused. DHLx1's setup decides on the D-to-Q delay against a reference of its own D slew, with Q holding the new value 240 ps past the closing edge. Its hold decides on the glitch bound alone.
+     - ``tests/test_latch_gate.py::test_latch_setup_against_plain_transients`` and ``test_latch_hold_against_plain_transients``: at 5 and 320 ps on D, a transient from a DC point passes at the found value and fails 1 ps short (figures in ``reports/engine.md``, Latch, clock gate and x4 flop). ``tests/test_search.py::test_event_that_does_not_fit_the_logic_fails``. ``signoff`` at 7ab48b3 found DHLx1 working 2 ps beyond each setup and hold it chose and disturbed 30 % short.
    * - 2
      - ICGx2 ENA setup and hold, and removal on DFFASRHQNx1: a correct result leaves the output still, so there is no delay to measure; an end-of-window check misses a runt pulse.
      - high
-     - The capture rule judges the output over the whole window from the latest allowed settling time to the clock's next edge (``qualtick/search.py``), so a runt fails. The no-edge rule for clock gates is not built yet.
-     - ``tests/test_search.py::test_runt_pulse_fails_the_capture_rule`` (ideal flop whose output turns back at 30 % of the supply). ICGx2 and the removal arcs are pending with their cells.
+     - The capture rule judges the output over the whole window from the latest allowed settling time to the clock's next edge (``qualtick/search.py``), so a runt fails. Where the correct result leaves the output still, the trial passes when it stays within 10 % of its rail over the whole clock-high phase, stepped at most 1 ps (ICGx2 setup fall and hold rise, DHLx1 hold).
+     - ``tests/test_search.py::test_runt_pulse_fails_the_capture_rule`` (ideal flop) and ``test_glitch_bound_finds_the_hand_value`` (ideal gate whose pulse height falls linearly with the skew: 10.25 ps by bisection and predicted). ``tests/test_latch_gate.py::test_gate_setup_with_a_disabled_result`` and ``test_gate_hold_with_an_enabled_result`` against plain transients, and ``test_runt_gclk_pulse_fails_the_trial`` (a 0.18 V GCLK runt of the real cell fails the deck's own trial). Removal on DFFASRHQNx1 is a later step of its cell (``qualtick:liberty:DFFASRHQNx1_ASAP7_75t_R/tt_0p70v_25c/present``).
    * - 3
      - A reference delay taken at a seeded safe end is itself pushed out, so the limit grows and setup is optimistic.
      - high
@@ -33,8 +33,8 @@ First review
    * - 4
      - A 3 x 3 constraint table read by bilinear lookup misses the kit's own values by up to 9.3 ps, and growing the grid after labelling voids every row.
      - high
-     - Direct libraries are measured on the kit's 7 x 7 index. The expansion of 3 x 3 label tables and the index freeze are part of ``qualtick/table.py``; ``qualtick/dataset.py`` already stores the index points in each file's header and refuses a file on another grid.
-     - Not built: ``table.py`` and the expansion measurement come with the issue on DFFHQx4, DHLx1 and ICGx2. Pending as ``plan:table``.
+     - Direct libraries are measured on the kit's 7 x 7 index. ``qualtick/table.py`` holds the bilinear lookup and the expansion by a quadratic per axis. On the four direct libraries at tt the 3 x 3 grid missed for delay, setup, hold, internal and passive energy (worst 15.2 ps, 5.31 ps, 3.24 ps, 17.5 % and 9.16 %), so each of these kinds gained kit index points (``dataset.LABEL_GRIDS``). ``qualtick/dataset.py`` stores the index points in each file's header and refuses a file on another grid.
+     - ``tests/test_table.py::test_expansion_on_the_label_grid_in_use_stays_within_the_bound`` on every committed direct library at tt; ``test_bilinear_against_hand`` and ``test_linear_against_hand`` (off the grid in both axes, in the last interval, outside, on a table whose corners all differ); ``test_expansion_reproduces_a_biquadratic``. ``python -m qualtick.table`` at 7ab48b3 in ``reports/engine.md``, Table expansion.
    * - 5
      - CI on a fresh clone would take 52 to 113 minutes on 2 cores.
      - high
@@ -43,8 +43,8 @@ First review
    * - 6
      - One feature point needs about 615 searches, and SDFHx2 runs take 2 to 4 times as long as DFFHQNx1.
      - high
-     - Costs are measured per deck kind before the study is sized.
-     - ``python -m qualtick.cost DFFHQNx1 tt_0p70v_25c`` and whole characterisations at ``tt_0p70v_25c``, ``tt_0p50v_125c_dvth50_direct`` and ``tt_0p50v_m40c_dvth50_direct``, with ``--label-grid`` for one feature point, in ``reports/engine.md``. The other five cells are measured with their own issues.
+     - Costs are measured per deck kind and per cell before the study is sized.
+     - ``python -m qualtick.cost DFFHQNx1 tt_0p70v_25c`` and whole characterisations at ``tt_0p70v_25c``, ``tt_0p50v_125c_dvth50_direct`` and ``tt_0p50v_m40c_dvth50_direct``, with ``--label-grid`` for one feature point. ``python -m qualtick.cost C K --survey`` at 7ab48b3 for all six cells at tt and for five at 0.50 V, 125 C, and ``--label-grid`` for the four characterised cells at tt, in ``reports/engine.md``, Cost of the six cells. SDFHx2 at 0.50 V is not measured (``plan:cost/SDFHx2/tt_0p50v_125c_dvth50_direct``).
    * - 7
      - At -40 C ``signoff``'s runs do not converge, and a replay through the same decks and cache cannot fail.
      - high
@@ -88,8 +88,8 @@ Second review
      - ``tests/test_decks.py::test_capacitance_against_rc_charging`` and ``test_leakage_against_a_long_transient``; ``signoff``'s arcs check compares capacitance, three leakage states and energy within a factor of 1.35. No independent check of internal energy yet (named in the closing note). Those classes are pending as ``plan:dataset``.
    * - 2
      - The worst side state is chosen at one index point but written for the whole table, so a state whose constraint grows faster with slew is optimistic elsewhere.
-     - Not built: side states come with ICGx2 and SDFHx2. The cell descriptions will measure every side state at every table point and write the largest value per entry, or ``when`` tables where the states differ by more than the bound.
-     - Pending with ICGx2 and SDFHx2 (``qualtick:liberty:ICGx2_ASAP7_75t_R/tt_0p70v_25c/present``, ``qualtick:liberty:SDFHx2_ASAP7_75t_R/tt_0p70v_25c/present``).
+     - Each constraint arc lists its side states (``sides``), and every state is searched at every table point. The writer takes the largest value of each entry over the states, or one ``when`` table per state where some entry differs by more than 5 % or 2 ps (``qualtick/arcs.py``). ICGx2's ENA and SE each have one state that leaves them in control (the other pin low), so its tables carry no ``when``.
+     - ``tests/test_arcs.py::test_both_orders_give_the_same_table``, ``test_crossing_states_give_the_larger_at_both_points`` and ``test_bound_between_states``. SDFHx2, whose D and SI have two states each, is pending (``qualtick:liberty:SDFHx2_ASAP7_75t_R/tt_0p70v_25c/present``).
    * - 3
      - The unseen points that gate the production model are also the only set that chooses it.
      - Not built: the study will choose sampler, regressor and budget by cross-validation on the pool, and use the unseen points only to gate the frozen choice.
@@ -110,8 +110,8 @@ Review of the settled start and the predict-and-confirm search
    * - 12
      - DHLx1 ``setup_falling`` decides on the D-to-Q delay, which grows from 21 to 52 ps over the D index, so a reference shared across D slews fails every search or allows 166 % of pushout.
      - high
-     - References are kept per table and per slew of the pin whose edge starts the pushout measurement (``qualtick/decks/constraint.py``, ``References``). For a flop that pin is the clock, so the rows of a table (D slews) share one reference deck. The latch's key will add the D slew.
-     - ``tests/test_decks.py::test_reference_holds_across_data_slews`` probes the sharing on DFFHQNx1 per table: the reference at 40 ps on CLK moves by at most 0.010 ps between 5 and 320 ps on D (bound 0.1 %). The latch searched at two D slews against a plain transient comes with DHLx1, pending as ``qualtick:liberty:DHLx1_ASAP7_75t_R/tt_0p70v_25c/present``.
+     - References are kept per table and per slew of the pin whose edge starts the pushout measurement (``qualtick/decks/constraint.py``, ``References``). For a flop or clock gate that pin is the clock, so the rows of a table (D slews) share one reference deck. The latch's data-to-output key adds the D slew, and its reference is shared by the CLK slews of the row.
+     - ``tests/test_decks.py::test_reference_holds_across_data_slews`` probes the sharing on DFFHQNx1 per table: the reference at 40 ps on CLK moves by at most 0.010 ps between 5 and 320 ps on D (bound 0.1 %). ``tests/test_latch_gate.py::test_latch_setup_against_plain_transients`` searches the latch at 5 and 320 ps on D, whose references are 22.87 and 60.02 ps at 40 ps on CLK, each against a plain transient.
    * - 13
      - At ``tt_0p50v_m40c_dvth50_direct`` no DC point exists, and a settling transient with CLK held low lets the power-up choose the stored value, so one setup table starts with its new value already stored and fails.
      - high

@@ -19,8 +19,10 @@ FAIL_CODES = {
     5: "trial limit reached without a 0.25 ps bracket",
     6: "bracket left the deck's skew range",
     7: "output did not start at the level of the stored value",
+    8: "trial transient stopped by ngspice twice, the second time at a 0.2 ps step",
 }
 WRONG_START = 7
+TRIAL_ABORTED = 8
 
 
 def trial_limit(width_ps, predicted=False):
@@ -70,6 +72,26 @@ def _delay_measure(event, name):
             f"targ v({event.output}) val={half:g} {event.output_edge}=1 td={event.start:.6g}p")
 
 
+def _transient(step, tstop, tstop_ps):
+    """One trial transient. Where ngspice stops it short (timestep too small, seen near the balance
+    point of a regenerative latch), it is run once more at a 0.2 ps step and counted in $ab, so that
+    the runner can match the stopped runs in the log; a second stop fails the search."""
+    end = f"{tstop_ps} * 0.999e-12"
+    return [
+        f"tran {step} {tstop}",
+        "let tend = time[length(time) - 1]",
+        f"if tend lt {end}",
+        "  let abv = $ab + 1",
+        '  set ab = "$&abv"',
+        f"  tran 0.2p {tstop}",
+        "  let tend = time[length(time) - 1]",
+        f"  if tend lt {end}",
+        f'    echo "RESULT kind trial skew $s code {TRIAL_ABORTED} status fail"',
+        "  end",
+        "end",
+    ]
+
+
 def _glitch_trial(event, start_check, lines, indent="    "):
     """Lines that run one trial at skew $s with no output edge: it passes when the output stays within
     10 % of its rail over the window, and $u is the largest excursion less that bound, as a share of
@@ -88,16 +110,16 @@ def _glitch_trial(event, start_check, lines, indent="    "):
             'set ts = "$&ts"',
             'set we = "$&we"',
         ]
-        tstop, window_end = "$ts", "$we"
+        tstop, window_end, tstop_ps = "$ts", "$we", "$ts * 1e12"
     else:
         timing = []
-        tstop, window_end = f"{event.tstop:.6g}p", f"{event.window_end:.6g}p"
+        tstop, window_end, tstop_ps = f"{event.tstop:.6g}p", f"{event.window_end:.6g}p", f"{event.tstop:.6g}"
     body = [
         "let sv = $s * 1e-12",
         "alterparam skew = $&sv",
         *timing,
         "reset",
-        f"tran 1p {tstop}",
+        *_transient("1p", tstop, tstop_ps),
         *start_check,
         "let try_x = -10",
         f"meas tran try_x {extreme} v({event.output}) from={event.window_start:.6g}p to={window_end}",
@@ -128,7 +150,7 @@ def _trial(event, start_check, lines, indent="    "):
         "let sv = $s * 1e-12",
         "alterparam skew = $&sv",
         "reset",
-        f"tran 5p {event.tstop:.6g}p",
+        *_transient("5p", f"{event.tstop:.6g}p", f"{event.tstop:.6g}"),
         *start_check,
         "let try_d = -1",
         "let try_x = -1",
@@ -312,6 +334,7 @@ def search(event, start_check, first, width, limit, bounds, fields):
         "set dbl = 0",
         "set fb = 0",
         "set pass = 0",
+        "set ab = 0",
         f"set w = {width:g}",
     ]
     if how == "predict":
@@ -405,9 +428,9 @@ def search(event, start_check, first, width, limit, bounds, fields):
     shared = "" if event.glitch else " ref $ref ref2 $ref2"
     lines += [
         "if $code eq 0",
-        f'  echo "RESULT kind search {fields} value $hi lo $lo trials $n{predicted}{shared} status ok"',
+        f'  echo "RESULT kind search {fields} value $hi lo $lo trials $n aborts $ab{predicted}{shared} status ok"',
         "else",
-        f'  echo "RESULT kind search {fields} trials $n code $code status fail"',
+        f'  echo "RESULT kind search {fields} trials $n aborts $ab code $code status fail"',
         "end",
     ]
     return lines

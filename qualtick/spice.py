@@ -15,6 +15,9 @@ BUILD = Path(os.environ.get("QUALTICK_BUILD", "build"))
 # measures named try_* belong to search trials, whose failure fails the trial and not the deck
 TRIAL_ERROR = re.compile(r"^\s*(Error: measure\s+try_\w+|meas \w+ try_\w+ .*failed!|Error: &?try_\w+: no such)")
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I)
+# a transient that ngspice stops prints both lines; a search deck may run it again and count it
+STOPPED = re.compile(r"timestep too small", re.I)
+STOPPED_TOO = re.compile(r"^\s*tran simulation\(s\) aborted\s*$", re.I)
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -71,8 +74,12 @@ def cache_key(deck):
 def parse_results(output):
     """RESULT lines as a list of dicts; any ngspice error or unparsed value raises."""
     rows = []
+    stopped = []
     for line in output.splitlines():
         if TRIAL_ERROR.match(line):
+            continue
+        if STOPPED.search(line) or STOPPED_TOO.match(line):
+            stopped.append(line.strip())
             continue
         if ERROR.search(line):
             raise DeckError(f"ngspice error: {line.strip()}")
@@ -97,6 +104,12 @@ def parse_results(output):
         rows.append(row)
     if not rows:
         raise DeckError("deck printed no RESULT line")
+    # every stopped transient must be one that a search ran again
+    stops = sum(1 for line in stopped if STOPPED.search(line))
+    recovered = int(sum(row.get("aborts", 0) for row in rows))
+    if stops != recovered or len(stopped) != 2 * stops:
+        first = next((line for line in stopped if STOPPED.search(line)), stopped[0] if stopped else "")
+        raise DeckError(f"ngspice error: {first} ({stops} transients stopped, {recovered} run again by the deck)")
     return rows
 
 

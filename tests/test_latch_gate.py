@@ -1,7 +1,7 @@
 # Latch and clock-gate searches against plain transients
 import pytest
 
-from qualtick import kit, search, spice
+from qualtick import dataset, kit, search, spice
 from qualtick.decks import common, constraint, start
 
 CLOCK_SLEW = 40.0
@@ -165,3 +165,27 @@ def test_runt_gclk_pulse_fails_the_trial(gate, tt, header, wave):
     full_trial = trial_at(gate, tt, header, wave, arc, "rise_constraint", row["value"], reference)
     print(f"trial at the runt ({runt:g} ps): {runt_trial}; at the setup ({row['value']} ps): {full_trial}")
     assert runt_trial["pass"] == 0 and full_trial["pass"] == 1
+
+
+def test_stopped_trial_is_run_again(gate, tt, header):
+    # on the columns 5, 20, 40, 80 and 320 ps ngspice stops the trial at 94 ps of SE rise setup (5 ps
+    # on SE, 320 ps on CLK) near the balance point of the gate's latch; run again at a finer step it
+    # gives the value of the 7 x 7 labels
+    arc = arc_of(gate, "SE", "setup_rising")
+    netlist = kit.write_netlist(gate["name"])
+    side = arc["sides"][0]
+    columns = [5.0, 20.0, 40.0, 80.0, 320.0]
+    starts = start.Starts(gate, tt, header, netlist)
+    state = starts.state(*constraint.start_levels(gate, arc, "rise_constraint", side))
+    shared = constraint.References(gate, tt, header, netlist, starts, columns, 320.0, use_cache=False).get(
+        arc, "rise_constraint", side, 5.0, columns)
+    deck = constraint.deck(gate, tt, header, netlist, state, arc, "rise_constraint", 5.0, columns, shared,
+                           side=side)
+    rows = spice.run(deck, use_cache=False)
+    labels, _ = dataset.read("data/direct/tt_0p70v_25c/ICGx2.csv")
+    first, second, values = dataset.table(labels, "constraint", "SE", "CLK", "setup_rising", "rise_constraint", "!ENA")
+    for row in rows:
+        stored = values[first.index(5.0)][second.index(row["sc"])]
+        print(f"SE rise setup at 5/{row['sc']:g} ps: {row['value']} ps with {row['aborts']:g} transients run again; "
+              f"7 x 7 labels {stored} ps")
+        assert abs(row["value"] - stored) <= search.STOP_PS

@@ -43,3 +43,31 @@ def test_failed_run_is_not_cached(tmp_path, monkeypatch, dff_netlist):
     with pytest.raises(spice.DeckError):
         spice.run(deck)
     assert not (tmp_path / "cache").exists() or not list((tmp_path / "cache").iterdir())
+
+
+STOP = ('doAnalyses: TRAN:  Timestep too small; time = 7.26371e-10, timestep = 6.25e-24: trouble with node "x1.n"\n'
+        "tran simulation(s) aborted\n")
+
+
+@pytest.mark.parametrize("aborts, stops, passes", [(1, 1, True), (2, 2, True), (0, 1, False), (1, 2, False),
+                                                   (2, 1, False), (1, 0, False)])
+def test_stopped_transients_must_all_be_run_again(aborts, stops, passes):
+    output = f"RESULT kind search value 12.5 trials 9 aborts {aborts} status ok\n" + STOP * stops
+    print(f"{stops} stopped, {aborts} run again: {'accepted' if passes else 'refused'}")
+    if passes:
+        assert spice.parse_results(output)[0]["value"] == 12.5
+    else:
+        with pytest.raises(spice.DeckError, match="stopped"):
+            spice.parse_results(output)
+
+
+def test_stop_without_its_second_line_fails():
+    output = "RESULT kind search value 12.5 trials 9 aborts 1 status ok\n" + STOP.splitlines()[0] + "\n"
+    with pytest.raises(spice.DeckError):
+        spice.parse_results(output)
+
+
+def test_trial_stopped_twice_fails():
+    output = "RESULT kind trial skew 94 code 8 status fail\n" + STOP * 2
+    with pytest.raises(spice.DeckError, match="code 8"):
+        spice.parse_results(output)

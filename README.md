@@ -8,13 +8,13 @@ The design is described in the architecture document of the project, and the sta
 
 You need the machine's ngspice 45, the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 and the `signoff` command.
 
-To characterise DFFHQNx1 at `tt_0p70v_25c` and write `build/lib/tt_0p70v_25c.lib`, run:
+To characterise the four cells DFFHQNx1, DFFHQx4, DHLx1 and ICGx2 at `tt_0p70v_25c` and write `build/lib/tt_0p70v_25c.lib`, run:
 
 ```
 make tt
 ```
 
-This installs the Python packages of `pyproject.toml`, runs every deck of the cell (3.5 core-minutes, just over a minute on 8 cores, in the run at commit 7e19b20 named in `reports/engine.md`), stores the labels in `data/direct/tt_0p70v_25c/DFFHQNx1.csv` and writes the library from them. Finished decks are cached in `build/cache/`, so a second run only writes the library.
+This installs the Python packages of `pyproject.toml`, runs every deck of each cell (from 3.5 core-minutes for DFFHQNx1 to 9.9 for ICGx2, about six minutes on 8 cores for the four, in the runs named in `reports/engine.md`), stores the labels in `data/direct/tt_0p70v_25c/CELL.csv` and writes the library from them. Finished decks are cached in `build/cache/`, so a second run only writes the library.
 
 To run the tests, run:
 
@@ -33,11 +33,11 @@ The project needs the `signoff` command of this machine. `make signoff` writes t
 | Cell | Kit cell | Status |
 |---|---|---|
 | DFFHQNx1 | DFFHQNx1_ASAP7_75t_R | characterised at tt_0p70v_25c |
-| DFFHQx4 | DFFHQx4_ASAP7_75t_R | pending |
-| DHLx1 | DHLx1_ASAP7_75t_R | pending |
-| ICGx2 | ICGx2_ASAP7_75t_R | pending |
-| SDFHx2 | SDFHx2_ASAP7_75t_R | pending |
-| ASYNC_DFFHx1 | DFFASRHQNx1_ASAP7_75t_R | pending |
+| DFFHQx4 | DFFHQx4_ASAP7_75t_R | characterised at tt_0p70v_25c |
+| DHLx1 | DHLx1_ASAP7_75t_R | characterised at tt_0p70v_25c |
+| ICGx2 | ICGx2_ASAP7_75t_R | characterised at tt_0p70v_25c |
+| SDFHx2 | SDFHx2_ASAP7_75t_R | D arcs described for the cost survey; pending |
+| ASYNC_DFFHx1 | DFFASRHQNx1_ASAP7_75t_R | D arcs described for the cost survey; pending |
 
 The kit has no ASYNC_DFFHx1. Its nearest cell, the asynchronous set and reset flop DFFASRHQNx1, stands in under its own name.
 
@@ -50,7 +50,8 @@ The kit has no ASYNC_DFFHx1. Its nearest cell, the asynchronous set and reset fl
 | `python -m qualtick netlist --cells C ...` | writes the ngspice-ready netlists to `build/netlists/` |
 | `python -m qualtick replay` | measures the fixed sample of `tests/cases/replay_sample.toml` again, without the cache |
 | `python -m qualtick.pending` | prints `signoff/pending` and fails if an accuracy gate stands on it |
-| `python -m qualtick.cost C K [--label-grid]` | times one deck of each kind for cell C at corner K; with `--label-grid`, characterises the cell on the 3 × 3 label grid and reports the cost of that feature point |
+| `python -m qualtick.cost C K [--label-grid \| --survey]` | times one deck of each kind for cell C at corner K; with `--label-grid`, characterises the cell on the label grid in use and reports the cost of that feature point; with `--survey`, times one clock-to-output point and one search per constraint arc at the largest slews |
+| `python -m qualtick.table K C ...` | expansion error of the label grid against the stored direct tables of cells C at corner K, per table kind, and the index points a missing kind would need |
 | `python -m qualtick.settling C K [--d-slew 80] [--clock-slew 40] [--doublings 4]` | searches both setup tables of cell C at corner K from the DC start and from settling transients of growing length |
 | `python -m qualtick.kitcompare K C ...` | median error of the stored setup and hold tables against the kit's TT tables (bound 25 %) |
 
@@ -59,6 +60,10 @@ Long commands print a count of finished decks. Each ngspice process runs in its 
 ## Measurement
 
 Delays are taken at 50 % of the supply and transitions between 10 % and 90 %, as the kit's header gives. Input edges follow the kit's normalised driver waveform scaled to the slew. Setup and hold are searched in the skew inside the deck. A trial passes when the new (setup) or old (hold) value is captured, the clock-to-output delay is at most 1.1 times the reference delay, and the output holds within 10 % of its rail until the clock falls. The reference is the delay at a far skew, confirmed within 1 % at twice that skew. It is measured once per table and clock slew and shared by every D slew of the table.
+
+A latch's setup decides on the D-to-Q delay instead, with Q holding the new value after the closing edge, against a reference kept per D slew, since that delay grows with the D slew. Where the correct result leaves the output still (a latch's hold, a clock gate's setup with ENA falling and hold with ENA rising), a trial passes when the output stays within 10 % of its rail over the whole window, and such trials step at most 1 ps, because the peak of a glitch decides them. A pin with side inputs is searched in every side state that leaves it in control, and the library takes the largest value of each entry over the states, or one table per state with `when` where the states differ by more than 5 % or 2 ps.
+
+Each cell is described in `qualtick/cells/CELL.toml`: its pins, storage group and functions, its delay arcs with the deck that measures them, its constraint arcs with the event that decides each table and their side states, and a walk through its states from power-up, which gives the leakage states and the nets of every settled start. The kit indexes the loads of its x2 and x4 cells from 1.44 to 92.16 fF (`load_scale`), and the written tables follow it.
 
 A search starts from a predicted value on the 0.25 ps grid: the value you pass in, or else the previous row's value at the same clock slew moved by this row's offset from it at the previous clock slew. The first row of a table is predicted along the row. A second trial 0.5 ps away and a secant step on u = 1 − exp(−(d − limit)/τ), with τ a tenth of the reference and a failed capture taken as u = 1, aim at the crossing, and a passing and a failing trial 0.25 ps apart end the search. When a trial contradicts the prediction, the search bisects inside the bracket it knows, widening an open end by doubling at most 4 times. It reports the passing end, and a search that reaches 4 + 2 + 4 + ceil(log2(16 W / 0.25 ps)) trials for a first width W (8 ps times the corner's speed) fails. The first value of each table has no prediction and is found by bisection alone.
 
