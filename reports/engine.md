@@ -231,7 +231,7 @@ Delay, transition and internal energy come from the same decks, so a feature poi
 
 ## Cost of the six cells
 
-`python -m qualtick.cost C K --survey` at commit 7ab48b3 runs, one ngspice process after another and without the cache, one clock-to-output point at the largest slew and load and, for each constraint arc of the cell, one rise_constraint search at 320 ps on both pins, first by bisection and then predicted at the bisection's answer. Core-seconds are the ngspice processes' user and system time, and a search's include its reference deck (2 transients) where it has one. The twelve runs ran eight at a time on 2026-12-20. SDFHx2 and DFFASRHQNx1 are described only as far as their D arcs, with SE and SI low and RESETN and SETN high.
+`python -m qualtick.cost C K --survey` at commit 7ab48b3 runs, one ngspice process after another and without the cache, one clock-to-output point at the largest slew and load and, for each constraint arc of the cell, one rise_constraint search at 320 ps on both pins, first by bisection and then predicted at the bisection's answer. Core-seconds are the ngspice processes' user and system time, and a search's include its reference deck (2 transients) where it has one. Eleven of the twelve runs ran eight at a time on 2026-12-20, and the twelfth is described below the table. SDFHx2 and DFFASRHQNx1 are described only as far as their D arcs, with SE and SI low and RESETN and SETN high.
 
 | Cell | Run | tt_0p70v_25c: core-s, transients | tt_0p50v_125c_dvth50_direct: core-s, transients |
 |---|---|---|---|
@@ -259,11 +259,11 @@ Delay, transition and internal energy come from the same decks, so a feature poi
 | ICGx2 | SE setup_rising rise_constraint (clock to output) when !ENA, predicted at that value | 1.2, 5 (130.75 ps) | 1.7, 5 (290.25 ps) |
 | ICGx2 | SE hold_rising rise_constraint (glitch) when !ENA, bisection | 12.9, 12 (-119.25 ps) | 23.8, 14 (-270.25 ps) |
 | ICGx2 | SE hold_rising rise_constraint (glitch) when !ENA, predicted at that value | 3.1, 3 (-119.25 ps) | 4.7, 3 (-270.25 ps) |
-| SDFHx2 | CLK to QN rising_edge at 320 ps, 92.16 fF | 1.3, 1 | not measured |
-| SDFHx2 | D setup_rising rise_constraint (clock to output) when (!SE * !SI), bisection | 5.4, 13 (33.75 ps) | not measured |
-| SDFHx2 | D setup_rising rise_constraint (clock to output) when (!SE * !SI), predicted at that value | 1.9, 5 (33.75 ps) | not measured |
-| SDFHx2 | D hold_rising rise_constraint (clock to output) when (!SE * !SI), bisection | 4.4, 12 (-27.5 ps) | not measured |
-| SDFHx2 | D hold_rising rise_constraint (clock to output) when (!SE * !SI), predicted at that value | 1.7, 5 (-27.5 ps) | not measured |
+| SDFHx2 | CLK to QN rising_edge at 320 ps, 92.16 fF | 1.3, 1 | 4.3, 1* |
+| SDFHx2 | D setup_rising rise_constraint (clock to output) when (!SE * !SI), bisection | 5.4, 13 (33.75 ps) | 6.7, 14 (95.75 ps)* |
+| SDFHx2 | D setup_rising rise_constraint (clock to output) when (!SE * !SI), predicted at that value | 1.9, 5 (33.75 ps) | 2.5, 5 (95.75 ps)* |
+| SDFHx2 | D hold_rising rise_constraint (clock to output) when (!SE * !SI), bisection | 4.4, 12 (-27.5 ps) | 6.0, 14 (-67 ps)* |
+| SDFHx2 | D hold_rising rise_constraint (clock to output) when (!SE * !SI), predicted at that value | 1.7, 5 (-27.5 ps) | 2.1, 5 (-67 ps)* |
 | DFFASRHQNx1 | CLK to QN rising_edge at 320 ps, 46.08 fF | 1.1, 1 | 3.0, 1 |
 | DFFASRHQNx1 | D setup_rising rise_constraint (clock to output), bisection | 4.1, 12 (14.75 ps) | 7.3, 14 (70.5 ps) |
 | DFFASRHQNx1 | D setup_rising rise_constraint (clock to output), predicted at that value | 1.6, 5 (14.75 ps) | 2.9, 5 (70.5 ps) |
@@ -272,7 +272,7 @@ Delay, transition and internal energy come from the same decks, so a feature poi
 
 A glitch-bound trial costs about 1 core-second at tt against 0.2 to 0.3 for a trial that decides on an edge, because it steps at most 1 ps over the whole window. ICGx2's hold searches with no pulse are therefore its most costly, and at 0.50 V the ICGx2 constraints reach 285 ps. The predicted searches end in 5 transients with an edge (reference included) and in 3 on the glitch bound. SDFHx2 takes about twice the core-seconds of DFFHQNx1 per search at tt.
 
-SDFHx2 is not measured at tt_0p50v_125c_dvth50_direct. Its leakage walk, the transient from a `uic` power-up that supplies every settled start, advanced with steps of about 1e-14 s from 0.913 ns on and was stopped after 8 core-minutes, and with `.options method=gear` it reached 5.95 ns in 100 s at the same crawl (probe on 2026-12-20, not kept). This stands on `signoff/pending` as `plan:cost/SDFHx2/tt_0p50v_125c_dvth50_direct`.
+The SDFHx2 figures at tt_0p50v_125c_dvth50_direct (marked *) were not measured with the committed code. Its leakage walk, the transient from a `uic` power-up that supplies every settled start and runs at ngspice's default tolerances, advanced with steps of about 1e-14 s from 0.913 ns on and was stopped after 8 core-minutes. With `.options method=gear` it reached 5.95 ns in 100 s at the same crawl, and with the timing decks' `abstol=1e-11` it finished in 1.7 s (probes on 2026-12-20, not kept). The starred row comes from a survey run with that abstol in the walk. The change was not kept, because on DFFHQNx1 at tt the new walk's nets moved the DC leakage of six of its eight states by up to 2.3 % (198.0 to 193.5 pW), changed the start method of two states, and moved four constraint values by one 0.25 ps step (characterise with the change, compared with the committed labels). The walk at that corner stands on `signoff/pending` as `plan:walk/SDFHx2/tt_0p50v_125c_dvth50_direct`.
 
 On the label grid in use (see Table expansion), `python -m qualtick.cost C tt_0p70v_25c --label-grid` at commit 7ab48b3, each run alone on 8 cores on 2026-12-20, gave:
 
@@ -282,8 +282,9 @@ On the label grid in use (see Table expansion), `python -m qualtick.cost C tt_0p
 | DFFHQx4 | 3.12 | 78 s | 74 | 5.53 | 6.01 | 0.260 | 26 |
 | DHLx1 | 2.21 | 37 s | 74 | 6.64 | 6.91 | 0.217 | 40 |
 | ICGx2 | 7.26 | 100 s | 143 of 148 | 5.38 | 5.64 | 0.534 | 42 |
+| ICGx2, at 3ab940c with stopped trials run again | 5.78 | 80 s | 148 | 5.38 | 5.62 | 0.400 | 43 |
 
-DFFHQNx1 took 1.90 core-minutes and 36 searches on the 3 × 3 grid at 7e19b20 (see Cost of a feature point). In the ICGx2 run, the row of SE rise setup at 5 ps on SE failed: one of its trial transients stopped with ngspice's `Timestep too small` at node `n_m0_d` of the clock gate's latch, although the search itself ended on all five points, and a deck whose log holds such an error is refused whole. The same row passed in the 7 × 7 characterisation, whose clock slews differ. A trial transient that ngspice aborts is not retried yet, and this stands on `signoff/pending` as `plan:search/aborted_trial`.
+DFFHQNx1 took 1.90 core-minutes and 36 searches on the 3 × 3 grid at 7e19b20 (see Cost of a feature point). In the ICGx2 run at 7ab48b3, the row of SE rise setup at 5 ps on SE failed: the trial at 94 ps (320 ps on CLK) stopped with ngspice's `Timestep too small` at node `n_m0_d` of the clock gate's latch, near the skew where the latch balances, and a deck whose log holds such an error was refused whole. The search had taken the stopped trial as failing and ended at 94.25 ps. Run again at a 2 ps or 1 ps step, the same deck ended at 91.5 ps with no stop. Since commit 0171f6c a trial transient that ngspice stops short is run once more at a 0.2 ps step and counted in the search's RESULT line, the runner accepts a log only when its stopped transients match those counts, and a trial stopped twice fails its search (code 8). `tests/test_latch_gate.py::test_stopped_trial_is_run_again` runs that row: the trial was run again once, and all five values equal the 7 × 7 labels (91.75 ps at 320 ps on CLK).
 
 ## Cost
 
