@@ -295,7 +295,10 @@ def table_records(kind, values, label=None):
 
 
 def worst_normalised(kind, tables, label):
-    return max((normalised(p) for values in tables for p in table_records(kind, values, label)), default=0.0)
+    errors = [normalised(p) for values in tables for p in table_records(kind, values, label)]
+    if not errors:
+        raise ValueError(f"{kind.name}: no point off the label grid {label} to judge")
+    return max(errors)
 
 
 def grow(kind, tables):

@@ -27,7 +27,7 @@ DIRECT = Path(__file__).parent.parent / "data" / "direct" / "tt_0p70v_25c" / "DF
 ])
 def test_bilinear_against_hand(x, y, hand, case):
     found = table.bilinear(INDEX_1, INDEX_2, VALUES, x, y)
-    print(f"bilinear at ({x:g}, {y:g}), {case}: {found:g}, by hand {hand:g}")
+    print(f"bilinear at ({x:g}, {y:g}), {case}: {found:g}, expected {hand:g}")
     assert found == pytest.approx(hand, abs=1e-12)
 
 
@@ -40,7 +40,7 @@ def test_bilinear_against_hand(x, y, hand, case):
 ])
 def test_linear_against_hand(x, hand, case):
     found = table.linear(INDEX_1, [3.0, 5.0, 11.0], x)
-    print(f"linear at {x:g}, {case}: {found:g}, by hand {hand:g}")
+    print(f"linear at {x:g}, {case}: {found:g}, expected {hand:g}")
     assert found == pytest.approx(hand, abs=1e-12)
 
 
@@ -226,3 +226,8 @@ def test_expansion_on_the_label_grid_in_use_stays_within_the_bound(cell):
 def test_expansion_of_a_missing_label_file_fails():
     with pytest.raises(dataset.DatasetError):
         table.direct_tables("tt_0p70v_25c", "DFFHQNx1", folder="tests/cases/nowhere")
+
+
+def test_growth_with_no_table_to_judge_fails():
+    with pytest.raises(ValueError, match="no point off the label grid"):
+        table.worst_normalised(table.KINDS["setup"], [], table.KINDS["setup"].label)

@@ -53,12 +53,34 @@ def _step(load):
     return min(5.0, max(0.5, (10 + 6 * load) / 25))
 
 
+def _point(cell, corner, arc, slew, load, tq, c0, stop, start_level, edges):
+    """Control steps of one slew and load: the transient, the start check and the measures of each
+    output edge, given as (crossing of the related pin, its edge, output edge, start time)."""
+    output = arc["pin"]
+    steps = ["tran {} {}".format(common.ps(_step(load)), common.ps(stop))]
+    steps += common.start_check(output, start_level, corner.vdd)
+    fields = [f"slew {slew:g} cload {load:g}"]
+    for number, trigger_edge, edge, start in edges:
+        more, more_fields = _edge_measures(arc, output, number, edge, start, tq, corner.vdd, trigger_edge)
+        steps += more
+        fields += more_fields
+    steps.append('echo "RESULT kind c2q ' + " ".join(fields) + '"')
+    return {"slew": common.ps(slew), "cload": f"{load:g}f", "tq": common.ps(tq), "c0": common.ps(c0)}, steps
+
+
+def _render(cell, corner, netlist, state, arc, sources, points, default_tolerance):
+    values = common.template_values(cell, corner, netlist, default_tolerance)
+    text = common.render("clock_to_output.sp", **values, dslew=common.ps(DATA_SLEW_PS), tq=common.ps(100),
+                         sources="\n".join(sources), output=arc["pin"], start=state.initial_conditions(),
+                         loop=common.control(points))
+    return common.make_deck(f"{cell['name']} {deck_label(arc)} {corner.name}", text, corner, netlist)
+
+
 def deck(cell, corner, header, netlist, state, slews, loads, default_tolerance=False, idle=IDLE_PS, arc=None):
     """Both output edges of an edge-triggered arc, on slews (ps) x loads (fF), from a settled state."""
     arc = arc or cell["delay"][0]
     if arc.get("deck", "clock_to_output") == "combinational":
         return combinational(cell, corner, header, netlist, state, slews, loads, arc, default_tolerance, idle)
-    output = arc["pin"]
     wave = common.Wave(header, corner.vdd)
     clock, data = arc["related_pin"], arc["data_pin"]
     levels, _ = start_levels(cell, arc)
@@ -75,21 +97,10 @@ def deck(cell, corner, header, netlist, state, slews, loads, default_tolerance=F
         for load in loads:
             tq, c0 = timeline(corner, wave, slew, load, idle)
             last = c0 + 3 * tq - wave.start(slew)
-            steps = ["tran {} {}".format(common.ps(_step(load)), common.ps(last + 0.9 * tq + 1))]
-            steps += common.start_check(output, common.output_level(cell, 0, levels), corner.vdd)
-            fields = [f"slew {slew:g} cload {load:g}"]
-            for number, edge, start in ((1, one_edge, c0 - wave.start(slew)), (2, zero_edge, last)):
-                more, more_fields = _edge_measures(arc, output, number, edge, start, tq, corner.vdd)
-                steps += more
-                fields += more_fields
-            steps.append('echo "RESULT kind c2q ' + " ".join(fields) + '"')
-            points.append(({"slew": common.ps(slew), "cload": f"{load:g}f", "tq": common.ps(tq),
-                            "c0": common.ps(c0)}, steps))
-    values = common.template_values(cell, corner, netlist, default_tolerance)
-    text = common.render("clock_to_output.sp", **values, dslew=common.ps(DATA_SLEW_PS), tq=common.ps(100),
-                         sources="\n".join(sources), output=output, start=state.initial_conditions(),
-                         loop=common.control(points))
-    return common.make_deck(f"{cell['name']} {deck_label(arc)} {corner.name}", text, corner, netlist)
+            edges = ((1, "rise", one_edge, c0 - wave.start(slew)), (2, "rise", zero_edge, last))
+            points.append(_point(cell, corner, arc, slew, load, tq, c0, last + 0.9 * tq + 1,
+                                 common.output_level(cell, 0, levels), edges))
+    return _render(cell, corner, netlist, state, arc, sources, points, default_tolerance)
 
 
 def deck_label(arc):
@@ -102,7 +113,7 @@ def combinational(cell, corner, header, netlist, state, slews, loads, arc, defau
     """A positive-unate arc: the related pin rises at c0 and falls at c0+tq with the side levels held."""
     if arc["timing_sense"] != "positive_unate":
         raise spice.DeckError(f"{cell['name']}: the combinational deck measures positive-unate arcs only")
-    output, related = arc["pin"], arc["related_pin"]
+    related = arc["related_pin"]
     wave = common.Wave(header, corner.vdd)
     levels, stored = start_levels(cell, arc)
     held = held_levels(cell, arc, [related])
@@ -113,23 +124,11 @@ def combinational(cell, corner, header, netlist, state, slews, loads, arc, defau
         for load in loads:
             tq = corner.speed * (200 + 2 * slew + 16 * load)
             c0 = idle + 0.3 * tq + wave.start(slew)
-            rise_start = c0 - wave.start(slew)
             fall_start = c0 + tq - wave.start(slew)
-            steps = ["tran {} {}".format(common.ps(_step(load)), common.ps(fall_start + 0.9 * tq + 1))]
-            steps += common.start_check(output, common.output_level(cell, stored, levels), corner.vdd)
-            fields = [f"slew {slew:g} cload {load:g}"]
-            for edge, start in (("rise", rise_start), ("fall", fall_start)):
-                more, more_fields = _edge_measures(arc, output, 1, edge, start, tq, corner.vdd, edge)
-                steps += more
-                fields += more_fields
-            steps.append('echo "RESULT kind c2q ' + " ".join(fields) + '"')
-            points.append(({"slew": common.ps(slew), "cload": f"{load:g}f", "tq": common.ps(tq),
-                            "c0": common.ps(c0)}, steps))
-    values = common.template_values(cell, corner, netlist, default_tolerance)
-    text = common.render("clock_to_output.sp", **values, dslew=common.ps(DATA_SLEW_PS), tq=common.ps(100),
-                         sources="\n".join(sources), output=output, start=state.initial_conditions(),
-                         loop=common.control(points))
-    return common.make_deck(f"{cell['name']} {deck_label(arc)} {corner.name}", text, corner, netlist)
+            edges = ((1, "rise", "rise", c0 - wave.start(slew)), (1, "fall", "fall", fall_start))
+            points.append(_point(cell, corner, arc, slew, load, tq, c0, fall_start + 0.9 * tq + 1,
+                                 common.output_level(cell, stored, levels), edges))
+    return _render(cell, corner, netlist, state, arc, sources, points, default_tolerance)
 
 
 def probe(cell, corner, header, netlist, slew, load, use_cache=True, arc=None):

@@ -358,6 +358,8 @@ The cost of the study is sized from these runs as below. Only DFFHQNx1 is measur
 
 On 8 cores, 100 core-hours are about 13 hours on the clock, so the study runs in the background over several issues, cheapest cells first. These core-seconds come from a machine that ran the same decks about 2.5 times faster than earlier on 2026-12-20, so the transients per value are the figures to carry to another machine.
 
+On the label grid in use the four characterised cells cost 13.9 core-minutes at tt for one feature point (2.77, 3.12, 2.21 and 5.78, Cost of the six cells), against 1.90 for DFFHQNx1 alone on the 3 × 3 grid. The survey puts a search at 0.50 V, 125 °C at 1.4 to 1.9 times its tt cost, and an SDFHx2 search at about twice a DFFHQNx1 search, with D, SE and SI each in two side states. The study's size is therefore larger than the 102 core-hours above, and it is to be sized again once SDFHx2 and DFFASRHQNx1 run on the label grid.
+
 ## Second simulations
 
 The project's own checks of figures that `signoff` compares only roughly were printed by `python -m pytest -s tests` at commit a45e264. D's rise capacitance, 0.5602 fF by charge over swing from the settled start, is 0.4322 fF by the time constant of a 20 kΩ charging resistor, a 23 % spread against the test's bound of 25 % (21 % with the first engine's 0.5452 fF). The leakage of the state CLK high, D low, QN high is 147.1 pW at the DC point and 156.2 pW after a 20 ns transient from the same nets. Internal energy of QN changes by at most 0.12 fJ between 0.72 and 46.08 fF (rise energy at 5 ps: 1.001 and 0.882 fJ), against 22.2 fJ of load CV² over that range, so no load energy is left in it.
@@ -369,3 +371,5 @@ The leakage of a state is the VDD current of a DC operating point started from t
 ## Open items
 
 Minimum pulse width of CLK is not measured yet. A pulse narrower than 1.33 times the slew cannot be made of two whole driver-waveform edges, and the kit's own table reaches the slew itself at 40 ps and above, so the decks need truncated pulses first.
+
+The label grids were grown on four cells at tt only. A glitch-bound trial costs about four times a trial that decides on an edge, because of its 1 ps step over the whole window, and ICGx2's no-pulse hold departs most from the kit's tables. The SDFHx2 walk at 0.50 V, 125 °C does not finish at default tolerances (`plan:walk/SDFHx2/tt_0p50v_125c_dvth50_direct`).
