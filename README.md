@@ -22,7 +22,7 @@ To run the tests, run:
 make test
 ```
 
-The tests run ngspice on the kit's cells and on small test circuits in `tests/cases/`, and took 92 s on 8 cores in the CI run of commit 1c2a496.
+The tests run ngspice on the kit's cells and on small test circuits in `tests/cases/`, and took 138 s on 8 cores in the CI run of commit b671955.
 
 ## Sign-off
 
