@@ -157,15 +157,11 @@ def leakage_states(cell, corner, netlist, walk, nodes, use_cache=True):
                 reasons.append(f"DC solution holds the other stored value ({output} at {row['output']:.3g} V)")
                 continue
             states[key] = row["current"] * corner.vdd * 1e12
-            methods[state_label(levels, stored)] = method
+            methods[common.state_label(levels, stored)] = method
             break
         else:
             missing.append((snapshot, "; ".join(reasons)))
     return states, missing, methods
-
-
-def state_label(levels, stored):
-    return "".join(str(level) for _, level in levels) + str(stored)
 
 
 def labels_from(cell, corner, decks, states):
@@ -243,7 +239,7 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
     if with_leakage:
         states, missing, methods = leakage_states(cell, corner, netlist, walk, nodes, use_cache)
     for snapshot, reason in missing:
-        print(f"{cell_name} at {corner_name}: leakage state {state_label(*leakage.snapshot_levels(cell, snapshot))} "
+        print(f"{cell_name} at {corner_name}: leakage state {common.state_label(*leakage.snapshot_levels(cell, snapshot))} "
               f"left out: {reason}", file=sys.stderr, flush=True)
     rows = labels_from(cell, corner, decks, states)
     trials = [r["trials"] for d in decks["search"] for r in d.results]
@@ -261,7 +257,7 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
         "wall_s": round(time.time() - started, 1),
         "start_methods": dict(Counter(start_methods.values())),
         "leakage_methods": methods if with_leakage else "not measured",
-        "missing_leakage": [state_label(*leakage.snapshot_levels(cell, s)) for s, _ in missing],
+        "missing_leakage": [common.state_label(*leakage.snapshot_levels(cell, s)) for s, _ in missing],
         "failed_decks": sorted(failures),
     }
     for name, reason in sorted(failures.items()):

@@ -22,6 +22,14 @@ def side_of(arc, when):
     raise dataset.DatasetError(f"{arc['pin']} {arc['timing_type']} has no side state '{when}'")
 
 
+def arc_of(arcs, point, keys):
+    """The arc of the cell that a sample point names."""
+    for arc in arcs:
+        if all(arc[key] == point[key] for key in keys):
+            return arc
+    raise dataset.DatasetError(f"{point['cell']} has no arc " + " ".join(str(point[key]) for key in keys))
+
+
 def simulate(point, header, corners):
     """The label of one sample point, measured afresh without the cache, settled start included."""
     cell = common.load_cell(point["cell"])
@@ -29,8 +37,7 @@ def simulate(point, header, corners):
     netlist = kit.write_netlist(point["cell"])
     starts = start.Starts(cell, corner, header, netlist, use_cache=False)
     if point["group"] == "timing":
-        arc = next(a for a in cell["delay"] if a["pin"] == point["pin"] and a["related_pin"] == point["related_pin"]
-                   and a["timing_type"] == point["timing_type"])
+        arc = arc_of(cell["delay"], point, ("pin", "related_pin", "timing_type"))
         slew, load = point["index_1"], point["index_2"]
         levels, stored = clock_to_output.start_levels(cell, arc)
         state = starts.state(levels, stored,
@@ -41,8 +48,7 @@ def simulate(point, header, corners):
         key = "d_" if point["table"].startswith("cell_") else "t_"
         return row[key + edge] * 1e12
     if point["group"] == "constraint":
-        arc = next(a for a in cell["constraint"]
-                   if a["pin"] == point["pin"] and a["timing_type"] == point["timing_type"])
+        arc = arc_of(cell["constraint"], point, ("pin", "related_pin", "timing_type"))
         side = side_of(arc, point.get("when", ""))
         d_slew, clock_slew = point["index_1"], point["index_2"]
         # a reference of its own at this clock slew, and a search from plain bisection

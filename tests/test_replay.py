@@ -34,3 +34,12 @@ def test_point_without_its_pin_fails(tmp_path):
                     'timing_type = "rising_edge"\ntable = "cell_rise"\nindex_1 = 40.0\nindex_2 = 5.76\n')
     with pytest.raises(dataset.DatasetError, match="point 1 has no pin"):
         replay.main(path)
+
+
+def test_point_naming_no_arc_of_the_cell_fails():
+    point = {"cell": "DHLx1", "pin": "Q", "related_pin": "SE", "timing_type": "combinational"}
+    arcs = replay.common.load_cell("DHLx1")["delay"]
+    assert replay.arc_of(arcs, dict(point, related_pin="D"), ("pin", "related_pin", "timing_type"))["deck"] == \
+        "combinational"
+    with pytest.raises(dataset.DatasetError, match="has no arc Q SE combinational"):
+        replay.arc_of(arcs, point, ("pin", "related_pin", "timing_type"))

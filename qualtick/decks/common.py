@@ -75,10 +75,6 @@ def clock_pin(cell):
     return next(p["name"] for p in cell["pin"] if p.get("clock"))
 
 
-def data_pin(cell):
-    return next(p["name"] for p in cell["pin"] if p["direction"] == "input" and not p.get("clock"))
-
-
 def input_pins(cell):
     """Inputs in the order the capacitance deck toggles them: data and side pins, then the clock."""
     pins = [p["name"] for p in cell["pin"] if p["direction"] == "input"]
@@ -191,6 +187,11 @@ def transparent_value(cell, levels):
     if not evaluate(rule["when"], levels):
         return None
     return evaluate(rule["value"], levels)
+
+
+def state_label(levels, stored):
+    """Input levels and stored value as one word, such as 010 for CLK low, D high, 0 stored."""
+    return "".join(str(level) for _, level in levels) + str(stored)
 
 
 def when_text(levels, negate="!", join=" * "):

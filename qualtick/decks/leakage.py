@@ -91,7 +91,7 @@ def state(cell, corner, netlist, snapshot, nodes, method="newton"):
     output = common.output_pin(cell)["name"]
     sources = [f"V{pin.lower()} {pin} 0 {level * corner.vdd:g}" for pin, level in levels]
     nodeset = [f".nodeset v(x1.{node})={snapshot[f'n{k}']:.6g}" for k, node in enumerate(nodes)]
-    label = "".join(str(level) for _, level in levels) + str(stored)
+    label = common.state_label(levels, stored)
     state_text = " ".join(f"{pin} {level}" for pin, level in levels)
     steps = ["op", "let ileak = -i(Vdd)", f"let vq = v({output})",
              f'echo "RESULT kind leakage {state_text} stored {stored} current $&ileak output $&vq"']

@@ -63,7 +63,7 @@ def settle_deck(cell, corner, netlist, levels, stored, initial, length_ps):
         fields.append(f"n{number} $&n{number}")
     steps.append('echo "RESULT kind settle ' + " ".join(fields) + '"')
     text = _render(cell, corner, netlist, _sources(corner, levels), initial, "", steps)
-    state = "".join(str(level) for _, level in levels) + str(stored)
+    state = common.state_label(levels, stored)
     name = f"{cell['name']} settle {state} {length_ps:g}ps {corner.name}"
     return common.make_deck(name, text, corner, netlist), nodes
 
@@ -80,7 +80,7 @@ def dc_deck(cell, corner, netlist, levels, stored, guess, method):
         fields.append(f"n{number} $&n{number}")
     steps.append('echo "RESULT kind dc ' + " ".join(fields) + '"')
     text = _render(cell, corner, netlist, _sources(corner, levels), nodeset, common.DC_METHODS[method], steps)
-    state = "".join(str(level) for _, level in levels) + str(stored)
+    state = common.state_label(levels, stored)
     name = f"{cell['name']} dc start {state} {method} {corner.name}"
     return common.make_deck(name, text, corner, netlist), nodes
 
