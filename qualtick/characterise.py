@@ -28,6 +28,7 @@ class Job:
     build: object
     probe: object
     arc: dict = None
+    side: dict = None
 
 
 def jobs(cell, corner, header, netlist, slews, loads, default_tolerance=False, use_cache=True,
@@ -36,19 +37,24 @@ def jobs(cell, corner, header, netlist, slews, loads, default_tolerance=False, u
     capacitance_slews = capacitance_slews or slews
     found = []
     for arc in cell["delay"]:
-        levels, stored = clock_to_output.start_levels(cell, arc)
-        label = clock_to_output.deck_label(arc)
-        for slew in slews:
-            found.append(Job(
-                f"{cell['name']} {label} {slew:g} ps", "c2q", levels, stored,
-                partial(clock_to_output.deck, cell, corner, header, netlist, slews=[slew], loads=loads,
-                        default_tolerance=default_tolerance, arc=arc),
-                clock_to_output.probe(cell, corner, header, netlist, slew, loads[0], use_cache, arc), arc))
-    levels, stored = capacitance.start_levels(cell)
-    found.append(Job(f"{cell['name']} capacitance", "capacitance", levels, stored,
-                     partial(capacitance.deck, cell, corner, header, netlist, slews=capacitance_slews,
-                             default_tolerance=default_tolerance),
-                     capacitance.probe(cell, corner, header, netlist, capacitance_slews[0], use_cache)))
+        for side in side_states(arc):
+            side = side or None
+            levels, stored = clock_to_output.start_levels(cell, arc, side)
+            label = clock_to_output.deck_label(arc, side)
+            for slew in slews:
+                found.append(Job(
+                    f"{cell['name']} {label} {slew:g} ps", "c2q", levels, stored,
+                    partial(clock_to_output.deck, cell, corner, header, netlist, slews=[slew], loads=loads,
+                            default_tolerance=default_tolerance, arc=arc, side=side),
+                    clock_to_output.probe(cell, corner, header, netlist, slew, loads[0], use_cache, arc, side),
+                    arc, side))
+    for stored, pins in capacitance.groups(cell):
+        levels, _ = capacitance.start_levels(cell, stored)
+        found.append(Job(capacitance.deck_name(cell, stored), "capacitance", levels, stored,
+                         partial(capacitance.deck, cell, corner, header, netlist, slews=capacitance_slews,
+                                 default_tolerance=default_tolerance, stored=stored, pins=pins),
+                         capacitance.probe(cell, corner, header, netlist, capacitance_slews[0], use_cache,
+                                           stored, pins)))
     return found
 
 
@@ -57,6 +63,7 @@ def run_job(starts, job, use_cache=True):
     deck = job.build(state=state)
     spice.run(deck, use_cache)
     deck.arc = job.arc
+    deck.when = constraint.side_when(job.side)
     print(f"  {job.name} finished", file=sys.stderr, flush=True)
     return deck, state.method
 
@@ -168,25 +175,28 @@ def labels_from(cell, corner, decks, states):
     """Label rows: (group, pin, related_pin, timing_type, table, when, index_1, index_2, value)."""
     rows = []
     for deck in decks["c2q"]:
-        arc = deck.arc
+        arc, when = deck.arc, deck.when
         output, related = arc["pin"], arc["related_pin"]
+        # a clear or preset arc keeps its timing type on its energy, as two share a related pin
+        energy_type = arc["timing_type"] if clock_to_output.kind(arc) == "asynchronous" else ""
         for r in deck.results:
             slew, load = r["slew"], r["cload"]
-            for edge in ("rise", "fall"):
-                rows.append(("timing", output, related, arc["timing_type"], f"cell_{edge}", "", slew, load,
+            for edge in (e for e in ("rise", "fall") if f"d_{e}" in r):
+                rows.append(("timing", output, related, arc["timing_type"], f"cell_{edge}", when, slew, load,
                              r[f"d_{edge}"] * 1e12))
-                rows.append(("timing", output, related, arc["timing_type"], f"{edge}_transition", "", slew, load,
-                             r[f"t_{edge}"] * 1e12))
+                rows.append(("timing", output, related, arc["timing_type"], f"{edge}_transition", when, slew,
+                             load, r[f"t_{edge}"] * 1e12))
                 load_energy = load * corner.vdd ** 2 if edge == "rise" else 0.0
                 energy = energy_fj(r[f"q_{edge}"], r[f"i_{edge}"], r[f"w_{edge}"], corner.vdd) - load_energy
-                rows.append(("internal_power", output, related, "", f"{edge}_power", "", slew, load, energy))
+                rows.append(("internal_power", output, related, energy_type, f"{edge}_power", when, slew, load,
+                             energy))
     for deck in decks["search"]:
         arc = deck.arc
         for r in deck.results:
             rows.append(("constraint", arc["pin"], arc["related_pin"], arc["timing_type"], deck.table, deck.when,
                          r["sd"], r["sc"], r["value"]))
-    for r in (r for deck in decks["capacitance"] for r in deck.results):
-        for pin in common.input_pins(cell):
+    for deck, r in ((deck, r) for deck in decks["capacitance"] for r in deck.results):
+        for pin in deck.pins:
             for edge in ("rise", "fall"):
                 name = f"{pin.lower()}_{edge}"
                 charge = abs(r[f"q_{name}"]) / corner.vdd * 1e15

@@ -48,7 +48,7 @@ def measure(cell_name, corner_name):
         trials = sum(r["trials"] for r in deck.results)
         rows.append((f"{arc['timing_type']} rise_constraint, 7 points at 320 ps on {arc['pin']}, "
                      "predicted along the row", deck.seconds, len(deck.results), trials))
-    deck = capacitance.deck(cell, corner, header, netlist, state, slews)
+    deck = capacitance.deck(cell, corner, header, netlist, state, slews, pins=capacitance.groups(cell)[0][1])
     spice.run(deck, use_cache=False)
     rows.append(("capacitance and passive power, 7 slews", deck.seconds, len(slews), len(slews)))
     total, failed = 0.0, 0

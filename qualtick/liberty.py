@@ -59,29 +59,39 @@ def sdf_cond(when):
     return when.replace("!", "~").replace(" * ", " & ").replace(" + ", " | ")
 
 
-def constraint_groups(rows, arc):
-    """Timing groups of one constraint arc as (when, {table: values}) with the index: the side
-    states merged into one group without `when` unless some entry differs between states."""
-    whens = sorted({r[5] for r in rows if r[0] == "constraint" and r[1] == arc["pin"]
-                    and r[2] == arc["related_pin"] and r[3] == arc["timing_type"]})
+def side_groups(rows, group, pin, related_pin, timing_type, tables):
+    """Timing groups of one arc as (when, {table: values}) with the index: the side states merged into
+    one group without `when` unless some entry of some table differs between states."""
+    whens = sorted({r[5] for r in rows if r[:4] == (group, pin, related_pin, timing_type)})
     if not whens:
-        raise dataset.DatasetError(f"no constraint tables for {arc['pin']} {arc['timing_type']}")
+        raise dataset.DatasetError(f"no {group} tables for {pin} {related_pin} {timing_type}")
     merged, index = {}, None
-    for table in ("rise_constraint", "fall_constraint"):
+    for table in tables:
         by_state = {}
         for when in whens:
-            first, second, values = dataset.table(rows, "constraint", arc["pin"], arc["related_pin"],
-                                                  arc["timing_type"], table, when)
+            first, second, values = dataset.table(rows, group, pin, related_pin, timing_type, table, when)
             if index not in (None, (first, second)):
-                raise dataset.DatasetError(f"{arc['pin']} {arc['timing_type']}: side states on different grids")
+                raise dataset.DatasetError(f"{pin} {related_pin} {timing_type}: side states on different grids")
             index = (first, second)
             by_state[when] = values
         merged[table] = arcs.merge_side_states(by_state)
     if all(len(found) == 1 for found in merged.values()):
         return [("", {table: found[0][1] for table, found in merged.items()})], index
-    # a state that differs keeps both of its tables
-    return [(when, {table: dataset.table(rows, "constraint", arc["pin"], arc["related_pin"], arc["timing_type"],
-                                         table, when)[2] for table in merged}) for when in whens], index
+    # a state that differs keeps all of its tables
+    return [(when, {table: dataset.table(rows, group, pin, related_pin, timing_type, table, when)[2]
+                    for table in tables}) for when in whens], index
+
+
+def constraint_groups(rows, arc):
+    """Timing groups of one constraint arc, as side_groups gives them."""
+    return side_groups(rows, "constraint", arc["pin"], arc["related_pin"], arc["timing_type"],
+                       ("rise_constraint", "fall_constraint"))
+
+
+def delay_tables(arc):
+    """A preset arc has the output's rising tables only, a clear arc its falling ones."""
+    edges = {"preset": ("rise",), "clear": ("fall",)}.get(arc["timing_type"], ("rise", "fall"))
+    return tuple(name for edge in edges for name in (f"cell_{edge}", f"{edge}_transition"))
 
 
 def _pin_flags(pin):
@@ -188,21 +198,35 @@ def cell_group(cell, rows, header, area):
                 raise dataset.DatasetError(f"no delay tables for pin {name}")
             lines.append(f"      max_capacitance : {loads[-1]:g};")
             for arc in delays:
-                lines += ["      timing () {", f'        related_pin : "{arc["related_pin"]}";',
-                          f"        timing_sense : {arc['timing_sense']};", f"        timing_type : {arc['timing_type']};"]
-                for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    first, second, values = dataset.table(rows, "timing", name, arc["related_pin"],
-                                                          arc["timing_type"], table)
-                    lines += _table(table, "delay_template_7x7", first, second, values, time_scale, 8)
-                lines.append("      }")
+                groups, (first, second) = side_groups(rows, "timing", name, arc["related_pin"], arc["timing_type"],
+                                                      delay_tables(arc))
+                for when, tables in groups:
+                    lines += ["      timing () {", f'        related_pin : "{arc["related_pin"]}";',
+                              f"        timing_sense : {arc['timing_sense']};",
+                              f"        timing_type : {arc['timing_type']};"]
+                    if when:
+                        lines += [f'        when : "{when}";', f'        sdf_cond : "{sdf_cond(when)}";']
+                    for table, values in tables.items():
+                        lines += _table(table, "delay_template_7x7", first, second, values, time_scale, 8)
+                    lines.append("      }")
             for arc in delays:
-                lines += ["      internal_power () {", f'        related_pin : "{arc["related_pin"]}";',
-                          "        related_pg_pin : VDD;"]
-                for table in ("rise_power", "fall_power"):
-                    first, second, values = dataset.table(rows, "internal_power", name, arc["related_pin"], "",
-                                                          table)
-                    lines += _table(table, "power_template_7x7", first, second, values, energy_scale, 8)
-                lines.append("      }")
+                # an asynchronous arc's energy stays per side state, as the kit writes it
+                energy_type = arc["timing_type"] if arc["timing_type"] in ("preset", "clear") else ""
+                edges = [table.split("_")[1] for table in delay_tables(arc) if table.startswith("cell_")]
+                whens = sorted({r[5] for r in rows if r[:4] == ("internal_power", name, arc["related_pin"],
+                                                                energy_type)})
+                if not whens:
+                    raise dataset.DatasetError(f"no internal energy for {name} {arc['related_pin']} {energy_type}")
+                for when in whens:
+                    lines += ["      internal_power () {", f'        related_pin : "{arc["related_pin"]}";']
+                    if when:
+                        lines.append(f'        when : "{when}";')
+                    lines.append("        related_pg_pin : VDD;")
+                    for edge in edges:
+                        first, second, values = dataset.table(rows, "internal_power", name, arc["related_pin"],
+                                                              energy_type, f"{edge}_power", when)
+                        lines += _table(f"{edge}_power", "power_template_7x7", first, second, values, energy_scale, 8)
+                    lines.append("      }")
         lines.append("    }")
     lines += storage_group(cell) + ["  }"]
     return "\n".join(lines) + "\n"

@@ -45,8 +45,9 @@ def test_when_text():
 
 def start_states(cell):
     """Every (levels, stored) a deck of the cell starts from."""
-    found = [capacitance.start_levels(cell)]
-    found += [clock_to_output.start_levels(cell, arc) for arc in cell["delay"]]
+    found = [capacitance.start_levels(cell, stored) for stored, _ in capacitance.groups(cell)]
+    found += [clock_to_output.start_levels(cell, arc, side or None) for arc in cell["delay"]
+              for side in characterise.side_states(arc)]
     for arc in cell.get("constraint", []):
         for side in characterise.side_states(arc):
             for table in ("rise_constraint", "fall_constraint"):

@@ -6,19 +6,59 @@ IDLE_PS = 20.0
 DATA_SLEW_PS = 20.0
 
 
-def held_levels(cell, arc, driven):
+def held_levels(cell, arc, driven, side=None):
     """Every input not driven by the deck, at its side level or else at rest."""
     levels = common.rest_levels(cell)
     levels.update(arc.get("side", {}))
+    levels.update(side or {})
     return [(pin, level) for pin, level in levels.items() if pin not in driven]
 
 
-def start_levels(cell, arc=None):
+def kind(arc):
+    return arc.get("deck", "clock_to_output")
+
+
+def asynchronous_start(cell, arc, side=None):
+    """Start levels and stored value of an asynchronous arc, and which edge of its related pin moves
+    the output (1 on leaving rest, 2 on returning). The related pin starts at rest; the stored value
+    is the one an asserted clear or preset of the side state forces, else the one the first edge
+    moves."""
+    related = arc["related_pin"]
+    rest = common.rest_levels(cell)[related]
+    levels = ((related, rest),) + tuple(held_levels(cell, arc, [related], side))
+    asserted = dict(levels)
+    asserted[related] = 1 - rest
+    asserted = tuple(asserted.items())
+    final = {"preset": 1, "clear": 0}.get(arc["timing_type"])
+    if final is None:
+        raise spice.DeckError(f"{cell['name']} {related}: an asynchronous arc is a preset or a clear, "
+                              f"not {arc['timing_type']}")
+    output_edge = "rise" if final else "fall"
+    away = "rise" if rest == 0 else "fall"
+    related_edge = output_edge if arc["timing_sense"] == "positive_unate" else ("rise" if output_edge == "fall" else "fall")
+    number = 1 if related_edge == away else 2
+    forced = common.forced_state(cell, levels)
+    for stored in ([forced[0]] if forced is not None else [0, 1]):
+        before = common.output_level(cell, stored, levels)
+        held = common.stored_value(cell, stored, asserted)
+        during = common.output_level(cell, held, asserted)
+        after = common.output_level(cell, common.stored_value(cell, held, levels), levels)
+        moves = (before != final and during == final) if number == 1 else (during != final and after == final)
+        if moves:
+            return levels, stored, number
+    raise spice.DeckError(f"{cell['name']} {related} {arc['timing_type']}: the side state {side} does not "
+                          f"move {arc['pin']} as a {arc['timing_sense']} arc")
+
+
+def start_levels(cell, arc=None, side=None):
     """Edge-triggered arcs start with the clock low, data low and 0 stored, so the data pin rises ahead
     of the first capturing edge; combinational arcs start with the related pin low at the arc's side
-    levels and stored value."""
+    levels and stored value; asynchronous arcs as asynchronous_start."""
     arc = arc or cell["delay"][0]
-    if arc.get("deck", "clock_to_output") == "combinational":
+    if kind(arc) == "asynchronous":
+        levels, stored, _ = asynchronous_start(cell, arc, side)
+        return levels, stored
+    if kind(arc) == "combinational":
         levels = [(arc["related_pin"], 0)] + held_levels(cell, arc, [arc["related_pin"]])
         return tuple(levels), arc["stored"]
     driven = [arc["related_pin"], arc["data_pin"]]
@@ -68,19 +108,22 @@ def _point(cell, corner, arc, slew, load, tq, c0, stop, start_level, edges):
     return {"slew": common.ps(slew), "cload": f"{load:g}f", "tq": common.ps(tq), "c0": common.ps(c0)}, steps
 
 
-def _render(cell, corner, netlist, state, arc, sources, points, default_tolerance):
+def _render(cell, corner, netlist, state, arc, sources, points, default_tolerance, side=None):
     values = common.template_values(cell, corner, netlist, default_tolerance)
     text = common.render("clock_to_output.sp", **values, dslew=common.ps(DATA_SLEW_PS), tq=common.ps(100),
                          sources="\n".join(sources), output=arc["pin"], start=state.initial_conditions(),
                          loop=common.control(points))
-    return common.make_deck(f"{cell['name']} {deck_label(arc)} {corner.name}", text, corner, netlist)
+    return common.make_deck(f"{cell['name']} {deck_label(arc, side)} {corner.name}", text, corner, netlist)
 
 
-def deck(cell, corner, header, netlist, state, slews, loads, default_tolerance=False, idle=IDLE_PS, arc=None):
+def deck(cell, corner, header, netlist, state, slews, loads, default_tolerance=False, idle=IDLE_PS, arc=None,
+         side=None):
     """Both output edges of an edge-triggered arc, on slews (ps) x loads (fF), from a settled state."""
     arc = arc or cell["delay"][0]
-    if arc.get("deck", "clock_to_output") == "combinational":
+    if kind(arc) == "combinational":
         return combinational(cell, corner, header, netlist, state, slews, loads, arc, default_tolerance, idle)
+    if kind(arc) == "asynchronous":
+        return asynchronous(cell, corner, header, netlist, state, slews, loads, arc, side, default_tolerance, idle)
     wave = common.Wave(header, corner.vdd)
     clock, data = arc["related_pin"], arc["data_pin"]
     levels, _ = start_levels(cell, arc)
@@ -103,10 +146,39 @@ def deck(cell, corner, header, netlist, state, slews, loads, default_tolerance=F
     return _render(cell, corner, netlist, state, arc, sources, points, default_tolerance)
 
 
-def deck_label(arc):
-    if arc.get("deck", "clock_to_output") == "combinational":
+def deck_label(arc, side=None):
+    if kind(arc) == "combinational":
         return f"{arc['related_pin']}_to_{arc['pin']}"
+    if kind(arc) == "asynchronous":
+        when = common.when_text(sorted((side or {}).items()))
+        return f"{arc['related_pin']}_to_{arc['pin']} {arc['timing_type']}" + (f" when {when}" if when else "")
     return "clock_to_output"
+
+
+def asynchronous(cell, corner, header, netlist, state, slews, loads, arc, side=None, default_tolerance=False,
+                 idle=IDLE_PS):
+    """A clear or preset arc: the related pin leaves rest at c0 and returns at c0+tq with the side levels
+    held, and the output edge of the arc follows one of the two."""
+    related = arc["related_pin"]
+    levels, stored, number = asynchronous_start(cell, arc, side)
+    rest = dict(levels)[related]
+    wave = common.Wave(header, corner.vdd)
+    held = held_levels(cell, arc, [related], side)
+    sources = [wave.source("Vrel", related, rest, [("c0", 1 - rest, "slew"), ("c0+tq", rest, "slew")])]
+    sources += [f"V{pin.lower()} {pin} 0 {level * corner.vdd:g}" for pin, level in held]
+    output_edge = "rise" if arc["timing_type"] == "preset" else "fall"
+    leaving = "rise" if rest == 0 else "fall"
+    returning = "fall" if leaving == "rise" else "rise"
+    points = []
+    for slew in slews:
+        for load in loads:
+            tq = corner.speed * (200 + 2 * slew + 16 * load)
+            c0 = idle + 0.3 * tq + wave.start(slew)
+            start = c0 - wave.start(slew) if number == 1 else c0 + tq - wave.start(slew)
+            edges = ((1, leaving if number == 1 else returning, output_edge, start),)
+            points.append(_point(cell, corner, arc, slew, load, tq, c0, start + 0.9 * tq + 1,
+                                 common.output_level(cell, stored, levels), edges))
+    return _render(cell, corner, netlist, state, arc, sources, points, default_tolerance, side)
 
 
 def combinational(cell, corner, header, netlist, state, slews, loads, arc, default_tolerance=False, idle=IDLE_PS):
@@ -131,18 +203,20 @@ def combinational(cell, corner, header, netlist, state, slews, loads, arc, defau
     return _render(cell, corner, netlist, state, arc, sources, points, default_tolerance)
 
 
-def probe(cell, corner, header, netlist, slew, load, use_cache=True, arc=None):
+def probe(cell, corner, header, netlist, slew, load, use_cache=True, arc=None, side=None):
     """First result of a deck at one slew and load: the delay of the edge that stores 1 (or the rising
-    edge of a combinational arc), in ps."""
+    edge of a combinational arc, or the one edge of an asynchronous arc), in ps."""
     arc = arc or cell["delay"][0]
-    levels, _ = start_levels(cell, arc)
-    if arc.get("deck", "clock_to_output") == "combinational":
+    levels, _ = start_levels(cell, arc, side)
+    if kind(arc) == "combinational":
         edge = "rise"
+    elif kind(arc) == "asynchronous":
+        edge = "rise" if arc["timing_type"] == "preset" else "fall"
     else:
         edge = "rise" if common.output_level(cell, 1, levels) else "fall"
 
     def first(state):
-        row = spice.run(deck(cell, corner, header, netlist, state, [slew], [load], arc=arc), use_cache,
+        row = spice.run(deck(cell, corner, header, netlist, state, [slew], [load], arc=arc, side=side), use_cache,
                         expected=1)[0]
         return row[f"d_{edge}"] * 1e12, "ps"
     return first

@@ -167,13 +167,55 @@ def state_names(cell):
     return state if isinstance(state, list) else [state]
 
 
+LEVELS = {"L": 0, "H": 1}
+
+
+def forced_state(cell, levels):
+    """Both state variables of a flop whose clear or preset is asserted at these levels, else None."""
+    group = cell.get("ff", {}) if cell.get("storage") == "ff" else {}
+    if "clear" not in group and "preset" not in group:
+        return None
+    values = rest_levels(cell)
+    values.update(dict(levels))
+    clear = "clear" in group and evaluate(group["clear"], values)
+    preset = "preset" in group and evaluate(group["preset"], values)
+    if clear and preset:
+        try:
+            return LEVELS[group["clear_preset_var1"]], LEVELS[group["clear_preset_var2"]]
+        except KeyError as missing:
+            raise LogicError(f"{cell['name']}: clear and preset together need clear_preset_var1 and var2 "
+                             f"as L or H ({missing})")
+    if clear or preset:
+        return (1, 0) if preset else (0, 1)
+    return None
+
+
+def stored_value(cell, stored, levels):
+    """The stored value once an asserted clear or preset has acted."""
+    forced = forced_state(cell, levels)
+    return stored if forced is None else forced[0]
+
+
+def next_value(cell, stored, levels):
+    """The value a flop captures at its clock edge with these input levels (a latch or gate: stored)."""
+    if cell.get("storage") != "ff":
+        return stored
+    values = rest_levels(cell)
+    values.update(dict(levels))
+    return evaluate(cell["ff"]["next_state"], values)
+
+
 def output_level(cell, stored, levels=()):
-    """Level of the output pin while the cell stores the value stored, with the given input levels."""
+    """Level of the output pin while the cell stores the value stored, with the given input levels;
+    an asserted clear or preset sets both state variables."""
     names = state_names(cell)
     values = dict(levels)
     values[names[0]] = stored
     if len(names) > 1:
         values[names[1]] = 1 - stored
+    forced = forced_state(cell, levels)
+    if forced is not None:
+        values[names[0]], values[names[1]] = forced
     pin = output_pin(cell)
     return evaluate(pin.get("function") or pin["state_function"], values)
 

@@ -9,10 +9,16 @@ IDLE_PS = 20.0
 PREDICTED_WIDTH_PS = 2.0
 
 
-def captured_value(arc, table):
-    """The value a passing trial captures: the new one for setup, the old one for hold."""
+def captured_value(cell, arc, table, side=None):
+    """The value a passing trial captures: with the constrained pin at its new level for setup and at
+    its old level for hold. A flop's next_state gives it, so a scan enable captures SI or D."""
     new = 1 if table == "rise_constraint" else 0
-    return new if arc["timing_type"].startswith("setup") else 1 - new
+    level = new if arc["timing_type"].startswith("setup") else 1 - new
+    if cell.get("storage") != "ff":
+        return level
+    levels = dict(side_levels(cell, arc, side))
+    levels[arc["pin"]] = level
+    return common.next_value(cell, level, levels.items())
 
 
 def event_kind(arc, table):
@@ -41,7 +47,7 @@ def start_levels(cell, arc, table, side=None):
     levels = ((arc["related_pin"], clock_level), (arc["pin"], 1 - new)) + tuple(side_levels(cell, arc, side))
     stored = common.transparent_value(cell, levels)
     if stored is None:
-        stored = 1 - new if arc["timing_type"].startswith("setup") else new
+        stored = 1 - captured_value(cell, arc, table, side)
     return levels, stored
 
 
@@ -71,7 +77,7 @@ def _event(cell, corner, wave, arc, table, side, d_slew, sc, idle):
     far, high, t0 = timeline(corner, wave, d_slew, sc, idle)
     levels, stored = start_levels(cell, arc, table, side)
     before = common.output_level(cell, stored, levels)
-    after = common.output_level(cell, captured_value(arc, table), window_levels(arc, levels))
+    after = common.output_level(cell, captured_value(cell, arc, table, side), window_levels(arc, levels))
     kind = event_kind(arc, table)
     name = f"{cell['name']} {arc['pin']} {arc['timing_type']} {table}"
     if (kind == "glitch") != (before == after):
