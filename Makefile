@@ -1,7 +1,7 @@
 # Qualtick job control
 PYTHON ?= python3
 CORNER ?= tt_0p70v_25c
-CELLS ?= DFFHQNx1 DFFHQx4 DHLx1 ICGx2
+CELLS ?= DFFHQNx1 DFFHQx4 DHLx1 ICGx2 SDFHx2 DFFASRHQNx1
 
 .PHONY: install tt netlists lib test replay pending signoff ci
 

@@ -12,7 +12,7 @@ NEAR_ZERO_PS = 2.0
 
 
 def kit_tables(text, kit_name):
-    """Constraint tables of one cell in a kit Liberty: {(pin, timing_type, table): rows}."""
+    """Constraint tables of one cell in a kit Liberty: {(pin, timing_type, table, when): rows}."""
     start = text.find(f"cell ({kit_name})")
     if start < 0:
         raise dataset.DatasetError(f"the kit Liberty has no cell {kit_name}")
@@ -27,11 +27,12 @@ def kit_tables(text, kit_name):
             kind = re.search(r"timing_type : (\w+);", block)
             if not kind or not kind.group(1).startswith(("setup", "hold")):
                 continue
+            when = re.search(r'\bwhen : "([^"]*)";', block)
             for table in ("rise_constraint", "fall_constraint"):
                 found = re.search(table + r" \(\w+\) \{.*?values \((.*?)\);", block, re.S)
                 if found:
                     rows = [[float(x) for x in line.split(",")] for line in re.findall(r'"([^"]+)"', found.group(1))]
-                    tables[(pin_match.group(1), kind.group(1), table)] = rows
+                    tables[(pin_match.group(1), kind.group(1), table, when.group(1) if when else "")] = rows
     return tables
 
 
@@ -47,25 +48,31 @@ def median_error(pairs):
 
 
 def pairs_for(cell_name, corner_name, kit_text, data="data/direct"):
-    """Entry pairs (ours, kit's) on the kit's index, which the label file must share."""
+    """Entry pairs (ours, kit's) on the kit's index, which the label file must share. Each table as
+    written is compared with the kit's table of the same `when`, a merged one with the kit's table
+    without `when`."""
     cell = common.load_cell(cell_name)
     rows, _ = dataset.read(Path(data) / corner_name / f"{cell_name}.csv",
                            common.indices(cell, kit.parse_header(kit_text)))
     theirs = kit_tables(kit_text, cell["kit_name"])
     pairs = []
     for arc in cell["constraint"]:
-        for table in ("rise_constraint", "fall_constraint"):
-            key = (arc["pin"], arc["timing_type"], table)
-            if key not in theirs:
-                raise dataset.DatasetError(f"the kit has no {table} for {cell_name} {arc['pin']} {arc['timing_type']}")
-            # the table as written: side states merged, or the first state's where they stay apart
-            groups, _ = liberty.constraint_groups(rows, arc)
-            ours = groups[0][1][table]
-            if len(ours) != len(theirs[key]) or len(ours[0]) != len(theirs[key][0]):
-                raise dataset.DatasetError(f"{cell_name} {key}: table shapes differ from the kit's")
-            for row_ours, row_theirs in zip(ours, theirs[key]):
-                pairs.extend(zip(row_ours, row_theirs))
+        groups, _ = liberty.constraint_groups(rows, arc)
+        for when, tables in groups:
+            for table in ("rise_constraint", "fall_constraint"):
+                key = (arc["pin"], arc["timing_type"], table, when)
+                if key not in theirs:
+                    raise dataset.DatasetError(f"the kit has no {table} for {cell_name} {arc['pin']} "
+                                               f"{arc['timing_type']}{' when ' + when if when else ''}")
+                ours = tables[table]
+                if len(ours) != len(theirs[key]) or len(ours[0]) != len(theirs[key][0]):
+                    raise dataset.DatasetError(f"{cell_name} {key}: table shapes differ from the kit's")
+                for row_ours, row_theirs in zip(ours, theirs[key]):
+                    pairs.extend(zip(row_ours, row_theirs))
     return pairs
+
+
+CELLS = ("DFFHQNx1", "DFFHQx4", "DHLx1", "ICGx2", "SDFHx2", "DFFASRHQNx1")
 
 
 def main(corner_name="tt_0p70v_25c", *cells):
@@ -74,7 +81,7 @@ def main(corner_name="tt_0p70v_25c", *cells):
         raise dataset.DatasetError(f"no kit tables are compared at {corner_name}")
     text = kit.header_path().read_text()
     pairs = []
-    for name in cells or ("DFFHQNx1",):
+    for name in cells or CELLS:
         cell_pairs = pairs_for(name, corner_name, text)
         print(f"  {name}: {len(cell_pairs)} entries, median error {median_error(cell_pairs):.1f} %")
         pairs.extend(cell_pairs)

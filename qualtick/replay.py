@@ -19,7 +19,8 @@ def side_of(arc, when):
     for side in arc.get("sides") or [{}]:
         if constraint.side_when(side) == when:
             return side or None
-    raise dataset.DatasetError(f"{arc['pin']} {arc['timing_type']} has no side state '{when}'")
+    raise dataset.DatasetError(f"{arc['related_pin']} to {arc['pin']} {arc['timing_type']} has no side state "
+                               f"'{when}'")
 
 
 def arc_of(arcs, point, keys):
@@ -38,11 +39,12 @@ def simulate(point, header, corners):
     starts = start.Starts(cell, corner, header, netlist, use_cache=False)
     if point["group"] == "timing":
         arc = arc_of(cell["delay"], point, ("pin", "related_pin", "timing_type"))
+        side = side_of(arc, point.get("when", ""))
         slew, load = point["index_1"], point["index_2"]
-        levels, stored = clock_to_output.start_levels(cell, arc)
+        levels, stored = clock_to_output.start_levels(cell, arc, side)
         state = starts.state(levels, stored,
-                             clock_to_output.probe(cell, corner, header, netlist, slew, load, False, arc))
-        deck = clock_to_output.deck(cell, corner, header, netlist, state, [slew], [load], arc=arc)
+                             clock_to_output.probe(cell, corner, header, netlist, slew, load, False, arc, side))
+        deck = clock_to_output.deck(cell, corner, header, netlist, state, [slew], [load], arc=arc, side=side)
         row = spice.run(deck, use_cache=False, expected=1)[0]
         edge = "rise" if "rise" in point["table"] else "fall"
         key = "d_" if point["table"].startswith("cell_") else "t_"

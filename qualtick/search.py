@@ -74,8 +74,10 @@ def _delay_measure(event, name):
 
 def _transient(step, tstop, tstop_ps):
     """One trial transient. Where ngspice stops it short (timestep too small, seen near the balance
-    point of a regenerative latch), it is run once more at a 0.2 ps step and counted in $ab, so that
-    the runner can match the stopped runs in the log; a second stop fails the search."""
+    point of a regenerative latch), it is run again at a 0.2 ps step and then at 0.5 ps, each stop
+    counted in $ab, so that the runner can match the stopped runs in the log; a third stop fails the
+    search. SDFHx2's SE fall setup with D high stopped 13.1 ps after the SE edge at both 5 and 0.2 ps
+    and ran through at 0.1, 0.5, 1 and 2 ps."""
     end = f"{tstop_ps} * 0.999e-12"
     return [
         f"tran {step} {tstop}",
@@ -86,7 +88,13 @@ def _transient(step, tstop, tstop_ps):
         f"  tran 0.2p {tstop}",
         "  let tend = time[length(time) - 1]",
         f"  if tend lt {end}",
-        f'    echo "RESULT kind trial skew $s code {TRIAL_ABORTED} status fail"',
+        "    let abv = $ab + 1",
+        '    set ab = "$&abv"',
+        f"    tran 0.5p {tstop}",
+        "    let tend = time[length(time) - 1]",
+        f"    if tend lt {end}",
+        f'      echo "RESULT kind trial skew $s code {TRIAL_ABORTED} status fail"',
+        "    end",
         "  end",
         "end",
     ]

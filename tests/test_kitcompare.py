@@ -2,15 +2,21 @@
 import pytest
 
 from qualtick import dataset, kit, kitcompare
+from qualtick.decks import constraint
 
 KIT = kit.header_path()
 
 
 def test_stored_constraints_within_the_bound():
-    pairs = kitcompare.pairs_for("DFFHQNx1", "tt_0p70v_25c", KIT.read_text())
+    text = KIT.read_text()
+    pairs = []
+    for name in kitcompare.CELLS:
+        found = kitcompare.pairs_for(name, "tt_0p70v_25c", text)
+        print(f"{name} at tt_0p70v_25c: median error {kitcompare.median_error(found):.1f} % over {len(found)} entries")
+        assert len(found) >= 4 * 49
+        pairs += found
     median = kitcompare.median_error(pairs)
-    print(f"DFFHQNx1 at tt_0p70v_25c: median error {median:.1f} % over {len(pairs)} entries")
-    assert len(pairs) == 4 * 49
+    print(f"six cells: median error {median:.1f} % over {len(pairs)} entries, bound {kitcompare.BOUND_PCT:g} %")
     assert median <= kitcompare.BOUND_PCT
 
 
@@ -50,3 +56,26 @@ def test_labels_on_another_index_fail():
     moved = text[:constraint] + text[constraint:].replace('"5, 10, 20, 40, 80, 160, 320"', '"5, 10, 20, 40, 80, 160, 330"', 1)
     with pytest.raises(dataset.DatasetError, match="index constraint differs"):
         kitcompare.pairs_for("DFFHQNx1", "tt_0p70v_25c", moved)
+
+
+def test_missing_kit_table_of_a_side_state_fails(tmp_path):
+    # D's two side states lie 5 ps apart, so each keeps a table with `when`, compared with the kit's
+    # table of that state; SE and SI merge and meet the kit's tables without `when`
+    text = KIT.read_text()
+    cell = kitcompare.common.load_cell("SDFHx2")
+    index = kitcompare.common.indices(cell, kit.parse_header(text))
+    rows = []
+    for arc in cell["constraint"]:
+        for side in arc["sides"]:
+            when = constraint.side_when(side)
+            apart = 5.0 if when == "(!SE * SI)" else 0.0
+            rows += [("constraint", arc["pin"], "CLK", arc["timing_type"], table, when, a, b, 10.0 + apart)
+                     for table in ("rise_constraint", "fall_constraint")
+                     for a in index["constraint"] for b in index["constraint"]]
+    dataset.write(tmp_path / "tt_0p70v_25c" / "SDFHx2.csv", rows, "SDFHx2", "tt_0p70v_25c", index, "test")
+    pairs = kitcompare.pairs_for("SDFHx2", "tt_0p70v_25c", text, data=tmp_path)
+    print(f"SDFHx2 test labels: {len(pairs)} entries compared, expected {16 * 49}")
+    assert len(pairs) == 16 * 49
+    moved = text.replace('when : "(!SE * SI)";', 'when : "(!SE * SI * CLK)";')
+    with pytest.raises(dataset.DatasetError, match=r"no rise_constraint for SDFHx2 D setup_rising when \(!SE \* SI\)"):
+        kitcompare.pairs_for("SDFHx2", "tt_0p70v_25c", moved, data=tmp_path)

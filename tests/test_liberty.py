@@ -70,3 +70,51 @@ def test_pin_capacitance_takes_the_greater_edge(header, rise, fall):
     text = liberty.cell_group(common.load_cell("DFFHQNx1"), rows, header, 0.2916)
     assert "      capacitance : 0.6;" in text
     assert f"      rise_capacitance : {rise:g};" in text and f"      fall_capacitance : {fall:g};" in text
+
+
+def preset_rows(by_state):
+    """RESETN->QN preset tables, one per side state, on a 2 x 2 grid of slew and load."""
+    rows = []
+    for when, values in by_state.items():
+        for i, slew in enumerate((5.0, 320.0)):
+            for j, load in enumerate((0.72, 46.08)):
+                for table in ("cell_rise", "rise_transition"):
+                    rows.append(("timing", "QN", "RESETN", "preset", table, when, slew, load, values[i][j]))
+    return rows
+
+
+@pytest.mark.parametrize("order", [("(!CLK * SETN)", "(CLK * SETN)"), ("(CLK * SETN)", "(!CLK * SETN)")])
+def test_delay_side_states_merge_to_the_larger_entry(order):
+    # the two states cross over: each is the larger at one point, all within 5 % or 2 ps
+    tables = {"(!CLK * SETN)": [[50.0, 101.0], [240.0, 300.0]], "(CLK * SETN)": [[51.5, 100.0], [241.0, 298.0]]}
+    rows = preset_rows({when: tables[when] for when in order})
+    groups, index = liberty.side_groups(rows, "timing", "QN", "RESETN", "preset", ("cell_rise", "rise_transition"))
+    print(f"states in the order {order}: {groups}")
+    assert index == ([5.0, 320.0], [0.72, 46.08])
+    assert groups == [("", {"cell_rise": [[51.5, 101.0], [241.0, 300.0]],
+                            "rise_transition": [[51.5, 101.0], [241.0, 300.0]]})]
+
+
+def test_delay_side_states_apart_keep_their_when():
+    # 64.7 against 50.5 ps: each state keeps its own table with `when`
+    rows = preset_rows({"(!CLK * SETN)": [[50.5, 100.0], [240.0, 300.0]],
+                        "(CLK * SETN)": [[64.7, 100.0], [256.3, 300.0]]})
+    groups, _ = liberty.side_groups(rows, "timing", "QN", "RESETN", "preset", ("cell_rise", "rise_transition"))
+    print(f"states apart: {[when for when, _ in groups]}")
+    assert [when for when, _ in groups] == ["(!CLK * SETN)", "(CLK * SETN)"]
+    assert groups[1][1]["cell_rise"][0][0] == 64.7
+
+
+def test_clear_and_preset_arcs_have_one_output_edge():
+    assert liberty.delay_tables({"timing_type": "preset"}) == ("cell_rise", "rise_transition")
+    assert liberty.delay_tables({"timing_type": "clear"}) == ("cell_fall", "fall_transition")
+    assert liberty.delay_tables({"timing_type": "rising_edge"}) == ("cell_rise", "rise_transition", "cell_fall",
+                                                                    "fall_transition")
+
+
+def test_missing_side_state_table_fails():
+    rows = [r for r in preset_rows({"(!CLK * SETN)": [[50.5, 100.0], [240.0, 300.0]],
+                                    "(CLK * SETN)": [[64.7, 100.0], [256.3, 300.0]]})
+            if not (r[5] == "(CLK * SETN)" and r[4] == "rise_transition")]
+    with pytest.raises(Exception, match="rise_transition"):
+        liberty.side_groups(rows, "timing", "QN", "RESETN", "preset", ("cell_rise", "rise_transition"))

@@ -8,7 +8,7 @@ The design is described in the architecture document of the project, and the sta
 
 You need the machine's ngspice 45, the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 and the `signoff` command.
 
-To characterise the four cells DFFHQNx1, DFFHQx4, DHLx1 and ICGx2 at `tt_0p70v_25c` and write `build/lib/tt_0p70v_25c.lib`, run:
+To characterise the six cells DFFHQNx1, DFFHQx4, DHLx1, ICGx2, SDFHx2 and DFFASRHQNx1 at `tt_0p70v_25c` and write `build/lib/tt_0p70v_25c.lib`, run:
 
 ```
 make tt
@@ -36,10 +36,10 @@ The project needs the `signoff` command of this machine. `make signoff` writes t
 | DFFHQx4 | DFFHQx4_ASAP7_75t_R | characterised at tt_0p70v_25c |
 | DHLx1 | DHLx1_ASAP7_75t_R | characterised at tt_0p70v_25c |
 | ICGx2 | ICGx2_ASAP7_75t_R | characterised at tt_0p70v_25c |
-| SDFHx2 | SDFHx2_ASAP7_75t_R | D arcs described for the cost survey; pending |
-| ASYNC_DFFHx1 | DFFASRHQNx1_ASAP7_75t_R | D arcs described for the cost survey; pending |
+| SDFHx2 | SDFHx2_ASAP7_75t_R | characterised at tt_0p70v_25c |
+| ASYNC_DFFHx1 | DFFASRHQNx1_ASAP7_75t_R | characterised at tt_0p70v_25c, without recovery, removal and pulse width |
 
-The kit has no ASYNC_DFFHx1. Its nearest cell, the asynchronous set and reset flop DFFASRHQNx1, stands in under its own name.
+The kit has no ASYNC_DFFHx1. Its nearest cell, the asynchronous set and reset flop DFFASRHQNx1, stands in under its own name. Its `ff` group stores IQ, so RESETN is the `clear` and SETN the `preset`, and with both asserted QN is low (`clear_preset_var1 : H`, `clear_preset_var2 : L`). Since QN is the inverted state, RESETN falling presets QN (`preset`, `negative_unate`) and SETN falling clears it (`clear`, `positive_unate`). With RESETN held low, SETN's release presets QN again (`preset`, `positive_unate`).
 
 ## Commands
 
@@ -61,7 +61,9 @@ Long commands print a count of finished decks. Each ngspice process runs in its 
 
 Delays are taken at 50 % of the supply and transitions between 10 % and 90 %, as the kit's header gives. Input edges follow the kit's normalised driver waveform scaled to the slew. Setup and hold are searched in the skew inside the deck. A trial passes when the new (setup) or old (hold) value is captured, the clock-to-output delay is at most 1.1 times the reference delay, and the output holds within 10 % of its rail until the clock falls. The reference is the delay at a far skew, confirmed within 1 % at twice that skew. It is measured once per table and clock slew and shared by every D slew of the table.
 
-A latch's setup decides on the D-to-Q delay instead, with Q holding the new value after the closing edge, against a reference kept per D slew, since that delay grows with the D slew. Where the correct result leaves the output still (a latch's hold, a clock gate's setup with ENA falling and hold with ENA rising), a trial passes when the output stays within 10 % of its rail over the whole window, and such trials step at most 1 ps, because the peak of a glitch decides them. A pin with side inputs is searched in every side state that leaves it in control, and the library takes the largest value of each entry over the states, or one table per state with `when` where the states differ by more than 5 % or 2 ps.
+A latch's setup decides on the D-to-Q delay instead, with Q holding the new value after the closing edge, against a reference kept per D slew, since that delay grows with the D slew. Where the correct result leaves the output still (a latch's hold, a clock gate's setup with ENA falling and hold with ENA rising), a trial passes when the output stays within 10 % of its rail over the whole window, and such trials step at most 1 ps, because the peak of a glitch decides them. A pin with side inputs is searched in every side state that leaves it in control, and the library takes the largest value of each entry over the states, or one table per state with `when` where the states differ by more than 5 % or 2 ps. SDFHx2's scan enable captures SI or D, so the value that a trial on SE must capture follows from the cell's `next_state`.
+
+A clear or preset arc is measured in every state of the other inputs in which its pin moves the output. The pin leaves its rest level and returns, with the other inputs held, and the arc's one output edge is timed from whichever of the two edges moves it. The same 5 % or 2 ps rule merges or splits the states, and the internal energy of such an arc is written per state with `when`. A pin whose edges move the output with 0 stored (SETN of DFFASRHQNx1) has its capacitance measured in a second deck with 1 stored.
 
 Each cell is described in `qualtick/cells/CELL.toml`: its pins, storage group and functions, its delay arcs with the deck that measures them, its constraint arcs with the event that decides each table and their side states, and a walk through its states from power-up, which gives the leakage states and the nets of every settled start. The kit indexes the loads of its x2 and x4 cells from 1.44 to 92.16 fF (`load_scale`), and the written tables follow it.
 
