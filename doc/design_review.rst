@@ -24,7 +24,7 @@ First review
      - ICGx2 ENA setup and hold, and removal on DFFASRHQNx1: a correct result leaves the output still, so there is no delay to measure; an end-of-window check misses a runt pulse.
      - high
      - The capture rule judges the output over the whole window from the latest allowed settling time to the clock's next edge (``qualtick/search.py``), so a runt fails. Where the correct result leaves the output still, the trial passes when it stays within 10 % of its rail over the whole clock-high phase, stepped at most 1 ps (ICGx2 setup fall and hold rise, DHLx1 hold).
-     - ``tests/test_search.py::test_runt_pulse_fails_the_capture_rule`` (ideal flop) and ``test_glitch_bound_finds_the_hand_value`` (ideal gate whose pulse height falls linearly with the skew: 10.25 ps by bisection and predicted). ``tests/test_latch_gate.py::test_gate_setup_with_a_disabled_result`` and ``test_gate_hold_with_an_enabled_result`` against plain transients, and ``test_runt_gclk_pulse_fails_the_trial`` (a 0.18 V GCLK runt of the real cell fails the deck's own trial). Removal on DFFASRHQNx1 is a later step of its cell (``qualtick:liberty:DFFASRHQNx1_ASAP7_75t_R/tt_0p70v_25c/present``).
+     - ``tests/test_search.py::test_runt_pulse_fails_the_capture_rule`` (ideal flop) and ``test_glitch_bound_finds_the_hand_value`` (ideal gate whose pulse height falls linearly with the skew: 10.25 ps by bisection and predicted). ``tests/test_latch_gate.py::test_gate_setup_with_a_disabled_result`` and ``test_gate_hold_with_an_enabled_result`` against plain transients, and ``test_runt_gclk_pulse_fails_the_trial`` (a 0.18 V GCLK runt of the real cell fails the deck's own trial). Removal on DFFASRHQNx1 is a later step of its cell (``plan:recovery/DFFASRHQNx1/tt_0p70v_25c``); its clear and preset delay arcs are built and judged by ``signoff`` arcs.
    * - 3
      - A reference delay taken at a seeded safe end is itself pushed out, so the limit grows and setup is optimistic.
      - high
@@ -44,7 +44,7 @@ First review
      - One feature point needs about 615 searches, and SDFHx2 runs take 2 to 4 times as long as DFFHQNx1.
      - high
      - Costs are measured per deck kind and per cell before the study is sized.
-     - ``python -m qualtick.cost DFFHQNx1 tt_0p70v_25c`` and whole characterisations at ``tt_0p70v_25c``, ``tt_0p50v_125c_dvth50_direct`` and ``tt_0p50v_m40c_dvth50_direct``, with ``--label-grid`` for one feature point. ``python -m qualtick.cost C K --survey`` at 7ab48b3 for all six cells at tt and for five at 0.50 V, 125 C, and ``--label-grid`` for the four characterised cells at tt, in ``reports/engine.md``, Cost of the six cells. SDFHx2 at 0.50 V is not measured (``plan:cost/SDFHx2/tt_0p50v_125c_dvth50_direct``).
+     - ``python -m qualtick.cost DFFHQNx1 tt_0p70v_25c`` and whole characterisations at ``tt_0p70v_25c``, ``tt_0p50v_125c_dvth50_direct`` and ``tt_0p50v_m40c_dvth50_direct``, with ``--label-grid`` for one feature point. ``python -m qualtick.cost C K --survey`` at 7ab48b3 for all six cells at tt and for five at 0.50 V, 125 C, and ``--label-grid`` for the four characterised cells at tt, in ``reports/engine.md``, Cost of the six cells. SDFHx2 at 0.50 V is not measured (``plan:walk/SDFHx2/tt_0p50v_125c_dvth50_direct``).
    * - 7
      - At -40 C ``signoff``'s runs do not converge, and a replay through the same decks and cache cannot fail.
      - high

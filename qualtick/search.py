@@ -74,30 +74,25 @@ def _delay_measure(event, name):
 
 def _transient(step, tstop, tstop_ps):
     """One trial transient. Where ngspice stops it short (timestep too small, seen near the balance
-    point of a regenerative latch), it is run again at a 0.2 ps step and then at 0.5 ps, each stop
-    counted in $ab, so that the runner can match the stopped runs in the log; a third stop fails the
-    search. SDFHx2's SE fall setup with D high stopped 13.1 ps after the SE edge at both 5 and 0.2 ps
-    and ran through at 0.1, 0.5, 1 and 2 ps."""
+    point of a regenerative latch), it is run again at two finer steps, each stop counted in $ab, so
+    that the runner can match the stopped runs in the log; a third stop fails the search.
+
+    SDFHx2's SE fall setup with D high stopped 13.1 ps after the SE edge in every trial at 5 ps and
+    in some at 0.2 ps, and ran through at 0.1, 0.5, 1 and 2 ps; a 0.2 ps run costs about 25 of 5 ps,
+    so 1 ps comes first.
+    """
     end = f"{tstop_ps} * 0.999e-12"
-    return [
-        f"tran {step} {tstop}",
-        "let tend = time[length(time) - 1]",
-        f"if tend lt {end}",
-        "  let abv = $ab + 1",
-        '  set ab = "$&abv"',
-        f"  tran 0.2p {tstop}",
-        "  let tend = time[length(time) - 1]",
-        f"  if tend lt {end}",
-        "    let abv = $ab + 1",
-        '    set ab = "$&abv"',
-        f"    tran 0.5p {tstop}",
-        "    let tend = time[length(time) - 1]",
-        f"    if tend lt {end}",
-        f'      echo "RESULT kind trial skew $s code {TRIAL_ABORTED} status fail"',
-        "    end",
-        "  end",
-        "end",
-    ]
+    retries = ("0.5p", "0.2p") if step == "1p" else ("1p", "0.2p")
+    lines = [f"tran {step} {tstop}", "let tend = time[length(time) - 1]"]
+    for depth, retry in enumerate(retries):
+        pad = "  " * depth
+        lines += [f"{pad}if tend lt {end}", f"{pad}  let abv = $ab + 1", f'{pad}  set ab = "$&abv"',
+                  f"{pad}  tran {retry} {tstop}", f"{pad}  let tend = time[length(time) - 1]"]
+    pad = "  " * len(retries)
+    lines += [f"{pad}if tend lt {end}", f'{pad}  echo "RESULT kind trial skew $s code {TRIAL_ABORTED} status fail"',
+              f"{pad}end"]
+    lines += ["  " * depth + "end" for depth in reversed(range(len(retries)))]
+    return lines
 
 
 def _glitch_trial(event, start_check, lines, indent="    "):

@@ -144,3 +144,50 @@ when = "!ENA"
 table = "fall_constraint"
 index_1 = 20.0
 index_2 = 10.0
+
+[[point]]
+cell = "DFFASRHQNx1"
+corner = "tt_0p70v_25c"
+group = "constraint"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+index_1 = 40.0
+index_2 = 20.0
+
+[[point]]
+cell = "DFFASRHQNx1"
+corner = "tt_0p70v_25c"
+group = "timing"
+pin = "QN"
+related_pin = "RESETN"
+timing_type = "preset"
+when = "(CLK * !D * SETN)"
+table = "cell_rise"
+index_1 = 40.0
+index_2 = 5.76
+
+[[point]]
+cell = "DFFASRHQNx1"
+corner = "tt_0p70v_25c"
+group = "timing"
+pin = "QN"
+related_pin = "SETN"
+timing_type = "clear"
+when = "(!CLK * D * RESETN)"
+table = "fall_transition"
+index_1 = 160.0
+index_2 = 23.04
+
+[[point]]
+cell = "DFFASRHQNx1"
+corner = "tt_0p70v_25c"
+group = "timing"
+pin = "QN"
+related_pin = "SETN"
+timing_type = "preset"
+when = "(CLK * D * !RESETN)"
+table = "cell_rise"
+index_1 = 10.0
+index_2 = 2.88
