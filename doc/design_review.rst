@@ -43,7 +43,7 @@ First review
    * - 6
      - One feature point needs about 615 searches, and SDFHx2 runs take 2 to 4 times as long as DFFHQNx1.
      - high
-     - Costs are measured per deck kind and per cell before the study is sized.
+     - Costs are measured per deck kind and per cell before the study is sized. SDFHx2 and DFFASRHQNx1 are characterised in full at tt, with SDFHx2's 1176 searches (six side-state pairs of two tables) at 3.74 transients per value.
      - ``python -m qualtick.cost DFFHQNx1 tt_0p70v_25c`` and whole characterisations at ``tt_0p70v_25c``, ``tt_0p50v_125c_dvth50_direct`` and ``tt_0p50v_m40c_dvth50_direct``, with ``--label-grid`` for one feature point. ``python -m qualtick.cost C K --survey`` at 7ab48b3 for all six cells at tt and for five at 0.50 V, 125 C, and ``--label-grid`` for the four characterised cells at tt, in ``reports/engine.md``, Cost of the six cells. SDFHx2 at 0.50 V is not measured (``plan:walk/SDFHx2/tt_0p50v_125c_dvth50_direct``).
    * - 7
      - At -40 C ``signoff``'s runs do not converge, and a replay through the same decks and cache cannot fail.
@@ -89,7 +89,7 @@ Second review
    * - 2
      - The worst side state is chosen at one index point but written for the whole table, so a state whose constraint grows faster with slew is optimistic elsewhere.
      - Each constraint arc lists its side states (``sides``), and every state is searched at every table point. The writer takes the largest value of each entry over the states, or one ``when`` table per state where some entry differs by more than 5 % or 2 ps (``qualtick/arcs.py``). ICGx2's ENA and SE each have one state that leaves them in control (the other pin low), so its tables carry no ``when``.
-     - ``tests/test_arcs.py::test_both_orders_give_the_same_table``, ``test_crossing_states_give_the_larger_at_both_points`` and ``test_bound_between_states``. SDFHx2, whose D and SI have two states each, is pending (``qualtick:liberty:SDFHx2_ASAP7_75t_R/tt_0p70v_25c/present``).
+     - ``tests/test_arcs.py::test_both_orders_give_the_same_table``, ``test_crossing_states_give_the_larger_at_both_points`` and ``test_bound_between_states``; ``tests/test_liberty.py::test_delay_side_states_merge_to_the_larger_entry`` (both orders, crossing states) for delay arcs. SDFHx2's D, SE and SI were searched in both of their states at all 49 points (characterisation at e12ae07, ``reports/engine.md``, Scan flop and set-reset flop): D hold merges, and the other five arcs keep one table per state. ``signoff`` at e12ae07 found the cell working 2 ps beyond the setup and hold it chose in each state and disturbed 30 % short, and ``tests/test_kitcompare.py`` compares each state's table with the kit's table of the same ``when``.
    * - 3
      - The unseen points that gate the production model are also the only set that chooses it.
      - Not built: the study will choose sampler, regressor and budget by cross-validation on the pool, and use the unseen points only to gate the frozen choice.

@@ -10,17 +10,17 @@ COLUMNS = ["group", "pin", "related_pin", "timing_type", "table", "when", "index
 LABEL_SLEWS = (5.0, 40.0, 320.0)
 LABEL_LOADS = (0.72, 5.76, 46.08)
 # label grid in use per table kind: the first grid and the kit's index points that the expansion
-# needed to stay within 5 % or 2 ps of the direct tables of DFFHQNx1, DFFHQx4, DHLx1 and ICGx2 at tt
+# needed to stay within 5 % or 2 ps of the direct tables of the six cells at tt
 # (python -m qualtick.table, reports/engine.md); loads of x2 and x4 cells are twice these
 LABEL_GRIDS = {
     "delay": ((5.0, 10.0, 40.0, 320.0), (0.72, 5.76, 11.52, 46.08)),
-    "transition": (LABEL_SLEWS, LABEL_LOADS),
+    "transition": (LABEL_SLEWS, (0.72, 2.88, 5.76, 46.08)),
     "internal energy": ((5.0, 40.0, 80.0, 320.0), (0.72, 5.76, 11.52, 23.04, 46.08)),
     "setup": ((5.0, 40.0, 80.0, 160.0, 320.0), (5.0, 20.0, 40.0, 80.0, 320.0)),
     "hold": (LABEL_SLEWS, (5.0, 10.0, 40.0, 320.0)),
     "recovery": (LABEL_SLEWS, LABEL_SLEWS),
     "removal": (LABEL_SLEWS, LABEL_SLEWS),
-    "passive energy": ((5.0, 40.0, 160.0, 320.0),),
+    "passive energy": ((5.0, 40.0, 80.0, 160.0, 320.0),),
     "capacitance": (LABEL_SLEWS,),
 }
 

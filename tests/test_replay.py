@@ -43,3 +43,15 @@ def test_point_naming_no_arc_of_the_cell_fails():
         "combinational"
     with pytest.raises(dataset.DatasetError, match="has no arc Q SE combinational"):
         replay.arc_of(arcs, point, ("pin", "related_pin", "timing_type"))
+
+
+def test_asynchronous_point_takes_its_side_state_by_when():
+    cell = replay.common.load_cell("DFFASRHQNx1")
+    arc = replay.arc_of(cell["delay"], {"cell": "DFFASRHQNx1", "pin": "QN", "related_pin": "RESETN",
+                                        "timing_type": "preset"}, ("pin", "related_pin", "timing_type"))
+    side = replay.side_of(arc, "(CLK * !D * SETN)")
+    print(f"RESETN to QN preset when (CLK * !D * SETN): side {side}")
+    assert side == {"CLK": 1, "D": 0, "SETN": 1}
+    # the kit's merged state names no D level, and the project keeps one table per state
+    with pytest.raises(dataset.DatasetError, match="RESETN to QN preset has no side state"):
+        replay.side_of(arc, "(CLK * SETN)")

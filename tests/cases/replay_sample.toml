@@ -191,3 +191,39 @@ when = "(CLK * D * !RESETN)"
 table = "cell_rise"
 index_1 = 10.0
 index_2 = 2.88
+
+[[point]]
+cell = "SDFHx2"
+corner = "tt_0p70v_25c"
+group = "constraint"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "(!SE * SI)"
+table = "rise_constraint"
+index_1 = 40.0
+index_2 = 10.0
+
+[[point]]
+cell = "SDFHx2"
+corner = "tt_0p70v_25c"
+group = "constraint"
+pin = "SE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+when = "(D * !SI)"
+table = "fall_constraint"
+index_1 = 20.0
+index_2 = 80.0
+
+[[point]]
+cell = "SDFHx2"
+corner = "tt_0p70v_25c"
+group = "constraint"
+pin = "SI"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "(!D * SE)"
+table = "fall_constraint"
+index_1 = 160.0
+index_2 = 40.0

@@ -199,6 +199,58 @@ The glitch bound is 0.07 V, 10 % of the supply. The latch's setup decides on the
 
 The largest departures are ICGx2's hold with no GCLK pulse (ENA rise hold -30.25 ps at 5 ps on both pins, where the kit gives -9.9 ps). By the glitch bound, ENA may rise up to 30 ps before CLK without a GCLK pulse of 10 % of the supply, because ENA must cross the open latch before the rising edge closes it. The kit's characteriser uses a rule that is not documented in its Liberty. In the arcs check, `signoff` found that the cell works 2 ps beyond each setup and hold it chose of the three new cells, ICGx2's ENA rise hold of -38.25 ps at 10 ps on ENA and 40 ps on CLK included, and is disturbed 30 % short of each.
 
+## Scan flop and set-reset flop
+
+SDFHx2 and DFFASRHQNx1 complete the six cells at tt. SDFHx2's D is searched with SE low and SI at either level, SI with SE high and D at either level, and SE with D and SI at opposite levels. The value that a trial on SE must capture follows from the cell's `next_state`, so SE rising with D low and SI high captures 1, and with D high and SI low captures 0. DFFASRHQNx1's delay arcs from RESETN and SETN are measured in every state of the other inputs in which the pin moves QN. The pin leaves its rest level and returns, and the arc's edge is timed from whichever of the two pin edges moves QN. With RESETN held low, SETN falling clears QN (set wins) and SETN rising presets it again.
+
+The labels come from `python -m qualtick characterise --cell C --corner tt_0p70v_25c` with an empty cache, on 2026-12-20. DFFASRHQNx1 ran at commit 9370c97 on three cores while SDFHx2 ran on the other five. That SDFHx2 run stopped on one table (below), and SDFHx2 then ran again at commit e12ae07 on all 8 cores. The two commits differ only in how a stopped trial is run again, and no DFFASRHQNx1 search stopped a trial.
+
+| Cell | Constraint values | Trials per value | Transients per value | Fell back to bisection | Delay decks | Wall | ngspice seconds of the search and reference decks |
+|---|---|---|---|---|---|---|---|
+| SDFHx2 | 1176 | 3.45 | 3.74 | 48 | 7 | 501 s on 8 cores | 3412 |
+| DFFASRHQNx1 | 196 | 3.46 | 3.74 | 9 | 119 | 660 s on 3 cores | 663 |
+
+In SDFHx2's SE fall setup with D high and SI low, every trial at the 5 ps step was stopped by ngspice ("timestep too small") 13.1 ps after the SE edge, whatever the skew, and some were stopped again at 0.2 ps. The same trials ran through at 0.1, 0.5, 1 and 2 ps, and a 0.2 ps run costs about 25 times one at 5 ps. A stopped trial is therefore run again at 1 ps and then at 0.2 ps (0.5 ps and 0.2 ps for glitch trials, which step at 1 ps), and each stop is counted for the runner. The first row of that table took 69 s with 17 trials run again, and its values run from 38.0 ps (5 ps on CLK) to 14.5 ps (320 ps on CLK).
+
+Five of SDFHx2's six constraint arcs have states apart by more than 5 % or 2 ps somewhere in the table, so D setup, SE setup and hold and SI setup and hold carry one table per state with `when` and `sdf_cond`. D hold is written once, from the larger entry of its two states. DFFASRHQNx1's reset and set delays depend on CLK by up to 14 ps (RESETN to QN at 5 ps and 0.72 fF is 50.5 ps with CLK low and 64.7 ps with CLK high), so each of its 16 clear and preset states keeps its own table. D hardly matters (at most 1.1 ps), but the rule splits every state once one pair differs.
+
+The asynchronous delays lie 3 to 6 % above the kit's tables of the same state, at the index points 5 ps and 0.72 fF, 40 ps and 5.76 fF, and 320 ps and 46.08 fF:
+
+| Arc | State | Ours (ps) | Kit's (ps) |
+|---|---|---|---|
+| RESETN to QN, preset | CLK high | 64.7, 100.9, 298.2 | 61.4, 96.3, 286.4 |
+| RESETN to QN, preset | CLK low, D low | 50.5, 87.2, 295.4 | 48.0, 83.5, 286.0 |
+| SETN to QN, clear | CLK high, RESETN high | 38.4, 77.5, 269.8 | 36.1, 73.5, 256.2 |
+| SETN to QN, preset | CLK high, RESETN low | 42.6, 76.7, 281.9 | 40.3, 72.9, 267.1 |
+
+`signoff` does not simulate SETN with RESETN low ("no allowed input sequence shows them"), so those eight tables have a second simulation of their own. `tests/test_async.py` at commit e12ae07 (`python -m pytest -s tests/test_async.py`) compares, at 40 ps and 5.76 fF, the deck's value with a transient written by hand:
+
+| Figure | Deck | By hand |
+|---|---|---|
+| RESETN fall to QN rise, CLK high, D low | 100.862 ps | 100.293 ps |
+| QN rise transition, same state | 61.797 ps | 61.768 ps |
+| internal energy of that edge, less the load's CV² (2.82 fJ) | 1.2108 fJ | 1.1971 fJ |
+| SETN rise to QN rise, RESETN low, CLK high | 76.694 ps | 76.688 ps |
+
+The hand deck clocks a 1 in and waits 1.3 ns, and its delay grows toward the deck's value the longer it waits (100.12 ps after 0.4 ns, 100.45 ps after 3.8 ns). Started from the deck's own settled nets, it gives 100.848 ps. The same test checks that the leakage walk's QN agrees with the `ff` group in every state, with RESETN low, SETN low and both low, and that QN is low when both are asserted.
+
+SETN's edges move QN with 0 stored, so its capacitance and passive energy come from a second capacitance deck with 1 stored. `signoff` found SETN at 0.9839 fF against 0.8299 to 0.8984 fF by charge over swing, within its factor of 1.35, and SETN's rise plus fall energy at 0.4306 fJ against 0.4441 fJ.
+
+## Kit comparison of the six cells
+
+`python -m qualtick.kitcompare tt_0p70v_25c` compares each constraint table as written with the kit's table of the same `when`, and a merged table with the kit's table without `when`. With the labels above it gave 14.6 % over 2254 entries (bound 25 %):
+
+| Cell | Entries | Median error against the kit |
+|---|---|---|
+| DFFHQNx1 | 196 | 24.1 % |
+| DFFHQx4 | 196 | 19.7 % |
+| DHLx1 | 196 | 12.9 % |
+| ICGx2 | 392 | 10.9 % |
+| SDFHx2 | 1078 | 12.9 % |
+| DFFASRHQNx1 | 196 | 16.5 % |
+
+`tests/test_kitcompare.py::test_stored_constraints_within_the_bound` holds this figure in CI.
+
 ## Table expansion
 
 `qualtick/table.py` expands a label table to the written index by a quadratic per axis, in the logarithm of a transition and linear in a load, and reads tables by bilinear lookup as OpenSTA does. `python -m qualtick.table tt_0p70v_25c DFFHQNx1 DFFHQx4 DHLx1 ICGx2` at commit 7ab48b3 compares, at every written point off the label grid, the expansion of the direct labels at the label points with the direct value. A point misses when it is off by more than 5 % or 2 ps, and for energy by more than 5 % of the table's largest magnitude. The loads of DFFHQx4 and ICGx2, which the kit indexes from 1.44 to 92.16 fF, are compared on the x1 index, which a linear axis allows.
