@@ -89,7 +89,7 @@ Second review
    * - 2
      - The worst side state is chosen at one index point but written for the whole table, so a state whose constraint grows faster with slew is optimistic elsewhere.
      - Each constraint arc lists its side states (``sides``), and every state is searched at every table point. The writer takes the largest value of each entry over the states, or one ``when`` table per state where some entry differs by more than 5 % or 2 ps (``qualtick/arcs.py``). ICGx2's ENA and SE each have one state that leaves them in control (the other pin low), so its tables carry no ``when``.
-     - ``tests/test_arcs.py::test_both_orders_give_the_same_table``, ``test_crossing_states_give_the_larger_at_both_points`` and ``test_bound_between_states``; ``tests/test_liberty.py::test_delay_side_states_merge_to_the_larger_entry`` (both orders, crossing states) for delay arcs. SDFHx2's D, SE and SI were searched in both of their states at all 49 points (characterisation at e12ae07, ``reports/engine.md``, Scan flop and set-reset flop): D hold merges, and the other five arcs keep one table per state. ``signoff`` at e12ae07 found the cell working 2 ps beyond the setup and hold it chose in each state and disturbed 30 % short, and ``tests/test_kitcompare.py`` compares each state's table with the kit's table of the same ``when``.
+     - ``tests/test_arcs.py::test_both_orders_give_the_same_table``, ``test_crossing_states_give_the_larger_at_both_points`` and ``test_bound_between_states``; ``tests/test_liberty.py::test_delay_side_states_merge_to_the_larger_entry`` (both orders, crossing states) for delay arcs. SDFHx2's D, SE and SI were searched in both of their states at all 49 points (characterisation at e12ae07, ``reports/engine.md``, Scan flop and set-reset flop): D hold merges, and the other five arcs keep one table per state. ``signoff`` at d32d4b3 found the cell working 2 ps beyond the setup and hold it chose in each state and disturbed 30 % short, and ``tests/test_kitcompare.py`` compares each state's table with the kit's table of the same ``when``.
    * - 3
      - The unseen points that gate the production model are also the only set that chooses it.
      - Not built: the study will choose sampler, regressor and budget by cross-validation on the pool, and use the unseen points only to gate the frozen choice.

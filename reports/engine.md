@@ -251,6 +251,8 @@ SETN's edges move QN with 0 stored, so its capacitance and passive energy come f
 
 `tests/test_kitcompare.py::test_stored_constraints_within_the_bound` holds this figure in CI.
 
+`signoff run signoff/qualtick.toml` at commit d32d4b3, on the library of the six cells written from these labels, ended in SIGNOFF OPEN. Lock, logic (6 of 6 cells), reference, arcs (197 of 197) and faults (5 of 5) passed, and liberty was open only for the corners without a library. Its delay and slew median against the kit is 3.98 % over 2940 entries (DFFHQx4 furthest, at 4.9 %), and its constraint median 14.64 %. The arcs check found the cell working 2 ps beyond each setup and hold it chose (2 to 3.5 ps where the table value is larger) and disturbed 30 % short, in every side state of SDFHx2 (SE fall setup with D high: 69.25 ps at 20 ps on CLK and 160 ps on SE, works at 72.71 ps). The new fault, SDFHx2's setup and hold tables exchanged in the writer, was caught by arcs at SE rise setup with D low and SI high (the table gave -13.75 ps, where the cell still fails at -11.75 ps). `signoff` noted no missing arc, although DFFASRHQNx1 has no recovery, removal, pulse width or non-sequential tables yet (on `signoff/pending`).
+
 ## Table expansion
 
 `qualtick/table.py` expands a label table to the written index by a quadratic per axis, in the logarithm of a transition and linear in a load, and reads tables by bilinear lookup as OpenSTA does. `python -m qualtick.table tt_0p70v_25c DFFHQNx1 DFFHQx4 DHLx1 ICGx2` at commit 7ab48b3 compares, at every written point off the label grid, the expansion of the direct labels at the label points with the direct value. A point misses when it is off by more than 5 % or 2 ps, and for energy by more than 5 % of the table's largest magnitude. The loads of DFFHQx4 and ICGx2, which the kit indexes from 1.44 to 92.16 fF, are compared on the x1 index, which a linear axis allows.
@@ -279,7 +281,7 @@ Delay is nearly linear in load with a bend at the smallest loads, and a quadrati
 | passive energy | 5, 40, 160, 320 ps | 4 | 0.68 |
 | capacitance | 5, 40, 320 ps | 3 | 0.13 |
 
-Delay, transition and internal energy come from the same decks, so a feature point runs them on 5 × 5 slews and loads (25 points, 9 before), setup on 25 points and hold on 12, where 9 each were planned. The grids were chosen on these four cells at tt, so SDFHx2, DFFASRHQNx1 and the low-voltage corners may need more, and the grids freeze only when the dataset step labels its first point.
+Delay, transition and internal energy come from the same decks, so a feature point runs them on 5 × 5 slews and loads (25 points, 9 before), setup on 25 points and hold on 12, where 9 each were planned. The grids were chosen on these four cells at tt. With SDFHx2 and DFFASRHQNx1 (Scan flop and set-reset flop), transition gained 2.88 fF and passive energy 80 ps, so the delay decks of a feature point now run on 5 × 6 slews and loads (30 points) and the capacitance deck on 5 slews. The low-voltage corners may need more, and the grids freeze only when the dataset step labels its first point.
 
 ## Cost of the six cells
 
@@ -424,4 +426,4 @@ The leakage of a state is the VDD current of a DC operating point started from t
 
 Minimum pulse width of CLK is not measured yet. A pulse narrower than 1.33 times the slew cannot be made of two whole driver-waveform edges, and the kit's own table reaches the slew itself at 40 ps and above, so the decks need truncated pulses first.
 
-The label grids were grown on four cells at tt only. A glitch-bound trial costs about four times a trial that decides on an edge, because of its 1 ps step over the whole window, and ICGx2's no-pulse hold departs most from the kit's tables. The SDFHx2 walk at 0.50 V, 125 °C does not finish at default tolerances (`plan:walk/SDFHx2/tt_0p50v_125c_dvth50_direct`).
+The label grids were grown on the six cells at tt only (transition gained 2.88 fF for DFFASRHQNx1's set arcs, and passive energy 80 ps for the SE and SETN pins; `python -m qualtick.table tt_0p70v_25c` with all six at d32d4b3 then leaves every kind within its bound, worst 0.96 of it for internal energy). A glitch-bound trial costs about four times a trial that decides on an edge, because of its 1 ps step over the whole window, and ICGx2's no-pulse hold departs most from the kit's tables. The SDFHx2 walk at 0.50 V, 125 °C does not finish at default tolerances (`plan:walk/SDFHx2/tt_0p50v_125c_dvth50_direct`).
