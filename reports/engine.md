@@ -274,11 +274,11 @@ Delay is nearly linear in load with a bend at the smallest loads, and a quadrati
 | Table kind | Label grid in use | Points | Worst on it |
 |---|---|---|---|
 | delay | 5, 10, 40, 320 ps by 0.72, 5.76, 11.52, 46.08 fF | 16 | 0.51 of the bound |
-| transition | 5, 40, 320 ps by 0.72, 5.76, 46.08 fF | 9 | 0.75 |
+| transition | 5, 40, 320 ps by 0.72, 2.88, 5.76, 46.08 fF (2.88 fF added for DFFASRHQNx1) | 12 | 0.71 over six cells |
 | internal energy | 5, 40, 80, 320 ps by 0.72, 5.76, 11.52, 23.04, 46.08 fF | 20 | 0.96 |
 | setup | 5, 40, 80, 160, 320 ps on the constrained pin by 5, 20, 40, 80, 320 ps on the clock | 25 | 0.63 |
 | hold | 5, 40, 320 ps by 5, 10, 40, 320 ps | 12 | 0.93 |
-| passive energy | 5, 40, 160, 320 ps | 4 | 0.68 |
+| passive energy | 5, 40, 80, 160, 320 ps (80 ps added for SDFHx2 and DFFASRHQNx1) | 5 | 0.49 over six cells |
 | capacitance | 5, 40, 320 ps | 3 | 0.13 |
 
 Delay, transition and internal energy come from the same decks, so a feature point runs them on 5 × 5 slews and loads (25 points, 9 before), setup on 25 points and hold on 12, where 9 each were planned. The grids were chosen on these four cells at tt. With SDFHx2 and DFFASRHQNx1 (Scan flop and set-reset flop), transition gained 2.88 fF and passive energy 80 ps, so the delay decks of a feature point now run on 5 × 6 slews and loads (30 points) and the capacitance deck on 5 slews. The low-voltage corners may need more, and the grids freeze only when the dataset step labels its first point.
