@@ -121,14 +121,18 @@ def hand_deck(header, netlist, vdd, edge, back):
     return spice.Deck("RESETN to QN by hand", "\n".join(lines), Path(netlist), "tt")
 
 
-def test_reset_delay_against_a_plain_transient(cell, tt, header, netlist, starts):
-    arc = arc_of(cell, "RESETN", "preset")
-    side = {"CLK": 1, "D": 0, "SETN": 1}
+def deck_row(cell, tt, header, netlist, starts, related_pin, side):
+    """The project's preset arc of related_pin at SLEW and LOAD, from its settled start, without the cache."""
+    arc = arc_of(cell, related_pin, "preset")
     levels, stored = clock_to_output.start_levels(cell, arc, side)
     probe = clock_to_output.probe(cell, tt, header, netlist, SLEW, LOAD, True, arc, side)
-    state = starts.state(levels, stored, probe, "RESETN to QN preset")
+    state = starts.state(levels, stored, probe, f"{related_pin} to QN preset")
     deck = clock_to_output.deck(cell, tt, header, netlist, state, [SLEW], [LOAD], arc=arc, side=side)
-    project = spice.run(deck, use_cache=False)[0]
+    return spice.run(deck, use_cache=False)[0]
+
+
+def test_reset_delay_against_a_plain_transient(cell, tt, header, netlist, starts):
+    project = deck_row(cell, tt, header, netlist, starts, "RESETN", {"CLK": 1, "D": 0, "SETN": 1})
     # the DC start is where the clocked-in state drifts to; 1.3 ns after D falls the delay is still 0.6 ps short
     hand = spice.run(hand_deck(header, netlist, tt.vdd, 1500.0, 1800.0), use_cache=False)[0]
     delay, transition = project["d_rise"] * 1e12, project["t_rise"] * 1e12
@@ -179,13 +183,7 @@ def release_deck(header, netlist, vdd, fall, rise):
 
 def test_set_release_with_reset_held_against_a_plain_transient(cell, tt, header, netlist, starts):
     # signoff does not simulate SETN with RESETN low, so this arc has its own second simulation
-    arc = arc_of(cell, "SETN", "preset")
-    side = {"CLK": 1, "D": 0, "RESETN": 0}
-    levels, stored = clock_to_output.start_levels(cell, arc, side)
-    probe = clock_to_output.probe(cell, tt, header, netlist, SLEW, LOAD, True, arc, side)
-    state = starts.state(levels, stored, probe, "SETN to QN preset")
-    deck = clock_to_output.deck(cell, tt, header, netlist, state, [SLEW], [LOAD], arc=arc, side=side)
-    delay = spice.run(deck, use_cache=False)[0]["d_rise"] * 1e12
+    delay = deck_row(cell, tt, header, netlist, starts, "SETN", {"CLK": 1, "D": 0, "RESETN": 0})["d_rise"] * 1e12
     hand = spice.run(release_deck(header, netlist, tt.vdd, 1500.0, 1900.0), use_cache=False)[0]
     print(f"SETN rise to QN rise with RESETN low at {SLEW:g} ps, {LOAD:g} fF: {delay:.3f} ps, expected "
           f"{hand['delay'] * 1e12:.3f} ps by hand; QN {hand['low']:.3g} V while SETN is low; "
