@@ -89,14 +89,14 @@ def test_asynchronous_start(cell):
     print(failure.value)
 
 
-def hand_deck(header, netlist, vdd, edge, back):
+def plain_deck(header, netlist, vdd, edge, back):
     """RESETN falls at edge (50 %) with the kit's driver shape after a 1 is clocked in, returns at back."""
     points = header.waveform(SLEW)
     half = next(t0 + (0.5 - v0) / (v1 - v0) * (t1 - t0)
                 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 <= 0.5 <= v1)
     fall = " ".join(f"{edge + t - half:.4f}p {vdd * (1 - share):.6g}" for t, share in points)
     lines = [
-        "* RESETN to QN by hand", ".param dvth=0",
+        "* RESETN to QN, plain transient", ".param dvth=0",
         f".include {kit.model_path('tt')}", f".include {Path(netlist).resolve()}", ".temp 25",
         f"Vdd VDD 0 {vdd:g}", "Vss VSS 0 0",
         # clock in D high, then drop D with CLK high
@@ -115,10 +115,10 @@ def hand_deck(header, netlist, vdd, edge, back):
         f"meas tran wrong trig v(RESETN) val={vdd / 2:g} rise=1 targ v(QN) val={vdd / 2:g} rise=1 td={edge - 60:g}p",
         f"meas tran charge integ i(Vdd) from={edge - 60:g}p to={edge + 240:g}p",
         f"meas tran idle avg i(Vdd) from={edge - 160:g}p to={edge - 60:g}p",
-        'echo "RESULT kind hand before $&before delay $&delay rise $&rise lowest $&lowest wrong $&wrong '
+        'echo "RESULT kind plain before $&before delay $&delay rise $&rise lowest $&lowest wrong $&wrong '
         'charge $&charge idle $&idle"',
         ".endc", ".end", ""]
-    return spice.Deck("RESETN to QN by hand", "\n".join(lines), Path(netlist), "tt")
+    return spice.Deck("RESETN to QN, plain transient", "\n".join(lines), Path(netlist), "tt")
 
 
 def deck_row(cell, tt, header, netlist, starts, related_pin, side):
@@ -134,27 +134,27 @@ def deck_row(cell, tt, header, netlist, starts, related_pin, side):
 def test_reset_delay_against_a_plain_transient(cell, tt, header, netlist, starts):
     project = deck_row(cell, tt, header, netlist, starts, "RESETN", {"CLK": 1, "D": 0, "SETN": 1})
     # the DC start is where the clocked-in state drifts to; 1.3 ns after D falls the delay is still 0.6 ps short
-    hand = spice.run(hand_deck(header, netlist, tt.vdd, 1500.0, 1800.0), use_cache=False)[0]
+    plain = spice.run(plain_deck(header, netlist, tt.vdd, 1500.0, 1800.0), use_cache=False)[0]
     delay, transition = project["d_rise"] * 1e12, project["t_rise"] * 1e12
     print(f"RESETN fall to QN rise at {SLEW:g} ps, {LOAD:g} fF: delay {delay:.3f} ps, expected "
-          f"{hand['delay'] * 1e12:.3f} ps by hand; transition {transition:.3f} ps, expected {hand['rise'] * 1e12:.3f} ps")
-    print(f"by hand: QN {hand['before']:.3g} V before, lowest {hand['lowest']:.4f} V after the rise, "
-          f"RESETN rise to QN rise {hand['wrong'] * 1e12:.1f} ps")
-    assert hand["before"] < 0.1 * tt.vdd
-    assert abs(delay - hand["delay"] * 1e12) <= max(0.02 * delay, 1.0)
-    assert abs(transition - hand["rise"] * 1e12) <= max(0.02 * transition, 1.0)
+          f"{plain['delay'] * 1e12:.3f} ps from the plain transient; transition {transition:.3f} ps, expected {plain['rise'] * 1e12:.3f} ps")
+    print(f"plain transient: QN {plain['before']:.3g} V before, lowest {plain['lowest']:.4f} V after the rise, "
+          f"RESETN rise to QN rise {plain['wrong'] * 1e12:.1f} ps")
+    assert plain["before"] < 0.1 * tt.vdd
+    assert abs(delay - plain["delay"] * 1e12) <= max(0.02 * delay, 1.0)
+    assert abs(transition - plain["rise"] * 1e12) <= max(0.02 * transition, 1.0)
     # show that a swapped edge would not pass
-    assert hand["lowest"] > 0.9 * tt.vdd
-    assert abs(delay - hand["wrong"] * 1e12) > max(0.02 * delay, 1.0)
+    assert plain["lowest"] > 0.9 * tt.vdd
+    assert abs(delay - plain["wrong"] * 1e12) > max(0.02 * delay, 1.0)
 
     # compare the internal energy: supply energy over 300 ps less leakage and the load's CV2
     energy = characterise.energy_fj(project["q_rise"], project["i_rise"], project["w_rise"], tt.vdd) \
         - LOAD * tt.vdd ** 2
-    by_hand = characterise.energy_fj(hand["charge"], hand["idle"], 300.0, tt.vdd) - LOAD * tt.vdd ** 2
-    print(f"RESETN to QN internal energy: {energy:.4f} fJ, expected {by_hand:.4f} fJ by hand "
+    plain_energy = characterise.energy_fj(plain["charge"], plain["idle"], 300.0, tt.vdd) - LOAD * tt.vdd ** 2
+    print(f"RESETN to QN internal energy: {energy:.4f} fJ, expected {plain_energy:.4f} fJ from the plain transient "
           f"(load CV2 {LOAD * tt.vdd ** 2:.4f} fJ)")
-    assert abs(energy - by_hand) <= max(0.05 * abs(by_hand), 0.02)
-    assert abs(energy - 2 * by_hand) > max(0.05 * abs(by_hand), 0.02)
+    assert abs(energy - plain_energy) <= max(0.05 * abs(plain_energy), 0.02)
+    assert abs(energy - 2 * plain_energy) > max(0.05 * abs(plain_energy), 0.02)
 
 
 def release_deck(header, netlist, vdd, fall, rise):
@@ -165,7 +165,7 @@ def release_deck(header, netlist, vdd, fall, rise):
     down = " ".join(f"{fall + t - half:.4f}p {vdd * (1 - share):.6g}" for t, share in points)
     up = " ".join(f"{rise + t - half:.4f}p {vdd * share:.6g}" for t, share in points)
     lines = [
-        "* SETN release to QN by hand", ".param dvth=0",
+        "* SETN release to QN, plain transient", ".param dvth=0",
         f".include {kit.model_path('tt')}", f".include {Path(netlist).resolve()}", ".temp 25",
         f"Vdd VDD 0 {vdd:g}", "Vss VSS 0 0",
         f"Vclk CLK 0 {vdd:g}", "Vd D 0 0", "Vresetn RESETN 0 PWL(0 0 1p 0)",
@@ -176,21 +176,21 @@ def release_deck(header, netlist, vdd, fall, rise):
         f"meas tran low find v(QN) at={rise - 60:g}p",
         f"meas tran delay trig v(SETN) val={vdd / 2:g} rise=1 targ v(QN) val={vdd / 2:g} rise=1 td={rise - 60:g}p",
         f"meas tran wrong trig v(SETN) val={vdd / 2:g} fall=1 targ v(QN) val={vdd / 2:g} rise=1 td={rise - 60:g}p",
-        'echo "RESULT kind hand low $&low delay $&delay wrong $&wrong"',
+        'echo "RESULT kind plain low $&low delay $&delay wrong $&wrong"',
         ".endc", ".end", ""]
-    return spice.Deck("SETN release to QN by hand", "\n".join(lines), Path(netlist), "tt")
+    return spice.Deck("SETN release to QN, plain transient", "\n".join(lines), Path(netlist), "tt")
 
 
 def test_set_release_with_reset_held_against_a_plain_transient(cell, tt, header, netlist, starts):
     # signoff does not simulate SETN with RESETN low, so this arc has its own second simulation
     delay = deck_row(cell, tt, header, netlist, starts, "SETN", {"CLK": 1, "D": 0, "RESETN": 0})["d_rise"] * 1e12
-    hand = spice.run(release_deck(header, netlist, tt.vdd, 1500.0, 1900.0), use_cache=False)[0]
+    plain = spice.run(release_deck(header, netlist, tt.vdd, 1500.0, 1900.0), use_cache=False)[0]
     print(f"SETN rise to QN rise with RESETN low at {SLEW:g} ps, {LOAD:g} fF: {delay:.3f} ps, expected "
-          f"{hand['delay'] * 1e12:.3f} ps by hand; QN {hand['low']:.3g} V while SETN is low; "
-          f"from SETN's fall {hand['wrong'] * 1e12:.1f} ps")
-    assert hand["low"] < 0.1 * tt.vdd
-    assert abs(delay - hand["delay"] * 1e12) <= max(0.02 * delay, 1.0)
-    assert abs(delay - hand["wrong"] * 1e12) > max(0.02 * delay, 1.0)
+          f"{plain['delay'] * 1e12:.3f} ps from the plain transient; QN {plain['low']:.3g} V while SETN is low; "
+          f"from SETN's fall {plain['wrong'] * 1e12:.1f} ps")
+    assert plain["low"] < 0.1 * tt.vdd
+    assert abs(delay - plain["delay"] * 1e12) <= max(0.02 * delay, 1.0)
+    assert abs(delay - plain["wrong"] * 1e12) > max(0.02 * delay, 1.0)
 
 
 def test_capacitance_groups():
