@@ -223,16 +223,16 @@ The asynchronous delays lie 3 to 6 % above the kit's tables of the same state, a
 | SETN to QN, clear | CLK high, RESETN high | 38.4, 77.5, 269.8 | 36.1, 73.5, 256.2 |
 | SETN to QN, preset | CLK high, RESETN low | 42.6, 76.7, 281.9 | 40.3, 72.9, 267.1 |
 
-`signoff` does not simulate SETN with RESETN low ("no allowed input sequence shows them"), so those eight tables have a second simulation of their own. `tests/test_async.py` at commit e12ae07 (`python -m pytest -s tests/test_async.py`) compares, at 40 ps and 5.76 fF, the deck's value with a transient written by hand:
+`signoff` does not simulate SETN with RESETN low ("no allowed input sequence shows them"), so those eight tables have a second simulation of their own. `tests/test_async.py` at commit 05bae19 (`python -m pytest -s tests/test_async.py`) compares, at 40 ps and 5.76 fF, the deck's value with a plain transient that the test writes out itself, without the project's deck code:
 
-| Figure | Deck | By hand |
+| Figure | Deck | Plain transient |
 |---|---|---|
 | RESETN fall to QN rise, CLK high, D low | 100.862 ps | 100.293 ps |
 | QN rise transition, same state | 61.797 ps | 61.768 ps |
 | internal energy of that edge, less the load's CV² (2.82 fJ) | 1.2108 fJ | 1.1971 fJ |
 | SETN rise to QN rise, RESETN low, CLK high | 76.694 ps | 76.688 ps |
 
-The hand deck clocks a 1 in and waits 1.3 ns, and its delay grows toward the deck's value the longer it waits (100.12 ps after 0.4 ns, 100.45 ps after 3.8 ns). Started from the deck's own settled nets, it gives 100.848 ps. The same test checks that the leakage walk's QN agrees with the `ff` group in every state, with RESETN low, SETN low and both low, and that QN is low when both are asserted.
+The plain transient clocks a 1 in and waits 1.3 ns, and its delay grows toward the deck's value the longer it waits (100.12 ps after 0.4 ns, 100.45 ps after 3.8 ns). Started from the deck's own settled nets, it gives 100.848 ps. The same test checks that the leakage walk's QN agrees with the `ff` group in every state, with RESETN low, SETN low and both low, and that QN is low when both are asserted.
 
 SETN's edges move QN with 0 stored, so its capacitance and passive energy come from a second capacitance deck with 1 stored. `signoff` found SETN at 0.9839 fF against 0.8299 to 0.8984 fF by charge over swing, within its factor of 1.35, and SETN's rise plus fall energy at 0.4306 fJ against 0.4441 fJ.
 
