@@ -85,7 +85,7 @@ Second review
    * - 1
      - Leakage, internal power and capacitance are written with no accuracy check, and a replay through the same deck misses a method error such as load energy left in internal power.
      - Internal energy excludes the load's CV² for a rising output and the leakage over the window. Pin capacitance and leakage are each compared with a second simulation. Classes of unseen-point error for these figures need the regression step.
-     - ``tests/test_decks.py::test_capacitance_against_rc_charging`` and ``test_leakage_against_a_long_transient``; ``signoff``'s arcs check compares capacitance, three leakage states and energy within a factor of 1.35. No independent check of internal energy yet (named in the closing note). Those classes are pending as ``plan:dataset``.
+     - ``tests/test_decks.py::test_capacitance_against_rc_charging`` and ``test_leakage_against_a_long_transient``; ``signoff``'s arcs check compares capacitance, three leakage states and energy within a factor of 1.35. ``tests/test_async.py::test_reset_delay_against_a_plain_transient`` compares the internal energy of DFFASRHQNx1's RESETN-to-QN edge with a plain transient (1.2108 against 1.1971 fJ at 40 ps and 5.76 fF, ``reports/engine.md``, Scan flop and set-reset flop); the clock-to-output energy has no such check yet. Those classes are pending as ``plan:dataset``.
    * - 2
      - The worst side state is chosen at one index point but written for the whole table, so a state whose constraint grows faster with slew is optimistic elsewhere.
      - Each constraint arc lists its side states (``sides``), and every state is searched at every table point. The writer takes the largest value of each entry over the states, or one ``when`` table per state where some entry differs by more than 5 % or 2 ps (``qualtick/arcs.py``). ICGx2's ENA and SE each have one state that leaves them in control (the other pin low), so its tables carry no ``when``.
