@@ -1,6 +1,8 @@
 # Replay of stored labels in ngspice
+import os
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import dataset, kit, spice
@@ -31,12 +33,13 @@ def arc_of(arcs, point, keys):
     raise dataset.DatasetError(f"{point['cell']} has no arc " + " ".join(str(point[key]) for key in keys))
 
 
-def simulate(point, header, corners):
-    """The label of one sample point, measured afresh without the cache, settled start included."""
+def simulate(point, header, corners, starts=None):
+    """The label of one sample point, measured afresh without the cache, settled start included.
+    starts, when given, holds the cell's fresh walk and settled states, shared by its points."""
     cell = common.load_cell(point["cell"])
     corner = corners[point["corner"]]
-    netlist = kit.write_netlist(point["cell"])
-    starts = start.Starts(cell, corner, header, netlist, use_cache=False)
+    starts = starts or start.Starts(cell, corner, header, kit.write_netlist(point["cell"]), use_cache=False)
+    netlist = starts.netlist
     if point["group"] == "timing":
         arc = arc_of(cell["delay"], point, ("pin", "related_pin", "timing_type"))
         side = side_of(arc, point.get("when", ""))
@@ -67,14 +70,14 @@ def simulate(point, header, corners):
     raise dataset.DatasetError(f"replay has no rule for group {point['group']}")
 
 
-def main(sample_path):
+def main(sample_path, workers=None):
     sample = tomllib.loads(Path(sample_path).read_text())
     points = sample.get("point", [])
     if not points:
         raise dataset.DatasetError(f"{sample_path} lists no point")
     header = kit.read_header()
     corners = common.load_corners()
-    misses = 0
+    stored_values = []
     for number, point in enumerate(points, 1):
         for key in ("cell", "corner", "group", "pin", "related_pin", "timing_type", "table", "index_1", "index_2"):
             if key not in point:
@@ -85,13 +88,28 @@ def main(sample_path):
                                               point["timing_type"], point["table"], point.get("when", ""))
         if point["index_1"] not in first or point["index_2"] not in second:
             raise dataset.DatasetError(f"sample point {number} is not on the stored grid")
-        stored = values[first.index(point["index_1"])][second.index(point["index_2"])]
-        fresh = simulate(point, header, corners)
-        verdict = "agrees" if agrees(stored, fresh) else "MISS"
-        misses += verdict == "MISS"
-        print(f"replay {number}/{len(points)} {point['cell']} {point['corner']} {point['pin']} {point['table']} "
-              f"{point['index_1']:g}/{point['index_2']:g}: stored {stored:.5g} ps, fresh {fresh:.5g} ps, {verdict}",
-              flush=True)
+        stored_values.append(values[first.index(point["index_1"])][second.index(point["index_2"])])
+
+    # one fresh walk and set of settled states per cell and corner, shared by its points
+    shared = {}
+    for point in points:
+        key = (point["cell"], point["corner"])
+        if key not in shared:
+            cell = common.load_cell(point["cell"])
+            shared[key] = start.Starts(cell, corners[point["corner"]], header, kit.write_netlist(point["cell"]),
+                                       use_cache=False)
+    workers = workers or len(os.sched_getaffinity(0))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(simulate, point, header, corners, shared[point["cell"], point["corner"]])
+                   for point in points]
+        misses = 0
+        for number, (point, stored, future) in enumerate(zip(points, stored_values, futures), 1):
+            fresh = future.result()
+            verdict = "agrees" if agrees(stored, fresh) else "MISS"
+            misses += verdict == "MISS"
+            print(f"replay {number}/{len(points)} {point['cell']} {point['corner']} {point['pin']} {point['table']} "
+                  f"{point['index_1']:g}/{point['index_2']:g}: stored {stored:.5g} ps, fresh {fresh:.5g} ps, {verdict}",
+                  flush=True)
     print(f"replay: {len(points) - misses} of {len(points)} points agree")
     return 1 if misses else 0
 
