@@ -424,6 +424,6 @@ The leakage of a state is the VDD current of a DC operating point started from t
 
 ## Open items
 
-Minimum pulse width of CLK is not measured yet. A pulse narrower than 1.33 times the slew cannot be made of two whole driver-waveform edges, and the kit's own table reaches the slew itself at 40 ps and above, so the decks need truncated pulses first.
+DFFASRHQNx1's recovery and removal of RESETN and SETN, the kit's non-sequential checks between the two, and the conditioned start that the architecture asks for beside the settled one are not built (`signoff/pending`). Minimum pulse width is not measured yet on any cell. A pulse narrower than 1.33 times the slew cannot be made of two whole driver-waveform edges, and the kit's own table reaches the slew itself at 40 ps and above, so the decks need truncated pulses first.
 
 The label grids were grown on the six cells at tt only (transition gained 2.88 fF for DFFASRHQNx1's set arcs, and passive energy 80 ps for the SE and SETN pins; `python -m qualtick.table tt_0p70v_25c` with all six at d32d4b3 then leaves every kind within its bound, worst 0.96 of it for internal energy). A glitch-bound trial costs about four times a trial that decides on an edge, because of its 1 ps step over the whole window, and ICGx2's no-pulse hold departs most from the kit's tables. The SDFHx2 walk at 0.50 V, 125 °C does not finish at default tolerances (`plan:walk/SDFHx2/tt_0p50v_125c_dvth50_direct`).
