@@ -78,8 +78,8 @@ def _transient(step, tstop, tstop_ps):
     that the runner can match the stopped runs in the log; a third stop fails the search.
 
     SDFHx2's SE fall setup with D high stopped 13.1 ps after the SE edge in every trial at 5 ps and
-    in some at 0.2 ps, and ran through at 0.1, 0.5, 1 and 2 ps; a 0.2 ps run costs about 25 of 5 ps,
-    so 1 ps comes first.
+    in some at 0.2 ps, and ran through at 0.1, 0.5, 1 and 2 ps. A 0.2 ps step can take 25 times the
+    time points of a 5 ps one, so 1 ps comes first.
     """
     end = f"{tstop_ps} * 0.999e-12"
     retries = ("0.5p", "0.2p") if step == "1p" else ("1p", "0.2p")

@@ -210,7 +210,7 @@ The labels come from `python -m qualtick characterise --cell C --corner tt_0p70v
 | SDFHx2 | 1176 | 3.45 | 3.74 | 48 | 7 | 501 s on 8 cores | 3412 |
 | DFFASRHQNx1 | 196 | 3.46 | 3.74 | 9 | 119 | 660 s on 3 cores | 663 |
 
-In SDFHx2's SE fall setup with D high and SI low, every trial at the 5 ps step was stopped by ngspice ("timestep too small") 13.1 ps after the SE edge, whatever the skew, and some were stopped again at 0.2 ps. The same trials ran through at 0.1, 0.5, 1 and 2 ps, and a 0.2 ps run costs about 25 times one at 5 ps. A stopped trial is therefore run again at 1 ps and then at 0.2 ps (0.5 ps and 0.2 ps for glitch trials, which step at 1 ps), and each stop is counted for the runner. The first row of that table took 69 s with 17 trials run again, and its values run from 38.0 ps (5 ps on CLK) to 14.5 ps (320 ps on CLK).
+In SDFHx2's SE fall setup with D high and SI low, every trial at the 5 ps step was stopped by ngspice ("timestep too small") 13.1 ps after the SE edge, whatever the skew, and some were stopped again at 0.2 ps. The same trials ran through at 0.1, 0.5, 1 and 2 ps, and a 0.2 ps step can take 25 times the time points of a 5 ps one. A stopped trial is therefore run again at 1 ps and then at 0.2 ps (0.5 ps and 0.2 ps for glitch trials, which step at 1 ps), and each stop is counted for the runner. The first row of that table took 69 s with 17 trials run again, and its values run from 38.0 ps (5 ps on CLK) to 14.5 ps (320 ps on CLK).
 
 Five of SDFHx2's six constraint arcs have states apart by more than 5 % or 2 ps somewhere in the table, so D setup, SE setup and hold and SI setup and hold carry one table per state with `when` and `sdf_cond`. D hold is written once, from the larger entry of its two states. DFFASRHQNx1's reset and set delays depend on CLK by up to 14 ps (RESETN to QN at 5 ps and 0.72 fF is 50.5 ps with CLK low and 64.7 ps with CLK high), so each of its 16 clear and preset states keeps its own table. D hardly matters (at most 1.1 ps), but the rule splits every state once one pair differs.
 
