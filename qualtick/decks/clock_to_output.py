@@ -18,25 +18,32 @@ def kind(arc):
     return arc.get("deck", "clock_to_output")
 
 
+def asynchronous_edges(cell, arc):
+    """Rest level of an asynchronous arc's pin, the output edge of the arc and the pin edge that
+    makes it."""
+    rest = common.rest_levels(cell)[arc["related_pin"]]
+    final = {"preset": 1, "clear": 0}.get(arc["timing_type"])
+    if final is None:
+        raise spice.DeckError(f"{cell['name']} {arc['related_pin']}: an asynchronous arc is a preset or a clear, "
+                              f"not {arc['timing_type']}")
+    output_edge = "rise" if final else "fall"
+    opposite = "fall" if output_edge == "rise" else "rise"
+    return rest, output_edge, output_edge if arc["timing_sense"] == "positive_unate" else opposite
+
+
 def asynchronous_start(cell, arc, side=None):
     """Start levels and stored value of an asynchronous arc, and which edge of its related pin moves
     the output (1 on leaving rest, 2 on returning). The related pin starts at rest; the stored value
     is the one an asserted clear or preset of the side state forces, else the one the first edge
     moves."""
     related = arc["related_pin"]
-    rest = common.rest_levels(cell)[related]
+    rest, output_edge, related_edge = asynchronous_edges(cell, arc)
+    final = 1 if output_edge == "rise" else 0
     levels = ((related, rest),) + tuple(held_levels(cell, arc, [related], side))
     asserted = dict(levels)
     asserted[related] = 1 - rest
     asserted = tuple(asserted.items())
-    final = {"preset": 1, "clear": 0}.get(arc["timing_type"])
-    if final is None:
-        raise spice.DeckError(f"{cell['name']} {related}: an asynchronous arc is a preset or a clear, "
-                              f"not {arc['timing_type']}")
-    output_edge = "rise" if final else "fall"
-    away = "rise" if rest == 0 else "fall"
-    related_edge = output_edge if arc["timing_sense"] == "positive_unate" else ("rise" if output_edge == "fall" else "fall")
-    number = 1 if related_edge == away else 2
+    number = 1 if related_edge == ("rise" if rest == 0 else "fall") else 2
     forced = common.forced_state(cell, levels)
     for stored in ([forced[0]] if forced is not None else [0, 1]):
         before = common.output_level(cell, stored, levels)
@@ -150,7 +157,7 @@ def deck_label(arc, side=None):
     if kind(arc) == "combinational":
         return f"{arc['related_pin']}_to_{arc['pin']}"
     if kind(arc) == "asynchronous":
-        when = common.when_text(sorted((side or {}).items()))
+        when = common.side_when(side)
         return f"{arc['related_pin']}_to_{arc['pin']} {arc['timing_type']}" + (f" when {when}" if when else "")
     return "clock_to_output"
 
@@ -161,21 +168,18 @@ def asynchronous(cell, corner, header, netlist, state, slews, loads, arc, side=N
     held, and the output edge of the arc follows one of the two."""
     related = arc["related_pin"]
     levels, stored, number = asynchronous_start(cell, arc, side)
-    rest = dict(levels)[related]
+    rest, output_edge, related_edge = asynchronous_edges(cell, arc)
     wave = common.Wave(header, corner.vdd)
     held = held_levels(cell, arc, [related], side)
     sources = [wave.source("Vrel", related, rest, [("c0", 1 - rest, "slew"), ("c0+tq", rest, "slew")])]
     sources += [f"V{pin.lower()} {pin} 0 {level * corner.vdd:g}" for pin, level in held]
-    output_edge = "rise" if arc["timing_type"] == "preset" else "fall"
-    leaving = "rise" if rest == 0 else "fall"
-    returning = "fall" if leaving == "rise" else "rise"
     points = []
     for slew in slews:
         for load in loads:
             tq = corner.speed * (200 + 2 * slew + 16 * load)
             c0 = idle + 0.3 * tq + wave.start(slew)
             start = c0 - wave.start(slew) if number == 1 else c0 + tq - wave.start(slew)
-            edges = ((1, leaving if number == 1 else returning, output_edge, start),)
+            edges = ((1, related_edge, output_edge, start),)
             points.append(_point(cell, corner, arc, slew, load, tq, c0, start + 0.9 * tq + 1,
                                  common.output_level(cell, stored, levels), edges))
     return _render(cell, corner, netlist, state, arc, sources, points, default_tolerance, side)
@@ -211,7 +215,7 @@ def probe(cell, corner, header, netlist, slew, load, use_cache=True, arc=None, s
     if kind(arc) == "combinational":
         edge = "rise"
     elif kind(arc) == "asynchronous":
-        edge = "rise" if arc["timing_type"] == "preset" else "fall"
+        edge = asynchronous_edges(cell, arc)[1]
     else:
         edge = "rise" if common.output_level(cell, 1, levels) else "fall"
 

@@ -244,6 +244,11 @@ def when_text(levels, negate="!", join=" * "):
     return terms[0] if len(terms) == 1 else "(" + join.join(terms) + ")"
 
 
+def side_when(side):
+    """The `when` of a side state, such as !SE."""
+    return when_text(sorted((side or {}).items()))
+
+
 def ps(value):
     # ngspice's meas drops a scale suffix that follows an exponent, so times are never written as 1e+06p
     text = f"{value:.6g}"

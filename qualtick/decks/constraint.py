@@ -141,9 +141,7 @@ def _render(cell, corner, netlist, state, arc, table, side, points, default_tole
                          start=state.initial_conditions(), loop=common.control(points))
 
 
-def side_when(side):
-    """The `when` of a side state, such as !SE."""
-    return common.when_text(sorted((side or {}).items()))
+side_when = common.side_when
 
 
 def deck_name(cell, corner, arc, table, side, d_slew, what):
