@@ -166,9 +166,33 @@ def asynchronous(cell, corner, header, netlist, state, slews, loads, arc, side=N
                  idle=IDLE_PS):
     """A clear or preset arc: the related pin leaves rest at c0 and returns at c0+tq with the side levels
     held, and the output edge of the arc follows one of the two."""
-    related = arc["related_pin"]
     levels, stored, number = asynchronous_start(cell, arc, side)
     rest, output_edge, related_edge = asynchronous_edges(cell, arc)
+
+    def edges(c0, tq, lead):
+        start = c0 - lead if number == 1 else c0 + tq - lead
+        return ((1, related_edge, output_edge, start),)
+    return _pulse(cell, corner, header, netlist, state, arc, side, rest, levels, stored, slews, loads, edges,
+                  default_tolerance, idle)
+
+
+def combinational(cell, corner, header, netlist, state, slews, loads, arc, default_tolerance=False, idle=IDLE_PS):
+    """A positive-unate arc: the related pin rises at c0 and falls at c0+tq with the side levels held."""
+    if arc["timing_sense"] != "positive_unate":
+        raise spice.DeckError(f"{cell['name']}: the combinational deck measures positive-unate arcs only")
+    levels, stored = start_levels(cell, arc)
+
+    def edges(c0, tq, lead):
+        return ((1, "rise", "rise", c0 - lead), (1, "fall", "fall", c0 + tq - lead))
+    return _pulse(cell, corner, header, netlist, state, arc, None, 0, levels, stored, slews, loads, edges,
+                  default_tolerance, idle)
+
+
+def _pulse(cell, corner, header, netlist, state, arc, side, rest, levels, stored, slews, loads, edges,
+           default_tolerance, idle):
+    """The related pin leaves rest at c0 and returns at c0+tq, the other inputs held; edges(c0, tq, lead)
+    gives the measured output edges, and the transient ends 0.9 tq after the last one starts."""
+    related = arc["related_pin"]
     wave = common.Wave(header, corner.vdd)
     held = held_levels(cell, arc, [related], side)
     sources = [wave.source("Vrel", related, rest, [("c0", 1 - rest, "slew"), ("c0+tq", rest, "slew")])]
@@ -178,33 +202,10 @@ def asynchronous(cell, corner, header, netlist, state, slews, loads, arc, side=N
         for load in loads:
             tq = corner.speed * (200 + 2 * slew + 16 * load)
             c0 = idle + 0.3 * tq + wave.start(slew)
-            start = c0 - wave.start(slew) if number == 1 else c0 + tq - wave.start(slew)
-            edges = ((1, related_edge, output_edge, start),)
-            points.append(_point(cell, corner, arc, slew, load, tq, c0, start + 0.9 * tq + 1,
-                                 common.output_level(cell, stored, levels), edges))
+            measured = edges(c0, tq, wave.start(slew))
+            points.append(_point(cell, corner, arc, slew, load, tq, c0, measured[-1][3] + 0.9 * tq + 1,
+                                 common.output_level(cell, stored, levels), measured))
     return _render(cell, corner, netlist, state, arc, sources, points, default_tolerance, side)
-
-
-def combinational(cell, corner, header, netlist, state, slews, loads, arc, default_tolerance=False, idle=IDLE_PS):
-    """A positive-unate arc: the related pin rises at c0 and falls at c0+tq with the side levels held."""
-    if arc["timing_sense"] != "positive_unate":
-        raise spice.DeckError(f"{cell['name']}: the combinational deck measures positive-unate arcs only")
-    related = arc["related_pin"]
-    wave = common.Wave(header, corner.vdd)
-    levels, stored = start_levels(cell, arc)
-    held = held_levels(cell, arc, [related])
-    sources = [wave.source("Vrel", related, 0, [("c0", 1, "slew"), ("c0+tq", 0, "slew")])]
-    sources += [f"V{pin.lower()} {pin} 0 {level * corner.vdd:g}" for pin, level in held]
-    points = []
-    for slew in slews:
-        for load in loads:
-            tq = corner.speed * (200 + 2 * slew + 16 * load)
-            c0 = idle + 0.3 * tq + wave.start(slew)
-            fall_start = c0 + tq - wave.start(slew)
-            edges = ((1, "rise", "rise", c0 - wave.start(slew)), (1, "fall", "fall", fall_start))
-            points.append(_point(cell, corner, arc, slew, load, tq, c0, fall_start + 0.9 * tq + 1,
-                                 common.output_level(cell, stored, levels), edges))
-    return _render(cell, corner, netlist, state, arc, sources, points, default_tolerance)
 
 
 def probe(cell, corner, header, netlist, slew, load, use_cache=True, arc=None, side=None):
