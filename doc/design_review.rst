@@ -33,8 +33,8 @@ First review
    * - 4
      - A 3 x 3 constraint table read by bilinear lookup misses the kit's own values by up to 9.3 ps, and growing the grid after labelling voids every row.
      - high
-     - Direct libraries are measured on the kit's 7 x 7 index. ``qualtick/table.py`` holds the bilinear lookup and the expansion by a quadratic per axis. On the four direct libraries at tt the 3 x 3 grid missed for delay, setup, hold, internal and passive energy (worst 15.2 ps, 5.31 ps, 3.24 ps, 17.5 % and 9.16 %), so each of these kinds gained kit index points (``dataset.LABEL_GRIDS``). ``qualtick/dataset.py`` stores the index points in each file's header and refuses a file on another grid.
-     - ``tests/test_table.py::test_expansion_on_the_label_grid_in_use_stays_within_the_bound`` on every committed direct library at tt; ``test_bilinear_against_hand`` and ``test_linear_against_hand`` (off the grid in both axes, in the last interval, outside, on a table whose corners all differ); ``test_expansion_reproduces_a_biquadratic``. ``python -m qualtick.table`` at 7ab48b3 in ``reports/engine.md``, Table expansion.
+     - Direct libraries are measured on the kit's 7 x 7 index, every feature point is labelled on the same index, and nothing is expanded. A 3 x 3 grid expanded to the index by a quadratic per axis missed at tt (worst 15.2 ps on delay). Label grids grown on the tt tables to 25 delay, 25 setup and 12 hold points passed at tt. At the review of the constraint history, however, DHLx1, ICGx2 and DFFHQx4 characterised at ``tt_0p50v_125c_dvth50_direct`` by ``python -m qualtick characterise`` missed on those grids, with worst errors of 1.21 times the bound (the larger of 5 % and 2 ps) on delay, 1.63 times on setup and 4.64 times on hold. DFFHQx4 alone reached 1.56 times on setup and 3.27 times on hold. The smallest grid on which DHLx1's hold passed held 30 of its 49 points. Linear or square-root slew axes did no better, and neither did expanding the difference from the tt table or the ratio to it. A label file on any other grid is refused, and ``qualtick/table.py`` keeps only the bilinear and linear lookup.
+     - ``tests/test_dataset.py::test_label_file_on_a_sparse_grid_is_refused``. ``tests/test_table.py::test_bilinear_against_hand`` and ``test_linear_against_hand`` (off the grid in both axes, in the last interval, outside, on a table whose corners all differ).
    * - 5
      - CI on a fresh clone would take 52 to 113 minutes on 2 cores.
      - high
@@ -44,7 +44,7 @@ First review
      - One feature point needs about 615 searches, and SDFHx2 runs take 2 to 4 times as long as DFFHQNx1.
      - high
      - Costs are measured per deck kind and per cell before the study is sized. SDFHx2 and DFFASRHQNx1 are characterised in full at tt, with SDFHx2's 1176 searches (six side-state pairs of two tables) at 3.74 transients per value.
-     - ``python -m qualtick.cost DFFHQNx1 tt_0p70v_25c`` and whole characterisations at ``tt_0p70v_25c``, ``tt_0p50v_125c_dvth50_direct`` and ``tt_0p50v_m40c_dvth50_direct``, with ``--label-grid`` for one feature point. ``python -m qualtick.cost C K --survey`` at 7ab48b3 for all six cells at tt and for five at 0.50 V, 125 C, and ``--label-grid`` for the four characterised cells at tt, in ``reports/engine.md``, Cost of the six cells. SDFHx2 at 0.50 V is not measured (``plan:walk/SDFHx2/tt_0p50v_125c_dvth50_direct``).
+     - ``python -m qualtick.cost DFFHQNx1 tt_0p70v_25c`` and whole characterisations at ``tt_0p70v_25c``, ``tt_0p50v_125c_dvth50_direct`` and ``tt_0p50v_m40c_dvth50_direct``, with ``--label-grid`` for one feature point on the label grid then in use (the option is now ``--feature-point`` and costs the written 7 x 7 index). ``python -m qualtick.cost C K --survey`` at 7ab48b3 for all six cells at tt and for five at 0.50 V, 125 C, and ``--label-grid`` for the four characterised cells at tt, in ``reports/engine.md``, Cost of the six cells. SDFHx2 at 0.50 V is not measured (``plan:walk/SDFHx2/tt_0p50v_125c_dvth50_direct``).
    * - 7
      - At -40 C ``signoff``'s runs do not converge, and a replay through the same decks and cache cannot fail.
      - high

@@ -3,7 +3,8 @@ import argparse
 import json
 import sys
 
-from . import characterise, dataset, kit, spice
+from . import characterise, dataset, kit, search, spice
+from .decks import common
 
 
 def main(argv=None):
@@ -13,7 +14,9 @@ def main(argv=None):
     run.add_argument("--cell", required=True)
     run.add_argument("--corner", required=True)
     run.add_argument("--no-cache", action="store_true")
-    run.add_argument("--pushout", type=float, default=0.10, help="clock-to-output pushout that ends a constraint")
+    low, high = search.PUSHOUT_RANGE
+    run.add_argument("--pushout", type=float, default=0.10,
+                     help=f"clock-to-output pushout that ends a constraint, {low:.2f} to {high:.2f}")
     run.add_argument("--without-leakage", action="store_true", help="leave the leakage states out")
     run.add_argument("--out", help="label file (default data/direct/CORNER/CELL.csv)")
     run.add_argument("--keep-going", action="store_true",
@@ -26,12 +29,20 @@ def main(argv=None):
     replay = commands.add_parser("replay", help="simulate the fixed sample of stored labels again")
     replay.add_argument("--sample", default="tests/cases/replay_sample.toml")
     args = parser.parse_args(argv)
+
+    # refuse a bad pushout before any deck runs or any file is written
+    if args.command == "characterise":
+        try:
+            search.check_pushout(args.pushout)
+        except ValueError as error:
+            print(f"qualtick: {error}", file=sys.stderr)
+            return 1
+
     try:
         if args.command == "characterise":
             rows, info = characterise.characterise(args.cell, args.corner, use_cache=not args.no_cache,
                                                    pushout=args.pushout, with_leakage=not args.without_leakage,
                                                    keep_going=args.keep_going)
-            from .decks import common
             indices = common.indices(common.load_cell(args.cell), kit.read_header())
             run_text = (f"python -m qualtick characterise --cell {args.cell} --corner {args.corner} "
                         f"--pushout {args.pushout:g}{' --without-leakage' if args.without_leakage else ''}"
@@ -46,9 +57,18 @@ def main(argv=None):
                 return 1
         elif args.command == "liberty":
             from . import liberty
+
+            # check the corner and every cell before the first label file is read
+            common.corner(args.corner)
+            for cell in args.cells:
+                common.load_cell(cell)
             path = liberty.write_corner(args.corner, args.cells)
             print(f"wrote {path}")
         elif args.command == "netlist":
+            # check every name before the first netlist is written
+            text = kit.netlist_path().read_text()
+            for cell in args.cells:
+                kit.subckt_ports(cell, text)
             for cell in args.cells:
                 print(f"wrote {kit.write_netlist(cell)}")
         elif args.command == "replay":

@@ -74,35 +74,39 @@ def side_states(arc):
 
 def search_rows(cell, corner, header, netlist, starts, references, arc, table, grid, pushout=0.10,
                 use_cache=True, keep_going=False, default_tolerance=False, side=None):
-    """The rows of one constraint table in order of constrained-pin slew, each predicted from the
-    last three rows that finished; a failed row is reported and left out of the predictions.
+    """The rows of one constraint table in order of constrained-pin slew, each searched from the
+    settled start and then from the conditioned start. A settled row is predicted from the last
+    three settled rows that finished, and the conditioned row from the settled row's answers; a
+    failed row is reported and left out of the predictions.
     grid holds the constrained-pin slews (rows) and the related-pin slews (columns)."""
     d_slews, slews = grid
     decks, methods, failures = [], {}, {}
-    finished = []
-    levels, stored = constraint.start_levels(cell, arc, table, side)
+    finished = {how: [] for how in constraint.STARTS}
     for d_slew in d_slews:
-        name = constraint.deck_name(cell, corner, arc, table, side, d_slew, "search")
-        try:
-            shared = references.get(arc, table, side, d_slew, slews)
-            options = dict(pushout=pushout, neighbours=finished[:3], default_tolerance=default_tolerance,
-                           side=side)
-            probe = constraint.probe(cell, corner, header, netlist, arc, table, d_slew, slews[0], shared,
-                                     use_cache, **options)
-            state = starts.state(levels, stored, probe, name)
-            deck = constraint.deck(cell, corner, header, netlist, state, arc, table, d_slew, slews, shared,
-                                   **options)
-            spice.run(deck, use_cache)
-        except spice.DeckError as error:
-            if not keep_going:
-                raise
-            failures[name] = str(error)
-            continue
-        print(f"  {name}: {sum(r['trials'] for r in deck.results):g} trials", file=sys.stderr, flush=True)
-        deck.arc, deck.table, deck.when = arc, table, constraint.side_when(side)
-        decks.append(deck)
-        methods[name] = state.method
-        finished.insert(0, [r["value"] for r in deck.results])
+        answers = None
+        for how in constraint.STARTS:
+            name = constraint.deck_name(cell, corner, arc, table, side, d_slew, "search", how)
+            try:
+                shared = references.get(arc, table, side, d_slew, slews, how)
+                options = dict(pushout=pushout, neighbours=finished[how][:3], default_tolerance=default_tolerance,
+                               side=side, predictions=answers if how == "conditioned" else None)
+                probe = constraint.probe(cell, corner, header, netlist, arc, table, d_slew, slews[0], shared,
+                                         use_cache, **options)
+                state = constraint.start_state(starts, cell, arc, table, side, how, probe, name)
+                deck = constraint.deck(cell, corner, header, netlist, state, arc, table, d_slew, slews, shared,
+                                       **options)
+                spice.run(deck, use_cache)
+            except spice.DeckError as error:
+                if not keep_going:
+                    raise
+                failures[name] = str(error)
+                continue
+            print(f"  {name}: {sum(r['trials'] for r in deck.results):g} trials", file=sys.stderr, flush=True)
+            deck.arc, deck.table, deck.when, deck.start = arc, table, constraint.side_when(side), how
+            decks.append(deck)
+            methods[name] = state.method
+            answers = [r["value"] for r in deck.results]
+            finished[how].insert(0, answers)
     return decks, methods, failures
 
 
@@ -172,7 +176,7 @@ def leakage_states(cell, corner, netlist, walk, nodes, use_cache=True):
 
 
 def labels_from(cell, corner, decks, states):
-    """Label rows: (group, pin, related_pin, timing_type, table, when, index_1, index_2, value)."""
+    """Label rows: (group, pin, related_pin, timing_type, table, when, index_1, index_2, value, start)."""
     rows = []
     for deck in decks["c2q"]:
         arc, when = deck.arc, deck.when
@@ -183,31 +187,31 @@ def labels_from(cell, corner, decks, states):
             slew, load = r["slew"], r["cload"]
             for edge in (e for e in ("rise", "fall") if f"d_{e}" in r):
                 rows.append(("timing", output, related, arc["timing_type"], f"cell_{edge}", when, slew, load,
-                             r[f"d_{edge}"] * 1e12))
+                             r[f"d_{edge}"] * 1e12, "settled"))
                 rows.append(("timing", output, related, arc["timing_type"], f"{edge}_transition", when, slew,
-                             load, r[f"t_{edge}"] * 1e12))
+                             load, r[f"t_{edge}"] * 1e12, "settled"))
                 load_energy = load * corner.vdd ** 2 if edge == "rise" else 0.0
                 energy = energy_fj(r[f"q_{edge}"], r[f"i_{edge}"], r[f"w_{edge}"], corner.vdd) - load_energy
                 rows.append(("internal_power", output, related, energy_type, f"{edge}_power", when, slew, load,
-                             energy))
+                             energy, "settled"))
     for deck in decks["search"]:
         arc = deck.arc
         for r in deck.results:
             rows.append(("constraint", arc["pin"], arc["related_pin"], arc["timing_type"], deck.table, deck.when,
-                         r["sd"], r["sc"], r["value"]))
+                         r["sd"], r["sc"], r["value"], deck.start))
     for deck, r in ((deck, r) for deck in decks["capacitance"] for r in deck.results):
         for pin in deck.pins:
             for edge in ("rise", "fall"):
                 name = f"{pin.lower()}_{edge}"
                 charge = abs(r[f"q_{name}"]) / corner.vdd * 1e15
-                rows.append(("capacitance", pin, "", "", f"{edge}_capacitance", "", r["slew"], 0.0, charge))
+                rows.append(("capacitance", pin, "", "", f"{edge}_capacitance", "", r["slew"], 0.0, charge, "settled"))
                 energy = energy_fj(r[f"e_{name}"], r[f"l_{name}"], r["window"], corner.vdd)
-                rows.append(("passive_power", pin, "", "", f"{edge}_power", "", r["slew"], 0.0, energy))
+                rows.append(("passive_power", pin, "", "", f"{edge}_power", "", r["slew"], 0.0, energy, "settled"))
     output = common.output_pin(cell)["name"]
     for (levels, stored), power in sorted(states.items()):
         level = common.output_level(cell, stored, levels)
         when = common.when_text(list(levels) + [(output, level)])
-        rows.append(("leakage", "", "", "", "leakage_power", when, 0.0, 0.0, power))
+        rows.append(("leakage", "", "", "", "leakage_power", when, 0.0, 0.0, power, "settled"))
     return rows
 
 
@@ -222,6 +226,7 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
     """Every deck of a cell at a corner. Delay decks run on slews x loads, the capacitance deck on
     capacitance_slews, and each kind of constraint on its grid in constraint_grids (constrained-pin
     slews, related-pin slews); each defaults to the written index."""
+    constraint.search.check_pushout(pushout)
     started = time.time()
     cell = common.load_cell(cell_name)
     corner = common.corner(corner_name)
@@ -256,14 +261,19 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
     reference_points = sum(len(d.results) for d in references.decks.values())
     # seconds of the ngspice runs themselves; a deck read from the cache counts none
     search_seconds = sum(d.seconds for d in decks["search"]) + sum(d.seconds for d in references.decks.values())
+    per_start = {how: [r["trials"] for d in decks["search"] if d.start == how for r in d.results]
+                 for how in constraint.STARTS}
     info = {
         "decks": len(everything),
         "searches": len(trials),
         "trials": sum(trials),
+        "trials_by_start": {how: sum(found) for how, found in per_start.items()},
+        "searches_by_start": {how: len(found) for how, found in per_start.items()},
         "reference_points": reference_points,
         "transients": sum(trials) + 2 * reference_points,
         "fallbacks": sum(int(r.get("fallback", 0)) for d in decks["search"] for r in d.results),
         "search_seconds": round(search_seconds, 1),
+        "conditioning_decks": len(starts._conditioned),
         "wall_s": round(time.time() - started, 1),
         "start_methods": dict(Counter(start_methods.values())),
         "leakage_methods": methods if with_leakage else "not measured",

@@ -4,7 +4,7 @@ import resource
 import sys
 import time
 
-from . import characterise, dataset, kit, spice
+from . import characterise, kit, spice
 from .decks import capacitance, clock_to_output, common, constraint, leakage, start
 
 
@@ -65,19 +65,17 @@ def measure(cell_name, corner_name):
     return rows
 
 
-def label_point(cell_name, corner_name):
-    """Whole characterisation of one cell on the label grid in use, as the study runs it at a feature
-    point, without the cache; core seconds are those of this process and its ngspice runs."""
+def feature_point(cell_name, corner_name):
+    """Whole characterisation of one cell on the kit's written 7 x 7 index, as every feature point is
+    labelled, without the cache; core seconds are those of this process and its ngspice runs."""
     before = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     started = time.perf_counter()
-    slews, loads, capacitance_slews = dataset.label_slews_and_loads()
-    cell = common.load_cell(cell_name)
-    loads = [round(load * cell.get("load_scale", 1), 6) for load in loads]
-    grids = {kind: tuple(list(axis) for axis in dataset.LABEL_GRIDS[kind]) for kind in ("setup", "hold", "recovery",
-                                                                                         "removal")}
-    _, info = characterise.characterise(cell_name, corner_name, use_cache=False, slews=slews, loads=loads,
-                                        keep_going=True, capacitance_slews=capacitance_slews,
-                                        constraint_grids=grids)
+    header = kit.read_header()
+    index = common.indices(common.load_cell(cell_name), header)
+    _, info = characterise.characterise(cell_name, corner_name, use_cache=False, slews=index["delay"],
+                                        loads=index["load"], keep_going=True,
+                                        constraint_slews=header.indices()["constraint"],
+                                        capacitance_slews=index["delay"])
     after = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     core = sum(a.ru_utime + a.ru_stime - b.ru_utime - b.ru_stime for a, b in zip(after, before))
     return info, core, time.perf_counter() - started
@@ -148,11 +146,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m qualtick.cost")
     parser.add_argument("cell")
     parser.add_argument("corner")
-    parser.add_argument("--label-grid", action="store_true",
-                        help="characterise the cell on the label grid in use and report the cost of that point")
+    parser.add_argument("--feature-point", action="store_true",
+                        help="characterise the cell on the written 7 x 7 index and report the cost of that point")
     parser.add_argument("--survey", action="store_true",
                         help="one clock-to-output point and one search per constraint arc at the largest slews")
     args = parser.parse_args(argv)
+    try:
+        return report(args)
+    except (kit.KitError, spice.DeckError) as error:
+        print(f"cost: {error}", file=sys.stderr)
+        return 1
+
+
+def report(args):
+    # refuse an unknown cell or corner before the first table line
+    common.load_cell(args.cell)
+    common.corner(args.corner)
+
     if args.survey:
         print(f"{args.cell} at {args.corner}")
         print("| run | core-seconds | transients | value (ps) |")
@@ -160,10 +170,11 @@ def main(argv=None):
         for name, seconds, runs, value in survey(args.cell, args.corner):
             print(f"| {name} | {seconds:.1f} | {runs:g} | {value} |", flush=True)
         return 0
-    if args.label_grid:
-        info, core, wall = label_point(args.cell, args.corner)
+    if args.feature_point:
+        info, core, wall = feature_point(args.cell, args.corner)
         searches = max(info["searches"], 1)
-        print(f"{args.cell} at {args.corner}, label grid: {core / 60:.2f} core-minutes, {wall:.0f} s on the clock")
+        print(f"{args.cell} at {args.corner}, feature point on the written 7 x 7 index: {core / 60:.2f} "
+              f"core-minutes, {wall:.0f} s on the clock")
         print(f"  {info['searches']} searches, {info['transients'] / searches:.2f} transients and "
               f"{info['trials'] / searches:.2f} trials per value, "
               f"{info['search_seconds'] / max(info['transients'], 1):.3f} s per search transient, "

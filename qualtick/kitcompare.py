@@ -1,4 +1,5 @@
 # Constraints against the kit's own tables
+import argparse
 import re
 import statistics
 import sys
@@ -47,13 +48,19 @@ def median_error(pairs):
     return statistics.median(entry_error_pct(ours, theirs) for ours, theirs in pairs)
 
 
-def pairs_for(cell_name, corner_name, kit_text, data="data/direct"):
+def pairs_for(cell_name, corner_name, kit_text, data="data/direct", start="larger"):
     """Entry pairs (ours, kit's) on the kit's index, which the label file must share. Each table as
     written is compared with the kit's table of the same `when`, a merged one with the kit's table
-    without `when`."""
+    without `when`. start picks the settled or conditioned values alone in place of the larger."""
     cell = common.load_cell(cell_name)
     rows, _ = dataset.read(Path(data) / corner_name / f"{cell_name}.csv",
-                           common.indices(cell, kit.parse_header(kit_text)))
+                           common.indices(cell, kit.parse_header(kit_text)), cell_name, corner_name)
+    if start == "larger":
+        rows = dataset.larger_of_starts(rows)
+    elif start in dataset.STARTS:
+        rows = [r for r in rows if r[0] != "constraint" or r[9] == start]
+    else:
+        raise dataset.DatasetError(f"no start named {start}")
     theirs = kit_tables(kit_text, cell["kit_name"])
     pairs = []
     for arc in cell["constraint"]:
@@ -75,24 +82,33 @@ def pairs_for(cell_name, corner_name, kit_text, data="data/direct"):
 CELLS = ("DFFHQNx1", "DFFHQx4", "DHLx1", "ICGx2", "SDFHx2", "DFFASRHQNx1")
 
 
-def main(corner_name="tt_0p70v_25c", *cells):
-    # the header's own library holds the kit's TT tables, the only process compared so far
-    if common.corner(corner_name).process != "tt":
-        raise dataset.DatasetError(f"no kit tables are compared at {corner_name}")
-    text = kit.header_path().read_text()
-    pairs = []
-    for name in cells or CELLS:
-        cell_pairs = pairs_for(name, corner_name, text)
-        print(f"  {name}: {len(cell_pairs)} entries, median error {median_error(cell_pairs):.1f} %")
-        pairs.extend(cell_pairs)
-    median = median_error(pairs)
-    print(f"kit median error of constraints at {corner_name}: {median:.1f} % (bound {BOUND_PCT:g} %)")
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m qualtick.kitcompare")
+    parser.add_argument("corner", nargs="?", default="tt_0p70v_25c", help="corner of the stored labels")
+    parser.add_argument("cells", nargs="*", default=list(CELLS), help="cells to compare (default all six)")
+    args = parser.parse_args(argv)
+    try:
+        # refuse an unknown corner or cell before the first line is printed
+        corner = common.corner(args.corner)
+        for name in args.cells:
+            common.load_cell(name)
+
+        # the header's own library holds the kit's TT tables, the only process compared so far
+        if corner.process != "tt":
+            raise dataset.DatasetError(f"no kit tables are compared at {args.corner}")
+        text = kit.header_path().read_text()
+        pairs = []
+        for name in args.cells:
+            cell_pairs = pairs_for(name, args.corner, text)
+            print(f"  {name}: {len(cell_pairs)} entries, median error {median_error(cell_pairs):.1f} %")
+            pairs.extend(cell_pairs)
+        median = median_error(pairs)
+    except (kit.KitError, dataset.DatasetError) as error:
+        print(f"kitcompare: {error}", file=sys.stderr)
+        return 1
+    print(f"kit median error of constraints at {args.corner}: {median:.1f} % (bound {BOUND_PCT:g} %)")
     return 0 if median <= BOUND_PCT else 1
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(*sys.argv[1:]))
-    except (kit.KitError, dataset.DatasetError) as error:
-        print(f"kitcompare: {error}")
-        sys.exit(1)
+    sys.exit(main())

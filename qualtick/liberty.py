@@ -240,7 +240,10 @@ def write_corner(corner_name, cells, folder="build/lib", data="data/direct"):
              header_for(header, corner, f"qualtick_{corner_name}")]
     for name in cells:
         cell = common.load_cell(name)
-        rows, _ = dataset.read(Path(data) / corner_name / f"{name}.csv", common.indices(cell, header))
+        rows, _ = dataset.read(Path(data) / corner_name / f"{name}.csv", common.indices(cell, header), name,
+                               corner_name)
+        # each constraint entry takes the larger of its settled and conditioned values
+        rows = dataset.larger_of_starts(rows)
         parts.append(cell_group(cell, rows, header, kit.cell_area(name, lef_text)))
         print(f"  {name}: written", file=sys.stderr)
     parts.append("}\n")

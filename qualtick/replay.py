@@ -57,13 +57,13 @@ def simulate(point, header, corners, starts=None):
         side = side_of(arc, point.get("when", ""))
         d_slew, clock_slew = point["index_1"], point["index_2"]
         # a reference of its own at this clock slew, and a search from plain bisection
+        how = point.get("start", "settled")
         references = constraint.References(cell, corner, header, netlist, starts, [clock_slew],
                                            max(header.indices()["constraint"]), use_cache=False)
-        shared = references.get(arc, point["table"], side, d_slew)
-        levels, stored = constraint.start_levels(cell, arc, point["table"], side)
+        shared = references.get(arc, point["table"], side, d_slew, how=how)
         probe = constraint.probe(cell, corner, header, netlist, arc, point["table"], d_slew, clock_slew, shared,
                                  False, side=side)
-        state = starts.state(levels, stored, probe)
+        state = constraint.start_state(starts, cell, arc, point["table"], side, how, probe)
         deck = constraint.deck(cell, corner, header, netlist, state, arc, point["table"], d_slew, [clock_slew],
                                shared, side=side)
         return spice.run(deck, use_cache=False, expected=1)[0]["value"]
@@ -71,7 +71,12 @@ def simulate(point, header, corners, starts=None):
 
 
 def main(sample_path, workers=None):
-    sample = tomllib.loads(Path(sample_path).read_text())
+    if not Path(sample_path).is_file():
+        raise dataset.DatasetError(f"no replay sample {sample_path}")
+    try:
+        sample = tomllib.loads(Path(sample_path).read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise dataset.DatasetError(f"{sample_path} does not parse: {error}")
     points = sample.get("point", [])
     if not points:
         raise dataset.DatasetError(f"{sample_path} lists no point")
@@ -82,10 +87,17 @@ def main(sample_path, workers=None):
         for key in ("cell", "corner", "group", "pin", "related_pin", "timing_type", "table", "index_1", "index_2"):
             if key not in point:
                 raise dataset.DatasetError(f"{sample_path}: point {number} has no {key}")
+        if point["corner"] not in corners:
+            raise dataset.DatasetError(f"{sample_path}: point {number} names the unknown corner "
+                                       f"'{point['corner']}'; the specification has {', '.join(corners)}")
         path = Path("data/direct") / point["corner"] / f"{point['cell']}.csv"
-        rows, _ = dataset.read(path, common.indices(common.load_cell(point["cell"]), header))
+        rows, _ = dataset.read(path, common.indices(common.load_cell(point["cell"]), header), point["cell"],
+                               point["corner"])
+        if point["group"] == "constraint" and point.get("start") not in dataset.STARTS:
+            raise dataset.DatasetError(f"{sample_path}: constraint point {number} names no start of {dataset.STARTS}")
         first, second, values = dataset.table(rows, point["group"], point["pin"], point["related_pin"],
-                                              point["timing_type"], point["table"], point.get("when", ""))
+                                              point["timing_type"], point["table"], point.get("when", ""),
+                                              point.get("start"))
         if point["index_1"] not in first or point["index_2"] not in second:
             raise dataset.DatasetError(f"sample point {number} is not on the stored grid")
         stored_values.append(values[first.index(point["index_1"])][second.index(point["index_2"])])
@@ -107,7 +119,8 @@ def main(sample_path, workers=None):
             fresh = future.result()
             verdict = "agrees" if agrees(stored, fresh) else "MISS"
             misses += verdict == "MISS"
-            print(f"replay {number}/{len(points)} {point['cell']} {point['corner']} {point['pin']} {point['table']} "
+            print(f"replay {number}/{len(points)} {point['cell']} {point['corner']} {point['pin']} {point['table']}"
+                  f"{' ' + point['start'] if 'start' in point else ''} "
                   f"{point['index_1']:g}/{point['index_2']:g}: stored {stored:.5g} ps, fresh {fresh:.5g} ps, {verdict}",
                   flush=True)
     print(f"replay: {len(points) - misses} of {len(points)} points agree")
@@ -115,4 +128,8 @@ def main(sample_path, workers=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "tests/cases/replay_sample.toml"))
+    try:
+        sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "tests/cases/replay_sample.toml"))
+    except (kit.KitError, spice.DeckError, dataset.DatasetError) as error:
+        print(f"replay: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -9,6 +9,7 @@ RAIL_SHARE = 0.10
 SECOND_TRIAL_PS = 0.5
 TAU_SHARE = 0.10
 PREDICT_TRIALS = 4
+PUSHOUT_RANGE = (0.01, 0.50)
 
 # failure codes printed by the deck
 FAIL_CODES = {
@@ -23,6 +24,19 @@ FAIL_CODES = {
 }
 WRONG_START = 7
 TRIAL_ABORTED = 8
+
+
+def check_pushout(pushout):
+    """Refuse a pushout outside the closed range, as a share of the reference delay."""
+    low, high = PUSHOUT_RANGE
+    try:
+        value = float(pushout)
+        shown = f"{value:g}"
+    except (TypeError, ValueError):
+        value, shown = math.nan, repr(pushout)
+    if not math.isfinite(value) or not low <= value <= high:
+        raise ValueError(f"pushout {shown} must be a number from {low:.2f} to {high:.2f} "
+                         f"({low * 100:g} % to {high * 100:g} % of the reference delay)")
 
 
 def trial_limit(width_ps, predicted=False):

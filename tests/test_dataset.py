@@ -1,37 +1,68 @@
-# Label files: index header, grid and garbled rows
+# Label files: index header, grid, starts and garbled rows
 import pytest
 
-from qualtick import dataset
+from qualtick import dataset, table
 
 INDICES = {"delay": [5, 40, 320], "load": [0.72, 5.76, 46.08]}
+WRITTEN = {"delay": list(table.KIT_SLEWS), "load": list(table.KIT_LOADS), "constraint": list(table.KIT_SLEWS)}
 
 
 def rows():
-    return [("timing", "QN", "CLK", "rising_edge", "cell_rise", "", a, b, 10 * a + b)
+    return [("timing", "QN", "CLK", "rising_edge", "cell_rise", "", a, b, 10 * a + b, "settled")
             for a in INDICES["delay"] for b in INDICES["load"]]
+
+
+def setup_row(value, start, sd=5.0, sc=5.0):
+    return ("constraint", "D", "CLK", "setup_rising", "rise_constraint", "", sd, sc, value, start)
 
 
 def test_round_trip_with_five_digits(tmp_path):
     path = tmp_path / "cell.csv"
-    dataset.write(path, rows() + [("leakage", "", "", "", "leakage_power", "(CLK)", 0, 0, 123.456789)],
+    dataset.write(path, rows() + [("leakage", "", "", "", "leakage_power", "(CLK)", 0, 0, 123.456789, "settled")],
                   "CELL", "tt", INDICES, "test run")
-    back, header = dataset.read(path, INDICES)
-    assert header["run"] == "test run"
+    back, header = dataset.read(path, INDICES, "CELL", "tt")
+    assert header["run"] == "test run" and header["cell"] == "CELL" and header["corner"] == "tt"
     first, second, values = dataset.table(back, "timing", "QN", "CLK", "rising_edge", "cell_rise")
     assert first == [5, 40, 320] and values[2][1] == 3205.8
-    assert back[-1][8] == 123.46
+    assert back[-1][8] == 123.46 and back[-1][9] == "settled"
 
 
 def test_other_grid_fails_to_load(tmp_path):
     path = tmp_path / "cell.csv"
     dataset.write(path, rows(), "CELL", "tt", INDICES, "test run")
-    with pytest.raises(dataset.DatasetError, match="index delay differs"):
+    with pytest.raises(dataset.DatasetError, match="index delay is .* not the written index"):
         dataset.read(path, {"delay": [5, 40, 321], "load": INDICES["load"]})
+
+
+def test_label_file_on_a_sparse_grid_is_refused(tmp_path):
+    # the first label grid of the retired expansion: 3 of the 7 slews and loads
+    path = tmp_path / "cell.csv"
+    dataset.write(path, rows(), "CELL", "tt", INDICES, "test run")
+    with pytest.raises(dataset.DatasetError, match="not the written index"):
+        dataset.read(path, WRITTEN)
+
+
+def test_row_off_the_header_index_is_refused(tmp_path):
+    path = tmp_path / "cell.csv"
+    dataset.write(path, rows(), "CELL", "tt", INDICES, "test run")
+    path.write_text(path.read_text().replace("timing,QN,CLK,rising_edge,cell_rise,,40,5.76,",
+                                             "timing,QN,CLK,rising_edge,cell_rise,,41,5.76,"))
+    with pytest.raises(dataset.DatasetError, match="off the index delay"):
+        dataset.read(path, INDICES)
+
+
+@pytest.mark.parametrize("cell, corner, wrong", [("CELL", "tt_0p70v_25c", "corner"),
+                                                 ("DHLx1", "ff_0p77v_0c", "cell")])
+def test_header_of_another_cell_or_corner_is_refused(tmp_path, cell, corner, wrong):
+    path = tmp_path / "cell.csv"
+    dataset.write(path, rows(), "CELL", "ff_0p77v_0c", INDICES, "test run")
+    with pytest.raises(dataset.DatasetError, match=f"the labels are of {wrong}"):
+        dataset.read(path, INDICES, cell, corner)
 
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(dataset.DatasetError, match="no label file"):
-        dataset.read(tmp_path / "none.csv")
+        dataset.read(tmp_path / "none.csv", INDICES)
 
 
 def test_garbled_value_fails(tmp_path):
@@ -39,7 +70,54 @@ def test_garbled_value_fails(tmp_path):
     dataset.write(path, rows(), "CELL", "tt", INDICES, "test run")
     path.write_text(path.read_text().replace("50.72", "fifty"))
     with pytest.raises(dataset.DatasetError, match="does not parse"):
-        dataset.read(path)
+        dataset.read(path, INDICES)
+
+
+@pytest.mark.parametrize("bad", ["", "idle", "Settled"])
+def test_unknown_start_fails_to_load(tmp_path, bad):
+    path = tmp_path / "cell.csv"
+    dataset.write(path, rows(), "CELL", "tt", INDICES, "test run")
+    path.write_text(path.read_text().replace("50.72,settled", f"50.72,{bad}"))
+    with pytest.raises(dataset.DatasetError, match="names the start"):
+        dataset.read(path, INDICES)
+
+
+@pytest.mark.parametrize("settled, conditioned, larger", [(10.25, 12.5, 12.5), (12.5, 10.25, 12.5),
+                                                          (-7.5, -5.5, -5.5), (-5.5, -7.5, -5.5),
+                                                          (3.0, 3.0, 3.0)])
+def test_larger_of_two_starts(settled, conditioned, larger):
+    # both orders of the rows and of the values, negative values and a tie
+    for ordered in ([setup_row(settled, "settled"), setup_row(conditioned, "conditioned")],
+                    [setup_row(conditioned, "conditioned"), setup_row(settled, "settled")]):
+        merged = dataset.larger_of_starts(ordered + rows()[:1])
+        print(f"settled {settled}, conditioned {conditioned}: written {merged[0][8]}")
+        assert len(merged) == 2 and merged[0][8] == larger and merged[0][9] == "larger"
+        assert merged[1] == rows()[0]
+
+
+def test_larger_of_starts_keeps_each_entry_apart():
+    found = dataset.larger_of_starts([setup_row(1.0, "settled"), setup_row(2.0, "conditioned"),
+                                      setup_row(5.0, "settled", sd=10.0), setup_row(4.0, "conditioned", sd=10.0)])
+    assert [(r[6], r[8]) for r in found] == [(5.0, 2.0), (10.0, 5.0)]
+
+
+def test_entry_with_one_start_fails():
+    with pytest.raises(dataset.DatasetError, match="has no conditioned value"):
+        dataset.larger_of_starts([setup_row(1.0, "settled")])
+
+
+def test_entry_with_a_start_twice_fails():
+    with pytest.raises(dataset.DatasetError, match="two settled values"):
+        dataset.larger_of_starts([setup_row(1.0, "settled"), setup_row(2.0, "settled"),
+                                  setup_row(2.0, "conditioned")])
+
+
+def test_table_of_two_starts_needs_the_start():
+    both = [setup_row(1.0, "settled"), setup_row(2.0, "conditioned")]
+    with pytest.raises(dataset.DatasetError, match="holds two values"):
+        dataset.table(both, "constraint", "D", "CLK", "setup_rising", "rise_constraint")
+    assert dataset.table(both, "constraint", "D", "CLK", "setup_rising", "rise_constraint",
+                         start="conditioned")[2] == [[2.0]]
 
 
 def test_holed_table_fails(tmp_path):
@@ -58,14 +136,14 @@ def test_value_that_is_not_finite_fails_to_load(tmp_path, bad):
     dataset.write(path, rows(), "CELL", "tt", INDICES, "test run")
     path.write_text(path.read_text().replace("50.72", bad))
     with pytest.raises(dataset.DatasetError, match="not a finite number"):
-        dataset.read(path)
+        dataset.read(path, INDICES)
 
 
 @pytest.mark.parametrize("bad", [float("nan"), float("inf")])
 def test_value_that_is_not_finite_is_not_written(tmp_path, bad):
     path = tmp_path / "cell.csv"
     with pytest.raises(dataset.DatasetError, match="not a finite number"):
-        dataset.write(path, rows() + [("leakage", "", "", "", "leakage_power", "(CLK)", 0, 0, bad)],
+        dataset.write(path, rows() + [("leakage", "", "", "", "leakage_power", "(CLK)", 0, 0, bad, "settled")],
                       "CELL", "tt", INDICES, "test run")
     assert not path.exists()
 
@@ -77,7 +155,8 @@ def test_library_from_labels_that_are_not_finite_is_not_written(tmp_path, bad):
     folder.mkdir(parents=True)
     text = open("data/direct/tt_0p70v_25c/DFFHQNx1.csv").read()
     row = next(line for line in text.splitlines() if line.startswith("timing,QN,CLK,rising_edge,cell_rise,,40,5.76,"))
-    (folder / "DFFHQNx1.csv").write_text(text.replace(row, row.rsplit(",", 1)[0] + "," + bad))
+    fields = row.split(",")
+    (folder / "DFFHQNx1.csv").write_text(text.replace(row, ",".join(fields[:-2] + [bad, fields[-1]])))
     with pytest.raises(dataset.DatasetError, match="not a finite number"):
         liberty.write_corner("tt_0p70v_25c", ["DFFHQNx1"], folder=tmp_path / "lib", data=tmp_path / "direct")
     assert not (tmp_path / "lib").exists()
@@ -90,3 +169,14 @@ def test_unknown_corner_names_the_known_ones(tmp_path, monkeypatch, capsys):
     print(error)
     assert "unknown corner 'tt_9v'" in error and "tt_0p70v_25c" in error and "Traceback" not in error
     assert list(tmp_path.iterdir()) == []
+
+
+def test_library_from_a_label_file_of_another_corner_is_not_written(tmp_path):
+    from qualtick import liberty
+    folder = tmp_path / "direct" / "tt_0p70v_25c"
+    folder.mkdir(parents=True)
+    text = open("data/direct/tt_0p70v_25c/DFFHQNx1.csv").read()
+    (folder / "DFFHQNx1.csv").write_text(text.replace("corner tt_0p70v_25c,", "corner ff_0p77v_0c,", 1))
+    with pytest.raises(dataset.DatasetError, match="the labels are of corner ff_0p77v_0c, not tt_0p70v_25c"):
+        liberty.write_corner("tt_0p70v_25c", ["DFFHQNx1"], folder=tmp_path / "lib", data=tmp_path / "direct")
+    assert not (tmp_path / "lib").exists()

@@ -5,6 +5,10 @@ from .. import search, spice
 from . import common
 
 IDLE_PS = 20.0
+# conditioning cycle: clock high and low for one half period each, per unit of corner speed
+HALF_PERIOD_PS = 550.0
+CONDITIONING_SLEW_PS = 40.0
+STARTS = ("settled", "conditioned")
 # first bracket width of a predicted search per unit of corner speed; plain bisection takes 64
 PREDICTED_WIDTH_PS = 2.0
 
@@ -49,6 +53,61 @@ def start_levels(cell, arc, table, side=None):
     if stored is None:
         stored = 1 - captured_value(cell, arc, table, side)
     return levels, stored
+
+
+def conditioning(cell, arc, table, side=None):
+    """The clock cycle ahead of the measured edge, as (levels before it, stored value before it,
+    edges, length), which leaves the cell at the deck's start levels holding the value opposite to
+    the one that the measured edge must deliver. Each edge is (time in half periods after the
+    first clock edge, pin, new level), and the length counts half periods from that edge.
+
+    The constrained pin stands at the level that the cycle captures: its old level for setup, its
+    new level for hold, moved back to the old level while the cell is closed. The cell starts
+    holding the other value, so the cycle moves the output, as it does in a clocked design.
+    """
+    levels, stored = start_levels(cell, arc, table, side)
+    clock, pin = arc["related_pin"], arc["pin"]
+    old = dict(levels)[pin]
+    captured = old if arc["timing_type"].startswith("setup") else 1 - old
+    opened = closing_edge_falls(arc)
+    before = tuple((name, 0 if name == clock else captured if name == pin else level) for name, level in levels)
+    back = [] if captured == old else [(1.5 if opened else 0.5, pin, old)]
+    if opened:
+        # a latch closed on the other value, opened and closed on the captured one, then opened for
+        # the measured high phase
+        stored_before = 1 - captured
+        edges = ((0, clock, 1), (1, clock, 0), *back, (2, clock, 1))
+        length = 3
+    else:
+        passed = common.transparent_value(cell, before)
+        stored_before = passed if passed is not None else 1 - common.next_value(cell, 0, before)
+        edges = ((0, clock, 1), *back, (1, clock, 0))
+        length = 2
+
+    # check the value that the cycle leaves
+    left = common.transparent_value(cell, levels)
+    if left is None:
+        left = common.next_value(cell, stored_before, before)
+    if left != stored:
+        name = f"{cell['name']} {pin} {arc['timing_type']} {table}{' when ' + side_when(side) if side else ''}"
+        raise spice.DeckError(f"{name}: the conditioning cycle leaves {left} stored where the deck starts "
+                              f"from {stored}")
+    return before, stored_before, edges, length
+
+
+def half_period(corner, scale=1.0):
+    return HALF_PERIOD_PS * corner.speed * scale
+
+
+def start_state(starts, cell, arc, table, side, how, probe=None, name="deck", scale=1.0):
+    """The settled or the conditioned start of a constraint deck."""
+    levels, stored = start_levels(cell, arc, table, side)
+    if how == "settled":
+        return starts.state(levels, stored, probe, name)
+    if how != "conditioned":
+        raise spice.DeckError(f"{name}: no start named {how}")
+    return starts.conditioned(levels, stored, conditioning(cell, arc, table, side),
+                              half_period(starts.corner, scale), CONDITIONING_SLEW_PS, probe, name)
 
 
 def window_levels(arc, levels):
@@ -144,10 +203,14 @@ def _render(cell, corner, netlist, state, arc, table, side, points, default_tole
 side_when = common.side_when
 
 
-def deck_name(cell, corner, arc, table, side, d_slew, what):
+def how_of(state):
+    return "conditioned" if state.method.startswith("conditioned") else "settled"
+
+
+def deck_name(cell, corner, arc, table, side, d_slew, what, how="settled"):
     when = side_when(side)
     return (f"{cell['name']} {arc['pin']} {arc['timing_type']} {table} sd={d_slew:g}"
-            f"{' when ' + when if when else ''} {corner.name} {what}")
+            f"{' when ' + when if when else ''} {corner.name} {what}{' conditioned' if how == 'conditioned' else ''}")
 
 
 def reference_deck(cell, corner, header, netlist, state, arc, table, clock_slews, d_slew,
@@ -164,11 +227,12 @@ def reference_deck(cell, corner, header, netlist, state, arc, table, clock_slews
     for sc in clock_slews:
         far, event, values = _event(cell, corner, wave, arc, table, side, d_slew, sc, idle)
         if event.glitch:
-            raise spice.DeckError(f"{deck_name(cell, corner, arc, table, side, d_slew, 'reference')}: "
+            raise spice.DeckError(f"{deck_name(cell, corner, arc, table, side, d_slew, 'reference', how_of(state))}: "
                                   "a search with no output edge has no reference")
         points.append((values, search.reference(event, far, check, f"sc {sc:g}")))
     text = _render(cell, corner, netlist, state, arc, table, side, points, default_tolerance, load, header)
-    return common.make_deck(deck_name(cell, corner, arc, table, side, d_slew, "reference"), text, corner, netlist)
+    return common.make_deck(deck_name(cell, corner, arc, table, side, d_slew, "reference", how_of(state)), text,
+                            corner, netlist)
 
 
 def first_trial(j, corner, predictions, neighbours, seed, width):
@@ -226,7 +290,7 @@ def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, 
     """
     wave = common.Wave(header, corner.vdd)
     check = _start_check(cell, corner, arc, table, side)
-    name = deck_name(cell, corner, arc, table, side, d_slew, "search")
+    name = deck_name(cell, corner, arc, table, side, d_slew, "search", how_of(state))
     points = []
     for j, sc in enumerate(clock_slews):
         far, event, values = _event(cell, corner, wave, arc, table, side, d_slew, sc, idle)
@@ -290,13 +354,14 @@ class References:
         self._key_locks = {}
 
     @staticmethod
-    def key(arc, table, side=None, d_slew=None):
+    def key(arc, table, side=None, d_slew=None, how="settled"):
         per_row = d_slew if event_kind(arc, table) == "data_to_output" else None
-        return arc["pin"], arc["related_pin"], arc["timing_type"], table, side_when(side), per_row
+        return arc["pin"], arc["related_pin"], arc["timing_type"], table, side_when(side), per_row, how
 
-    def get(self, arc, table, side=None, d_slew=None, clock_slews=None):
-        """References by clock slew for the row at d_slew, or None where the search needs none;
-        clock_slews are the table's own columns where they are fewer than the corner's."""
+    def get(self, arc, table, side=None, d_slew=None, clock_slews=None, how="settled"):
+        """References by clock slew for the row at d_slew from the settled or conditioned start, or
+        None where the search needs none; clock_slews are the table's own columns where they are
+        fewer than the corner's."""
         kind = event_kind(arc, table)
         if kind == "glitch":
             return None
@@ -304,7 +369,7 @@ class References:
         if per_row and d_slew is None:
             raise spice.DeckError(f"{self.cell['name']} {arc['pin']} {table}: a data-to-output reference "
                                   "needs the row's constrained-pin slew")
-        key = self.key(arc, table, side, d_slew)
+        key = self.key(arc, table, side, d_slew, how)
         ref_slew = d_slew if per_row else self.d_slew
         columns = list(clock_slews or self.clock_slews)
         slews = columns[:1] if per_row else columns
@@ -319,8 +384,8 @@ class References:
                 def probe(state):
                     return spice.run(build(state, slews[:1]), self.use_cache, expected=1)[0]["ref"], "ps"
 
-                name = deck_name(self.cell, self.corner, arc, table, side, ref_slew, "reference")
-                state = self.starts.state(*start_levels(self.cell, arc, table, side), probe, name)
+                name = deck_name(self.cell, self.corner, arc, table, side, ref_slew, "reference", how)
+                state = start_state(self.starts, self.cell, arc, table, side, how, probe, name)
                 deck = build(state, slews)
                 spice.run(deck, self.use_cache, expected=len(slews))
                 self.decks[key] = deck

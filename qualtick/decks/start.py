@@ -68,6 +68,42 @@ def settle_deck(cell, corner, netlist, levels, stored, initial, length_ps):
     return common.make_deck(name, text, corner, netlist), nodes
 
 
+def condition_deck(cell, corner, header, netlist, cycle, before_state, half_ps, slew_ps):
+    """Transient of the conditioning cycle from the settled state before it, read at its end.
+
+    cycle is (levels before, stored before, edges, length), each edge (time in half periods after
+    the first clock edge, pin, new level) and the length in half periods after that edge.
+    """
+    before, _, edges, length = cycle
+    wave = common.Wave(header, corner.vdd)
+    first = 20.0 + wave.start(slew_ps)
+    sources = []
+    for pin, level in before:
+        moves = [(common.ps(first + at * half_ps), new, common.ps(slew_ps)) for at, name, new in edges if name == pin]
+        if moves:
+            sources.append(wave.source(f"V{pin.lower()}", pin, level, moves))
+        else:
+            sources.append(f"V{pin.lower()} {pin} 0 {level * corner.vdd:g}")
+    end = first + length * half_ps
+    nodes = common.cell_nodes(cell, netlist)
+    output = common.output_pin(cell)["name"]
+    at = common.ps(end)
+    steps = [f"tran 2p {common.ps(end + 10.0)}", f"meas tran output find v({output}) at={at}"]
+    fields = ["output $&output"]
+    for number, node in enumerate(nodes):
+        steps.append(f"meas tran n{number} find v(x1.{node}) at={at}")
+        fields.append(f"n{number} $&n{number}")
+    steps.append('echo "RESULT kind condition ' + " ".join(fields) + '"')
+    values = common.template_values(cell, corner, netlist)
+    text = common.render("start.sp", **values, method="", sources="\n".join(sources),
+                         initial=before_state.initial_conditions(), loop="\n".join(steps))
+    text = text.replace("settled start", "conditioning cycle", 1)
+    moves = " ".join(f"{name}={new}@{at:g}" for at, name, new in edges)
+    name = (f"{cell['name']} conditioning {common.state_label(before, cycle[1])} {moves} "
+            f"half {half_ps:g}ps {corner.name}")
+    return common.make_deck(name, text, corner, netlist), nodes
+
+
 def dc_deck(cell, corner, netlist, levels, stored, guess, method):
     """DC operating point with every net of the cell set near a settled guess."""
     nodes = common.cell_nodes(cell, netlist)
@@ -107,6 +143,7 @@ class Starts:
         self.base_ps = BASE_LENGTH_PS * corner.speed
         self._walk = None
         self._dc = {}
+        self._conditioned = {}
         self.reasons = {}
         self._lock = threading.Lock()
         self._state_locks = {}
@@ -180,3 +217,27 @@ class Starts:
             length *= 2
         moves = ", ".join(f"{value:.6g} {unit} at {length:g} ps" for length, value in history)
         raise StartError(f"{name}: start did not settle after {MAX_DOUBLINGS} doublings ({moves})")
+
+    def conditioned(self, levels, stored, cycle, half_ps, slew_ps, probe=None, name="deck"):
+        """The state at the end of a conditioning cycle run from the settled state before it; where
+        that settled state comes from a transient, the deck's first result from the conditioned
+        state decides its length."""
+        levels = tuple(levels)
+        key = (levels, stored, cycle, half_ps, slew_ps)
+        with self._lock:
+            lock = self._state_locks.setdefault(key, threading.Lock())
+        with lock:
+            if key not in self._conditioned:
+                def run(before_state):
+                    deck, nodes = condition_deck(self.cell, self.corner, self.header, self.netlist, cycle,
+                                                 before_state, half_ps, slew_ps)
+                    row = spice.run(deck, self.use_cache, expected=1)[0]
+                    _check_output(self.cell, self.corner, row, levels, stored,
+                                  f"{name}: conditioning cycle")
+                    return State(levels, stored, _read_nodes(row, nodes),
+                                 f"conditioned {half_ps:g} ps from {before_state.method}")
+
+                first = None if probe is None else (lambda state: probe(run(state)))
+                before_state = self.state(cycle[0], cycle[1], first, f"{name} before conditioning")
+                self._conditioned[key] = run(before_state)
+            return self._conditioned[key]

@@ -45,13 +45,12 @@ The kit has no ASYNC_DFFHx1. Its nearest cell, the asynchronous set and reset fl
 
 | Command | What it does |
 |---|---|
-| `python -m qualtick characterise --cell C --corner K [--pushout 0.10] [--without-leakage] [--keep-going] [--out F]` | runs every deck of cell C at corner K and writes `data/direct/K/C.csv` (or F); the pushout is the share by which the clock-to-output delay may grow before a constraint trial fails; with `--keep-going` the labels of the decks that finished are written, the others are named, and the command exits 1 |
+| `python -m qualtick characterise --cell C --corner K [--pushout 0.10] [--without-leakage] [--keep-going] [--out F]` | runs every deck of cell C at corner K and writes `data/direct/K/C.csv` (or F); the pushout is the share by which the clock-to-output delay may grow before a constraint trial fails, from 0.01 to 0.50 (1 % to 50 % of the reference delay), and any other value is refused before a deck runs; with `--keep-going` the labels of the decks that finished are written, the others are named, and the command exits 1 |
 | `python -m qualtick liberty --corner K --cells C ...` | writes `build/lib/K.lib` from the stored labels |
 | `python -m qualtick netlist --cells C ...` | writes the ngspice-ready netlists to `build/netlists/` |
 | `python -m qualtick replay` | measures the fixed sample of `tests/cases/replay_sample.toml` again, without the cache |
 | `python -m qualtick.pending` | prints `signoff/pending` and fails if an accuracy gate stands on it |
-| `python -m qualtick.cost C K [--label-grid \| --survey]` | times one deck of each kind for cell C at corner K; with `--label-grid`, characterises the cell on the label grid in use and reports the cost of that feature point; with `--survey`, times one clock-to-output point and one search per constraint arc at the largest slews |
-| `python -m qualtick.table K C ...` | expansion error of the label grid against the stored direct tables of cells C at corner K, per table kind, and the index points a missing kind would need |
+| `python -m qualtick.cost C K [--feature-point \| --survey]` | times one deck of each kind for cell C at corner K; with `--feature-point`, characterises the cell on the written 7 x 7 index, without the cache, and reports the cost of that one whole feature point; with `--survey`, times one clock-to-output point and one search per constraint arc at the largest slews |
 | `python -m qualtick.settling C K [--d-slew 80] [--clock-slew 40] [--doublings 4]` | searches both setup tables of cell C at corner K from the DC start and from settling transients of growing length |
 | `python -m qualtick.kitcompare K C ...` | median error of the stored setup and hold tables against the kit's TT tables (bound 25 %) |
 
@@ -59,9 +58,9 @@ Long commands print a count of finished decks. Each ngspice process runs in its 
 
 ## Measurement
 
-Delays are taken at 50 % of the supply and transitions between 10 % and 90 %, as the kit's header gives. Input edges follow the kit's normalised driver waveform scaled to the slew. Setup and hold are searched in the skew inside the deck. A trial passes when the new (setup) or old (hold) value is captured, the clock-to-output delay is at most 1.1 times the reference delay, and the output holds within 10 % of its rail until the clock falls. The reference is the delay at a far skew, confirmed within 1 % at twice that skew. It is measured once per table and clock slew and shared by every D slew of the table.
+Delays are taken at 50 % of the supply and transitions between 10 % and 90 %, as the kit's header gives. Input edges follow the kit's normalised driver waveform scaled to the slew. Setup and hold are searched in the skew inside the deck. A trial passes when the new (setup) or old (hold) value is captured, the clock-to-output delay is at most 1.1 times the reference delay, and the output is within 10 % of its new rail from the settling deadline until the clock falls. The deadline is the clock edge plus 1.1 times the reference delay plus twice the time the reference output takes from 50 % of the supply to within 10 % of its rail. A trial whose output crosses 50 % within 1.1 times the reference delay but reaches the 10 % band after the deadline therefore fails. The reference is the delay at a far skew, confirmed within 1 % at twice that skew. It is measured once per table and clock slew and shared by every D slew of the table.
 
-A latch's setup decides on the D-to-Q delay instead, with Q holding the new value after the closing edge, against a reference kept per D slew, since that delay grows with the D slew. Where the correct result leaves the output still (a latch's hold, a clock gate's setup with ENA falling and hold with ENA rising), a trial passes when the output stays within 10 % of its rail over the whole window, and such trials step at most 1 ps, because the peak of a glitch decides them. A pin with side inputs is searched in every side state that leaves it in control, and the library takes the largest value of each entry over the states, or one table per state with `when` where the states differ by more than 5 % or 2 ps. SDFHx2's scan enable captures SI or D, so the value that a trial on SE must capture follows from the cell's `next_state`.
+A latch's setup decides on the D-to-Q delay instead, with Q holding the new value after the closing edge, against a reference kept per D slew, since that delay grows with the D slew. Its settling deadline starts at the D edge rather than at the clock edge. Where the correct result leaves the output still (a latch's hold, a clock gate's setup with ENA falling and hold with ENA rising), a trial passes when the output stays within 10 % of its rail over the whole window, and such trials step at most 1 ps, because the peak of a glitch decides them. A pin with side inputs is searched in every side state that leaves it in control, and the library takes the largest value of each entry over the states, or one table per state with `when` where the states differ by more than 5 % or 2 ps. SDFHx2's scan enable captures SI or D, so the value that a trial on SE must capture follows from the cell's `next_state`.
 
 A clear or preset arc is measured in every state of the other inputs in which its pin moves the output. The pin leaves its rest level and returns, with the other inputs held, and the arc's one output edge is timed from whichever of the two edges moves it. The same 5 % or 2 ps rule merges or splits the states, and the internal energy of such an arc is written per state with `when`. A pin whose edges move the output with 0 stored (SETN of DFFASRHQNx1) has its capacitance measured in a second deck with 1 stored.
 
