@@ -159,10 +159,11 @@ def _trial(event, start_check, lines, indent="    "):
     if event.glitch:
         return _glitch_trial(event, start_check, lines, indent)
     rail = RAIL_SHARE * event.vdd
+    # a measure that fails leaves try_x at a level that fails the rail check
     if event.output_edge == "fall":
-        extreme, holds = "max", f"try_x lt {rail:g}"
+        extreme, holds, unmeasured = "max", f"try_x lt {rail:g}", f"{2 * event.vdd:g}"
     else:
-        extreme, holds = "min", f"try_x gt {event.vdd - rail:g}"
+        extreme, holds, unmeasured = "min", f"try_x gt {event.vdd - rail:g}", "-1"
     body = [
         "let sv = $s * 1e-12",
         "alterparam skew = $&sv",
@@ -170,12 +171,16 @@ def _trial(event, start_check, lines, indent="    "):
         *_transient("5p", f"{event.tstop:.6g}p", f"{event.tstop:.6g}"),
         *start_check,
         "let try_d = -1",
-        "let try_x = -1",
+        f"let try_x = {unmeasured}",
         _delay_measure(event, "try_d"),
-        # the new rail must hold from the latest allowed settling time to the window's end
+        # the new rail must hold from the latest allowed settling time to the window's end, and a
+        # deadline past that end leaves nothing to judge, so the trial fails
         f"let tw = {event.middle:.6g}e-12 + {event.skew_sign} * $s * 1e-12 + $lim * 1e-12 + 2 * $settle * 1e-12",
-        f"meas tran try_x {extreme} v({event.output}) from=$&tw to={event.window_end:.6g}p",
-        f"let cap = (try_d gt 0) and ({holds})",
+        f"let early = tw lt {event.window_end:.6g}e-12",
+        "if $&early eq 1",
+        f"  meas tran try_x {extreme} v({event.output}) from=$&tw to={event.window_end:.6g}p",
+        "end",
+        f"let cap = (try_d gt 0) and ({holds}) and early",
         "let ok = cap and (try_d le $lim * 1e-12)",
         'set pass = "$&ok"',
         # a failed capture counts as u = 1, the limit of a delay pushed out without end

@@ -63,3 +63,10 @@ def test_verdict_follows_the_settling_deadline(ideal, tt, header, measured, marg
             search_row(ideal, tt, header, measured, settle)
         print(f"every trial fails: {failed.value}")
 
+
+
+def test_deadline_past_the_window_fails(ideal, tt, header, measured):
+    # a settling time of 200 ps puts the deadline past the window's end, where nothing can be judged
+    with pytest.raises(spice.DeckError, match="code 3") as failed:
+        search_row(ideal, tt, header, measured, 200.0)
+    print(f"a deadline past the window fails every trial: {failed.value}")
