@@ -86,6 +86,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m qualtick.kitcompare")
     parser.add_argument("corner", nargs="?", default="tt_0p70v_25c", help="corner of the stored labels")
     parser.add_argument("cells", nargs="*", default=list(CELLS), help="cells to compare (default all six)")
+    parser.add_argument("--start", choices=("larger",) + dataset.STARTS, default="larger",
+                        help="compare one start's values alone instead of the larger of the two, as written")
     args = parser.parse_args(argv)
     try:
         # refuse an unknown corner or cell before the first line is printed
@@ -99,14 +101,15 @@ def main(argv=None):
         text = kit.header_path().read_text()
         pairs = []
         for name in args.cells:
-            cell_pairs = pairs_for(name, args.corner, text)
+            cell_pairs = pairs_for(name, args.corner, text, start=args.start)
             print(f"  {name}: {len(cell_pairs)} entries, median error {median_error(cell_pairs):.1f} %")
             pairs.extend(cell_pairs)
         median = median_error(pairs)
     except (kit.KitError, dataset.DatasetError) as error:
         print(f"kitcompare: {error}", file=sys.stderr)
         return 1
-    print(f"kit median error of constraints at {args.corner}: {median:.1f} % (bound {BOUND_PCT:g} %)")
+    print(f"kit median error of constraints at {args.corner}, {args.start} start: {median:.1f} % "
+          f"(bound {BOUND_PCT:g} %)")
     return 0 if median <= BOUND_PCT else 1
 
 

@@ -52,7 +52,8 @@ The kit has no ASYNC_DFFHx1. Its nearest cell, the asynchronous set and reset fl
 | `python -m qualtick.pending` | prints `signoff/pending` and fails if an accuracy gate stands on it |
 | `python -m qualtick.cost C K [--feature-point \| --survey]` | times one deck of each kind for cell C at corner K; with `--feature-point`, characterises the cell on the written 7 x 7 index, without the cache, and reports the cost of that one whole feature point; with `--survey`, times one clock-to-output point and one search per constraint arc at the largest slews |
 | `python -m qualtick.settling C K [--d-slew 80] [--clock-slew 40] [--doublings 4]` | searches both setup tables of cell C at corner K from the DC start and from settling transients of growing length |
-| `python -m qualtick.kitcompare K C ...` | median error of the stored setup and hold tables against the kit's TT tables (bound 25 %) |
+| `python -m qualtick.kitcompare K C ... [--start settled \| conditioned]` | median error of the stored setup and hold tables against the kit's TT tables (bound 25 %), as written or from one start alone |
+| `python -m qualtick.starts K C ...` | conditioned less settled constraint values per table of cells C at corner K: how often each start is the larger, the median and the largest difference |
 
 Long commands print a count of finished decks. Each ngspice process runs in its own folder under `build/runs/` with one thread, and as many processes run at once as the machine has cores.
 
@@ -69,5 +70,7 @@ Each cell is described in `qualtick/cells/CELL.toml`: its pins, storage group an
 A search starts from a predicted value on the 0.25 ps grid: the value you pass in, or else the previous row's value at the same clock slew moved by this row's offset from it at the previous clock slew. The first row of a table is predicted along the row. A second trial 0.5 ps away and a secant step on u = 1 − exp(−(d − limit)/τ), with τ a tenth of the reference and a failed capture taken as u = 1, aim at the crossing, and a passing and a failing trial 0.25 ps apart end the search. When a trial contradicts the prediction, the search bisects inside the bracket it knows, widening an open end by doubling at most 4 times. It reports the passing end, and a search that reaches 4 + 2 + 4 + ceil(log2(16 W / 0.25 ps)) trials for a first width W (8 ps times the corner's speed) fails. The first value of each table has no prediction and is found by bisection alone.
 
 Every timing and capacitance deck starts from a settled state with the inputs at their first levels and the cell holding the wanted value, never from a power-up. The state is found once per cell, corner and input state. A settling transient with the inputs held, started from the nets of the leakage walk, gives a guess, and a DC operating point is solved from it (plain Newton, then gmin stepping, then `reltol=1e-2`). Where none of these holds the stored value, the state is the end of the settling transient itself, which is doubled in length, at most 4 times, until the deck's first result (for a constraint deck, its first constraint value) moves by less than 0.1 % or 0.25 ps. Every net of the cell is then given as `.ic` to each transient, and each deck checks that the output starts at the level of the stored value. A start that does not settle, or that holds the other value, is a deck error.
+
+A constraint also depends on what the cell did just before the measured edge, so every constraint entry is searched from two starts and the library takes the larger value, as it does over side states. The settled state above is the long-idle limit. The conditioned state is the settled state followed by one clock cycle, with the clock high and then low for one half period each, that leaves the cell holding the value opposite to the one that the measured edge must deliver. For a flop's setup the cycle captures the old value over the other one. For its hold the cycle captures the new value, and D returns to the old value while the clock is high. The latch is closed on the other value, opened and closed on the captured one, and opened again one half period before the deck starts, so the measured high phase holds the D edge. The clock gate makes one GCLK pulse, or none, opposite to the measured result. The cycle is simulated once per table and side state, with 40 ps edges, from the settled state of its own first levels, and its end is pinned as `.ic` on every net, so a conditioned trial is as long as a settled one. The half period is 550 ps times the corner's speed factor (550 ps at tt), and doubling it must move a constraint by less than 0.25 ps. The conditioned search of each row starts from the settled row's answers. The label file keeps both values, naming the start in its last column.
 
 Internal energy is the energy drawn from VDD over the event, less the leakage over the same window and, for a rising output, less the load's CV². Pin capacitance is the charge drawn by the pin over its swing. Leakage is the VDD current of a DC operating point started from the nets of a transient that set each state, and a solution counts only if the output holds the stored value. Where the plain Newton start fails, gmin stepping is tried, and then a start with `reltol=1e-2`.
