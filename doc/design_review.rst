@@ -131,7 +131,83 @@ Review of the settled start and the predict-and-confirm search
      - Random and greedy alone pick about 53 distinct pool points of 60, and held-out points carry 13 table points each, so the study costs more than first thought.
      - medium
      - The whole pool and the held-out midpoints are costed from the transients per search and seconds per search transient measured after the search rework.
-     - Cost of a feature point in ``reports/engine.md``: ``python -m qualtick.cost DFFHQNx1 K --label-grid`` at the three corners at 7e19b20 puts the 60 pool points and 40 unseen points at about 102 core-hours without model predictions and 57 with exact ones, on this day's machine.
+     - Cost of a feature point in ``reports/engine.md``: ``python -m qualtick.cost DFFHQNx1 K --label-grid`` (on the label grid then in use; the option is now ``--feature-point``) at the three corners at 7e19b20 puts the 60 pool points and 40 unseen points at about 102 core-hours without model predictions and 57 with exact ones, on this day's machine.
+
+Review of the constraint history and the whole written index
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 17
+     - DFFHQNx1 D fall setup at tt, 80 ps on D and 20 ps on CLK, was 10.25 ps from the settled start where a bench that first clocks in the old value found 12.56 ps and the kit has 12.70 ps; at 20 and 40 ps it was -7.50 against -5.56 ps, and D rise hold at 20 and 40 ps -3.0 against -2.1 ps.
+     - high
+     - Every constraint entry is searched from the settled start and from a conditioned start (one clock cycle ahead of the measured edge, ``constraint.conditioning``), and the library writes the larger value (``dataset.larger_of_starts``). The label file keeps both, naming the start. The half period is 550 ps times the corner's speed factor.
+     - ``tests/test_history.py::test_doubled_half_period_moves_setup_by_less_than_a_quarter_ps`` and ``test_written_value_against_a_plain_transient_with_a_conditioning_cycle`` (D fall setup at 80/20 and 20/40 ps and D rise hold at 20/40 ps: a transient from its own DC point with a clock cycle passes at the written value and fails 1 ps short). ``tests/test_dataset.py::test_larger_of_two_starts`` (unequal values in both orders, negative values, a tie). FIGURES17
+   * - 18
+     - Label grids grown on the tt tables missed at 0.50 V, 125 C by up to 4.64 times the bound on hold, so an expanded library would miss.
+     - high
+     - Every feature point is labelled on the kit's 7 x 7 index (row 4). The grown grids, their growth and the expansion gate are gone, and ``python -m qualtick.cost C K --feature-point`` costs one whole feature point.
+     - ``tests/test_dataset.py::test_label_file_on_a_sparse_grid_is_refused`` and ``test_row_off_the_header_index_is_refused``; ``tests/test_inputs.py`` for the ``--feature-point`` grid.
+   * - 19
+     - A trial passes only if its output reaches the 10 % band by a settling deadline that the README did not state; DHLx1 D fall setup at 40 and 40 ps came out 16.19 ps on a bench without it and 17.875 ps with it.
+     - medium
+     - The README's Measurement section states the deadline for the clock-to-output and D-to-Q events. A deadline past the trial's window now fails the trial, and a rail measure that fails leaves a failing level, where before a falling output passed both (``qualtick/search.py``).
+     - ``tests/test_deadline.py::test_verdict_follows_the_settling_deadline`` (an output that reaches the band 2 ps after the deadline fails, 2 ps inside passes) and ``test_deadline_past_the_window_fails``, on a test flop with a slow output tail.
+   * - 20
+     - A conditioning cycle that captures the old value for DFFHQNx1 hold leaves QN without an edge, and one that ends with DHLx1 closed leaves its setup without an event.
+     - high
+     - The cycle is defined by its result, the value opposite to the one the measured edge must deliver, and ``constraint.conditioning`` refuses a cycle whose logic leaves another value. The conditioned state's output is checked against the wanted value, and every deck checks it again.
+     - ``tests/test_history.py::test_conditioning_cycle`` (flop setup and hold, latch setup and hold), ``test_clock_gate_cycle_makes_the_opposite_pulse``, ``test_cycle_that_leaves_the_wrong_value_fails``, ``test_conditioned_safe_end_has_its_event`` (DFFHQNx1 hold and DHLx1 setup and hold, both tables each) and ``test_conditioned_start_holding_the_other_value_fails``.
+   * - 21
+     - ``signoff`` at eight corners of six cells would take about 33 to 40 minutes on 2 cores, past the 30-minute row.
+     - high
+     - The ``signoff`` row is 40 minutes, and each issue that adds a corner or cell measures ``signoff run`` on two cores.
+     - ``signoff run`` time under ``taskset -c 0,1`` in the closing note of each such issue. FIGURES21
+   * - 22
+     - A conditioning cycle simulated in every trial would double the cost of a conditioned trial.
+     - medium
+     - The cycle is simulated once per table and side state, and its end is pinned as ``.ic`` on every net (``start.Starts.conditioned``).
+     - Transients and core-minutes per value with both starts at tt in ``reports/engine.md``, Two starts. FIGURES22 At 0.50 V, -40 C the figures come with the cold step (``plan:cold``).
+   * - 23
+     - At 0.50 V, -40 C a settle criterion on one trial's verdict cannot see the 1.23 ps drift of D fall setup.
+     - medium
+     - The engine settles a constraint deck on its first entry's searched value, bracketed to 0.25 ps (README, Measurement).
+     - The idle-time and half-period tests run at tt only; at 0.50 V, -40 C they stand on ``signoff/pending`` as ``plan:history/tt_0p50v_m40c_dvth50_direct``.
+   * - 24
+     - With both starts kept, a feature point of six cells holds about 7,200 values, so the 10 MB limit fails at a second process.
+     - medium
+     - The TT study's label files stay under 6 MB, and studies of other processes get their own budget.
+     - Size check of the study's label files with the dataset step, on ``signoff/pending`` as ``plan:dataset/size``.
+
+Cases measured for the constraint history
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Case
+     - Change
+     - Test or run, status
+   * - ``characterise --pushout -0.1`` and ``--pushout 7`` ran searches of 42 trials.
+     - The pushout must lie from 0.01 to 0.50 of the reference delay, checked before anything runs (``search.check_pushout``).
+     - ``tests/test_inputs.py``: 0.01 and 0.50 accepted, 0.0099 and 0.5001 refused, -0.1, 7 and ``nan`` refused by the command with nothing written.
+   * - A label file whose header names ``ff_0p77v_0c``, placed in the tt folder, was written into the tt library.
+     - Every reader of a label file names the cell and corner it wants, and a header that names another fails (``dataset.read``).
+     - ``tests/test_dataset.py::test_header_of_another_cell_or_corner_is_refused`` and ``test_library_from_a_label_file_of_another_corner_is_not_written``.
+   * - ``python -m qualtick.cost nokit tt_0p70v_25c`` ended in a ``KitError`` traceback.
+     - Every command that takes a cell or corner refuses an unknown one in one line and writes nothing.
+     - ``tests/test_inputs.py``, for ``characterise``, ``liberty``, ``netlist``, ``cost``, ``settling``, ``kitcompare``, ``replay`` and ``starts``.
+   * - Row 6 of this table named a pending row that ``signoff/pending`` did not hold.
+     - The row names ``plan:walk/SDFHx2/tt_0p50v_125c_dvth50_direct``.
+     - ``tests/test_pending.py`` checks that every pending row named in this file stands on ``signoff/pending``, and that a made-up name is caught.
 
 Cases measured for the settled start
 ------------------------------------

@@ -76,37 +76,59 @@ def search_rows(cell, corner, header, netlist, starts, references, arc, table, g
                 use_cache=True, keep_going=False, default_tolerance=False, side=None):
     """The rows of one constraint table in order of constrained-pin slew, each searched from the
     settled start and then from the conditioned start. A settled row is predicted from the last
-    three settled rows that finished, and the conditioned row from the settled row's answers; a
-    failed row is reported and left out of the predictions.
+    three settled rows that finished, and the conditioned row from the settled row's answers moved
+    by the previous row's difference between the starts, so the conditioned search of a row runs
+    beside the settled search of the next one. A failed row is reported and left out of the
+    predictions.
     grid holds the constrained-pin slews (rows) and the related-pin slews (columns)."""
     d_slews, slews = grid
     decks, methods, failures = [], {}, {}
     finished = {how: [] for how in constraint.STARTS}
-    for d_slew in d_slews:
-        answers = None
-        for how in constraint.STARTS:
-            name = constraint.deck_name(cell, corner, arc, table, side, d_slew, "search", how)
-            try:
-                shared = references.get(arc, table, side, d_slew, slews, how)
-                options = dict(pushout=pushout, neighbours=finished[how][:3], default_tolerance=default_tolerance,
-                               side=side, predictions=answers if how == "conditioned" else None)
-                probe = constraint.probe(cell, corner, header, netlist, arc, table, d_slew, slews[0], shared,
-                                         use_cache, **options)
-                state = constraint.start_state(starts, cell, arc, table, side, how, probe, name)
-                deck = constraint.deck(cell, corner, header, netlist, state, arc, table, d_slew, slews, shared,
-                                       **options)
-                spice.run(deck, use_cache)
-            except spice.DeckError as error:
-                if not keep_going:
-                    raise
-                failures[name] = str(error)
-                continue
-            print(f"  {name}: {sum(r['trials'] for r in deck.results):g} trials", file=sys.stderr, flush=True)
-            deck.arc, deck.table, deck.when, deck.start = arc, table, constraint.side_when(side), how
-            decks.append(deck)
-            methods[name] = state.method
-            answers = [r["value"] for r in deck.results]
-            finished[how].insert(0, answers)
+
+    def one(d_slew, how, answers):
+        name = constraint.deck_name(cell, corner, arc, table, side, d_slew, "search", how)
+        try:
+            shared = references.get(arc, table, side, d_slew, slews, how)
+            options = dict(pushout=pushout, neighbours=finished[how][:3], default_tolerance=default_tolerance,
+                           side=side, predictions=answers)
+            probe = constraint.probe(cell, corner, header, netlist, arc, table, d_slew, slews[0], shared,
+                                     use_cache, **options)
+            state = constraint.start_state(starts, cell, arc, table, side, how, probe, name)
+            deck = constraint.deck(cell, corner, header, netlist, state, arc, table, d_slew, slews, shared,
+                                   **options)
+            spice.run(deck, use_cache)
+        except spice.DeckError as error:
+            if not keep_going:
+                raise
+            failures[name] = str(error)
+            return None
+        print(f"  {name}: {sum(r['trials'] for r in deck.results):g} trials", file=sys.stderr, flush=True)
+        deck.arc, deck.table, deck.when, deck.start, deck.d_slew = arc, table, constraint.side_when(side), how, d_slew
+        decks.append(deck)
+        methods[name] = state.method
+        answers = [r["value"] for r in deck.results]
+        finished[how].insert(0, answers)
+        return answers
+
+    def conditioned_row(d_slew, settled, before):
+        """The conditioned row, predicted at its settled answers moved by the previous row's
+        difference between the starts."""
+        previous = before.result() if before is not None else None
+        predictions = settled
+        if settled is not None and previous is not None and previous[0] is not None and previous[1] is not None:
+            predictions = [value + shift_conditioned - shift_settled for value, shift_settled, shift_conditioned
+                           in zip(settled, previous[0], previous[1])]
+        return settled, one(d_slew, "conditioned", predictions)
+
+    # conditioned rows run one after another, each beside the settled search of the next row
+    with ThreadPoolExecutor(max_workers=1) as conditioned:
+        last = None
+        for d_slew in d_slews:
+            settled = one(d_slew, "settled", None)
+            last = conditioned.submit(conditioned_row, d_slew, settled, last)
+        if last is not None:
+            last.result()
+    decks.sort(key=lambda deck: (d_slews.index(deck.d_slew), constraint.STARTS.index(deck.start)))
     return decks, methods, failures
 
 

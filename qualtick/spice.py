@@ -119,6 +119,8 @@ def spiceinit():
 
 _locks = {}
 _locks_guard = threading.Lock()
+# at most one ngspice process per core at a time, whatever the threads above ask for
+_slots = threading.BoundedSemaphore(len(os.sched_getaffinity(0)))
 
 
 def run(deck, use_cache=True, expected=None):
@@ -139,9 +141,10 @@ def _run(deck, key, use_cache, expected):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "deck.sp").write_text(deck.text)
-    started = time.perf_counter()
-    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    deck.seconds = time.perf_counter() - started
+    with _slots:
+        started = time.perf_counter()
+        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        deck.seconds = time.perf_counter() - started
     output = proc.stdout + proc.stderr
     (folder / "ngspice.log").write_text(output)
     # a failure the deck printed is the reason, ahead of the exit status that follows from it

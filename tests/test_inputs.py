@@ -165,6 +165,8 @@ def test_replay_refuses_a_missing_sample(tmp_path, capsys, no_writes):
     ("settling", ["nokit", CORNER], "nokit"),
     ("kitcompare", [CORNER, "nokit"], "nokit"),
     ("replay", ["SAMPLE"], "nokit"),
+    ("starts", [CORNER, "nokit"], "nokit"),
+    ("starts", ["nokit_corner", "DHLx1"], "nokit_corner"),
 ])
 def test_module_refuses_without_a_traceback(samples, module, arguments, name):
     arguments = [str(samples["nokit", CORNER]) if argument == "SAMPLE" else argument for argument in arguments]

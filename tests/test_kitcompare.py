@@ -54,7 +54,7 @@ def test_labels_on_another_index_fail():
     text = kit.header_path().read_text()
     constraint = text.index("lu_table_template (constraint_template_7x7)")
     moved = text[:constraint] + text[constraint:].replace('"5, 10, 20, 40, 80, 160, 320"', '"5, 10, 20, 40, 80, 160, 330"', 1)
-    with pytest.raises(dataset.DatasetError, match="index constraint differs"):
+    with pytest.raises(dataset.DatasetError, match="index constraint is .* not the written index"):
         kitcompare.pairs_for("DFFHQNx1", "tt_0p70v_25c", moved)
 
 
@@ -69,13 +69,15 @@ def test_missing_kit_table_of_a_side_state_fails(tmp_path):
         for side in arc["sides"]:
             when = constraint.side_when(side)
             apart = 5.0 if when == "(!SE * SI)" else 0.0
-            rows += [("constraint", arc["pin"], "CLK", arc["timing_type"], table, when, a, b, 10.0 + apart)
+            # the conditioned start 1 ps above the settled one, so the larger is taken
+            rows += [("constraint", arc["pin"], "CLK", arc["timing_type"], table, when, a, b, 10.0 + apart + shift, how)
                      for table in ("rise_constraint", "fall_constraint")
-                     for a in index["constraint"] for b in index["constraint"]]
+                     for a in index["constraint"] for b in index["constraint"]
+                     for shift, how in ((0.0, "settled"), (1.0, "conditioned"))]
     dataset.write(tmp_path / "tt_0p70v_25c" / "SDFHx2.csv", rows, "SDFHx2", "tt_0p70v_25c", index, "test")
     pairs = kitcompare.pairs_for("SDFHx2", "tt_0p70v_25c", text, data=tmp_path)
     print(f"SDFHx2 test labels: {len(pairs)} entries compared, expected {16 * 49}")
-    assert len(pairs) == 16 * 49
+    assert len(pairs) == 16 * 49 and {ours for ours, _ in pairs} == {11.0, 16.0}
     moved = text.replace('when : "(!SE * SI)";', 'when : "(!SE * SI * CLK)";')
     with pytest.raises(dataset.DatasetError, match=r"no rise_constraint for SDFHx2 D setup_rising when \(!SE \* SI\)"):
         kitcompare.pairs_for("SDFHx2", "tt_0p70v_25c", moved, data=tmp_path)

@@ -1,9 +1,12 @@
 # Stored labels against hand calculations
 import pytest
 
-from qualtick import dataset
+from qualtick import dataset, kit
+from qualtick.decks import common
 
-ROWS, HEADER = dataset.read("data/direct/tt_0p70v_25c/DFFHQNx1.csv")
+ROWS, HEADER = dataset.read("data/direct/tt_0p70v_25c/DFFHQNx1.csv",
+                            common.indices(common.load_cell("DFFHQNx1"), kit.read_header()), "DFFHQNx1",
+                            "tt_0p70v_25c")
 VDD = 0.7
 
 

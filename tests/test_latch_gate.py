@@ -182,8 +182,10 @@ def test_stopped_trial_is_run_again(gate, tt, header):
     deck = constraint.deck(gate, tt, header, netlist, state, arc, "rise_constraint", 5.0, columns, shared,
                            side=side)
     rows = spice.run(deck, use_cache=False)
-    labels, _ = dataset.read("data/direct/tt_0p70v_25c/ICGx2.csv")
-    first, second, values = dataset.table(labels, "constraint", "SE", "CLK", "setup_rising", "rise_constraint", "!ENA")
+    labels, _ = dataset.read("data/direct/tt_0p70v_25c/ICGx2.csv", common.indices(gate, header), "ICGx2",
+                             "tt_0p70v_25c")
+    first, second, values = dataset.table(labels, "constraint", "SE", "CLK", "setup_rising", "rise_constraint", "!ENA",
+                                          "settled")
     for row in rows:
         stored = values[first.index(5.0)][second.index(row["sc"])]
         print(f"SE rise setup at 5/{row['sc']:g} ps: {row['value']} ps with {row['aborts']:g} transients run again; "

@@ -55,3 +55,12 @@ def test_asynchronous_point_takes_its_side_state_by_when():
     # the kit's merged state names no D level, and the project keeps one table per state
     with pytest.raises(dataset.DatasetError, match="RESETN to QN preset has no side state"):
         replay.side_of(arc, "(CLK * SETN)")
+
+
+def test_constraint_point_without_its_start_fails(tmp_path):
+    path = tmp_path / "sample.toml"
+    path.write_text('[[point]]\ncell = "DFFHQNx1"\ncorner = "tt_0p70v_25c"\ngroup = "constraint"\npin = "D"\n'
+                    'related_pin = "CLK"\ntiming_type = "setup_rising"\ntable = "rise_constraint"\n'
+                    'index_1 = 40.0\nindex_2 = 40.0\n')
+    with pytest.raises(dataset.DatasetError, match="constraint point 1 names no start"):
+        replay.main(path)

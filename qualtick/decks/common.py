@@ -56,7 +56,8 @@ def corner(name, path=LIMITS):
 def load_cell(name, folder=CELLS):
     path = Path(folder) / f"{name}.toml"
     if not path.is_file():
-        raise kit.KitError(f"no cell description {path}")
+        known = ", ".join(sorted(found.stem for found in Path(folder).glob("*.toml")))
+        raise kit.KitError(f"unknown cell '{name}'; the cells described are {known or 'none'}")
     cell = tomllib.loads(path.read_text())
     cell["name"] = name
     return cell

@@ -41,6 +41,7 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "setup_rising"
 table = "rise_constraint"
+start = "conditioned"
 index_1 = 80.0
 index_2 = 40.0
 
@@ -52,6 +53,7 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "hold_rising"
 table = "fall_constraint"
+start = "settled"
 index_1 = 20.0
 index_2 = 160.0
 
@@ -74,6 +76,7 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "hold_rising"
 table = "rise_constraint"
+start = "conditioned"
 index_1 = 40.0
 index_2 = 160.0
 
@@ -96,6 +99,7 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "setup_falling"
 table = "fall_constraint"
+start = "settled"
 index_1 = 160.0
 index_2 = 20.0
 
@@ -107,6 +111,7 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "hold_falling"
 table = "rise_constraint"
+start = "conditioned"
 index_1 = 10.0
 index_2 = 80.0
 
@@ -130,6 +135,7 @@ related_pin = "CLK"
 timing_type = "setup_rising"
 when = "!SE"
 table = "fall_constraint"
+start = "settled"
 index_1 = 80.0
 index_2 = 40.0
 
@@ -142,6 +148,7 @@ related_pin = "CLK"
 timing_type = "hold_rising"
 when = "!ENA"
 table = "fall_constraint"
+start = "conditioned"
 index_1 = 20.0
 index_2 = 10.0
 
@@ -153,6 +160,7 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "setup_rising"
 table = "fall_constraint"
+start = "settled"
 index_1 = 40.0
 index_2 = 20.0
 
@@ -201,6 +209,7 @@ related_pin = "CLK"
 timing_type = "setup_rising"
 when = "(!SE * SI)"
 table = "rise_constraint"
+start = "conditioned"
 index_1 = 40.0
 index_2 = 10.0
 
@@ -213,6 +222,7 @@ related_pin = "CLK"
 timing_type = "hold_rising"
 when = "(D * !SI)"
 table = "fall_constraint"
+start = "settled"
 index_1 = 20.0
 index_2 = 80.0
 
@@ -225,5 +235,6 @@ related_pin = "CLK"
 timing_type = "setup_rising"
 when = "(!D * SE)"
 table = "fall_constraint"
+start = "conditioned"
 index_1 = 160.0
 index_2 = 40.0

@@ -253,11 +253,11 @@ SETN's edges move QN with 0 stored, so its capacitance and passive energy come f
 
 `signoff run signoff/qualtick.toml` at commit d32d4b3, on the library of the six cells written from these labels, ended in SIGNOFF OPEN. Lock, logic (6 of 6 cells), reference, arcs (197 of 197) and faults (5 of 5) passed, and liberty was open only for the corners without a library. Its delay and slew median against the kit is 3.98 % over 2940 entries (DFFHQx4 furthest, at 4.9 %), and its constraint median 14.64 %. The arcs check found the cell working 2 ps beyond each setup and hold it chose (2 to 3.5 ps where the table value is larger) and disturbed 30 % short, in every side state of SDFHx2 (SE fall setup with D high: 69.25 ps at 20 ps on CLK and 160 ps on SE, works at 72.71 ps). The new fault, SDFHx2's setup and hold tables exchanged in the writer, was caught by arcs at SE rise setup with D low and SI high (the table gave -13.75 ps, where the cell still fails at -11.75 ps). `signoff` noted no missing arc, although DFFASRHQNx1 has no recovery, removal, pulse width or non-sequential tables yet (on `signoff/pending`).
 
-## Table expansion
+## Whole written index
 
-`qualtick/table.py` expands a label table to the written index by a quadratic per axis, in the logarithm of a transition and linear in a load, and reads tables by bilinear lookup as OpenSTA does. `python -m qualtick.table tt_0p70v_25c DFFHQNx1 DFFHQx4 DHLx1 ICGx2` at commit 7ab48b3 compares, at every written point off the label grid, the expansion of the direct labels at the label points with the direct value. A point misses when it is off by more than 5 % or 2 ps, and for energy by more than 5 % of the table's largest magnitude. The loads of DFFHQx4 and ICGx2, which the kit indexes from 1.44 to 92.16 fF, are compared on the x1 index, which a linear axis allows.
+Every feature point is labelled on the kit's 7 × 7 index, as a direct library is, and nothing is expanded. A label file whose header holds another grid, or a row off its header's index, fails to load (`tests/test_dataset.py`). `qualtick/table.py` keeps only the bilinear lookup that OpenSTA applies.
 
-On the first 3 × 3 grid (5, 40 and 320 ps by 0.72, 5.76 and 46.08 fF, and 5, 40 and 320 ps on both constraint pins):
+The expansion was measured before it was dropped. `python -m qualtick.table tt_0p70v_25c DFFHQNx1 DFFHQx4 DHLx1 ICGx2` at commit 7ab48b3 expanded each direct table from its label points by a quadratic per axis (in the logarithm of a transition, linear in a load) and compared it with the direct value at every other written point, a miss being an error over 5 % or 2 ps, and for energy over 5 % of the table's largest magnitude. On the first 3 × 3 grid (5, 40 and 320 ps by 0.72, 5.76 and 46.08 fF, and 5, 40 and 320 ps on both constraint pins):
 
 | Table kind | Off-grid points | Misses | Worst error | Where |
 |---|---|---|---|---|
@@ -269,19 +269,7 @@ On the first 3 × 3 grid (5, 40 and 320 ps by 0.72, 5.76 and 46.08 fF, and 5, 40
 | passive energy | 72 | 4 | 9.16 % | ICGx2 CLK rise at 160 ps |
 | capacitance | 72 | 0 | 0.65 % | DHLx1 CLK fall at 20 ps |
 
-Delay is nearly linear in load with a bend at the smallest loads, and a quadratic through 0.72, 5.76 and 46.08 fF carries that bend across the wide upper interval. The latch's setup and the clock gate's constraints change slope within the slew index. The command then grows each missing kind's grid by the kit index points that most reduce the worst error, at most two per axis, and every kind passes with the grids below. They are the label grids in use (`dataset.LABEL_GRIDS`), and `tests/test_table.py::test_expansion_on_the_label_grid_in_use_stays_within_the_bound` fails CI if a committed direct table misses on them.
-
-| Table kind | Label grid in use | Points | Worst on it |
-|---|---|---|---|
-| delay | 5, 10, 40, 320 ps by 0.72, 5.76, 11.52, 46.08 fF | 16 | 0.51 of the bound |
-| transition | 5, 40, 320 ps by 0.72, 2.88, 5.76, 46.08 fF (2.88 fF added for DFFASRHQNx1) | 12 | 0.71 over six cells |
-| internal energy | 5, 40, 80, 320 ps by 0.72, 5.76, 11.52, 23.04, 46.08 fF | 20 | 0.96 |
-| setup | 5, 40, 80, 160, 320 ps on the constrained pin by 5, 20, 40, 80, 320 ps on the clock | 25 | 0.63 |
-| hold | 5, 40, 320 ps by 5, 10, 40, 320 ps | 12 | 0.93 |
-| passive energy | 5, 40, 80, 160, 320 ps (80 ps added for SDFHx2 and DFFASRHQNx1) | 5 | 0.49 over six cells |
-| capacitance | 5, 40, 320 ps | 3 | 0.13 |
-
-Delay, transition and internal energy come from the same decks, so a feature point runs them on 5 × 5 slews and loads (25 points, 9 before), setup on 25 points and hold on 12, where 9 each were planned. The grids were chosen on these four cells at tt. With SDFHx2 and DFFASRHQNx1 (Scan flop and set-reset flop), transition gained 2.88 fF and passive energy 80 ps, so the delay decks of a feature point now run on 5 × 6 slews and loads (30 points) and the capacitance deck on 5 slews. The low-voltage corners may need more, and the grids freeze only when the dataset step labels its first point.
+Grids grown from these by the kit index points that most reduced the worst error (25 delay, 25 setup and 12 hold points) passed at tt. At the review of the constraint history, DHLx1, ICGx2 and DFFHQx4 were characterised at tt_0p50v_125c_dvth50_direct with the project's own command, and on the same grown grids they missed by 1.21 times the bound on delay, 1.63 on setup and 4.64 on hold (DFFHQx4 alone 1.56 on setup and 3.27 on hold). The smallest grid on which DHLx1's hold passed there held 30 of its 49 points, and linear or square-root slew axes, or expanding the difference or ratio to the tt table, did no better. Those labels are not committed.
 
 ## Cost of the six cells
 
@@ -388,7 +376,7 @@ The clock-to-output decks step at most (10 ps + 6 ps/fF × load) / 25, between 0
 
 ## Cost of a feature point
 
-`python -m qualtick.cost DFFHQNx1 K --label-grid` characterises DFFHQNx1 on the 3 × 3 label grid (5, 40 and 320 ps by 0.72, 5.76 and 46.08 fF, and 5, 40 and 320 ps on both constraint pins), leakage included and without the cache, as the study will at one feature point. At commit 7e19b20:
+`python -m qualtick.cost DFFHQNx1 K --label-grid` (since renamed `--feature-point`, which now labels the whole 7 × 7 index) characterised DFFHQNx1 on the 3 × 3 label grid (5, 40 and 320 ps by 0.72, 5.76 and 46.08 fF, and 5, 40 and 320 ps on both constraint pins), leakage included and without the cache, as the study will at one feature point. At commit 7e19b20:
 
 | Corner | Core-minutes | Wall on 8 cores | Searches | Trials per value | Transients per value | Seconds per search transient | Fell back to bisection |
 |---|---|---|---|---|---|---|---|
@@ -412,7 +400,7 @@ The cost of the study is sized from these runs as below. Only DFFHQNx1 is measur
 
 On 8 cores, 100 core-hours are about 13 hours on the clock, so the study runs in the background over several issues, cheapest cells first. These core-seconds come from a machine that ran the same decks about 2.5 times faster than earlier on 2026-12-20, so the transients per value are the figures to carry to another machine.
 
-On the label grid in use the four characterised cells cost 13.9 core-minutes at tt for one feature point (2.77, 3.12, 2.21 and 5.78, Cost of the six cells), against 1.90 for DFFHQNx1 alone on the 3 × 3 grid. The survey puts a search at 0.50 V, 125 °C at 1.4 to 1.9 times its tt cost, and an SDFHx2 search at about twice a DFFHQNx1 search, with D, SE and SI each in two side states. The study's size is therefore larger than the 102 core-hours above, and it is to be sized again once SDFHx2 and DFFASRHQNx1 run on the label grid.
+On the label grid then in use the four characterised cells cost 13.9 core-minutes at tt for one feature point (2.77, 3.12, 2.21 and 5.78, Cost of the six cells), against 1.90 for DFFHQNx1 alone on the 3 × 3 grid. A feature point is now the whole 7 × 7 index with both constraint starts, whose cost at tt is in Two starts, so the study is to be sized again from those figures.
 
 ## Second simulations
 
