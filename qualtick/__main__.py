@@ -40,6 +40,8 @@ def main(argv=None):
 
     try:
         if args.command == "characterise":
+            # the code that makes the labels is the code at the start of the run
+            code = dataset.commit()
             rows, info = characterise.characterise(args.cell, args.corner, use_cache=not args.no_cache,
                                                    pushout=args.pushout, with_leakage=not args.without_leakage,
                                                    keep_going=args.keep_going)
@@ -47,7 +49,7 @@ def main(argv=None):
             run_text = (f"python -m qualtick characterise --cell {args.cell} --corner {args.corner} "
                         f"--pushout {args.pushout:g}{' --without-leakage' if args.without_leakage else ''}"
                         f"{' --keep-going' if args.keep_going else ''}, "
-                        f"commit {dataset.commit()}, ngspice {spice.ngspice_version()}, {json.dumps(info)}")
+                        f"commit {code}, ngspice {spice.ngspice_version()}, {json.dumps(info)}")
             path = args.out or f"data/direct/{args.corner}/{args.cell}.csv"
             dataset.write(path, rows, args.cell, args.corner, indices, run_text)
             print(f"wrote {path}: {len(rows)} labels, {json.dumps(info)}")

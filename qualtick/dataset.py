@@ -23,8 +23,9 @@ class DatasetError(Exception):
 
 
 def commit():
+    """The commit of the code in use, marked -dirty where tracked files differ from it."""
     try:
-        out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+        out = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True, text=True)
         return out.stdout.strip() or "uncommitted"
     except FileNotFoundError:
         return "unknown"
