@@ -149,7 +149,7 @@ Review of the constraint history and the whole written index
      - DFFHQNx1 D fall setup at tt, 80 ps on D and 20 ps on CLK, was 10.25 ps from the settled start where a bench that first clocks in the old value found 12.56 ps and the kit has 12.70 ps; at 20 and 40 ps it was -7.50 against -5.56 ps, and D rise hold at 20 and 40 ps -3.0 against -2.1 ps.
      - high
      - Every constraint entry is searched from the settled start and from a conditioned start (one clock cycle ahead of the measured edge, ``constraint.conditioning``), and the library writes the larger value (``dataset.larger_of_starts``). The label file keeps both, naming the start. The half period is 550 ps times the corner's speed factor.
-     - ``tests/test_history.py::test_doubled_half_period_moves_setup_by_less_than_a_quarter_ps`` and ``test_written_value_against_a_plain_transient_with_a_conditioning_cycle`` (D fall setup at 80/20 and 20/40 ps and D rise hold at 20/40 ps: a transient from its own DC point with a clock cycle passes at the written value and fails 1 ps short). ``tests/test_dataset.py::test_larger_of_two_starts`` (unequal values in both orders, negative values, a tie). FIGURES17
+     - ``tests/test_history.py::test_doubled_half_period_moves_setup_by_less_than_a_quarter_ps`` and ``test_written_value_against_a_plain_transient_with_a_conditioning_cycle`` (D fall setup at 80/20 and 20/40 ps and D rise hold at 20/40 ps: a transient from its own DC point with a clock cycle passes at the written value and fails 1 ps short). ``tests/test_dataset.py::test_larger_of_two_starts`` (unequal values in both orders, negative values, a tie). All six cells were relabelled at tt with both starts (``reports/engine.md``, Two starts): D fall setup at 80/20 ps went from 10.25 to 12.5 ps (bench 12.56 ps, kit 12.70 ps), at 20/40 ps from -7.5 to -5.5 ps, and D rise hold at 20/40 ps from -3.0 to -2.25 ps. The plain transient at 80/20 ps crosses about 0.02 ps above the written value at a 0.5 ps step and stays in the test as a listed miss.
    * - 18
      - Label grids grown on the tt tables missed at 0.50 V, 125 C by up to 4.64 times the bound on hold, so an expanded library would miss.
      - high
@@ -169,12 +169,12 @@ Review of the constraint history and the whole written index
      - ``signoff`` at eight corners of six cells would take about 33 to 40 minutes on 2 cores, past the 30-minute row.
      - high
      - The ``signoff`` row is 40 minutes, and each issue that adds a corner or cell measures ``signoff run`` on two cores.
-     - ``signoff run`` time under ``taskset -c 0,1`` in the closing note of each such issue. FIGURES21
+     - ``signoff run`` time under ``taskset -c 0,1`` in the closing note of each such issue.
    * - 22
      - A conditioning cycle simulated in every trial would double the cost of a conditioned trial.
      - medium
      - The cycle is simulated once per table and side state, and its end is pinned as ``.ic`` on every net (``start.Starts.conditioned``).
-     - Transients and core-minutes per value with both starts at tt in ``reports/engine.md``, Two starts. FIGURES22 At 0.50 V, -40 C the figures come with the cold step (``plan:cold``).
+     - Transients and core-minutes per value with both starts at tt in ``reports/engine.md``, Two starts. DFFHQNx1 took 3.77 transients per value from the settled start and 4.54 from the conditioned start, and each conditioning cycle is one transient per table and side state. At 0.50 V, -40 C the figures come with the cold step (``plan:cold``).
    * - 23
      - At 0.50 V, -40 C a settle criterion on one trial's verdict cannot see the 1.23 ps drift of D fall setup.
      - medium

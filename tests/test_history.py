@@ -217,7 +217,7 @@ def lowest_after(cell, header, netlist, vdd, table, timing_type, d_slew, clock_s
 # At 80/20 ps the plain transient's reference is 54.641 ps at a 0.5 ps step, 0.155 ps below the
 # deck's, and the written 12.5 ps gives 60.122 ps against its limit of 60.105 ps, so the case fails
 # by 0.017 ps of delay. At the decks' 5 ps step the same transient gives 54.708 and 60.071 ps and
-# passes. It stays as a listed miss (reports/engine.md, Two starts).
+# passes. It stays as a listed miss (reports/engine.md, Two starts, and signoff/pending).
 MISS = pytest.mark.xfail(reason="listed miss: D fall setup at 80/20 ps fails by 0.017 ps of delay at a 0.5 ps step",
                          strict=False)
 

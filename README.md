@@ -14,7 +14,7 @@ To characterise the six cells DFFHQNx1, DFFHQx4, DHLx1, ICGx2, SDFHx2 and DFFASR
 make tt
 ```
 
-This installs the Python packages of `pyproject.toml`, runs every deck of each cell (from 3.5 core-minutes for DFFHQNx1 to 9.9 for ICGx2, and 501 s on 8 cores for SDFHx2 alone, with its 1176 searches, in the runs named in `reports/engine.md`), stores the labels in `data/direct/tt_0p70v_25c/CELL.csv` and writes the library from them. Finished decks are cached in `build/cache/`, so a second run only writes the library.
+This installs the Python packages of `pyproject.toml`, runs every deck of each cell, with every constraint entry searched from two starts (from 3.7 to 4.5 transients per value, 2352 searches for SDFHx2 alone, in the runs named in `reports/engine.md`, Two starts), stores the labels in `data/direct/tt_0p70v_25c/CELL.csv` and writes the library from them. Finished decks are cached in `build/cache/`, so a second run only writes the library.
 
 To run the tests, run:
 

@@ -1,6 +1,6 @@
 # Engine report
 
-Four cells are characterised directly on the kit's 7 × 7 index at TT, 0.70 V, 25 °C, with no threshold shift: the flops DFFHQNx1 and DFFHQx4, the latch DHLx1 and the clock gate ICGx2. Their labels are in `data/direct/tt_0p70v_25c/`, and the library is written from them by `python -m qualtick liberty --corner tt_0p70v_25c --cells DFFHQNx1 DFFHQx4 DHLx1 ICGx2`. Every deck starts from a settled state, and every setup and hold value comes from the predict-and-confirm search with a reference shared along its table. Most of the engine was worked out on DFFHQNx1, whose timing and capacitance decks also run at tt_0p50v_125c_dvth50_direct and at the cold corner tt_0p50v_m40c_dvth50_direct, with labels measured for cost but not committed. The figures of the first engine were taken on 2026-12-19 and all others on the 8-core session machine on 2026-12-20. The search figures come from runs later on that day than the settled-start figures, when the machine ran faster: the settled-start code took 9.0 core-minutes for the DFFHQNx1 library there, where its labels had taken 22.5 before, with the same 1,604 trials (see Cost). Compare core-minutes only within one of the tables below.
+Six cells are characterised directly on the kit's 7 × 7 index at TT, 0.70 V, 25 °C, with no threshold shift: the flops DFFHQNx1 and DFFHQx4, the latch DHLx1, the clock gate ICGx2, the scan flop SDFHx2 and the set-reset flop DFFASRHQNx1. Their labels are in `data/direct/tt_0p70v_25c/`, and the library is written from them by `python -m qualtick liberty --corner tt_0p70v_25c --cells DFFHQNx1 DFFHQx4 DHLx1 ICGx2 SDFHx2 DFFASRHQNx1`. Every deck starts from a settled state, every setup and hold value comes from the predict-and-confirm search with a reference shared along its table, and every constraint entry is searched from the settled and the conditioned start (Two starts). Most of the engine was worked out on DFFHQNx1, whose timing and capacitance decks also run at tt_0p50v_125c_dvth50_direct and at the cold corner tt_0p50v_m40c_dvth50_direct, with labels measured for cost but not committed. The figures of the first engine were taken on 2026-12-19 and all others on the 8-core session machine on 2026-12-20. The search figures come from runs later on that day than the settled-start figures, when the machine ran faster: the settled-start code took 9.0 core-minutes for the DFFHQNx1 library there, where its labels had taken 22.5 before, with the same 1,604 trials (see Cost). Compare core-minutes only within one of the tables below.
 
 ## Settled start
 
@@ -198,6 +198,111 @@ The glitch bound is 0.07 V, 10 % of the supply. The latch's setup decides on the
 | ICGx2 | 392 | 10.9 % |
 
 The largest departures are ICGx2's hold with no GCLK pulse (ENA rise hold -30.25 ps at 5 ps on both pins, where the kit gives -9.9 ps). By the glitch bound, ENA may rise up to 30 ps before CLK without a GCLK pulse of 10 % of the supply, because ENA must cross the open latch before the rising edge closes it. The kit's characteriser uses a rule that is not documented in its Liberty. In the arcs check, `signoff` found that the cell works 2 ps beyond each setup and hold it chose of the three new cells, ICGx2's ENA rise hold of -38.25 ps at 10 ps on ENA and 40 ps on CLK included, and is disturbed 30 % short of each.
+
+## Two starts
+
+Every constraint entry of the six cells at tt is searched from the settled start and from the conditioned start, one clock cycle ahead of the measured edge (README, Measurement), and the library takes the larger value. The labels were made with an empty cache by `python -m qualtick characterise --cell C --corner tt_0p70v_25c --no-cache`, DFFHQNx1, DFFHQx4, DHLx1 and ICGx2 with the code of commit 23676a6 and SDFHx2 and DFFASRHQNx1 with that of ff779d9, whose constraint decks differ only in the settling-deadline check (a deadline past the window fails). The run line of each label file names that commit, because a second pass with the cache at the commit wrote the file and took every deck from the first run. The settled values of all six cells equal the committed labels of b8fd361 at every entry, so only the conditioned values are new.
+
+### Difference per table
+
+`python -m qualtick.starts tt_0p70v_25c DFFHQNx1 DFFHQx4 DHLx1 ICGx2 SDFHx2 DFFASRHQNx1` gives, per table, the count of entries where each start gives the larger value, the median of conditioned less settled and its largest magnitude with the D and CLK slews where it lies (the command wrote the table below):
+
+| cell | table | conditioned larger | settled larger | median (ps) | largest (ps) at D/CLK slew |
+|---|---|---|---|---|---|
+| DFFHQNx1 | D setup_rising rise_constraint | 10 of 49 | 0 | +0.00 | +0.25 at 5/5 |
+| DFFHQNx1 | D setup_rising fall_constraint | 49 of 49 | 0 | +2.00 | +3.50 at 320/160 |
+| DFFHQNx1 | D hold_rising rise_constraint | 49 of 49 | 0 | +0.75 | +1.50 at 40/320 |
+| DFFHQNx1 | D hold_rising fall_constraint | 49 of 49 | 0 | +0.75 | +2.25 at 320/80 |
+| DFFHQx4 | D setup_rising rise_constraint | 2 of 49 | 1 | +0.00 | +0.25 at 10/5 |
+| DFFHQx4 | D setup_rising fall_constraint | 49 of 49 | 0 | +2.00 | +3.75 at 320/5 |
+| DFFHQx4 | D hold_rising rise_constraint | 49 of 49 | 0 | +1.00 | +1.50 at 40/160 |
+| DFFHQx4 | D hold_rising fall_constraint | 49 of 49 | 0 | +1.00 | +2.25 at 320/80 |
+| DHLx1 | D setup_falling rise_constraint | 1 of 49 | 23 | +0.00 | -0.50 at 160/5 |
+| DHLx1 | D setup_falling fall_constraint | 15 of 49 | 26 | -0.25 | +1.00 at 320/5 |
+| DHLx1 | D hold_falling rise_constraint | 45 of 49 | 0 | +0.25 | +0.75 at 80/5 |
+| DHLx1 | D hold_falling fall_constraint | 34 of 49 | 0 | +0.25 | +0.75 at 5/160 |
+| ICGx2 | ENA setup_rising rise_constraint when !SE | 49 of 49 | 0 | +0.50 | +0.75 at 20/320 |
+| ICGx2 | ENA setup_rising fall_constraint when !SE | 34 of 49 | 0 | +0.25 | +0.50 at 40/5 |
+| ICGx2 | ENA hold_rising rise_constraint when !SE | 49 of 49 | 0 | +0.75 | +1.50 at 320/320 |
+| ICGx2 | ENA hold_rising fall_constraint when !SE | 49 of 49 | 0 | +1.00 | +1.50 at 5/320 |
+| ICGx2 | SE setup_rising rise_constraint when !ENA | 47 of 49 | 0 | +0.50 | +1.00 at 80/10 |
+| ICGx2 | SE setup_rising fall_constraint when !ENA | 27 of 49 | 0 | +0.25 | +0.50 at 10/5 |
+| ICGx2 | SE hold_rising rise_constraint when !ENA | 49 of 49 | 0 | +0.75 | +1.50 at 160/320 |
+| ICGx2 | SE hold_rising fall_constraint when !ENA | 49 of 49 | 0 | +1.25 | +1.75 at 5/320 |
+| SDFHx2 | D setup_rising rise_constraint when (!SE * !SI) | 13 of 49 | 0 | +0.00 | +0.25 at 5/20 |
+| SDFHx2 | D setup_rising fall_constraint when (!SE * !SI) | 49 of 49 | 0 | +2.25 | +3.25 at 320/40 |
+| SDFHx2 | D setup_rising rise_constraint when (!SE * SI) | 16 of 49 | 0 | +0.00 | +0.25 at 5/5 |
+| SDFHx2 | D setup_rising fall_constraint when (!SE * SI) | 49 of 49 | 0 | +3.00 | +3.75 at 320/160 |
+| SDFHx2 | D hold_rising rise_constraint when (!SE * !SI) | 48 of 49 | 0 | +0.25 | +0.50 at 5/320 |
+| SDFHx2 | D hold_rising fall_constraint when (!SE * !SI) | 49 of 49 | 0 | +2.75 | +5.75 at 320/20 |
+| SDFHx2 | D hold_rising rise_constraint when (!SE * SI) | 49 of 49 | 0 | +0.50 | +0.75 at 5/320 |
+| SDFHx2 | D hold_rising fall_constraint when (!SE * SI) | 49 of 49 | 0 | +3.00 | +6.00 at 320/10 |
+| SDFHx2 | SE setup_rising rise_constraint when (!D * SI) | 19 of 49 | 0 | +0.00 | +0.25 at 5/5 |
+| SDFHx2 | SE setup_rising fall_constraint when (!D * SI) | 49 of 49 | 0 | +2.75 | +3.75 at 320/160 |
+| SDFHx2 | SE setup_rising rise_constraint when (D * !SI) | 49 of 49 | 0 | +2.75 | +3.25 at 5/10 |
+| SDFHx2 | SE setup_rising fall_constraint when (D * !SI) | 9 of 49 | 9 | +0.00 | +0.25 at 5/5 |
+| SDFHx2 | SE hold_rising rise_constraint when (!D * SI) | 49 of 49 | 0 | +0.50 | +1.00 at 80/320 |
+| SDFHx2 | SE hold_rising fall_constraint when (!D * SI) | 49 of 49 | 0 | +2.25 | +3.25 at 320/10 |
+| SDFHx2 | SE hold_rising rise_constraint when (D * !SI) | 49 of 49 | 0 | +3.00 | +3.75 at 320/160 |
+| SDFHx2 | SE hold_rising fall_constraint when (D * !SI) | 49 of 49 | 0 | +0.75 | +1.00 at 5/160 |
+| SDFHx2 | SI setup_rising rise_constraint when (!D * SE) | 14 of 49 | 0 | +0.00 | +0.25 at 5/5 |
+| SDFHx2 | SI setup_rising fall_constraint when (!D * SE) | 49 of 49 | 0 | +2.25 | +3.50 at 320/160 |
+| SDFHx2 | SI setup_rising rise_constraint when (D * SE) | 15 of 49 | 0 | +0.00 | +0.25 at 5/10 |
+| SDFHx2 | SI setup_rising fall_constraint when (D * SE) | 49 of 49 | 0 | +2.75 | +3.75 at 320/80 |
+| SDFHx2 | SI hold_rising rise_constraint when (!D * SE) | 49 of 49 | 0 | +0.50 | +0.75 at 40/320 |
+| SDFHx2 | SI hold_rising fall_constraint when (!D * SE) | 49 of 49 | 0 | +2.00 | +3.25 at 320/10 |
+| SDFHx2 | SI hold_rising rise_constraint when (D * SE) | 49 of 49 | 0 | +0.50 | +0.75 at 5/160 |
+| SDFHx2 | SI hold_rising fall_constraint when (D * SE) | 49 of 49 | 0 | +2.25 | +3.75 at 320/20 |
+| DFFASRHQNx1 | D setup_rising rise_constraint | 24 of 49 | 0 | +0.00 | +0.25 at 5/5 |
+| DFFASRHQNx1 | D setup_rising fall_constraint | 49 of 49 | 0 | +3.00 | +4.75 at 320/320 |
+| DFFASRHQNx1 | D hold_rising rise_constraint | 49 of 49 | 0 | +0.75 | +1.50 at 80/320 |
+| DFFASRHQNx1 | D hold_rising fall_constraint | 49 of 49 | 0 | +1.25 | +3.75 at 320/80 |
+
+Over the 2352 entries the conditioned start is larger at 1892, the settled start at 59 (DHLx1 setup at 49, DFFHQx4 and SDFHx2 at one and nine), and the median difference is +0.75 ps, from −0.75 to +6.0 ps. The conditioned start moves every flop's D fall setup by 2 to 3 ps and its hold by 0.75 to 3 ps, while D rise setup holds within 0.25 ps, as the bench of the review found. On the latch the two starts lie within 1 ps, and the settled start is the larger at a quarter of the setup entries, so neither can be dropped.
+
+The half period was set at 550 ps times the corner's speed factor, the bench's cycle. Doubling it leaves DFFHQNx1's D fall setup at 80 ps on D and 20 ps on CLK at 12.5 ps (`tests/test_history.py::test_doubled_half_period_moves_setup_by_less_than_a_quarter_ps`, in every CI run). A probe script on the code of 23676a6, not committed, found DFFHQNx1 D rise hold at 20 and 40 ps (−2.25 ps) and DHLx1 D fall setup at 40 and 40 ps (17.75 ps) unmoved by the doubling as well.
+
+### The review's bench points
+
+| Entry of DFFHQNx1 | Settled start (before) | Conditioned start | Written | Review's bench | Kit |
+|---|---|---|---|---|---|
+| D fall setup at 80 ps on D, 20 ps on CLK | 10.25 ps | 12.5 ps | 12.5 ps | 12.56 ps | 12.70 ps |
+| D fall setup at 20 ps on D, 40 ps on CLK | −7.5 ps | −5.5 ps | −5.5 ps | −5.56 ps | −6.08 ps |
+| D rise hold at 20 ps on D, 40 ps on CLK | −3.0 ps | −2.25 ps | −2.25 ps | −2.125 ps | |
+
+`tests/test_history.py::test_written_value_against_a_plain_transient_with_a_conditioning_cycle` runs DFFHQNx1 from its own DC point with no node set through one clock cycle (550 ps high and low) and then the measured edge, at a 0.5 ps step, with the pass rule of the decks and a reference at the deck's far skew. At 20 and 40 ps the setup passes at −5.5 ps (66.606 ps against the limit 66.691 ps) and fails at −6.5 ps, and the hold passes at −2.25 ps (65.755 against 66.681 ps) and fails at −3.25 ps, where the new value is captured. At 80 and 20 ps the setup fails at the written 12.5 ps by 0.017 ps of delay (60.122 ps against the limit 60.103 ps, from a reference of 54.641 ps where the deck's is 54.796 ps), and fails at 11.5 ps. At a 5 ps step, the decks' own, the same transient gives 54.708 and 60.071 ps and passes. The plain transient's crossing therefore lies about 0.02 ps above the written value, inside the search's 0.25 ps grid, and the case stays in the test as a listed miss.
+
+### Kit comparison before and after
+
+The kit's TT tables were made with clocked histories, and the conditioned values come closer to them. `python -m qualtick.kitcompare tt_0p70v_25c --start settled` reproduces the figures before this change, and the default (the larger start, as written) gives those after:
+
+| Cell | Entries | Settled start (before) | As written (after) | `signoff` reference after |
+|---|---|---|---|---|
+| DFFHQNx1 | 196 | 24.1 % | 17.9 % | 17.94 % |
+| DFFHQx4 | 196 | 19.7 % | 15.7 % | 15.72 % |
+| DHLx1 | 196 | 12.9 % | 12.7 % | 12.76 % |
+| ICGx2 | 392 | 10.9 % | 9.6 % | 9.64 % |
+| four cells | 980 | 16.1 % | 13.7 % | 13.66 % |
+| SDFHx2 | 1078 | 12.9 % | 13.5 % | |
+| DFFASRHQNx1 | 196 | 16.5 % | 15.2 % | |
+| six cells | 2254 | 14.6 % | 13.7 % | 13.81 % |
+
+`signoff`'s constraint median was 16.06 % for the four cells at bc0c3fd. The `signoff` figures after come from `signoff run signoff/qualtick.toml` on the six-cell library at 6edd3be (labels as above, library from them) and from `--only reference` on libraries of the four cells and of each alone, written from the same labels. SDFHx2 moves away from the kit because its conditioned D and SI hold rise by up to 6 ps.
+
+### Cost
+
+Transients per value count every trial and two per reference point, split by start. The conditioning cycle is one short transient per table and side state (4 for DFFHQNx1, 24 for SDFHx2). Core-minutes are the user and system time of each `characterise` process, from runs on 2026-12-20 in which five to six characterisations ran at once on the 8 cores (a load of up to 31), so they are higher than an unloaded run gives, and only the transients compare with the settled figures measured earlier (Budgets of the architecture: 3.5, 5.9, 3.8 and 9.9 core-minutes).
+
+| Cell | Values | Transients per value, settled | Conditioned | Both | Fell back to bisection | Core-minutes (loaded machine) | Wall |
+|---|---|---|---|---|---|---|---|
+| DFFHQNx1 | 392 | 3.77 | 4.54 | 4.15 | 58 | 20.1 | 1205 s |
+| DFFHQx4 | 392 | 3.71 | 4.82 | 4.27 | 70 | 28.1 | 1707 s |
+| DHLx1 | 392 | 4.21 | 3.22 | 3.72 | 42 | 15.2 | 966 s |
+| ICGx2 | 784 | 3.80 | 4.14 | 3.97 | 152 | 62.3 | 2036 s |
+| SDFHx2 | 2352 | 3.74 | 5.20 | 4.47 | 494 | 153.3 | 2598 s |
+| DFFASRHQNx1 | 392 | 3.74 | 5.15 | 4.45 | 86 | 51.9 | 1716 s |
+
+The settled transients per value equal the earlier figures, because the settled decks are unchanged. The conditioned searches of these runs were predicted at the settled row's answers, which lie 2 to 3 ps below the conditioned answer in the flops' fall setup and hold, so they fell back to bisection more often. The conditioned row is now predicted at the settled answers moved by the previous row's difference between the starts, and it runs beside the next settled row. On DHLx1 that code gave the same 392 values with 596 conditioned trials where the run above took 603, and the other cells were not run with it.
 
 ## Scan flop and set-reset flop
 
@@ -412,6 +517,6 @@ The leakage of a state is the VDD current of a DC operating point started from t
 
 ## Open items
 
-DFFASRHQNx1's recovery and removal of RESETN and SETN, the kit's non-sequential checks between the two, and the conditioned start that the architecture asks for beside the settled one are not built (`signoff/pending`). Minimum pulse width is not measured yet on any cell. A pulse narrower than 1.33 times the slew cannot be made of two whole driver-waveform edges, and the kit's own table reaches the slew itself at 40 ps and above, so the decks need truncated pulses first.
+DFFASRHQNx1's recovery and removal of RESETN and SETN and the kit's non-sequential checks between the two are not built (`signoff/pending`). Minimum pulse width is not measured yet on any cell. A pulse narrower than 1.33 times the slew cannot be made of two whole driver-waveform edges, and the kit's own table reaches the slew itself at 40 ps and above, so the decks need truncated pulses first.
 
-The label grids were grown on the six cells at tt only (transition gained 2.88 fF for DFFASRHQNx1's set arcs, and passive energy 80 ps for the SE and SETN pins; `python -m qualtick.table tt_0p70v_25c` with all six at d32d4b3 then leaves every kind within its bound, worst 0.96 of it for internal energy). A glitch-bound trial costs about four times a trial that decides on an edge, because of its 1 ps step over the whole window, and ICGx2's no-pulse hold departs most from the kit's tables. The SDFHx2 walk at 0.50 V, 125 °C does not finish at default tolerances (`plan:walk/SDFHx2/tt_0p50v_125c_dvth50_direct`).
+The conditioned start is measured at tt only. The half-period and idle-time tests at 0.50 V, −40 °C come with the cold step (`plan:history/tt_0p50v_m40c_dvth50_direct`). The plain transient with a conditioning cycle puts DFFHQNx1's D fall setup at 80 and 20 ps about 0.02 ps above the written 12.5 ps at a 0.5 ps step (Two starts), a listed miss of the test (`plan:history/DFFHQNx1/setup_fall`). The settling deadline of a trial stands against the deck's 5 ps step, so a trial that reaches its rail within about one step of the deadline can be judged either way. A glitch-bound trial costs about four times a trial that decides on an edge, because of its 1 ps step over the whole window, and ICGx2's no-pulse hold departs most from the kit's tables. The SDFHx2 walk at 0.50 V, 125 °C does not finish at default tolerances (`plan:walk/SDFHx2/tt_0p50v_125c_dvth50_direct`).
