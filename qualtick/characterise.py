@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from functools import partial
 
-from . import kit, spice
+from . import kit, search, spice
 from .decks import capacitance, clock_to_output, common, constraint, leakage, start
 
 TABLES = ("rise_constraint", "fall_constraint")
@@ -248,7 +248,7 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
     """Every deck of a cell at a corner. Delay decks run on slews x loads, the capacitance deck on
     capacitance_slews, and each kind of constraint on its grid in constraint_grids (constrained-pin
     slews, related-pin slews); each defaults to the written index."""
-    constraint.search.check_pushout(pushout)
+    search.check_pushout(pushout)
     started = time.time()
     cell = common.load_cell(cell_name)
     corner = common.corner(corner_name)

@@ -97,6 +97,7 @@ def condition_deck(cell, corner, header, netlist, cycle, before_state, half_ps, 
     values = common.template_values(cell, corner, netlist)
     text = common.render("start.sp", **values, method="", sources="\n".join(sources),
                          initial=before_state.initial_conditions(), loop="\n".join(steps))
+    # retitle the start template here, so the settled decks' texts and cache keys stay as they were
     text = text.replace("settled start", "conditioning cycle", 1)
     moves = " ".join(f"{name}={new}@{at:g}" for at, name, new in edges)
     name = (f"{cell['name']} conditioning {common.state_label(before, cycle[1])} {moves} "
