@@ -287,7 +287,7 @@ The kit's TT tables were made with clocked histories, and the conditioned values
 | DFFASRHQNx1 | 196 | 16.5 % | 15.2 % | |
 | six cells | 2254 | 14.6 % | 13.7 % | 13.81 % |
 
-`signoff`'s constraint median was 16.06 % for the four cells at bc0c3fd. The `signoff` figures after come from `signoff run signoff/qualtick.toml` on the six-cell library at 6edd3be (labels as above, library from them) and from `--only reference` on libraries of the four cells and of each alone, written from the same labels. SDFHx2 moves away from the kit because its conditioned D and SI hold rise by up to 6 ps.
+`signoff`'s constraint median was 16.06 % for the four cells at bc0c3fd. The `signoff` figures after come from `signoff run signoff/qualtick.toml` on the six-cell library at 59faf11 (labels as above, library from them) and from `--only reference` on libraries of the four cells and of each alone, written from the same labels. SDFHx2 moves away from the kit because its conditioned D and SI hold rise by up to 6 ps.
 
 ### Cost
 
