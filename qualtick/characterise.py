@@ -295,7 +295,7 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
         "transients": sum(trials) + 2 * reference_points,
         "fallbacks": sum(int(r.get("fallback", 0)) for d in decks["search"] for r in d.results),
         "search_seconds": round(search_seconds, 1),
-        "conditioning_decks": len(starts._conditioned),
+        "conditioning_decks": starts.conditioned_count(),
         "wall_s": round(time.time() - started, 1),
         "start_methods": dict(Counter(start_methods.values())),
         "leakage_methods": methods if with_leakage else "not measured",

@@ -115,31 +115,34 @@ def read(path, indices, cell=None, corner=None):
     return rows, header
 
 
-def larger_of_starts(rows):
-    """Constraint rows with the larger value of the two starts at each entry, as the library takes
-    it; both starts must be present at every entry that has either."""
-    found, order = {}, []
+def constraint_entries(rows):
+    """Constraint values by entry, keyed by the row's first eight fields, as {start: value} in the
+    order of the rows; an entry that lacks a start or holds one twice fails."""
+    found = {}
     for row in rows:
         if row[0] != "constraint":
-            order.append(row)
             continue
-        key = row[:8]
-        if key not in found:
-            found[key] = {}
-            order.append(key)
-        if row[9] in found[key]:
+        values = found.setdefault(row[:8], {})
+        if row[9] in values:
             raise DatasetError(f"two {row[9]} values for {' '.join(row[:6])} at {row[6]:g}/{row[7]:g}")
-        found[key][row[9]] = row[8]
+        values[row[9]] = row[8]
+    for key, values in found.items():
+        if set(values) != set(STARTS):
+            missing = ", ".join(sorted(set(STARTS) - set(values)))
+            raise DatasetError(f"{' '.join(key[:6])} at {key[6]:g}/{key[7]:g} has no {missing} value")
+    return found
+
+
+def larger_of_starts(rows):
+    """Constraint rows with the larger value of the two starts at each entry, as the library takes
+    it, in place of the first row of each entry."""
+    entries = constraint_entries(rows)
     merged = []
-    for item in order:
-        if item in found:
-            values = found[item]
-            if set(values) != set(STARTS):
-                missing = ", ".join(sorted(set(STARTS) - set(values)))
-                raise DatasetError(f"{' '.join(item[:6])} at {item[6]:g}/{item[7]:g} has no {missing} value")
-            merged.append(item + (max(values.values()), "larger"))
-        else:
-            merged.append(item)
+    for row in rows:
+        if row[0] != "constraint":
+            merged.append(row)
+        elif row[:8] in entries:
+            merged.append(row[:8] + (max(entries.pop(row[:8]).values()), "larger"))
     return merged
 
 

@@ -57,7 +57,7 @@ def simulate(point, header, corners, starts=None):
         side = side_of(arc, point.get("when", ""))
         d_slew, clock_slew = point["index_1"], point["index_2"]
         # a reference of its own at this clock slew, and a search from plain bisection
-        how = point.get("start", "settled")
+        how = point["start"]
         references = constraint.References(cell, corner, header, netlist, starts, [clock_slew],
                                            max(header.indices()["constraint"]), use_cache=False)
         shared = references.get(arc, point["table"], side, d_slew, how=how)

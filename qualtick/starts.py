@@ -11,19 +11,10 @@ from .decks import common
 def differences(rows):
     """Per constraint table, keyed (pin, related_pin, timing_type, table, when), the entries as
     (index_1, index_2, conditioned less settled) in ps; an entry with one start fails."""
-    values = {}
-    for row in rows:
-        if row[0] != "constraint":
-            continue
-        values.setdefault(row[1:6], {}).setdefault((row[6], row[7]), {})[row[9]] = row[8]
     found = {}
-    for key, entries in values.items():
-        for (first, second), starts in sorted(entries.items()):
-            if set(starts) != set(dataset.STARTS):
-                raise dataset.DatasetError(f"{' '.join(p for p in key if p)} at {first:g}/{second:g} has only the "
-                                           f"{', '.join(starts)} start")
-            found.setdefault(key, []).append((first, second, starts["conditioned"] - starts["settled"]))
-    return found
+    for key, values in dataset.constraint_entries(rows).items():
+        found.setdefault(key[1:6], []).append((key[6], key[7], values["conditioned"] - values["settled"]))
+    return {key: sorted(entries) for key, entries in found.items()}
 
 
 def summary(entries):

@@ -30,7 +30,7 @@ def test_tie_counts_for_neither_start():
 
 
 def test_entry_with_one_start_fails():
-    with pytest.raises(dataset.DatasetError, match="has only the settled start"):
+    with pytest.raises(dataset.DatasetError, match="has no conditioned value"):
         starts.differences([row(10.25, "settled"), row(12.5, "conditioned", d_slew=10.0), row(1.0, "settled",
                                                                                                 d_slew=10.0),
                             row(3.0, "settled", table="fall_constraint")])

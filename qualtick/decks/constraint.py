@@ -1,14 +1,14 @@
 # Constraint deck: one setup or hold search per index point along a row
 import threading
 
-from .. import search, spice
+from .. import dataset, search, spice
 from . import common
 
 IDLE_PS = 20.0
 # conditioning cycle: clock high and low for one half period each, per unit of corner speed
 HALF_PERIOD_PS = 550.0
 CONDITIONING_SLEW_PS = 40.0
-STARTS = ("settled", "conditioned")
+STARTS = dataset.STARTS
 # first bracket width of a predicted search per unit of corner speed; plain bisection takes 64
 PREDICTED_WIDTH_PS = 2.0
 

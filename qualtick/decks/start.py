@@ -219,6 +219,10 @@ class Starts:
         moves = ", ".join(f"{value:.6g} {unit} at {length:g} ps" for length, value in history)
         raise StartError(f"{name}: start did not settle after {MAX_DOUBLINGS} doublings ({moves})")
 
+    def conditioned_count(self):
+        """Conditioning cycles run so far, one per table and side state."""
+        return len(self._conditioned)
+
     def conditioned(self, levels, stored, cycle, half_ps, slew_ps, probe=None, name="deck"):
         """The state at the end of a conditioning cycle run from the settled state before it; where
         that settled state comes from a transient, the deck's first result from the conditioned
