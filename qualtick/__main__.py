@@ -28,6 +28,8 @@ def main(argv=None):
     netlist.add_argument("--cells", nargs="+", required=True)
     replay = commands.add_parser("replay", help="simulate the fixed sample of stored labels again")
     replay.add_argument("--sample", default="tests/cases/replay_sample.toml")
+    shift = commands.add_parser("dvth", help="check the threshold shift of the device knob by Id-Vg sweeps")
+    shift.add_argument("--plot", help="write the Id-Vg curves at 25 C to this PNG file")
     args = parser.parse_args(argv)
 
     # refuse a bad pushout before any deck runs or any file is written
@@ -76,6 +78,9 @@ def main(argv=None):
         elif args.command == "replay":
             from . import replay
             return replay.main(args.sample)
+        elif args.command == "dvth":
+            from . import dvth
+            return dvth.main(args.plot)
     except (kit.KitError, spice.DeckError, dataset.DatasetError) as error:
         print(f"qualtick: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from functools import partial
 
-from . import kit, search, spice
+from . import features, kit, search, spice
 from .decks import capacitance, clock_to_output, common, constraint, leakage, start
 
 TABLES = ("rise_constraint", "fall_constraint")
@@ -252,6 +252,9 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
     started = time.time()
     cell = common.load_cell(cell_name)
     corner = common.corner(corner_name)
+    flag = features.extrapolation(corner.temp)
+    if flag:
+        print(f"{corner_name}: {flag}", file=sys.stderr, flush=True)
     header = kit.read_header()
     netlist = kit.write_netlist(cell_name, netlist_folder)
     slews = slews or common.indices(cell, header)["delay"]
@@ -296,6 +299,7 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
         "fallbacks": sum(int(r.get("fallback", 0)) for d in decks["search"] for r in d.results),
         "search_seconds": round(search_seconds, 1),
         "conditioning_decks": starts.conditioned_count(),
+        "walk_tolerance": starts.walk_tolerance,
         "wall_s": round(time.time() - started, 1),
         "start_methods": dict(Counter(start_methods.values())),
         "leakage_methods": methods if with_leakage else "not measured",

@@ -14,7 +14,7 @@ from . import kit
 BUILD = Path(os.environ.get("QUALTICK_BUILD", "build"))
 # measures named try_* belong to search trials, whose failure fails the trial and not the deck
 TRIAL_ERROR = re.compile(r"^\s*(Error: measure\s+try_\w+|meas \w+ try_\w+ .*failed!|Error: &?try_\w+: no such)")
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I)
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command available", re.I)
 # a transient that ngspice stops prints both lines; a search deck may run it again and count it
 STOPPED = re.compile(r"timestep too small", re.I)
 STOPPED_TOO = re.compile(r"^\s*tran simulation\(s\) aborted\s*$", re.I)

@@ -16,6 +16,7 @@ def test_results_parse():
     ("Error: measure  d_rise  trig(TARG) : out of interval\nRESULT kind c2q d_rise 1e-11\n", "ngspice error"),
     ("doAnalyses: TRAN:  Timestep too small; time = 8e-09\nRESULT kind c2q d_rise 1e-11\n", "ngspice error"),
     ("RESULT kind search code 5 status fail\n", "code 5, trial limit"),
+    ("bogus: no such command available in ngspice\nRESULT kind c2q d_rise 1e-11\n", "ngspice error"),
 ])
 def test_bad_output_fails(output, message):
     with pytest.raises(spice.DeckError, match=message):

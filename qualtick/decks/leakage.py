@@ -3,6 +3,10 @@ import re
 from pathlib import Path
 
 from . import common
+from .. import search
+
+# time points a walk may take; SDFHx2 takes 4807 at tt
+WALK_POINTS = 10000
 
 class WalkError(ValueError):
     pass
@@ -36,7 +40,7 @@ def internal_nodes(cell, netlist):
     return sorted(nodes)
 
 
-def walk(cell, corner, header, netlist, hold_ps=400.0, step="5p"):
+def walk(cell, corner, header, netlist, hold_ps=400.0, step="5p", default_tolerance=True):
     """One transient through the cell's states from a power-up with every input at rest; prints the
     supply current and the nets of each measured state."""
     wave = common.Wave(header, corner.vdd)
@@ -47,7 +51,14 @@ def walk(cell, corner, header, netlist, hold_ps=400.0, step="5p"):
     edges = {pin: [] for pin in inputs}
     tq = hold_ps * corner.speed
     c0 = 100.0
-    steps = [f"tran {step} {common.ps(c0 + len(steps_in) * tq)} uic"]
+    stop_ps = c0 + len(steps_in) * tq
+    # bound the walk by its count of time points, because at 125 C and low supply a floating node
+    # of SDFHx2 holds the default tolerances at femtosecond steps for as long as it is let run
+    steps = [f"stop after {WALK_POINTS}", f"tran {step} {common.ps(stop_ps)} uic",
+             "let walk_end = time[length(time) - 1]",
+             f"if walk_end lt {stop_ps * 0.999e-12:.6g}",
+             f'  echo "RESULT kind walk end $&walk_end code {search.WALK_LIMIT} status fail"',
+             "end"]
     levels_now = dict(rest)
     for k, (levels, stored, measured) in enumerate(steps_in):
         for pin, level in levels:
@@ -71,12 +82,13 @@ def walk(cell, corner, header, netlist, hold_ps=400.0, step="5p"):
             sources.append(wave.source(f"V{pin.lower()}", pin, rest[pin], edges[pin]))
         else:
             sources.append(f"V{pin.lower()} {pin} 0 {rest[pin] * corner.vdd:g}")
-    values = common.template_values(cell, corner, netlist, True)
+    values = common.template_values(cell, corner, netlist, default_tolerance)
     output = common.output_pin(cell)["name"]
     text = common.render("leakage.sp", **values, tq=common.ps(tq), supply="Vdd VDD 0 PWL(0 0 20p {vdd})",
                          sources="\n".join(sources), loads=f"Cload {output} 0 0.72f",
                          loop=common.control([({"slew": common.ps(20), "c0": common.ps(c0)}, steps)]))
-    return common.make_deck(f"{cell['name']} leakage walk {corner.name}", text, corner, netlist), nodes
+    tolerance = "" if default_tolerance else " abstol=1e-11"
+    return common.make_deck(f"{cell['name']} leakage walk{tolerance} {corner.name}", text, corner, netlist), nodes
 
 
 def snapshot_levels(cell, snapshot):

@@ -143,6 +143,7 @@ class Starts:
         self.use_cache, self.method = use_cache, method
         self.base_ps = BASE_LENGTH_PS * corner.speed
         self._walk = None
+        self.walk_tolerance = None
         self._dc = {}
         self._conditioned = {}
         self.reasons = {}
@@ -152,10 +153,24 @@ class Starts:
     def walk(self):
         with self._lock:
             if self._walk is None:
-                deck, nodes = leakage.walk(self.cell, self.corner, self.header, self.netlist)
-                spice.run(deck, self.use_cache)
-                self._walk = (deck, nodes)
+                self._walk = self._run_walk()
         return self._walk
+
+    def _run_walk(self):
+        # run a walk that used up its time points again at the timing decks' current tolerance
+        deck, nodes = leakage.walk(self.cell, self.corner, self.header, self.netlist)
+        try:
+            spice.run(deck, self.use_cache)
+            self.walk_tolerance = "default"
+        except spice.DeckError as error:
+            if f"code {search.WALK_LIMIT}," not in str(error):
+                raise
+            print(f"  {self.cell['name']} leakage walk {self.corner.name}: {leakage.WALK_POINTS} time points "
+                  "before its end, run again at abstol=1e-11", file=sys.stderr)
+            deck, nodes = leakage.walk(self.cell, self.corner, self.header, self.netlist, default_tolerance=False)
+            spice.run(deck, self.use_cache)
+            self.walk_tolerance = "abstol=1e-11"
+        return deck, nodes
 
     def settled(self, levels, stored, length_ps):
         """Nets at the end of a settling transient of the given length."""
