@@ -209,6 +209,35 @@ Cases measured for the constraint history
      - The row names ``plan:walk/SDFHx2/tt_0p50v_125c_dvth50_direct``.
      - ``tests/test_pending.py`` checks that every pending row named in this file stands on ``signoff/pending``, and that a made-up name is caught.
 
+Cases measured for the threshold shift and the hot corners
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Case
+     - Change
+     - Test or run, status
+   * - SDFHx2's leakage walk at 0.55 V and at 0.50 V, 125 C advanced in femtosecond steps from about 0.6 ns on at ngspice's default tolerances. At 0.55 V its first 3000 time points took 69 s of CPU and reached 0.806 ns of the 18.3 ns walk, so no deck of the cell could start at either hot corner.
+     - The walk may take 10000 time points (``stop after``), and a walk that uses them up is run again at the timing decks' ``abstol=1e-11`` (``start.Starts.walk``). The characterise run line names the walk's tolerance. At default tolerances every other walk of the six cells took 937 to 6654 points at the three corners (tt, 0.55 V and 0.50 V, 125 C), so no committed label of those cells depends on the change.
+     - ``tests/test_walk_limit.py`` on DHLx1 at tt: at its own count (937 points) the walk ends at the default tolerance, one point short it is run again at ``abstol=1e-11`` (934 points), short at both it fails with code 9, and a walk that fails otherwise is not run again. SDFHx2 at both hot corners was characterised with the second walk.
+   * - An ngspice control command that does not exist printed ``no such command available in ngspice``, and the deck passed.
+     - The runner takes that line as an ngspice error (``qualtick/spice.py``).
+     - ``tests/test_spice.py::test_bad_output_fails``.
+   * - Yosys 0.69 prints its warnings on a Liberty expression without the ``Warning:`` prefix, so a mapping check that matched only such lines passed a library whose ``next_state`` lacked a parenthesis.
+     - ``qualtick.mapcheck`` also reads Yosys's closing count of warnings and the text of those messages.
+     - ``tests/test_mapcheck.py`` with ``tests/cases/mapcheck_warn.lib``.
+   * - On a library whose only flop has QN alone, ``dfflibmap`` maps the shift register's flops and leaves four ``$_NOT_`` cells, with no warning and exit status 0.
+     - Any internal cell left after ``dfflibmap`` fails the mapping check, not only flops.
+     - ``tests/test_mapcheck.py`` with ``tests/cases/mapcheck_qn.lib``.
+   * - ``signoff`` refuses ``unlike_kit`` on a corner of the locked specification (lib, extra_lib and rcx may be added to it, but not unlike_kit).
+     - None is set. Its reference check compares nothing at the hot corners by itself, noting that the kit ships none of its cells at tt, 0.55 V, 125 C, and the delays and slews there are judged by its arcs check.
+     - The reference notes of the ``signoff`` runs of this issue.
+   * - In the BSIM-CMG source of the kit, ``DELVTRAND`` is added to the core's gate drive and to the reported threshold, while gate tunnelling, GIDL and the overlap charges see the terminal voltages, so the knob is not exactly a gate-voltage offset.
+     - None. The knob is checked on the devices and on a cell delay against gate sources in series.
+     - ``tests/test_dvth.py``: the threshold at 50 mV must equal that of a 50 mV gate source within 1 mV, and the two were equal to the printed 0.001 mV on both devices at 25 C (293.805 and 284.557 mV). ``tests/test_dvth_route.py``: DFFHQNx1 CLK to QN rise at 20 ps and 0.72 fF, 0.55 V, 125 C, is 104.045 ps by both routes, against 82.572 ps at 0 mV and 136.281 ps at 80 mV, with a bound of 2.147 ps.
+
 Cases measured for the settled start
 ------------------------------------
 

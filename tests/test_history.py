@@ -110,6 +110,22 @@ def test_doubled_half_period_moves_setup_by_less_than_a_quarter_ps(dff, starts_o
     assert abs(doubled["value"] - normal["value"]) < 0.25
 
 
+# At 0.50 V, 125 C the doubled half period moved the conditioned value by one search step, 27.5 to
+# 27.75 ps, so that corner stays as a listed miss (signoff/pending)
+HOT_MISS = pytest.mark.xfail(reason="listed miss: at 0.50 V the doubled half period moved the value by 0.25 ps",
+                             strict=False)
+
+
+@pytest.mark.parametrize("corner_name", ["tt_0p55v_125c_dvth40_direct",
+                                         pytest.param("tt_0p50v_125c_dvth50_direct", marks=HOT_MISS)])
+def test_doubled_half_period_at_the_hot_corners(dff, header, corner_name):
+    hot = common.corner(corner_name)
+    starts = start.Starts(dff, hot, header, kit.write_netlist("DFFHQNx1"))
+    normal = search(dff, starts, hot, header, "setup_rising", "fall_constraint", 80.0, 20.0, "conditioned")
+    doubled = search(dff, starts, hot, header, "setup_rising", "fall_constraint", 80.0, 20.0, "conditioned", 2.0)
+    assert abs(doubled["value"] - normal["value"]) < 0.25
+
+
 @pytest.mark.parametrize("name, timing_type, table", [
     ("DFFHQNx1", "hold_rising", "rise_constraint"),
     ("DFFHQNx1", "hold_rising", "fall_constraint"),

@@ -238,3 +238,38 @@ table = "fall_constraint"
 start = "conditioned"
 index_1 = 160.0
 index_2 = 40.0
+
+[[point]]
+cell = "DHLx1"
+corner = "tt_0p55v_125c_dvth40_direct"
+group = "timing"
+pin = "Q"
+related_pin = "D"
+timing_type = "combinational"
+table = "cell_rise"
+index_1 = 80.0
+index_2 = 11.52
+
+[[point]]
+cell = "DFFHQx4"
+corner = "tt_0p55v_125c_dvth40_direct"
+group = "constraint"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+start = "conditioned"
+index_1 = 40.0
+index_2 = 80.0
+
+[[point]]
+cell = "DHLx1"
+corner = "tt_0p50v_125c_dvth50_direct"
+group = "constraint"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_falling"
+table = "rise_constraint"
+start = "settled"
+index_1 = 20.0
+index_2 = 160.0

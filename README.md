@@ -54,8 +54,18 @@ The kit has no ASYNC_DFFHx1. Its nearest cell, the asynchronous set and reset fl
 | `python -m qualtick.settling C K [--d-slew 80] [--clock-slew 40] [--doublings 4]` | searches both setup tables of cell C at corner K from the DC start and from settling transients of growing length |
 | `python -m qualtick.kitcompare K C ... [--start settled \| conditioned]` | median error of the stored setup and hold tables against the kit's TT tables (bound 25 %), as written or from one start alone |
 | `python -m qualtick.starts K C ...` | conditioned less settled constraint values per table of cells C at corner K: how often each start is the larger, the median and the largest difference |
+| `python -m qualtick dvth [--plot F]` | Id-Vg sweeps of the kit's `nmos_rvt` and `pmos_rvt` through the netlist conversion at 0, 25 and 50 mV and at 25, 125 and −40 °C; prints the threshold shift of each and exits 1 when one is more than 1 mV from its request or of the other sign (`reports/dvth.md`) |
+| `python -m qualtick.mapcheck LIB ...` | maps the 4-bit shift register `sta/shift4.v` with Yosys `dfflibmap` onto each library and fails on a flop or other internal cell left unmapped, fewer than 4 library flops or any Yosys warning |
 
 Long commands print a count of finished decks. Each ngspice process runs in its own folder under `build/runs/` with one thread, and as many processes run at once as the machine has cores.
+
+## Corners and threshold shift
+
+The specification's corners are in `signoff/qualtick.limits.toml`. Direct libraries are written at tt_0p70v_25c, tt_0p55v_125c_dvth40_direct and tt_0p50v_125c_dvth50_direct. The kit ships tables for tt_0p70v_25c only, so `signoff` compares the other two with ngspice alone.
+
+A corner's `dvth` raises the threshold magnitude of every device by that amount, through the BSIM-CMG instance parameter `delvtrand={-dvth}` that the netlist conversion adds to each device. `python -m qualtick dvth` checks the knob, and a delay of DFFHQNx1 at 0.55 V, 125 °C and 40 mV agrees with a netlist whose devices carry a 40 mV gate source instead (`tests/test_dvth_route.py`).
+
+The predicted corners are learnt over a feature box of 0.50 to 0.77 V, −40 to 125 °C and 0 to 50 mV, ends included. A predicted corner whose supply or shift lies outside the box is refused before anything is written. A corner whose temperature lies outside it is flagged as model extrapolation, and `characterise` and `liberty` print the flag, which also goes into the library's `comment`.
 
 ## Measurement
 
@@ -73,4 +83,4 @@ Every timing and capacitance deck starts from a settled state with the inputs at
 
 A constraint also depends on what the cell did just before the measured edge, so every constraint entry is searched from two starts and the library takes the larger value, as it does over side states. The settled state above is the long-idle limit. The conditioned state is the settled state followed by one clock cycle, with the clock high and then low for one half period each, that leaves the cell holding the value opposite to the one that the measured edge must deliver. For a flop's setup the cycle captures the old value over the other one. For its hold the cycle captures the new value, and D returns to the old value while the clock is high. The latch is closed on the other value, opened and closed on the captured one, and opened again one half period before the deck starts, so the measured high phase holds the D edge. The clock gate makes one GCLK pulse, or none, opposite to the measured result. The cycle is simulated once per table and side state, with 40 ps edges, from the settled state of its own first levels, and its end is pinned as `.ic` on every net, so a conditioned trial is as long as a settled one. The half period is 550 ps times the corner's speed factor (550 ps at tt), and doubling it must move a constraint by less than 0.25 ps. The conditioned search of each row starts from the settled row's answers. The label file keeps both values, naming the start in its last column.
 
-Internal energy is the energy drawn from VDD over the event, less the leakage over the same window and, for a rising output, less the load's CV². Pin capacitance is the charge drawn by the pin over its swing. Leakage is the VDD current of a DC operating point started from the nets of a transient that set each state, and a solution counts only if the output holds the stored value. Where the plain Newton start fails, gmin stepping is tried, and then a start with `reltol=1e-2`.
+Internal energy is the energy drawn from VDD over the event, less the leakage over the same window and, for a rising output, less the load's CV². Pin capacitance is the charge drawn by the pin over its swing. Leakage is the VDD current of a DC operating point started from the nets of a transient that set each state (the leakage walk), and a solution counts only if the output holds the stored value. The walk may take 10000 time points. One that uses them up before its end is run again at the timing decks' `abstol=1e-11`, and the label file's run line names the walk's tolerance. Where the plain Newton start fails, gmin stepping is tried, and then a start with `reltol=1e-2`.
