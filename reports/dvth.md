@@ -27,11 +27,11 @@ python -m qualtick dvth --plot reports/dvth.png
 
 The command prints one row per device, temperature and requested shift, and exits 1 if any row misses. Each sweep is one ngspice run, and the runs are spread over the cores the command may use.
 
-The tests in `tests/test_dvth.py` run the same sweeps. They also require the check to fail on a device line without `delvtrand` and on one with `delvtrand={dvth}`. They compare the knob at 50 mV with the unshifted device driven through a 50 mV DC source in series with its gate. In the test run at 856411b-dirty the two gave the same threshold at 25 °C (293.805 mV for `nmos_rvt`, 284.557 mV for `pmos_rvt`).
+The tests in `tests/test_dvth.py` run the same sweeps. They also require the check to fail on a device line without `delvtrand` and on one with `delvtrand={dvth}`. They compare the knob at 50 mV with the unshifted device driven through a 50 mV DC source in series with its gate. In `python -m pytest -s tests/test_dvth.py` at commit 08468d6 the two gave the same threshold at 25 °C (293.805 mV for `nmos_rvt`, 284.557 mV for `pmos_rvt`).
 
 ## Results
 
-The table and the plot below are generated content, written by `taskset -c 6,7 python3 -m qualtick dvth --plot reports/dvth.png` at commit 856411b-dirty (a working tree with uncommitted changes) with ngspice 45. The run took 7.5 s on two cores.
+The table and the plot below are generated content, written by `python -m qualtick dvth --plot reports/dvth.png` at commit 08468d6 with ngspice 45. CI runs the same command and fails on a miss.
 
 | Device | Temp (°C) | dvth (mV) | \|Vth\| (mV) | Shift (mV) | Verdict |
 |---|---|---|---|---|---|
