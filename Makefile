@@ -2,6 +2,8 @@
 PYTHON ?= python3
 CORNER ?= tt_0p70v_25c
 CELLS ?= DFFHQNx1 DFFHQx4 DHLx1 ICGx2 SDFHx2 DFFASRHQNx1
+# the corners whose libraries signoff/qualtick.toml names
+CORNERS ?= tt_0p70v_25c tt_0p55v_125c_dvth40_direct tt_0p50v_125c_dvth50_direct
 
 .PHONY: install tt netlists lib test replay pending signoff ci
 
@@ -16,7 +18,7 @@ netlists:
 	$(PYTHON) -m qualtick netlist --cells $(CELLS)
 
 lib: netlists
-	$(PYTHON) -m qualtick liberty --corner $(CORNER) --cells $(CELLS)
+	for corner in $(CORNERS); do $(PYTHON) -m qualtick liberty --corner $$corner --cells $(CELLS) || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests

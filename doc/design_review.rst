@@ -24,7 +24,7 @@ First review
      - ICGx2 ENA setup and hold, and removal on DFFASRHQNx1: a correct result leaves the output still, so there is no delay to measure; an end-of-window check misses a runt pulse.
      - high
      - The capture rule judges the output over the whole window from the latest allowed settling time to the clock's next edge (``qualtick/search.py``), so a runt fails. Where the correct result leaves the output still, the trial passes when it stays within 10 % of its rail over the whole clock-high phase, stepped at most 1 ps (ICGx2 setup fall and hold rise, DHLx1 hold).
-     - ``tests/test_search.py::test_runt_pulse_fails_the_capture_rule`` (ideal flop) and ``test_glitch_bound_finds_the_hand_value`` (ideal gate whose pulse height falls linearly with the skew: 10.25 ps by bisection and predicted). ``tests/test_latch_gate.py::test_gate_setup_with_a_disabled_result`` and ``test_gate_hold_with_an_enabled_result`` against plain transients, and ``test_runt_gclk_pulse_fails_the_trial`` (a 0.18 V GCLK runt of the real cell fails the deck's own trial). Removal on DFFASRHQNx1 is a later step of its cell (``plan:recovery/DFFASRHQNx1/tt_0p70v_25c``); its clear and preset delay arcs are built and judged by ``signoff`` arcs.
+     - ``tests/test_search.py::test_runt_pulse_fails_the_capture_rule`` (ideal flop) and ``test_glitch_bound_finds_the_hand_value`` (ideal gate whose pulse height falls linearly with the skew: 10.25 ps by bisection and predicted). ``tests/test_latch_gate.py::test_gate_setup_with_a_disabled_result`` and ``test_gate_hold_with_an_enabled_result`` against plain transients, and ``test_runt_gclk_pulse_fails_the_trial`` (a 0.18 V GCLK runt of the real cell fails the deck's own trial). Removal on DFFASRHQNx1 is a later step of its cell (``plan:recovery/DFFASRHQNx1``); its clear and preset delay arcs are built and judged by ``signoff`` arcs.
    * - 3
      - A reference delay taken at a seeded safe end is itself pushed out, so the limit grows and setup is optimistic.
      - high
@@ -44,7 +44,7 @@ First review
      - One feature point needs about 615 searches, and SDFHx2 runs take 2 to 4 times as long as DFFHQNx1.
      - high
      - Costs are measured per deck kind and per cell before the study is sized. SDFHx2 and DFFASRHQNx1 are characterised in full at tt, with SDFHx2's 1176 searches (six side-state pairs of two tables) at 3.74 transients per value.
-     - ``python -m qualtick.cost DFFHQNx1 tt_0p70v_25c`` and whole characterisations at ``tt_0p70v_25c``, ``tt_0p50v_125c_dvth50_direct`` and ``tt_0p50v_m40c_dvth50_direct``, with ``--label-grid`` for one feature point on the label grid then in use (the option is now ``--feature-point`` and costs the written 7 x 7 index). ``python -m qualtick.cost C K --survey`` at 7ab48b3 for all six cells at tt and for five at 0.50 V, 125 C, and ``--label-grid`` for the four characterised cells at tt, in ``reports/engine.md``, Cost of the six cells. SDFHx2 at 0.50 V is not measured (``plan:walk/SDFHx2/tt_0p50v_125c_dvth50_direct``).
+     - ``python -m qualtick.cost DFFHQNx1 tt_0p70v_25c`` and whole characterisations at ``tt_0p70v_25c``, ``tt_0p50v_125c_dvth50_direct`` and ``tt_0p50v_m40c_dvth50_direct``, with ``--label-grid`` for one feature point on the label grid then in use (the option is now ``--feature-point`` and costs the written 7 x 7 index). ``python -m qualtick.cost C K --survey`` at 7ab48b3 for all six cells at tt and for five at 0.50 V, 125 C, and ``--label-grid`` for the four characterised cells at tt, in ``reports/engine.md``, Cost of the six cells. The six cells at ``tt_0p55v_125c_dvth40_direct`` and ``tt_0p50v_125c_dvth50_direct``, SDFHx2 included once its leakage walk was bounded, are characterised in full, with core-minutes and transients per value per cell and corner in ``reports/engine.md``, Hot direct libraries.
    * - 7
      - At -40 C ``signoff``'s runs do not converge, and a replay through the same decks and cache cannot fail.
      - high
@@ -206,7 +206,7 @@ Cases measured for the constraint history
      - Every command that takes a cell or corner refuses an unknown one in one line and writes nothing.
      - ``tests/test_inputs.py``, for ``characterise``, ``liberty``, ``netlist``, ``cost``, ``settling``, ``kitcompare``, ``replay`` and ``starts``.
    * - Row 6 of this table named a pending row that ``signoff/pending`` did not hold.
-     - The row names ``plan:walk/SDFHx2/tt_0p50v_125c_dvth50_direct``.
+     - The row named the pending row of SDFHx2's leakage walk at 0.50 V, 125 C. That row left the list when the walk was bounded and SDFHx2 was characterised at both hot corners, and row 6 now names the cost runs of those corners.
      - ``tests/test_pending.py`` checks that every pending row named in this file stands on ``signoff/pending``, and that a made-up name is caught.
 
 Cases measured for the threshold shift and the hot corners

@@ -273,3 +273,14 @@ table = "rise_constraint"
 start = "settled"
 index_1 = 20.0
 index_2 = 160.0
+
+[[point]]
+cell = "ICGx2"
+corner = "tt_0p50v_125c_dvth50_direct"
+group = "timing"
+pin = "GCLK"
+related_pin = "CLK"
+timing_type = "combinational"
+table = "cell_fall"
+index_1 = 160.0
+index_2 = 23.04

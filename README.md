@@ -26,18 +26,18 @@ The tests run ngspice on the kit's cells and on small test circuits in `tests/ca
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine. `make signoff` writes the netlists and the library from the stored labels and runs `signoff run signoff/qualtick.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending` with its reason, and the library is not released while that list holds a row.
+The project needs the `signoff` command of this machine. `make signoff` writes the netlists and the libraries of the three direct corners from the stored labels and runs `signoff run signoff/qualtick.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending` with its reason, and the library is not released while that list holds a row.
 
 ## Cells
 
 | Cell | Kit cell | Status |
 |---|---|---|
-| DFFHQNx1 | DFFHQNx1_ASAP7_75t_R | characterised at tt_0p70v_25c |
-| DFFHQx4 | DFFHQx4_ASAP7_75t_R | characterised at tt_0p70v_25c |
-| DHLx1 | DHLx1_ASAP7_75t_R | characterised at tt_0p70v_25c |
-| ICGx2 | ICGx2_ASAP7_75t_R | characterised at tt_0p70v_25c |
-| SDFHx2 | SDFHx2_ASAP7_75t_R | characterised at tt_0p70v_25c |
-| ASYNC_DFFHx1 | DFFASRHQNx1_ASAP7_75t_R | characterised at tt_0p70v_25c, without recovery, removal and pulse width |
+| DFFHQNx1 | DFFHQNx1_ASAP7_75t_R | characterised at tt_0p70v_25c, tt_0p55v_125c_dvth40_direct and tt_0p50v_125c_dvth50_direct |
+| DFFHQx4 | DFFHQx4_ASAP7_75t_R | characterised at tt_0p70v_25c, tt_0p55v_125c_dvth40_direct and tt_0p50v_125c_dvth50_direct |
+| DHLx1 | DHLx1_ASAP7_75t_R | characterised at tt_0p70v_25c, tt_0p55v_125c_dvth40_direct and tt_0p50v_125c_dvth50_direct |
+| ICGx2 | ICGx2_ASAP7_75t_R | characterised at tt_0p70v_25c, tt_0p55v_125c_dvth40_direct and tt_0p50v_125c_dvth50_direct |
+| SDFHx2 | SDFHx2_ASAP7_75t_R | characterised at tt_0p70v_25c, tt_0p55v_125c_dvth40_direct and tt_0p50v_125c_dvth50_direct |
+| ASYNC_DFFHx1 | DFFASRHQNx1_ASAP7_75t_R | characterised at tt_0p70v_25c, tt_0p55v_125c_dvth40_direct and tt_0p50v_125c_dvth50_direct, without recovery, removal and pulse width |
 
 The kit has no ASYNC_DFFHx1. Its nearest cell, the asynchronous set and reset flop DFFASRHQNx1, stands in under its own name. Its `ff` group stores IQ, so RESETN is the `clear` and SETN the `preset`, and with both asserted QN is low (`clear_preset_var1 : H`, `clear_preset_var2 : L`). Since QN is the inverted state, RESETN falling presets QN (`preset`, `negative_unate`) and SETN falling clears it (`clear`, `positive_unate`). With RESETN held low, SETN's release presets QN again (`preset`, `positive_unate`).
 

@@ -1,6 +1,6 @@
 # Engine report
 
-Six cells are characterised directly on the kit's 7 × 7 index at TT, 0.70 V, 25 °C, with no threshold shift: the flops DFFHQNx1 and DFFHQx4, the latch DHLx1, the clock gate ICGx2, the scan flop SDFHx2 and the set-reset flop DFFASRHQNx1. Their labels are in `data/direct/tt_0p70v_25c/`, and the library is written from them by `python -m qualtick liberty --corner tt_0p70v_25c --cells DFFHQNx1 DFFHQx4 DHLx1 ICGx2 SDFHx2 DFFASRHQNx1`. Every deck starts from a settled state, every setup and hold value comes from the predict-and-confirm search with a reference shared along its table, and every constraint entry is searched from the settled and the conditioned start (Two starts). Most of the engine was worked out on DFFHQNx1, whose timing and capacitance decks also run at tt_0p50v_125c_dvth50_direct and at the cold corner tt_0p50v_m40c_dvth50_direct, with labels measured for cost but not committed. The figures of the first engine were taken on 2026-12-19 and all others on the 8-core session machine on 2026-12-20. The search figures come from runs later on that day than the settled-start figures, when the machine ran faster: the settled-start code took 9.0 core-minutes for the DFFHQNx1 library there, where its labels had taken 22.5 before, with the same 1,604 trials (see Cost). Compare core-minutes only within one of the tables below.
+Six cells are characterised directly on the kit's 7 × 7 index at TT, 0.70 V, 25 °C, with no threshold shift: the flops DFFHQNx1 and DFFHQx4, the latch DHLx1, the clock gate ICGx2, the scan flop SDFHx2 and the set-reset flop DFFASRHQNx1. Their labels are in `data/direct/tt_0p70v_25c/`, and the library is written from them by `python -m qualtick liberty --corner tt_0p70v_25c --cells DFFHQNx1 DFFHQx4 DHLx1 ICGx2 SDFHx2 DFFASRHQNx1`. Every deck starts from a settled state, every setup and hold value comes from the predict-and-confirm search with a reference shared along its table, and every constraint entry is searched from the settled and the conditioned start (Two starts). The same six cells are characterised at the two hot corners, tt_0p55v_125c_dvth40_direct and tt_0p50v_125c_dvth50_direct (Hot direct libraries). Most of the engine was worked out on DFFHQNx1, whose timing and capacitance decks also run at the cold corner tt_0p50v_m40c_dvth50_direct, with labels measured for cost but not committed. The figures of the first engine were taken on 2026-12-19 and all others on the 8-core session machine on 2026-12-20. The search figures come from runs later on that day than the settled-start figures, when the machine ran faster: the settled-start code took 9.0 core-minutes for the DFFHQNx1 library there, where its labels had taken 22.5 before, with the same 1,604 trials (see Cost). Compare core-minutes only within one of the tables below.
 
 ## Settled start
 
@@ -419,7 +419,7 @@ Grids grown from these by the kit index points that most reduced the worst error
 
 A glitch-bound trial costs about 1 core-second at tt against 0.2 to 0.3 for a trial that decides on an edge, because it steps at most 1 ps over the whole window. ICGx2's hold searches with no pulse are therefore its most costly, and at 0.50 V the ICGx2 constraints reach 285 ps. The predicted searches end in 5 transients with an edge (reference included) and in 3 on the glitch bound. SDFHx2 takes about twice the core-seconds of DFFHQNx1 per search at tt.
 
-The SDFHx2 figures at tt_0p50v_125c_dvth50_direct (marked *) were not measured with the committed code. Its leakage walk, the transient from a `uic` power-up that supplies every settled start and runs at ngspice's default tolerances, advanced with steps of about 1e-14 s from 0.913 ns on and was stopped after 8 core-minutes. With `.options method=gear` it reached 5.95 ns in 100 s at the same crawl, and with the timing decks' `abstol=1e-11` it finished in 1.7 s (probes on 2026-12-20, not kept). The starred row comes from a survey run with that abstol in the walk. The change was not kept, because on DFFHQNx1 at tt the new walk's nets moved the DC leakage of six of its eight states by up to 2.3 % (198.0 to 193.5 pW), changed the start method of two states, and moved four constraint values by one 0.25 ps step (characterise with the change, compared with the committed labels). The walk at that corner stands on `signoff/pending` as `plan:walk/SDFHx2/tt_0p50v_125c_dvth50_direct`.
+The SDFHx2 figures at tt_0p50v_125c_dvth50_direct (marked *) were not measured with the committed code. Its leakage walk, the transient from a `uic` power-up that supplies every settled start and runs at ngspice's default tolerances, advanced with steps of about 1e-14 s from 0.913 ns on and was stopped after 8 core-minutes. With `.options method=gear` it reached 5.95 ns in 100 s at the same crawl, and with the timing decks' `abstol=1e-11` it finished in 1.7 s (probes on 2026-12-20, not kept). The starred row comes from a survey run with that abstol in the walk. The change was not kept, because on DFFHQNx1 at tt the new walk's nets moved the DC leakage of six of its eight states by up to 2.3 % (198.0 to 193.5 pW), changed the start method of two states, and moved four constraint values by one 0.25 ps step (characterise with the change, compared with the committed labels). Since commit 30452c6 the walk takes at most 10000 time points, and one that uses them up is run again at `abstol=1e-11`, so only SDFHx2's walks at the two hot corners take the second tolerance and the DFFHQNx1 labels above are unchanged (Hot direct libraries).
 
 On the label grid in use (see Table expansion), `python -m qualtick.cost C tt_0p70v_25c --label-grid` at commit 7ab48b3, each run alone on 8 cores on 2026-12-20, gave:
 
@@ -515,8 +515,61 @@ The project's own checks of figures that `signoff` compares only roughly were pr
 
 The leakage of a state is the VDD current of a DC operating point started from the nets of the walk transient. Four of the eight states (CLK low) have no plain Newton solution in ngspice 45 (`python -m qualtick.cost DFFHQNx1 tt_0p70v_25c` at commit e2d8bf9). Two of them converge by gmin stepping to the right stored value, and the two with QN low land in the other stored value that way, so they take a start with `reltol=1e-2`. Every solution counts only when QN holds the level of the stored value. In `tests/test_decks.py::test_leakage_start_methods_agree` at commit 50c3397, the relaxed start gave 145.8 pW where the default gives 147.1 pW (CLK high, D low, QN high), and 165.5 pW where gmin stepping gives 174.4 pW (CLK low, D low, QN high). The library keeps the gmin value for that state. Leakage at the cold corners is not measured yet.
 
+## Hot direct libraries
+
+The six cells are characterised directly on the kit's 7 × 7 index at tt_0p55v_125c_dvth40_direct and tt_0p50v_125c_dvth50_direct, the two hot corners of the architecture's corner table, with every device's threshold raised by the corner's shift (`reports/dvth.md`). Their labels are in `data/direct/CORNER/`, and CI writes `build/lib/CORNER.lib` from them with `python -m qualtick liberty --corner CORNER --cells DFFHQNx1 DFFHQx4 DHLx1 ICGx2 SDFHx2 DFFASRHQNx1`. The kit ships no table at these corners, so nothing here is compared with the kit.
+
+The labels come from `python -m qualtick characterise --cell C --corner K --keep-going` on 2026-12-20, each label file's run line naming its commit. DFFHQNx1, DFFHQx4 and DHLx1 ran at commit 856411b, and ICGx2, SDFHx2 and DFFASRHQNx1 at 0c59a4c, whose characterisation code differs from 856411b in the bounded leakage walk (below), one more ngspice error line that fails a deck and the printed feature-box flag. Every deck of every cell finished, and every leakage state of every cell was solved by plain Newton from the walk's nets.
+
+### Cost per corner
+
+Core-minutes are the user and system time of the `characterise` command with its ngspice processes, as `/usr/bin/time` gave them, with an empty cache. ICGx2, SDFHx2 and DFFASRHQNx1 ran four at a time, each pinned to two cores, with the runs below at nice 19 taking the time they left idle. The first runs of DFFHQNx1, DFFHQx4 and DHLx1 were partly interrupted and finished from the cache, so their cost was measured again at 0c59a4c by the same command with `--no-cache --out` into a scratch folder, one at a time on 8 cores at nice 19, during and after the other runs. Those runs gave labels equal at every row to the committed ones, so the committed files were kept. Trials per value count the search trials of each start over its values. Transients per value count every trial and two per reference point over all values. The tt figures of the same cells are in Two starts, Cost.
+
+| Cell | Values | Trials per value, settled | Conditioned | Transients per value | Fell back to bisection | Core-minutes | Walk tolerance |
+|---|---|---|---|---|---|---|---|
+| tt_0p55v_125c_dvth40_direct | | | | | | | |
+| DFFHQNx1 | 392 | 3.61 | 3.30 | 3.74 | 16 | 23.3 | default |
+| DFFHQx4 | 392 | 3.69 | 3.26 | 3.76 | 22 | 31.2 | default |
+| DHLx1 | 392 | 4.88 | 3.11 | 4.14 | 65 | 22.7 | default |
+| ICGx2 | 784 | 3.99 | 3.28 | 3.77 | 75 | 72.4 | default |
+| SDFHx2 | 2352 | 3.63 | 3.33 | 3.76 | 120 | 158.8 | abstol=1e-11 |
+| DFFASRHQNx1 | 392 | 3.57 | 3.30 | 3.72 | 14 | 63.6 | default |
+| six cells | 4704 | | | | | 371.9 | |
+| tt_0p50v_125c_dvth50_direct | | | | | | | |
+| DFFHQNx1 | 392 | 3.79 | 3.34 | 3.85 | 19 | 23.1 | default |
+| DFFHQx4 | 392 | 3.93 | 3.41 | 3.95 | 29 | 30.6 | default |
+| DHLx1 | 392 | 4.84 | 3.23 | 4.18 | 62 | 23.1 | default |
+| ICGx2 | 784 | 4.17 | 3.39 | 3.92 | 88 | 89.0 | default |
+| SDFHx2 | 2352 | 3.71 | 3.45 | 3.87 | 132 | 192.2 | abstol=1e-11 |
+| DFFASRHQNx1 | 392 | 3.89 | 3.34 | 3.90 | 26 | 85.6 | default |
+| six cells | 4704 | | | | | 443.5 | |
+
+DFFHQNx1 at 0.50 V took 23.1 core-minutes for 392 values from two starts, where the issue's probe of the first engine took 74.6 for 196 values from one. The transients per value are 3.72 to 4.18 at the hot corners against 3.72 to 4.47 at tt, whose conditioned searches were predicted by earlier code (Two starts, Cost), so the hot corners cost more per transient and not in the count: SDFHx2 took 153.3 core-minutes at tt (loaded), 158.8 at 0.55 V and 192.2 at 0.50 V. The core-minutes of ICGx2, SDFHx2 and DFFASRHQNx1 come from a machine loaded to 8 to 16 processes on 8 cores, and those of the other three from runs that shared it with fewer, so the transients per value are the figures to compare.
+
+SDFHx2's leakage walk used up its 10000 time points at both corners at ngspice's default tolerances and was run again at `abstol=1e-11`, which its run line names (design review, Cases measured for the threshold shift and the hot corners). Its settled starts and 18 leakage states at these two corners therefore come from the second walk. No other walk of the six cells reached the bound.
+
+### Starts at the hot corners
+
+`python -m qualtick.starts K DFFHQNx1 DFFHQx4 DHLx1 ICGx2 SDFHx2 DFFASRHQNx1` gave the per-table figures quoted below at each corner. The totals over all entries come from a probe script, not committed, that pools the same per-entry differences (`qualtick.starts.differences`) of the six label files of a corner.
+
+| Corner | Entries | Conditioned larger | Settled larger | Median (ps) | Range (ps) |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 2352 | 1892 | 59 | +0.75 | −0.75 to +6.0 |
+| tt_0p55v_125c_dvth40_direct | 2352 | 1989 | 33 | +0.75 | −0.5 to +10.25 |
+| tt_0p50v_125c_dvth50_direct | 2352 | 2030 | 49 | +1.0 | −0.75 to +13.5 |
+
+The flops' D fall setup is where the conditioned start grows with the slower corner. Its median difference per table is +2.0, +5.25 and +8.0 ps for DFFHQNx1 at the three corners, +2.0, +5.25 and +7.75 ps for DFFHQx4, +3.0, +8.0 and +12.25 ps for DFFASRHQNx1, +2.25 to +3.0, +6.0 to +7.5 and +9.25 to +11.25 ps for SDFHx2's D, SE and SI fall setup tables that capture 0, and +2.75, +7.5 and +11.5 ps for its SE rise setup with D high and SI low, which captures 0 as well. The largest, +13.5 ps, is DFFASRHQNx1 at 320 ps on D and 160 ps on CLK at 0.50 V. D rise setup stays within 0.5 ps on every flop, the latch's setup within 1 ps either way, and ICGx2 within 4 ps, at its ENA and SE fall hold at 10 ps and 320 ps on CLK at 0.50 V. A library of the settled start alone would thus be optimistic by up to 13.5 ps at the hot corners.
+
+Doubling the conditioning cycle's half period leaves DFFHQNx1's D fall setup at 80 ps on D and 20 ps on CLK at 23 ps at 0.55 V and moves it from 27.5 to 27.75 ps at 0.50 V, one search step where less is required (`tests/test_history.py`, a listed miss on `signoff/pending`).
+
+### Replay and sign-off
+
+CI measures four stored labels of the hot corners again without the cache (`tests/cases/replay_sample.toml`): DHLx1 D to Q cell_rise at 80 ps and 11.52 fF at 0.55 V (161.33 ps), DFFHQx4 D fall hold from the conditioned start at 40 ps on D and 80 ps on CLK at 0.55 V (43.75 ps), DHLx1 D rise setup from the settled start at 20 ps on D and 160 ps on CLK at 0.50 V (−44.75 ps) and ICGx2 CLK to GCLK cell_fall at 160 ps and 23.04 fF at 0.50 V (198.56 ps). Each agreed with its stored value when added.
+
+`signoff run signoff/qualtick.toml` on 2026-12-20, on the tree of the commit that added these labels and with the three libraries written from the committed labels, ended in SIGNOFF OPEN in 850 s on 8 cores, open only on the liberty rows of the corners that have no library yet. Its arcs check passed all 193 items at 0.55 V and all 195 at 0.50 V (197 at tt), the delay, slew, setup, hold, capacitance, energy and leakage items of the six cells, and its faults check caught all six planted faults. Its reference check compared nothing at the hot corners, noting that the kit ships none of the cells there. It compared SDFHx2's leakage at 0.55 V only as the cell's mean (3194 pW over states of 2038 to 4090 pW) and at 0.50 V in one state (1550 pW written, 1551 pW in its ngspice), noting that its DC operating point loses the other states, and it simulates none of DFFASRHQNx1's eight SETN tables with RESETN low at any corner, whose second simulation in `tests/test_async.py` runs at tt only. `python -m qualtick.mapcheck` mapped the 4-bit shift register onto each of the three libraries with four DFFHQx4 and no warning.
+
 ## Open items
 
 DFFASRHQNx1's recovery and removal of RESETN and SETN and the kit's non-sequential checks between the two are not built (`signoff/pending`). Minimum pulse width is not measured yet on any cell. A pulse narrower than 1.33 times the slew cannot be made of two whole driver-waveform edges, and the kit's own table reaches the slew itself at 40 ps and above, so the decks need truncated pulses first.
 
-The conditioned start is measured at tt only. The half-period and idle-time tests at 0.50 V, −40 °C come with the cold step (`plan:history/tt_0p50v_m40c_dvth50_direct`). The plain transient with a conditioning cycle puts DFFHQNx1's D fall setup at 80 and 20 ps about 0.02 ps above the written 12.5 ps at a 0.5 ps step (Two starts), a listed miss of the test (`plan:history/DFFHQNx1/setup_fall`). The settling deadline of a trial stands against the deck's 5 ps step, so a trial that reaches its rail within about one step of the deadline can be judged either way. A glitch-bound trial costs about four times a trial that decides on an edge, because of its 1 ps step over the whole window, and ICGx2's no-pulse hold departs most from the kit's tables. The SDFHx2 walk at 0.50 V, 125 °C does not finish at default tolerances (`plan:walk/SDFHx2/tt_0p50v_125c_dvth50_direct`).
+The conditioned start is measured at tt and at the two hot corners, where it moves the flops' D fall setup by up to 13.5 ps (Hot direct libraries). Doubling its half period moved DFFHQNx1's D fall setup at 0.50 V, 125 °C by one search step (`plan:history/DFFHQNx1/tt_0p50v_125c_dvth50_direct`). The half-period and idle-time tests at 0.50 V, −40 °C come with the cold step (`plan:history/tt_0p50v_m40c_dvth50_direct`). The plain transient with a conditioning cycle puts DFFHQNx1's D fall setup at 80 and 20 ps about 0.02 ps above the written 12.5 ps at a 0.5 ps step (Two starts), a listed miss of the test (`plan:history/DFFHQNx1/setup_fall`). The settling deadline of a trial stands against the deck's 5 ps step, so a trial that reaches its rail within about one step of the deadline can be judged either way. A glitch-bound trial costs about four times a trial that decides on an edge, because of its 1 ps step over the whole window, and ICGx2's no-pulse hold departs most from the kit's tables. SDFHx2's walk at both hot corners ends only at `abstol=1e-11`, so its settled starts and leakage there rest on a walk at another tolerance than those of the other cells.
