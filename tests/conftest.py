@@ -26,6 +26,11 @@ def ideal():
     return cell
 
 
+@pytest.fixture(scope="module")
+def latch():
+    return common.load_cell("DHLx1")
+
+
 @pytest.fixture(scope="session")
 def dff_netlist():
     return kit.write_netlist("DFFHQNx1")

@@ -15,11 +15,6 @@ def dff():
 
 
 @pytest.fixture(scope="module")
-def latch():
-    return common.load_cell("DHLx1")
-
-
-@pytest.fixture(scope="module")
 def starts_of(tt, header):
     found = {}
 

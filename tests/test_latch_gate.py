@@ -8,11 +8,6 @@ CLOCK_SLEW = 40.0
 
 
 @pytest.fixture(scope="module")
-def latch():
-    return common.load_cell("DHLx1")
-
-
-@pytest.fixture(scope="module")
 def gate():
     return common.load_cell("ICGx2")
 

@@ -2,12 +2,7 @@
 import pytest
 
 from qualtick import kit, search, spice
-from qualtick.decks import common, leakage, start
-
-
-@pytest.fixture(scope="module")
-def latch():
-    return common.load_cell("DHLx1")
+from qualtick.decks import leakage, start
 
 
 @pytest.fixture(scope="module")

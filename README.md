@@ -22,7 +22,7 @@ To run the tests, run:
 make test
 ```
 
-The tests run ngspice on the kit's cells and on small test circuits in `tests/cases/`, and took 528 s on 8 cores in the CI run of commit 2dbb16e (the whole CI run 978 s).
+The tests run ngspice on the kit's cells and on small test circuits in `tests/cases/`, and took 617 s on 8 cores in the CI run of commit 02ea25a (the whole CI run 1593 s, of which `signoff run` took 883 s).
 
 ## Sign-off
 
