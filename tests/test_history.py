@@ -106,9 +106,10 @@ def test_doubled_half_period_moves_setup_by_less_than_a_quarter_ps(dff, starts_o
 
 
 # At 0.50 V, 125 C the doubled half period moved the conditioned value by one search step, 27.5 to
-# 27.75 ps, so that corner stays as a listed miss (signoff/pending)
+# 27.75 ps, so that corner stays as a listed miss (signoff/pending); strict, so that a pass fails CI
+# until the pending row is removed
 HOT_MISS = pytest.mark.xfail(reason="listed miss: at 0.50 V the doubled half period moved the value by 0.25 ps",
-                             strict=False)
+                             strict=True)
 
 
 @pytest.mark.parametrize("corner_name", ["tt_0p55v_125c_dvth40_direct",
@@ -230,7 +231,7 @@ def lowest_after(cell, header, netlist, vdd, table, timing_type, d_slew, clock_s
 # by 0.017 ps of delay. At the decks' 5 ps step the same transient gives 54.708 and 60.071 ps and
 # passes. It stays as a listed miss (reports/engine.md, Two starts, and signoff/pending).
 MISS = pytest.mark.xfail(reason="listed miss: D fall setup at 80/20 ps fails by 0.017 ps of delay at a 0.5 ps step",
-                         strict=False)
+                         strict=True)
 
 
 @pytest.mark.parametrize("timing_type, table, d_slew, clock_slew", [
