@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from functools import partial
 
-from . import features, kit, search, spice
+from . import dataset, features, kit, search, spice
 from .decks import capacitance, clock_to_output, common, constraint, leakage, start
 
 TABLES = ("rise_constraint", "fall_constraint")
@@ -74,29 +74,33 @@ def side_states(arc):
 
 def search_rows(cell, corner, header, netlist, starts, references, arc, table, grid, pushout=0.10,
                 use_cache=True, keep_going=False, default_tolerance=False, side=None):
-    """The rows of one constraint table in order of constrained-pin slew, each searched from the
-    settled start and then from the conditioned start. A settled row is predicted from the last
-    three settled rows that finished, and the conditioned row from the settled row's answers moved
-    by the previous row's difference between the starts, so the conditioned search of a row runs
-    beside the settled search of the next one. A failed row is reported and left out of the
-    predictions.
+    """The rows of one constraint table in order of constrained-pin slew, each entry from the short,
+    the long and the settled start.
+
+    Only the first start of an entry is searched in full: the one that held the written value at
+    the same entry of the previous row, and the short start in the first row. Its searches are
+    predicted from the written values of the last three rows. Every other start then gets one trial
+    at the first start's passing value, a bound where it passes, and is searched upward where it
+    fails. A row with a failed deck is reported, its entries are left out, and its values are kept
+    out of the predictions.
     grid holds the constrained-pin slews (rows) and the related-pin slews (columns)."""
     d_slews, slews = grid
     decks, methods, failures = [], {}, {}
-    finished = {how: [] for how in constraint.STARTS}
+    written_rows = []
+    first_of = [constraint.STARTS[0]] * len(slews)
 
-    def one(d_slew, how, answers):
+    def one(d_slew, how, positions, checks=None):
         name = constraint.deck_name(cell, corner, arc, table, side, d_slew, "search", how)
+        if checks is not None:
+            name += " checked"
+        columns = [slews[j] for j in positions]
         try:
             shared = references.get(arc, table, side, d_slew, slews, how)
-            options = dict(pushout=pushout, neighbours=finished[how][:3], default_tolerance=default_tolerance,
-                           side=side, predictions=answers)
-            probe = constraint.probe(cell, corner, header, netlist, arc, table, d_slew, slews[0], shared,
-                                     use_cache, **options)
-            state = constraint.start_state(starts, cell, arc, table, side, how, probe, name)
-            deck = constraint.deck(cell, corner, header, netlist, state, arc, table, d_slew, slews, shared,
-                                   **options)
-            spice.run(deck, use_cache)
+            state = constraint.start_states(starts, cell, arc, table, side, how, d_slew, columns, header, name)
+            deck = constraint.deck(cell, corner, header, netlist, state, arc, table, d_slew, columns, shared,
+                                   pushout=pushout, neighbours=written_rows[:3], default_tolerance=default_tolerance,
+                                   side=side, how=how, positions=positions, checks=checks)
+            spice.run(deck, use_cache, expected=len(columns))
         except spice.DeckError as error:
             if not keep_going:
                 raise
@@ -105,29 +109,39 @@ def search_rows(cell, corner, header, netlist, starts, references, arc, table, g
         print(f"  {name}: {sum(r['trials'] for r in deck.results):g} trials", file=sys.stderr, flush=True)
         deck.arc, deck.table, deck.when, deck.start, deck.d_slew = arc, table, constraint.side_when(side), how, d_slew
         decks.append(deck)
-        methods[name] = state.method
-        answers = [r["value"] for r in deck.results]
-        finished[how].insert(0, answers)
-        return answers
+        methods[name] = state[0].method
+        return deck
 
-    def conditioned_row(d_slew, settled, before):
-        """The conditioned row, predicted at its settled answers moved by the previous row's
-        difference between the starts."""
-        previous = before.result() if before is not None else None
-        predictions = settled
-        if settled is not None and previous is not None and previous[0] is not None and previous[1] is not None:
-            predictions = [value + shift_conditioned - shift_settled for value, shift_settled, shift_conditioned
-                           in zip(settled, previous[0], previous[1])]
-        return settled, one(d_slew, "conditioned", predictions)
-
-    # conditioned rows run one after another, each beside the settled search of the next row
-    with ThreadPoolExecutor(max_workers=1) as conditioned:
-        last = None
+    with ThreadPoolExecutor(max_workers=len(constraint.STARTS)) as pool:
         for d_slew in d_slews:
-            settled = one(d_slew, "settled", None)
-            last = conditioned.submit(conditioned_row, d_slew, settled, last)
-        if last is not None:
-            last.result()
+            firsts = {how: [j for j, first in enumerate(first_of) if first == how] for how in constraint.STARTS}
+            searched = {how: pool.submit(one, d_slew, how, positions)
+                        for how, positions in firsts.items() if positions}
+            found = {}
+            for how, future in searched.items():
+                deck = future.result()
+                for j, r in zip(firsts[how], deck.results if deck else []):
+                    found[j, how] = r
+            checked = {}
+            for how in constraint.STARTS:
+                checks = {j: found[j, first_of[j]]["value"] for j in range(len(slews))
+                          if first_of[j] != how and (j, first_of[j]) in found}
+                if checks:
+                    checked[how] = (sorted(checks), pool.submit(one, d_slew, how, sorted(checks), checks))
+            for how, (positions, future) in checked.items():
+                deck = future.result()
+                for j, r in zip(positions, deck.results if deck else []):
+                    found[j, how] = r
+            complete = [j for j in range(len(slews)) if all((j, how) in found for how in constraint.STARTS)]
+            for deck in decks:
+                if deck.d_slew == d_slew:
+                    deck.results = [r for r in deck.results if slews.index(r["sc"]) in complete]
+            if len(complete) < len(slews):
+                continue
+            values = [{how: None if found[j, how].get("bound") == 1 else found[j, how]["value"]
+                       for how in constraint.STARTS} for j in range(len(slews))]
+            first_of = [dataset.holder(entry) for entry in values]
+            written_rows.insert(0, [max(v for v in entry.values() if v is not None) for entry in values])
     decks.sort(key=lambda deck: (d_slews.index(deck.d_slew), constraint.STARTS.index(deck.start)))
     return decks, methods, failures
 
@@ -219,8 +233,10 @@ def labels_from(cell, corner, decks, states):
     for deck in decks["search"]:
         arc = deck.arc
         for r in deck.results:
+            # a start that passed its one trial at the first start's value is a bound, written <=
+            value = None if r.get("bound") == 1 else r["value"]
             rows.append(("constraint", arc["pin"], arc["related_pin"], arc["timing_type"], deck.table, deck.when,
-                         r["sd"], r["sc"], r["value"], deck.start))
+                         r["sd"], r["sc"], value, deck.start))
     for deck, r in ((deck, r) for deck in decks["capacitance"] for r in deck.results):
         for pin in deck.pins:
             for edge in ("rise", "fall"):
@@ -294,11 +310,14 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
         "trials": sum(trials),
         "trials_by_start": {how: sum(found) for how, found in per_start.items()},
         "searches_by_start": {how: len(found) for how, found in per_start.items()},
+        "bounds_by_start": {how: sum(int(r.get("bound", 0)) for d in decks["search"] if d.start == how
+                                     for r in d.results) for how in constraint.STARTS},
+        "half_period_ps": constraint.history_half(corner, header),
         "reference_points": reference_points,
         "transients": sum(trials) + 2 * reference_points,
         "fallbacks": sum(int(r.get("fallback", 0)) for d in decks["search"] for r in d.results),
         "search_seconds": round(search_seconds, 1),
-        "conditioning_decks": starts.conditioned_count(),
+        "conditioning_cycles": starts.conditioned_count(),
         "walk_tolerance": starts.walk_tolerance,
         "wall_s": round(time.time() - started, 1),
         "start_methods": dict(Counter(start_methods.values())),

@@ -41,10 +41,11 @@ def check_pushout(pushout):
                          f"({low * 100:g} % to {high * 100:g} % of the reference delay)")
 
 
-def trial_limit(width_ps, predicted=False):
+def trial_limit(width_ps, predicted=False, checked=False):
     """2 end checks, 4 doublings and the bisection of a bracket up to 16 W wide, after the
-    predicted, second, secant and confirming trials where the search starts from a prediction."""
-    first = PREDICT_TRIALS if predicted else 0
+    predicted, second, secant and confirming trials where the search starts from a prediction, or
+    after the one trial of a start that is checked at another start's value."""
+    first = PREDICT_TRIALS if predicted else 1 if checked else 0
     return first + 2 + MAX_DOUBLINGS + math.ceil(math.log2(16 * width_ps / STOP_PS))
 
 
@@ -342,8 +343,10 @@ def search(event, start_check, first, width, limit, bounds, fields):
     """Control lines for one search.
 
     first is ("predict", expression) for a search that starts from a predicted value, where the
-    expression may use control variables such as $a0, or ("bracket", seed) for plain bisection
-    from a first bracket of the given width around the seed.
+    expression may use control variables such as $a0, ("bracket", seed) for plain bisection
+    from a first bracket of the given width around the seed, or ("check", value) for one trial at
+    another start's passing value: a pass there ends the search as a bound (at most that value), and
+    a failure is the lower end from which the search goes on upward by bisection.
     """
     low_bound, high_bound = bounds
     width = grid_width(width)
@@ -359,9 +362,12 @@ def search(event, start_check, first, width, limit, bounds, fields):
         "set fb = 0",
         "set pass = 0",
         "set ab = 0",
+        "set bound = 0",
         f"set w = {width:g}",
     ]
-    if how == "predict":
+    if how == "check":
+        lines += [f'set pv = "{start}"', "set mode = 3"]
+    elif how == "predict":
         # the prediction, on the grid and inside the deck's skew range
         lines += [
             f"let pv = floor(({start}) / {grid:g} + 0.5) * {grid:g}",
@@ -380,7 +386,8 @@ def search(event, start_check, first, width, limit, bounds, fields):
         "while $done eq 0",
         "  set kind = 0",
     ]
-    lines += ["  " + line for line in _choose_predicted(width) + _choose_bracket(width)]
+    lines += ["  " + line for line in ["if $mode eq 3", '  set s = "$pv"', "end"] + _choose_predicted(width)
+              + _choose_bracket(width)]
     lines += [
         f"  let out = ($s gt {high_bound:.6g}) or ($s lt {low_bound:.6g})",
         "  if $&out eq 1",
@@ -405,6 +412,16 @@ def search(event, start_check, first, width, limit, bounds, fields):
         "    if $n eq 2",
         '      set s2 = "$s"',
         '      set u2 = "$u"',
+        "    end",
+        # a checked start that passes is a bound; one that fails is searched upward from here
+        "    set bound = 0",
+        "    if $mode eq 3",
+        "      if $pass eq 1",
+        "        set bound = 1",
+        "        set done = 4",
+        "      else",
+        "        set mode = 2",
+        "      end",
         "    end",
         # an end probed from the bracket's one known side that leaves it open widens the next probe
         "    set widen = 0",
@@ -448,7 +465,7 @@ def search(event, start_check, first, width, limit, bounds, fields):
         "  end",
         "end",
     ]
-    predicted = " predicted $pv fallback $fb" if how == "predict" else ""
+    predicted = " predicted $pv fallback $fb" if how == "predict" else " checked $pv bound $bound" if how == "check" else ""
     shared = "" if event.glitch else " ref $ref ref2 $ref2"
     lines += [
         "if $code eq 0",

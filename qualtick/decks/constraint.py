@@ -1,14 +1,18 @@
 # Constraint deck: one setup or hold search per index point along a row
+import math
 import threading
 
 from .. import dataset, search, spice
 from . import common
 
 IDLE_PS = 20.0
-# conditioning cycle: clock high and low for one half period each, per unit of corner speed
+# the earlier conditioning cycle: clock high and low for one half period each, per unit of corner speed
 HALF_PERIOD_PS = 550.0
 CONDITIONING_SLEW_PS = 40.0
+# starts of an entry in the order of the one-trial rule, and the long start's last phase in H
 STARTS = dataset.STARTS
+LONG_SHARE = 4.0
+STEP_PS = 0.25
 # first bracket width of a predicted search per unit of corner speed; plain bisection takes 64
 PREDICTED_WIDTH_PS = 2.0
 
@@ -96,18 +100,86 @@ def conditioning(cell, arc, table, side=None):
 
 
 def half_period(corner, scale=1.0):
+    """Half period of the earlier conditioned start, 550 ps per unit of corner speed."""
     return HALF_PERIOD_PS * corner.speed * scale
 
 
+def history_room(corner, header):
+    """Room that the corner's largest entry needs in the last phase of a conditioning cycle, in ps:
+    from the last clock edge's 50 % point to the end of its ramp, then the deck's own timeline up to
+    the measured edge, whose earliest edge is the constrained pin's ramp at twice the far skew."""
+    wave = common.Wave(header, corner.vdd)
+    largest = max(header.indices()["constraint"])
+    _, _, t0 = timeline(corner, wave, largest, largest)
+    return t0 + wave.end(largest)
+
+
+def history_half(corner, header):
+    """H, the shortest clock half period that the corner's constraints cover: the larger of 550 ps
+    per unit of corner speed and the room that the corner's largest entry needs, rounded up to
+    0.25 ps."""
+    need = max(half_period(corner), history_room(corner, header))
+    return STEP_PS * math.ceil(need / STEP_PS - 1e-9)
+
+
+def cycle_timing(corner, header, how):
+    """(half period of the cycle's phases, length of its last phase) of a start, in ps: H and H for
+    the short start, H and 4H for the long one, and k H for both where how is ("clock", k), a clock
+    of half period k H as the history sweep runs it."""
+    big = history_half(corner, header)
+    if how == "short":
+        return big, big
+    if how == "long":
+        return big, LONG_SHARE * big
+    if isinstance(how, tuple) and how[0] == "clock" and how[1] >= 1:
+        return how[1] * big, how[1] * big
+    raise spice.DeckError(f"no conditioning cycle for the start {how!r}")
+
+
+def how_text(how):
+    return f"clock {how[1]:g}H" if isinstance(how, tuple) else how
+
+
+def start_states(starts, cell, arc, table, side, how, d_slew, clock_slews, header, name="deck", rows=None):
+    """The start of each index point of a row at constrained-pin slew d_slew, one state per clock
+    slew. The settled start is one state for the whole row; the earlier conditioned start is one
+    state at the end of its cycle. A cycle start runs one cycle per clock slew, shared by every row
+    (rows, the written index by default), and pins each point's state so that the measured edge
+    falls exactly the cycle's last phase after its last clock edge."""
+    levels, stored = start_levels(cell, arc, table, side)
+    if how == "settled":
+        return [starts.state(levels, stored, None, name)] * len(clock_slews)
+    cycle = conditioning(cell, arc, table, side)
+    if how == "conditioned":
+        half = half_period(starts.corner)
+        state = starts.conditioned(levels, stored, cycle, half, half, CONDITIONING_SLEW_PS, [0.0], name)[0.0]
+        return [state] * len(clock_slews)
+    half, last = cycle_timing(starts.corner, header, how)
+    wave = common.Wave(header, starts.corner.vdd)
+    rows = sorted(set(list(rows or header.indices()["constraint"]) + [d_slew]))
+    # a long cycle keeps a 2 ps step over its edges and lets it grow with its length elsewhere
+    step = 2.0 * max(1.0, (half + last) / (5 * history_half(starts.corner, header)))
+    found = []
+    for sc in clock_slews:
+        aheads = {sd: round(timeline(starts.corner, wave, sd, sc)[2], 6) for sd in rows}
+        if max(aheads.values()) + wave.end(sc) > last + 1e-6:
+            raise spice.DeckError(f"{name}: the deck's edges need {max(aheads.values()) + wave.end(sc):g} ps "
+                                  f"after the last clock edge, and the cycle's last phase lasts {last:g} ps")
+        states = starts.conditioned(levels, stored, cycle, half, last, sc, list(aheads.values()), name, step)
+        found.append(states[aheads[d_slew]])
+    return found
+
+
 def start_state(starts, cell, arc, table, side, how, probe=None, name="deck", scale=1.0):
-    """The settled or the conditioned start of a constraint deck."""
+    """The settled or the earlier conditioned start of a constraint deck, one state for every point."""
     levels, stored = start_levels(cell, arc, table, side)
     if how == "settled":
         return starts.state(levels, stored, probe, name)
     if how != "conditioned":
-        raise spice.DeckError(f"{name}: no start named {how}")
-    return starts.conditioned(levels, stored, conditioning(cell, arc, table, side),
-                              half_period(starts.corner, scale), CONDITIONING_SLEW_PS, probe, name)
+        raise spice.DeckError(f"{name}: no single state for the start {how}")
+    half = half_period(starts.corner, scale)
+    return starts.conditioned(levels, stored, conditioning(cell, arc, table, side), half, half,
+                              CONDITIONING_SLEW_PS, [0.0], name)[0.0]
 
 
 def window_levels(arc, levels):
@@ -195,26 +267,41 @@ def _render(cell, corner, netlist, state, arc, table, side, points, default_tole
     held = [f"V{name.lower()} {name} 0 {level * corner.vdd:g}" for name, level in side_levels(cell, arc, side)]
     load = header.templates["delay_template_7x7"]["index_2"][0] if load is None else load
     values = common.template_values(cell, corner, netlist, default_tolerance)
+    start, points = pinned(state, points)
     return common.render("constraint.sp", **values, pin=pin, timing_type=arc["timing_type"], cload=f"{load:g}f",
                          sources="\n".join([clock_source, data_source] + held), output=arc["output"],
-                         start=state.initial_conditions(), loop=common.control(points))
+                         start=start, loop=common.control(points))
+
+
+def pinned(state, points):
+    """Initial conditions of a deck and its points. One state for every point is written as fixed
+    .ic lines; a state per point as .ic lines on parameters that each point sets before its reset."""
+    states = state if isinstance(state, (list, tuple)) else [state] * len(points)
+    if len(states) != len(points):
+        raise spice.DeckError(f"{len(states)} start states for {len(points)} index points")
+    if all(one is states[0] for one in states):
+        return states[0].initial_conditions(), points
+    names = [node for node, _ in states[0].nodes]
+    if any([node for node, _ in one.nodes] != names for one in states):
+        raise spice.DeckError("the start states of one deck pin different nets")
+    lines = [".param " + " ".join(f"ic{k}={volts:.6g}" for k, (_, volts) in enumerate(states[0].nodes))]
+    lines += [f".ic v(x1.{node})={{ic{k}}}" for k, node in enumerate(names)]
+    moved = [(dict(values, **{f"ic{k}": f"{volts:.6g}" for k, (_, volts) in enumerate(one.nodes)}), steps)
+             for one, (values, steps) in zip(states, points)]
+    return "\n".join(lines), moved
 
 
 side_when = common.side_when
 
 
-def how_of(state):
-    return "conditioned" if state.method.startswith("conditioned") else "settled"
-
-
 def deck_name(cell, corner, arc, table, side, d_slew, what, how="settled"):
     when = side_when(side)
     return (f"{cell['name']} {arc['pin']} {arc['timing_type']} {table} sd={d_slew:g}"
-            f"{' when ' + when if when else ''} {corner.name} {what}{' conditioned' if how == 'conditioned' else ''}")
+            f"{' when ' + when if when else ''} {corner.name} {what}{'' if how == 'settled' else ' ' + how_text(how)}")
 
 
 def reference_deck(cell, corner, header, netlist, state, arc, table, clock_slews, d_slew,
-                   default_tolerance=False, load=None, idle=IDLE_PS, side=None):
+                   default_tolerance=False, load=None, idle=IDLE_PS, side=None, how="settled"):
     """Far-skew reference of one table, once per clock slew, from the same start as its searches.
 
     Setup and hold keep references of their own: at tt the D fall hold deck's own reference at
@@ -227,37 +314,40 @@ def reference_deck(cell, corner, header, netlist, state, arc, table, clock_slews
     for sc in clock_slews:
         far, event, values = _event(cell, corner, wave, arc, table, side, d_slew, sc, idle)
         if event.glitch:
-            raise spice.DeckError(f"{deck_name(cell, corner, arc, table, side, d_slew, 'reference', how_of(state))}: "
+            raise spice.DeckError(f"{deck_name(cell, corner, arc, table, side, d_slew, 'reference', how)}: "
                                   "a search with no output edge has no reference")
         points.append((values, search.reference(event, far, check, f"sc {sc:g}")))
     text = _render(cell, corner, netlist, state, arc, table, side, points, default_tolerance, load, header)
-    return common.make_deck(deck_name(cell, corner, arc, table, side, d_slew, "reference", how_of(state)), text,
+    return common.make_deck(deck_name(cell, corner, arc, table, side, d_slew, "reference", how), text,
                             corner, netlist)
 
 
-def first_trial(j, corner, predictions, neighbours, seed, width):
+def first_trial(j, corner, predictions, neighbours, seed, width, earlier=None):
     """How the search at the j-th point of a row starts: the first trial, the first bracket width,
-    and the control lines that the first trial needs.
+    and the control lines that the first trial needs. earlier holds the positions of the row that
+    this deck searched before j, whose answers are in $a0, $a1, ...
 
     A given prediction comes first. Otherwise the nearest earlier row's value at this clock slew,
-    moved by this row's offset from it at the previous clock slew. The first row of a table is
-    extrapolated along itself, and the first clock slew of the other rows along the column, each
-    from its last step grown by the ratio of its last two steps (1.5 where only one is known, and
-    kept between 1 and 2), because both indices double from point to point and the constraint
-    grows between linearly in the index and linearly in the slew.
+    moved by this row's offset from it at the nearest clock slew searched before it in this deck.
+    Where the deck searched none before it, the value is extrapolated down the column, and the
+    first row of a table along itself, each from its last step grown by the ratio of its last two
+    steps (1.5 where only one is known, and kept between 1 and 2), because both indices double from
+    point to point and the constraint grows between linearly in the index and linearly in the slew.
     """
+    earlier = list(range(j)) if earlier is None else list(earlier)
     if seed is not None:
         return ("bracket", seed), width or 64 * corner.speed, []
     close = width or PREDICTED_WIDTH_PS * corner.speed
     rows = neighbours or []
     if predictions is not None and predictions[j] is not None:
         return ("predict", f"{predictions[j]:.6g}"), close, []
-    if rows and j >= 1:
-        return ("predict", f"{rows[0][j]:.6g} + $a{j - 1} - ({rows[0][j - 1]:.6g})"), close, []
+    if rows and earlier:
+        k = earlier[-1]
+        return ("predict", f"{rows[0][j]:.6g} + $a{k} - ({rows[0][k]:.6g})"), close, []
     if rows:
-        line = [f"{row[0]:.6g}" for row in reversed(rows[:3])]
+        line = [f"{row[j]:.6g}" for row in reversed(rows[:3])]
     else:
-        line = [f"$a{k}" for k in range(max(j - 3, 0), j)]
+        line = [f"$a{k}" for k in earlier[-3:]]
     if len(line) == 3:
         return ("predict", f"{line[2]} + ({line[2]} - ({line[1]})) * growth"), close, growth(*line)
     if len(line) == 2:
@@ -281,18 +371,23 @@ def growth(first, second, third):
 
 def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, references, pushout=0.10,
          predictions=None, neighbours=None, seed=None, width=None, limit=None, default_tolerance=False,
-         load=None, idle=IDLE_PS, side=None):
-    """One search per index point along a row of constrained-pin slew d_slew, from a settled state.
+         load=None, idle=IDLE_PS, side=None, how="settled", positions=None, checks=None):
+    """One search per index point along a row of constrained-pin slew d_slew.
 
-    references holds the shared far-skew reference per clock slew (None for a search with no output
-    edge). predictions (per clock slew) or the answers of earlier rows, nearest first, start each
-    search near its value; seed starts plain bisection.
+    state is one start state for every point or a list with one per clock slew. references holds
+    the shared far-skew reference per clock slew (None for a search with no output edge).
+    positions are the places of clock_slews in the whole row (all of it by default), by which
+    predictions (per place in the row) and the answers of earlier rows, nearest first, start each
+    search near its value; seed starts plain bisection. checks, by place in the row, gives the one
+    trial of a start that is not the entry's first: the value passes as a bound, or the search goes
+    on upward from it.
     """
     wave = common.Wave(header, corner.vdd)
     check = _start_check(cell, corner, arc, table, side)
-    name = deck_name(cell, corner, arc, table, side, d_slew, "search", how_of(state))
+    name = deck_name(cell, corner, arc, table, side, d_slew, "search", how)
+    positions = list(range(len(clock_slews))) if positions is None else list(positions)
     points = []
-    for j, sc in enumerate(clock_slews):
+    for number, (j, sc) in enumerate(zip(positions, clock_slews)):
         far, event, values = _event(cell, corner, wave, arc, table, side, d_slew, sc, idle)
         if event.glitch:
             shared = None
@@ -300,10 +395,13 @@ def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, 
             raise spice.DeckError(f"{name}: no shared reference at {sc:g} ps on {arc['related_pin']}")
         else:
             shared = references[sc]
-        first, span, before = first_trial(j, corner, predictions, neighbours, seed, width)
+        if checks is not None and j in checks:
+            first, span, before = ("check", f"{checks[j]:.6g}"), width or PREDICTED_WIDTH_PS * corner.speed, []
+        else:
+            first, span, before = first_trial(j, corner, predictions, neighbours, seed, width, positions[:number])
         steps = search.use_reference(shared, pushout) + before
         fields = f"table {table} sd {d_slew:g} sc {sc:g}"
-        trials = limit or search.trial_limit(search.grid_width(span), first[0] == "predict")
+        trials = limit or search.trial_limit(search.grid_width(span), first[0] == "predict", first[0] == "check")
         steps += search.search(event, check, first, span, trials, (-far, 2 * far), fields)
         steps.append(f'set a{j} = "$hi"')
         points.append((values, steps))
@@ -317,7 +415,7 @@ def measure_point(cell, corner, header, netlist, state, arc, table, d_slew, cloc
     search row and its deck."""
     shared = None
     if event_kind(arc, table) != "glitch":
-        shared_options = {key: options[key] for key in ("default_tolerance", "idle") if key in options}
+        shared_options = {key: options[key] for key in ("default_tolerance", "idle", "how") if key in options}
         reference = reference_deck(cell, corner, header, netlist, state, arc, table, [clock_slew], d_slew,
                                    side=side, **shared_options)
         shared = read_references(spice.run(reference, use_cache, expected=1))
@@ -359,9 +457,9 @@ class References:
         return arc["pin"], arc["related_pin"], arc["timing_type"], table, side_when(side), per_row, how
 
     def get(self, arc, table, side=None, d_slew=None, clock_slews=None, how="settled"):
-        """References by clock slew for the row at d_slew from the settled or conditioned start, or
-        None where the search needs none; clock_slews are the table's own columns where they are
-        fewer than the corner's."""
+        """References by clock slew for the row at d_slew from the given start, or None where the
+        search needs none; clock_slews are the table's own columns where they are fewer than the
+        corner's. A cycle start measures each clock slew's reference from that clock slew's cycle."""
         kind = event_kind(arc, table)
         if kind == "glitch":
             return None
@@ -379,13 +477,17 @@ class References:
             if key not in self._found:
                 def build(state, clock_slews):
                     return reference_deck(self.cell, self.corner, self.header, self.netlist, state, arc, table,
-                                          clock_slews, ref_slew, self.default_tolerance, side=side)
+                                          clock_slews, ref_slew, self.default_tolerance, side=side, how=how)
 
                 def probe(state):
                     return spice.run(build(state, slews[:1]), self.use_cache, expected=1)[0]["ref"], "ps"
 
                 name = deck_name(self.cell, self.corner, arc, table, side, ref_slew, "reference", how)
-                state = start_state(self.starts, self.cell, arc, table, side, how, probe, name)
+                if how in ("settled", "conditioned"):
+                    state = start_state(self.starts, self.cell, arc, table, side, how, probe, name)
+                else:
+                    state = start_states(self.starts, self.cell, arc, table, side, how, ref_slew, slews,
+                                         self.header, name)
                 deck = build(state, slews)
                 spice.run(deck, self.use_cache, expected=len(slews))
                 self.decks[key] = deck

@@ -10,6 +10,8 @@ MAX_DOUBLINGS = 4
 SETTLED_SHARE = 0.001
 SETTLED_PS = 0.25
 BASE_LENGTH_PS = 20000.0
+# slew of every pin but the clock in a conditioning cycle
+CONDITIONING_SLEW_PS = 40.0
 
 
 @dataclass(frozen=True)
@@ -68,32 +70,41 @@ def settle_deck(cell, corner, netlist, levels, stored, initial, length_ps):
     return common.make_deck(name, text, corner, netlist), nodes
 
 
-def condition_deck(cell, corner, header, netlist, cycle, before_state, half_ps, slew_ps):
-    """Transient of the conditioning cycle from the settled state before it, read at its end.
+def condition_deck(cell, corner, header, netlist, cycle, before_state, half_ps, last_ps, clock_slew_ps, aheads,
+                   step_ps=2.0):
+    """Transient of a conditioning cycle from the settled state before it, read at each pin point.
 
     cycle is (levels before, stored before, edges, length), each edge (time in half periods after
-    the first clock edge, pin, new level) and the length in half periods after that edge.
+    the first clock edge, pin, new level) and the length in half periods after that edge, the last
+    of which is the phase that ends at the measured edge. Every phase lasts half_ps but the last,
+    which lasts last_ps. The clock moves at clock_slew_ps and the other pins at 40 ps. aheads are the
+    times before the measured edge at which the nets are read, one RESULT line each in that order.
     """
     before, _, edges, length = cycle
+    clock = next(name for _, name, _ in edges)
     wave = common.Wave(header, corner.vdd)
-    first = 20.0 + wave.start(slew_ps)
+    first = 20.0 + wave.start(max(clock_slew_ps, CONDITIONING_SLEW_PS))
     sources = []
     for pin, level in before:
-        moves = [(common.ps(first + at * half_ps), new, common.ps(slew_ps)) for at, name, new in edges if name == pin]
+        slew = clock_slew_ps if pin == clock else CONDITIONING_SLEW_PS
+        moves = [(common.ps(first + at * half_ps), new, common.ps(slew)) for at, name, new in edges if name == pin]
         if moves:
             sources.append(wave.source(f"V{pin.lower()}", pin, level, moves))
         else:
             sources.append(f"V{pin.lower()} {pin} 0 {level * corner.vdd:g}")
-    end = first + length * half_ps
+    measured = first + (length - 1) * half_ps + last_ps
     nodes = common.cell_nodes(cell, netlist)
     output = common.output_pin(cell)["name"]
-    at = common.ps(end)
-    steps = [f"tran 2p {common.ps(end + 10.0)}", f"meas tran output find v({output}) at={at}"]
-    fields = ["output $&output"]
-    for number, node in enumerate(nodes):
-        steps.append(f"meas tran n{number} find v(x1.{node}) at={at}")
-        fields.append(f"n{number} $&n{number}")
-    steps.append('echo "RESULT kind condition ' + " ".join(fields) + '"')
+    late = max(measured - ahead for ahead in aheads)
+    steps = [f"tran {common.ps(step_ps)} {common.ps(late + 10.0)} 0 {common.ps(step_ps)}"]
+    for point, ahead in enumerate(aheads):
+        at = common.ps(measured - ahead)
+        steps.append(f"meas tran output find v({output}) at={at}")
+        fields = [f"ahead {ahead:.10g}", "output $&output"]
+        for number, node in enumerate(nodes):
+            steps.append(f"meas tran n{number} find v(x1.{node}) at={at}")
+            fields.append(f"n{number} $&n{number}")
+        steps.append('echo "RESULT kind condition ' + " ".join(fields) + '"')
     values = common.template_values(cell, corner, netlist)
     text = common.render("start.sp", **values, method="", sources="\n".join(sources),
                          initial=before_state.initial_conditions(), loop="\n".join(steps))
@@ -101,7 +112,7 @@ def condition_deck(cell, corner, header, netlist, cycle, before_state, half_ps, 
     text = text.replace("settled start", "conditioning cycle", 1)
     moves = " ".join(f"{name}={new}@{at:g}" for at, name, new in edges)
     name = (f"{cell['name']} conditioning {common.state_label(before, cycle[1])} {moves} "
-            f"half {half_ps:g}ps {corner.name}")
+            f"half {half_ps:g}ps last {last_ps:g}ps clock {clock_slew_ps:g}ps {corner.name}")
     return common.make_deck(name, text, corner, netlist), nodes
 
 
@@ -235,29 +246,31 @@ class Starts:
         raise StartError(f"{name}: start did not settle after {MAX_DOUBLINGS} doublings ({moves})")
 
     def conditioned_count(self):
-        """Conditioning cycles run so far, one per table and side state."""
+        """Conditioning cycles run so far, one per table, side state, start and clock slew."""
         return len(self._conditioned)
 
-    def conditioned(self, levels, stored, cycle, half_ps, slew_ps, probe=None, name="deck"):
-        """The state at the end of a conditioning cycle run from the settled state before it; where
-        that settled state comes from a transient, the deck's first result from the conditioned
-        state decides its length."""
+    def conditioned(self, levels, stored, cycle, half_ps, last_ps, clock_slew_ps, aheads, name="deck", step_ps=2.0):
+        """The states of one conditioning cycle, run once from the settled state before it, at each
+        time ahead of the measured edge in aheads, as a dict by that time. The settled state before
+        the cycle must be a DC point."""
         levels = tuple(levels)
-        key = (levels, stored, cycle, half_ps, slew_ps)
+        aheads = tuple(sorted(set(round(a, 6) for a in aheads)))
+        key = (levels, stored, cycle, half_ps, last_ps, clock_slew_ps, aheads, step_ps)
         with self._lock:
             lock = self._state_locks.setdefault(key, threading.Lock())
         with lock:
             if key not in self._conditioned:
-                def run(before_state):
-                    deck, nodes = condition_deck(self.cell, self.corner, self.header, self.netlist, cycle,
-                                                 before_state, half_ps, slew_ps)
-                    row = spice.run(deck, self.use_cache, expected=1)[0]
+                before_state = self.state(cycle[0], cycle[1], None, f"{name} before conditioning")
+                deck, nodes = condition_deck(self.cell, self.corner, self.header, self.netlist, cycle,
+                                             before_state, half_ps, last_ps, clock_slew_ps, aheads, step_ps)
+                rows = spice.run(deck, self.use_cache, expected=len(aheads))
+                found = {}
+                for ahead, row in zip(aheads, rows):
+                    if abs(row["ahead"] - ahead) > 1e-3:
+                        raise StartError(f"{deck.name}: pin point {row['ahead']:g} ps where {ahead:g} ps was due")
                     _check_output(self.cell, self.corner, row, levels, stored,
-                                  f"{name}: conditioning cycle")
-                    return State(levels, stored, _read_nodes(row, nodes),
-                                 f"conditioned {half_ps:g} ps from {before_state.method}")
-
-                first = None if probe is None else (lambda state: probe(run(state)))
-                before_state = self.state(cycle[0], cycle[1], first, f"{name} before conditioning")
-                self._conditioned[key] = run(before_state)
+                                  f"{name}: conditioning cycle {ahead:g} ps before the measured edge")
+                    found[ahead] = State(levels, stored, _read_nodes(row, nodes),
+                                         f"cycle {half_ps:g}/{last_ps:g} ps from {before_state.method}")
+                self._conditioned[key] = found
             return self._conditioned[key]
