@@ -16,6 +16,23 @@ def agrees(stored, fresh):
     return abs(fresh - stored) <= max(RELATIVE * abs(stored), ABSOLUTE_PS)
 
 
+def within_bound(bound, fresh):
+    """A start stored as a bound must come out at most its bound plus the replay tolerance."""
+    return fresh <= bound + max(RELATIVE * abs(bound), ABSOLUTE_PS)
+
+
+def entry_jobs(values):
+    """What the replay measures at a constraint entry {start: value, a bound as None}: the start
+    that holds the written value, against it in both directions, and every bounded start, against
+    the entry's smallest searched value from above. A searched start that holds no written value is
+    not measured."""
+    holder = dataset.holder(values)
+    jobs = [(holder, values[holder], "value")]
+    searched = [value for value in values.values() if value is not None]
+    jobs += [(how, min(searched), "bound") for how, value in values.items() if value is None]
+    return jobs
+
+
 def side_of(arc, when):
     """The side state of an arc whose `when` is given."""
     for side in arc.get("sides") or [{}]:
@@ -33,9 +50,10 @@ def arc_of(arcs, point, keys):
     raise dataset.DatasetError(f"{point['cell']} has no arc " + " ".join(str(point[key]) for key in keys))
 
 
-def simulate(point, header, corners, starts=None):
-    """The label of one sample point, measured afresh without the cache, settled start included.
-    starts, when given, holds the cell's fresh walk and settled states, shared by its points."""
+def simulate(point, header, corners, starts=None, how=None):
+    """The label of one sample point, measured afresh without the cache, settled start included;
+    a constraint from the start how. starts, when given, holds the cell's fresh walk, settled states
+    and conditioning cycles, shared by its points."""
     cell = common.load_cell(point["cell"])
     corner = corners[point["corner"]]
     starts = starts or start.Starts(cell, corner, header, kit.write_netlist(point["cell"]), use_cache=False)
@@ -57,15 +75,18 @@ def simulate(point, header, corners, starts=None):
         side = side_of(arc, point.get("when", ""))
         d_slew, clock_slew = point["index_1"], point["index_2"]
         # a reference of its own at this clock slew, and a search from plain bisection
-        how = point["start"]
         references = constraint.References(cell, corner, header, netlist, starts, [clock_slew],
                                            max(header.indices()["constraint"]), use_cache=False)
         shared = references.get(arc, point["table"], side, d_slew, how=how)
-        probe = constraint.probe(cell, corner, header, netlist, arc, point["table"], d_slew, clock_slew, shared,
-                                 False, side=side)
-        state = constraint.start_state(starts, cell, arc, point["table"], side, how, probe)
+        if how in ("settled", "conditioned"):
+            probe = constraint.probe(cell, corner, header, netlist, arc, point["table"], d_slew, clock_slew, shared,
+                                     False, side=side, how=how)
+            state = constraint.start_state(starts, cell, arc, point["table"], side, how, probe)
+        else:
+            state = constraint.start_states(starts, cell, arc, point["table"], side, how, d_slew, [clock_slew],
+                                            header)
         deck = constraint.deck(cell, corner, header, netlist, state, arc, point["table"], d_slew, [clock_slew],
-                               shared, side=side)
+                               shared, side=side, how=how)
         return spice.run(deck, use_cache=False, expected=1)[0]["value"]
     raise dataset.DatasetError(f"replay has no rule for group {point['group']}")
 
@@ -82,25 +103,34 @@ def main(sample_path, workers=None):
         raise dataset.DatasetError(f"{sample_path} lists no point")
     header = kit.read_header()
     corners = common.load_corners()
-    stored_values = []
+    jobs = []
     for number, point in enumerate(points, 1):
         for key in ("cell", "corner", "group", "pin", "related_pin", "timing_type", "table", "index_1", "index_2"):
             if key not in point:
                 raise dataset.DatasetError(f"{sample_path}: point {number} has no {key}")
+        if "start" in point:
+            raise dataset.DatasetError(f"{sample_path}: point {number} names a start; a replay point names an entry, "
+                                       "and the replay measures the starts that its labels name")
         if point["corner"] not in corners:
             raise dataset.DatasetError(f"{sample_path}: point {number} names the unknown corner "
                                        f"'{point['corner']}'; the specification has {', '.join(corners)}")
         path = Path("data/direct") / point["corner"] / f"{point['cell']}.csv"
         rows, _ = dataset.read(path, common.indices(common.load_cell(point["cell"]), header), point["cell"],
                                point["corner"])
-        if point["group"] == "constraint" and point.get("start") not in dataset.STARTS:
-            raise dataset.DatasetError(f"{sample_path}: constraint point {number} names no start of {dataset.STARTS}")
+        if point["group"] == "constraint":
+            key = ("constraint", point["pin"], point["related_pin"], point["timing_type"], point["table"],
+                   point.get("when", ""), point["index_1"], point["index_2"])
+            entries = dataset.constraint_entries(rows)
+            if key not in entries:
+                raise dataset.DatasetError(f"sample point {number} is not on the stored grid")
+            jobs += [(number, point, how, stored, kind) for how, stored, kind in entry_jobs(entries[key])]
+            continue
         first, second, values = dataset.table(rows, point["group"], point["pin"], point["related_pin"],
-                                              point["timing_type"], point["table"], point.get("when", ""),
-                                              point.get("start"))
+                                              point["timing_type"], point["table"], point.get("when", ""))
         if point["index_1"] not in first or point["index_2"] not in second:
             raise dataset.DatasetError(f"sample point {number} is not on the stored grid")
-        stored_values.append(values[first.index(point["index_1"])][second.index(point["index_2"])])
+        jobs.append((number, point, None, values[first.index(point["index_1"])][second.index(point["index_2"])],
+                     "value"))
 
     # one fresh walk and set of settled states per cell and corner, shared by its points
     shared = {}
@@ -112,18 +142,22 @@ def main(sample_path, workers=None):
                                        use_cache=False)
     workers = workers or len(os.sched_getaffinity(0))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(simulate, point, header, corners, shared[point["cell"], point["corner"]])
-                   for point in points]
+        futures = [pool.submit(simulate, point, header, corners, shared[point["cell"], point["corner"]], how)
+                   for _, point, how, _, _ in jobs]
         misses = 0
-        for number, (point, stored, future) in enumerate(zip(points, stored_values, futures), 1):
+        for (number, point, how, stored, kind), future in zip(jobs, futures):
             fresh = future.result()
-            verdict = "agrees" if agrees(stored, fresh) else "MISS"
+            if kind == "bound":
+                verdict = "within its bound" if within_bound(stored, fresh) else "MISS"
+                what = f"bound <= {stored:.5g} ps"
+            else:
+                verdict = "agrees" if agrees(stored, fresh) else "MISS"
+                what = f"stored {stored:.5g} ps"
             misses += verdict == "MISS"
             print(f"replay {number}/{len(points)} {point['cell']} {point['corner']} {point['pin']} {point['table']}"
-                  f"{' ' + point['start'] if 'start' in point else ''} "
-                  f"{point['index_1']:g}/{point['index_2']:g}: stored {stored:.5g} ps, fresh {fresh:.5g} ps, {verdict}",
-                  flush=True)
-    print(f"replay: {len(points) - misses} of {len(points)} points agree")
+                  f"{' ' + how if how else ''} {point['index_1']:g}/{point['index_2']:g}: {what}, fresh {fresh:.5g} ps, "
+                  f"{verdict}", flush=True)
+    print(f"replay: {len(jobs) - misses} of {len(jobs)} measurements at {len(points)} points agree")
     return 1 if misses else 0
 
 

@@ -41,17 +41,18 @@ def check_pushout(pushout):
                          f"({low * 100:g} % to {high * 100:g} % of the reference delay)")
 
 
-def trial_limit(width_ps, predicted=False, checked=False):
+def trial_limit(width_ps, predicted=False, checked=False, stop=STOP_PS):
     """2 end checks, 4 doublings and the bisection of a bracket up to 16 W wide, after the
     predicted, second, secant and confirming trials where the search starts from a prediction, or
     after the one trial of a start that is checked at another start's value."""
     first = PREDICT_TRIALS if predicted else 1 if checked else 0
-    return first + 2 + MAX_DOUBLINGS + math.ceil(math.log2(16 * width_ps / STOP_PS))
+    return first + 2 + MAX_DOUBLINGS + math.ceil(math.log2(16 * width_ps / stop))
 
 
-def grid_width(width_ps):
-    """First bracket width rounded up to a multiple of 0.5 ps, so that its ends lie on the 0.25 ps grid."""
-    return 2 * STOP_PS * math.ceil(width_ps / (2 * STOP_PS))
+def grid_width(width_ps, stop=STOP_PS):
+    """First bracket width rounded up to a multiple of twice the grid, so that its ends lie on the
+    grid (0.25 ps, or the history sweep's 0.05 ps)."""
+    return 2 * stop * math.ceil(width_ps / (2 * stop))
 
 
 @dataclass
@@ -257,10 +258,9 @@ def use_reference(shared, pushout):
     ]
 
 
-def _choose_predicted(width):
+def _choose_predicted(width, grid=STOP_PS):
     """Trial choice while the prediction holds: the prediction, a trial 0.5 ps away on the side of
-    the crossing, a secant step on u, and the confirming trial 0.25 ps from the secant's."""
-    grid = STOP_PS
+    the crossing, a secant step on u, and the confirming trial one grid step from the secant's."""
     return [
         "if $mode eq 1",
         "  if $n eq 0",
@@ -312,15 +312,16 @@ def _choose_predicted(width):
     ]
 
 
-def _choose_bracket(width):
+def _choose_bracket(width, grid=STOP_PS):
     """Trial choice by bisection: the safe end first, an open end widened by doubling, then the
     grid point nearest the middle of the bracket."""
-    grid = STOP_PS
     return [
         "if $mode eq 2",
         "  if $haslo eq 1",
         "    if $hashi eq 1",
-        f"      let mv = floor(($lo + $hi) / {2 * grid:g}) * {grid:g}",
+        # the bracket's ends are printed to six digits, so a grid that is no power of two (the
+        # sweep's 0.05 ps) can put their sum a hair below a grid point; the nudge keeps the middle
+        f"      let mv = floor(($lo + $hi) / {2 * grid:g} + 1e-6) * {grid:g}",
         "    else",
         "      let mv = $lo + $w",
         "      set kind = 2",
@@ -339,7 +340,7 @@ def _choose_bracket(width):
     ]
 
 
-def search(event, start_check, first, width, limit, bounds, fields):
+def search(event, start_check, first, width, limit, bounds, fields, stop=STOP_PS):
     """Control lines for one search.
 
     first is ("predict", expression) for a search that starts from a predicted value, where the
@@ -349,8 +350,8 @@ def search(event, start_check, first, width, limit, bounds, fields):
     a failure is the lower end from which the search goes on upward by bisection.
     """
     low_bound, high_bound = bounds
-    width = grid_width(width)
-    grid = STOP_PS
+    width = grid_width(width, stop)
+    grid = stop
     how, start = first
     lines = [
         "set n = 0",
@@ -386,8 +387,8 @@ def search(event, start_check, first, width, limit, bounds, fields):
         "while $done eq 0",
         "  set kind = 0",
     ]
-    lines += ["  " + line for line in ["if $mode eq 3", '  set s = "$pv"', "end"] + _choose_predicted(width)
-              + _choose_bracket(width)]
+    lines += ["  " + line for line in ["if $mode eq 3", '  set s = "$pv"', "end"] + _choose_predicted(width, grid)
+              + _choose_bracket(width, grid)]
     lines += [
         f"  let out = ($s gt {high_bound:.6g}) or ($s lt {low_bound:.6g})",
         "  if $&out eq 1",

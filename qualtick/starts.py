@@ -1,6 +1,5 @@
-# Difference between the settled and conditioned starts per constraint table
+# Which start holds the written value of each constraint entry, and which starts are bounds
 import argparse
-import statistics
 import sys
 from pathlib import Path
 
@@ -8,35 +7,30 @@ from . import dataset, kit
 from .decks import common
 
 
-def differences(rows):
-    """Per constraint table, keyed (pin, related_pin, timing_type, table, when), the entries as
-    (index_1, index_2, conditioned less settled) in ps; an entry with one start fails."""
+def tally(rows):
+    """Per constraint table, keyed (pin, related_pin, timing_type, table, when): the starts in the
+    file's order, the entries, and per start how many entries it holds (the written value) and how
+    many it bounds (a bare <=). A garbled entry fails as the dataset refuses it."""
     found = {}
     for key, values in dataset.constraint_entries(rows).items():
-        found.setdefault(key[1:6], []).append((key[6], key[7], values["conditioned"] - values["settled"]))
-    return {key: sorted(entries) for key, entries in found.items()}
-
-
-def summary(entries):
-    """Counts of entries where each start is larger, the median difference and the entry of the
-    largest difference by magnitude (the first in index order on a tie)."""
-    deltas = [delta for _, _, delta in entries]
-    worst = entries[0]
-    for entry in entries[1:]:
-        if abs(entry[2]) > abs(worst[2]):
-            worst = entry
-    return {
-        "entries": len(entries),
-        "conditioned_larger": sum(delta > 0 for delta in deltas),
-        "settled_larger": sum(delta < 0 for delta in deltas),
-        "median": statistics.median(deltas),
-        "worst": worst,
-    }
+        table = found.setdefault(key[1:6], {"starts": tuple(how for how in dataset.KNOWN_STARTS if how in values),
+                                            "entries": 0, "holds": {}, "bounds": {}})
+        if table["starts"] != tuple(how for how in dataset.KNOWN_STARTS if how in values):
+            raise dataset.DatasetError(f"{' '.join(key[1:6])} mixes the starts "
+                                       f"{', '.join(table['starts'])} and {', '.join(values)}")
+        table["entries"] += 1
+        holder = dataset.holder(values)
+        table["holds"][holder] = table["holds"].get(holder, 0) + 1
+        for how, value in values.items():
+            if value is None:
+                table["bounds"][how] = table["bounds"].get(how, 0) + 1
+    return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m qualtick.starts",
-                                     description="conditioned less settled constraint values per table")
+                                     description="per constraint table, how often each start holds the written "
+                                                 "value and how many entries each start bounds")
     parser.add_argument("corner")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--data", default="data/direct")
@@ -49,18 +43,18 @@ def main(argv=None):
             cell = common.load_cell(name)
             rows, _ = dataset.read(Path(args.data) / args.corner / f"{name}.csv", common.indices(cell, header),
                                    name, args.corner)
-            tables += [(name, key, summary(entries)) for key, entries in differences(rows).items()]
+            tables += [(name, key, found) for key, found in tally(rows).items()]
     except (kit.KitError, dataset.DatasetError) as error:
         print(f"starts: {error}", file=sys.stderr)
         return 1
-    print(f"| cell | table | conditioned larger | settled larger | median (ps) | largest (ps) at D/CLK slew |")
-    print("|---|---|---|---|---|---|")
+    print("| cell | table | entries | holds the written value | bounds (<=) |")
+    print("|---|---|---|---|---|")
     for name, key, found in tables:
         pin, related, timing_type, table, when = key
-        first, second, delta = found["worst"]
-        print(f"| {name} | {pin} {timing_type} {table}{' when ' + when if when else ''} | "
-              f"{found['conditioned_larger']} of {found['entries']} | {found['settled_larger']} | "
-              f"{found['median']:+.2f} | {delta:+.2f} at {first:g}/{second:g} |")
+        holds = ", ".join(f"{how} {found['holds'].get(how, 0)}" for how in found["starts"])
+        bounds = ", ".join(f"{how} {found['bounds'].get(how, 0)}" for how in found["starts"])
+        print(f"| {name} | {pin} {timing_type} {table}{' when ' + when if when else ''} | {found['entries']} | "
+              f"{holds} | {bounds} |")
     return 0
 
 

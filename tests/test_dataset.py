@@ -102,8 +102,10 @@ def test_larger_of_starts_keeps_each_entry_apart():
 
 
 def test_entry_with_one_start_fails():
-    with pytest.raises(dataset.DatasetError, match="has no conditioned value"):
+    with pytest.raises(dataset.DatasetError, match="has no long, short value"):
         dataset.larger_of_starts([setup_row(1.0, "settled")])
+    with pytest.raises(dataset.DatasetError, match="has no settled value"):
+        dataset.larger_of_starts([setup_row(1.0, "conditioned")])
 
 
 def test_entry_with_a_start_twice_fails():
@@ -180,3 +182,65 @@ def test_library_from_a_label_file_of_another_corner_is_not_written(tmp_path):
     with pytest.raises(dataset.DatasetError, match="the labels are of corner ff_0p77v_0c, not tt_0p70v_25c"):
         liberty.write_corner("tt_0p70v_25c", ["DFFHQNx1"], folder=tmp_path / "lib", data=tmp_path / "direct")
     assert not (tmp_path / "lib").exists()
+
+
+def three(short, long, settled, sd=5.0, sc=5.0):
+    return [setup_row(short, "short", sd, sc), setup_row(long, "long", sd, sc), setup_row(settled, "settled", sd, sc)]
+
+
+@pytest.mark.parametrize("short, settled, written", [(10.25, None, 10.25), (None, 10.25, 10.25),
+                                                     (10.0, 11.5, 11.5), (11.5, 10.0, 11.5), (10.0, 10.0, 10.0)])
+def test_bound_beside_three_starts(short, settled, written):
+    # a bound is at most the smallest searched value, so the written value is the largest searched
+    # one, in both orders and tied; a later start searched above the first holds it
+    entry = three(short, None, settled) if short is not None else three(settled, None, None)
+    merged = dataset.larger_of_starts(entry)
+    print(f"short {short}, settled {settled}: written {merged[0][8]}")
+    assert len(merged) == 1 and merged[0][8] == written
+
+
+def test_later_start_searched_above_the_first_holds_the_value():
+    values = {"short": -38.0, "long": -37.5, "settled": None}
+    assert dataset.holder(values) == "long"
+    assert dataset.larger_of_starts(three(-38.0, -37.5, None))[0][8] == -37.5
+
+
+def test_bound_round_trip(tmp_path):
+    path = tmp_path / "cell.csv"
+    written = rows() + three(10.25, None, None)
+    dataset.write(path, written, "CELL", "tt", dict(INDICES, constraint=[5]), "test run")
+    text = path.read_text()
+    print(text.splitlines()[-3:])
+    assert "5,5,<=,long" in text and "5,5,10.25,short" in text
+    back, _ = dataset.read(path, dict(INDICES, constraint=[5]))
+    assert [r[8] for r in back if r[0] == "constraint"] == [10.25, None, None]
+
+
+def test_bound_on_a_delay_row_is_garbled(tmp_path):
+    path = tmp_path / "cell.csv"
+    dataset.write(path, rows(), "CELL", "tt", INDICES, "test run")
+    path.write_text(path.read_text().replace("50.72,settled", "<=,settled"))
+    with pytest.raises(dataset.DatasetError, match="only a constraint row may"):
+        dataset.read(path, INDICES)
+    with pytest.raises(dataset.DatasetError, match="only a constraint may"):
+        dataset.write(path, rows()[:-1] + [rows()[-1][:8] + (None, "settled")], "CELL", "tt", INDICES, "test run")
+
+
+def test_entry_of_bounds_only_is_garbled(tmp_path):
+    with pytest.raises(dataset.DatasetError, match="bounds only"):
+        dataset.larger_of_starts(three(None, None, None))
+    path = tmp_path / "cell.csv"
+    dataset.write(path, rows() + three(10.25, None, None), "CELL", "tt", dict(INDICES, constraint=[5]), "test run")
+    path.write_text(path.read_text().replace("5,5,10.25,short", "5,5,<=,short"))
+    with pytest.raises(dataset.DatasetError, match="bounds only"):
+        dataset.read(path, dict(INDICES, constraint=[5]))
+
+
+def test_bound_beside_the_earlier_two_starts_is_garbled():
+    with pytest.raises(dataset.DatasetError, match="beside the earlier two starts"):
+        dataset.larger_of_starts([setup_row(10.0, "settled"), setup_row(None, "conditioned")])
+
+
+def test_entry_mixing_the_start_sets_fails():
+    with pytest.raises(dataset.DatasetError, match="has no"):
+        dataset.larger_of_starts(three(10.0, None, None) + [setup_row(11.0, "conditioned")])

@@ -1,4 +1,5 @@
-# Settled and conditioned starts of the constraint decks
+# Short, long and settled starts of the constraint decks
+import re
 from pathlib import Path
 
 import pytest
@@ -79,47 +80,21 @@ def test_cycle_that_leaves_the_wrong_value_fails():
 
 # Measured starts
 
-def search(cell, starts, tt, header, timing_type, table, d_slew, clock_slew, how, scale=1.0):
+def search(cell, starts, tt, header, timing_type, table, d_slew, clock_slew, how):
     """One bisection from the named start with a reference of its own; the RESULT row."""
     arc = arc_of(cell, timing_type)
     side = first_side(arc)
-    state = constraint.start_state(starts, cell, arc, table, side, how, scale=scale)
-    shared = None
-    if constraint.event_kind(arc, table) != "glitch":
-        reference = constraint.reference_deck(cell, tt, header, starts.netlist, state, arc, table, [clock_slew],
-                                              d_slew, side=side)
-        shared = constraint.read_references(spice.run(reference, expected=1))
-    deck = constraint.deck(cell, tt, header, starts.netlist, state, arc, table, d_slew, [clock_slew], shared,
-                           side=side, seed=0.0)
-    row = spice.run(deck, expected=1)[0]
-    print(f"{cell['name']} {timing_type} {table} at {d_slew:g}/{clock_slew:g} ps from the {how} start"
-          f"{f' (half period x{scale:g})' if scale != 1 else ''}: {row['value']:g} ps in {row['trials']:g} trials"
+    if how == "settled":
+        levels, stored = constraint.start_levels(cell, arc, table, side)
+        state = starts.state(levels, stored)
+    else:
+        state = constraint.start_states(starts, cell, arc, table, side, how, d_slew, [clock_slew], header)
+    row, _ = constraint.measure_point(cell, tt, header, starts.netlist, state, arc, table, d_slew, clock_slew,
+                                      side=side, seed=0.0, how=how)
+    print(f"{cell['name']} {timing_type} {table} at {d_slew:g}/{clock_slew:g} ps from the {how} start: "
+          f"{row['value']:g} ps in {row['trials']:g} trials"
           f"{', reference ' + format(row['ref'], '.3f') + ' ps' if 'ref' in row else ''}")
     return row
-
-
-def test_doubled_half_period_moves_setup_by_less_than_a_quarter_ps(dff, starts_of, tt, header):
-    starts = starts_of(dff)
-    normal = search(dff, starts, tt, header, "setup_rising", "fall_constraint", 80.0, 20.0, "conditioned")
-    doubled = search(dff, starts, tt, header, "setup_rising", "fall_constraint", 80.0, 20.0, "conditioned", 2.0)
-    assert abs(doubled["value"] - normal["value"]) < 0.25
-
-
-# At 0.50 V, 125 C the doubled half period moved the conditioned value by one search step, 27.5 to
-# 27.75 ps, so that corner stays as a listed miss (signoff/pending); strict, so that a pass fails CI
-# until the pending row is removed
-HOT_MISS = pytest.mark.xfail(reason="listed miss: at 0.50 V the doubled half period moved the value by 0.25 ps",
-                             strict=True)
-
-
-@pytest.mark.parametrize("corner_name", ["tt_0p55v_125c_dvth40_direct",
-                                         pytest.param("tt_0p50v_125c_dvth50_direct", marks=HOT_MISS)])
-def test_doubled_half_period_at_the_hot_corners(dff, header, corner_name):
-    hot = common.corner(corner_name)
-    starts = start.Starts(dff, hot, header, kit.write_netlist("DFFHQNx1"))
-    normal = search(dff, starts, hot, header, "setup_rising", "fall_constraint", 80.0, 20.0, "conditioned")
-    doubled = search(dff, starts, hot, header, "setup_rising", "fall_constraint", 80.0, 20.0, "conditioned", 2.0)
-    assert abs(doubled["value"] - normal["value"]) < 0.25
 
 
 @pytest.mark.parametrize("name, timing_type, table", [
@@ -130,24 +105,105 @@ def test_doubled_half_period_at_the_hot_corners(dff, header, corner_name):
     ("DHLx1", "hold_falling", "rise_constraint"),
     ("DHLx1", "hold_falling", "fall_constraint"),
 ])
-def test_conditioned_safe_end_has_its_event(name, timing_type, table, starts_of, tt, header):
+def test_short_start_safe_end_has_its_event(name, timing_type, table, starts_of, tt, header):
     # the bisection checks the safe end first; a reference needs the output edge at the far skew
     cell = common.load_cell(name)
-    row = search(cell, starts_of(cell), tt, header, timing_type, table, 40.0, 40.0, "conditioned")
+    row = search(cell, starts_of(cell), tt, header, timing_type, table, 40.0, 40.0, "short")
     assert row["status"] == "ok"
     if "ref" in row:
         assert row["ref"] > 0 and abs(row["ref2"] - row["ref"]) <= 0.01 * row["ref"]
 
 
-def test_conditioned_start_holding_the_other_value_fails(dff, starts_of):
+def test_conditioned_start_holding_the_other_value_fails(dff, starts_of, header):
     # a cycle that captures the new value leaves the flop holding what the measured edge delivers
     arc = arc_of(dff, "setup_rising")
     before, stored, edges, length = constraint.conditioning(dff, arc, "rise_constraint")
     wrong = (tuple((pin, 1 if pin == "D" else level) for pin, level in before), stored, edges, length)
     levels, wanted = constraint.start_levels(dff, arc, "rise_constraint")
     starts = starts_of(dff)
-    with pytest.raises(start.StartError, match="conditioning cycle holds the other stored value"):
-        starts.conditioned(levels, wanted, wrong, constraint.half_period(starts.corner), 40.0, name="wrong cycle")
+    big = constraint.history_half(starts.corner, header)
+    with pytest.raises(start.StartError, match="conditioning cycle .* holds the other stored value"):
+        starts.conditioned(levels, wanted, wrong, big, big, 40.0, [1500.0], name="wrong cycle")
+
+
+# The history H of a corner and the deck timeline
+
+def last_clock_edge(deck_text, clock, vdd):
+    """50 % time of the clock's last edge in a conditioning cycle deck, read from its PWL source."""
+    source = next(block for block in deck_text.split("\nV") if block.startswith(f"{clock.lower()} {clock} "))
+    points = re.findall(r"\{([-+0-9.e]+)p?\+\(([-+0-9.e]+)\)\*([-+0-9.e]+)p?\}\s+([-+0-9.e]+)", source)
+    # each edge is one run of points from one 50 % time; the last such time is the last edge
+    assert points, f"no PWL edge of {clock} in the cycle deck"
+    return max(float(t50) for t50, _, _, _ in points)
+
+
+def pin_times(deck_text):
+    return sorted({float(t) for t in re.findall(r"meas tran n0 find v\(x1\.\S+\) at=([-+0-9.e]+)p", deck_text)})
+
+
+@pytest.mark.parametrize("name, timing_type, table", [("DFFHQNx1", "setup_rising", "fall_constraint"),
+                                                      ("DFFHQNx1", "hold_rising", "rise_constraint"),
+                                                      ("DHLx1", "setup_falling", "rise_constraint")])
+@pytest.mark.parametrize("how, share", [("short", 1.0), ("long", 4.0)])
+def test_measured_edge_lies_h_or_4h_after_the_last_clock_edge(name, timing_type, table, how, share, tt, header):
+    # read from the rendered cycle and search decks: pin point in the cycle, then the deck's own t0
+    cell = common.load_cell(name)
+    arc = arc_of(cell, timing_type)
+    netlist = kit.write_netlist(name)
+    big = constraint.history_half(tt, header)
+    half, last = constraint.cycle_timing(tt, header, how)
+    assert (half, last) == (big, share * big)
+    cycle = constraint.conditioning(cell, arc, table)
+    wave = common.Wave(header, tt.vdd)
+    nodes = common.cell_nodes(cell, netlist)
+    dummy = start.State(cycle[0], cycle[1], tuple((node, 0.0) for node in nodes), "test")
+    for d_slew, clock_slew in ((80.0, 160.0), (320.0, 320.0), (5.0, 5.0)):
+        _, _, t0 = constraint.timeline(tt, wave, d_slew, clock_slew)
+        deck, _ = start.condition_deck(cell, tt, header, netlist, cycle, dummy, half, last, clock_slew, [t0])
+        edge = last_clock_edge(deck.text, arc["related_pin"], tt.vdd)
+        pinned = pin_times(deck.text)
+        states = [start.State(cycle[0], cycle[1], tuple((node, 0.0) for node in nodes), "test")]
+        search_deck = constraint.deck(cell, tt, header, netlist, states, arc, table, d_slew, [clock_slew], None
+                                      if constraint.event_kind(arc, table) == "glitch" else
+                                      {clock_slew: constraint.search.Reference(50.0, 50.0, 5.0)}, how=how)
+        deck_t0 = float(re.search(r"alterparam t0 = ([-+0-9.e]+)p", search_deck.text).group(1))
+        gap = pinned[0] - edge + deck_t0
+        print(f"{name} {timing_type} {table} {how} at {d_slew:g}/{clock_slew:g} ps: last clock edge {edge:.2f} ps, "
+              f"pinned at {pinned[0]:.2f} ps, deck t0 {deck_t0:.2f} ps: {gap:.2f} ps to the measured edge "
+              f"(H {big:g} ps)")
+        assert abs(gap - share * big) <= 1.0
+        # the deck's edges all come after the last clock edge's ramp
+        assert pinned[0] >= edge + wave.end(clock_slew) - 0.01
+
+
+def test_h_of_each_corner(header):
+    found = {name: constraint.history_half(common.corner(name), header)
+             for name in ("tt_0p70v_25c", "tt_0p55v_125c_dvth40_direct", "tt_0p50v_125c_dvth50_direct")}
+    print(found)
+    for name, big in found.items():
+        corner = common.corner(name)
+        assert big >= 550 * corner.speed and big >= constraint.history_room(corner, header)
+        assert big - max(550 * corner.speed, constraint.history_room(corner, header)) < 0.25
+
+
+@pytest.mark.parametrize("past, larger", [(-1.0, "room"), (1.0, "speed")])
+def test_h_takes_the_larger_just_past_the_limit(header, past, larger):
+    # room grows by 240 ps per unit of speed and 550 ps times the speed by 550, so they meet at one
+    # speed; just below it the room sets H, just above it 550 ps times the speed
+    tt = common.corner("tt_0p70v_25c")
+
+    class Corner:
+        vdd, name = tt.vdd, "made-up corner"
+        speed = 1.0
+
+    room_at_one = constraint.history_room(Corner, header)
+    meet = (room_at_one - 240.0) / (550.0 - 240.0)
+    Corner.speed = meet + past * 0.01
+    room = constraint.history_room(Corner, header)
+    big = constraint.history_half(Corner, header)
+    print(f"speed {Corner.speed:.4f}: room {room:.2f} ps, 550 ps x speed {550 * Corner.speed:.2f} ps, H {big:g} ps")
+    wanted = room if larger == "room" else 550 * Corner.speed
+    assert wanted == max(room, 550 * Corner.speed) and 0 <= big - wanted < 0.25
 
 
 # Plain transient with a conditioning cycle

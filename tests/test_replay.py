@@ -57,10 +57,31 @@ def test_asynchronous_point_takes_its_side_state_by_when():
         replay.side_of(arc, "(CLK * SETN)")
 
 
-def test_constraint_point_without_its_start_fails(tmp_path):
+def test_constraint_point_naming_a_start_fails(tmp_path):
     path = tmp_path / "sample.toml"
     path.write_text('[[point]]\ncell = "DFFHQNx1"\ncorner = "tt_0p70v_25c"\ngroup = "constraint"\npin = "D"\n'
                     'related_pin = "CLK"\ntiming_type = "setup_rising"\ntable = "rise_constraint"\n'
-                    'index_1 = 40.0\nindex_2 = 40.0\n')
-    with pytest.raises(dataset.DatasetError, match="constraint point 1 names no start"):
+                    'start = "settled"\nindex_1 = 40.0\nindex_2 = 40.0\n')
+    with pytest.raises(dataset.DatasetError, match="point 1 names a start"):
         replay.main(path)
+
+
+@pytest.mark.parametrize("bound, fresh, within", [
+    (10.0, 10.5, True), (10.0, 10.51, False), (10.0, 2.0, True),
+    (100.0, 101.0, True), (100.0, 101.01, False),
+    (-40.0, -39.6, True), (-40.0, -39.49, False),
+])
+def test_bounded_start_just_past_its_bound_plus_tolerance(bound, fresh, within):
+    assert replay.within_bound(bound, fresh) is within
+
+
+@pytest.mark.parametrize("values, jobs", [
+    ({"short": 10.25, "long": None, "settled": None},
+     [("short", 10.25, "value"), ("long", 10.25, "bound"), ("settled", 10.25, "bound")]),
+    # a later start searched above the first holds the value; the bound is the first start's value
+    ({"short": -38.0, "long": -37.5, "settled": None},
+     [("long", -37.5, "value"), ("settled", -38.0, "bound")]),
+    ({"settled": 3.0, "conditioned": 4.0}, [("conditioned", 4.0, "value")]),
+])
+def test_entry_replays_its_holder_and_its_bounds(values, jobs):
+    assert replay.entry_jobs(values) == jobs

@@ -226,3 +226,19 @@ def test_event_that_does_not_fit_the_logic_fails(gate, tt, header):
         with pytest.raises(spice.DeckError, match="does not fit the event"):
             constraint.deck(gate, tt, header, "tests/cases/ideal_gate.sp", EMPTY, wrong, table, 40.0, [40.0],
                             {40.0: search.Reference(50.0, 50.0, 5.0)})
+
+
+@pytest.mark.parametrize("offset", [1.0, 0.0, -1.0, -6.0])
+def test_one_trial_at_the_first_start_value(ideal, tt, header, offset):
+    # the first start's value above this start's answer, tied with it, and below it (near and far):
+    # a pass is a bound after one trial, a failure is searched upward to the bisection's answer
+    answer = hand_answer(tt)
+    first = answer + offset
+    row = run(ideal, tt, header, checks={0: first})
+    print(f"first start at {first} ps, this start's answer {answer} ps: value {row['value']} ps, "
+          f"bound {row['bound']:g}, {row['trials']:g} trials")
+    if offset >= 0:
+        assert row["bound"] == 1 and row["value"] == first and row["trials"] == 1
+    else:
+        assert row["bound"] == 0 and row["value"] == answer and row["value"] - row["lo"] <= search.STOP_PS
+        assert row["value"] > first

@@ -1,4 +1,4 @@
-# Start difference report
+# Start report: which start holds the written value and which starts are bounds
 import pytest
 
 from qualtick import dataset, starts
@@ -8,32 +8,39 @@ def row(value, start, d_slew=5.0, clock_slew=5.0, table="rise_constraint"):
     return ("constraint", "D", "CLK", "setup_rising", table, "", d_slew, clock_slew, value, start)
 
 
-def test_difference_is_conditioned_less_settled():
-    found = starts.differences([row(10.25, "settled"), row(12.5, "conditioned"),
-                                ("timing", "QN", "CLK", "rising_edge", "cell_rise", "", 5.0, 0.72, 30.0, "settled")])
+def entry(short, long, settled, **where):
+    return [row(short, "short", **where), row(long, "long", **where), row(settled, "settled", **where)]
+
+
+KEY = ("D", "CLK", "setup_rising", "rise_constraint", "")
+
+
+def test_holder_and_bounds_are_counted_per_table():
+    rows = (entry(10.25, None, None) + entry(10.25, 11.0, None, d_slew=10.0) + entry(9.0, None, 9.5, d_slew=20.0)
+            + [("timing", "QN", "CLK", "rising_edge", "cell_rise", "", 5.0, 0.72, 30.0, "settled")])
+    found = starts.tally(rows)
     print(found)
-    assert found == {("D", "CLK", "setup_rising", "rise_constraint", ""): [(5.0, 5.0, 2.25)]}
+    assert found[KEY]["entries"] == 3
+    assert found[KEY]["holds"] == {"short": 1, "long": 1, "settled": 1}
+    assert found[KEY]["bounds"] == {"long": 2, "settled": 2}
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_largest_difference_by_magnitude_in_both_orders(order):
-    entries = [(5.0, 5.0, 0.5), (10.0, 5.0, -1.25), (20.0, 5.0, 1.0)][::order]
-    found = starts.summary(entries)
-    print(found)
-    assert found["worst"] == (10.0, 5.0, -1.25)
-    assert (found["conditioned_larger"], found["settled_larger"], found["median"]) == (2, 1, 0.5)
+@pytest.mark.parametrize("first, second, holder", [(10.0, 12.0, "settled"), (12.0, 10.0, "short"),
+                                                   (10.0, 10.0, "short")])
+def test_holder_in_both_orders_and_tied(first, second, holder):
+    found = starts.tally(entry(first, None, second))
+    assert found[KEY]["holds"] == {holder: 1}
 
 
-def test_tie_counts_for_neither_start():
-    found = starts.summary([(5.0, 5.0, 0.0), (10.0, 5.0, 0.0)])
-    assert (found["conditioned_larger"], found["settled_larger"], found["worst"]) == (0, 0, (5.0, 5.0, 0.0))
+def test_earlier_two_starts_are_read():
+    found = starts.tally([row(10.25, "settled"), row(12.5, "conditioned")])
+    assert found[KEY]["starts"] == ("settled", "conditioned")
+    assert found[KEY]["holds"] == {"conditioned": 1}
 
 
-def test_entry_with_one_start_fails():
-    with pytest.raises(dataset.DatasetError, match="has no conditioned value"):
-        starts.differences([row(10.25, "settled"), row(12.5, "conditioned", d_slew=10.0), row(1.0, "settled",
-                                                                                                d_slew=10.0),
-                            row(3.0, "settled", table="fall_constraint")])
+def test_entry_without_a_start_fails():
+    with pytest.raises(dataset.DatasetError, match="has no long value"):
+        starts.tally([row(10.25, "short"), row(None, "settled")])
 
 
 def test_garbled_label_file_fails(tmp_path, capsys):

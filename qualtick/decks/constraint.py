@@ -371,7 +371,7 @@ def growth(first, second, third):
 
 def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, references, pushout=0.10,
          predictions=None, neighbours=None, seed=None, width=None, limit=None, default_tolerance=False,
-         load=None, idle=IDLE_PS, side=None, how="settled", positions=None, checks=None):
+         load=None, idle=IDLE_PS, side=None, how="settled", positions=None, checks=None, stop=search.STOP_PS):
     """One search per index point along a row of constrained-pin slew d_slew.
 
     state is one start state for every point or a list with one per clock slew. references holds
@@ -380,7 +380,7 @@ def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, 
     predictions (per place in the row) and the answers of earlier rows, nearest first, start each
     search near its value; seed starts plain bisection. checks, by place in the row, gives the one
     trial of a start that is not the entry's first: the value passes as a bound, or the search goes
-    on upward from it.
+    on upward from it. stop is the bracket that ends a search, on whose grid every trial lies.
     """
     wave = common.Wave(header, corner.vdd)
     check = _start_check(cell, corner, arc, table, side)
@@ -401,8 +401,9 @@ def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, 
             first, span, before = first_trial(j, corner, predictions, neighbours, seed, width, positions[:number])
         steps = search.use_reference(shared, pushout) + before
         fields = f"table {table} sd {d_slew:g} sc {sc:g}"
-        trials = limit or search.trial_limit(search.grid_width(span), first[0] == "predict", first[0] == "check")
-        steps += search.search(event, check, first, span, trials, (-far, 2 * far), fields)
+        trials = limit or search.trial_limit(search.grid_width(span, stop), first[0] == "predict",
+                                             first[0] == "check", stop)
+        steps += search.search(event, check, first, span, trials, (-far, 2 * far), fields, stop)
         steps.append(f'set a{j} = "$hi"')
         points.append((values, steps))
     text = _render(cell, corner, netlist, state, arc, table, side, points, default_tolerance, load, header)

@@ -41,7 +41,7 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "setup_rising"
 table = "rise_constraint"
-start = "conditioned"
+
 index_1 = 80.0
 index_2 = 40.0
 
@@ -53,7 +53,7 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "hold_rising"
 table = "fall_constraint"
-start = "settled"
+
 index_1 = 20.0
 index_2 = 160.0
 
@@ -76,7 +76,7 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "hold_rising"
 table = "rise_constraint"
-start = "conditioned"
+
 index_1 = 40.0
 index_2 = 160.0
 
@@ -99,7 +99,7 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "setup_falling"
 table = "fall_constraint"
-start = "settled"
+
 index_1 = 160.0
 index_2 = 20.0
 
@@ -111,7 +111,7 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "hold_falling"
 table = "rise_constraint"
-start = "conditioned"
+
 index_1 = 10.0
 index_2 = 80.0
 
@@ -135,7 +135,7 @@ related_pin = "CLK"
 timing_type = "setup_rising"
 when = "!SE"
 table = "fall_constraint"
-start = "settled"
+
 index_1 = 80.0
 index_2 = 40.0
 
@@ -148,7 +148,7 @@ related_pin = "CLK"
 timing_type = "hold_rising"
 when = "!ENA"
 table = "fall_constraint"
-start = "conditioned"
+
 index_1 = 20.0
 index_2 = 10.0
 
@@ -160,7 +160,7 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "setup_rising"
 table = "fall_constraint"
-start = "settled"
+
 index_1 = 40.0
 index_2 = 20.0
 
@@ -209,7 +209,7 @@ related_pin = "CLK"
 timing_type = "setup_rising"
 when = "(!SE * SI)"
 table = "rise_constraint"
-start = "conditioned"
+
 index_1 = 40.0
 index_2 = 10.0
 
@@ -222,7 +222,7 @@ related_pin = "CLK"
 timing_type = "hold_rising"
 when = "(D * !SI)"
 table = "fall_constraint"
-start = "settled"
+
 index_1 = 20.0
 index_2 = 80.0
 
@@ -235,7 +235,7 @@ related_pin = "CLK"
 timing_type = "setup_rising"
 when = "(!D * SE)"
 table = "fall_constraint"
-start = "conditioned"
+
 index_1 = 160.0
 index_2 = 40.0
 
@@ -258,7 +258,7 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "hold_rising"
 table = "fall_constraint"
-start = "conditioned"
+
 index_1 = 40.0
 index_2 = 80.0
 
@@ -270,7 +270,7 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "setup_falling"
 table = "rise_constraint"
-start = "settled"
+
 index_1 = 20.0
 index_2 = 160.0
 
