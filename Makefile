@@ -5,7 +5,7 @@ CELLS ?= DFFHQNx1 DFFHQx4 DHLx1 ICGx2 SDFHx2 DFFASRHQNx1
 # the corners whose libraries signoff/qualtick.toml names
 CORNERS ?= tt_0p70v_25c tt_0p55v_125c_dvth40_direct tt_0p50v_125c_dvth50_direct
 
-.PHONY: install tt netlists lib test replay pending signoff ci
+.PHONY: install tt netlists lib test replay history pending signoff ci
 
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -25,6 +25,9 @@ test:
 
 replay:
 	$(PYTHON) -m qualtick replay
+
+history:
+	$(PYTHON) -m qualtick.history check
 
 pending:
 	$(PYTHON) -m qualtick.pending signoff/pending

@@ -216,6 +216,43 @@ def check(folder=FOLDER, labels="data/direct", pending_path="signoff/pending", c
     return 1 if failed else 0
 
 
+def entries(cell_name, corner_name, entry=ENTRY, use_cache=True, labels="data/direct"):
+    """One entry of every constraint table of a cell searched with the three starts and the one-trial
+    rule, as the labelling does, against the written value of the cell's label file. Rows of (pin,
+    related_pin, timing_type, table, when, written, new, holder of the new value)."""
+    from . import characterise
+
+    cell = common.load_cell(cell_name)
+    corner = common.corner(corner_name)
+    header = kit.read_header()
+    netlist = kit.write_netlist(cell_name)
+    rows, _ = dataset.read(Path(labels) / corner_name / f"{cell_name}.csv", common.indices(cell, header),
+                           cell_name, corner_name)
+    written = {row[:8]: row[8] for row in dataset.larger_of_starts(rows) if row[0] == "constraint"}
+    starts = start.Starts(cell, corner, header, netlist, use_cache)
+    d_slew, clock_slew = entry
+    references = constraint.References(cell, corner, header, netlist, starts, [clock_slew], d_slew, use_cache)
+    jobs = tables(cell)
+    found = []
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        futures = [pool.submit(characterise.search_rows, cell, corner, header, netlist, starts, references, arc,
+                               table, ([d_slew], [clock_slew]), 0.10, use_cache, False, False, side)
+                   for arc, table, side in jobs]
+        for (arc, table, side), future in zip(jobs, futures):
+            decks, _, _ = future.result()
+            values = {deck.start: None if r.get("bound") == 1 else r["value"] for deck in decks for r in deck.results}
+            holder = dataset.holder(values)
+            key = ("constraint", arc["pin"], arc["related_pin"], arc["timing_type"], table, constraint.side_when(side),
+                   d_slew, clock_slew)
+            found.append(key[1:6] + (written[key], values[holder], holder))
+    return found
+
+
+def outside(written, new):
+    """A written value below the new one by more than 5 % or 2 ps, whichever is larger."""
+    return new - written > max(0.05 * abs(new), 2.0)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m qualtick.history")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -225,6 +262,11 @@ def main(argv=None):
     run.add_argument("--no-cache", action="store_true")
     run.add_argument("--out", help="sweep file (default data/history/CORNER/CELL.csv)")
     commands.add_parser("check", help="compare the committed sweeps with the written values")
+    again = commands.add_parser("entries", help="search one entry of every constraint table with the three "
+                                                "starts and compare it with the written value")
+    again.add_argument("--cell", required=True)
+    again.add_argument("--corner", required=True)
+    again.add_argument("--no-cache", action="store_true")
     args = parser.parse_args(argv)
     try:
         if args.command == "sweep":
@@ -236,6 +278,16 @@ def main(argv=None):
                         f"H {half:g} ps, entry {ENTRY[0]:g}/{ENTRY[1]:g} ps, bracket {STOP_PS:g} ps")
             write(path, rows, args.cell, args.corner, run_text)
             print(f"wrote {path}: {len(rows)} crossings")
+            return 0
+        if args.command == "entries":
+            found = entries(args.cell, args.corner, use_cache=not args.no_cache)
+            print(f"{args.cell} at {args.corner}, entry {ENTRY[0]:g}/{ENTRY[1]:g} ps, commit {dataset.commit()}")
+            print("| table | written (ps) | three starts (ps) | held by | new less written (ps) | verdict |")
+            print("|---|---|---|---|---|---|")
+            for pin, related, timing_type, table, when, old, new, holder in found:
+                verdict = "below by more than 5 % or 2 ps" if outside(old, new) else "within 5 % or 2 ps"
+                print(f"| {pin} {timing_type} {table}{' when ' + when if when else ''} | {old:g} | {new:g} | {holder} | "
+                      f"{new - old:+.2f} | {verdict} |")
             return 0
         return check()
     except (HistoryError, kit.KitError, spice.DeckError, dataset.DatasetError, pending.PendingError) as error:

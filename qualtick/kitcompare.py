@@ -51,14 +51,20 @@ def median_error(pairs):
 def pairs_for(cell_name, corner_name, kit_text, data="data/direct", start="larger"):
     """Entry pairs (ours, kit's) on the kit's index, which the label file must share. Each table as
     written is compared with the kit's table of the same `when`, a merged one with the kit's table
-    without `when`. start picks the settled or conditioned values alone in place of the larger."""
+    without `when`. start picks one start's values alone in place of the larger, where it holds no bound."""
     cell = common.load_cell(cell_name)
     rows, _ = dataset.read(Path(data) / corner_name / f"{cell_name}.csv",
                            common.indices(cell, kit.parse_header(kit_text)), cell_name, corner_name)
     if start == "larger":
         rows = dataset.larger_of_starts(rows)
-    elif start in dataset.STARTS:
+    elif start in dataset.KNOWN_STARTS:
         rows = [r for r in rows if r[0] != "constraint" or r[9] == start]
+        bounds = sum(1 for r in rows if r[0] == "constraint" and r[8] is None)
+        if bounds:
+            raise dataset.DatasetError(f"the {start} start of {cell_name} is a bound at {bounds} entries, "
+                                       "so its values alone make no table")
+        if not any(r[0] == "constraint" for r in rows):
+            raise dataset.DatasetError(f"{cell_name} has no {start} start")
     else:
         raise dataset.DatasetError(f"no start named {start}")
     theirs = kit_tables(kit_text, cell["kit_name"])
@@ -86,7 +92,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m qualtick.kitcompare")
     parser.add_argument("corner", nargs="?", default="tt_0p70v_25c", help="corner of the stored labels")
     parser.add_argument("cells", nargs="*", default=list(CELLS), help="cells to compare (default all six)")
-    parser.add_argument("--start", choices=("larger",) + dataset.STARTS, default="larger",
+    parser.add_argument("--start", choices=("larger",) + dataset.KNOWN_STARTS, default="larger",
                         help="compare one start's values alone instead of the larger of the two, as written")
     args = parser.parse_args(argv)
     try:

@@ -27,6 +27,28 @@ def tally(rows):
     return found
 
 
+def changes(before, after):
+    """Per constraint table of two label files of one cell, keyed (pin, related_pin, timing_type,
+    table, when): the entries, the written value after less before at the entry of largest magnitude
+    (the first in index order on a tie) as (index_1, index_2, change), and the mean change, in ps.
+    A table or entry that one file lacks fails."""
+    old = {row[1:8]: row[8] for row in dataset.larger_of_starts(before) if row[0] == "constraint"}
+    new = {row[1:8]: row[8] for row in dataset.larger_of_starts(after) if row[0] == "constraint"}
+    if set(old) != set(new):
+        missing = sorted(set(old) ^ set(new))[0]
+        raise dataset.DatasetError(f"the two files do not hold the same entries ({' '.join(map(str, missing))})")
+    found = {}
+    for key in sorted(old, key=lambda k: (k[:5], k[5], k[6])):
+        table = found.setdefault(key[:5], {"entries": 0, "worst": None, "sum": 0.0})
+        change = new[key] - old[key]
+        table["entries"] += 1
+        table["sum"] += change
+        if table["worst"] is None or abs(change) > abs(table["worst"][2]):
+            table["worst"] = (key[5], key[6], change)
+    return {key: {"entries": t["entries"], "worst": t["worst"], "mean": t["sum"] / t["entries"]}
+            for key, t in found.items()}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m qualtick.starts",
                                      description="per constraint table, how often each start holds the written "
@@ -34,6 +56,8 @@ def main(argv=None):
     parser.add_argument("corner")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--data", default="data/direct")
+    parser.add_argument("--before", help="a label file of the one cell named, whose written constraint values "
+                                         "are compared with the stored ones table by table")
     args = parser.parse_args(argv)
     try:
         common.corner(args.corner)
@@ -44,9 +68,23 @@ def main(argv=None):
             rows, _ = dataset.read(Path(args.data) / args.corner / f"{name}.csv", common.indices(cell, header),
                                    name, args.corner)
             tables += [(name, key, found) for key, found in tally(rows).items()]
+            if args.before:
+                if len(args.cells) != 1:
+                    raise dataset.DatasetError("--before compares one cell's files; name one cell")
+                earlier, _ = dataset.read(args.before, common.indices(cell, header), name, args.corner)
+                moved = changes(earlier, rows)
     except (kit.KitError, dataset.DatasetError) as error:
         print(f"starts: {error}", file=sys.stderr)
         return 1
+    if args.before:
+        print(f"| cell | table | entries | mean change (ps) | largest change (ps) at constrained/related slew |")
+        print("|---|---|---|---|---|")
+        for key, found in moved.items():
+            pin, related, timing_type, table, when = key
+            first, second, change = found["worst"]
+            print(f"| {args.cells[0]} | {pin} {timing_type} {table}{' when ' + when if when else ''} | "
+                  f"{found['entries']} | {found['mean']:+.2f} | {change:+.2f} at {first:g}/{second:g} |")
+        return 0
     print("| cell | table | entries | holds the written value | bounds (<=) |")
     print("|---|---|---|---|---|")
     for name, key, found in tables:

@@ -223,15 +223,16 @@ def pwl(start_level, edges, vdd):
 
 
 def plain_deck(cell, header, netlist, vdd, table, timing_type, d_slew, clock_slew, skews):
-    """DFFHQNx1 from a DC point with no node set: one clock cycle that stores the value opposite to
-    the one measured, then D moves at the skew and CLK rises; QN, loaded as in the constraint decks,
-    rises in every passing trial."""
-    half_period = 550.0
-    first, measured, high = 100.0, 100.0 + 2 * half_period + 600.0, 400.0
+    """DFFHQNx1 from a DC point with no node set: one clock cycle of the short start's half period H
+    that stores the value opposite to the one measured, then D moves at the skew and CLK rises H
+    after the cycle's last edge; QN, loaded as in the constraint decks, rises in every passing trial."""
+    half_period = constraint.history_half(common.corner(CORNER), header)
+    first, measured, high = 100.0, 100.0 + 2 * half_period, 400.0
     setup = timing_type.startswith("setup")
     new = 1 if table == "rise_constraint" else 0
     old = 1 - new
-    clock = pwl(0, [edge(header, first, 40.0, True, vdd), edge(header, first + half_period, 40.0, False, vdd),
+    clock = pwl(0, [edge(header, first, clock_slew, True, vdd),
+                    edge(header, first + half_period, clock_slew, False, vdd),
                     edge(header, measured, clock_slew, True, vdd),
                     edge(header, measured + high, clock_slew, False, vdd)], vdd)
     # the timing decks' tolerance: at ngspice's default this transient ran past 5 minutes, against 24 s

@@ -52,3 +52,21 @@ def test_garbled_label_file_fails(tmp_path, capsys):
     error = capsys.readouterr().err
     print(error)
     assert error.startswith("starts: ") and "Traceback" not in error
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_change_of_the_written_values_largest_in_both_orders(order):
+    before = [row(10.0, "settled", d_slew=d) for d in (5.0, 10.0, 20.0)] + \
+        [row(10.5, "conditioned", d_slew=d) for d in (5.0, 10.0, 20.0)]
+    after = []
+    for d, value in [(5.0, 11.0), (10.0, 9.0), (20.0, 10.75)][::order]:
+        after += entry(value, None, None, d_slew=d)
+    found = starts.changes(before, after)[KEY]
+    print(found)
+    assert found["entries"] == 3 and found["worst"] == (10.0, 5.0, -1.5)
+    assert found["mean"] == pytest.approx((0.5 - 1.5 + 0.25) / 3)
+
+
+def test_change_between_files_of_other_entries_fails():
+    with pytest.raises(dataset.DatasetError, match="do not hold the same entries"):
+        starts.changes([row(10.0, "settled"), row(10.5, "conditioned")], entry(1.0, None, None, d_slew=10.0))

@@ -14,7 +14,7 @@ To characterise the six cells DFFHQNx1, DFFHQx4, DHLx1, ICGx2, SDFHx2 and DFFASR
 make tt
 ```
 
-This installs the Python packages of `pyproject.toml`, runs every deck of each cell, with every constraint entry searched from two starts (from 3.7 to 4.5 transients per value, 2352 searches for SDFHx2 alone, in the runs named in `reports/engine.md`, Two starts), stores the labels in `data/direct/tt_0p70v_25c/CELL.csv` and writes the library from them. Finished decks are cached in `build/cache/`, so a second run only writes the library.
+This installs the Python packages of `pyproject.toml`, runs every deck of each cell, with every constraint entry searched from three starts, the second and third by one trial where it passes (`reports/engine.md`, Three starts), stores the labels in `data/direct/tt_0p70v_25c/CELL.csv` and writes the library from them. Finished decks are cached in `build/cache/`, so a second run only writes the library.
 
 To run the tests, run:
 
@@ -48,12 +48,15 @@ The kit has no ASYNC_DFFHx1. Its nearest cell, the asynchronous set and reset fl
 | `python -m qualtick characterise --cell C --corner K [--pushout 0.10] [--without-leakage] [--keep-going] [--out F]` | runs every deck of cell C at corner K and writes `data/direct/K/C.csv` (or F); the pushout is the share by which the clock-to-output delay may grow before a constraint trial fails, from 0.01 to 0.50 (1 % to 50 % of the reference delay), and any other value is refused before a deck runs; with `--keep-going` the labels of the decks that finished are written, the others are named, and the command exits 1 |
 | `python -m qualtick liberty --corner K --cells C ...` | writes `build/lib/K.lib` from the stored labels |
 | `python -m qualtick netlist --cells C ...` | writes the ngspice-ready netlists to `build/netlists/` |
-| `python -m qualtick replay` | measures the fixed sample of `tests/cases/replay_sample.toml` again, without the cache |
+| `python -m qualtick replay` | measures the fixed sample of `tests/cases/replay_sample.toml` again, without the cache; a point names an entry, and at a constraint entry the start that holds the written value must agree within 1 % or 0.5 ps and each start stored as `<=` must come out at most its bound plus that tolerance |
 | `python -m qualtick.pending` | prints `signoff/pending` and fails if an accuracy gate stands on it |
 | `python -m qualtick.cost C K [--feature-point \| --survey]` | times one deck of each kind for cell C at corner K; with `--feature-point`, characterises the cell on the written 7 x 7 index, without the cache, and reports the cost of that one whole feature point; with `--survey`, times one clock-to-output point and one search per constraint arc at the largest slews |
 | `python -m qualtick.settling C K [--d-slew 80] [--clock-slew 40] [--doublings 4]` | searches both setup tables of cell C at corner K from the DC start and from settling transients of growing length |
-| `python -m qualtick.kitcompare K C ... [--start settled \| conditioned]` | median error of the stored setup and hold tables against the kit's TT tables (bound 25 %), as written or from one start alone |
-| `python -m qualtick.starts K C ...` | conditioned less settled constraint values per table of cells C at corner K: how often each start is the larger, the median and the largest difference |
+| `python -m qualtick.kitcompare K C ... [--start S]` | median error of the stored setup and hold tables against the kit's TT tables (bound 25 %), as written or from one start alone where that start holds no bound |
+| `python -m qualtick.starts K C ...` | per constraint table of cells C at corner K, how often each start holds the written value and how many entries each start bounds (`<=`) |
+| `python -m qualtick.history sweep --cell C --corner K [--no-cache]` | searches the entry at 80 ps on the constrained pin and 160 ps on the related pin of every constraint table of cell C at corner K to a 0.05 ps bracket after a clock of half period H, 2H, 4H, 8H, 16H, 32H and 64H and from the settled start, and writes `data/history/K/C.csv` |
+| `python -m qualtick.history check` | compares the committed sweeps of DFFHQNx1, DHLx1 and ICGx2 at tt_0p70v_25c and tt_0p50v_125c_dvth50_direct with the written values, without simulating; exits 1 where a written value lies more than 0.25 ps below the largest crossing of its entry and no pending row names that entry with both figures, or where a sweep file is missing or garbled |
+| `python -m qualtick.history entries --cell C --corner K` | searches the same entry of every constraint table of cell C with the three starts, as the labelling does, and compares it with the written value |
 | `python -m qualtick dvth [--plot F]` | Id-Vg sweeps of the kit's `nmos_rvt` and `pmos_rvt` through the netlist conversion at 0, 25 and 50 mV and at 25, 125 and −40 °C; prints the threshold shift of each and exits 1 when one is more than 1 mV from its request or of the other sign (`reports/dvth.md`) |
 | `python -m qualtick.mapcheck LIB ...` | maps the 4-bit shift register `sta/shift4.v` with Yosys `dfflibmap` onto each library and fails on a flop or other internal cell left unmapped, fewer than 4 library flops or any Yosys warning |
 
@@ -81,6 +84,12 @@ A search starts from a predicted value on the 0.25 ps grid: the value you pass i
 
 Every timing and capacitance deck starts from a settled state with the inputs at their first levels and the cell holding the wanted value, never from a power-up. The state is found once per cell, corner and input state. A settling transient with the inputs held, started from the nets of the leakage walk, gives a guess, and a DC operating point is solved from it (plain Newton, then gmin stepping, then `reltol=1e-2`). Where none of these holds the stored value, the state is the end of the settling transient itself, which is doubled in length, at most 4 times, until the deck's first result (for a constraint deck, its first constraint value) moves by less than 0.1 % or 0.25 ps. Every net of the cell is then given as `.ic` to each transient, and each deck checks that the output starts at the level of the stored value. A start that does not settle, or that holds the other value, is a deck error.
 
-A constraint also depends on what the cell did just before the measured edge, so every constraint entry is searched from two starts and the library takes the larger value, as it does over side states. The settled state above is the long-idle limit. The conditioned state is the settled state followed by one clock cycle, with the clock high and then low for one half period each, that leaves the cell holding the value opposite to the one that the measured edge must deliver. For a flop's setup the cycle captures the old value over the other one. For its hold the cycle captures the new value, and D returns to the old value while the clock is high. The latch is closed on the other value, opened and closed on the captured one, and opened again one half period before the deck starts, so the measured high phase holds the D edge. The clock gate makes one GCLK pulse, or none, opposite to the measured result. The cycle is simulated once per table and side state, with 40 ps edges, from the settled state of its own first levels, and its end is pinned as `.ic` on every net, so a conditioned trial is as long as a settled one. The half period is 550 ps times the corner's speed factor (550 ps at tt), and doubling it must move a constraint by less than 0.25 ps. The conditioned search of each row starts from the settled row's answers. The label file keeps both values, naming the start in its last column.
+A constraint also depends on the clock history before the measured edge: a hold shrinks as the clock slows, and a flop's D fall setup peaks at a middle history. A library therefore states the histories that its constraints cover, and each library's `comment` gives them: every clock whose half period is at least the corner's H, and any idle time after it. H is one figure per corner, the larger of 550 ps times the corner's speed factor and the room that the corner's largest entry (320 ps on both pins) needs in the last phase of the cycle: from the last clock edge's 50 % point to the end of its ramp, then the deck's own timeline, whose earliest edge is the constrained pin's ramp at twice the far skew, up to the measured edge. The room sets H at each corner written so far: 1706 ps at tt_0p70v_25c, 2012.5 ps at tt_0p55v_125c_dvth40_direct and 2276 ps at tt_0p50v_125c_dvth50_direct (550 ps times the speed is 550, 1252.3 and 1856.3 ps there).
+
+Each entry is searched from three starts, and the library takes the largest value, as it does over side states. The short start is the settled state followed by one clock cycle of half period H that leaves the cell holding the value opposite to the one that the measured edge must deliver, with its last clock edge exactly H before the measured edge. The long start is the same cycle with its last phase lasting 4H. The settled start is the long-idle limit above. For a flop's setup the cycle captures the old value over the other one. For its hold it captures the new value, and D returns to the old value while the clock is high. The latch is closed on the other value, opened and closed on the captured one, and opened again for the measured high phase, which holds the D edge. The clock gate makes one GCLK pulse, or none, opposite to the measured result. Each cycle is simulated once per table, side state, start and clock slew, with that clock slew and 40 ps on the other pins, from the settled state of its own first levels, and its nets are read at one point per row of the table, so that each search's deck, started there with every net pinned as `.ic`, holds its own edges and reaches the measured edge exactly H (or 4H) after the cycle's last clock edge. A row deck sets each point's nets as parameters, since its clock slews come from different cycles. The references of a start are measured from its own cycles. A flop of four tables runs 56 cycles per corner.
+
+Only the first start of an entry is searched in full: the start that held the written value at the same entry of the previous row, and the short start in a table's first row. Every other start gets one trial at the first start's passing value. If it passes, the label file stores a bare `<=` in its value's place, meaning at most the first start's value, which is the smallest searched value of the entry. If it fails, it is searched upward from there and its value is stored, so a later start can hold the written value. A file accepts `<=` only on constraint rows and only in an entry that holds a searched value, and refuses anything else. The search of each row is predicted from the written values of the rows before it. Files of cells not yet labelled again hold the earlier settled and conditioned starts (a cycle of 550 ps times the speed with 40 ps edges, pinned at its end, before the deck's own preamble), are still read, and are named in their library's `comment`.
+
+The history sweep checks the coverage. `python -m qualtick.history sweep` searches the entry at 80 ps on the constrained pin and 160 ps on the related pin of every constraint table to a 0.05 ps bracket after clocks of half period H to 64H and from the settled start, and `data/history/CORNER/CELL.csv` keeps the crossings, with the run that made them. CI compares them with the written values without simulating: a written value must be at least the largest crossing of its entry less 0.25 ps, or stand on `signoff/pending` by entry with both figures.
 
 Internal energy is the energy drawn from VDD over the event, less the leakage over the same window and, for a rising output, less the load's CV². Pin capacitance is the charge drawn by the pin over its swing. Leakage is the VDD current of a DC operating point started from the nets of a transient that set each state (the leakage walk), and a solution counts only if the output holds the stored value. The walk may take 10000 time points. One that uses them up before its end is run again at the timing decks' `abstol=1e-11`, and the label file's run line names the walk's tolerance. Where the plain Newton start fails, gmin stepping is tried, and then a start with `reltol=1e-2`.
