@@ -96,11 +96,18 @@ def condition_deck(cell, corner, header, netlist, cycle, before_state, half_ps, 
     nodes = common.cell_nodes(cell, netlist)
     output = common.output_pin(cell)["name"]
     late = max(measured - ahead for ahead in aheads)
-    steps = [f"tran {common.ps(step_ps)} {common.ps(late + 10.0)} 0 {common.ps(step_ps)}"]
+    # a cycle that ngspice stops (timestep too small, seen on DHLx1's clock of half period 2H at tt
+    # with a 2 ps step) runs again at two finer steps, each stop counted for the runner
+    tstop = common.ps(late + 10.0)
+    steps = ["set ab = 0", f"tran {common.ps(step_ps)} {tstop} 0 {common.ps(step_ps)}"]
+    for retry in (max(step_ps / 4, 0.5), 0.2):
+        steps += ["let tend = time[length(time) - 1]", f"if tend lt {(late + 10.0) * 0.999e-12:.6g}",
+                  "  let abv = $ab + 1", '  set ab = "$&abv"', f"  tran {common.ps(retry)} {tstop} 0 {common.ps(retry)}",
+                  "end"]
     for point, ahead in enumerate(aheads):
         at = common.ps(measured - ahead)
         steps.append(f"meas tran output find v({output}) at={at}")
-        fields = [f"ahead {ahead:.10g}", "output $&output"]
+        fields = [f"ahead {ahead:.10g}", "output $&output"] + (["aborts $ab"] if point == 0 else [])
         for number, node in enumerate(nodes):
             steps.append(f"meas tran n{number} find v(x1.{node}) at={at}")
             fields.append(f"n{number} $&n{number}")
