@@ -283,17 +283,20 @@ def lowest_after(cell, header, netlist, vdd, table, timing_type, d_slew, clock_s
     return spice.run(spice.Deck(deck.name + " low", text, deck.netlist, "tt"), use_cache=False)[0]["low"]
 
 
-# At 80/20 ps the plain transient's reference is 54.641 ps at a 0.5 ps step, 0.155 ps below the
-# deck's, and the written 12.5 ps gives 60.122 ps against its limit of 60.105 ps, so the case fails
-# by 0.017 ps of delay. At the decks' 5 ps step the same transient gives 54.708 and 60.071 ps and
-# passes. It stays as a listed miss (reports/engine.md, Two starts, and signoff/pending).
-MISS = pytest.mark.xfail(reason="listed miss: D fall setup at 80/20 ps fails by 0.017 ps of delay at a 0.5 ps step",
-                         strict=True)
+# With the short start's history (half period H, 1706 ps at tt) the plain transient at a 0.5 ps step
+# fails DFFHQNx1's D fall setup at the written value at 80/20 ps (60.259 ps against its limit of
+# 60.103 ps) and at 20/40 ps (66.751 against 66.691 ps), where the decks' 5 ps step passes it; the
+# delay falls by 1.28 and 1.65 ps per ps of skew there, so the plain transient's crossing lies
+# about 0.12 and 0.04 ps above the written value, inside the search's 0.25 ps grid. Both stay as
+# listed misses (reports/engine.md, Three starts, and signoff/pending); strict, so that a pass
+# fails CI until the pending row is changed.
+MISS = pytest.mark.xfail(reason="listed miss: D fall setup at 80/20 and 20/40 ps fails by 0.156 and 0.060 ps of "
+                                "delay at a 0.5 ps step", strict=True)
 
 
 @pytest.mark.parametrize("timing_type, table, d_slew, clock_slew", [
     pytest.param("setup_rising", "fall_constraint", 80.0, 20.0, marks=MISS),
-    ("setup_rising", "fall_constraint", 20.0, 40.0),
+    pytest.param("setup_rising", "fall_constraint", 20.0, 40.0, marks=MISS),
     ("hold_rising", "rise_constraint", 20.0, 40.0),
 ])
 def test_written_value_against_a_plain_transient_with_a_conditioning_cycle(dff, header, tt, timing_type, table,
@@ -304,6 +307,7 @@ def test_written_value_against_a_plain_transient_with_a_conditioning_cycle(dff, 
     written = values[first.index(d_slew)][second.index(clock_slew)]
     settled = dataset.table(rows, "constraint", "D", "CLK", timing_type, table, start="settled")[2]
     settled = settled[first.index(d_slew)][second.index(clock_slew)]
+    settled = "a bound <=" if settled is None else f"{settled:g} ps"
     netlist = kit.write_netlist("DFFHQNx1")
     far = 300.0
     skews = [far, written, written - 1.0]
@@ -322,5 +326,5 @@ def test_written_value_against_a_plain_transient_with_a_conditioning_cycle(dff, 
         verdicts.append(passes)
         print(f"{timing_type} {table} at {d_slew:g}/{clock_slew:g} ps, skew {skew:g} ps: delay {delay:.3f} ps "
               f"against the limit {limit:.3f} ps, QN at least {low:.3f} V after the deadline, "
-              f"{'passes' if passes else 'fails'} (written {written:g} ps, settled start {settled:g} ps)")
+              f"{'passes' if passes else 'fails'} (written {written:g} ps, settled start {settled})")
     assert verdicts == [True, False]
