@@ -149,7 +149,7 @@ Review of the constraint history and the whole written index
      - DFFHQNx1 D fall setup at tt, 80 ps on D and 20 ps on CLK, was 10.25 ps from the settled start where a bench that first clocks in the old value found 12.56 ps and the kit has 12.70 ps; at 20 and 40 ps it was -7.50 against -5.56 ps, and D rise hold at 20 and 40 ps -3.0 against -2.1 ps.
      - high
      - Every constraint entry is searched from the settled start and from a conditioned start (one clock cycle ahead of the measured edge, ``constraint.conditioning``), and the library writes the larger value (``dataset.larger_of_starts``). The label file keeps both, naming the start. The half period is 550 ps times the corner's speed factor.
-     - ``tests/test_history.py::test_doubled_half_period_moves_setup_by_less_than_a_quarter_ps`` and ``test_written_value_against_a_plain_transient_with_a_conditioning_cycle`` (D fall setup at 80/20 and 20/40 ps and D rise hold at 20/40 ps: a transient from its own DC point with a clock cycle passes at the written value and fails 1 ps short). ``tests/test_dataset.py::test_larger_of_two_starts`` (unequal values in both orders, negative values, a tie). All six cells were relabelled at tt with both starts (``reports/engine.md``, Two starts): D fall setup at 80/20 ps went from 10.25 to 12.5 ps (bench 12.56 ps, kit 12.70 ps), at 20/40 ps from -7.5 to -5.5 ps, and D rise hold at 20/40 ps from -3.0 to -2.25 ps. The plain transient at 80/20 ps crosses about 0.02 ps above the written value at a 0.5 ps step and stays in the test as a listed miss.
+     - ``tests/test_history.py::test_written_value_against_a_plain_transient_with_a_conditioning_cycle`` (D fall setup at 80/20 and 20/40 ps and D rise hold at 20/40 ps: a transient from its own DC point with a clock cycle passes at the written value and fails 1 ps short; since the three starts the cycle has the short start's half period H, rows 32 to 35, and the half-period doubling test gave way to the history sweep). ``tests/test_dataset.py::test_larger_of_two_starts`` (unequal values in both orders, negative values, a tie). All six cells were relabelled at tt with both starts (``reports/engine.md``, Two starts): D fall setup at 80/20 ps went from 10.25 to 12.5 ps (bench 12.56 ps, kit 12.70 ps), at 20/40 ps from -7.5 to -5.5 ps, and D rise hold at 20/40 ps from -3.0 to -2.25 ps. The plain transient at 80/20 ps crossed about 0.02 ps above the written value at a 0.5 ps step. With the short start's history and the labels of 6eae1cd it crosses about 0.12 ps above it there and 0.04 ps above it at 20/40 ps (60.259 and 66.751 ps of delay against limits of 60.103 and 66.691 ps), and both stay in the test as listed misses (``plan:history/DFFHQNx1/setup_fall``).
    * - 18
      - Label grids grown on the tt tables missed at 0.50 V, 125 C by up to 4.64 times the bound on hold, so an expanded library would miss.
      - high
@@ -164,7 +164,7 @@ Review of the constraint history and the whole written index
      - A conditioning cycle that captures the old value for DFFHQNx1 hold leaves QN without an edge, and one that ends with DHLx1 closed leaves its setup without an event.
      - high
      - The cycle is defined by its result, the value opposite to the one the measured edge must deliver, and ``constraint.conditioning`` refuses a cycle whose logic leaves another value. The conditioned state's output is checked against the wanted value, and every deck checks it again.
-     - ``tests/test_history.py::test_conditioning_cycle`` (flop setup and hold, latch setup and hold), ``test_clock_gate_cycle_makes_the_opposite_pulse``, ``test_cycle_that_leaves_the_wrong_value_fails``, ``test_conditioned_safe_end_has_its_event`` (DFFHQNx1 hold and DHLx1 setup and hold, both tables each) and ``test_conditioned_start_holding_the_other_value_fails``.
+     - ``tests/test_history.py::test_conditioning_cycle`` (flop setup and hold, latch setup and hold), ``test_clock_gate_cycle_makes_the_opposite_pulse``, ``test_cycle_that_leaves_the_wrong_value_fails``, ``test_short_start_safe_end_has_its_event`` (DFFHQNx1 hold and DHLx1 setup and hold, both tables each) and ``test_conditioned_start_holding_the_other_value_fails``.
    * - 21
      - ``signoff`` at eight corners of six cells would take about 33 to 40 minutes on 2 cores, past the 30-minute row.
      - high
@@ -179,12 +179,73 @@ Review of the constraint history and the whole written index
      - At 0.50 V, -40 C a settle criterion on one trial's verdict cannot see the 1.23 ps drift of D fall setup.
      - medium
      - The engine settles a constraint deck on its first entry's searched value, bracketed to 0.25 ps (README, Measurement).
-     - The idle-time and half-period tests run at tt only; at 0.50 V, -40 C they stand on ``signoff/pending`` as ``plan:history/tt_0p50v_m40c_dvth50_direct``.
+     - The idle-time test runs at tt only and the history sweep at tt and 0.50 V, 125 C; at 0.50 V, -40 C both stand on ``signoff/pending`` as ``plan:history/tt_0p50v_m40c_dvth50_direct``.
    * - 24
      - With both starts kept, a feature point of six cells holds about 7,200 values, so the 10 MB limit fails at a second process.
      - medium
      - The TT study's label files stay under 6 MB, and studies of other processes get their own budget.
      - Size check of the study's label files with the dataset step, on ``signoff/pending`` as ``plan:dataset/size``.
+
+Review of the second start decided by one trial
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 30
+     - The one-trial rule saves about a quarter of the transients, not a third, so the two-cell study is about 53 core-hours and a feature point cannot fall below about 28 core-minutes.
+     - medium
+     - Budgets restated from transient counts; the first start of each entry is searched in full and every other start gets one trial at its passing value (``characterise.search_rows``, ``search.search`` with a checked first trial).
+     - DFFHQNx1 and DHLx1 labelled with three starts at the three direct corners at ce9362f: DFFHQNx1 took 6.31 to 6.69 transients per entry where the two full starts took 7.48 to 8.30, DHLx1 7.02 to 8.64 where they took 7.43 to 8.35 (``reports/engine.md``, Three starts). The core-minutes of one two-cell feature point are the dataset issue's (``plan:dataset``).
+   * - 31
+     - A replay sample that names a start fails correct labels where that start is a bound, and a cold sample of settled-start points would replay no state that sets the library.
+     - medium
+     - A replay point names an entry. The start that holds the written value is replayed within 1 % or 0.5 ps, and each start stored as ``<=`` must come out at most the entry's smallest searched value plus that tolerance (``replay.entry_jobs``, ``replay.within_bound``). The cold sample comes with the cold-corner issue.
+     - ``tests/test_replay.py::test_bounded_start_just_past_its_bound_plus_tolerance`` (just inside and just past, positive and negative bounds), ``test_entry_replays_its_holder_and_its_bounds`` (a later start above the first holds the value and the bound is the first start's) and ``test_constraint_point_naming_a_start_fails``; CI's replay of the fixed sample. Cold sample: ``plan:cold``.
+
+Review of the clock history range
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 32
+     - DFFHQNx1 D fall setup at 0.50 V, 125 C, 80 and 160 ps: the long start searched above the short start's value and the settled start bounded by it made a correct file that the dataset refused.
+     - high
+     - A start that passes its one trial is stored as a bare ``<=``; the dataset takes the largest searched value of an entry, and accepts ``<=`` only on constraint rows in an entry with a searched value (``dataset.constraint_entries``, ``dataset.holder``).
+     - ``tests/test_dataset.py::test_bound_beside_three_starts`` (both orders and tied), ``test_later_start_searched_above_the_first_holds_the_value``, ``test_bound_round_trip``, ``test_bound_on_a_delay_row_is_garbled``, ``test_entry_of_bounds_only_is_garbled`` and ``test_bound_beside_the_earlier_two_starts_is_garbled``; ``tests/test_search.py::test_one_trial_at_the_first_start_value`` on the ideal flop (first start above, tied, and 1 and 6 ps below).
+   * - 33
+     - At the cold corner the short start holds the hold values, so a cold sample of settled-start entries leaves the hold tables unchecked.
+     - high
+     - The cold sample takes the first entry per cell and table kind and replays whichever start holds it, and per cell the first entry held by the settled start.
+     - With the cold-corner issues (``plan:cold``, ``plan:history/tt_0p50v_m40c_dvth50_direct``).
+   * - 34
+     - At tt the entry at 320 ps on both pins needs a longer history than 550 ps, and an H per entry would multiply the cycles.
+     - medium
+     - One H per corner, the larger of 550 ps times the speed and the room that the largest entry needs after the cycle's last clock edge (``constraint.history_half``), stated in each library's ``comment``; one cycle per table, side state, start and clock slew, read at one point per row. The room is counted from the last clock edge, so that the latch's D edges lie in its measured high phase, and it sets H at every corner written: 1706, 2012.5 and 2276 ps, where the review's reckoning gave 1856 ps at 0.50 V, 125 C.
+     - ``tests/test_history.py::test_measured_edge_lies_h_or_4h_after_the_last_clock_edge`` (a setup and a hold deck of DFFHQNx1 and a latch deck, short and long, at three entries, read from the rendered decks), ``test_h_of_each_corner`` and ``test_h_takes_the_larger_just_past_the_limit``. 56 cycles per flop and corner in the label runs (``reports/engine.md``, Three starts).
+   * - 35
+     - The history sweep is 1,200 to 3,700 transients with no room in CI.
+     - medium
+     - ``python -m qualtick.history sweep`` runs with the labelling of its cells, its crossings are committed in ``data/history/``, and CI compares them with the written values without simulating (``python -m qualtick.history check``).
+     - ``tests/test_history_sweep.py``: a written value 0.26 ps below the largest crossing fails and 0.24 ps passes, the largest taken at either end and at the settled start, a miss listed with its figures passes, missing and garbled sweep files fail, and one committed entry of DFFHQNx1 at tt (D fall setup at H, 4H and settled) is searched again without the cache. The sweeps of DFFHQNx1, DHLx1 and ICGx2 at both corners found every written value covered (``reports/engine.md``, Three starts).
+   * - 36
+     - With a third start and numeric bounds the 100-point TT study takes 6.6 MB.
+     - medium
+     - Bounds are stored as a bare ``<=``.
+     - ``tests/test_dataset.py::test_bound_round_trip``; the size test comes with the dataset issue (``plan:dataset/size``).
 
 Cases measured for the constraint history
 -----------------------------------------

@@ -550,7 +550,7 @@ SDFHx2's leakage walk used up its 10000 time points at both corners at ngspice's
 
 ### Starts at the hot corners
 
-`python -m qualtick.starts K DFFHQNx1 DFFHQx4 DHLx1 ICGx2 SDFHx2 DFFASRHQNx1` gave the per-table figures quoted below at each corner. The totals over all entries come from a probe script, not committed, that pools the same per-entry differences (`qualtick.starts.differences`) of the six label files of a corner.
+`python -m qualtick.starts K DFFHQNx1 DFFHQx4 DHLx1 ICGx2 SDFHx2 DFFASRHQNx1`, as it stood at 8041c33 (conditioned less settled per table), gave the per-table figures quoted below at each corner. The totals over all entries come from a probe script, not committed, that pools the same per-entry differences (`qualtick.starts.differences` of that commit) of the six label files of a corner. The figures are those of the two-start labels of that commit.
 
 | Corner | Entries | Conditioned larger | Settled larger | Median (ps) | Range (ps) |
 |---|---|---|---|---|---|
@@ -568,8 +568,70 @@ CI measures four stored labels of the hot corners again without the cache (`test
 
 `signoff run signoff/qualtick.toml` on 2026-12-20, on the tree of the commit that added these labels and with the three libraries written from the committed labels, ended in SIGNOFF OPEN in 850 s on 8 cores, open only on the liberty rows of the corners that have no library yet. Its arcs check passed all 193 items at 0.55 V and all 195 at 0.50 V (197 at tt), the delay, slew, setup, hold, capacitance, energy and leakage items of the six cells, and its faults check caught all six planted faults. Its reference check compared nothing at the hot corners, noting that the kit ships none of the cells there. It compared SDFHx2's leakage at 0.55 V only as the cell's mean (3194 pW over states of 2038 to 4090 pW) and at 0.50 V in one state (1550 pW written, 1551 pW in its ngspice), noting that its DC operating point loses the other states, and it simulates none of DFFASRHQNx1's eight SETN tables with RESETN low at any corner, whose second simulation in `tests/test_async.py` runs at tt only. `python -m qualtick.mapcheck` mapped the 4-bit shift register onto each of the three libraries with four DFFHQx4 and no warning.
 
+## Three starts
+
+Every constraint entry of DFFHQNx1 and DHLx1 is now searched from three starts, a short, a long and the settled one, and the library writes the largest searched value (README, Measurement). A library covers every clock whose half period is at least its corner's H, and any idle time after it, and says so in its `comment`. The labels at the three direct corners come from `python -m qualtick characterise --cell C --corner K --no-cache` at ce9362f on 2026-12-21, run two at a time on four cores each (`taskset`), while other runs of this issue shared the machine for part of the time. The run lines of four of the six files say `ce9362f-dirty`, because those runs followed others in the same work tree, which had already written their label files; `git diff` of that tree held only the six label files.
+
+### History half period per corner
+
+The room that the entry at 320 ps on both pins needs after the cycle's last clock edge (the end of that edge's ramp, then the deck's own timeline from the constrained pin's ramp at twice the far skew to the measured edge) is larger than 550 ps times the corner's speed at every corner written, so the room sets H (`constraint.history_half`, printed as `half_period_ps` on each label file's run line):
+
+| Corner | Speed | 550 ps × speed | Room | H |
+|---|---|---|---|---|
+| tt_0p70v_25c | 1.000 | 550.0 ps | 1706.0 ps | 1706 ps |
+| tt_0p55v_125c_dvth40_direct | 2.277 | 1252.3 ps | 2012.5 ps | 2012.5 ps |
+| tt_0p50v_125c_dvth50_direct | 3.375 | 1856.3 ps | 2276.0 ps | 2276 ps |
+
+The review reckoned H at 1856 ps at 0.50 V, 125 °C from the capturing edge of a flop's cycle. The room here is counted from the last clock edge, so that the deck's edges all fall inside the last phase, which the latch needs: its D-to-Q reference at twice the far skew must lie inside the measured high phase.
+
+### Labels before and after
+
+`python -m qualtick.starts K CELL --before OLD` with the label file of 8041c33 as OLD gives, per table, the change of the written value (three starts less the earlier two):
+
+| Corner | Cell | D rise setup | D fall setup | D rise hold | D fall hold |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | DFFHQNx1 | +0.01 (+0.25) | +0.09 (+0.25) | −0.05 (−0.25) | −0.05 (−0.25) |
+| tt_0p70v_25c | DHLx1 | +0.01 (+0.25) | +0.05 (+0.25) | −0.04 (−0.25) | −0.05 (−0.25) |
+| tt_0p55v_125c_dvth40_direct | DFFHQNx1 | +0.00 (0) | +0.17 (+0.25) | +0.10 (+0.75) | +0.04 (+0.50) |
+| tt_0p55v_125c_dvth40_direct | DHLx1 | +0.11 (+0.25) | +0.02 (+0.25) | +0.04 (+0.25) | +0.03 (+0.25) |
+| tt_0p50v_125c_dvth50_direct | DFFHQNx1 | +0.01 (+0.25) | +0.18 (+0.25) | +0.33 (+1.25) | +0.20 (+0.75) |
+| tt_0p50v_125c_dvth50_direct | DHLx1 | +0.08 (+0.25) | +0.01 (+0.25) | +0.16 (+0.50) | +0.12 (+0.50) |
+
+Each cell gives the mean change over the 49 entries in ps and, in brackets, the change of largest magnitude. The hot holds rise, because the earlier conditioned start measured a history longer than its half period (at 0.50 V about 3.3 ns for a 1.86 ns half period), and the short start's history is H. The largest change, +1.25 ps, is DFFHQNx1's D rise hold at 320 ps on both pins at 0.50 V.
+
+At 0.50 V, 125 °C DFFHQNx1's D rise hold at 80 ps on D and 160 ps on CLK is now −1.75 ps (short start; long and settled bounded), at the lower end of the bench's range at the corner's H (−1.75 to −1.0 ps). The library had −2.25 ps from the earlier conditioned start.
+
+### Which start holds the written value
+
+`python -m qualtick.starts K DFFHQNx1 DHLx1`, per table, of 49 entries each (holds / bounds of short, long, settled):
+
+| Table | tt_0p70v_25c | tt_0p55v_125c_dvth40_direct | tt_0p50v_125c_dvth50_direct |
+|---|---|---|---|
+| DFFHQNx1 D rise setup | 49, 0, 0 / 0, 49, 49 | 35, 9, 5 / 10, 40, 43 | 38, 6, 5 / 8, 42, 43 |
+| DFFHQNx1 D fall setup, rise hold, fall hold | 49, 0, 0 / 0, 49, 49 | 49, 0, 0 / 0, 49, 49 | 49, 0, 0 / 0, 49, 49 |
+| DHLx1 D rise setup | 23, 2, 24 / 20, 47, 23 | 10, 31, 8 / 30, 14, 39 | 16, 26, 7 / 22, 18, 39 |
+| DHLx1 D fall setup | 9, 16, 24 / 33, 28, 22 | 19, 22, 8 / 24, 21, 35 | 14, 15, 20 / 28, 28, 22 |
+| DHLx1 D rise hold, fall hold | 49, 0, 0 / 0, 49, 49 | 49, 0, 0 / 0, 49, 49 | 49, 0, 0 / 0, 49, 49 |
+
+The short start holds every hold value and every flop's D fall setup. The latch's setup is held by all three starts in turn, so none of them can be dropped there.
+
+### Cost before and after
+
+Transients count every search trial and two per reference point, over the 196 entries of each cell; the conditioning cycles (4 before, 56 now) are not counted in them. Core-minutes are the user and system time of the `characterise` command with its ngspice processes, as `/usr/bin/time` gave them, with an empty cache. The figures before are those of the committed two-start runs (Two starts, Cost, and Hot direct libraries, Cost per corner), which ran under other loads, so only the transients compare directly.
+
+| Corner | Cell | Transients before | After | Per entry before | After | Trials short / long / settled | Bounds short / long / settled | Core-minutes before | After |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | DFFHQNx1 | 1627 | 1237 | 8.30 | 6.31 | 677 / 196 / 196 | 0 / 196 / 196 | 20.1 | 20.2 |
+| tt_0p70v_25c | DHLx1 | 1457 | 1375 | 7.43 | 7.02 | 621 / 286 / 384 | 53 / 173 / 143 | 15.2 | 16.3 |
+| tt_0p55v_125c_dvth40_direct | DFFHQNx1 | 1466 | 1293 | 7.48 | 6.60 | 678 / 231 / 216 | 10 / 187 / 190 | 23.3 | 23.2 |
+| tt_0p55v_125c_dvth40_direct | DHLx1 | 1622 | 1582 | 8.28 | 8.07 | 686 / 494 / 318 | 54 / 133 / 172 | 22.7 | 23.6 |
+| tt_0p50v_125c_dvth50_direct | DFFHQNx1 | 1509 | 1311 | 7.70 | 6.69 | 704 / 219 / 220 | 8 / 189 / 190 | 23.1 | 30.8 |
+| tt_0p50v_125c_dvth50_direct | DHLx1 | 1637 | 1694 | 8.35 | 8.64 | 766 / 451 / 393 | 50 / 144 / 159 | 23.1 | 33.7 |
+
+A third start costs DFFHQNx1 fewer transients than the second did alone, because two of its three starts pass their one trial at almost every entry. DHLx1 gains less: its setup is held by different starts along a row, so the first start of an entry often fails to hold the next row's value and other starts are searched upward. The core-minutes did not fall with the transients. At 0.50 V the search decks' own ngspice time rose from 1224 to 1558 s for DFFHQNx1 and from 745 to 1609 s for DHLx1 (`search_seconds` of the run lines), with fewer or about as many transients; those two runs shared the machine with other runs of this issue, and a deck with a state per point set by parameters ran as fast as the same deck with fixed `.ic` lines (11.1 and 11.8 s for a DHLx1 deck of 7 trials). How much of the rise is load and how much the code was not settled here.
+
 ## Open items
 
 DFFASRHQNx1's recovery and removal of RESETN and SETN and the kit's non-sequential checks between the two are not built (`signoff/pending`). Minimum pulse width is not measured yet on any cell. A pulse narrower than 1.33 times the slew cannot be made of two whole driver-waveform edges, and the kit's own table reaches the slew itself at 40 ps and above, so the decks need truncated pulses first.
 
-The conditioned start is measured at tt and at the two hot corners, where it moves the flops' D fall setup by up to 13.5 ps (Hot direct libraries). Doubling its half period moved DFFHQNx1's D fall setup at 0.50 V, 125 °C by one search step (`plan:history/DFFHQNx1/tt_0p50v_125c_dvth50_direct`). The half-period and idle-time tests at 0.50 V, −40 °C come with the cold step (`plan:history/tt_0p50v_m40c_dvth50_direct`). The plain transient with a conditioning cycle puts DFFHQNx1's D fall setup at 80 and 20 ps about 0.02 ps above the written 12.5 ps at a 0.5 ps step (Two starts), a listed miss of the test (`plan:history/DFFHQNx1/setup_fall`). The settling deadline of a trial stands against the deck's 5 ps step, so a trial that reaches its rail within about one step of the deadline can be judged either way. A glitch-bound trial costs about four times a trial that decides on an edge, because of its 1 ps step over the whole window, and ICGx2's no-pulse hold departs most from the kit's tables. SDFHx2's walk at both hot corners ends only at `abstol=1e-11`, so its settled starts and leakage there rest on a walk at another tolerance than those of the other cells.
+DFFHQNx1 and DHLx1 are labelled with the three starts at the three direct corners (Three starts); the other four cells keep the earlier settled and conditioned starts, each on `signoff/pending` with the difference measured at 0.50 V. The idle-time test and the history sweep at 0.50 V, −40 °C come with the cold step (`plan:history/tt_0p50v_m40c_dvth50_direct`). The plain transient with a conditioning cycle of half period H puts DFFHQNx1's D fall setup at 80 and 20 ps about 0.12 ps, and at 20 and 40 ps about 0.04 ps, above the written value at a 0.5 ps step, listed misses of the test (`plan:history/DFFHQNx1/setup_fall`). The settling deadline of a trial stands against the deck's 5 ps step, so a trial that reaches its rail within about one step of the deadline can be judged either way. A glitch-bound trial costs about four times a trial that decides on an edge, because of its 1 ps step over the whole window, and ICGx2's no-pulse hold departs most from the kit's tables. SDFHx2's walk at both hot corners ends only at `abstol=1e-11`, so its settled starts and leakage there rest on a walk at another tolerance than those of the other cells.
