@@ -198,8 +198,8 @@ def check(folder=FOLDER, labels="data/direct", pending_path="signoff/pending", c
     header = kit.read_header()
     rows_pending = pending.read(pending_path)
     failed = 0
-    print("| cell | corner | entry | written (ps) | largest crossing (ps) | at | verdict |")
-    print("|---|---|---|---|---|---|---|")
+    print("| cell | corner | entry | " + " | ".join(HISTORIES) + " | written | verdict |")
+    print("|---" * (len(HISTORIES) + 5) + "|")
     for corner in corners:
         for cell_name in cells:
             cell = common.load_cell(cell_name)
@@ -210,8 +210,10 @@ def check(folder=FOLDER, labels="data/direct", pending_path="signoff/pending", c
                                                                   rows_pending):
                 failed += verdict == "MISS"
                 pin, _, timing_type, table, when, d_slew, clock_slew = key
-                print(f"| {cell_name} | {corner} | {pin} {timing_type} {table}{' ' + when if when else ''} "
-                      f"{d_slew:g}/{clock_slew:g} | {value:g} | {crossing:g} | {history} | {verdict} |")
+                crossings = {row[7]: row[9] for row in sweep_rows if row[:7] == key}
+                print(f"| {cell_name} | {corner} | {pin} {timing_type} {table}{' when ' + when if when else ''} "
+                      f"{d_slew:g}/{clock_slew:g} | " + " | ".join(f"{crossings[name]:g}" for name in HISTORIES)
+                      + f" | {value:g} | {verdict} (largest at {history}) |")
     print(f"history: {failed} unlisted misses")
     return 1 if failed else 0
 
