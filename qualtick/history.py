@@ -66,8 +66,8 @@ def search_entry(starts, cell, header, arc, table, side, history, d_slew, clock_
     return row["value"], row["lo"]
 
 
-def sweep(cell_name, corner_name, use_cache=True, labels="data/direct", entry=ENTRY, histories=HISTORIES):
-    """Rows of the sweep of one cell at one corner, seeded at the written value of each entry."""
+def _setup(cell_name, corner_name, use_cache, labels):
+    """Cell, corner, kit header, netlist, written constraint values by entry and fresh starts."""
     cell = common.load_cell(cell_name)
     corner = common.corner(corner_name)
     header = kit.read_header()
@@ -75,7 +75,12 @@ def sweep(cell_name, corner_name, use_cache=True, labels="data/direct", entry=EN
     rows, _ = dataset.read(Path(labels) / corner_name / f"{cell_name}.csv", common.indices(cell, header),
                            cell_name, corner_name)
     written = {row[:8]: row[8] for row in dataset.larger_of_starts(rows) if row[0] == "constraint"}
-    starts = start.Starts(cell, corner, header, netlist, use_cache)
+    return cell, corner, header, netlist, written, start.Starts(cell, corner, header, netlist, use_cache)
+
+
+def sweep(cell_name, corner_name, use_cache=True, labels="data/direct", entry=ENTRY, histories=HISTORIES):
+    """Rows of the sweep of one cell at one corner, seeded at the written value of each entry."""
+    cell, corner, header, netlist, written, starts = _setup(cell_name, corner_name, use_cache, labels)
     half = constraint.history_half(corner, header)
     d_slew, clock_slew = entry
     jobs = []
@@ -224,14 +229,7 @@ def entries(cell_name, corner_name, entry=ENTRY, use_cache=True, labels="data/di
     related_pin, timing_type, table, when, written, new, holder of the new value)."""
     from . import characterise
 
-    cell = common.load_cell(cell_name)
-    corner = common.corner(corner_name)
-    header = kit.read_header()
-    netlist = kit.write_netlist(cell_name)
-    rows, _ = dataset.read(Path(labels) / corner_name / f"{cell_name}.csv", common.indices(cell, header),
-                           cell_name, corner_name)
-    written = {row[:8]: row[8] for row in dataset.larger_of_starts(rows) if row[0] == "constraint"}
-    starts = start.Starts(cell, corner, header, netlist, use_cache)
+    cell, corner, header, netlist, written, starts = _setup(cell_name, corner_name, use_cache, labels)
     d_slew, clock_slew = entry
     references = constraint.References(cell, corner, header, netlist, starts, [clock_slew], d_slew, use_cache)
     jobs = tables(cell)

@@ -630,6 +630,29 @@ Transients count every search trial and two per reference point, over the 196 en
 
 A third start costs DFFHQNx1 fewer transients than the second did alone, because two of its three starts pass their one trial at almost every entry. DHLx1 gains less: its setup is held by different starts along a row, so the first start of an entry often fails to hold the next row's value and other starts are searched upward. The core-minutes did not fall with the transients. At 0.50 V the search decks' own ngspice time rose from 1224 to 1558 s for DFFHQNx1 and from 745 to 1609 s for DHLx1 (`search_seconds` of the run lines), with fewer or about as many transients; those two runs shared the machine with other runs of this issue, and a deck with a state per point set by parameters ran as fast as the same deck with fixed `.ic` lines (11.1 and 11.8 s for a DHLx1 deck of 7 trials). How much of the rise is load and how much the code was not settled here.
 
+### History sweep
+
+`python -m qualtick.history sweep --cell C --corner K --no-cache` searched the entry at 80 ps on the constrained pin and 160 ps on the related pin of every constraint table of DFFHQNx1, DHLx1 and ICGx2 to a 0.05 ps bracket after a clock of half period H, 2H, 4H, 8H, 16H, 32H and 64H (both phases of the cycle that long, the last clock edge one half period before the measured edge) and from the settled start, at 6eae1cd on 2026-12-21. The crossings are in `data/history/CORNER/CELL.csv`. The sweeps took 6.4, 6.9 and 18.2 core-minutes at tt and 10.1, 8.5 and 32.4 at 0.50 V, 125 °C (DFFHQNx1, DHLx1, ICGx2, `/usr/bin/time`, run at nice 10 beside the label runs). A first run stopped on cycles that ngspice cut short (timestep too small in DHLx1's 2H cycle at tt and in DFFHQNx1's 32H cycle); a stopped cycle now runs again at finer steps, counted for the runner, and the sweeps were run again.
+
+`python -m qualtick.history check` (CI) prints the crossings beside the written values, in ps:
+
+SWEEP_TABLE
+
+Every written value lies at or above the largest crossing of its entry less 0.25 ps. The holds and ICGx2's no-pulse results are largest at H and fall with every doubling, to the settled value by 32H. DFFHQNx1's D fall setup at 0.50 V peaks at 2H to 4H (−37.65 and −37.6 ps) and falls to −45.4 ps settled, as the bench found; the written −37.75 ps, held by the short start, lies 0.15 ps below the peak. At tt its peak lies at 32H to 64H (−16.9 ps), 0.1 ps above the written value. ICGx2's setups with a GCLK pulse peak at 4H at 0.50 V and at 16H to 64H at tt. No entry needed a fourth start. ICGx2 at 0.50 V was swept while its labels still came from the earlier two starts, and its ENA and SE fall holds lay 0.6 ps below their largest crossings (−67 against −66.4 ps and −66.5 against −65.9 ps); labelled again with the three starts they are −66.25 and −65.75 ps, both covered.
+
+### The other four cells
+
+`python -m qualtick.history entries --cell C --corner tt_0p50v_125c_dvth50_direct --no-cache` at e03eba2 searched the entry at 80 and 160 ps of every constraint table of DFFHQx4, ICGx2, SDFHx2 and DFFASRHQNx1 with the three starts, as the labelling does, and compared it with the written value of the earlier two starts:
+
+| Cell | Tables | Largest change (three starts less written) | Where | Core-minutes |
+|---|---|---|---|---|
+| DFFHQx4 | 4 | +0.50 ps | D rise hold (−2 to −1.5 ps) | 2.8 |
+| ICGx2 | 8 | +0.75 ps | ENA and SE fall hold (−67 to −66.25 and −66.5 to −65.75 ps) | 6.8 |
+| SDFHx2 | 24 | +1.00 ps | D fall hold when !SE·!SI and !SE·SI (53.25 to 54.25 and 52.75 to 53.75 ps) | 22.2 |
+| DFFASRHQNx1 | 4 | +0.50 ps | D rise hold (−10.5 to −10 ps) | 3.2 |
+
+No written value lay below the new one by more than 5 % or 2 ps, so every cell stays in the libraries. DFFHQx4, ICGx2 and DFFASRHQNx1 were then labelled again with the three starts at the three corners (OTHER_RUNS). SDFHx2 was not, and stands on `signoff/pending` as `plan:starts/SDFHx2` with the figure above.
+
 ## Open items
 
 DFFASRHQNx1's recovery and removal of RESETN and SETN and the kit's non-sequential checks between the two are not built (`signoff/pending`). Minimum pulse width is not measured yet on any cell. A pulse narrower than 1.33 times the slew cannot be made of two whole driver-waveform edges, and the kit's own table reaches the slew itself at 40 ps and above, so the decks need truncated pulses first.
