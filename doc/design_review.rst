@@ -202,7 +202,7 @@ Review of the second start decided by one trial
      - The one-trial rule saves about a quarter of the transients, not a third, so the two-cell study is about 53 core-hours and a feature point cannot fall below about 28 core-minutes.
      - medium
      - Budgets restated from transient counts; the first start of each entry is searched in full and every other start gets one trial at its passing value (``characterise.search_rows``, ``search.search`` with a checked first trial).
-     - DFFHQNx1 and DHLx1 labelled with three starts at the three direct corners at ce9362f: DFFHQNx1 took 6.31 to 6.69 transients per entry where the two full starts took 7.48 to 8.30, DHLx1 7.02 to 8.64 where they took 7.43 to 8.35 (``reports/engine.md``, Three starts). The core-minutes of one two-cell feature point are the dataset issue's (``plan:dataset``).
+     - DFFHQNx1 and DHLx1 labelled with three starts at the three direct corners at ce9362f: DFFHQNx1 took 6.31 to 6.69 transients per entry where the two full starts took 7.48 to 8.30, DHLx1 7.02 to 8.64 where they took 7.43 to 8.35; DFFHQx4, ICGx2 and DFFASRHQNx1, labelled again at fa5874d, 6.11 to 6.96 where they took 7.44 to 8.90. Run side by side at 0.50 V, DHLx1 took 33.2 core-minutes with the two starts and 34.1 with the three (``reports/engine.md``, Three starts). The core-minutes of one two-cell feature point are the dataset issue's (``plan:dataset``).
    * - 31
      - A replay sample that names a start fails correct labels where that start is a bound, and a cold sample of settled-start points would replay no state that sets the library.
      - medium
@@ -240,7 +240,7 @@ Review of the clock history range
      - The history sweep is 1,200 to 3,700 transients with no room in CI.
      - medium
      - ``python -m qualtick.history sweep`` runs with the labelling of its cells, its crossings are committed in ``data/history/``, and CI compares them with the written values without simulating (``python -m qualtick.history check``).
-     - ``tests/test_history_sweep.py``: a written value 0.26 ps below the largest crossing fails and 0.24 ps passes, the largest taken at either end and at the settled start, a miss listed with its figures passes, missing and garbled sweep files fail, and one committed entry of DFFHQNx1 at tt (D fall setup at H, 4H and settled) is searched again without the cache. The sweeps of DFFHQNx1, DHLx1 and ICGx2 at both corners found every written value covered (``reports/engine.md``, Three starts).
+     - ``tests/test_history_sweep.py``: a written value 0.26 ps below the largest crossing fails and 0.24 ps passes, the largest taken at either end and at the settled start, a miss listed with its figures passes, missing and garbled sweep files fail, and one committed entry of DFFHQNx1 at tt (D fall setup at H, 4H and settled) is searched again without the cache. The sweeps of DFFHQNx1, DHLx1 and ICGx2 at both corners (at 6eae1cd) found every written value covered once ICGx2 was labelled with the three starts; from its earlier two starts its ENA and SE fall holds at 0.50 V lay 0.6 ps below their largest crossings (``reports/engine.md``, Three starts).
    * - 36
      - With a third start and numeric bounds the 100-point TT study takes 6.6 MB.
      - medium

@@ -179,10 +179,15 @@ def test_stopped_trial_is_run_again(gate, tt, header):
     rows = spice.run(deck, use_cache=False)
     labels, _ = dataset.read("data/direct/tt_0p70v_25c/ICGx2.csv", common.indices(gate, header), "ICGx2",
                              "tt_0p70v_25c")
-    first, second, values = dataset.table(labels, "constraint", "SE", "CLK", "setup_rising", "rise_constraint", "!ENA",
-                                          "settled")
+    entries = dataset.constraint_entries(labels)
     for row in rows:
-        stored = values[first.index(5.0)][second.index(row["sc"])]
+        values = entries[("constraint", "SE", "CLK", "setup_rising", "rise_constraint", "!ENA", 5.0, row["sc"])]
+        stored = values["settled"]
+        # the settled start is searched, or a bound at most the entry's smallest searched value
+        bound = min(value for value in values.values() if value is not None)
         print(f"SE rise setup at 5/{row['sc']:g} ps: {row['value']} ps with {row['aborts']:g} transients run again; "
-              f"7 x 7 labels {stored} ps")
-        assert abs(row["value"] - stored) <= search.STOP_PS
+              f"7 x 7 labels {'<= ' + format(bound, 'g') if stored is None else stored} ps from the settled start")
+        if stored is None:
+            assert row["value"] <= bound + search.STOP_PS
+        else:
+            assert abs(row["value"] - stored) <= search.STOP_PS

@@ -1,6 +1,6 @@
 # Engine report
 
-Six cells are characterised directly on the kit's 7 × 7 index at TT, 0.70 V, 25 °C, with no threshold shift: the flops DFFHQNx1 and DFFHQx4, the latch DHLx1, the clock gate ICGx2, the scan flop SDFHx2 and the set-reset flop DFFASRHQNx1. Their labels are in `data/direct/tt_0p70v_25c/`, and the library is written from them by `python -m qualtick liberty --corner tt_0p70v_25c --cells DFFHQNx1 DFFHQx4 DHLx1 ICGx2 SDFHx2 DFFASRHQNx1`. Every deck starts from a settled state, every setup and hold value comes from the predict-and-confirm search with a reference shared along its table, and every constraint entry is searched from the settled and the conditioned start (Two starts). The same six cells are characterised at the two hot corners, tt_0p55v_125c_dvth40_direct and tt_0p50v_125c_dvth50_direct (Hot direct libraries). Most of the engine was worked out on DFFHQNx1, whose timing and capacitance decks also run at the cold corner tt_0p50v_m40c_dvth50_direct, with labels measured for cost but not committed. The figures of the first engine were taken on 2026-12-19 and all others on the 8-core session machine on 2026-12-20. The search figures come from runs later on that day than the settled-start figures, when the machine ran faster: the settled-start code took 9.0 core-minutes for the DFFHQNx1 library there, where its labels had taken 22.5 before, with the same 1,604 trials (see Cost). Compare core-minutes only within one of the tables below.
+Six cells are characterised directly on the kit's 7 × 7 index at TT, 0.70 V, 25 °C, with no threshold shift: the flops DFFHQNx1 and DFFHQx4, the latch DHLx1, the clock gate ICGx2, the scan flop SDFHx2 and the set-reset flop DFFASRHQNx1. Their labels are in `data/direct/tt_0p70v_25c/`, and the library is written from them by `python -m qualtick liberty --corner tt_0p70v_25c --cells DFFHQNx1 DFFHQx4 DHLx1 ICGx2 SDFHx2 DFFASRHQNx1`. Every deck starts from a settled state, every setup and hold value comes from the predict-and-confirm search with a reference shared along its table, and every constraint entry was searched from the settled and the conditioned start (Two starts); five of the six cells are now labelled from a short, a long and the settled start, the second and third decided by one trial where it passes, and SDFHx2 keeps the two starts (Three starts). The same six cells are characterised at the two hot corners, tt_0p55v_125c_dvth40_direct and tt_0p50v_125c_dvth50_direct (Hot direct libraries). Most of the engine was worked out on DFFHQNx1, whose timing and capacitance decks also run at the cold corner tt_0p50v_m40c_dvth50_direct, with labels measured for cost but not committed. The figures of the first engine were taken on 2026-12-19 and all others on the 8-core session machine on 2026-12-20. The search figures come from runs later on that day than the settled-start figures, when the machine ran faster: the settled-start code took 9.0 core-minutes for the DFFHQNx1 library there, where its labels had taken 22.5 before, with the same 1,604 trials (see Cost). Compare core-minutes only within one of the tables below.
 
 ## Settled start
 
@@ -570,7 +570,7 @@ CI measures four stored labels of the hot corners again without the cache (`test
 
 ## Three starts
 
-Every constraint entry of DFFHQNx1 and DHLx1 is now searched from three starts, a short, a long and the settled one, and the library writes the largest searched value (README, Measurement). A library covers every clock whose half period is at least its corner's H, and any idle time after it, and says so in its `comment`. The labels at the three direct corners come from `python -m qualtick characterise --cell C --corner K --no-cache` at ce9362f on 2026-12-21, run two at a time on four cores each (`taskset`), while other runs of this issue shared the machine for part of the time. The run lines of four of the six files say `ce9362f-dirty`, because those runs followed others in the same work tree, which had already written their label files; `git diff` of that tree held only the six label files.
+Every constraint entry of DFFHQNx1 and DHLx1, and then of DFFHQx4, ICGx2 and DFFASRHQNx1, is now searched from three starts, a short, a long and the settled one, and the library writes the largest searched value (README, Measurement). A library covers every clock whose half period is at least its corner's H, and any idle time after it, and says so in its `comment`. The labels at the three direct corners come from `python -m qualtick characterise --cell C --corner K --no-cache` at ce9362f on 2026-12-21, run two at a time on four cores each (`taskset`), while other runs of this issue shared the machine for part of the time. The run lines of four of the six files say `ce9362f-dirty`, because those runs followed others in the same work tree, which had already written their label files; `git diff` of that tree held only the six label files.
 
 ### History half period per corner
 
@@ -617,18 +617,27 @@ The short start holds every hold value and every flop's D fall setup. The latch'
 
 ### Cost before and after
 
-Transients count every search trial and two per reference point, over the 196 entries of each cell; the conditioning cycles (4 before, 56 now) are not counted in them. Core-minutes are the user and system time of the `characterise` command with its ngspice processes, as `/usr/bin/time` gave them, with an empty cache. The figures before are those of the committed two-start runs (Two starts, Cost, and Hot direct libraries, Cost per corner), which ran under other loads, so only the transients compare directly.
+Transients count every search trial and two per reference point, per entry over the 196 entries of each cell (392 for ICGx2); the conditioning cycles (4 or 8 before, 56 or 112 now) are not counted in them. DFFHQx4, ICGx2 and DFFASRHQNx1 were labelled later, at fa5874d, with `--out` into a scratch folder, two at a time on all eight cores, and their files copied in. Core-minutes are the user and system time of the `characterise` command with its ngspice processes, as `/usr/bin/time` gave them, with an empty cache. The figures before are those of the committed two-start runs (Two starts, Cost, and Hot direct libraries, Cost per corner), which ran under other loads, so only the transients compare directly.
 
-| Corner | Cell | Transients before | After | Per entry before | After | Trials short / long / settled | Bounds short / long / settled | Core-minutes before | After |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | DFFHQNx1 | 1627 | 1237 | 8.30 | 6.31 | 677 / 196 / 196 | 0 / 196 / 196 | 20.1 | 20.2 |
-| tt_0p70v_25c | DHLx1 | 1457 | 1375 | 7.43 | 7.02 | 621 / 286 / 384 | 53 / 173 / 143 | 15.2 | 16.3 |
-| tt_0p55v_125c_dvth40_direct | DFFHQNx1 | 1466 | 1293 | 7.48 | 6.60 | 678 / 231 / 216 | 10 / 187 / 190 | 23.3 | 23.2 |
-| tt_0p55v_125c_dvth40_direct | DHLx1 | 1622 | 1582 | 8.28 | 8.07 | 686 / 494 / 318 | 54 / 133 / 172 | 22.7 | 23.6 |
-| tt_0p50v_125c_dvth50_direct | DFFHQNx1 | 1509 | 1311 | 7.70 | 6.69 | 704 / 219 / 220 | 8 / 189 / 190 | 23.1 | 30.8 |
-| tt_0p50v_125c_dvth50_direct | DHLx1 | 1637 | 1694 | 8.35 | 8.64 | 766 / 451 / 393 | 50 / 144 / 159 | 23.1 | 33.7 |
+| Corner | Cell | Transients before | After | Per entry before | After | Trials short / long / settled | Bounds short / long / settled | Core-minutes before | After | Commit of the run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | DFFHQNx1 | 1627 | 1237 | 8.30 | 6.31 | 677 / 196 / 196 | 0 / 196 / 196 | 20.1 | 20.2 | ce9362f-dirty |
+| tt_0p70v_25c | DHLx1 | 1457 | 1375 | 7.43 | 7.02 | 621 / 286 / 384 | 53 / 173 / 143 | 15.2 | 16.3 | ce9362f-dirty |
+| tt_0p70v_25c | DFFHQx4 | 1672 | 1248 | 8.53 | 6.37 | 677 / 196 / 207 | 3 / 196 / 192 | 28.1 | 22.9 | fa5874d |
+| tt_0p70v_25c | ICGx2 | 3112 | 2396 | 7.94 | 6.11 | 1444 / 392 / 392 | 0 / 392 / 392 | 62.3 | 59.7 | fa5874d |
+| tt_0p70v_25c | DFFASRHQNx1 | 1744 | 1235 | 8.90 | 6.30 | 675 / 196 / 196 | 0 / 196 / 196 | 51.9 | 41.4 | fa5874d |
+| tt_0p55v_125c_dvth40_direct | DFFHQNx1 | 1466 | 1293 | 7.48 | 6.60 | 678 / 231 / 216 | 10 / 187 / 190 | 23.3 | 23.2 | ce9362f-dirty |
+| tt_0p55v_125c_dvth40_direct | DHLx1 | 1622 | 1582 | 8.28 | 8.07 | 686 / 494 / 318 | 54 / 133 / 172 | 22.7 | 23.6 | ce9362f-dirty |
+| tt_0p55v_125c_dvth40_direct | DFFHQx4 | 1474 | 1304 | 7.52 | 6.65 | 684 / 241 / 211 | 9 / 184 / 193 | 31.2 | 32.5 | fa5874d |
+| tt_0p55v_125c_dvth40_direct | ICGx2 | 2959 | 2520 | 7.55 | 6.43 | 1538 / 422 / 392 | 4 / 387 / 392 | 72.4 | 68.4 | fa5874d |
+| tt_0p55v_125c_dvth40_direct | DFFASRHQNx1 | 1458 | 1313 | 7.44 | 6.70 | 692 / 234 / 219 | 10 / 187 / 189 | 63.6 | 72.9 | fa5874d |
+| tt_0p50v_125c_dvth50_direct | DFFHQNx1 | 1509 | 1311 | 7.70 | 6.69 | 704 / 219 / 220 | 8 / 189 / 190 | 23.1 | 30.8 | ce9362f |
+| tt_0p50v_125c_dvth50_direct | DHLx1 | 1637 | 1694 | 8.35 | 8.64 | 766 / 451 / 393 | 50 / 144 / 159 | 23.1 | 33.7 | ce9362f |
+| tt_0p50v_125c_dvth50_direct | DFFHQx4 | 1550 | 1365 | 7.91 | 6.96 | 721 / 230 / 246 | 11 / 188 / 187 | 30.6 | 43.6 | fa5874d |
+| tt_0p50v_125c_dvth50_direct | ICGx2 | 3074 | 2601 | 7.84 | 6.64 | 1554 / 487 / 392 | 14 / 374 / 392 | 89.0 | 102.6 | fa5874d |
+| tt_0p50v_125c_dvth50_direct | DFFASRHQNx1 | 1529 | 1311 | 7.80 | 6.69 | 711 / 209 / 223 | 6 / 193 / 189 | 85.6 | 89.7 | fa5874d |
 
-A third start costs DFFHQNx1 fewer transients than the second did alone, because two of its three starts pass their one trial at almost every entry. DHLx1 gains less: its setup is held by different starts along a row, so the first start of an entry often fails to hold the next row's value and other starts are searched upward. The core-minutes did not fall with the transients. At 0.50 V the search decks' own ngspice time rose from 1224 to 1558 s for DFFHQNx1 and from 745 to 1609 s for DHLx1 (`search_seconds` of the run lines), with fewer or about as many transients; those two runs shared the machine with other runs of this issue, and a deck with a state per point set by parameters ran as fast as the same deck with fixed `.ic` lines (11.1 and 11.8 s for a DHLx1 deck of 7 trials). How much of the rise is load and how much the code was not settled here.
+A third start costs DFFHQNx1 fewer transients than the second did alone, because two of its three starts pass their one trial at almost every entry. DHLx1 gains less: its setup is held by different starts along a row, so the first start of an entry often fails to hold the next row's value and other starts are searched upward. The core-minutes did not fall with the transients. At 0.50 V the search decks' own ngspice time rose from 1224 to 1558 s for DFFHQNx1 and from 745 to 1609 s for DHLx1 (`search_seconds` of the run lines), with fewer or about as many transients; those two runs shared the machine with other runs of this issue, and a deck with a state per point set by parameters ran as fast as the same deck with fixed `.ic` lines (11.1 and 11.8 s for a DHLx1 deck of 7 trials). To separate the two, DHLx1 at 0.50 V was characterised again by both codes at once, 8041c33 on four cores and c73624b on the other four, each with `--no-cache --out` into a scratch file, while two other label runs shared the machine: the two starts took 33.2 core-minutes (1637 transients) and the three starts 34.1 (1694 transients, 56 cycles), 3 % more, and the three-start run gave labels equal at every row to the committed file. The rise in the table above is therefore load, and the three starts cost DHLx1 about what two did.
 
 ### History sweep
 
@@ -636,7 +645,40 @@ A third start costs DFFHQNx1 fewer transients than the second did alone, because
 
 `python -m qualtick.history check` (CI) prints the crossings beside the written values, in ps:
 
-SWEEP_TABLE
+| cell | corner | entry | 1H | 2H | 4H | 8H | 16H | 32H | 64H | settled | written | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| DFFHQNx1 | tt_0p70v_25c | D setup_rising rise_constraint 80/160 | 5.8 | 5.8 | 5.75 | 5.75 | 5.7 | 5.7 | 5.7 | 5.75 | 6 | covered (largest at 1H) |
+| DFFHQNx1 | tt_0p70v_25c | D setup_rising fall_constraint 80/160 | -17.25 | -17.15 | -17.1 | -17 | -16.95 | -16.9 | -16.9 | -19.7 | -17 | covered (largest at 32H) |
+| DFFHQNx1 | tt_0p70v_25c | D hold_rising rise_constraint 80/160 | -0.95 | -1.2 | -1.4 | -1.65 | -1.85 | -2 | -2.15 | -2.3 | -0.75 | covered (largest at 1H) |
+| DFFHQNx1 | tt_0p70v_25c | D hold_rising fall_constraint 80/160 | 33.8 | 33.7 | 33.6 | 33.45 | 33.3 | 33.1 | 33 | 32.85 | 34 | covered (largest at 1H) |
+| DHLx1 | tt_0p70v_25c | D setup_falling rise_constraint 80/160 | -20.4 | -20.4 | -20.35 | -20.3 | -20.3 | -20.25 | -20.25 | -20.35 | -20.25 | covered (largest at 32H) |
+| DHLx1 | tt_0p70v_25c | D setup_falling fall_constraint 80/160 | 18.1 | 18.2 | 18.3 | 18.35 | 18.35 | 18.4 | 18.4 | 18.4 | 18.5 | covered (largest at 32H) |
+| DHLx1 | tt_0p70v_25c | D hold_falling rise_constraint 80/160 | 24.65 | 24.65 | 24.6 | 24.55 | 24.5 | 24.45 | 24.45 | 24.4 | 24.75 | covered (largest at 1H) |
+| DHLx1 | tt_0p70v_25c | D hold_falling fall_constraint 80/160 | -7.65 | -7.75 | -7.85 | -7.95 | -8.05 | -8.1 | -8.1 | -8.1 | -7.5 | covered (largest at 1H) |
+| ICGx2 | tt_0p70v_25c | ENA setup_rising rise_constraint when !SE 80/160 | 84.1 | 84.1 | 84.15 | 84.2 | 84.25 | 84.25 | 84.25 | 83.5 | 84.25 | covered (largest at 16H) |
+| ICGx2 | tt_0p70v_25c | ENA setup_rising fall_constraint when !SE 80/160 | 47.5 | 47.5 | 47.5 | 47.5 | 47.5 | 47.45 | 47.5 | 47.4 | 47.5 | covered (largest at 1H) |
+| ICGx2 | tt_0p70v_25c | ENA hold_rising rise_constraint when !SE 80/160 | -75.35 | -75.5 | -75.6 | -75.75 | -75.85 | -75.95 | -76.05 | -76.15 | -75.25 | covered (largest at 1H) |
+| ICGx2 | tt_0p70v_25c | ENA hold_rising fall_constraint when !SE 80/160 | -38.75 | -38.95 | -39.1 | -39.3 | -39.6 | -39.65 | -39.85 | -39.95 | -38.75 | covered (largest at 1H) |
+| ICGx2 | tt_0p70v_25c | SE setup_rising rise_constraint when !ENA 80/160 | 85.7 | 85.75 | 85.8 | 85.85 | 85.9 | 85.9 | 85.9 | 85.2 | 85.75 | covered (largest at 16H) |
+| ICGx2 | tt_0p70v_25c | SE setup_rising fall_constraint when !ENA 80/160 | 44.65 | 44.65 | 44.65 | 44.65 | 44.6 | 44.6 | 44.65 | 44.55 | 44.75 | covered (largest at 1H) |
+| ICGx2 | tt_0p70v_25c | SE hold_rising rise_constraint when !ENA 80/160 | -77 | -77.15 | -77.25 | -77.4 | -77.5 | -77.6 | -77.7 | -77.8 | -77 | covered (largest at 1H) |
+| ICGx2 | tt_0p70v_25c | SE hold_rising fall_constraint when !ENA 80/160 | -35.8 | -36.05 | -36.3 | -36.45 | -36.7 | -36.85 | -37 | -37.05 | -35.75 | covered (largest at 1H) |
+| DFFHQNx1 | tt_0p50v_125c_dvth50_direct | D setup_rising rise_constraint 80/160 | 24.25 | 24.2 | 24.15 | 24.2 | 24.3 | 24.35 | 24.35 | 24.35 | 24.5 | covered (largest at 32H) |
+| DFFHQNx1 | tt_0p50v_125c_dvth50_direct | D setup_rising fall_constraint 80/160 | -37.95 | -37.65 | -37.6 | -37.9 | -38.85 | -40.6 | -43.5 | -45.4 | -37.75 | covered (largest at 4H) |
+| DFFHQNx1 | tt_0p50v_125c_dvth50_direct | D hold_rising rise_constraint 80/160 | -1.85 | -2.75 | -3.45 | -4.05 | -4.4 | -4.45 | -4.45 | -4.5 | -1.75 | covered (largest at 1H) |
+| DFFHQNx1 | tt_0p50v_125c_dvth50_direct | D hold_rising fall_constraint 80/160 | 80.45 | 79.95 | 79.65 | 79.4 | 79.25 | 79.2 | 79.2 | 79.2 | 80.5 | covered (largest at 1H) |
+| DHLx1 | tt_0p50v_125c_dvth50_direct | D setup_falling rise_constraint 80/160 | -25.15 | -25.05 | -24.95 | -24.9 | -24.9 | -24.95 | -25 | -25 | -25 | covered (largest at 8H) |
+| DHLx1 | tt_0p50v_125c_dvth50_direct | D setup_falling fall_constraint 80/160 | 58.25 | 58.35 | 58.4 | 58.4 | 58.4 | 58.4 | 58.4 | 58.4 | 58.5 | covered (largest at 4H) |
+| DHLx1 | tt_0p50v_125c_dvth50_direct | D hold_falling rise_constraint 80/160 | 39.05 | 38.7 | 38.45 | 38.25 | 38.15 | 38.1 | 38.1 | 38.1 | 39.25 | covered (largest at 1H) |
+| DHLx1 | tt_0p50v_125c_dvth50_direct | D hold_falling fall_constraint 80/160 | -25 | -25.3 | -25.45 | -25.45 | -25.45 | -25.45 | -25.45 | -25.45 | -25 | covered (largest at 1H) |
+| ICGx2 | tt_0p50v_125c_dvth50_direct | ENA setup_rising rise_constraint when !SE 80/160 | 170.8 | 170.95 | 171 | 170.8 | 170.35 | 169.65 | 169.45 | 169.5 | 171 | covered (largest at 4H) |
+| ICGx2 | tt_0p50v_125c_dvth50_direct | ENA setup_rising fall_constraint when !SE 80/160 | 106.5 | 106.45 | 106.45 | 106.45 | 106.5 | 106.5 | 106.3 | 106.25 | 106.5 | covered (largest at 1H) |
+| ICGx2 | tt_0p50v_125c_dvth50_direct | ENA hold_rising rise_constraint when !SE 80/160 | -148 | -148.45 | -148.8 | -149.05 | -149.15 | -149.2 | -149.2 | -149.2 | -148 | covered (largest at 1H) |
+| ICGx2 | tt_0p50v_125c_dvth50_direct | ENA hold_rising fall_constraint when !SE 80/160 | -66.4 | -67.6 | -68.6 | -69.35 | -69.8 | -69.95 | -69.95 | -69.95 | -66.25 | covered (largest at 1H) |
+| ICGx2 | tt_0p50v_125c_dvth50_direct | SE setup_rising rise_constraint when !ENA 80/160 | 172.45 | 172.6 | 172.65 | 172.5 | 172.05 | 171.3 | 171.1 | 171.2 | 172.5 | covered (largest at 4H) |
+| ICGx2 | tt_0p50v_125c_dvth50_direct | SE setup_rising fall_constraint when !ENA 80/160 | 106.2 | 106.15 | 106.15 | 106.15 | 106.2 | 106.2 | 106.05 | 105.95 | 106.25 | covered (largest at 1H) |
+| ICGx2 | tt_0p50v_125c_dvth50_direct | SE hold_rising rise_constraint when !ENA 80/160 | -149.65 | -150.1 | -150.45 | -150.7 | -150.8 | -150.85 | -150.85 | -150.85 | -149.5 | covered (largest at 1H) |
+| ICGx2 | tt_0p50v_125c_dvth50_direct | SE hold_rising fall_constraint when !ENA 80/160 | -65.9 | -67.15 | -68.15 | -68.95 | -69.35 | -69.55 | -69.5 | -69.5 | -65.75 | covered (largest at 1H) |
 
 Every written value lies at or above the largest crossing of its entry less 0.25 ps. The holds and ICGx2's no-pulse results are largest at H and fall with every doubling, to the settled value by 32H. DFFHQNx1's D fall setup at 0.50 V peaks at 2H to 4H (−37.65 and −37.6 ps) and falls to −45.4 ps settled, as the bench found; the written −37.75 ps, held by the short start, lies 0.15 ps below the peak. At tt its peak lies at 32H to 64H (−16.9 ps), 0.1 ps above the written value. ICGx2's setups with a GCLK pulse peak at 4H at 0.50 V and at 16H to 64H at tt. No entry needed a fourth start. ICGx2 at 0.50 V was swept while its labels still came from the earlier two starts, and its ENA and SE fall holds lay 0.6 ps below their largest crossings (−67 against −66.4 ps and −66.5 against −65.9 ps); labelled again with the three starts they are −66.25 and −65.75 ps, both covered.
 
@@ -651,10 +693,22 @@ Every written value lies at or above the largest crossing of its entry less 0.25
 | SDFHx2 | 24 | +1.00 ps | D fall hold when !SE·!SI and !SE·SI (53.25 to 54.25 and 52.75 to 53.75 ps) | 22.2 |
 | DFFASRHQNx1 | 4 | +0.50 ps | D rise hold (−10.5 to −10 ps) | 3.2 |
 
-No written value lay below the new one by more than 5 % or 2 ps, so every cell stays in the libraries. DFFHQx4, ICGx2 and DFFASRHQNx1 were then labelled again with the three starts at the three corners (OTHER_RUNS). SDFHx2 was not, and stands on `signoff/pending` as `plan:starts/SDFHx2` with the figure above.
+No written value lay below the new one by more than 5 % or 2 ps, so every cell stays in the libraries. DFFHQx4, ICGx2 and DFFASRHQNx1 were then labelled again with the three starts at the three corners (cost in Cost before and after). Their written values moved by these amounts (mean over each table's 49 entries, from the smallest to the largest table mean, and the change of largest magnitude, in ps; `python -m qualtick.starts K C --before OLD`):
+
+| Corner | Cell | Table means | Largest | Where |
+|---|---|---|---|---|
+| tt_0p70v_25c | DFFHQx4 | −0.09 to +0.17 | +0.50 | D fall setup at 320/80 |
+| tt_0p70v_25c | ICGx2 | −0.10 to +0.10 | −0.25 | ENA fall hold at 5/10 |
+| tt_0p70v_25c | DFFASRHQNx1 | −0.06 to +0.17 | +0.25 | D fall setup at 5/10 |
+| tt_0p55v_125c_dvth40_direct | DFFHQx4 | +0.00 to +0.18 | +0.50 | D rise hold at 160/320 |
+| tt_0p55v_125c_dvth40_direct | ICGx2 | +0.01 to +0.10 | +0.75 | ENA fall hold at 320/320 |
+| tt_0p55v_125c_dvth40_direct | DFFASRHQNx1 | +0.02 to +0.31 | +0.75 | D fall hold at 320/320 |
+| tt_0p50v_125c_dvth50_direct | DFFHQx4 | +0.01 to +0.35 | +1.50 | D rise hold at 320/320 |
+| tt_0p50v_125c_dvth50_direct | ICGx2 | +0.00 to +0.44 | +1.50 | ENA fall hold at 320/320 |
+| tt_0p50v_125c_dvth50_direct | DFFASRHQNx1 | +0.01 to +0.33 | +1.25 | D fall hold at 320/320 | SDFHx2 was not, and stands on `signoff/pending` as `plan:starts/SDFHx2` with the figure above.
 
 ## Open items
 
 DFFASRHQNx1's recovery and removal of RESETN and SETN and the kit's non-sequential checks between the two are not built (`signoff/pending`). Minimum pulse width is not measured yet on any cell. A pulse narrower than 1.33 times the slew cannot be made of two whole driver-waveform edges, and the kit's own table reaches the slew itself at 40 ps and above, so the decks need truncated pulses first.
 
-DFFHQNx1 and DHLx1 are labelled with the three starts at the three direct corners (Three starts); the other four cells keep the earlier settled and conditioned starts, each on `signoff/pending` with the difference measured at 0.50 V. The idle-time test and the history sweep at 0.50 V, −40 °C come with the cold step (`plan:history/tt_0p50v_m40c_dvth50_direct`). The plain transient with a conditioning cycle of half period H puts DFFHQNx1's D fall setup at 80 and 20 ps about 0.12 ps, and at 20 and 40 ps about 0.04 ps, above the written value at a 0.5 ps step, listed misses of the test (`plan:history/DFFHQNx1/setup_fall`). The settling deadline of a trial stands against the deck's 5 ps step, so a trial that reaches its rail within about one step of the deadline can be judged either way. A glitch-bound trial costs about four times a trial that decides on an edge, because of its 1 ps step over the whole window, and ICGx2's no-pulse hold departs most from the kit's tables. SDFHx2's walk at both hot corners ends only at `abstol=1e-11`, so its settled starts and leakage there rest on a walk at another tolerance than those of the other cells.
+Five cells are labelled with the three starts at the three direct corners (Three starts). SDFHx2 keeps the earlier settled and conditioned starts and stands on `signoff/pending` (`plan:starts/SDFHx2`) with the difference measured at 0.50 V. The idle-time test and the history sweep at 0.50 V, −40 °C come with the cold step (`plan:history/tt_0p50v_m40c_dvth50_direct`). The plain transient with a conditioning cycle of half period H puts DFFHQNx1's D fall setup at 80 and 20 ps about 0.12 ps, and at 20 and 40 ps about 0.04 ps, above the written value at a 0.5 ps step, listed misses of the test (`plan:history/DFFHQNx1/setup_fall`). The settling deadline of a trial stands against the deck's 5 ps step, so a trial that reaches its rail within about one step of the deadline can be judged either way. A glitch-bound trial costs about four times a trial that decides on an edge, because of its 1 ps step over the whole window, and ICGx2's no-pulse hold departs most from the kit's tables. SDFHx2's walk at both hot corners ends only at `abstol=1e-11`, so its settled starts and leakage there rest on a walk at another tolerance than those of the other cells.
