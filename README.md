@@ -22,7 +22,7 @@ To run the tests, run:
 make test
 ```
 
-The tests run ngspice on the kit's cells and on small test circuits in `tests/cases/`, and took 617 s on 8 cores in the CI run of commit 02ea25a (the whole CI run 1593 s, of which `signoff run` took 883 s).
+The tests run ngspice on the kit's cells and on small test circuits in `tests/cases/`, and took 639 s on 8 cores in the CI run of commit 78970e6 (the whole CI run 1609 s, of which the replay took 105 s and `signoff run` 845 s).
 
 ## Sign-off
 

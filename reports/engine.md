@@ -707,6 +707,10 @@ No written value lay below the new one by more than 5 % or 2 ps, so every cell s
 | tt_0p50v_125c_dvth50_direct | ICGx2 | +0.00 to +0.44 | +1.50 | ENA fall hold at 320/320 |
 | tt_0p50v_125c_dvth50_direct | DFFASRHQNx1 | +0.01 to +0.33 | +1.25 | D fall hold at 320/320 | SDFHx2 was not, and stands on `signoff/pending` as `plan:starts/SDFHx2` with the figure above.
 
+### Replay and sign-off with the three starts
+
+In the CI run of 78970e6 (2026-12-21, 8 cores, a clean clone), the replay of the fixed sample made 43 measurements at its 24 points, the start that holds the written value and every bounded start at each constraint entry, and all agreed. `signoff run signoff/qualtick.toml` ended in SIGNOFF OPEN in 845 s, open only on the liberty rows of the corners that have no library yet: its arcs check passed all 585 items of the three libraries, its faults check caught all 8 planted faults (700 s), and its reference check gave a median constraint error of 13.78 % against the kit's TT tables, where the two-start labels had given 13.81 %. An earlier `signoff run` on 6eae1cd, with only DFFHQNx1 and DHLx1 labelled again, also passed its arcs check (585 of 585).
+
 ## Open items
 
 DFFASRHQNx1's recovery and removal of RESETN and SETN and the kit's non-sequential checks between the two are not built (`signoff/pending`). Minimum pulse width is not measured yet on any cell. A pulse narrower than 1.33 times the slew cannot be made of two whole driver-waveform edges, and the kit's own table reaches the slew itself at 40 ps and above, so the decks need truncated pulses first.
