@@ -96,7 +96,12 @@ def search_rows(cell, corner, header, netlist, starts, references, arc, table, g
         columns = [slews[j] for j in positions]
         try:
             shared = references.get(arc, table, side, d_slew, slews, how)
-            state = constraint.start_states(starts, cell, arc, table, side, how, d_slew, columns, header, name)
+            # where no DC point holds the settled state, its settling transient is judged by the
+            # row's first constraint value
+            probe = constraint.probe(cell, corner, header, netlist, arc, table, d_slew, columns[0], shared, use_cache,
+                                     pushout=pushout, default_tolerance=default_tolerance, side=side, how=how)
+            state = constraint.start_states(starts, cell, arc, table, side, how, d_slew, columns, header, name,
+                                            probe=probe)
             deck = constraint.deck(cell, corner, header, netlist, state, arc, table, d_slew, columns, shared,
                                    pushout=pushout, neighbours=written_rows[:3], default_tolerance=default_tolerance,
                                    side=side, how=how, positions=positions, checks=checks)

@@ -55,11 +55,7 @@ def search_entry(starts, cell, header, arc, table, side, history, d_slew, clock_
     corner = starts.corner
     how = how_of(history)
     name = constraint.deck_name(cell, corner, arc, table, side, d_slew, "sweep", how)
-    if how == "settled":
-        levels, stored = constraint.start_levels(cell, arc, table, side)
-        state = starts.state(levels, stored, None, name)
-    else:
-        state = constraint.start_states(starts, cell, arc, table, side, how, d_slew, [clock_slew], header, name)
+    state = constraint.start_states(starts, cell, arc, table, side, how, d_slew, [clock_slew], header, name)
     row, _ = constraint.measure_point(cell, corner, header, starts.netlist, state, arc, table, d_slew, clock_slew,
                                       use_cache, side=side, how=how, seed=seed, stop=STOP_PS,
                                       width=width or 4 * corner.speed)
@@ -225,7 +221,8 @@ def check(folder=FOLDER, labels="data/direct", pending_path="signoff/pending", c
 
 def entries(cell_name, corner_name, entry=ENTRY, use_cache=True, labels="data/direct"):
     """One entry of every constraint table of a cell searched with the three starts and the one-trial
-    rule, as the labelling does, against the written value of the cell's label file. Rows of (pin,
+    rule, as the labelling does but with each start's reference taken at the entry's own constrained-
+    pin slew rather than the table's largest, against the written value of the cell's label file. Rows of (pin,
     related_pin, timing_type, table, when, written, new, holder of the new value)."""
     from . import characterise
 

@@ -78,13 +78,10 @@ def simulate(point, header, corners, starts=None, how=None):
         references = constraint.References(cell, corner, header, netlist, starts, [clock_slew],
                                            max(header.indices()["constraint"]), use_cache=False)
         shared = references.get(arc, point["table"], side, d_slew, how=how)
-        if how in ("settled", "conditioned"):
-            probe = constraint.probe(cell, corner, header, netlist, arc, point["table"], d_slew, clock_slew, shared,
-                                     False, side=side, how=how)
-            state = constraint.start_state(starts, cell, arc, point["table"], side, how, probe)
-        else:
-            state = constraint.start_states(starts, cell, arc, point["table"], side, how, d_slew, [clock_slew],
-                                            header)
+        probe = constraint.probe(cell, corner, header, netlist, arc, point["table"], d_slew, clock_slew, shared,
+                                 False, side=side, how=how)
+        state = constraint.start_states(starts, cell, arc, point["table"], side, how, d_slew, [clock_slew], header,
+                                        probe=probe)
         deck = constraint.deck(cell, corner, header, netlist, state, arc, point["table"], d_slew, [clock_slew],
                                shared, side=side, how=how)
         return spice.run(deck, use_cache=False, expected=1)[0]["value"]

@@ -84,11 +84,7 @@ def search(cell, starts, tt, header, timing_type, table, d_slew, clock_slew, how
     """One bisection from the named start with a reference of its own; the RESULT row."""
     arc = arc_of(cell, timing_type)
     side = first_side(arc)
-    if how == "settled":
-        levels, stored = constraint.start_levels(cell, arc, table, side)
-        state = starts.state(levels, stored)
-    else:
-        state = constraint.start_states(starts, cell, arc, table, side, how, d_slew, [clock_slew], header)
+    state = constraint.start_states(starts, cell, arc, table, side, how, d_slew, [clock_slew], header)
     row, _ = constraint.measure_point(cell, tt, header, starts.netlist, state, arc, table, d_slew, clock_slew,
                                       side=side, seed=0.0, how=how)
     print(f"{cell['name']} {timing_type} {table} at {d_slew:g}/{clock_slew:g} ps from the {how} start: "

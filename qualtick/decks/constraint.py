@@ -140,20 +140,17 @@ def how_text(how):
     return f"clock {how[1]:g}H" if isinstance(how, tuple) else how
 
 
-def start_states(starts, cell, arc, table, side, how, d_slew, clock_slews, header, name="deck", rows=None):
+def start_states(starts, cell, arc, table, side, how, d_slew, clock_slews, header, name="deck", rows=None,
+                 probe=None):
     """The start of each index point of a row at constrained-pin slew d_slew, one state per clock
-    slew. The settled start is one state for the whole row; the earlier conditioned start is one
-    state at the end of its cycle. A cycle start runs one cycle per clock slew, shared by every row
-    (rows, the written index by default), and pins each point's state so that the measured edge
-    falls exactly the cycle's last phase after its last clock edge."""
+    slew. The settled start and the earlier conditioned start are one state for the whole row
+    (start_state, with the probe that settles a transient start). A cycle start runs one cycle per
+    clock slew, shared by every row (rows, the written index by default), and pins each point's
+    state so that the measured edge falls exactly the cycle's last phase after its last clock edge."""
+    if how in ("settled", "conditioned"):
+        return [start_state(starts, cell, arc, table, side, how, probe, name)] * len(clock_slews)
     levels, stored = start_levels(cell, arc, table, side)
-    if how == "settled":
-        return [starts.state(levels, stored, None, name)] * len(clock_slews)
     cycle = conditioning(cell, arc, table, side)
-    if how == "conditioned":
-        half = half_period(starts.corner)
-        state = starts.conditioned(levels, stored, cycle, half, half, CONDITIONING_SLEW_PS, [0.0], name)[0.0]
-        return [state] * len(clock_slews)
     half, last = cycle_timing(starts.corner, header, how)
     wave = common.Wave(header, starts.corner.vdd)
     rows = sorted(set(list(rows or header.indices()["constraint"]) + [d_slew]))
@@ -484,11 +481,8 @@ class References:
                     return spice.run(build(state, slews[:1]), self.use_cache, expected=1)[0]["ref"], "ps"
 
                 name = deck_name(self.cell, self.corner, arc, table, side, ref_slew, "reference", how)
-                if how in ("settled", "conditioned"):
-                    state = start_state(self.starts, self.cell, arc, table, side, how, probe, name)
-                else:
-                    state = start_states(self.starts, self.cell, arc, table, side, how, ref_slew, slews,
-                                         self.header, name)
+                state = start_states(self.starts, self.cell, arc, table, side, how, ref_slew, slews, self.header,
+                                     name, probe=probe)
                 deck = build(state, slews)
                 spice.run(deck, self.use_cache, expected=len(slews))
                 self.decks[key] = deck
