@@ -161,7 +161,7 @@ def constraint_entries(rows):
 def holder(values):
     """The start that holds the written value of an entry {start: value, a bound as None}: the
     largest searched value, the earlier start in the order short, long, settled on a tie."""
-    order = [how for how in STARTS + ("conditioned",) if how in values]
+    order = [how for how in KNOWN_STARTS if how in values]
     searched = [how for how in order if values[how] is not None]
     if not searched:
         raise DatasetError("an entry of bounds only has no written value")
