@@ -32,11 +32,13 @@ def main(argv=None):
     shift.add_argument("--plot", help="write the Id-Vg curves at 25 C to this PNG file")
     args = parser.parse_args(argv)
 
-    # refuse a bad pushout before any deck runs or any file is written
+    # refuse a bad pushout or output path before any deck runs or any file is written
     if args.command == "characterise":
+        path = args.out or f"data/direct/{args.corner}/{args.cell}.csv"
         try:
             search.check_pushout(args.pushout)
-        except ValueError as error:
+            dataset.check_writable(path)
+        except (ValueError, dataset.DatasetError) as error:
             print(f"qualtick: {error}", file=sys.stderr)
             return 1
 
@@ -52,7 +54,6 @@ def main(argv=None):
                         f"--pushout {args.pushout:g}{' --without-leakage' if args.without_leakage else ''}"
                         f"{' --keep-going' if args.keep_going else ''}, "
                         f"commit {code}, ngspice {spice.ngspice_version()}, {json.dumps(info)}")
-            path = args.out or f"data/direct/{args.corner}/{args.cell}.csv"
             dataset.write(path, rows, args.cell, args.corner, indices, run_text)
             print(f"wrote {path}: {len(rows)} labels, {json.dumps(info)}")
             if info["failed_decks"]:

@@ -7,8 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from functools import partial
 
-from . import dataset, features, kit, search, spice
-from .decks import capacitance, clock_to_output, common, constraint, leakage, start
+from . import dataset, features, kit, leakage, search, spice
+from .decks import capacitance, clock_to_output, common, constraint, start
+from .decks import leakage as leakage_decks
 
 TABLES = ("rise_constraint", "fall_constraint")
 
@@ -96,10 +97,11 @@ def search_rows(cell, corner, header, netlist, starts, references, arc, table, g
         columns = [slews[j] for j in positions]
         try:
             shared = references.get(arc, table, side, d_slew, slews, how)
-            # where no DC point holds the settled state, its settling transient is judged by the
-            # row's first constraint value
-            probe = constraint.probe(cell, corner, header, netlist, arc, table, d_slew, columns[0], shared, use_cache,
-                                     pushout=pushout, default_tolerance=default_tolerance, side=side, how=how)
+            # where no DC point holds a state, its long idle is judged by the table's first entry
+            first_shared = references.get(arc, table, side, d_slews[0], slews, how)
+            probe = constraint.probe(cell, corner, header, netlist, arc, table, d_slews[0], slews[0], first_shared,
+                                     use_cache, pushout=pushout, default_tolerance=default_tolerance, side=side,
+                                     how=how)
             state = constraint.start_states(starts, cell, arc, table, side, how, d_slew, columns, header, name,
                                             probe=probe)
             deck = constraint.deck(cell, corner, header, netlist, state, arc, table, d_slew, columns, shared,
@@ -185,39 +187,9 @@ def run_everything(cell, corner, header, netlist, starts, references, found, gri
     return decks, methods, failures
 
 
-def leakage_states(cell, corner, netlist, walk, nodes, use_cache=True):
-    """Leakage per state from DC operating points started at the walk's nets.
-
-    A solution counts only when the output holds the level of the stored value; a state with no
-    such solution is reported missing, never filled in.
-    """
-    output = common.output_pin(cell)["name"]
-    states, missing, methods = {}, [], {}
-    for snapshot in walk.results:
-        levels, stored = leakage.snapshot_levels(cell, snapshot)
-        key = (levels, stored)
-        level = common.output_level(cell, stored, levels)
-        reasons = []
-        for method in common.DC_METHODS:
-            deck = leakage.state(cell, corner, netlist, snapshot, nodes, method)
-            try:
-                row = spice.run(deck, use_cache)[0]
-            except spice.DeckError as error:
-                reasons.append(str(error).split(":")[1].strip())
-                continue
-            if abs(row["output"] - level * corner.vdd) > 0.1 * corner.vdd:
-                reasons.append(f"DC solution holds the other stored value ({output} at {row['output']:.3g} V)")
-                continue
-            states[key] = row["current"] * corner.vdd * 1e12
-            methods[common.state_label(levels, stored)] = method
-            break
-        else:
-            missing.append((snapshot, "; ".join(reasons)))
-    return states, missing, methods
-
-
-def labels_from(cell, corner, decks, states):
-    """Label rows: (group, pin, related_pin, timing_type, table, when, index_1, index_2, value, start)."""
+def labels_from(cell, corner, decks, states, methods=None):
+    """Label rows: (group, pin, related_pin, timing_type, table, when, index_1, index_2, value, start),
+    a leakage row with its state's method in place of the start."""
     rows = []
     for deck in decks["c2q"]:
         arc, when = deck.arc, deck.when
@@ -250,12 +222,7 @@ def labels_from(cell, corner, decks, states):
                 rows.append(("capacitance", pin, "", "", f"{edge}_capacitance", "", r["slew"], 0.0, charge, "settled"))
                 energy = energy_fj(r[f"e_{name}"], r[f"l_{name}"], r["window"], corner.vdd)
                 rows.append(("passive_power", pin, "", "", f"{edge}_power", "", r["slew"], 0.0, energy, "settled"))
-    output = common.output_pin(cell)["name"]
-    for (levels, stored), power in sorted(states.items()):
-        level = common.output_level(cell, stored, levels)
-        when = common.when_text(list(levels) + [(output, level)])
-        rows.append(("leakage", "", "", "", "leakage_power", when, 0.0, 0.0, power, "settled"))
-    return rows
+    return rows + leakage.leakage_rows(cell, states, methods or {})
 
 
 def kind_of(arc):
@@ -298,11 +265,13 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
     everything = [d for group in decks.values() for d in group] + list(references.decks.values())
     states, missing, methods = {}, [], {}
     if with_leakage:
-        states, missing, methods = leakage_states(cell, corner, netlist, walk, nodes, use_cache)
+        states, missing, methods = leakage.measure(starts, leakage.load_methods(), use_cache)
     for snapshot, reason in missing:
-        print(f"{cell_name} at {corner_name}: leakage state {common.state_label(*leakage.snapshot_levels(cell, snapshot))} "
-              f"left out: {reason}", file=sys.stderr, flush=True)
-    rows = labels_from(cell, corner, decks, states)
+        print(f"{cell_name} at {corner_name}: leakage state "
+              f"{common.state_label(*leakage_decks.snapshot_levels(cell, snapshot))} left out: {reason}",
+              file=sys.stderr, flush=True)
+    rows = labels_from(cell, corner, decks, states, methods)
+    state_methods, settle_checks = starts.records()
     trials = [r["trials"] for d in decks["search"] for r in d.results]
     reference_points = sum(len(d.results) for d in references.decks.values())
     # seconds of the ngspice runs themselves; a deck read from the cache counts none
@@ -326,8 +295,11 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
         "walk_tolerance": starts.walk_tolerance,
         "wall_s": round(time.time() - started, 1),
         "start_methods": dict(Counter(start_methods.values())),
+        "state_methods": state_methods,
+        "settle_checks": settle_checks,
+        "continuation_runs": starts.continuation_runs,
         "leakage_methods": methods if with_leakage else "not measured",
-        "missing_leakage": [common.state_label(*leakage.snapshot_levels(cell, s)) for s, _ in missing],
+        "missing_leakage": [common.state_label(*leakage_decks.snapshot_levels(cell, s)) for s, _ in missing],
         "failed_decks": sorted(failures),
     }
     for name, reason in sorted(failures.items()):

@@ -236,6 +236,11 @@ def plot(curves, path, temp=25.0, shifts=SHIFTS):
 
 
 def main(plot_path=None):
+    from . import dataset
+
+    # refuse an unwritable plot before the kit is read or any sweep runs
+    if plot_path:
+        dataset.check_writable(plot_path)
     devices = kit_devices()
     for model, line in devices.items():
         print(f"dvth: {model} from {CELL}: {line}", flush=True)

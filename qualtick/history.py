@@ -267,9 +267,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "sweep":
+            path = args.out or FOLDER / args.corner / f"{args.cell}.csv"
+            dataset.check_writable(path)
             code = dataset.commit()
             rows, half = sweep(args.cell, args.corner, use_cache=not args.no_cache)
-            path = args.out or FOLDER / args.corner / f"{args.cell}.csv"
             run_text = (f"python -m qualtick.history sweep --cell {args.cell} --corner {args.corner}"
                         f"{' --no-cache' if args.no_cache else ''}, commit {code}, ngspice {spice.ngspice_version()}, "
                         f"H {half:g} ps, entry {ENTRY[0]:g}/{ENTRY[1]:g} ps, bracket {STOP_PS:g} ps")

@@ -258,7 +258,34 @@ def use_reference(shared, pushout):
     ]
 
 
-def _choose_predicted(width, grid=STOP_PS):
+def _clip_step(name, known, ends):
+    """Lines that move a step from the bracket's one known end ($lo upward, $hi downward) that would
+    leave the deck's skew range back to the range's last grid point. A step from a known end already
+    at that point stays outside, so the search fails on it."""
+    low_end, high_end = ends
+    if known == "lo":
+        cut = f"let cut = ({name} gt {high_end:.6g}) and ($lo lt {high_end:.6g})"
+        end = high_end
+    else:
+        cut = f"let cut = ({name} lt {low_end:.6g}) and ($hi gt {low_end:.6g})"
+        end = low_end
+    return [cut, f"let {name} = {name} * (1 - cut) + {end:.6g} * cut"]
+
+
+def _clip_range(name, ends):
+    """Lines that keep the vector name on the grid points inside the deck's skew range."""
+    low_end, high_end = ends
+    return [f"let {name} = {name} * ({name} ge {low_end:.6g}) + {low_end:.6g} * ({name} lt {low_end:.6g})",
+            f"let {name} = {name} * ({name} le {high_end:.6g}) + {high_end:.6g} * ({name} gt {high_end:.6g})"]
+
+
+def _range_ends(bounds, grid):
+    """First and last grid points inside the deck's skew range."""
+    low_bound, high_bound = bounds
+    return grid * math.ceil(low_bound / grid - 1e-9), grid * math.floor(high_bound / grid + 1e-9)
+
+
+def _choose_predicted(width, ends, grid=STOP_PS):
     """Trial choice while the prediction holds: the prediction, a trial 0.5 ps away on the side of
     the crossing, a secant step on u, and the confirming trial one grid step from the secant's."""
     return [
@@ -287,6 +314,8 @@ def _choose_predicted(width, grid=STOP_PS):
         "      let x = x * (x ge xa) + xa * (x lt xa)",
         "      let x = x * (x le xb) + xb * (x gt xb)",
         f"      let cv = ceil(x / {grid:g}) * {grid:g}",
+        # clip to the skew range, then step back inside the known ends
+        *("      " + line for line in _clip_range("cv", ends)),
         "      if $haslo eq 1",
         f"        let cv = cv * (cv ge $lo + {grid:g}) + ($lo + {grid:g}) * (cv lt $lo + {grid:g})",
         "      end",
@@ -299,8 +328,10 @@ def _choose_predicted(width, grid=STOP_PS):
         "  if $n eq 3",
         "    if $pass eq 1",
         f"      let sv3 = $hi - {grid:g}",
+        *("      " + line for line in _clip_step("sv3", "hi", ends)),
         "    else",
         f"      let sv3 = $lo + {grid:g}",
+        *("      " + line for line in _clip_step("sv3", "lo", ends)),
         "    end",
         '    set s = "$&sv3"',
         "  end",
@@ -312,9 +343,9 @@ def _choose_predicted(width, grid=STOP_PS):
     ]
 
 
-def _choose_bracket(width, grid=STOP_PS):
-    """Trial choice by bisection: the safe end first, an open end widened by doubling, then the
-    grid point nearest the middle of the bracket."""
+def _choose_bracket(width, ends, grid=STOP_PS):
+    """Trial choice by bisection: the safe end first, an open end widened by doubling but kept
+    inside the deck's skew range, then the grid point nearest the middle of the bracket."""
     return [
         "if $mode eq 2",
         "  if $haslo eq 1",
@@ -324,14 +355,17 @@ def _choose_bracket(width, grid=STOP_PS):
         f"      let mv = floor(($lo + $hi) / {2 * grid:g} + 1e-6) * {grid:g}",
         "    else",
         "      let mv = $lo + $w",
+        *("      " + line for line in _clip_step("mv", "lo", ends)),
         "      set kind = 2",
         "    end",
         "  else",
         "    if $hashi eq 1",
         "      let mv = $hi - $w",
+        *("      " + line for line in _clip_step("mv", "hi", ends)),
         "      set kind = 1",
         "    else",
         f"      let mv = $seed + {width / 2:g}",
+        *("      " + line for line in _clip_range("mv", ends)),
         "      set kind = 3",
         "    end",
         "  end",
@@ -352,6 +386,7 @@ def search(event, start_check, first, width, limit, bounds, fields, stop=STOP_PS
     low_bound, high_bound = bounds
     width = grid_width(width, stop)
     grid = stop
+    ends = _range_ends(bounds, grid)
     how, start = first
     lines = [
         "set n = 0",
@@ -387,8 +422,8 @@ def search(event, start_check, first, width, limit, bounds, fields, stop=STOP_PS
         "while $done eq 0",
         "  set kind = 0",
     ]
-    lines += ["  " + line for line in ["if $mode eq 3", '  set s = "$pv"', "end"] + _choose_predicted(width, grid)
-              + _choose_bracket(width, grid)]
+    lines += ["  " + line for line in ["if $mode eq 3", '  set s = "$pv"', "end"] + _choose_predicted(width, ends, grid)
+              + _choose_bracket(width, ends, grid)]
     lines += [
         f"  let out = ($s gt {high_bound:.6g}) or ($s lt {low_bound:.6g})",
         "  if $&out eq 1",

@@ -7,10 +7,9 @@ from . import kit, spice
 from .decks import common, constraint, start
 
 
-def measure(cell_name, corner_name, d_slew=80.0, clock_slew=40.0, doublings=start.MAX_DOUBLINGS, late_ps=2000.0):
+def measure(cell_name, corner_name, d_slew=80.0, clock_slew=40.0, late_ps=2000.0, times=start.IDLE_TIMES_PS):
     """Setup and reference delay of both tables from the DC start, with the measured edge moved later,
-    and from settling transients of the base length doubled up to the given count; None where a start
-    has no solution."""
+    and from the long idle's states at the given times; None where a start has no solution."""
     cell = common.load_cell(cell_name)
     corner = common.corner(corner_name)
     header = kit.read_header()
@@ -24,10 +23,10 @@ def measure(cell_name, corner_name, d_slew=80.0, clock_slew=40.0, doublings=star
         return row["value"], row["ref"]
 
     def one(job):
-        table, how, length = job
+        table, how, at = job
         levels, stored = constraint.start_levels(cell, arc, table)
-        if how == "transient":
-            return search(table, starts.settled(tuple(levels), stored, length))
+        if how == "idle":
+            return search(table, starts.idle(levels, stored)[0][at])
         state = starts.dc(tuple(levels), stored)
         if state is None:
             return None
@@ -36,10 +35,10 @@ def measure(cell_name, corner_name, d_slew=80.0, clock_slew=40.0, doublings=star
     jobs = []
     for table in ("rise_constraint", "fall_constraint"):
         jobs += [(table, "dc", 0.0), (table, "late", 0.0)]
-        jobs += [(table, "transient", starts.base_ps * 2 ** k) for k in range(doublings + 1)]
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        jobs += [(table, "idle", at) for at in times]
+    with ThreadPoolExecutor(max_workers=min(len(jobs), 4)) as pool:
         values = list(pool.map(one, jobs))
-    return [(table, how, length, value) for (table, how, length), value in zip(jobs, values)]
+    return [(table, how, at, value) for (table, how, at), value in zip(jobs, values)]
 
 
 def main(argv=None):
@@ -48,20 +47,19 @@ def main(argv=None):
     parser.add_argument("corner")
     parser.add_argument("--d-slew", type=float, default=80.0)
     parser.add_argument("--clock-slew", type=float, default=40.0)
-    parser.add_argument("--doublings", type=int, default=start.MAX_DOUBLINGS)
     args = parser.parse_args(argv)
     try:
-        rows = measure(args.cell, args.corner, args.d_slew, args.clock_slew, args.doublings)
+        rows = measure(args.cell, args.corner, args.d_slew, args.clock_slew)
     except (kit.KitError, spice.DeckError) as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1
     print(f"| table | start | setup at {args.d_slew:g} ps on D, {args.clock_slew:g} ps on CLK | reference delay |")
     print("|---|---|---|---|")
     names = {"dc": "DC point", "late": "DC point, measured edge 2 ns later"}
-    for table, how, length, value in rows:
-        start_name = names.get(how, f"settling transient of {length / 1000:g} ns")
+    for table, how, at, value in rows:
+        start_name = names.get(how, f"long idle at {start.time_text(at)}")
         if value is None:
-            print(f"| {table} | {start_name} | no DC point | |")
+            print(f"| {table} | {start_name} | no DC point or continuation | |")
         else:
             print(f"| {table} | {start_name} | {value[0]:.2f} ps | {value[1]:.3f} ps |")
     return 0

@@ -16,15 +16,77 @@ def setup_row(value, start, sd=5.0, sc=5.0):
     return ("constraint", "D", "CLK", "setup_rising", "rise_constraint", "", sd, sc, value, start)
 
 
-def test_round_trip_with_five_digits(tmp_path):
+# leakage methods of two DFFHQNx1 states as a methods file would give them
+METHODS = {"DFFHQNx1": {"100": "continuation", "110": "dc"}}
+
+
+@pytest.fixture
+def methods(monkeypatch):
+    from qualtick import leakage
+    monkeypatch.setattr(leakage, "load_methods", lambda path=None: METHODS)
+    return leakage.state_whens("DFFHQNx1")
+
+
+def leak(when, method, value=123.456789):
+    return ("leakage", "", "", "", "leakage_power", when, 0, 0, value, method)
+
+
+def test_round_trip_with_five_digits(tmp_path, methods):
     path = tmp_path / "cell.csv"
-    dataset.write(path, rows() + [("leakage", "", "", "", "leakage_power", "(CLK)", 0, 0, 123.456789, "settled")],
-                  "CELL", "tt", INDICES, "test run")
-    back, header = dataset.read(path, INDICES, "CELL", "tt")
-    assert header["run"] == "test run" and header["cell"] == "CELL" and header["corner"] == "tt"
+    dataset.write(path, rows() + [leak(methods["100"], "continuation")], "DFFHQNx1", "tt", INDICES, "test run",
+                  leakage_run="leakage test run")
+    back, header = dataset.read(path, INDICES, "DFFHQNx1", "tt")
+    assert header["run"] == "test run" and header["cell"] == "DFFHQNx1" and header["corner"] == "tt"
+    assert header["leakage_run"] == "leakage test run"
     first, second, values = dataset.table(back, "timing", "QN", "CLK", "rising_edge", "cell_rise")
     assert first == [5, 40, 320] and values[2][1] == 3205.8
-    assert back[-1][8] == 123.46 and back[-1][9] == "settled"
+    assert back[-1][8] == 123.46 and back[-1][9] == "continuation"
+
+
+@pytest.mark.parametrize("labelled, match", [
+    ([("100", "continuation"), ("100", "dc")], "labelled twice, by continuation and dc"),
+    ([("100", "dc"), ("100", "continuation")], "labelled twice, by dc and continuation"),
+    ([("100", "dc")], "labelled by dc, and its method is continuation"),
+    ([("110", "continuation")], "labelled by continuation, and its method is dc"),
+    ([("010", "continuation")], "has no method decided for DFFHQNx1"),
+])
+def test_state_labelled_by_another_or_a_second_method_is_refused(tmp_path, methods, labelled, match):
+    path = tmp_path / "cell.csv"
+    dataset.write(path, rows() + [leak(methods[label], how) for label, how in labelled], "DFFHQNx1", "tt",
+                  INDICES, "test run")
+    with pytest.raises(dataset.DatasetError, match=match):
+        dataset.read(path, INDICES, "DFFHQNx1", "tt")
+
+
+def test_leakage_from_a_relaxed_point_is_refused(tmp_path, methods):
+    path = tmp_path / "cell.csv"
+    with pytest.raises(dataset.DatasetError, match="names no start of \\('dc', 'continuation'\\)"):
+        dataset.write(path, rows() + [leak(methods["110"], "relaxed")], "DFFHQNx1", "tt", INDICES, "test run")
+    dataset.write(path, rows() + [leak(methods["110"], "dc")], "DFFHQNx1", "tt", INDICES, "test run")
+    text = path.read_text().replace(",dc\n", ",settled\n")
+    path.write_text(text)
+    with pytest.raises(dataset.DatasetError, match="names the method 'settled', not one of"):
+        dataset.read(path, INDICES, "DFFHQNx1", "tt")
+
+
+def test_leakage_without_a_methods_file_is_refused(tmp_path, monkeypatch):
+    from qualtick import leakage
+    monkeypatch.setattr(leakage, "METHODS_FILE", tmp_path / "none.toml")
+    path = tmp_path / "cell.csv"
+    dataset.write(path, rows() + [leak("(CLK * !D * QN)", "dc")], "DFFHQNx1", "tt", INDICES, "test run")
+    with pytest.raises(dataset.DatasetError, match="no leakage methods file"):
+        dataset.read(path, INDICES, "DFFHQNx1", "tt")
+
+
+def test_garbled_methods_file_is_refused(tmp_path):
+    from qualtick import leakage
+    garbled = tmp_path / "methods.toml"
+    garbled.write_text('[DFFHQNx1]\n"100" = "relaxed"\n')
+    with pytest.raises(leakage.LeakageError, match="has the method 'relaxed'"):
+        leakage.load_methods(garbled)
+    garbled.write_text('[DFFHQNx1\n')
+    with pytest.raises(leakage.LeakageError, match="does not parse"):
+        leakage.load_methods(garbled)
 
 
 def test_other_grid_fails_to_load(tmp_path):
@@ -145,7 +207,7 @@ def test_value_that_is_not_finite_fails_to_load(tmp_path, bad):
 def test_value_that_is_not_finite_is_not_written(tmp_path, bad):
     path = tmp_path / "cell.csv"
     with pytest.raises(dataset.DatasetError, match="not a finite number"):
-        dataset.write(path, rows() + [("leakage", "", "", "", "leakage_power", "(CLK)", 0, 0, bad, "settled")],
+        dataset.write(path, rows() + [("leakage", "", "", "", "leakage_power", "(CLK)", 0, 0, bad, "dc")],
                       "CELL", "tt", INDICES, "test run")
     assert not path.exists()
 

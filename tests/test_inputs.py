@@ -1,6 +1,7 @@
 # Refusal of bad command inputs
 import builtins
 import math
+import os
 import pathlib
 import subprocess
 import sys
@@ -8,7 +9,7 @@ import sys
 import pytest
 
 from qualtick import __main__ as command
-from qualtick import characterise, cost, kitcompare, search, settling, spice
+from qualtick import characterise, cost, dataset, history, kitcompare, search, settling, spice
 from qualtick.decks import common
 
 LIBRARY = pathlib.Path("build/lib/tt_0p70v_25c.lib")
@@ -200,3 +201,139 @@ def test_feature_point_runs_on_the_written_index(monkeypatch, capsys, header):
     assert found["capacitance_slews"] == index["delay"]
     assert found["use_cache"] is False
     assert "constraint_grids" not in found
+
+
+# output paths
+@pytest.fixture
+def no_ngspice(monkeypatch, no_writes):
+    """Count and refuse every ngspice launch, deck or version query, on top of no_writes."""
+    launches = []
+
+    def refuse(what):
+        def call(*args, **kwargs):
+            launches.append(what)
+            raise AssertionError(f"{what} before the output path was refused")
+        return call
+
+    monkeypatch.setattr(spice, "run", refuse("spice.run"))
+    monkeypatch.setattr(spice, "_run", refuse("spice._run"))
+    monkeypatch.setattr(spice, "ngspice_version", refuse("spice.ngspice_version"))
+
+    # let git and other programs run, never ngspice
+    plain_run = subprocess.run
+
+    def guarded_run(command, *args, **kwargs):
+        if pathlib.Path(str(command[0])).name == "ngspice":
+            refuse("subprocess ngspice")()
+        return plain_run(command, *args, **kwargs)
+
+    monkeypatch.setattr(subprocess, "run", guarded_run)
+    return launches
+
+
+def output_commands(out):
+    return {
+        "characterise": (command.main, "qualtick",
+                         ["characterise", "--cell", "DHLx1", "--corner", CORNER] + (["--out", out] if out else [])),
+        "dvth": (command.main, "qualtick", ["dvth", "--plot", out]),
+        "history sweep": (history.main, "history",
+                          ["sweep", "--cell", "DHLx1", "--corner", CORNER] + (["--out", out] if out else [])),
+    }
+
+
+def refused_before_ngspice(capsys, run, program, arguments, name, attempts, launches):
+    code = run(arguments)
+    refused(capsys, code, program, name, attempts)
+    print(f"  ngspice launches: {len(launches)}")
+    assert launches == []
+
+
+@pytest.mark.parametrize("which", ["characterise", "dvth", "history sweep"])
+def test_output_path_in_a_folder_that_cannot_be_made_is_refused(capsys, no_writes, no_ngspice, which):
+    out = "/proc/nope/x.csv"
+    run, program, arguments = output_commands(out)[which]
+    refused_before_ngspice(capsys, run, program, arguments, out, no_writes, no_ngspice)
+    assert not pathlib.Path("/proc/nope").exists()
+
+
+@pytest.mark.parametrize("which", ["characterise", "dvth", "history sweep"])
+def test_output_path_that_is_a_folder_is_refused(tmp_path, capsys, no_writes, no_ngspice, which):
+    run, program, arguments = output_commands(str(tmp_path))[which]
+    refused_before_ngspice(capsys, run, program, arguments, str(tmp_path), no_writes, no_ngspice)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("which, folder", [("characterise", "data/direct"), ("history sweep", "data/history")])
+def test_default_output_path_that_cannot_be_made_is_refused(tmp_path, monkeypatch, capsys, no_writes, no_ngspice,
+                                                            which, folder):
+    # stand a file where the default folder would be made; os calls, as no_writes guards pathlib and open
+    monkeypatch.chdir(tmp_path)
+    os.close(os.open(tmp_path / "data", os.O_CREAT | os.O_WRONLY))
+    run, program, arguments = output_commands(None)[which]
+    refused_before_ngspice(capsys, run, program, arguments, f"{folder}/{CORNER}/DHLx1.csv", no_writes, no_ngspice)
+    assert [path.name for path in tmp_path.iterdir()] == ["data"]
+
+
+@pytest.mark.parametrize("which, folder", [("characterise", "data/direct"), ("history sweep", "data/history")])
+def test_default_output_path_that_is_a_folder_is_refused(tmp_path, monkeypatch, capsys, no_writes, no_ngspice,
+                                                         which, folder):
+    # stand a folder at the default path
+    monkeypatch.chdir(tmp_path)
+    default = tmp_path / folder / CORNER / "DHLx1.csv"
+    os.makedirs(default)
+    run, program, arguments = output_commands(None)[which]
+    refused_before_ngspice(capsys, run, program, arguments, f"{folder}/{CORNER}/DHLx1.csv", no_writes, no_ngspice)
+    assert list(default.iterdir()) == []
+
+
+@pytest.mark.parametrize("name", ["x.csv", "new/deeper/x.csv"])
+def test_writable_output_path_is_accepted(tmp_path, name):
+    out = tmp_path / name
+    dataset.check_writable(out)
+    print(f"  {out} accepted")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_existing_output_file_is_accepted_and_left_as_it_was(tmp_path):
+    out = tmp_path / "x.csv"
+    out.write_text("labels\n")
+    before = out.stat().st_mtime_ns
+    dataset.check_writable(out)
+    print(f"  {out} accepted")
+    assert out.read_text() == "labels\n" and out.stat().st_mtime_ns == before
+    assert list(tmp_path.iterdir()) == [out]
+
+
+@pytest.mark.parametrize("name, reason", [("data", "is a folder"), ("file/x.csv", "is not a folder")])
+def test_unwritable_output_path_names_the_path(tmp_path, name, reason):
+    (tmp_path / "data").mkdir()
+    (tmp_path / "file").write_bytes(b"")
+    with pytest.raises(dataset.DatasetError) as error:
+        dataset.check_writable(tmp_path / name)
+    print(f"  {error.value}")
+    assert str(tmp_path / name) in str(error.value) and reason in str(error.value)
+
+
+# the reported command line, with an ngspice on PATH that only records that it ran
+@pytest.mark.parametrize("module, arguments", [
+    ("qualtick", ["characterise", "--cell", "DHLx1", "--corner", CORNER, "--out", "/proc/nope/x.csv"]),
+    ("qualtick", ["dvth", "--plot", "/proc/nope/x.png"]),
+    ("qualtick.history", ["sweep", "--cell", "DHLx1", "--corner", CORNER, "--out", "/proc/nope/x.csv"]),
+])
+def test_module_refuses_the_output_path_before_ngspice(tmp_path, module, arguments):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    record = tmp_path / "ngspice-ran"
+    fake = folder / "ngspice"
+    fake.write_text(f"#!/bin/sh\necho \"$@\" >> {record}\nexit 1\n")
+    fake.chmod(0o755)
+    environment = dict(os.environ, PATH=f"{folder}{os.pathsep}{os.environ.get('PATH', '')}")
+    result = subprocess.run([sys.executable, "-m", module, *arguments], capture_output=True, text=True,
+                            timeout=120, env=environment)
+    print(f"  python -m {module} {' '.join(arguments)}: exit {result.returncode}, {result.stderr.strip()}")
+    assert result.returncode == 1
+    assert "Traceback" not in result.stderr
+    lines = result.stderr.strip().splitlines()
+    program = "history" if module == "qualtick.history" else "qualtick"
+    assert len(lines) == 1 and lines[0].startswith(f"{program}: ") and arguments[-1] in lines[0]
+    assert not record.exists(), f"ngspice ran: {record.read_text()}"

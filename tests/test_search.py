@@ -10,17 +10,18 @@ S0, A, D0 = 10.0, 2.0, 50.0
 EMPTY = start.State((), 0, (), "no nets to settle")
 
 
-def hand_setup(tt, pushout=0.10, a=A):
-    """Skew at which d0*(1 + a/(s - s0)) reaches (1 + p) times the far-skew delay."""
+def hand_setup(tt, pushout=0.10, a=A, s0=S0, reference=None):
+    """Skew at which d0*(1 + a/(s - s0)) reaches (1 + p) times the far-skew delay, or the given
+    reference delay."""
     far = constraint.far_skew(tt, 40, 40)
-    reference = D0 * (1 + a / (far - S0))
-    return S0 + a / ((1 + pushout) * reference / D0 - 1)
+    reference = reference or D0 * (1 + a / (far - s0))
+    return s0 + a / ((1 + pushout) * reference / D0 - 1)
 
 
-def hand_answer(tt, pushout=0.10):
+def hand_answer(tt, pushout=0.10, **moved):
     """The least passing skew on the 0.25 ps grid."""
     grid = search.STOP_PS
-    value = hand_setup(tt, pushout)
+    value = hand_setup(tt, pushout, **moved)
     return grid * -(-value // grid)
 
 
@@ -242,3 +243,65 @@ def test_one_trial_at_the_first_start_value(ideal, tt, header, offset):
     else:
         assert row["bound"] == 0 and row["value"] == answer and row["value"] - row["lo"] <= search.STOP_PS
         assert row["value"] > first
+
+
+# Widening steps at the ends of the deck's skew range, -far to 2 far
+
+# above the far skew the flop captures nothing there, so a crossing near the high end takes a hand
+# reference of d0
+HAND_REFERENCE = search.Reference(D0, D0, 5.0)
+
+
+def skew_range(tt):
+    far = constraint.far_skew(tt, 40, 40)
+    return -far, 2 * far
+
+
+def moved_search(ideal, tt, header, tmp_path, s0, **options):
+    """Search the ideal flop with its crossing moved by s0 and no runt window; the hand answer and
+    the row."""
+    netlist = tmp_path / "moved_flop.sp"
+    netlist.write_text(open(NETLIST).read().replace("s0=10p", f"s0={s0:g}p").replace("srunt=10p", f"srunt={s0:g}p"))
+    reference = HAND_REFERENCE.delay if s0 > constraint.far_skew(tt, 40, 40) else None
+    shared = {40.0: HAND_REFERENCE} if reference else None
+    low, high = skew_range(tt)
+    print(f"s0 {s0:g} ps: crossing at {hand_setup(tt, s0=s0, reference=reference):.3f} ps, "
+          f"skew range {low:g} to {high:g} ps, {options}")
+    answer = hand_answer(tt, s0=s0, reference=reference)
+    return answer, run(ideal, tt, header, netlist=netlist, shared=shared, **options)
+
+
+@pytest.mark.parametrize("s0, options", [
+    (-228.0, {"seed": -207.0, "width": 8.0}),            # down from -203 ps to -211 ps
+    (397.9, {"seed": 410.0, "width": 8.0}),              # up from 414 ps to 430 ps
+    (397.9, {"seed": 440.0, "width": 8.0}),              # safe end at 444 ps
+    (-228.8, {"predictions": [-204.0], "width": 6.0}),   # secant step below -210 ps
+    (-228.0, {"predictions": [-195.0]}),                 # third step after the fallback, to -211.75 ps
+])
+def test_step_past_the_skew_range_stops_at_its_end(ideal, tt, header, tmp_path, s0, options):
+    answer, row = moved_search(ideal, tt, header, tmp_path, s0, **options)
+    low, high = skew_range(tt)
+    print(f"hand {answer} ps, found {row['value']} ps (lo {row['lo']}) in {row['trials']:g} trials")
+    assert row["value"] == answer and row["value"] - row["lo"] == search.STOP_PS
+    assert low <= row["lo"] and row["value"] <= high
+
+
+@pytest.mark.parametrize("s0, options", [
+    (-230.0, {"seed": -207.0, "width": 8.0}),
+    (-230.0, {"predictions": [-195.0]}),
+    (-229.4, {"seed": -207.0, "width": 8.0}),            # -210 ps passes, and -210.25 ps is outside
+    (401.0, {"seed": 410.0, "width": 8.0}),
+])
+def test_crossing_outside_the_skew_range_fails(ideal, tt, header, tmp_path, s0, options):
+    with pytest.raises(spice.DeckError, match="code 6"):
+        moved_search(ideal, tt, header, tmp_path, s0, **options)
+
+
+@pytest.mark.parametrize("s0, options", [
+    (-228.0, {"seed": -206.0, "width": 8.0}),            # down from -202 ps to -210 ps
+    (397.9, {"seed": 400.0, "width": 8.0}),              # up from 404 ps to 420 ps
+])
+def test_step_that_ends_at_the_range_end(ideal, tt, header, tmp_path, s0, options):
+    answer, row = moved_search(ideal, tt, header, tmp_path, s0, **options)
+    print(f"hand {answer} ps, found {row['value']} ps (lo {row['lo']}) in {row['trials']:g} trials")
+    assert row["value"] == answer and row["value"] - row["lo"] == search.STOP_PS

@@ -42,7 +42,7 @@ def test_netlist_that_keeps_moving_fails(dff, tt, header, dff_netlist, tmp_path)
     levels, stored = clock_to_output.start_levels(dff)
     probe = clock_to_output.probe(dff, tt, header, drifting, 40.0, 0.72)
     starts = start.Starts(dff, tt, header, drifting, method="transient")
-    with pytest.raises(start.StartError, match="did not settle after 4 doublings") as failure:
+    with pytest.raises(start.StartError, match="drifting clock to output: start did not settle by 10 ms") as failure:
         starts.state(levels, stored, probe, "drifting clock to output")
     print(failure.value)
 
@@ -68,39 +68,91 @@ def test_deck_started_in_the_other_stored_value_fails(dff, tt, header, dff_netli
 
 
 class Scripted(start.Starts):
-    """Starts whose settling transients are replaced by a list of first results."""
+    """Starts with no DC point, whose long idle gives the probe one figure from the 1 ms state and one
+    from the 10 ms state."""
 
-    def __init__(self, values, unit, corner):
-        self.values, self.unit = list(values), unit
-        self.method, self.base_ps = "transient", start.BASE_LENGTH_PS * corner.speed
-        self.lengths = []
+    def __init__(self, early, late, unit, corner, cell):
+        super().__init__(cell, corner, None, None, method="auto")
+        self.figures = {start.SETTLE_EARLY_PS: early, start.IDLE_PS: late}
+        self.unit = unit
+        self.probed = []
 
-    def settled(self, levels, stored, length_ps):
-        self.lengths.append(length_ps)
-        return start.State(levels, stored, (), f"transient {length_ps:g} ps")
+    def dc(self, levels, stored):
+        self.reasons[tuple(levels), stored] = ["no DC point in this test"]
+        return None
+
+    def idle(self, levels, stored):
+        return {at: start.State(levels, stored, (), f"transient {start.time_text(at)}", at)
+                for at in start.IDLE_TIMES_PS}, 1e-11
 
     def probe(self, state):
-        return self.values[len(self.lengths) - 1], self.unit
+        self.probed.append(state.time_ps)
+        return self.figures[state.time_ps], self.unit
 
 
-@pytest.mark.parametrize("values, unit, settles_at", [
-    ([60.0, 60.24], "ps", 2), ([60.24, 60.0], "ps", 2),
-    ([60.0, 60.26, 60.52, 60.78, 61.04], "ps", None), ([61.04, 60.78, 60.52, 60.26, 60.0], "ps", None),
-    ([60.0, 60.26, 60.5], "ps", 3),
-    ([1.0, 1.0009], "fF", 2), ([1.0009, 1.0], "fF", 2),
-    ([1.0, 1.0011, 1.0022, 1.0033, 1.0044], "fF", None),
+@pytest.mark.parametrize("early, late, unit, settled", [
+    (60.0, 60.24, "ps", True), (60.24, 60.0, "ps", True),
+    (60.0, 60.26, "ps", False), (60.26, 60.0, "ps", False),
+    (300.0, 300.26, "ps", False),
+    (1.0, 1.0009, "fF", True), (1.0009, 1.0, "fF", True),
+    (1.0, 1.0011, "fF", False), (1.0011, 1.0, "fF", False),
 ])
-def test_settling_limit_just_inside_and_past(tt, values, unit, settles_at):
-    starts = Scripted(values, unit, tt)
-    if settles_at is None:
-        with pytest.raises(start.StartError, match="did not settle"):
-            starts.state((), 0, starts.probe)
-        assert len(starts.lengths) == start.MAX_DOUBLINGS + 1
+def test_settle_rule_just_inside_and_past(dff, tt, early, late, unit, settled):
+    starts = Scripted(early, late, unit, tt, dff)
+    if settled:
+        state = starts.state((), 0, starts.probe, "scripted deck")
+        assert state.method == "transient 10 ms" and state.time_ps == start.IDLE_PS
     else:
-        state = starts.state((), 0, starts.probe)
-        assert len(starts.lengths) == settles_at
-        assert state.method == f"transient {starts.lengths[-1]:g} ps"
-        assert starts.lengths[-1] == starts.base_ps * 2 ** (settles_at - 1)
+        with pytest.raises(start.StartError, match="scripted deck: start did not settle by 10 ms"):
+            starts.state((), 0, starts.probe, "scripted deck")
+    assert starts.probed == [start.SETTLE_EARLY_PS, start.IDLE_PS]
+    print(starts.records())
+
+
+def test_settle_check_runs_once_per_deck_kind(dff, tt):
+    starts = Scripted(60.0, 60.1, "ps", tt, dff)
+    starts.probe.__func__.key = "first entry"
+    for _ in range(3):
+        starts.state((), 0, starts.probe, "scripted deck")
+    assert len(starts.probed) == 2
+    methods, checks = starts.records()
+    assert methods == {"0": "transient 10 ms"}
+    assert checks[0]["early"] == 60.0 and checks[0]["late"] == 60.1 and checks[0]["settled"]
+
+
+def test_failed_continuation_is_not_run_again(dff, tt, monkeypatch):
+    starts = start.Starts(dff, tt, None, None)
+    runs = []
+    monkeypatch.setattr(starts, "settled", lambda levels, stored, length: start.State(levels, stored, (), "guess"))
+
+    def no_point(levels, stored, guess, method, options, reasons):
+        runs.append(options or method)
+        reasons.append(f"{options or method}: failed in this test")
+        return None
+    monkeypatch.setattr(starts, "_dc_point", no_point)
+    for _ in range(2):
+        assert starts.dc((("CLK", 0), ("D", 1)), 0) is None
+    print(runs)
+    assert starts.continuation_runs == 1
+    assert runs == ["newton", "gmin", "relaxed", start.SHUNT]
+
+
+def test_continuation_holds_a_state_without_a_dc_point(dff, tt, monkeypatch):
+    starts = start.Starts(dff, tt, None, None)
+    monkeypatch.setattr(starts, "settled", lambda levels, stored, length: start.State(levels, stored, (), "guess"))
+    seen = []
+
+    def shunt_only(levels, stored, guess, method, options, reasons):
+        seen.append((options, guess))
+        if options == start.SHUNT:
+            return (("a", 0.3),)
+        if guess == (("a", 0.3),):
+            return (("a", 0.31),)
+        return None
+    monkeypatch.setattr(starts, "_dc_point", shunt_only)
+    state = starts.dc((("CLK", 0), ("D", 1)), 0)
+    assert state.method == "continuation" and state.nodes == (("a", 0.31),)
+    assert seen[-1] == (None, (("a", 0.3),))
 
 
 def test_unknown_start_method_fails(dff, tt, header, dff_netlist):
@@ -116,15 +168,15 @@ def test_times_are_written_without_an_exponent(value, text):
 
 def test_settling_table_at_tt():
     from qualtick import settling
-    rows = {(table, how, length): value[0] for table, how, length, value in
-            settling.measure("DFFHQNx1", "tt_0p70v_25c", doublings=1)}
+    times = (start.SETTLE_EARLY_PS, start.IDLE_PS)
+    rows = {(table, how, at): value[0] for table, how, at, value in
+            settling.measure("DFFHQNx1", "tt_0p70v_25c", times=times)}
     for table in ("rise_constraint", "fall_constraint"):
         found = {how: value for (name, how, _), value in rows.items() if name == table}
         print(table, {key: value for key, value in rows.items() if key[0] == table})
         assert found["dc"] is not None and abs(found["late"] - found["dc"]) < 0.25
-        lengths = sorted(length for (name, how, length) in rows if name == table and how == "transient")
-        assert len(lengths) == 2 and lengths[1] == 2 * lengths[0]
-        assert abs(rows[table, "transient", lengths[1]] - found["dc"]) <= 0.5
+        assert abs(rows[table, "idle", start.IDLE_PS] - found["dc"]) <= 0.5
+        assert abs(rows[table, "idle", start.IDLE_PS] - rows[table, "idle", start.SETTLE_EARLY_PS]) <= 0.25
 
 
 def test_settling_command_with_an_unknown_corner_fails(capsys):

@@ -6,6 +6,8 @@ from .. import dataset, search, spice
 from . import common
 
 IDLE_PS = 20.0
+# bracket of the searches that settle a long idle
+SETTLE_BRACKET_PS = 0.02
 # the earlier conditioning cycle: clock high and low for one half period each, per unit of corner speed
 HALF_PERIOD_PS = 550.0
 CONDITIONING_SLEW_PS = 40.0
@@ -162,9 +164,24 @@ def start_states(starts, cell, arc, table, side, how, d_slew, clock_slews, heade
         if max(aheads.values()) + wave.end(sc) > last + 1e-6:
             raise spice.DeckError(f"{name}: the deck's edges need {max(aheads.values()) + wave.end(sc):g} ps "
                                   f"after the last clock edge, and the cycle's last phase lasts {last:g} ps")
-        states = starts.conditioned(levels, stored, cycle, half, last, sc, list(aheads.values()), name, step)
+        states = starts.conditioned(levels, stored, cycle, half, last, sc, list(aheads.values()), name, step,
+                                    probe=cycle_probe(starts, cycle, levels, stored, half, last, step, wave, probe,
+                                                      name))
         found.append(states[aheads[d_slew]])
     return found
+
+
+def cycle_probe(starts, cycle, levels, stored, half, last, step, wave, probe, name):
+    """The probe of the state before a cycle: the deck's first entry from the cycle run from that state."""
+    if probe is None:
+        return None
+    ahead = round(timeline(starts.corner, wave, probe.d_slew, probe.clock_slew)[2], 6)
+
+    def first(before):
+        states = starts.cycle(levels, stored, cycle, before, half, last, probe.clock_slew, [ahead], name, step)
+        return probe(states[ahead])
+    first.key = (probe.key, "before the cycle", half, last)
+    return first
 
 
 def start_state(starts, cell, arc, table, side, how, probe=None, name="deck", scale=1.0):
@@ -479,6 +496,8 @@ class References:
 
                 def probe(state):
                     return spice.run(build(state, slews[:1]), self.use_cache, expected=1)[0]["ref"], "ps"
+                probe.d_slew, probe.clock_slew = ref_slew, slews[0]
+                probe.key = deck_name(self.cell, self.corner, arc, table, side, ref_slew, "reference", how)
 
                 name = deck_name(self.cell, self.corner, arc, table, side, ref_slew, "reference", how)
                 state = start_states(self.starts, self.cell, arc, table, side, how, ref_slew, slews, self.header,
@@ -495,13 +514,18 @@ class References:
 
 def probe(cell, corner, header, netlist, arc, table, d_slew, clock_slew, references, use_cache=True, side=None,
           **options):
-    """First result of a search deck: the constraint at its first index point, in ps.
+    """First entry of a table searched to a 0.02 ps bracket, in ps, by which a long idle is settled.
 
     The reference delay alone is not enough here: at 0.50 V and -40 C it held within 0.01 ps from
     87 ns to 2.8 us of settling while the setup it decides moved by 1.2 ps.
     """
+    options.setdefault("stop", SETTLE_BRACKET_PS)
+
     def first(state):
         row = spice.run(deck(cell, corner, header, netlist, state, arc, table, d_slew, [clock_slew], references,
                              side=side, **options), use_cache, expected=1)[0]
         return row["value"], "ps"
+    first.d_slew, first.clock_slew = d_slew, clock_slew
+    first.key = deck_name(cell, corner, arc, table, side, d_slew, f"first entry at {clock_slew:g} ps",
+                          options.get("how", "settled"))
     return first

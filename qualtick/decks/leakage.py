@@ -115,3 +115,80 @@ def state(cell, corner, netlist, snapshot, nodes, method="newton"):
                          sources="\n".join(sources + nodeset), loads=f"Cload {output} 0 0.72f",
                          loop="\n".join(steps))
     return common.make_deck(f"{cell['name']} leakage {label} {corner.name}", text, corner, netlist)
+
+
+# continuation of a long idle: its length, the share of its current taken as abstol, and the two
+# windows at its end, each of at least 50 time points, whose averages must agree within 0.5 %
+CONTINUATION_PS = 2e9
+ABSTOL_SHARE = 0.01
+WINDOW_POINTS = 50
+WINDOW_SHARE = 0.005
+# largest step a four-hundredth of the run, so each window holds about 100 points; a run that takes
+# more time points than CONTINUATION_POINTS is stopped and fails
+STEP_SHARE = 1 / 400
+CONTINUATION_POINTS = 20000
+
+
+def continuation(cell, corner, netlist, state, current, length_ps=CONTINUATION_PS):
+    """Transient from the nets of a state's long idle with the inputs held, at abstol 1 % of the
+    idle's own current, whose supply current is averaged over two windows at its end."""
+    levels, stored = state.levels, state.stored
+    output = common.output_pin(cell)["name"]
+    sources = [f"V{pin.lower()} {pin} 0 {level * corner.vdd:g}" for pin, level in levels]
+    initial = state.initial_conditions()
+    windows = [(length_ps / 2, 3 * length_ps / 4), (3 * length_ps / 4, length_ps)]
+    steps = [f"stop after {CONTINUATION_POINTS}",
+             f"tran {common.ps(length_ps / 1e5)} {common.ps(length_ps)} 0 {common.ps(length_ps * STEP_SHARE)}",
+             "let tend = time[length(time) - 1]", f"let vq = v({output})[length(time) - 1]"]
+    fields = ["end $&tend", "output $&vq"]
+    for number, (begin, end) in enumerate(windows, 1):
+        steps += [f"meas tran current{number} avg i(Vdd) from={common.ps(begin)} to={common.ps(end)}",
+                  f"let inside = (time ge {begin * 1e-12:.6g}) * (time le {end * 1e-12:.6g})",
+                  f"let points{number} = mean(inside) * length(inside)"]
+        fields += [f"current{number} $&current{number}", f"points{number} $&points{number}"]
+    steps.append('echo "RESULT kind continuation ' + " ".join(fields) + '"')
+    values = common.template_values(cell, corner, netlist, True)
+    values["options"] = f".options abstol={ABSTOL_SHARE * abs(current):.3g}"
+    # tie VSS to ground: Newton stopped on the Vss source's branch current (DFFHQNx1, CLK and D low,
+    # at tt) at this abstol, and that current is not measured
+    values["ports"] = " ".join("0" if port == "VSS" else port for port in cell["ports"])
+    text = common.render("leakage.sp", **values, tq=common.ps(100), supply="Vdd VDD 0 {vdd}",
+                         sources="\n".join(sources + [initial]), loads=f"Cload {output} 0 0.72f",
+                         loop="\n".join(steps))
+    text = text.replace("\nVss VSS 0 0\n", "\n", 1)
+    label = common.state_label(levels, stored)
+    return common.make_deck(f"{cell['name']} leakage continuation {label} {corner.name}", text, corner, netlist)
+
+
+def continuation_current(row, name="continuation"):
+    """Supply current of a continuation in A, from its two windows, or a ValueError."""
+    if row["end"] < 0.999 * CONTINUATION_PS * 1e-12:
+        raise ValueError(f"{name}: stopped at {row['end'] * 1e12:.6g} ps after {CONTINUATION_POINTS} time points")
+    first, second = -row["current1"], -row["current2"]
+    for number in (1, 2):
+        if row[f"points{number}"] < WINDOW_POINTS:
+            raise ValueError(f"{name}: window {number} holds {row[f'points{number}']:g} time points, "
+                             f"fewer than {WINDOW_POINTS}")
+    mean = (first + second) / 2
+    if abs(first - second) > WINDOW_SHARE * abs(mean):
+        raise ValueError(f"{name}: the two windows average {first:.6g} and {second:.6g} A, "
+                         f"more than {WINDOW_SHARE:.1%} apart")
+    return mean
+
+
+def dc_from(cell, corner, netlist, state, method="newton"):
+    """DC operating point of a state at default tolerances with its nets as node sets."""
+    levels, stored = state.levels, state.stored
+    output = common.output_pin(cell)["name"]
+    sources = [f"V{pin.lower()} {pin} 0 {level * corner.vdd:g}" for pin, level in levels]
+    nodeset = [f".nodeset v(x1.{node})={volts:.6g}" for node, volts in state.nodes]
+    label = common.state_label(levels, stored)
+    steps = ["op", "let ileak = -i(Vdd)", f"let vq = v({output})",
+             f'echo "RESULT kind leakage current $&ileak output $&vq"']
+    values = common.template_values(cell, corner, netlist, True)
+    supply = "\n".join(filter(None, ["Vdd VDD 0 {vdd}", common.DC_METHODS[method]]))
+    text = common.render("leakage.sp", **values, tq=common.ps(100), supply=supply,
+                         sources="\n".join(sources + nodeset), loads=f"Cload {output} 0 0.72f",
+                         loop="\n".join(steps))
+    return common.make_deck(f"{cell['name']} leakage {label} {method} from settled nets {corner.name}", text,
+                            corner, netlist)

@@ -6,12 +6,26 @@ from dataclasses import dataclass
 from .. import search, spice
 from . import common, leakage
 
-MAX_DOUBLINGS = 4
-SETTLED_SHARE = 0.001
-SETTLED_PS = 0.25
+# guess of the DC start, a short settling transient per unit of corner speed
 BASE_LENGTH_PS = 20000.0
+# long idle: 10 ms, read at 100 ns and every factor of ten after it
+IDLE_PS = 1e10
+IDLE_TIMES_PS = (1e5, 1e6, 1e7, 1e8, 1e9, 1e10)
+# settle rule: the deck's first entry from the 1 ms and the 10 ms states, searched to 0.02 ps
+SETTLE_EARLY_PS = 1e9
+SETTLE_BOUND_PS = 0.25
+SETTLE_SHARE = 0.001
+SHUNT = ".options rshunt=1e9"
 # slew of every pin but the clock in a conditioning cycle
 CONDITIONING_SLEW_PS = 40.0
+
+
+def time_text(time_ps):
+    """A state's time as ngspice users write it, such as 100 ns or 10 ms."""
+    for unit, size in (("ms", 1e9), ("us", 1e6), ("ns", 1e3)):
+        if time_ps >= size:
+            return f"{time_ps / size:g} {unit}"
+    return f"{time_ps:g} ps"
 
 
 @dataclass(frozen=True)
@@ -21,6 +35,7 @@ class State:
     stored: int
     nodes: tuple
     method: str
+    time_ps: float = None
 
     def initial_conditions(self):
         return "\n".join(f".ic v(x1.{node})={volts:.6g}" for node, volts in self.nodes)
@@ -67,6 +82,29 @@ def settle_deck(cell, corner, netlist, levels, stored, initial, length_ps):
     text = _render(cell, corner, netlist, _sources(corner, levels), initial, "", steps)
     state = common.state_label(levels, stored)
     name = f"{cell['name']} settle {state} {length_ps:g}ps {corner.name}"
+    return common.make_deck(name, text, corner, netlist), nodes
+
+
+def idle_deck(cell, corner, netlist, levels, stored, initial, length_ps=IDLE_PS, times=IDLE_TIMES_PS):
+    """Long idle with the inputs held, started from initial node voltages at abstol=1e-11 with its
+    step free to grow to a fiftieth of the run, read at each of times, with the supply current
+    averaged over the last half of the run on the last line."""
+    nodes = common.cell_nodes(cell, netlist)
+    output = common.output_pin(cell)["name"]
+    steps = [f"tran {common.ps(length_ps / 1e5)} {common.ps(length_ps)} 0 {common.ps(length_ps / 50)}",
+             f"meas tran current avg i(Vdd) from={common.ps(length_ps / 2)} to={common.ps(length_ps)}"]
+    for at in times:
+        steps.append(f"meas tran output find v({output}) at={common.ps(at)}")
+        fields = [f"at {at:.10g}", "output $&output"] + (["current $&current"] if at == times[-1] else [])
+        for number, node in enumerate(nodes):
+            steps.append(f"meas tran n{number} find v(x1.{node}) at={common.ps(at)}")
+            fields.append(f"n{number} $&n{number}")
+        steps.append('echo "RESULT kind idle ' + " ".join(fields) + '"')
+    text = _render(cell, corner, netlist, _sources(corner, levels), initial, "", steps)
+    # retitle the start template here, so the settled decks' texts and cache keys stay as they were
+    text = text.replace("settled start", "long idle", 1)
+    state = common.state_label(levels, stored)
+    name = f"{cell['name']} idle {state} {time_text(length_ps)} {corner.name}"
     return common.make_deck(name, text, corner, netlist), nodes
 
 
@@ -123,8 +161,9 @@ def condition_deck(cell, corner, header, netlist, cycle, before_state, half_ps, 
     return common.make_deck(name, text, corner, netlist), nodes
 
 
-def dc_deck(cell, corner, netlist, levels, stored, guess, method):
-    """DC operating point with every net of the cell set near a settled guess."""
+def dc_deck(cell, corner, netlist, levels, stored, guess, method, options=None):
+    """DC operating point with every net of the cell set near a settled guess; options, where given,
+    stand in place of the method's own (the shunt of the continuation)."""
     nodes = common.cell_nodes(cell, netlist)
     output = common.output_pin(cell)["name"]
     nodeset = "\n".join(f".nodeset v(x1.{node})={volts:.6g}" for node, volts in guess)
@@ -134,9 +173,10 @@ def dc_deck(cell, corner, netlist, levels, stored, guess, method):
         steps.append(f"let n{number} = v(x1.{node})")
         fields.append(f"n{number} $&n{number}")
     steps.append('echo "RESULT kind dc ' + " ".join(fields) + '"')
-    text = _render(cell, corner, netlist, _sources(corner, levels), nodeset, common.DC_METHODS[method], steps)
+    text = _render(cell, corner, netlist, _sources(corner, levels), nodeset,
+                   common.DC_METHODS[method] if options is None else options, steps)
     state = common.state_label(levels, stored)
-    name = f"{cell['name']} dc start {state} {method} {corner.name}"
+    name = f"{cell['name']} dc start {state} {method if options is None else options} {corner.name}"
     return common.make_deck(name, text, corner, netlist), nodes
 
 
@@ -152,7 +192,12 @@ def walk_snapshot(walk, cell, levels, stored):
 
 
 class Starts:
-    """Settled states of one cell at one corner, each computed once and shared by its decks."""
+    """Settled states of one cell at one corner, each computed once and shared by its decks.
+
+    Each state is tried in order, and the first that converges with the output at the stored value
+    is used: a DC point (Newton, gmin stepping, reltol=1e-2), the continuation of a DC point with a
+    shunt on every node, then the long idle. A failure is kept as a failure for the rest of the run,
+    so no state runs its DC attempts twice."""
 
     def __init__(self, cell, corner, header, netlist, use_cache=True, method="auto"):
         if method not in ("auto", "dc", "transient"):
@@ -163,10 +208,17 @@ class Starts:
         self._walk = None
         self.walk_tolerance = None
         self._dc = {}
-        self._conditioned = {}
+        self._idle = {}
+        self._settle = {}
+        self._cycles = {}
         self.reasons = {}
+        self.continuation_runs = 0
         self._lock = threading.Lock()
         self._state_locks = {}
+
+    def _key_lock(self, key):
+        with self._lock:
+            return self._state_locks.setdefault(key, threading.Lock())
 
     def walk(self):
         with self._lock:
@@ -190,42 +242,85 @@ class Starts:
             self.walk_tolerance = "abstol=1e-11"
         return deck, nodes
 
-    def settled(self, levels, stored, length_ps):
-        """Nets at the end of a settling transient of the given length."""
+    def _walk_initial(self, levels, stored):
         walk, walk_nodes = self.walk()
         snapshot = walk_snapshot(walk, self.cell, levels, stored)
-        initial = "\n".join(f".ic v(x1.{node})={snapshot[f'n{k}']:.6g}" for k, node in enumerate(walk_nodes))
+        return "\n".join(f".ic v(x1.{node})={snapshot[f'n{k}']:.6g}" for k, node in enumerate(walk_nodes))
+
+    def settled(self, levels, stored, length_ps):
+        """Nets at the end of a settling transient of the given length from the walk's nets."""
+        initial = self._walk_initial(levels, stored)
         deck, nodes = settle_deck(self.cell, self.corner, self.netlist, levels, stored, initial, length_ps)
         row = spice.run(deck, self.use_cache, expected=1)[0]
         _check_output(self.cell, self.corner, row, levels, stored, f"settling transient of {length_ps:g} ps")
-        return State(levels, stored, _read_nodes(row, nodes), f"transient {length_ps:g} ps")
+        return State(levels, stored, _read_nodes(row, nodes), f"transient {length_ps:g} ps", length_ps)
+
+    def idle(self, levels, stored):
+        """The long idle of a state, run once: its states by time, and its supply current in A over
+        the last half of the run."""
+        # one run per state, whatever order a deck gives its pins in
+        levels = tuple(sorted(levels))
+        key = (levels, stored)
+        with self._key_lock(("idle",) + key):
+            if key not in self._idle:
+                initial = self._walk_initial(levels, stored)
+                deck, nodes = idle_deck(self.cell, self.corner, self.netlist, levels, stored, initial)
+                rows = spice.run(deck, self.use_cache, expected=len(IDLE_TIMES_PS))
+                found = {}
+                for at, row in zip(IDLE_TIMES_PS, rows):
+                    if abs(row["at"] - at) > 1e-6 * at:
+                        raise StartError(f"{deck.name}: state at {row['at']:g} ps where {at:g} ps was due")
+                    _check_output(self.cell, self.corner, row, levels, stored, f"long idle at {time_text(at)}")
+                    found[at] = State(levels, stored, _read_nodes(row, nodes), f"transient {time_text(at)}", at)
+                self._idle[key] = found, rows[-1]["current"]
+            return self._idle[key]
 
     def dc(self, levels, stored):
-        """DC operating point near the settled nets, or None where no method holds the stored value."""
+        """DC operating point near the settled nets, else the shunt continuation, or None where
+        neither holds the stored value; a failure is kept for the rest of the run."""
+        levels = tuple(levels)
         key = (levels, stored)
-        with self._lock:
-            lock = self._state_locks.setdefault(key, threading.Lock())
-        with lock:
+        with self._key_lock(key):
             if key not in self._dc:
                 guess = self.settled(levels, stored, self.base_ps)
                 self._dc[key] = None
                 reasons = []
                 for method in common.DC_METHODS:
-                    deck, nodes = dc_deck(self.cell, self.corner, self.netlist, levels, stored, guess.nodes, method)
-                    try:
-                        row = spice.run(deck, self.use_cache, expected=1)[0]
-                        _check_output(self.cell, self.corner, row, levels, stored, f"DC point ({method})")
-                    except spice.DeckError as error:
-                        reasons.append(f"{method}: {str(error).splitlines()[0][:160]}")
-                        continue
-                    self._dc[key] = State(levels, stored, _read_nodes(row, nodes), f"dc {method}")
-                    break
+                    found = self._dc_point(levels, stored, guess.nodes, method, None, reasons)
+                    if found is not None:
+                        self._dc[key] = State(levels, stored, found, f"dc {method}")
+                        break
+                else:
+                    found = self._continuation(levels, stored, guess.nodes, reasons)
+                    if found is not None:
+                        self._dc[key] = State(levels, stored, found, "continuation")
                 self.reasons[key] = reasons
             return self._dc[key]
 
+    def _dc_point(self, levels, stored, guess, method, options, reasons):
+        deck, nodes = dc_deck(self.cell, self.corner, self.netlist, levels, stored, guess, method, options)
+        what = f"DC point ({method if options is None else options})"
+        try:
+            row = spice.run(deck, self.use_cache, expected=1)[0]
+            _check_output(self.cell, self.corner, row, levels, stored, what)
+        except spice.DeckError as error:
+            reasons.append(f"{what}: {str(error).splitlines()[0][:160]}")
+            return None
+        return _read_nodes(row, nodes)
+
+    def _continuation(self, levels, stored, guess, reasons):
+        """The DC point with a shunt on every node, whose nets are the node set of a DC point
+        without it."""
+        self.continuation_runs += 1
+        shunted = self._dc_point(levels, stored, guess, "newton", SHUNT, reasons)
+        if shunted is None:
+            return None
+        return self._dc_point(levels, stored, shunted, "newton", None, reasons)
+
     def state(self, levels, stored, probe=None, name="deck"):
-        """The settled state of one deck: a DC point, else a settling transient lengthened until the
-        deck's first result holds within 0.1 % or 0.25 ps between two lengths."""
+        """The settled state of one deck: a DC point or its continuation, else the long idle at
+        10 ms, accepted when the deck's first entry from the 1 ms and the 10 ms states differs by
+        less than 0.25 ps (0.1 % for a figure not in ps)."""
         levels = tuple(levels)
         if self.method != "transient":
             found = self.dc(levels, stored)
@@ -235,39 +330,60 @@ class Starts:
                 raise StartError(f"{name}: no DC point holds the stored value ({'; '.join(self.reasons[levels, stored])})")
         if probe is None:
             raise StartError(f"{name}: no DC point, and no first result to settle a transient by")
-        history = []
-        length = self.base_ps
-        for _ in range(MAX_DOUBLINGS + 1):
-            state = self.settled(levels, stored, length)
-            value, unit = probe(state)
-            history.append((length, value))
-            if len(history) > 1:
-                last = history[-2][1]
-                allowed = max(SETTLED_SHARE * abs(value), SETTLED_PS if unit == "ps" else 0.0)
-                if abs(value - last) < allowed:
-                    print(f"  {name}: settled after {length:g} ps ({last:.6g} then {value:.6g} {unit})",
-                          file=sys.stderr, flush=True)
-                    return state
-            length *= 2
-        moves = ", ".join(f"{value:.6g} {unit} at {length:g} ps" for length, value in history)
-        raise StartError(f"{name}: start did not settle after {MAX_DOUBLINGS} doublings ({moves})")
+        states, _ = self.idle(levels, stored)
+        early, late = states[SETTLE_EARLY_PS], states[IDLE_PS]
+        key = (levels, stored, getattr(probe, "key", name))
+        with self._key_lock(("settle",) + key):
+            if key not in self._settle:
+                first, unit = probe(early)
+                second, _ = probe(late)
+                allowed = SETTLE_BOUND_PS if unit == "ps" else SETTLE_SHARE * abs(second)
+                self._settle[key] = (name, common.state_label(levels, stored), first, second, unit,
+                                     abs(second - first) < allowed)
+        _, _, first, second, unit, settled = self._settle[key]
+        if not settled:
+            raise StartError(f"{name}: start did not settle by {time_text(IDLE_PS)} ({first:.6g} {unit} from the "
+                             f"{time_text(SETTLE_EARLY_PS)} state, {second:.6g} {unit} from the "
+                             f"{time_text(IDLE_PS)} state)")
+        print(f"  {name}: settled by {time_text(IDLE_PS)} ({first:.6g} then {second:.6g} {unit})",
+              file=sys.stderr, flush=True)
+        return late
+
+    def records(self):
+        """The method of every state used so far by its label, with its time for a transient, and
+        the settle checks as (deck, state, figure from 1 ms, figure from 10 ms, unit)."""
+        found = {}
+        for (levels, stored), state in self._dc.items():
+            if state is not None:
+                found[common.state_label(levels, stored)] = state.method
+        for (name, label, first, second, unit, settled) in self._settle.values():
+            if settled:
+                found.setdefault(label, f"transient {time_text(IDLE_PS)}")
+        checks = [dict(deck=name, state=label, early=round(first, 4), late=round(second, 4), unit=unit,
+                       settled=settled) for name, label, first, second, unit, settled in self._settle.values()]
+        return dict(sorted(found.items())), sorted(checks, key=lambda check: check["deck"])
 
     def conditioned_count(self):
         """Conditioning cycles run so far, one per table, side state, start and clock slew."""
-        return len(self._conditioned)
+        return len(self._cycles)
 
-    def conditioned(self, levels, stored, cycle, half_ps, last_ps, clock_slew_ps, aheads, name="deck", step_ps=2.0):
+    def conditioned(self, levels, stored, cycle, half_ps, last_ps, clock_slew_ps, aheads, name="deck", step_ps=2.0,
+                    probe=None):
         """The states of one conditioning cycle, run once from the settled state before it, at each
-        time ahead of the measured edge in aheads, as a dict by that time. The settled state before
-        the cycle must be a DC point."""
+        time ahead of the measured edge in aheads, as a dict by that time. probe settles a long idle
+        before the cycle where that state has no DC point."""
+        before_state = self.state(cycle[0], cycle[1], probe, f"{name} before conditioning")
+        return self.cycle(levels, stored, cycle, before_state, half_ps, last_ps, clock_slew_ps, aheads, name,
+                          step_ps)
+
+    def cycle(self, levels, stored, cycle, before_state, half_ps, last_ps, clock_slew_ps, aheads, name="deck",
+              step_ps=2.0):
+        """One conditioning cycle from a given state before it."""
         levels = tuple(levels)
         aheads = tuple(sorted(set(round(a, 6) for a in aheads)))
-        key = (levels, stored, cycle, half_ps, last_ps, clock_slew_ps, aheads, step_ps)
-        with self._lock:
-            lock = self._state_locks.setdefault(key, threading.Lock())
-        with lock:
-            if key not in self._conditioned:
-                before_state = self.state(cycle[0], cycle[1], None, f"{name} before conditioning")
+        key = (levels, stored, cycle, before_state.method, half_ps, last_ps, clock_slew_ps, aheads, step_ps)
+        with self._key_lock(("cycle",) + key):
+            if key not in self._cycles:
                 deck, nodes = condition_deck(self.cell, self.corner, self.header, self.netlist, cycle,
                                              before_state, half_ps, last_ps, clock_slew_ps, aheads, step_ps)
                 rows = spice.run(deck, self.use_cache, expected=len(aheads))
@@ -279,5 +395,5 @@ class Starts:
                                   f"{name}: conditioning cycle {ahead:g} ps before the measured edge")
                     found[ahead] = State(levels, stored, _read_nodes(row, nodes),
                                          f"cycle {half_ps:g}/{last_ps:g} ps from {before_state.method}")
-                self._conditioned[key] = found
-            return self._conditioned[key]
+                self._cycles[key] = found
+            return self._cycles[key]
