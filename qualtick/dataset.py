@@ -81,7 +81,8 @@ def _on_index(row, header, path, number):
 
 
 def read(path, indices, cell=None, corner=None, check_leakage=True):
-    """Rows and header of a label file on the written index.
+    """Rows and header of a label file on the written index. check_leakage=False skips the checks of
+    the leakage rows' methods, for a file whose leakage is measured again.
 
     A header on another grid, a row off it, or a header that names another cell or corner fails
     to load, so a label file on a sparse grid or in the wrong folder is never written into a library.
@@ -129,7 +130,8 @@ def read(path, indices, cell=None, corner=None, check_leakage=True):
         if not all(math.isfinite(v) for v in values):
             raise DatasetError(f"{path}: row {number} has a value that is not a finite number")
         allowed = LEAKAGE_METHODS if fields[0] == "leakage" else KNOWN_STARTS
-        if fields[9] not in allowed:
+        # a file whose leakage is being measured again may still name an earlier start there
+        if fields[9] not in allowed and (check_leakage or fields[0] != "leakage"):
             raise DatasetError(f"{path}: row {number} names the {'method' if fields[0] == 'leakage' else 'start'} "
                                f"{fields[9]!r}, not one of {allowed}")
         row = tuple(fields[:6]) + tuple(values) + ((None,) if bound else ()) + (fields[9],)

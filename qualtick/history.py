@@ -55,11 +55,27 @@ def search_entry(starts, cell, header, arc, table, side, history, d_slew, clock_
     corner = starts.corner
     how = how_of(history)
     name = constraint.deck_name(cell, corner, arc, table, side, d_slew, "sweep", how)
-    state = constraint.start_states(starts, cell, arc, table, side, how, d_slew, [clock_slew], header, name)
+    state = constraint.start_states(starts, cell, arc, table, side, how, d_slew, [clock_slew], header, name,
+                                    probe=entry_probe(starts, cell, header, arc, table, side, d_slew, clock_slew,
+                                                      how, use_cache))
     row, _ = constraint.measure_point(cell, corner, header, starts.netlist, state, arc, table, d_slew, clock_slew,
                                       use_cache, side=side, how=how, seed=seed, stop=STOP_PS,
                                       width=width or 4 * corner.speed)
     return row["value"], row["lo"]
+
+
+def entry_probe(starts, cell, header, arc, table, side, d_slew, clock_slew, how, use_cache=True):
+    """The entry searched to 0.02 ps with a reference of its own, by which a long idle is settled
+    where a state has no DC point."""
+    def first(state):
+        row, _ = constraint.measure_point(cell, starts.corner, header, starts.netlist, state, arc, table, d_slew,
+                                          clock_slew, use_cache, side=side, how=how,
+                                          stop=constraint.SETTLE_BRACKET_PS)
+        return row["value"], "ps"
+    first.d_slew, first.clock_slew = d_slew, clock_slew
+    first.key = constraint.deck_name(cell, starts.corner, arc, table, side, d_slew,
+                                     f"sweep entry at {clock_slew:g} ps", how)
+    return first
 
 
 def _setup(cell_name, corner_name, use_cache, labels):

@@ -86,10 +86,26 @@ def side_groups(rows, group, pin, related_pin, timing_type, tables):
                     for table in tables}) for when in whens], index
 
 
-def constraint_groups(rows, arc):
+def constraint_groups(rows, arc, tables=("rise_constraint", "fall_constraint")):
     """Timing groups of one constraint arc, as side_groups gives them."""
-    return side_groups(rows, "constraint", arc["pin"], arc["related_pin"], arc["timing_type"],
-                       ("rise_constraint", "fall_constraint"))
+    return side_groups(rows, "constraint", arc["pin"], arc["related_pin"], arc["timing_type"], tables)
+
+
+def incomplete_tables(rows):
+    """Constraint tables, as (pin, related_pin, timing_type, table), of which some side state lacks
+    an entry that the cell's other constraint tables hold; each is named with the entries it lacks."""
+    points = [(row[6], row[7]) for row in rows if row[0] == "constraint"]
+    wanted = {(a, b) for a in {p[0] for p in points} for b in {p[1] for p in points}}
+    held = {}
+    for row in rows:
+        if row[0] == "constraint":
+            held.setdefault(row[1:5], {}).setdefault(row[5], set()).add((row[6], row[7]))
+    found = {}
+    for key, whens in held.items():
+        missing = {when: sorted(wanted - points) for when, points in whens.items() if wanted - points}
+        if missing:
+            found[key] = missing
+    return found
 
 
 def delay_tables(arc):
@@ -133,8 +149,15 @@ def storage_group(cell):
     raise dataset.DatasetError(f"{cell['name']}: no Liberty group for storage {kind}")
 
 
-def cell_group(cell, rows, header, area):
-    """One cell group in the header's units from direct or predicted labels."""
+def cell_group(cell, rows, header, area, left_out=None):
+    """One cell group in the header's units from direct or predicted labels. A constraint table
+    that lacks an entry of the written index is left out and named in left_out."""
+    missing = incomplete_tables(rows)
+    for (pin, related, timing_type, table), whens in sorted(missing.items()):
+        text = "; ".join(f"{len(points)} entries{' when ' + when if when else ''}, first at "
+                         f"{points[0][0]:g}/{points[0][1]:g} ps" for when, points in whens.items())
+        if left_out is not None:
+            left_out.append(f"{cell['name']} {pin} {timing_type} {table} ({text})")
     time_scale = header.time_unit_ps
     cap_scale = header.cap_unit_ff
     energy_scale = header.cap_unit_ff
@@ -173,13 +196,17 @@ def cell_group(cell, rows, header, area):
             lines.append(f"      rise_capacitance : {caps['rise']:.6g};")
             lines.append(f"      fall_capacitance : {caps['fall']:.6g};")
             for arc in (a for a in cell.get("constraint", []) if a["pin"] == name):
-                groups, (first, second) = constraint_groups(rows, arc)
+                kept = tuple(table for table in ("rise_constraint", "fall_constraint")
+                             if (arc["pin"], arc["related_pin"], arc["timing_type"], table) not in missing)
+                if not kept:
+                    continue
+                groups, (first, second) = constraint_groups(rows, arc, kept)
                 for when, tables in groups:
                     lines += ["      timing () {", f'        related_pin : "{arc["related_pin"]}";',
                               f"        timing_type : {arc['timing_type']};"]
                     if when:
                         lines += [f'        when : "{when}";', f'        sdf_cond : "{sdf_cond(when)}";']
-                    for table in ("rise_constraint", "fall_constraint"):
+                    for table in kept:
                         lines += _table(table, "constraint_template_7x7", first, second, tables[table],
                                         time_scale, 8)
                     lines.append("      }")
@@ -255,7 +282,7 @@ def write_corner(corner_name, cells, folder="build/lib", data="data/direct"):
         print(f"  {flag}", file=sys.stderr)
     header = kit.read_header()
     lef_text = kit.lef_path().read_text()
-    groups, earlier = [], []
+    groups, earlier, left_out = [], [], []
     for name in cells:
         cell = common.load_cell(name)
         rows, _ = dataset.read(Path(data) / corner_name / f"{name}.csv", common.indices(cell, header), name,
@@ -264,10 +291,15 @@ def write_corner(corner_name, cells, folder="build/lib", data="data/direct"):
             earlier.append(name)
         # each constraint entry takes the largest searched value of its starts
         rows = dataset.larger_of_starts(rows)
-        groups.append(cell_group(cell, rows, header, kit.cell_area(name, lef_text)))
+        groups.append(cell_group(cell, rows, header, kit.cell_area(name, lef_text), left_out))
         print(f"  {name}: written", file=sys.stderr)
+    for name in left_out:
+        print(f"  left out, not every entry measured: {name}", file=sys.stderr)
+    notes = list(flags) + coverage(corner, header, earlier)
+    if left_out:
+        notes.append("left out, not every entry measured: " + ", ".join(left_out))
     parts = [f"/* {corner_name}: generated by qualtick.liberty from data/direct/{corner_name} */\n",
-             header_for(header, corner, f"qualtick_{corner_name}", list(flags) + coverage(corner, header, earlier))]
+             header_for(header, corner, f"qualtick_{corner_name}", notes)]
     parts += groups
     parts.append("}\n")
     out = Path(folder) / f"{corner_name}.lib"

@@ -39,3 +39,12 @@ def dff_netlist():
 @pytest.fixture(scope="session")
 def wave(header, tt):
     return common.Wave(header, tt.vdd)
+
+
+@pytest.fixture(scope="session")
+def cold_dff(header):
+    """DFFHQNx1's starts at 0.50 V, -40 C, shared by every cold test of a run, so each state's DC
+    attempts and long idle run once."""
+    from qualtick.decks import start
+    cell = common.load_cell("DFFHQNx1")
+    return start.Starts(cell, common.corner("tt_0p50v_m40c_dvth50_direct"), header, kit.write_netlist("DFFHQNx1"))

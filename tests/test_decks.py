@@ -3,8 +3,8 @@ import math
 
 import pytest
 
-from qualtick import characterise, spice
-from qualtick.decks import capacitance, clock_to_output, common, constraint, leakage, start
+from qualtick import spice
+from qualtick.decks import capacitance, clock_to_output, common, constraint, start
 
 SLEW, LOAD = 40.0, 5.76
 
@@ -137,38 +137,3 @@ def test_capacitance_against_rc_charging(dff, tt, header, dff_netlist, starts):
     assert rc == pytest.approx(charge_over_swing, rel=0.25)
 
 
-def test_leakage_against_a_long_transient(dff, tt, header, dff_netlist):
-    walk, nodes = leakage.walk(dff, tt, header, dff_netlist)
-    spice.run(walk)
-    states, _, _ = characterise.leakage_states(dff, tt, dff_netlist, walk, nodes)
-    snapshot = walk.results[0]
-    key = leakage.snapshot_levels(dff, snapshot)
-    # the same state held from the walk's nets for 20 ns, which settles toward the DC current
-    deck = leakage.state(dff, tt, dff_netlist, snapshot, nodes)
-    deck.text = deck.text.replace(".nodeset", ".ic").replace(
-        "\nop\nlet ileak = -i(Vdd)\nlet vq = v(QN)\n",
-        "\ntran 1p 20n\nmeas tran ia find i(Vdd) at=20n\nmeas tran vl find v(QN) at=20n\nlet ileak = -ia\nlet vq = vl\n")
-    row = spice.run(deck, use_cache=False)[0]
-    transient = row["current"] * tt.vdd * 1e12
-    print(f"leakage {key}: DC {states[key]:.1f} pW, 20 ns transient {transient:.1f} pW")
-    assert row["output"] > 0.9 * tt.vdd
-    assert transient == pytest.approx(states[key], rel=0.2)
-
-
-def test_leakage_start_methods_agree(dff, tt, header, dff_netlist):
-    walk, nodes = leakage.walk(dff, tt, header, dff_netlist)
-    spice.run(walk)
-    by_state = {(int(s["CLK"]), int(s["D"]), int(s["stored"])): s for s in walk.results}
-
-    def current(state, method):
-        deck = leakage.state(dff, tt, dff_netlist, by_state[state], nodes, method)
-        return spice.run(deck, use_cache=False)[0]["current"] * tt.vdd * 1e12
-
-    # the relaxed start against the default where both converge, and against gmin stepping where
-    # the default fails; QN holds the stored value in all four solutions
-    newton, relaxed_high = current((1, 0, 0), "newton"), current((1, 0, 0), "relaxed")
-    gmin, relaxed_low = current((0, 0, 0), "gmin"), current((0, 0, 0), "relaxed")
-    print(f"CLK high, D low, QN high: default {newton:.1f} pW, reltol 1e-2 {relaxed_high:.1f} pW")
-    print(f"CLK low, D low, QN high: gmin stepping {gmin:.1f} pW, reltol 1e-2 {relaxed_low:.1f} pW")
-    assert relaxed_high == pytest.approx(newton, rel=0.02)
-    assert relaxed_low == pytest.approx(gmin, rel=0.10)

@@ -118,3 +118,24 @@ def test_missing_side_state_table_fails():
             if not (r[5] == "(CLK * SETN)" and r[4] == "rise_transition")]
     with pytest.raises(Exception, match="rise_transition"):
         liberty.side_groups(rows, "timing", "QN", "RESETN", "preset", ("cell_rise", "rise_transition"))
+
+
+def test_table_with_a_missing_entry_is_left_out_and_named(header):
+    rows = [r for r in rows_with_setup(12.5) if not (r[3] == "setup_rising" and r[4] == "fall_constraint"
+                                                     and r[6:8] == (320.0, 5.0))]
+    left_out = []
+    text = liberty.cell_group(common.load_cell("DFFHQNx1"), rows, header, 0.2916, left_out)
+    block = text[text.index("timing_type : setup_rising"):]
+    block = block[:block.index("timing_type : hold_rising")]
+    print(left_out)
+    assert "rise_constraint" in block and "fall_constraint" not in block
+    assert left_out == ["DFFHQNx1 D setup_rising fall_constraint (1 entries, first at 320/5 ps)"]
+    assert text.count("fall_constraint") == 1
+
+
+def test_arc_with_both_tables_missing_an_entry_is_left_out(header):
+    rows = [r for r in rows_with_setup(12.5) if not (r[3] == "hold_rising" and r[6:8] == (5.0, 320.0))]
+    left_out = []
+    text = liberty.cell_group(common.load_cell("DFFHQNx1"), rows, header, 0.2916, left_out)
+    assert "hold_rising" not in text and "setup_rising" in text
+    assert len(left_out) == 2

@@ -100,13 +100,18 @@ def snapshot_levels(cell, snapshot):
 def state(cell, corner, netlist, snapshot, nodes, method="newton"):
     """DC operating point of one state, started from the walk's nets, and its supply current."""
     levels, stored = snapshot_levels(cell, snapshot)
+    nets = [(node, snapshot[f"n{k}"]) for k, node in enumerate(nodes)]
+    state_text = " ".join(f"{pin} {level}" for pin, level in levels)
+    name = f"{cell['name']} leakage {common.state_label(levels, stored)} {corner.name}"
+    return _dc_deck(cell, corner, netlist, levels, nets, method, f"{state_text} stored {stored} ", name)
+
+
+def _dc_deck(cell, corner, netlist, levels, nets, method, fields, name):
     output = common.output_pin(cell)["name"]
     sources = [f"V{pin.lower()} {pin} 0 {level * corner.vdd:g}" for pin, level in levels]
-    nodeset = [f".nodeset v(x1.{node})={snapshot[f'n{k}']:.6g}" for k, node in enumerate(nodes)]
-    label = common.state_label(levels, stored)
-    state_text = " ".join(f"{pin} {level}" for pin, level in levels)
+    nodeset = [f".nodeset v(x1.{node})={volts:.6g}" for node, volts in nets]
     steps = ["op", "let ileak = -i(Vdd)", f"let vq = v({output})",
-             f'echo "RESULT kind leakage {state_text} stored {stored} current $&ileak output $&vq"']
+             f'echo "RESULT kind leakage {fields}current $&ileak output $&vq"']
     values = common.template_values(cell, corner, netlist, True)
     # the plain Newton start fails on some clock-low states at 25 C, and gmin stepping can land in
     # the other stored state, so the caller checks the output level of every solution
@@ -114,7 +119,7 @@ def state(cell, corner, netlist, snapshot, nodes, method="newton"):
     text = common.render("leakage.sp", **values, tq=common.ps(100), supply=supply,
                          sources="\n".join(sources + nodeset), loads=f"Cload {output} 0 0.72f",
                          loop="\n".join(steps))
-    return common.make_deck(f"{cell['name']} leakage {label} {corner.name}", text, corner, netlist)
+    return common.make_deck(name, text, corner, netlist)
 
 
 # continuation of a long idle: its length, the share of its current taken as abstol, and the two
@@ -178,17 +183,6 @@ def continuation_current(row, name="continuation"):
 
 def dc_from(cell, corner, netlist, state, method="newton"):
     """DC operating point of a state at default tolerances with its nets as node sets."""
-    levels, stored = state.levels, state.stored
-    output = common.output_pin(cell)["name"]
-    sources = [f"V{pin.lower()} {pin} 0 {level * corner.vdd:g}" for pin, level in levels]
-    nodeset = [f".nodeset v(x1.{node})={volts:.6g}" for node, volts in state.nodes]
-    label = common.state_label(levels, stored)
-    steps = ["op", "let ileak = -i(Vdd)", f"let vq = v({output})",
-             f'echo "RESULT kind leakage current $&ileak output $&vq"']
-    values = common.template_values(cell, corner, netlist, True)
-    supply = "\n".join(filter(None, ["Vdd VDD 0 {vdd}", common.DC_METHODS[method]]))
-    text = common.render("leakage.sp", **values, tq=common.ps(100), supply=supply,
-                         sources="\n".join(sources + nodeset), loads=f"Cload {output} 0 0.72f",
-                         loop="\n".join(steps))
-    return common.make_deck(f"{cell['name']} leakage {label} {method} from settled nets {corner.name}", text,
-                            corner, netlist)
+    name = (f"{cell['name']} leakage {common.state_label(state.levels, state.stored)} {method} from settled nets "
+            f"{corner.name}")
+    return _dc_deck(cell, corner, netlist, state.levels, state.nodes, method, "", name)
