@@ -21,7 +21,7 @@ FAIL_CODES = {
     6: "bracket left the deck's skew range",
     7: "output did not start at the level of the stored value",
     8: "trial transient stopped by ngspice twice, the second time at a 0.2 ps step",
-    9: "walk reached its count of time points before its end",
+    9: "transient reached its count of time points before its end",
 }
 WRONG_START = 7
 TRIAL_ABORTED = 8

@@ -190,3 +190,10 @@ def test_state_the_walk_never_visits_fails(dff):
     assert start.walk_snapshot(walk, dff, (("CLK", 0), ("D", 0)), 0) is walk.results[0]
     with pytest.raises(start.StartError, match="never visits CLK=0 D=1 with 0 stored"):
         start.walk_snapshot(walk, dff, (("CLK", 0), ("D", 1)), 0)
+
+
+def test_long_idle_that_uses_up_its_time_points_fails(dff, tt, header, dff_netlist, monkeypatch):
+    monkeypatch.setattr(start, "IDLE_POINTS", 50)
+    starts = start.Starts(dff, tt, header, dff_netlist, use_cache=False)
+    with pytest.raises(spice.DeckError, match="idle failed with code 9, transient reached its count of time points"):
+        starts.idle((("CLK", 0), ("D", 1)), 0)

@@ -48,7 +48,7 @@ def test_walk_one_point_short_runs_again(monkeypatch, counts, latch, tt, header,
 
 def test_walk_short_at_both_tolerances_fails(monkeypatch, counts, latch, tt, header, latch_netlist):
     limit = min(counts.values()) - 1
-    with pytest.raises(spice.DeckError, match=f"code {search.WALK_LIMIT}, walk reached its count"):
+    with pytest.raises(spice.DeckError, match=f"code {search.WALK_LIMIT}, transient reached its count"):
         walk_with_limit(monkeypatch, limit, latch, tt, header, latch_netlist)
 
 

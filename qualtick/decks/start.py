@@ -16,6 +16,9 @@ SETTLE_EARLY_PS = 1e9
 SETTLE_BOUND_PS = 0.25
 SETTLE_SHARE = 0.001
 SHUNT = ".options rshunt=1e9"
+# time points a long idle may take; DFFHQNx1's slowest state took 818 at 0.50 V, -40 C, and one
+# state of ICGx2 there ran for 40 minutes of one core without ending
+IDLE_POINTS = 20000
 # slew of every pin but the clock in a conditioning cycle
 CONDITIONING_SLEW_PS = 40.0
 
@@ -91,7 +94,12 @@ def idle_deck(cell, corner, netlist, levels, stored, initial, length_ps=IDLE_PS,
     averaged over the last half of the run on the last line."""
     nodes = common.cell_nodes(cell, netlist)
     output = common.output_pin(cell)["name"]
-    steps = [f"tran {common.ps(length_ps / 1e5)} {common.ps(length_ps)} 0 {common.ps(length_ps / 50)}",
+    steps = [f"stop after {IDLE_POINTS}",
+             f"tran {common.ps(length_ps / 1e5)} {common.ps(length_ps)} 0 {common.ps(length_ps / 50)}",
+             "let idle_end = time[length(time) - 1]",
+             f"if idle_end lt {length_ps * 0.999e-12:.6g}",
+             f'  echo "RESULT kind idle end $&idle_end code {search.WALK_LIMIT} status fail"',
+             "end",
              f"meas tran current avg i(Vdd) from={common.ps(length_ps / 2)} to={common.ps(length_ps)}"]
     for at in times:
         steps.append(f"meas tran output find v({output}) at={common.ps(at)}")
