@@ -197,3 +197,20 @@ def test_long_idle_that_uses_up_its_time_points_fails(dff, tt, header, dff_netli
     starts = start.Starts(dff, tt, header, dff_netlist, use_cache=False)
     with pytest.raises(spice.DeckError, match="idle failed with code 9, transient reached its count of time points"):
         starts.idle((("CLK", 0), ("D", 1)), 0)
+
+
+def test_failed_long_idle_is_not_run_again(dff, tt, header, dff_netlist, monkeypatch):
+    monkeypatch.setattr(start, "IDLE_POINTS", 50)
+    starts = start.Starts(dff, tt, header, dff_netlist, use_cache=False)
+    runs = []
+    original = spice.run
+
+    def counted(deck, *args, **kwargs):
+        runs.append(deck.name)
+        return original(deck, *args, **kwargs)
+    monkeypatch.setattr(spice, "run", counted)
+    with pytest.raises(spice.DeckError, match="code 9"):
+        starts.idle((("CLK", 0), ("D", 1)), 0)
+    with pytest.raises(start.StartError, match="failed before in this run"):
+        starts.idle((("D", 1), ("CLK", 0)), 0)
+    assert sum("idle" in name for name in runs) == 1

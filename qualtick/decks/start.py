@@ -273,7 +273,12 @@ class Starts:
             if key not in self._idle:
                 initial = self._walk_initial(levels, stored)
                 deck, nodes = idle_deck(self.cell, self.corner, self.netlist, levels, stored, initial)
-                rows = spice.run(deck, self.use_cache, expected=len(IDLE_TIMES_PS))
+                try:
+                    rows = spice.run(deck, self.use_cache, expected=len(IDLE_TIMES_PS))
+                except spice.DeckError as error:
+                    # keep the failure, so that no other deck of the run repeats a long idle that failed
+                    self._idle[key] = error
+                    raise
                 found = {}
                 for at, row in zip(IDLE_TIMES_PS, rows):
                     if abs(row["at"] - at) > 1e-6 * at:
@@ -281,6 +286,9 @@ class Starts:
                     _check_output(self.cell, self.corner, row, levels, stored, f"long idle at {time_text(at)}")
                     found[at] = State(levels, stored, _read_nodes(row, nodes), f"transient {time_text(at)}", at)
                 self._idle[key] = found, rows[-1]["current"]
+            if isinstance(self._idle[key], spice.DeckError):
+                raise StartError(f"{self.cell['name']} long idle {common.state_label(levels, stored)} failed before "
+                                 f"in this run: {str(self._idle[key]).splitlines()[0][:200]}")
             return self._idle[key]
 
     def dc(self, levels, stored):
