@@ -1,4 +1,5 @@
 # Liberty writer
+import json
 import re
 import sys
 from pathlib import Path
@@ -149,13 +150,39 @@ def storage_group(cell):
     raise dataset.DatasetError(f"{cell['name']}: no Liberty group for storage {kind}")
 
 
-def cell_group(cell, rows, header, area, left_out=None):
+def failed_tables(run):
+    """Constraint tables, as (pin, timing_type, table), that the failed decks of a label file's run
+    line name."""
+    try:
+        info = json.loads(run[run.index("{"):])
+    except (ValueError, AttributeError):
+        return set()
+    found = set()
+    for name in info.get("failed_decks", []):
+        match = re.match(r"\S+ (\S+) (\S+) (rise_constraint|fall_constraint) sd=", name)
+        if match:
+            found.add(match.groups())
+    return found
+
+
+def cell_group(cell, rows, header, area, left_out=None, failed=()):
     """One cell group in the header's units from direct or predicted labels. A constraint table
-    that lacks an entry of the written index is left out and named in left_out."""
+    that lacks entries, or all of them, is left out and named in left_out where the label file's
+    failed decks (failed, as (pin, timing_type, table)) account for it; otherwise it fails."""
     missing = incomplete_tables(rows)
+    for arc in cell.get("constraint", []):
+        for table in ("rise_constraint", "fall_constraint"):
+            key = (arc["pin"], arc["related_pin"], arc["timing_type"], table)
+            if (arc["pin"], arc["timing_type"], table) in failed and not any(r[:5] == ("constraint",) + key
+                                                                             for r in rows):
+                missing[key] = {"": []}
     for (pin, related, timing_type, table), whens in sorted(missing.items()):
-        text = "; ".join(f"{len(points)} entries{' when ' + when if when else ''}, first at "
-                         f"{points[0][0]:g}/{points[0][1]:g} ps" for when, points in whens.items())
+        if (pin, timing_type, table) not in failed:
+            raise dataset.DatasetError(f"constraint {table} table of {pin} {timing_type} is not a full grid, and "
+                                       "no failed deck of its label file accounts for it")
+        text = "; ".join((f"{len(points)} entries{' when ' + when if when else ''}, first at "
+                          f"{points[0][0]:g}/{points[0][1]:g} ps") if points else "every entry"
+                         for when, points in whens.items())
         if left_out is not None:
             left_out.append(f"{cell['name']} {pin} {timing_type} {table} ({text})")
     time_scale = header.time_unit_ps
@@ -285,13 +312,14 @@ def write_corner(corner_name, cells, folder="build/lib", data="data/direct"):
     groups, earlier, left_out = [], [], []
     for name in cells:
         cell = common.load_cell(name)
-        rows, _ = dataset.read(Path(data) / corner_name / f"{name}.csv", common.indices(cell, header), name,
-                               corner_name)
+        rows, file_header = dataset.read(Path(data) / corner_name / f"{name}.csv", common.indices(cell, header),
+                                         name, corner_name)
         if any(row[9] == "conditioned" for row in rows):
             earlier.append(name)
         # each constraint entry takes the largest searched value of its starts
         rows = dataset.larger_of_starts(rows)
-        groups.append(cell_group(cell, rows, header, kit.cell_area(name, lef_text), left_out))
+        groups.append(cell_group(cell, rows, header, kit.cell_area(name, lef_text), left_out,
+                                 failed_tables(file_header.get("run", ""))))
         print(f"  {name}: written", file=sys.stderr)
     for name in left_out:
         print(f"  left out, not every entry measured: {name}", file=sys.stderr)

@@ -41,21 +41,42 @@ def test_cold_setup_does_not_depend_on_idle_time(cold_dff, header):
     assert abs(doubled - first) < 0.25
 
 
+# D fall setup is left out of the cold library, because its short start after the cycle from the
+# long idle of CLK low, D high, 0 stored does not settle by 10 ms (plan:cold/DFFHQNx1/setup_fall),
+# so the sweep has no written value to cover; its cycle starts rest on the same long idle. Strict,
+# so that a pass fails CI until the pending rows are changed.
+SWEEP_MISS = pytest.mark.xfail(reason="listed miss: no written D fall setup at the cold corner, and the "
+                                      "cycle starts of the sweep rest on a long idle that does not settle "
+                                      "by 10 ms (plan:history/tt_0p50v_m40c_dvth50_direct)", strict=True)
+
+
+@SWEEP_MISS
 def test_history_sweep_at_the_cold_corner(cold_dff, header):
+    from qualtick.decks import start
     cell = cold_dff.cell
     arc = setup_arc(cell)
-    written = written_value(cold_dff, header)
+    try:
+        written = written_value(cold_dff, header)
+    except StopIteration:
+        written = None
 
     def one(name):
-        return history.search_entry(cold_dff, cell, header, arc, TABLE, None, name, D_SLEW, CLOCK_SLEW, written)[0]
+        try:
+            return history.search_entry(cold_dff, cell, header, arc, TABLE, None, name, D_SLEW, CLOCK_SLEW,
+                                        written if written is not None else 0.0)[0]
+        except start.StartError as error:
+            print(f"  {name}: {str(error)[:300]}")
+            return None
 
     with ThreadPoolExecutor(max_workers=4) as pool:
         crossings = dict(zip(history.HISTORIES, pool.map(one, history.HISTORIES)))
-    largest = max(crossings, key=lambda name: (crossings[name], -history.HISTORIES.index(name)))
     print(f"D fall setup at ({D_SLEW:g}, {CLOCK_SLEW:g}) ps, {cold_dff.corner.name}: "
-          + ", ".join(f"{name} {value:g}" for name, value in crossings.items())
-          + f" ps; written {written:g} ps, largest at {largest}")
-    assert written >= crossings[largest] - history.MARGIN
+          + ", ".join(f"{name} {'not settled' if value is None else f'{value:g} ps'}"
+                      for name, value in crossings.items())
+          + f"; written {'none' if written is None else f'{written:g} ps'}")
+    assert written is not None, "no written D fall setup at the cold corner"
+    assert None not in crossings.values(), "a start of the sweep did not settle by 10 ms"
+    assert written >= max(crossings.values()) - history.MARGIN_PS
 
 
 # ICGx2 entries checked by a plain transient from the start that holds the written value

@@ -124,7 +124,8 @@ def test_table_with_a_missing_entry_is_left_out_and_named(header):
     rows = [r for r in rows_with_setup(12.5) if not (r[3] == "setup_rising" and r[4] == "fall_constraint"
                                                      and r[6:8] == (320.0, 5.0))]
     left_out = []
-    text = liberty.cell_group(common.load_cell("DFFHQNx1"), rows, header, 0.2916, left_out)
+    text = liberty.cell_group(common.load_cell("DFFHQNx1"), rows, header, 0.2916, left_out,
+                              {("D", "setup_rising", "fall_constraint")})
     block = text[text.index("timing_type : setup_rising"):]
     block = block[:block.index("timing_type : hold_rising")]
     print(left_out)
@@ -133,9 +134,29 @@ def test_table_with_a_missing_entry_is_left_out_and_named(header):
     assert text.count("fall_constraint") == 1
 
 
-def test_arc_with_both_tables_missing_an_entry_is_left_out(header):
-    rows = [r for r in rows_with_setup(12.5) if not (r[3] == "hold_rising" and r[6:8] == (5.0, 320.0))]
+def test_arc_whose_decks_all_failed_is_left_out(header):
+    rows = [r for r in rows_with_setup(12.5) if r[3] != "hold_rising"]
     left_out = []
-    text = liberty.cell_group(common.load_cell("DFFHQNx1"), rows, header, 0.2916, left_out)
+    failed = {("D", "hold_rising", "rise_constraint"), ("D", "hold_rising", "fall_constraint")}
+    text = liberty.cell_group(common.load_cell("DFFHQNx1"), rows, header, 0.2916, left_out, failed)
     assert "hold_rising" not in text and "setup_rising" in text
-    assert len(left_out) == 2
+    assert left_out == ["DFFHQNx1 D hold_rising fall_constraint (every entry)",
+                        "DFFHQNx1 D hold_rising rise_constraint (every entry)"]
+
+
+def test_gap_that_no_failed_deck_accounts_for_fails(header):
+    rows = [r for r in rows_with_setup(12.5) if not (r[3] == "setup_rising" and r[4] == "fall_constraint"
+                                                     and r[6:8] == (320.0, 5.0))]
+    with pytest.raises(Exception, match="setup_rising is not a full grid, and no failed deck"):
+        liberty.cell_group(common.load_cell("DFFHQNx1"), rows, header, 0.2916, [],
+                           {("D", "hold_rising", "fall_constraint")})
+
+
+def test_failed_tables_from_a_run_line():
+    run = ('python -m qualtick characterise, commit x, ngspice 45, {"failed_decks": ['
+           '"DHLx1 D hold_falling fall_constraint sd=10 tt_0p50v_m40c_dvth50_direct search short", '
+           '"ICGx2 SE hold_rising rise_constraint sd=5 when !ENA tt_0p50v_m40c_dvth50_direct reference", '
+           '"DHLx1 clock_to_output 40 ps"]}')
+    assert liberty.failed_tables(run) == {("D", "hold_falling", "fall_constraint"),
+                                          ("SE", "hold_rising", "rise_constraint")}
+    assert liberty.failed_tables("a run line with no figures") == set()
