@@ -4,6 +4,9 @@ CORNER ?= tt_0p70v_25c
 CELLS ?= DFFHQNx1 DFFHQx4 DHLx1 ICGx2 SDFHx2 DFFASRHQNx1
 # the corners whose libraries signoff/qualtick.toml names
 CORNERS ?= tt_0p70v_25c tt_0p55v_125c_dvth40_direct tt_0p50v_125c_dvth50_direct
+# the cold corner, whose library holds the cells characterised there so far
+COLD ?= tt_0p50v_m40c_dvth50_direct
+COLD_CELLS ?= DFFHQNx1 DFFHQx4 DHLx1 ICGx2
 
 .PHONY: install tt netlists lib test replay history pending signoff ci
 
@@ -19,6 +22,7 @@ netlists:
 
 lib: netlists
 	for corner in $(CORNERS); do $(PYTHON) -m qualtick liberty --corner $$corner --cells $(CELLS) || exit 1; done
+	$(PYTHON) -m qualtick liberty --corner $(COLD) --cells $(COLD_CELLS)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -179,7 +179,7 @@ Review of the constraint history and the whole written index
      - At 0.50 V, -40 C a settle criterion on one trial's verdict cannot see the 1.23 ps drift of D fall setup.
      - medium
      - The engine settles a constraint deck on its first entry's searched value, bracketed to 0.25 ps (README, Measurement).
-     - The idle-time test runs at tt only and the history sweep at tt and 0.50 V, 125 C; at 0.50 V, -40 C both stand on ``signoff/pending`` as ``plan:history/tt_0p50v_m40c_dvth50_direct``.
+     - The deck's first entry is now searched to 0.02 ps from the 1 ms and 10 ms states (finding 28). ``tests/test_cold.py::test_cold_setup_does_not_depend_on_idle_time`` and ``test_history_sweep_at_the_cold_corner`` run at 0.50 V, -40 C on D fall setup at 80 ps on D and 20 ps on CLK.
    * - 24
      - With both starts kept, a feature point of six cells holds about 7,200 values, so the 10 MB limit fails at a second process.
      - medium
@@ -246,6 +246,70 @@ Review of the clock history range
      - medium
      - Bounds are stored as a bare ``<=``.
      - ``tests/test_dataset.py::test_bound_round_trip``; the size test comes with the dataset issue (``plan:dataset/size``).
+
+Review of the cold operating point
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 25
+     - At 0.50 V, -40 C the 10 ms settling run's own supply current jumps between 10.0 and 28.7 pA from point to point on a state that leaks about 21.7 pA, so leakage from it fails a 1 % test at random.
+     - high
+     - Leakage of a ``continuation`` state is the average of two windows of a 2 ms continuation from the 10 ms nets at ``abstol`` 1 % of the idle's current, each window of at least 50 points, the two within 0.5 % (``decks.leakage.continuation``, ``continuation_current``). Settling is judged by the timing check, not by the current.
+     - ``tests/test_leakage.py`` (windows 0.4 % and 0.6 % apart in both orders, 49 points, a stopped run, a missing figure) and ``test_continuation_against_newton_dc_at_tt``. The comparison of every state of the six cells at tt is ``data/leakage_check.toml`` (``python -m qualtick.leakage compare --write``); the states that miss by more than 1 % or have no DC point to be compared with (41 of 69) are left out of every label file and library and stand on ``signoff/pending`` by cell, ``plan:leakage/DFFHQNx1`` to ``plan:leakage/DFFASRHQNx1``, with their figures.
+   * - 26
+     - A ``reltol=1e-2`` point gave 165.5 to 176.4 pW for one state of DFFHQNx1 at tt, against 173.8 pW from Newton, and two methods kept on a miss would undo finding 14.
+     - high
+     - Leakage is never labelled from a ``reltol=1e-2`` point. ``python -m qualtick.leakage decide`` writes one method per state of the six cells at the coldest corner (``data/leakage_methods.toml``), and a state is labelled at every corner by that method only where its continuation agreed with Newton DC at tt.
+     - ``tests/test_dataset.py::test_state_labelled_by_another_or_a_second_method_is_refused`` (two methods in both orders, another method, an undecided state), ``test_leakage_from_a_relaxed_point_is_refused``, ``test_leakage_without_a_methods_file_is_refused``, ``test_garbled_methods_file_is_refused``; ``tests/test_leakage.py::test_state_whose_check_missed_is_not_labelled``.
+   * - 27
+     - A replay that repeats the whole history as one plain transient cannot run a 10 ms idle at a picosecond step, and a ``signoff`` key proven only at 25 C can add 35 to 47 % of the cold leakage.
+     - high
+     - The cold library goes to ``signoff`` with keys proven at the cold corner, or the project's own replay stands in (next issue).
+     - Next issue; the cold library stands on ``signoff/pending`` as ``qualtick:liberty:tt_0p50v_m40c_dvth50_direct/present`` and ``plan:cold``.
+   * - 28
+     - The settle check compared values on the 0.25 ps grid, so two crossings 0.03 ps apart could straddle a grid point and leave rows out at random.
+     - medium
+     - The deck's first entry is searched from the 1 ms and the 10 ms states of the long idle to a 0.02 ps bracket and the crossings must differ by less than 0.25 ps (``start.Starts.state``, ``constraint.probe``); the doubling rule is gone.
+     - ``tests/test_start.py::test_settle_rule_just_inside_and_past`` (0.24 and 0.26 ps apart in both orders, 0.1 % for a capacitance), ``test_settle_check_runs_once_per_deck_kind``, ``test_netlist_that_keeps_moving_fails`` (a node of 5 ms time constant, a deck error naming the deck).
+   * - 29
+     - The unit tests take 617 to 745 s and ``signoff`` 883 to 1198 s for three corners, so eight corners project past the hour before the cold rows are added.
+     - medium
+     - The cold tests share one settled start per state in a test run (``tests/conftest.py::cold_dff``) and failed DC attempts are kept as failures within a run (``start.Starts.dc``). Parallel tests and ``signoff`` timed on two cores are the next issue's.
+     - ``tests/test_start.py::test_failed_continuation_is_not_run_again``; CI step times with the next issue.
+
+Cases measured for the cold corner
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Case
+     - Change
+     - Test or run, status
+   * - Five ICGx2 ENA and SE hold rows at 0.50 V, -40 C failed because the search's first widening step went to -702.5 ps, past the deck's skew range.
+     - A widening step that would leave the skew range stops at the range's last grid point; a crossing outside the range still fails with no value (``search.search``).
+     - ``tests/test_search.py::test_step_past_the_skew_range_stops_at_its_end``, ``test_crossing_outside_the_skew_range_fails`` and ``test_step_that_ends_at_the_range_end``. No ICGx2 hold row at the cold corner failed on its skew range.
+   * - ``characterise --out /proc/nope/x.csv`` ran every deck and failed only when it wrote.
+     - Every command that takes an output path refuses one that cannot be written before any deck runs (``dataset.check_writable``).
+     - ``tests/test_inputs.py`` (``characterise``, ``dvth --plot`` and ``history sweep``, with a fake ``ngspice`` that must never run).
+   * - The kit's model card sets ``version``, ``coremod``, ``nseg`` and ``capmod``, which the OSDI model ignores.
+     - The README states what the model uses instead and the measured effect of the one that differs (``capmod``).
+     - ``tests/test_model_card.py``: the four are absent from ``showmod``; a card with the accumulation charge scaled away gives the same clock-to-output delay to six digits, and doubled overlap capacitance moves it by 20 %.
+   * - One state of ICGx2 at 0.50 V, -40 C (CLK low, ENA low, SE high) ran a 10 ms idle for 40 minutes of one core without ending, and every deck that needed it ran it again.
+     - A long idle may take 20000 time points, and its failure is kept for the rest of the run.
+     - ``tests/test_start.py::test_long_idle_that_uses_up_its_time_points_fails`` and ``test_failed_long_idle_is_not_run_again``; the three ICGx2 SE tables that rest on that state are on ``signoff/pending`` as ``plan:cold/ICGx2/SE``.
+   * - Two ICGx2 entries at the cold corner looked suspicious: ENA fall setup at 320 ps on CLK, and the ENA fall hold with the largest positive value.
+     - None: both hold.
+     - ``tests/test_cold.py::test_gate_setup_fall_at_320_ps_on_clk_against_a_plain_transient`` and ``test_gate_hold_fall_with_the_largest_value_against_a_plain_transient`` pass at the written value and fail 1 ps short (``reports/engine.md``, Cold corner).
 
 Cases measured for the constraint history
 -----------------------------------------
@@ -316,8 +380,8 @@ Cases measured for the settled start
      - The capacitance deck runs at the timing decks' ``abstol=1e-11``.
      - ``tests/test_decks.py::test_capacitance_at_default_tolerances`` (within 0.5 %), and the cold-corner run in ``reports/engine.md``.
    * - At 0.50 V and -40 C no DC start (plain, gmin, ``reltol=1e-2``) solved any leakage state of DFFHQNx1 from the walk's nets.
-     - The start solves the DC point from the end of a settling transient, and falls back to that transient, doubled in length until the deck's first result holds within 0.1 % or 0.25 ps, where no DC point holds the value. Leakage at the cold corners waits for its own step.
-     - ``tests/test_start.py`` (a settling transient accepted and within 0.25 ps of the DC start, a netlist that keeps moving fails after 4 doublings, the limit just inside and past in both orders). ``python -m qualtick.settling`` at the cold corner showed a reference delay that holds while the setup still moves, so constraint decks settle on their first constraint value (``reports/engine.md``). Cold leakage pending as ``plan:cold/leakage``.
+     - The start solves the DC point from the end of a short settling transient, then tries the shunt continuation, and where neither holds the value takes the 10 ms long idle, settled by the deck's first entry from the 1 ms and 10 ms states (review finding 28). Leakage of every state comes from one method (findings 25 and 26).
+     - ``tests/test_start.py`` (the long idle accepted and within 0.5 ps of the DC start, the settle rule just inside and past in both orders, a netlist that keeps moving fails by 10 ms). ``python -m qualtick.settling`` at the cold corner showed a reference delay that holds while the setup still moves, so constraint decks settle on their first constraint value (``reports/engine.md``).
    * - ``characterise --corner tt_9v`` ended in a ``KeyError`` traceback, and a label of ``nan`` was written into the library.
      - An unknown corner stops with the names of the known ones, and a label that is not a finite number is refused when written and when read.
      - ``tests/test_dataset.py::test_unknown_corner_names_the_known_ones``, ``test_value_that_is_not_finite_fails_to_load``, ``test_value_that_is_not_finite_is_not_written`` and ``test_library_from_labels_that_are_not_finite_is_not_written`` (``nan`` and ``inf``).

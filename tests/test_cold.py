@@ -119,9 +119,10 @@ def plain_gate(cold_gate, header, timing_type, d_slew, clock_slew, holder, skew)
         f"alterparam high = {high:g}p", f"alterparam skew = {skew:g}p", "reset",
         f"tran 1p {t0 + high + 2 * far + 400:g}p",
         f"meas tran peak max v(GCLK) from={start_high:g}p to={t0 + high + wave.end(clock_slew):g}p",
-        "let delay = -1",
-        f"meas tran delay trig v(CLK) val={half:g} rise=1 targ v(GCLK) val={half:g} rise=1 td={start_high:g}p",
-        'echo "RESULT kind plain peak $&peak delay $&delay"', ".endc", ".end", ""])
+        # a trial with no GCLK pulse has no delay, and a try_ measure may fail without failing the deck
+        "let try_delay = -1",
+        f"meas tran try_delay trig v(CLK) val={half:g} rise=1 targ v(GCLK) val={half:g} rise=1 td={start_high:g}p",
+        'echo "RESULT kind plain peak $&peak delay $&try_delay"', ".endc", ".end", ""])
     row = spice.run(spice.Deck("plain gate check", head + control, deck.netlist, corner.process),
                     use_cache=False)[0]
     reference = None if shared is None else shared[clock_slew].delay

@@ -51,7 +51,10 @@ The kit has no ASYNC_DFFHx1. Its nearest cell, the asynchronous set and reset fl
 | `python -m qualtick replay` | measures the fixed sample of `tests/cases/replay_sample.toml` again, without the cache; a point names an entry, and at a constraint entry the start that holds the written value must agree within 1 % or 0.5 ps and each start stored as `<=` must come out at most its bound plus that tolerance |
 | `python -m qualtick.pending` | prints `signoff/pending` and fails if an accuracy gate stands on it |
 | `python -m qualtick.cost C K [--feature-point \| --survey]` | times one deck of each kind for cell C at corner K; with `--feature-point`, characterises the cell on the written 7 x 7 index, without the cache, and reports the cost of that one whole feature point; with `--survey`, times one clock-to-output point and one search per constraint arc at the largest slews |
-| `python -m qualtick.settling C K [--d-slew 80] [--clock-slew 40] [--doublings 4]` | searches both setup tables of cell C at corner K from the DC start and from settling transients of growing length |
+| `python -m qualtick.settling C K [--d-slew 80] [--clock-slew 40]` | searches both setup tables of cell C at corner K from the DC start and from the long idle's states at 100 ns to 10 ms |
+| `python -m qualtick.leakage decide --cells C ...` | decides the leakage method of every state at the coldest corner and writes `data/leakage_methods.toml` |
+| `python -m qualtick.leakage compare --cells C ... [--corner K] [--write]` | compares the continuation of every state with Newton DC from the same nets (at tt_0p70v_25c by default), exits 1 when one differs by more than 1 %, and with `--write` writes `data/leakage_check.toml` |
+| `python -m qualtick.leakage label --cell C --corner K` | measures the leakage rows of `data/direct/K/C.csv` again by each state's method and names that run on the file's `# leakage run` line |
 | `python -m qualtick.kitcompare K C ... [--start S]` | median error of the stored setup and hold tables against the kit's TT tables (bound 25 %), as written or from one start alone where that start holds no bound |
 | `python -m qualtick.starts K C ...` | per constraint table of cells C at corner K, how often each start holds the written value and how many entries each start bounds (`<=`) |
 | `python -m qualtick.history sweep --cell C --corner K [--no-cache]` | searches the entry at 80 ps on the constrained pin and 160 ps on the related pin of every constraint table of cell C at corner K to a 0.05 ps bracket after a clock of half period H, 2H, 4H, 8H, 16H, 32H and 64H and from the settled start, and writes `data/history/K/C.csv` |
@@ -64,11 +67,15 @@ Long commands print a count of finished decks. Each ngspice process runs in its 
 
 ## Corners and threshold shift
 
-The specification's corners are in `signoff/qualtick.limits.toml`. Direct libraries are written at tt_0p70v_25c, tt_0p55v_125c_dvth40_direct and tt_0p50v_125c_dvth50_direct. The kit ships tables for tt_0p70v_25c only, so `signoff` compares the other two with ngspice alone.
+The specification's corners are in `signoff/qualtick.limits.toml`. Direct libraries of the six cells are written at tt_0p70v_25c, tt_0p55v_125c_dvth40_direct and tt_0p50v_125c_dvth50_direct. The kit ships tables for tt_0p70v_25c only, so `signoff` compares the other two with ngspice alone. At the cold corner tt_0p50v_m40c_dvth50_direct, `make lib` writes a library of DFFHQNx1, DFFHQx4, DHLx1 and ICGx2, which CI maps with Yosys and which `signoff` does not judge yet. A constraint table whose rows are deck errors there (a start that does not settle by 10 ms, or a conditioning cycle that leaves the wrong value) is left out of it, named in its `comment` and on `signoff/pending`.
 
 A corner's `dvth` raises the threshold magnitude of every device by that amount, through the BSIM-CMG instance parameter `delvtrand={-dvth}` that the netlist conversion adds to each device. `python -m qualtick dvth` checks the knob, and a delay of DFFHQNx1 at 0.55 V, 125 °C and 40 mV agrees with a netlist whose devices carry a 40 mV gate source instead (`tests/test_dvth_route.py`).
 
 The predicted corners are learnt over a feature box of 0.50 to 0.77 V, −40 to 125 °C and 0 to 50 mV, ends included. A predicted corner whose supply or shift lies outside the box is refused before anything is written. A corner whose temperature lies outside it is flagged as model extrapolation, and `characterise` and `liberty` print the flag, which also goes into the library's `comment`.
+
+### Model card
+
+The kit's model cards set `version = 107`, `coremod = 0`, `nseg = 5` and `capmod = 0`, and ngspice warns in every deck's log that it ignores them. The OSDI model is BSIM-CMG 111.0.0, built from the Verilog-A source in `$PDK_ROOT/asap7/bsimcmg`, and `showmod` of a bare `bsimcmg_va` model lists none of the four parameters under any name, so none of them can be set. The model has only the full surface-potential core that `coremod = 0` asked for, and it no longer has the segmented charge model (`nqsmod = 3`) that `nseg` counted, which the card does not select (`nqsmod = 0`). `capmod = 0` differs in effect: in 107 it left out the accumulation charge, which 111 always adds for a bulk device (`bulkmod = 1` in the card). A copy of the TT card with `eotacc` raised from 1e-10 to 1, which scales that charge to nearly nothing (the gate charge of `nmos_rvt` driven into accumulation falls 17 times), gives the same clock-to-output delay of DFFHQNx1 at tt_0p70v_25c (CLK rise at 20 ps, 0.72 fF) to six digits, 54.0044 ps for QN fall and 54.6402 ps for QN rise, while a copy with doubled overlap capacitance moves it by 20 %. `python -m pytest -q -s tests/test_model_card.py` repeats these runs.
 
 ## Measurement
 
@@ -82,9 +89,15 @@ Each cell is described in `qualtick/cells/CELL.toml`: its pins, storage group an
 
 A search starts from a predicted value on the 0.25 ps grid: the value you pass in, or else the previous row's value at the same clock slew moved by this row's offset from it at the previous clock slew. The first row of a table is predicted along the row. A second trial 0.5 ps away and a secant step on u = 1 − exp(−(d − limit)/τ), with τ a tenth of the reference and a failed capture taken as u = 1, aim at the crossing, and a passing and a failing trial 0.25 ps apart end the search. When a trial contradicts the prediction, the search bisects inside the bracket it knows, widening an open end by doubling at most 4 times. It reports the passing end, and a search that reaches 4 + 2 + 4 + ceil(log2(16 W / 0.25 ps)) trials for a first width W (8 ps times the corner's speed) fails. The first value of each table has no prediction and is found by bisection alone.
 
-Every timing and capacitance deck starts from a settled state with the inputs at their first levels and the cell holding the wanted value, never from a power-up. The state is found once per cell, corner and input state. A settling transient with the inputs held, started from the nets of the leakage walk, gives a guess, and a DC operating point is solved from it (plain Newton, then gmin stepping, then `reltol=1e-2`). Where none of these holds the stored value, the state is the end of the settling transient itself, which is doubled in length, at most 4 times, until the deck's first result (for a constraint deck, its first constraint value) moves by less than 0.1 % or 0.25 ps. Every net of the cell is then given as `.ic` to each transient, and each deck checks that the output starts at the level of the stored value. A start that does not settle, or that holds the other value, is a deck error.
+Every timing and capacitance deck starts from a settled state with the inputs at their first levels and the cell holding the wanted value, never from a power-up. The settled state is the cell after a long idle, found once per cell, corner and input state, and the first of these that converges with the output at the stored value is used:
 
-A constraint also depends on the clock history before the measured edge: a hold shrinks as the clock slows, and a flop's D fall setup peaks at a middle history. A library therefore states the histories that its constraints cover, and each library's `comment` gives them: every clock whose half period is at least the corner's H, and any idle time after it. H is one figure per corner, the larger of 550 ps times the corner's speed factor and the room that the corner's largest entry (320 ps on both pins) needs in the last phase of the cycle: from the last clock edge's 50 % point to the end of its ramp, then the deck's own timeline, whose earliest edge is the constrained pin's ramp at twice the far skew, up to the measured edge. The room sets H at each corner written so far: 1706 ps at tt_0p70v_25c, 2012.5 ps at tt_0p55v_125c_dvth40_direct and 2276 ps at tt_0p50v_125c_dvth50_direct (550 ps times the speed is 550, 1252.3 and 1856.3 ps there).
+1. a DC operating point from the nets of a short settling transient that starts at the leakage walk's nets (plain Newton, then gmin stepping, then `reltol=1e-2`);
+2. the continuation: a DC point with `.options rshunt=1e9`, whose nets are the node set of a DC point without the shunt, tried once per state in a run, with its failure kept as a failure;
+3. the long idle: a transient of 10 ms with the inputs held, started at the walk's nets, at `abstol=1e-11` with its step free to grow to a fiftieth of the run, read at 100 ns and every factor of ten after it.
+
+A state from the long idle is settled when the deck's first entry comes out within 0.25 ps from the 1 ms and the 10 ms states, each searched to a 0.02 ps bracket (a delay is compared as it is measured, a capacitance within 0.1 %). The check is made once per table and start, and the 10 ms state is used. A start that has not settled by 10 ms is a deck error, and the rows that need it are named and left out. A conditioning cycle that starts from a long idle is settled the same way, by the first entry searched after the cycle run from each of the two states. Every net of the cell is given as `.ic` to each transient, and each deck checks that the output starts at the level of the stored value. The label file's run line gives the method of each state (`state_methods`, for the long idle with its time) and each settle check with its two figures (`settle_checks`).
+
+A constraint also depends on the clock history before the measured edge: a hold shrinks as the clock slows, and a flop's D fall setup peaks at a middle history. A library therefore states the histories that its constraints cover, and each library's `comment` gives them: every clock whose half period is at least the corner's H, and any idle time after it. H is one figure per corner, the larger of 550 ps times the corner's speed factor and the room that the corner's largest entry (320 ps on both pins) needs in the last phase of the cycle: from the last clock edge's 50 % point to the end of its ramp, then the deck's own timeline, whose earliest edge is the constrained pin's ramp at twice the far skew, up to the measured edge. The room sets H at each corner written so far: 1706 ps at tt_0p70v_25c, 2012.5 ps at tt_0p55v_125c_dvth40_direct, 2276 ps at tt_0p50v_125c_dvth50_direct and 2519 ps at tt_0p50v_m40c_dvth50_direct (550 ps times the speed is 550, 1252.3, 1856.3 and 2413.1 ps there).
 
 Each entry is searched from three starts, and the library takes the largest value, as it does over side states. The short start is the settled state followed by one clock cycle of half period H that leaves the cell holding the value opposite to the one that the measured edge must deliver, with its last clock edge exactly H before the measured edge. The long start is the same cycle with its last phase lasting 4H. The settled start is the long-idle limit above. For a flop's setup the cycle captures the old value over the other one. For its hold it captures the new value, and D returns to the old value while the clock is high. The latch is closed on the other value, opened and closed on the captured one, and opened again for the measured high phase, which holds the D edge. The clock gate makes one GCLK pulse, or none, opposite to the measured result. Each cycle is simulated once per table, side state, start and clock slew, with that clock slew and 40 ps on the other pins, from the settled state of its own first levels, and its nets are read at one point per row of the table, so that each search's deck, started there with every net pinned as `.ic`, holds its own edges and reaches the measured edge exactly H (or 4H) after the cycle's last clock edge. A row deck sets each point's nets as parameters, since its clock slews come from different cycles. The references of a start are measured from its own cycles. A flop of four tables runs 56 cycles per corner.
 
@@ -92,4 +105,6 @@ Only the first start of an entry is searched in full: the start that held the wr
 
 The history sweep checks the coverage. `python -m qualtick.history sweep` searches the entry at 80 ps on the constrained pin and 160 ps on the related pin of every constraint table to a 0.05 ps bracket after clocks of half period H to 64H and from the settled start, and `data/history/CORNER/CELL.csv` keeps the crossings, with the run that made them. CI compares them with the written values without simulating: a written value must be at least the largest crossing of its entry less 0.25 ps, or stand on `signoff/pending` by entry with both figures.
 
-Internal energy is the energy drawn from VDD over the event, less the leakage over the same window and, for a rising output, less the load's CV². Pin capacitance is the charge drawn by the pin over its swing. Leakage is the VDD current of a DC operating point started from the nets of a transient that set each state (the leakage walk), and a solution counts only if the output holds the stored value. The walk may take 10000 time points. One that uses them up before its end is run again at the timing decks' `abstol=1e-11`, and the label file's run line names the walk's tolerance. Where the plain Newton start fails, gmin stepping is tried, and then a start with `reltol=1e-2`.
+Internal energy is the energy drawn from VDD over the event, less the leakage over the same window and, for a rising output, less the load's CV². Pin capacitance is the charge drawn by the pin over its swing.
+
+Leakage is the VDD current of each settled state, and every state is labelled by one method at every corner, which `data/leakage_methods.toml` gives. `python -m qualtick.leakage decide` writes that file at the coldest corner of the specification, tt_0p50v_m40c_dvth50_direct: a state is `dc` where a DC point at default tolerances (Newton, then gmin stepping) started from the leakage walk's nets holds the stored value there, and `continuation` otherwise. A `continuation` state's current is the average over two windows, from 1 to 1.5 ms and from 1.5 to 2 ms, of a 2 ms transient started from the nets of the state's 10 ms idle, with `abstol` at 1 % of the current that the idle drew over its last 5 ms, VSS tied to ground and a largest step of 5 µs. Each window must hold at least 50 time points and the two averages must agree within 0.5 %. A `reltol=1e-2` point never labels leakage, because one state of DFFHQNx1 at tt gave 165.5 to 176.4 pW from it, depending on the nets it started from. Before a `continuation` state is labelled, its continuation at tt_0p70v_25c must agree within 1 % with a Newton DC point started from the same nets (or, where that point holds the other stored value, from the walk's nets). `python -m qualtick.leakage compare --write` makes that comparison and writes `data/leakage_check.toml`. A state that misses, or whose windows disagree, is left out of the label file and its library and stands on `signoff/pending` with its figures. In that comparison (committed with 3cf3349) the continuation agreed within 1 % at 28 of the 69 continuation states of the six cells, nearly all of them with CLK high, and came out 1.5 to 11 % below Newton at most of the states with CLK low. Where a state is labelled both ways, the continuation moved the earlier DC label by −2.25 to +1.37 % at tt_0p70v_25c and by at most 0.48 % at the two hot corners. A label file's leakage row names its state's method in the start column, and a file that labels a state by another method, or twice, is refused. The walk may take 10000 time points. One that uses them up before its end is run again at the timing decks' `abstol=1e-11`, and the run line names the walk's tolerance.

@@ -509,11 +509,11 @@ On the label grid then in use the four characterised cells cost 13.9 core-minute
 
 ## Second simulations
 
-The project's own checks of figures that `signoff` compares only roughly were printed by `python -m pytest -s tests` at commit a45e264. D's rise capacitance, 0.5602 fF by charge over swing from the settled start, is 0.4322 fF by the time constant of a 20 kΩ charging resistor, a 23 % spread against the test's bound of 25 % (21 % with the first engine's 0.5452 fF). The leakage of the state CLK high, D low, QN high is 147.1 pW at the DC point and 156.2 pW after a 20 ns transient from the same nets. Internal energy of QN changes by at most 0.12 fJ between 0.72 and 46.08 fF (rise energy at 5 ps: 1.001 and 0.882 fJ), against 22.2 fJ of load CV² over that range, so no load energy is left in it.
+The project's own checks of figures that `signoff` compares only roughly were printed by `python -m pytest -s tests` at commit a45e264. D's rise capacitance, 0.5602 fF by charge over swing from the settled start, is 0.4322 fF by the time constant of a 20 kΩ charging resistor, a 23 % spread against the test's bound of 25 % (21 % with the first engine's 0.5452 fF). The leakage of the state CLK high, D low, QN high was 147.1 pW at the DC point and 156.2 pW after a 20 ns transient from the same nets. With the leakage now from the continuation of the long idle, `tests/test_leakage.py` compares it with a second simulation at each end of the box: at tt the continuation of CLK and D high with 0 stored gave 228.8 pA against 229.19 pA from Newton DC at the same nets, and at 0.50 V, −40 °C the same state gave 21.44 pA, and 21.46 pA from a 20 ms idle whose three nets that still moved between 1 and 10 ms started at the other rail (`python -m pytest -s tests/test_leakage.py` on the code of 3cf3349, 2026-12-21). Internal energy of QN changes by at most 0.12 fJ between 0.72 and 46.08 fF (rise energy at 5 ps: 1.001 and 0.882 fJ), against 22.2 fJ of load CV² over that range, so no load energy is left in it.
 
 ## Leakage start methods
 
-The leakage of a state is the VDD current of a DC operating point started from the nets of the walk transient. Four of the eight states (CLK low) have no plain Newton solution in ngspice 45 (`python -m qualtick.cost DFFHQNx1 tt_0p70v_25c` at commit e2d8bf9). Two of them converge by gmin stepping to the right stored value, and the two with QN low land in the other stored value that way, so they take a start with `reltol=1e-2`. Every solution counts only when QN holds the level of the stored value. In `tests/test_decks.py::test_leakage_start_methods_agree` at commit 50c3397, the relaxed start gave 145.8 pW where the default gives 147.1 pW (CLK high, D low, QN high), and 165.5 pW where gmin stepping gives 174.4 pW (CLK low, D low, QN high). The library keeps the gmin value for that state. Leakage at the cold corners is not measured yet.
+The labels up to 6eba720 took the leakage of a state from a DC operating point started at the walk's nets, by plain Newton, gmin stepping or `reltol=1e-2`. Four of the eight states of DFFHQNx1 (CLK low) had no plain Newton solution at tt (`python -m qualtick.cost DFFHQNx1 tt_0p70v_25c` at commit e2d8bf9), and two of them took the `reltol=1e-2` start, which gave 145.8 pW where the default gives 147.1 pW and 165.5 pW where gmin stepping gives 174.4 pW (`tests/test_decks.py` at commit 50c3397). Every state is now labelled by one method at every corner, and no leakage comes from a `reltol=1e-2` point (Cold corner, Leakage).
 
 ## Hot direct libraries
 
@@ -710,6 +710,109 @@ No written value lay below the new one by more than 5 % or 2 ps, so every cell s
 ### Replay and sign-off with the three starts
 
 In the CI run of 78970e6 (2026-12-21, 8 cores, a clean clone), the replay of the fixed sample made 43 measurements at its 24 points, the start that holds the written value and every bounded start at each constraint entry, and all agreed. `signoff run signoff/qualtick.toml` ended in SIGNOFF OPEN in 845 s, open only on the liberty rows of the corners that have no library yet: its arcs check passed all 585 items of the three libraries, its faults check caught all 8 planted faults (700 s), and its reference check gave a median constraint error of 13.78 % against the kit's TT tables, where the two-start labels had given 13.81 %. An earlier `signoff run` on 6eae1cd, with only DFFHQNx1 and DHLx1 labelled again, also passed its arcs check (585 of 585).
+
+## Cold corner
+
+DFFHQNx1, DFFHQx4, DHLx1 and ICGx2 are characterised at tt_0p50v_m40c_dvth50_direct with the three starts, by `python -m qualtick characterise --cell C --corner tt_0p50v_m40c_dvth50_direct --without-leakage --keep-going` (at b07f4b6 for DFFHQNx1 and DHLx1, at 9f7f003 for DFFHQx4 and ICGx2), and their leakage is added by `python -m qualtick.leakage label --cell C --corner tt_0p50v_m40c_dvth50_direct` at 3cf3349 (the worktree's label files already changed, so the leakage run lines say 3cf3349-dirty). DFFHQNx1, DHLx1 and ICGx2 were run first with `--no-cache` and without `--keep-going`, and stopped at their first deck error, and the second run took every deck that had finished from the cache. DFFHQx4, which the mapping check needs because the others give no Q output, ran once with `--no-cache --keep-going`.
+
+### Settled states
+
+| Cell | State (inputs, stored) | Method |
+|---|---|---|
+| DFFHQNx1 (CLK, D) | 000, 001 | DC, `reltol=1e-2` |
+| DFFHQNx1 | 010 | long idle, 10 ms |
+| DFFHQx4 (CLK, D) | 000, 001, 011 | DC, `reltol=1e-2` |
+| DFFHQx4 | 010 | long idle, 10 ms |
+| DHLx1 (CLK, D) | 000 | DC, gmin stepping |
+| DHLx1 | 010, 100 | DC, Newton |
+| DHLx1 | 001, 111 | DC, `reltol=1e-2` |
+| ICGx2 (CLK, ENA, SE) | 0101 | DC, `reltol=1e-2` |
+| ICGx2 | 0000 | long idle, 10 ms |
+| ICGx2 | 0011 | none: the long idle stopped at 1.85 ms after 20000 time points |
+
+The shunt continuation held no state that the DC attempts had lost. Every settle check of a start from the long idle, with its first entry from the 1 ms and the 10 ms states:
+
+| Cell | Deck (first entry) | 1 ms | 10 ms | Verdict |
+|---|---|---|---|---|
+| DFFHQNx1 | D hold_rising fall_constraint, settled start, reference at 320 ps | 183.459 ps | 182.105 ps | not settled |
+| DFFHQNx1 | D hold_rising rise_constraint, short start, search at 5/5 ps | −13.2 ps | −13.2 ps | settled |
+| DFFHQNx1 | D hold_rising rise_constraint, long start, search at 5/5 ps | −13.6 ps | −13.6 ps | settled |
+| DFFHQNx1 | D hold_rising rise_constraint, short and long start, reference at 320 ps | 192.453, 192.439 ps | 192.453, 192.439 ps | settled |
+| DFFHQNx1 | D setup_rising fall_constraint, short start, reference at 320 ps | 192.456 ps | 192.456 ps | settled |
+| DFFHQNx1 | D setup_rising fall_constraint, short start, search at 5/5 ps | 3.1 ps | 4.06 ps | not settled |
+| DFFHQx4 | D hold_rising fall_constraint, settled start, reference at 320 ps | 301.367 ps | 298.487 ps | not settled |
+| DFFHQx4 | D setup_rising fall_constraint, short and long start, search at 5/5 ps | 2.12, 2.12 ps | 2.14, 2.14 ps | settled |
+| DFFHQx4 | six other checks on 010 (D hold rise searches and references of the cycle starts) | −13.82 to 269.888 ps | the same | settled |
+| ICGx2 | 21 checks on the state 0000: the references and first searches of every ENA and SE table from the settled, short and long starts | 45.30 to 149.42 ps | the same within 0.08 ps | settled |
+
+Both DFFHQNx1 tables that are not settled rest on the state CLK low, D high, 0 stored, and are left out of the cold library with their rows named (`plan:cold/DFFHQNx1/setup_fall`, `plan:cold/DFFHQNx1/hold_fall`), as is DFFHQx4's D fall hold (`plan:cold/DFFHQx4/hold_fall`). The state does not come out the same from two long idles: the D fall setup entry above gave 3.42, 5.42 and 4.12 ps from the 1, 10 and 100 ms states of a 100 ms idle whose step may grow to 2 ms, where the 10 ms idle gave 3.1 and 4.06 ps (a scratch run on b07f4b6's code). The 10 ms state is therefore not reproducible to 0.25 ps there, and the rule refuses it rightly. DHLx1's two D hold_falling tables fail in the short start's conditioning cycle, whose pin point for the row at 320 ps lies 266 ps after the latch opens and finds Q at 0.611 V where 0 V is due (`plan:cold/DHLx1/hold_falling`): H leaves room for the deck's own edges, but at this corner not for the latch to follow D.
+
+### Leakage
+
+`python -m qualtick.leakage decide` (b07f4b6) found a DC point at default tolerances, from the walk's nets at tt_0p50v_m40c_dvth50_direct, for one of the 70 states of the six cells, DHLx1's 000 (Newton 18.19 pA, gmin stepping 14.55 pA), so every other state is labelled by the continuation. The comparison at tt_0p70v_25c, `python -m qualtick.leakage compare --write` (committed with 3cf3349), for the three cells:
+
+| Cell | State | Continuation (pA) | Newton DC (pA) | Difference |
+|---|---|---|---|---|
+| DFFHQNx1 | 100 | 209.59 | 210.09 (walk's nets) | −0.24 % |
+| DFFHQNx1 | 110 | 228.8 | 229.19 | −0.17 % |
+| DFFHQNx1 | 111 | 205.76 | 206.46 | −0.34 % |
+| DFFHQNx1 | 101 | 243.52 | 244.65 | −0.46 % |
+| DFFHQNx1 | 000 | 226.18 | 244.65 (gmin) | −7.55 % |
+| DFFHQNx1 | 001 | 264.15 | 272.85 | −3.19 % |
+| DFFHQNx1 | 010 | 267.51 | 284.67 | −6.03 % |
+| DFFHQNx1 | 011 | 250.15 | 265.57 | −5.81 % |
+| DHLx1 | 111 | 196.98 | 197.36 | −0.19 % |
+| DHLx1 | 100 | 191.76 | 194.63 | −1.48 % |
+| DHLx1 | 001 | 214.78 | 220.1 (gmin) | −2.41 % |
+| DHLx1 | 011 | 176.9 | 181.9 | −2.75 % |
+| DHLx1 | 000, 010 | 194.51, 213.4 | no DC point | |
+| ICGx2 | 1000, 1100, 1110, 1010 | 371.29, 383.46, 357.95, 381.52 | 371.98, 382.9, 357.43, 381.08 | −0.19, +0.15, +0.15, +0.12 % |
+| ICGx2 | 1011, 1111, 1101, 1001 | 400.87, 377.98, 402.7, 448.02 | 401.09, 377.44, 403.82 (walk's nets), 451.11 | −0.05, +0.14, −0.28, −0.69 % |
+| ICGx2 | 0000, 0011, 0101, 0111 | 340.55, 346.12, 348.42, 322.79 | 371.98, 381.08, 389.26, 362.89 | −8.45, −9.17, −10.49, −11.05 % |
+
+Over the six cells the continuation agreed within 1 % at 28 of 69 states. At most states with CLK low it came out 1.5 to 11 % below Newton, and those states are left out of every label file and library (`plan:leakage/DFFHQNx1` and the rows after it). Both figures are in doubt there. The supply current of these decks is a whole multiple of 2^−40 A (0.91 pA) in every DC point, which is why different states show the same figure (DFFHQNx1 000 and 101 both 244.65 pA), and raising the kit netlist's three 10 µΩ resistors to 1 Ω changed that step. The continuation of DFFHQNx1 000 at tt, with VSS tied to ground, came out 217 to 249 pA in scratch runs as its largest step went from 1.25 to 20 µs, each run's two windows within 0.5 %. The earlier DC labels of the states that pass moved by −2.25 to +1.37 % at tt and by at most 0.48 % at the hot corners, where the currents are 9 to 13 times those at tt.
+
+At the cold corner, of the states that passed at tt: DFFHQNx1 110 leaks 10.722 pW and 111 5.0038 pW, while the continuations of 100 and 101 stopped after 20000 time points (`plan:cold/leakage/DFFHQNx1`). DFFHQx4 110 and 111 leak 14.581 and 19.169 pW, and the continuation of 101 stopped after 20000 time points (`plan:cold/leakage/DFFHQx4`). DHLx1 000 leaks 9.095 pW (DC) and 111 7.0127 pW. ICGx2 1000, 1001, 1010, 1011, 1100 and 1110 leak 6.8046, 13.689, 5.0335, 11.659, 5.4351 and 5.106 pW, and the long idles of 1111 and 1101 stopped after 20000 time points (`plan:cold/leakage/ICGx2`). ICGx2's leakage run is the one at f0d2c37, because the first, at 3cf3349, had no count of time points for the long idle and was stopped by hand after 18 minutes on one state.
+
+### Cost
+
+| Cell | Core-minutes | Constraint entries written | Transients | Per entry |
+|---|---|---|---|---|
+| DFFHQNx1 | 41.3 (33.4 in the first run, 8.0 in the second) | 98 of 196 | 741 | 7.56 |
+| DFFHQx4 | 51.1 | 147 of 196 | 1151 | 7.83 |
+| DHLx1 | 24.7 (21.9 and 2.8) | 98 of 196 | 1016 | 10.4 |
+| ICGx2 | not measured in full (13.4 in the last run) | 245 of 392 | 1734 | 7.08 |
+
+Core-minutes are the user and system time of both runs from `/usr/bin/time -v`. ICGx2's first two runs were stopped by hand, the first when the long idle of 0011 had run for 40 minutes without a count of time points, so its core-minutes are those of the last run alone, with the other decks from the cache. The transients are those of the search and reference decks that the second run's label file counts, cached or not. The long idles, settle checks and conditioning cycles are in the core-minutes only.
+
+### Starts
+
+`python -m qualtick.starts tt_0p50v_m40c_dvth50_direct DFFHQNx1 DFFHQx4 DHLx1 ICGx2`:
+
+| Cell | Table | Entries | Holds the written value | Bounds (<=) |
+|---|---|---|---|---|
+| DFFHQNx1 | D setup_rising rise_constraint | 49 | short 28, long 0, settled 21 | short 18, long 49, settled 28 |
+| DFFHQNx1 | D hold_rising rise_constraint | 49 | short 49, long 0, settled 0 | short 0, long 49, settled 49 |
+| DFFHQx4 | D setup_rising rise_constraint | 49 | short 3, long 0, settled 46 | short 39, long 49, settled 3 |
+| DFFHQx4 | D setup_rising fall_constraint | 49 | short 47, long 2, settled 0 | short 1, long 47, settled 49 |
+| DFFHQx4 | D hold_rising rise_constraint | 49 | short 49, long 0, settled 0 | short 0, long 49, settled 49 |
+| DHLx1 | D setup_falling rise_constraint | 49 | short 11, long 5, settled 33 | short 29, long 40, settled 14 |
+| DHLx1 | D setup_falling fall_constraint | 49 | short 0, long 0, settled 49 | short 42, long 46, settled 0 |
+| ICGx2 | ENA setup_rising rise_constraint when !SE | 49 | short 16, long 0, settled 33 | short 28, long 49, settled 16 |
+| ICGx2 | ENA setup_rising fall_constraint when !SE | 49 | short 43, long 6, settled 0 | short 5, long 43, settled 49 |
+| ICGx2 | ENA hold_rising rise_constraint when !SE | 49 | short 49, long 0, settled 0 | short 0, long 49, settled 49 |
+| ICGx2 | ENA hold_rising fall_constraint when !SE | 49 | short 49, long 0, settled 0 | short 0, long 49, settled 49 |
+| ICGx2 | SE setup_rising rise_constraint when !ENA | 49 | short 14, long 0, settled 35 | short 30, long 49, settled 14 |
+
+ICGx2's SE hold_rising tables and SE setup_rising fall_constraint rest on the state 0011, whose long idle stopped, and are left out of the cold library (`plan:cold/ICGx2/SE`). No earlier three-start labels of the cold corner exist to compare with.
+
+### History
+
+The idle-time test at the cold corner (`tests/test_cold.py`) found D fall setup of DFFHQNx1 at 80 ps on D and 20 ps on CLK 27.5 ps from the settled start (a DC point with `reltol=1e-2`) with the measured edge at 1322.9 and at 2645.8 ps. The history sweep of the same entry found 35.85, 36.1 and 36.45 ps after clocks of 16H, 32H and 64H, while the cycles of 1H to 8H did not settle by 10 ms (34.18 and 35.24, 34.54 and 35.32, 34.9 and 35.42, 35.24 and 35.6 ps from the 1 ms and 10 ms states before the cycle). A clocked flop at this corner thus needs about 8 ps more D fall setup than one that has idled. The sweep stays a listed miss (`plan:history/tt_0p50v_m40c_dvth50_direct`), because the table has no written value.
+
+### Clock gate against plain transients
+
+`tests/test_cold.py` checks two ICGx2 entries at the cold corner with one transient each from the start that holds the written value, every net pinned, at the written skew and 1 ps short of it. ENA fall setup at 320 ps on ENA and 320 ps on CLK (the largest of that column) is 268 ps from the long start: GCLK peaks at 0.0063 V at 268 ps, under the 0.05 V bound, and at 0.5637 V at 267 ps. ENA fall hold at 5 ps on ENA and 320 ps on CLK, the largest positive hold, is 36.75 ps from the short start: the CLK-to-GCLK delay is 229.75 ps at 36.75 ps, within the limit of 229.78 ps (10 % over the 208.89 ps reference), and 232.03 ps 1 ps short. Both pass at the written value and fail 1 ps short (`python -m pytest -s tests/test_cold.py` on 2026-12-21).
 
 ## Open items
 
