@@ -770,7 +770,7 @@ Both DFFHQNx1 tables that are not settled rest on the state CLK low, D high, 0 s
 | ICGx2 | 1011, 1111, 1101, 1001 | 400.87, 377.98, 402.7, 448.02 | 401.09, 377.44, 403.82 (walk's nets), 451.11 | −0.05, +0.14, −0.28, −0.69 % |
 | ICGx2 | 0000, 0011, 0101, 0111 | 340.55, 346.12, 348.42, 322.79 | 371.98, 381.08, 389.26, 362.89 | −8.45, −9.17, −10.49, −11.05 % |
 
-Over the six cells the continuation agreed within 1 % at 28 of 69 states. At most states with CLK low it came out 1.5 to 11 % below Newton, and those states are left out of every label file and library (`plan:leakage/DFFHQNx1` and the rows after it). Both figures are in doubt there. The supply current of these decks is a whole multiple of 2^−40 A (0.91 pA) in every DC point, which is why different states show the same figure (DFFHQNx1 000 and 101 both 244.65 pA), and raising the kit netlist's three 10 µΩ resistors to 1 Ω changed that step. The continuation of DFFHQNx1 000 at tt, with VSS tied to ground, came out 217 to 249 pA in scratch runs as its largest step went from 1.25 to 20 µs, each run's two windows within 0.5 %. The earlier DC labels of the states that pass moved by −2.25 to +1.37 % at tt and by at most 0.48 % at the hot corners, where the currents are 9 to 13 times those at tt.
+Over the six cells the continuation agreed within 1 % at 28 of 69 states. At most states with CLK low it came out 1.5 to 11 % below Newton, and those states are left out of every label file and library (`plan:leakage/DFFHQNx1` and the rows after it). Both figures are in doubt there. The supply currents of DFFHQNx1's DC points at tt come out as whole or quarter multiples of 2^−40 A (0.91 pA), which is why different states show the same figure (000 and 101 both 244.65 pA), and in a scratch run with the kit netlist's three 10 µΩ resistors raised to 1 Ω the same point came out at an eighth of that step. The continuation of DFFHQNx1 000 at tt, with VSS tied to ground, came out 217 to 249 pA in scratch runs as its largest step went from 1.25 to 20 µs, each run's two windows within 0.5 %. The earlier DC labels of the states that pass moved by −2.25 to +1.37 % at tt and by at most 0.48 % at the hot corners, where the currents are 9 to 13 times those at tt.
 
 At the cold corner, of the states that passed at tt: DFFHQNx1 110 leaks 10.722 pW and 111 5.0038 pW, while the continuations of 100 and 101 stopped after 20000 time points (`plan:cold/leakage/DFFHQNx1`). DFFHQx4 110 and 111 leak 14.581 and 19.169 pW, and the continuation of 101 stopped after 20000 time points (`plan:cold/leakage/DFFHQx4`). DHLx1 000 leaks 9.095 pW (DC) and 111 7.0127 pW. ICGx2 1000, 1001, 1010, 1011, 1100 and 1110 leak 6.8046, 13.689, 5.0335, 11.659, 5.4351 and 5.106 pW, and the long idles of 1111 and 1101 stopped after 20000 time points (`plan:cold/leakage/ICGx2`). ICGx2's leakage run is the one at f0d2c37, because the first, at 3cf3349, had no count of time points for the long idle and was stopped by hand after 18 minutes on one state.
 
