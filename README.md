@@ -87,7 +87,7 @@ A clear or preset arc is measured in every state of the other inputs in which it
 
 Each cell is described in `qualtick/cells/CELL.toml`: its pins, storage group and functions, its delay arcs with the deck that measures them, its constraint arcs with the event that decides each table and their side states, and a walk through its states from power-up, which gives the leakage states and the nets of every settled start. The kit indexes the loads of its x2 and x4 cells from 1.44 to 92.16 fF (`load_scale`), and the written tables follow it.
 
-A search starts from a predicted value on the 0.25 ps grid: the value you pass in, or else the previous row's value at the same clock slew moved by this row's offset from it at the previous clock slew. The first row of a table is predicted along the row. A second trial 0.5 ps away and a secant step on u = 1 − exp(−(d − limit)/τ), with τ a tenth of the reference and a failed capture taken as u = 1, aim at the crossing, and a passing and a failing trial 0.25 ps apart end the search. When a trial contradicts the prediction, the search bisects inside the bracket it knows, widening an open end by doubling at most 4 times. It reports the passing end, and a search that reaches 4 + 2 + 4 + ceil(log2(16 W / 0.25 ps)) trials for a first width W (8 ps times the corner's speed) fails. The first value of each table has no prediction and is found by bisection alone.
+A search starts from a predicted value on the 0.25 ps grid: the value you pass in, or else the previous row's value at the same clock slew moved by this row's offset from it at the previous clock slew. The first row of a table is predicted along the row. A second trial 0.5 ps away and a secant step on u = 1 − exp(−(d − limit)/τ), with τ a tenth of the reference and a failed capture taken as u = 1, aim at the crossing, and a passing and a failing trial 0.25 ps apart end the search. When a trial contradicts the prediction, the search bisects inside the bracket it knows, widening an open end by doubling at most 4 times, and a widening step that would leave the deck's skew range stops at its last grid point. It reports the passing end, and a search that reaches 4 + 2 + 4 + ceil(log2(16 W / 0.25 ps)) trials for a first width W (8 ps times the corner's speed) fails. The first value of each table has no prediction and is found by bisection alone.
 
 Every timing and capacitance deck starts from a settled state with the inputs at their first levels and the cell holding the wanted value, never from a power-up. The settled state is the cell after a long idle, found once per cell, corner and input state, and the first of these that converges with the output at the stored value is used:
 

@@ -818,4 +818,4 @@ The idle-time test at the cold corner (`tests/test_cold.py`) found D fall setup 
 
 DFFASRHQNx1's recovery and removal of RESETN and SETN and the kit's non-sequential checks between the two are not built (`signoff/pending`). Minimum pulse width is not measured yet on any cell. A pulse narrower than 1.33 times the slew cannot be made of two whole driver-waveform edges, and the kit's own table reaches the slew itself at 40 ps and above, so the decks need truncated pulses first.
 
-Five cells are labelled with the three starts at the three direct corners (Three starts). SDFHx2 keeps the earlier settled and conditioned starts and stands on `signoff/pending` (`plan:starts/SDFHx2`) with the difference measured at 0.50 V. The idle-time test and the history sweep at 0.50 V, −40 °C come with the cold step (`plan:history/tt_0p50v_m40c_dvth50_direct`). The plain transient with a conditioning cycle of half period H puts DFFHQNx1's D fall setup at 80 and 20 ps about 0.12 ps, and at 20 and 40 ps about 0.04 ps, above the written value at a 0.5 ps step, listed misses of the test (`plan:history/DFFHQNx1/setup_fall`). The settling deadline of a trial stands against the deck's 5 ps step, so a trial that reaches its rail within about one step of the deadline can be judged either way. A glitch-bound trial costs about four times a trial that decides on an edge, because of its 1 ps step over the whole window, and ICGx2's no-pulse hold departs most from the kit's tables. SDFHx2's walk at both hot corners ends only at `abstol=1e-11`, so its settled starts and leakage there rest on a walk at another tolerance than those of the other cells.
+Five cells are labelled with the three starts at the three direct corners (Three starts). SDFHx2 keeps the earlier settled and conditioned starts and stands on `signoff/pending` (`plan:starts/SDFHx2`) with the difference measured at 0.50 V. At 0.50 V, −40 °C the idle-time test passes and the history sweep is a listed miss (`plan:history/tt_0p50v_m40c_dvth50_direct`), and the cold library leaves out the tables and leakage states that did not settle (Cold corner). The plain transient with a conditioning cycle of half period H puts DFFHQNx1's D fall setup at 80 and 20 ps about 0.12 ps, and at 20 and 40 ps about 0.04 ps, above the written value at a 0.5 ps step, listed misses of the test (`plan:history/DFFHQNx1/setup_fall`). The settling deadline of a trial stands against the deck's 5 ps step, so a trial that reaches its rail within about one step of the deadline can be judged either way. A glitch-bound trial costs about four times a trial that decides on an edge, because of its 1 ps step over the whole window, and ICGx2's no-pulse hold departs most from the kit's tables. SDFHx2's walk at both hot corners ends only at `abstol=1e-11`, so its settled starts and leakage there rest on a walk at another tolerance than those of the other cells.
