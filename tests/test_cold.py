@@ -96,7 +96,7 @@ def gate_entry(header, timing_type, pick):
 
 def plain_gate(cold_gate, header, timing_type, d_slew, clock_slew, holder, skew):
     """One transient of ICGx2 from the holder's state pinned on every net at a fixed skew, with the
-    GCLK peak over the clock-high phase and the CLK-to-GCLK delay measured by hand."""
+    GCLK peak over the clock-high phase and the CLK-to-GCLK delay from its own meas lines."""
     cell, corner = cold_gate.cell, cold_gate.corner
     arc = next(a for a in cell["constraint"] if a["pin"] == "ENA" and a["timing_type"] == timing_type)
     side = arc["sides"][0]

@@ -772,7 +772,7 @@ Both DFFHQNx1 tables that are not settled rest on the state CLK low, D high, 0 s
 
 Over the six cells the continuation agreed within 1 % at 28 of 69 states. At most states with CLK low it came out 1.5 to 11 % below Newton, and those states are left out of every label file and library (`plan:leakage/DFFHQNx1` and the rows after it). Both figures are in doubt there. The supply currents of DFFHQNx1's DC points at tt come out as whole or quarter multiples of 2^−40 A (0.91 pA), which is why different states show the same figure (000 and 101 both 244.65 pA), and in a scratch run with the kit netlist's three 10 µΩ resistors raised to 1 Ω the same point came out at an eighth of that step. The continuation of DFFHQNx1 000 at tt, with VSS tied to ground, came out 217 to 249 pA in scratch runs as its largest step went from 1.25 to 20 µs, each run's two windows within 0.5 %. The earlier DC labels of the states that pass moved by −2.25 to +1.37 % at tt and by at most 0.48 % at the hot corners, where the currents are 9 to 13 times those at tt.
 
-At the cold corner, of the states that passed at tt: DFFHQNx1 110 leaks 10.722 pW and 111 5.0038 pW, while the continuations of 100 and 101 stopped after 20000 time points (`plan:cold/leakage/DFFHQNx1`). DFFHQx4 110 and 111 leak 14.581 and 19.169 pW, and the continuation of 101 stopped after 20000 time points (`plan:cold/leakage/DFFHQx4`). DHLx1 000 leaks 9.095 pW (DC) and 111 7.0127 pW. ICGx2 1000, 1001, 1010, 1011, 1100 and 1110 leak 6.8046, 13.689, 5.0335, 11.659, 5.4351 and 5.106 pW, and the long idles of 1111 and 1101 stopped after 20000 time points (`plan:cold/leakage/ICGx2`). ICGx2's leakage run is the one at f0d2c37, because the first, at 3cf3349, had no count of time points for the long idle and was stopped by hand after 18 minutes on one state.
+At the cold corner, of the states that passed at tt: DFFHQNx1 110 leaks 10.722 pW and 111 5.0038 pW, while the continuations of 100 and 101 stopped after 20000 time points (`plan:cold/leakage/DFFHQNx1`). DFFHQx4 110 and 111 leak 14.581 and 19.169 pW, and the continuation of 101 stopped after 20000 time points (`plan:cold/leakage/DFFHQx4`). DHLx1 000 leaks 9.095 pW (DC) and 111 7.0127 pW. ICGx2 1000, 1001, 1010, 1011, 1100 and 1110 leak 6.8046, 13.689, 5.0335, 11.659, 5.4351 and 5.106 pW, and the long idles of 1111 and 1101 stopped after 20000 time points (`plan:cold/leakage/ICGx2`). ICGx2's leakage run is the one at f0d2c37, because the first, at 3cf3349, had no count of time points for the long idle and was killed after 18 minutes on one state.
 
 ### Cost
 
@@ -783,7 +783,7 @@ At the cold corner, of the states that passed at tt: DFFHQNx1 110 leaks 10.722 p
 | DHLx1 | 24.7 (21.9 and 2.8) | 98 of 196 | 1016 | 10.4 |
 | ICGx2 | not measured in full (13.4 in the last run) | 245 of 392 | 1734 | 7.08 |
 
-Core-minutes are the user and system time of both runs from `/usr/bin/time -v`. ICGx2's first two runs were stopped by hand, the first when the long idle of 0011 had run for 40 minutes without a count of time points, so its core-minutes are those of the last run alone, with the other decks from the cache. The transients are those of the search and reference decks that the second run's label file counts, cached or not. The long idles, settle checks and conditioning cycles are in the core-minutes only.
+Core-minutes are the user and system time of both runs from `/usr/bin/time -v`. ICGx2's first two runs were killed, the first when the long idle of 0011 had run for 40 minutes without a count of time points, so its core-minutes are those of the last run alone, with the other decks from the cache. The transients are those of the search and reference decks that the second run's label file counts, cached or not. The long idles, settle checks and conditioning cycles are in the core-minutes only.
 
 ### Starts
 
