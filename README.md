@@ -93,7 +93,7 @@ Every timing and capacitance deck starts from a settled state with the inputs at
 
 1. a DC operating point from the nets of a short settling transient that starts at the leakage walk's nets (plain Newton, then gmin stepping, then `reltol=1e-2`);
 2. the continuation: a DC point with `.options rshunt=1e9`, whose nets are the node set of a DC point without the shunt, tried once per state in a run, with its failure kept as a failure;
-3. the long idle: a transient of 10 ms with the inputs held, started at the walk's nets, at `abstol=1e-11` with its step free to grow to a fiftieth of the run, read at 100 ns and every factor of ten after it.
+3. the long idle: a transient of 10 ms with the inputs held, started at the walk's nets, at `abstol=1e-11` with its step free to grow to a fiftieth of the run, read at 100 ns and every factor of ten after it. It may take 20000 time points, and one that uses them up before its end is a deck error, kept as a failure for the rest of the run.
 
 A state from the long idle is settled when the deck's first entry comes out within 0.25 ps from the 1 ms and the 10 ms states, each searched to a 0.02 ps bracket (a delay is compared as it is measured, a capacitance within 0.1 %). The check is made once per table and start, and the 10 ms state is used. A start that has not settled by 10 ms is a deck error, and the rows that need it are named and left out. A conditioning cycle that starts from a long idle is settled the same way, by the first entry searched after the cycle run from each of the two states. Every net of the cell is given as `.ic` to each transient, and each deck checks that the output starts at the level of the stored value. The label file's run line gives the method of each state (`state_methods`, for the long idle with its time) and each settle check with its two figures (`settle_checks`).
 
@@ -107,4 +107,4 @@ The history sweep checks the coverage. `python -m qualtick.history sweep` search
 
 Internal energy is the energy drawn from VDD over the event, less the leakage over the same window and, for a rising output, less the load's CV². Pin capacitance is the charge drawn by the pin over its swing.
 
-Leakage is the VDD current of each settled state, and every state is labelled by one method at every corner, which `data/leakage_methods.toml` gives. `python -m qualtick.leakage decide` writes that file at the coldest corner of the specification, tt_0p50v_m40c_dvth50_direct: a state is `dc` where a DC point at default tolerances (Newton, then gmin stepping) started from the leakage walk's nets holds the stored value there, and `continuation` otherwise. A `continuation` state's current is the average over two windows, from 1 to 1.5 ms and from 1.5 to 2 ms, of a 2 ms transient started from the nets of the state's 10 ms idle, with `abstol` at 1 % of the current that the idle drew over its last 5 ms, VSS tied to ground and a largest step of 5 µs. Each window must hold at least 50 time points and the two averages must agree within 0.5 %. A `reltol=1e-2` point never labels leakage, because one state of DFFHQNx1 at tt gave 165.5 to 176.4 pW from it, depending on the nets it started from. Before a `continuation` state is labelled, its continuation at tt_0p70v_25c must agree within 1 % with a Newton DC point started from the same nets (or, where that point holds the other stored value, from the walk's nets). `python -m qualtick.leakage compare --write` makes that comparison and writes `data/leakage_check.toml`. A state that misses, or whose windows disagree, is left out of the label file and its library and stands on `signoff/pending` with its figures. In that comparison (committed with 3cf3349) the continuation agreed within 1 % at 28 of the 69 continuation states of the six cells, nearly all of them with CLK high, and came out 1.5 to 11 % below Newton at most of the states with CLK low. Where a state is labelled both ways, the continuation moved the earlier DC label by −2.25 to +1.37 % at tt_0p70v_25c and by at most 0.48 % at the two hot corners. A label file's leakage row names its state's method in the start column, and a file that labels a state by another method, or twice, is refused. The walk may take 10000 time points. One that uses them up before its end is run again at the timing decks' `abstol=1e-11`, and the run line names the walk's tolerance.
+Leakage is the VDD current of each settled state, and every state is labelled by one method at every corner, which `data/leakage_methods.toml` gives. `python -m qualtick.leakage decide` writes that file at the coldest corner of the specification, tt_0p50v_m40c_dvth50_direct: a state is `dc` where a DC point at default tolerances (Newton, then gmin stepping) started from the leakage walk's nets holds the stored value there, and `continuation` otherwise. A `continuation` state's current is the average over two windows, from 1 to 1.5 ms and from 1.5 to 2 ms, of a 2 ms transient started from the nets of the state's 10 ms idle, with `abstol` at 1 % of the current that the idle drew over its last 5 ms, VSS tied to ground and a largest step of 5 µs. Each window must hold at least 50 time points, the two averages must agree within 0.5 %, and the run may take 20000 time points. A `reltol=1e-2` point never labels leakage, because one state of DFFHQNx1 at tt gave 165.5 to 176.4 pW from it, depending on the nets it started from. Before a `continuation` state is labelled, its continuation at tt_0p70v_25c must agree within 1 % with a Newton DC point started from the same nets (or, where that point holds the other stored value, from the walk's nets). `python -m qualtick.leakage compare --write` makes that comparison and writes `data/leakage_check.toml`. A state that misses, or whose windows disagree, is left out of the label file and its library and stands on `signoff/pending` with its figures. In that comparison (committed with 3cf3349) the continuation agreed within 1 % at 28 of the 69 continuation states of the six cells, nearly all of them with CLK high, and came out 1.5 to 11 % below Newton at most of the states with CLK low. Where a state is labelled both ways, the continuation moved the earlier DC label by −2.25 to +1.37 % at tt_0p70v_25c and by at most 0.48 % at the two hot corners. A label file's leakage row names its state's method in the start column, and a file that labels a state by another method, or twice, is refused. The walk may take 10000 time points. One that uses them up before its end is run again at the timing decks' `abstol=1e-11`, and the run line names the walk's tolerance.
