@@ -24,8 +24,10 @@ lib: netlists
 	for corner in $(CORNERS); do $(PYTHON) -m qualtick liberty --corner $$corner --cells $(CELLS) || exit 1; done
 	$(PYTHON) -m qualtick liberty --corner $(COLD) --cells $(COLD_CELLS)
 
+# the unit tests in parallel, one worker a core (nproc follows taskset), each file on one worker
+JOBS ?= $(shell nproc)
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile tests
 
 replay:
 	$(PYTHON) -m qualtick replay

@@ -100,6 +100,14 @@ def main(sample_path, workers=None):
         raise dataset.DatasetError(f"{sample_path} lists no point")
     header = kit.read_header()
     corners = common.load_corners()
+    for number, point in enumerate(points, 1):
+        if point.get("corner") not in corners:
+            raise dataset.DatasetError(f"{sample_path}: point {number} names the unknown corner "
+                                       f"'{point.get('corner')}'; the specification has {', '.join(corners)}")
+    # a cold corner's points go by the cold replay's own route (qualtick/coldreplay.py)
+    from . import coldreplay
+    cold = [point for point in points if coldreplay.is_cold(corners[point["corner"]])]
+    points = [point for point in points if not coldreplay.is_cold(corners[point["corner"]])]
     jobs = []
     for number, point in enumerate(points, 1):
         for key in ("cell", "corner", "group", "pin", "related_pin", "timing_type", "table", "index_1", "index_2"):
@@ -155,7 +163,8 @@ def main(sample_path, workers=None):
                   f"{' ' + how if how else ''} {point['index_1']:g}/{point['index_2']:g}: {what}, fresh {fresh:.5g} ps, "
                   f"{verdict}", flush=True)
     print(f"replay: {len(jobs) - misses} of {len(jobs)} measurements at {len(points)} points agree")
-    return 1 if misses else 0
+    cold_misses = coldreplay.measure(cold, header, corners) if cold else 0
+    return 1 if misses or cold_misses else 0
 
 
 if __name__ == "__main__":

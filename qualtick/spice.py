@@ -119,8 +119,28 @@ def spiceinit():
 
 _locks = {}
 _locks_guard = threading.Lock()
+
+
+def slot_count():
+    """How many ngspice runs this process starts at once: one per core it may use, or
+    QUALTICK_SPICE_SLOTS where several processes share the cores (the parallel unit tests give each
+    worker one)."""
+    text = os.environ.get("QUALTICK_SPICE_SLOTS")
+    if text is None:
+        return len(os.sched_getaffinity(0))
+    if not text.isdigit() or int(text) < 1:
+        raise ValueError(f"QUALTICK_SPICE_SLOTS is '{text}'; it must be a whole number of at least 1")
+    return int(text)
+
+
 # at most one ngspice process per core at a time, whatever the threads above ask for
-_slots = threading.BoundedSemaphore(len(os.sched_getaffinity(0)))
+_slots = threading.BoundedSemaphore(slot_count())
+
+
+def run_folder(key):
+    """The folder a deck runs in: one per deck and process, since parallel test workers may run
+    the same deck at once."""
+    return BUILD / "runs" / f"{key[:16]}.{os.getpid()}"
 
 
 def run(deck, use_cache=True, expected=None):
@@ -137,7 +157,7 @@ def _run(deck, key, use_cache, expected):
     if use_cache and cache.is_file():
         deck.results = json.loads(cache.read_text())["results"]
         return deck.results
-    folder = BUILD / "runs" / key[:16]
+    folder = run_folder(key)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "deck.sp").write_text(deck.text)
@@ -158,5 +178,8 @@ def _run(deck, key, use_cache, expected):
         raise DeckError(f"{deck.name}: {len(results)} RESULT lines where {expected} were due")
     deck.results = results
     cache.parent.mkdir(parents=True, exist_ok=True)
-    cache.write_text(json.dumps({"deck": deck.name, "results": results}))
+    # written whole and then renamed, so that another process never reads half a file
+    partial = cache.with_name(f"{cache.name}.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text(json.dumps({"deck": deck.name, "results": results}))
+    os.replace(partial, cache)
     return results

@@ -1,5 +1,10 @@
 # Shared fixtures
+import os
 from pathlib import Path
+
+# a parallel test worker starts one ngspice run at a time, so the workers share the cores
+if "PYTEST_XDIST_WORKER" in os.environ:
+    os.environ["QUALTICK_SPICE_SLOTS"] = "1"
 
 import pytest
 

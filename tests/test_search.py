@@ -170,7 +170,7 @@ def test_trials_reported_are_the_transients_ngspice_ran(ideal, tt, header):
                            [10, 40], shared)
     rows = spice.run(deck, use_cache=False)
     for ran, counted in ((shared_deck, 2 * len(shared)), (deck, sum(r["trials"] for r in rows))):
-        log = spice.BUILD / "runs" / spice.cache_key(ran)[:16] / "ngspice.log"
+        log = spice.run_folder(spice.cache_key(ran)) / "ngspice.log"
         transients = log.read_text().count("Initial Transient Solution")
         print(f"{ran.name}: {transients} transients in the log, {counted:g} counted")
         assert transients == counted

@@ -134,7 +134,7 @@ def test_failed_continuation_is_not_run_again(dff, tt, monkeypatch):
         assert starts.dc((("CLK", 0), ("D", 1)), 0) is None
     print(runs)
     assert starts.continuation_runs == 1
-    assert runs == ["newton", "gmin", "relaxed", start.SHUNT]
+    assert runs == ["newton", "gmin", start.SHUNT]
 
 
 def test_continuation_holds_a_state_without_a_dc_point(dff, tt, monkeypatch):

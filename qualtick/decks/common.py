@@ -27,12 +27,13 @@ class Corner:
         return max(1.0, factor ** 1.5) * (1.0 if self.temp > -10 else 1.3)
 
 
-# DC start methods in the order tried; reltol 1e-2 moved a leakage current by 0.9 % on a state where
-# the default converges (tests/test_decks.py), so it is the last resort
+# DC start methods in the order tried. A point at reltol=1e-2 is no settled state: at 0.50 V, -40 C it
+# placed a slow net of DFFHQNx1 (CLK low, D low, 0 stored) where D rise setup at 5 and 80 ps came out
+# 14.0 ps, against 17.25 ps from two 10 ms idles started from opposite rails (the cold replay), so a
+# state with no Newton or gmin point goes on to the continuation and then the long idle.
 DC_METHODS = {
     "newton": "",
     "gmin": ".options noopiter",
-    "relaxed": ".options reltol=1e-2",
 }
 
 

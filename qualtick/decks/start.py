@@ -203,7 +203,7 @@ class Starts:
     """Settled states of one cell at one corner, each computed once and shared by its decks.
 
     Each state is tried in order, and the first that converges with the output at the stored value
-    is used: a DC point (Newton, gmin stepping, reltol=1e-2), the continuation of a DC point with a
+    is used: a DC point (Newton, gmin stepping), the continuation of a DC point with a
     shunt on every node, then the long idle. A failure is kept as a failure for the rest of the run,
     so no state runs its DC attempts twice."""
 
