@@ -4,9 +4,10 @@ CORNER ?= tt_0p70v_25c
 CELLS ?= DFFHQNx1 DFFHQx4 DHLx1 ICGx2 SDFHx2 DFFASRHQNx1
 # the corners whose libraries signoff/qualtick.toml names
 CORNERS ?= tt_0p70v_25c tt_0p55v_125c_dvth40_direct tt_0p50v_125c_dvth50_direct
-# the cold corner, whose library holds the cells characterised there so far
+# the cold corner, whose library holds the cells whose delay, constraint and capacitance tables are
+# written there (DFFHQx4 and ICGx2 are not: plan:cold/DFFHQx4, plan:cold/ICGx2)
 COLD ?= tt_0p50v_m40c_dvth50_direct
-COLD_CELLS ?= DFFHQNx1 DFFHQx4 DHLx1 ICGx2
+COLD_CELLS ?= DFFHQNx1 DHLx1
 
 .PHONY: install tt netlists lib test replay history pending signoff ci
 

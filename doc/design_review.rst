@@ -48,8 +48,8 @@ First review
    * - 7
      - At -40 C ``signoff``'s runs do not converge, and a replay through the same decks and cache cannot fail.
      - high
-     - The replay runs without the cache (``qualtick/replay.py``). Cold-corner settings for ``signoff`` are not tried yet.
-     - ``python -m qualtick replay`` in CI. Cold corners pending as ``plan:cold`` and their ``liberty`` rows.
+     - The replay runs without the cache (``qualtick/replay.py``). ``signoff``'s own keys were tried at the cold corner and none passed (``python -m qualtick.keytrial``, ``reports/keytrial.md``), so the project's cold replay stands in (``qualtick/coldreplay.py``): it takes no DC point and reaches each state by its own walk and two 10 ms idles.
+     - ``python -m qualtick replay`` in CI, the cold points by the cold route; the cold library stands on ``signoff/pending`` as ``qualtick:liberty:tt_0p50v_m40c_dvth50_direct/present`` with a ``tool:`` reason.
    * - 8
      - DFFHQNx1 internal power has negative entries and VSS leakage is zero, so a logarithmic fit gives NaN or flips a sign.
      - medium
@@ -174,7 +174,7 @@ Review of the constraint history and the whole written index
      - A conditioning cycle simulated in every trial would double the cost of a conditioned trial.
      - medium
      - The cycle is simulated once per table and side state, and its end is pinned as ``.ic`` on every net (``start.Starts.conditioned``).
-     - Transients and core-minutes per value with both starts at tt in ``reports/engine.md``, Two starts. DFFHQNx1 took 3.77 transients per value from the settled start and 4.54 from the conditioned start, and each conditioning cycle is one transient per table and side state. At 0.50 V, -40 C the figures come with the cold step (``plan:cold``).
+     - Transients and core-minutes per value with both starts at tt in ``reports/engine.md``, Two starts. DFFHQNx1 took 3.77 transients per value from the settled start and 4.54 from the conditioned start, and each conditioning cycle is one transient per table and side state. At 0.50 V, -40 C the figures are in ``reports/engine.md``, Cold corner.
    * - 23
      - At 0.50 V, -40 C a settle criterion on one trial's verdict cannot see the 1.23 ps drift of D fall setup.
      - medium
@@ -207,7 +207,7 @@ Review of the second start decided by one trial
      - A replay sample that names a start fails correct labels where that start is a bound, and a cold sample of settled-start points would replay no state that sets the library.
      - medium
      - A replay point names an entry. The start that holds the written value is replayed within 1 % or 0.5 ps, and each start stored as ``<=`` must come out at most the entry's smallest searched value plus that tolerance (``replay.entry_jobs``, ``replay.within_bound``). The cold sample comes with the cold-corner issue.
-     - ``tests/test_replay.py::test_bounded_start_just_past_its_bound_plus_tolerance`` (just inside and just past, positive and negative bounds), ``test_entry_replays_its_holder_and_its_bounds`` (a later start above the first holds the value and the bound is the first start's) and ``test_constraint_point_naming_a_start_fails``; CI's replay of the fixed sample. Cold sample: ``plan:cold``.
+     - ``tests/test_replay.py::test_bounded_start_just_past_its_bound_plus_tolerance`` (just inside and just past, positive and negative bounds), ``test_entry_replays_its_holder_and_its_bounds`` (a later start above the first holds the value and the bound is the first start's) and ``test_constraint_point_naming_a_start_fails``; CI's replay of the fixed sample, whose cold points replay the holder and every bounded start from two idles (finding 33).
 
 Review of the clock history range
 ---------------------------------
@@ -229,8 +229,8 @@ Review of the clock history range
    * - 33
      - At the cold corner the short start holds the hold values, so a cold sample of settled-start entries leaves the hold tables unchecked.
      - high
-     - The cold sample takes the first entry per cell and table kind and replays whichever start holds it, and per cell the first entry held by the settled start.
-     - With the cold-corner issues (``plan:cold``, ``plan:history/tt_0p50v_m40c_dvth50_direct``).
+     - The cold sample takes, per cell of the cold library and table kind, the first entry in index order of the kind's first table, replays the start that holds it and every start stored as ``<=`` at that entry, and per cell the first entry held by the settled start (``coldreplay.pick``).
+     - ``tests/test_coldreplay.py::test_committed_cold_points_are_the_rules_pick`` and ``test_pick_takes_the_first_entry_in_index_order_whatever_the_row_order`` (rows in both orders). With the cold labels measured again without ``reltol=1e-2`` points, no entry of DFFHQNx1 is held by the settled start, so its settled start is replayed as a bound at each constraint point (D rise hold at 5 and 5 ps: bound -13 ps, -15.75 and -15.25 ps from the two idles); DHLx1's first settled entry is its D fall setup at 5 and 5 ps, already the sample's setup point (2.75 ps written, 2.5 ps from both idles).
    * - 34
      - At tt the entry at 320 ps on both pins needs a longer history than 550 ps, and an H per entry would multiply the cycles.
      - medium
@@ -272,8 +272,8 @@ Review of the cold operating point
    * - 27
      - A replay that repeats the whole history as one plain transient cannot run a 10 ms idle at a picosecond step, and a ``signoff`` key proven only at 25 C can add 35 to 47 % of the cold leakage.
      - high
-     - The cold library goes to ``signoff`` with keys proven at the cold corner, or the project's own replay stands in (next issue).
-     - Next issue; the cold library stands on ``signoff/pending`` as ``qualtick:liberty:tt_0p50v_m40c_dvth50_direct/present`` and ``plan:cold``.
+     - Twelve ``signoff`` keys were tried at the cold corner, each in a configuration of its own (``python -m qualtick.keytrial``); a key is accepted only when ``signoff``'s logic run converges for every cell of the cold library, its arcs run gives DFFHQNx1's clock-to-output delay within 0.5 % of the library's, the project's leakage deck with the key gives each labelled state within 5 %, and any shunt carries less than 1 % of the smallest cold leakage state. None passed, so the cold library stands on ``signoff/pending`` with a ``tool:`` reason and the project's cold replay stands in: a fresh walk, a 10 ms idle from its end, and a second 10 ms idle with the slow nets at the other rail, each cold point measured from both without the cache, and one off-grid point per delay arc against the library's bilinear lookup (``qualtick/coldreplay.py``, a part of CI's replay step).
+     - ``reports/keytrial.md`` (each key's figures); ``tests/test_keytrial.py`` (added current just past 1 % of the smallest state fails, delay and leakage just past their bounds, worst edge and state and smallest state in both orders, missing and garbled ``signoff`` reports); ``tests/test_coldreplay.py`` (a label moved by 0.6 ps fails and the label as stored passes, two idles 0.6 ps apart fail, a bounded start past its bound from either idle, off-grid lookup just inside and past 5 % and 2 ps, slow nets, a garbled point and one off the grid). The cold replay in CI: see ``reports/engine.md``, Cold replay.
    * - 28
      - The settle check compared values on the 0.25 ps grid, so two crossings 0.03 ps apart could straddle a grid point and leave rows out at random.
      - medium
@@ -306,10 +306,13 @@ Cases measured for the cold corner
      - ``tests/test_model_card.py``: the four are absent from ``showmod``; a card with the accumulation charge scaled away gives the same clock-to-output delay to six digits, and doubled overlap capacitance moves it by 20 %.
    * - One state of ICGx2 at 0.50 V, -40 C (CLK low, ENA low, SE high) ran a 10 ms idle for 40 minutes of one core without ending, and every deck that needed it ran it again.
      - A long idle may take 20000 time points, and its failure is kept for the rest of the run.
-     - ``tests/test_start.py::test_long_idle_that_uses_up_its_time_points_fails`` and ``test_failed_long_idle_is_not_run_again``; the three ICGx2 SE tables that rest on that state are on ``signoff/pending`` as ``plan:cold/ICGx2/SE``.
+     - ``tests/test_start.py::test_long_idle_that_uses_up_its_time_points_fails`` and ``test_failed_long_idle_is_not_run_again``; the ICGx2 SE tables that rest on that state are deck errors, and ICGx2 stands out of the cold library as ``plan:cold/ICGx2``.
    * - Two ICGx2 entries at the cold corner looked suspicious: ENA fall setup at 320 ps on CLK, and the ENA fall hold with the largest positive value.
-     - None: both hold.
-     - ``tests/test_cold.py::test_gate_setup_fall_at_320_ps_on_clk_against_a_plain_transient`` and ``test_gate_hold_fall_with_the_largest_value_against_a_plain_transient`` pass at the written value and fail 1 ps short (``reports/engine.md``, Cold corner).
+     - None: both held at the labels of that issue. With the cold labels measured again without ``reltol=1e-2`` points, ICGx2's ENA fall tables are not written at the cold corner, so the two checks have no entry to take.
+     - ``tests/test_cold.py::test_gate_setup_fall_at_320_ps_on_clk_against_a_plain_transient`` and ``test_gate_hold_fall_with_the_largest_value_against_a_plain_transient`` passed at the written value and failed 1 ps short at db4beda (``reports/engine.md``, Cold corner); now listed misses (strict) under ``plan:cold/ICGx2``.
+   * - The cold replay's first run (at 88c84b6) missed DFFHQNx1's D rise setup at 5 ps on D and 80 ps on CLK, held by the settled start: 14.0 ps written against 17.25 ps from both idles, whose slow nets started at opposite rails; the short start at 5 and 5 ps came out 50.75 and 50.25 ps against 49.75 ps. Both starts rested on a ``reltol=1e-2`` DC point of CLK low, D low, 0 stored.
+     - A ``reltol=1e-2`` point is no longer taken as a settled state (``common.DC_METHODS``); a state with no Newton or gmin point goes to the continuation and then the long idle with its settle rule. The four cold cells were measured again: DFFHQNx1's D rise setup short start moved by +0.75 to +5.0 ps at 31 entries, DHLx1's D fall setup settled start by -0.25 ps at 29; DFFHQx4 lost all four constraint tables and its capacitance and ICGx2 its CLK to GCLK arc to starts that do not settle or idles that stop, so both are left out of the cold library.
+     - ``tests/test_start.py::test_failed_continuation_is_not_run_again`` (the DC methods tried: Newton, gmin, then the shunt); the cold replay in CI; ``plan:cold/DFFHQx4``, ``plan:cold/ICGx2``, ``plan:cold/mapping`` and the idle-time test at the cold corner, now a listed miss under ``plan:history/tt_0p50v_m40c_dvth50_direct``.
 
 Cases measured for the constraint history
 -----------------------------------------

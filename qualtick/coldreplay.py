@@ -9,16 +9,19 @@ fixed sample is measured from both 10 ms states, without the cache; both values 
 other and with the stored label within the replay bound (1 % or 0.5 ps). At one index point off the
 written grid per delay and transition table, the value from the first idle's state must lie within
 5 % or 2 ps of the library's bilinear lookup of the stored labels."""
-import os
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import dataset, kit, replay, spice, table
-from .decks import clock_to_output, common, start
+from . import leakage as leakage_labels
+from .decks import clock_to_output, common, leakage, start
 
 SLOW_VOLTS = 0.005
+# a leakage point: both idles' continuations within the class bound of leakage, 5 %
+LEAKAGE_SHARE = 0.05
+POINT_KEYS = ("cell", "corner", "group", "pin", "related_pin", "timing_type", "table", "index_1", "index_2")
 RUNS = ("walk", "other rail")
 # the off-grid point: the middle of the third interval of each index
 OFF_GRID_INTERVAL = 2
@@ -76,7 +79,7 @@ class Idles:
             return self._found[key]
 
     def _run(self, levels, stored):
-        states, _ = self.walker.idle(levels, stored)
+        states, first_current = self.walker.idle(levels, stored)
         first = states[start.IDLE_PS]
         slow = slow_nets(states[start.SETTLE_EARLY_PS], first)
         initial = opposite_initial(self.walker._walk_initial(levels, stored), first, slow, self.corner.vdd)
@@ -90,7 +93,7 @@ class Idles:
         second = start.State(levels, stored, start._read_nodes(row, nodes), "transient 10 ms, slow nets at the "
                              "other rail", start.IDLE_PS)
         first = start.State(levels, stored, first.nodes, "transient 10 ms from the walk", start.IDLE_PS)
-        return first, second, slow
+        return first, second, slow, (first_current, row["current"])
 
 
 class IdleStarts(start.Starts):
@@ -107,14 +110,58 @@ class IdleStarts(start.Starts):
         return self.idles.pair(levels, stored)[self.run]
 
 
-def judge(stored, fresh):
-    """Verdict of one point: both fresh values agree with the stored label and with each other."""
+def leakage_agrees(stored, fresh):
+    return abs(fresh - stored) <= LEAKAGE_SHARE * abs(stored)
+
+
+def judge(stored, fresh, agrees=replay.agrees, kind="value"):
+    """Verdict of one point: both fresh values agree with the stored label (a start stored as a
+    bound: come out at most the bound plus the replay tolerance) and with each other."""
     if len(fresh) != len(RUNS) or any(value is None for value in fresh):
         return False, "a run gave no value"
-    misses = [f"{run} {value:.5g}" for run, value in zip(RUNS, fresh) if not replay.agrees(stored, value)]
-    if not replay.agrees(fresh[0], fresh[1]):
-        misses.append(f"the two idles differ by {abs(fresh[0] - fresh[1]):.3g} ps")
+    if kind == "bound":
+        misses = [f"{run} {value:.5g} past the bound" for run, value in zip(RUNS, fresh)
+                  if not replay.within_bound(stored, value)]
+    else:
+        misses = [f"{run} {value:.5g}" for run, value in zip(RUNS, fresh) if not agrees(stored, value)]
+    if not agrees(fresh[0], fresh[1]):
+        misses.append(f"the two idles differ by {abs(fresh[0] - fresh[1]):.3g}")
     return not misses, "; ".join(misses)
+
+
+def leakage_state(cell, when):
+    """Input levels and stored value of the leakage state whose `when` is given."""
+    labels = {text: label for label, text in leakage_labels.state_whens(cell["name"]).items()}
+    if when not in labels:
+        raise dataset.DatasetError(f"{cell['name']} has no leakage state when {when}")
+    for levels, stored, measured in leakage.walk_steps(cell):
+        if measured and common.state_label(levels, stored) == labels[when]:
+            return tuple(sorted(levels)), stored, labels[when]
+    raise dataset.DatasetError(f"{cell['name']} has no leakage state {labels[when]}")
+
+
+def simulate_leakage(point, idles, run, method):
+    """Leakage in pW of a state from one idle's 10 ms nets, by the state's labelled method."""
+    cell, corner = idles.cell, idles.corner
+    levels, stored, _ = leakage_state(cell, point["when"])
+    found = idles.pair(levels, stored)
+    state, current = found[run], found[3][run]
+    if method == "dc":
+        deck = leakage.dc_from(cell, corner, idles.netlist, state)
+    elif method == "continuation":
+        deck = leakage.continuation(cell, corner, idles.netlist, state, current)
+    else:
+        raise dataset.DatasetError(f"{cell['name']} leakage when {point['when']}: no method '{method}'")
+    row = spice.run(deck, use_cache=False, expected=1)[0]
+    level = common.output_level(cell, stored, levels)
+    if abs(row["output"] - level * corner.vdd) > 0.1 * corner.vdd:
+        raise spice.DeckError(f"{deck.name}: the output left the stored value ({row['output']:.3g} V)")
+    if method == "dc":
+        return row["current"] * corner.vdd * 1e12
+    try:
+        return leakage.continuation_current(row, deck.name) * corner.vdd * 1e12
+    except ValueError as error:
+        raise spice.DeckError(str(error))
 
 
 def off_grid(index):
@@ -155,23 +202,31 @@ def measure(points, header, corners, path_of=lambda point: Path("data/direct") /
 
     jobs = []
     for number, point in enumerate(points, 1):
+        missing = [key for key in POINT_KEYS if key not in point]
+        if missing:
+            raise dataset.DatasetError(f"cold point {number} has no {', '.join(missing)}")
         rows, _ = dataset.read(path_of(point), common.indices(common.load_cell(point["cell"]), header), point["cell"],
                                point["corner"])
-        if point["group"] == "constraint":
+        if point["group"] == "leakage":
+            found = [row for row in rows if row[0] == "leakage" and row[5] == point.get("when")]
+            if len(found) != 1:
+                raise dataset.DatasetError(f"cold point {number}: {len(found)} leakage rows when {point.get('when')}")
+            jobs.append((number, point, found[0][9], found[0][8], "value"))
+        elif point["group"] == "constraint":
             key = ("constraint", point["pin"], point["related_pin"], point["timing_type"], point["table"],
                    point.get("when", ""), point["index_1"], point["index_2"])
             entries = dataset.constraint_entries(rows)
             if key not in entries:
                 raise dataset.DatasetError(f"cold point {number} is not on the stored grid")
-            how = dataset.holder(entries[key])
-            stored = entries[key][how]
+            # the start that holds the written value, and every start stored as a bound
+            jobs += [(number, point, how, stored, kind) for how, stored, kind in replay.entry_jobs(entries[key])]
         else:
             first, second, values = dataset.table(rows, point["group"], point["pin"], point["related_pin"],
                                                   point["timing_type"], point["table"], point.get("when", ""))
             if point["index_1"] not in first or point["index_2"] not in second:
                 raise dataset.DatasetError(f"cold point {number} is not on the stored grid")
-            how, stored = None, values[first.index(point["index_1"])][second.index(point["index_2"])]
-        jobs.append((number, point, how, stored))
+            jobs.append((number, point, None, values[first.index(point["index_1"])][second.index(point["index_2"])],
+                         "value"))
 
     # one off-grid point per delay arc of each cell at a cold corner: its four tables in one deck
     grid_jobs = []
@@ -183,13 +238,18 @@ def measure(points, header, corners, path_of=lambda point: Path("data/direct") /
         for pin, related, timing_type, when in timing_tables(rows):
             grid_jobs.append((cell_name, corner_name, pin, related, timing_type, when, slew, load, rows))
 
-    with ThreadPoolExecutor(max_workers=spice.slot_count()) as pool:
-        futures = [[pool.submit(replay.simulate, point, header, corners, starts[point["cell"], point["corner"]][run],
-                                how) for run in range(len(RUNS))] for _, point, how, _ in jobs]
+    # a thread for every measurement, since most wait on an idle; ngspice's own slots limit the runs
+    with ThreadPoolExecutor(max_workers=len(RUNS) * len(jobs) + len(grid_jobs)) as pool:
+        def one(point, how, run):
+            key = (point["cell"], point["corner"])
+            if point["group"] == "leakage":
+                return simulate_leakage(point, idles[key], run, how)
+            return replay.simulate(point, header, corners, starts[key][run], how)
+        futures = [[pool.submit(one, point, how, run) for run in range(len(RUNS))] for _, point, how, _, _ in jobs]
         grid_futures = [pool.submit(off_grid_delays, job, header, corners, starts[job[0], job[1]][0])
                         for job in grid_jobs]
         misses = 0
-        for (number, point, how, stored), pair in zip(jobs, futures):
+        for (number, point, how, stored, kind), pair in zip(jobs, futures):
             fresh = []
             for future in pair:
                 try:
@@ -197,13 +257,18 @@ def measure(points, header, corners, path_of=lambda point: Path("data/direct") /
                 except spice.DeckError as error:
                     print(f"cold replay {number}: {str(error).splitlines()[0][:300]}", flush=True)
                     fresh.append(None)
-            ok, why = judge(stored, fresh)
+            leak = point["group"] == "leakage"
+            ok, why = judge(stored, fresh, leakage_agrees if leak else replay.agrees, kind)
             misses += not ok
             shown = ", ".join("none" if value is None else f"{value:.5g}" for value in fresh)
-            print(f"cold replay {number} {point['cell']} {point['corner']} {point['pin']} {point['timing_type']} "
-                  f"{point['table']}{' ' + how if how else ''} {point['index_1']:g}/{point['index_2']:g}: stored "
-                  f"{stored:.5g} ps, fresh {shown} ps from the two idles, {'agrees' if ok else 'MISS: ' + why}",
-                  flush=True)
+            unit = "pW" if leak else "ps"
+            where = (f"leakage when {point['when']} ({how})" if leak else
+                     f"{point['pin']} {point['timing_type']} {point['table']}{' ' + how if how else ''} "
+                     f"{point['index_1']:g}/{point['index_2']:g}")
+            what = f"bound <= {stored:.5g}" if kind == "bound" else f"stored {stored:.5g}"
+            verdict = ("within its bound" if kind == "bound" else "agrees") if ok else "MISS: " + why
+            print(f"cold replay {number} {point['cell']} {point['corner']} {where}: {what} {unit}, fresh "
+                  f"{shown} {unit} from the two idles, {verdict}", flush=True)
         for job, future in zip(grid_jobs, grid_futures):
             cell_name, corner_name, pin, related, timing_type, when, slew, load, rows = job
             try:
@@ -223,8 +288,8 @@ def measure(points, header, corners, path_of=lambda point: Path("data/direct") /
     slow = {key: {common.state_label(levels, stored): len(found[2]) for (levels, stored), found in
                   idle._found.items()} for key, idle in idles.items()}
     print(f"cold replay: slow nets per state {slow}")
-    print(f"cold replay: {len(jobs)} points from two idles each and {len(grid_jobs)} off-grid arcs, "
-          f"{misses} misses")
+    print(f"cold replay: {len(jobs)} measurements at {len(points)} points, each from two idles, and {len(grid_jobs)} "
+          f"off-grid arcs, {misses} misses")
     return misses
 
 
@@ -257,9 +322,11 @@ def kind_of(row):
     return None
 
 
-def pick(rows, cell_name, corner_name):
-    """The cold sample of one cell: per table kind, the first entry in index order of the kind's first
-    table in the file; then the first entry, in the file's order, that the settled start holds."""
+def pick(rows, cell_name, corner_name, leakage_first=False):
+    """The cold sample of one cell: per timing and constraint table kind, the first entry in index
+    order of the kind's first table in the file; with leakage_first, the file's first leakage state
+    (the second simulation of cold leakage, taken on the first cell); then the first entry, in the
+    file's order, that the settled start holds."""
     points, tables = [], {}
     for row in rows:
         kind = kind_of(row)
@@ -272,13 +339,17 @@ def pick(rows, cell_name, corner_name):
             on_table = [row for row in on_table if row[:8] in entries]
         first = min(on_table, key=lambda row: (row[6], row[7]))
         points.append(first[:8])
+    if leakage_first:
+        leaks = [row for row in rows if row[0] == "leakage"]
+        if leaks:
+            points.append(leaks[0][:8])
     settled = [entry for entry, values in entries.items() if "settled" in values and
                dataset.holder(values) == "settled"]
     if settled and settled[0] not in points:
         points.append(settled[0])
     return [dict(cell=cell_name, corner=corner_name, group=entry[0], pin=entry[1], related_pin=entry[2],
                  timing_type=entry[3], table=entry[4], **({"when": entry[5]} if entry[5] else {}),
-                 index_1=entry[6], index_2=entry[7]) for entry in points]
+                 index_1=float(entry[6]), index_2=float(entry[7])) for entry in points]
 
 
 def sample_text(points):
@@ -301,10 +372,10 @@ def main(argv=None):
     header = kit.read_header()
     corner = argv[1]
     points = []
-    for cell_name in argv[2:]:
+    for number, cell_name in enumerate(argv[2:]):
         rows, _ = dataset.read(Path("data/direct") / corner / f"{cell_name}.csv",
                                common.indices(common.load_cell(cell_name), header), cell_name, corner)
-        points += pick(rows, cell_name, corner)
+        points += pick(rows, cell_name, corner, leakage_first=number == 0)
     print(sample_text(points))
     return 0
 

@@ -12,15 +12,16 @@ import json
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import dataset, kit, spice
 from . import leakage as leakage_labels
-from .decks import clock_to_output, common, leakage, start
+from .decks import common, leakage, start
 
 CORNER = "tt_0p50v_m40c_dvth50_direct"
-CELLS = ("DFFHQNx1", "DFFHQx4", "DHLx1", "ICGx2")
+# the cells of the cold library (Makefile COLD_CELLS)
+CELLS = ("DFFHQNx1", "DHLx1")
 JUDGED = "DFFHQNx1"
 DELAY_SHARE = 0.005
 LEAKAGE_SHARE = 0.05
@@ -372,7 +373,7 @@ def write_report(results, commit):
              "has its own input history, the label the project's); the leakage is the project's DC point of each "
              "labelled "
              "cold state with the key, against its label; the added current is what the key's shunts carry at the "
-             "settled states, against 1 % of the smallest cold leakage state of the four cells. Bounds: delay "
+             "settled states, against 1 % of the smallest cold leakage state of the library's cells. Bounds: delay "
              "0.5 %, leakage 5 %, added current under 1 % (architecture, Cold operating point).",
              "",
              "| key | signoff logic converges | delay off | leakage off | added current | accepted |",

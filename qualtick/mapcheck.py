@@ -1,6 +1,7 @@
 # Yosys mapping check
 import argparse
 import json
+import os
 import re
 import subprocess
 import sys
@@ -10,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 DESIGN = Path(__file__).resolve().parents[1] / "sta" / "shift4.v"
+READ_SCRIPT = Path(__file__).resolve().parents[1] / "sta" / "read_lib.tcl"
 TOP = "shift4"
 FLOPS = 4
 TIMEOUT = 120
@@ -164,12 +166,43 @@ def report(result):
         print(f"mapcheck: {result.library} passed, {placed} flops placed ({listing(result.placed)}), no warnings")
 
 
+def sta_read(library, sta="sta"):
+    """Reasons why OpenSTA does not read a library cleanly: a missing file, a warning or an error,
+    a crash or time-out, or no line naming the library read; an empty list is a pass."""
+    path = Path(library)
+    if not path.is_file():
+        return ["library file is missing"]
+    try:
+        proc = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(READ_SCRIPT)], capture_output=True,
+                              text=True, timeout=TIMEOUT, env={**os.environ, "LIB": str(path)})
+    except FileNotFoundError:
+        return [f"{sta} is not on PATH"]
+    except subprocess.TimeoutExpired:
+        return [f"OpenSTA did not finish within {TIMEOUT} s"]
+    output = proc.stdout + proc.stderr
+    reasons = [line.strip() for line in output.splitlines() if re.search(r"\b(Warning|Error)\b", line)]
+    if proc.returncode != 0:
+        reasons.append(f"OpenSTA exited {proc.returncode}")
+    if not re.search(r"^qualtick read \S+", output, re.M):
+        reasons.append("no line names the library read")
+    return reasons
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m qualtick.mapcheck",
                                      description=f"map {DESIGN.name} onto each library with Yosys dfflibmap")
     parser.add_argument("libraries", nargs="+", metavar="LIB")
     parser.add_argument("--yosys", default="yosys")
+    parser.add_argument("--read-only", action="store_true",
+                        help="only read each library in OpenSTA, for a library that has no flop to map onto")
     args = parser.parse_args(argv)
+    if args.read_only:
+        failed = 0
+        for library in args.libraries:
+            reasons = sta_read(library)
+            failed += bool(reasons)
+            print(f"mapcheck: OpenSTA {'read ' + library + ' with no warning' if not reasons else 'FAILS on ' + library + ': ' + '; '.join(reasons)}")
+        return 1 if failed else 0
 
     passed = 0
     for library in args.libraries:

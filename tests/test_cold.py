@@ -23,6 +23,12 @@ def written_value(cold_dff, header):
     return next(row[8] for row in dataset.larger_of_starts(rows) if row[:8] == key)
 
 
+# The settled start of D fall setup at this entry came from a reltol=1e-2 point (27.5 ps); with that
+# point no longer taken as a settled state, its long idle does not settle by 10 ms (32.4 ps from the
+# 1 ms state, 35.1 ps from the 10 ms state), so the test has no start to double the idle time from.
+# Strict, so that a pass fails CI until the pending row is changed.
+@pytest.mark.xfail(reason="listed miss: the settled start of D fall setup at 80 and 20 ps does not settle by 10 ms "
+                          "at the cold corner (plan:history/tt_0p50v_m40c_dvth50_direct)", strict=True)
 def test_cold_setup_does_not_depend_on_idle_time(cold_dff, header):
     # the measured clock edge moves from t0 to 2 t0 after the settled start
     cell, corner = cold_dff.cell, cold_dff.corner
@@ -59,6 +65,9 @@ def test_history_sweep_at_the_cold_corner(cold_dff, header):
         written = written_value(cold_dff, header)
     except StopIteration:
         written = None
+    # with no written value there is nothing for the sweep to cover, and its searches (about 470 s on
+    # a loaded machine) wait until there is one
+    assert written is not None, "no written D fall setup at the cold corner"
 
     def one(name):
         try:
@@ -74,7 +83,6 @@ def test_history_sweep_at_the_cold_corner(cold_dff, header):
           + ", ".join(f"{name} {'not settled' if value is None else f'{value:g} ps'}"
                       for name, value in crossings.items())
           + f"; written {'none' if written is None else f'{written:g} ps'}")
-    assert written is not None, "no written D fall setup at the cold corner"
     assert None not in crossings.values(), "a start of the sweep did not settle by 10 ms"
     assert written >= max(crossings.values()) - history.MARGIN_PS
 
@@ -136,6 +144,15 @@ def cold_gate(header):
     return start.Starts(common.load_cell("ICGx2"), common.corner(COLD), header, kit.write_netlist("ICGx2"))
 
 
+# ICGx2 is left out of the cold library: the state that CLK to GCLK and the ENA tables start from has
+# no settled state once a reltol=1e-2 point is not taken as one, so the ENA fall entries that these two
+# checks took are not written at the cold corner. Strict, so that a pass fails CI until the pending
+# rows are changed.
+GATE_MISS = pytest.mark.xfail(reason="listed miss: no written ICGx2 ENA fall setup or hold at the cold corner "
+                                     "(plan:cold/ICGx2)", strict=True)
+
+
+@GATE_MISS
 def test_gate_setup_fall_at_320_ps_on_clk_against_a_plain_transient(cold_gate, header):
     # ENA falls before CLK rises: GCLK must stay within 10 % of VSS over the whole clock-high phase
     d_slew, clock_slew, written, holder = gate_entry(
@@ -150,6 +167,7 @@ def test_gate_setup_fall_at_320_ps_on_clk_against_a_plain_transient(cold_gate, h
     assert found[written] < limit <= found[written - 1.0]
 
 
+@GATE_MISS
 def test_gate_hold_fall_with_the_largest_value_against_a_plain_transient(cold_gate, header):
     # ENA falls after CLK rises: the GCLK pulse must be full, within the pushout of the reference
     d_slew, clock_slew, written, holder = gate_entry(

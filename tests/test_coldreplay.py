@@ -1,16 +1,15 @@
 # The cold replay's own route: its verdicts, its slow nets, its sample rule and its plumbing
-import shutil
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from qualtick import coldreplay, dataset, kit, replay
+from qualtick import coldreplay, dataset, replay
 from qualtick.decks import common, start
 
 COLD = "tt_0p50v_m40c_dvth50_direct"
 SAMPLE = Path(__file__).parent / "cases" / "replay_sample.toml"
-CELLS = ("DFFHQNx1", "DFFHQx4", "DHLx1", "ICGx2")
+CELLS = ("DFFHQNx1", "DHLx1")
 
 
 def test_label_as_stored_passes_and_moved_by_0p6_ps_fails():
@@ -26,6 +25,12 @@ def test_two_idles_apart_by_more_than_the_bound_fail(fresh):
     # each lies within 0.5 ps of the label, but not of each other
     ok, why = coldreplay.judge(30.3, fresh)
     assert not ok and "two idles differ" in why
+
+
+@pytest.mark.parametrize("fresh, ok", [([7.9, 7.9], True), ([8.01, 7.9], False), ([7.9, 8.01], False)])
+def test_bounded_start_from_either_idle_past_its_bound_fails(fresh, ok):
+    # bound 7.5 ps: at most 7.5 + 0.5 ps
+    assert coldreplay.judge(7.5, fresh, kind="bound")[0] is ok
 
 
 def test_a_run_with_no_value_fails():
@@ -96,10 +101,10 @@ def test_committed_cold_points_are_the_rules_pick(header):
     sample = tomllib.loads(SAMPLE.read_text())["point"]
     committed = [point for point in sample if point["corner"] == COLD]
     picked = []
-    for cell in CELLS:
+    for number, cell in enumerate(CELLS):
         rows, _ = dataset.read(Path("data/direct") / COLD / f"{cell}.csv", common.indices(common.load_cell(cell), header),
                                cell, COLD)
-        picked += coldreplay.pick(rows, cell, COLD)
+        picked += coldreplay.pick(rows, cell, COLD, leakage_first=number == 0)
     assert committed == picked
 
 
@@ -115,19 +120,23 @@ def test_cold_replay_reads_the_label_and_fails_a_label_moved_by_0p6_ps(tmp_path,
     stored = values[holder]
     calls = []
 
+    searched = [value for value in values.values() if value is not None]
+
     def simulated(point, header, corners, starts, how):
+        # each start gives its own stored value, a bounded one the smallest searched value
         calls.append(how)
-        return stored
+        return values[how] if values[how] is not None else min(searched)
 
     monkeypatch.setattr(replay, "simulate", simulated)
     monkeypatch.setattr(coldreplay, "off_grid_delays", lambda *args: {})
     corners = common.load_corners()
     assert coldreplay.measure([point], header, corners) == 0
-    assert calls == [holder, holder]
+    bounded = [how for how, value in values.items() if value is None]
+    assert calls == [holder, holder] + [how for how in bounded for _ in range(2)]
 
     moved = tmp_path / "DFFHQNx1.csv"
     text = source.read_text().splitlines()
-    prefix = f"constraint,D,CLK,setup_rising,rise_constraint,,5,5,"
+    prefix = "constraint,D,CLK,setup_rising,rise_constraint,,5,5,"
     hits = [k for k, line in enumerate(text) if line.startswith(prefix) and line.endswith("," + holder)]
     assert len(hits) == 1
     fields = text[hits[0]].split(",")
@@ -135,6 +144,20 @@ def test_cold_replay_reads_the_label_and_fails_a_label_moved_by_0p6_ps(tmp_path,
     text[hits[0]] = ",".join(fields)
     moved.write_text("\n".join(text) + "\n")
     assert coldreplay.measure([point], header, corners, path_of=lambda p: moved) == 1
+
+
+@pytest.mark.parametrize("stored, fresh, ok", [
+    (10.0, [10.49, 10.3], True), (10.0, [10.51, 10.3], False), (10.0, [9.49, 9.6], False),
+])
+def test_leakage_point_within_5_percent(stored, fresh, ok):
+    assert coldreplay.judge(stored, fresh, coldreplay.leakage_agrees)[0] is ok
+
+
+def test_garbled_cold_point_fails(header):
+    point = dict(cell="DFFHQNx1", corner=COLD, group="timing", pin="QN", related_pin="CLK", table="cell_rise",
+                 index_1=5.0, index_2=0.72)
+    with pytest.raises(dataset.DatasetError, match="has no timing_type"):
+        coldreplay.measure([point], header, common.load_corners())
 
 
 def test_cold_replay_fails_a_point_off_the_stored_grid(header):

@@ -1,8 +1,7 @@
 # Leakage by one method per state: the continuation of the long idle and its checks
 import pytest
 
-from qualtick import leakage, spice
-from qualtick.decks import start
+from qualtick import leakage
 from qualtick.decks import leakage as decks
 
 COLD = "tt_0p50v_m40c_dvth50_direct"
@@ -73,25 +72,6 @@ def test_continuation_against_newton_dc_at_tt():
     assert method.startswith("newton") and abs(share) <= leakage.AGREEMENT
 
 
-def test_cold_leakage_against_a_longer_idle_from_the_other_rail(cold_dff):
-    # the nets that still moved between the 1 ms and 10 ms states start at the other rail, idle
-    # for 20 ms and are continued the same way; the two figures must agree well inside a factor of 2
-    starts = cold_dff
-    cell, corner = starts.cell, starts.corner
-    levels, stored = (("CLK", 1), ("D", 1)), 0
-    current, settled = leakage.continuation_state(starts, levels, stored)
-    states, _ = starts.idle(levels, stored)
-    early = dict(states[start.SETTLE_EARLY_PS].nodes)
-    slow = [node for node, volts in settled.nodes if abs(volts - early[node]) > 0.005]
-    initial = "\n".join(f".ic v(x1.{node})={(0.0 if volts > corner.vdd / 2 else corner.vdd) if node in slow else volts:.6g}"
-                        for node, volts in settled.nodes)
-    deck, nodes = start.idle_deck(cell, corner, starts.netlist, tuple(sorted(levels)), stored, initial,
-                                  2 * start.IDLE_PS, (2 * start.IDLE_PS,))
-    last = spice.run(deck, expected=1)[0]
-    other = start.State(tuple(sorted(levels)), stored, tuple((node, last[f"n{k}"]) for k, node in enumerate(nodes)),
-                        "transient 20 ms", 2 * start.IDLE_PS)
-    again = spice.run(decks.continuation(cell, corner, starts.netlist, other, last["current"]), expected=1)[0]
-    second = decks.continuation_current(again)
-    print(f"DFFHQNx1 110 at {COLD}: {current * 1e12:.4g} pA from the 10 ms idle, {second * 1e12:.4g} pA from a "
-          f"20 ms idle with {len(slow)} slow nets at the other rail")
-    assert second == pytest.approx(current, rel=0.10)
+# The second simulation of cold leakage is a point of the cold replay (qualtick/coldreplay.py, a CI step):
+# DFFHQNx1 with CLK and D high and 0 stored, continued from two 10 ms idles whose slow nets start at
+# opposite rails, against its label within 5 %.

@@ -75,3 +75,18 @@ def test_internal_flop_names_match(name):
 @pytest.mark.parametrize("name", ["$_NOT_", "$_AND_", "$mux", "DFFQ"])
 def test_other_cell_names_do_not_match(name):
     assert not mapcheck.INTERNAL_FLOP.match(name)
+
+
+# OpenSTA's read of a library that has no flop to map onto
+
+def test_sta_reads_a_clean_library():
+    assert mapcheck.sta_read(CASES / "mapcheck_dff.lib") == []
+
+
+def test_sta_read_of_a_missing_or_garbled_library_fails(tmp_path):
+    assert mapcheck.sta_read(tmp_path / "none.lib") == ["library file is missing"]
+    assert mapcheck.sta_read(CASES / "mapcheck_garbled.lib")
+
+
+def test_sta_read_without_the_tool_fails():
+    assert mapcheck.sta_read(CASES / "mapcheck_dff.lib", sta="nosta") == ["nosta is not on PATH"]

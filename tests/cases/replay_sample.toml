@@ -286,10 +286,10 @@ index_1 = 160.0
 index_2 = 23.04
 
 # Cold points (tt_0p50v_m40c_dvth50_direct), replayed by the cold replay's own route (qualtick/coldreplay.py):
-# per cell and table kind the first entry in index order of the kind's first table, then per cell the
-# first entry held by the settled start. Written by python -m qualtick.coldreplay pick
-# tt_0p50v_m40c_dvth50_direct DFFHQNx1 DFFHQx4 DHLx1 ICGx2; tests/test_coldreplay.py checks that the rule
-# still picks them.
+# per cell of the cold library and table kind, the first entry in index order of the kind's first table,
+# the first cell's first leakage state, and per cell the first entry held by the settled start. Written by
+# python -m qualtick.coldreplay pick tt_0p50v_m40c_dvth50_direct DFFHQNx1 DHLx1;
+# tests/test_coldreplay.py checks that the rule still picks them.
 
 [[point]]
 cell = "DFFHQNx1"
@@ -338,57 +338,14 @@ index_2 = 5.0
 [[point]]
 cell = "DFFHQNx1"
 corner = "tt_0p50v_m40c_dvth50_direct"
-group = "constraint"
-pin = "D"
-related_pin = "CLK"
-timing_type = "setup_rising"
-table = "rise_constraint"
-index_1 = 5.0
-index_2 = 80.0
-
-[[point]]
-cell = "DFFHQx4"
-corner = "tt_0p50v_m40c_dvth50_direct"
-group = "timing"
-pin = "Q"
-related_pin = "CLK"
-timing_type = "rising_edge"
-table = "cell_rise"
-index_1 = 5.0
-index_2 = 1.44
-
-[[point]]
-cell = "DFFHQx4"
-corner = "tt_0p50v_m40c_dvth50_direct"
-group = "timing"
-pin = "Q"
-related_pin = "CLK"
-timing_type = "rising_edge"
-table = "rise_transition"
-index_1 = 5.0
-index_2 = 1.44
-
-[[point]]
-cell = "DFFHQx4"
-corner = "tt_0p50v_m40c_dvth50_direct"
-group = "constraint"
-pin = "D"
-related_pin = "CLK"
-timing_type = "setup_rising"
-table = "rise_constraint"
-index_1 = 5.0
-index_2 = 5.0
-
-[[point]]
-cell = "DFFHQx4"
-corner = "tt_0p50v_m40c_dvth50_direct"
-group = "constraint"
-pin = "D"
-related_pin = "CLK"
-timing_type = "hold_rising"
-table = "rise_constraint"
-index_1 = 5.0
-index_2 = 5.0
+group = "leakage"
+pin = ""
+related_pin = ""
+timing_type = ""
+table = "leakage_power"
+when = "(CLK * D * QN)"
+index_1 = 0.0
+index_2 = 0.0
 
 [[point]]
 cell = "DHLx1"
@@ -420,52 +377,6 @@ pin = "D"
 related_pin = "CLK"
 timing_type = "setup_falling"
 table = "rise_constraint"
-index_1 = 5.0
-index_2 = 5.0
-
-[[point]]
-cell = "ICGx2"
-corner = "tt_0p50v_m40c_dvth50_direct"
-group = "timing"
-pin = "GCLK"
-related_pin = "CLK"
-timing_type = "combinational"
-table = "cell_rise"
-index_1 = 5.0
-index_2 = 1.44
-
-[[point]]
-cell = "ICGx2"
-corner = "tt_0p50v_m40c_dvth50_direct"
-group = "timing"
-pin = "GCLK"
-related_pin = "CLK"
-timing_type = "combinational"
-table = "rise_transition"
-index_1 = 5.0
-index_2 = 1.44
-
-[[point]]
-cell = "ICGx2"
-corner = "tt_0p50v_m40c_dvth50_direct"
-group = "constraint"
-pin = "ENA"
-related_pin = "CLK"
-timing_type = "setup_rising"
-table = "rise_constraint"
-when = "!SE"
-index_1 = 5.0
-index_2 = 5.0
-
-[[point]]
-cell = "ICGx2"
-corner = "tt_0p50v_m40c_dvth50_direct"
-group = "constraint"
-pin = "ENA"
-related_pin = "CLK"
-timing_type = "hold_rising"
-table = "rise_constraint"
-when = "!SE"
 index_1 = 5.0
 index_2 = 5.0
 

@@ -48,7 +48,9 @@ The kit has no ASYNC_DFFHx1. Its nearest cell, the asynchronous set and reset fl
 | `python -m qualtick characterise --cell C --corner K [--pushout 0.10] [--without-leakage] [--keep-going] [--out F]` | runs every deck of cell C at corner K and writes `data/direct/K/C.csv` (or F); the pushout is the share by which the clock-to-output delay may grow before a constraint trial fails, from 0.01 to 0.50 (1 % to 50 % of the reference delay), and any other value is refused before a deck runs; with `--keep-going` the labels of the decks that finished are written, the others are named, and the command exits 1 |
 | `python -m qualtick liberty --corner K --cells C ...` | writes `build/lib/K.lib` from the stored labels |
 | `python -m qualtick netlist --cells C ...` | writes the ngspice-ready netlists to `build/netlists/` |
-| `python -m qualtick replay` | measures the fixed sample of `tests/cases/replay_sample.toml` again, without the cache; a point names an entry, and at a constraint entry the start that holds the written value must agree within 1 % or 0.5 ps and each start stored as `<=` must come out at most its bound plus that tolerance |
+| `python -m qualtick replay` | measures the fixed sample of `tests/cases/replay_sample.toml` again, without the cache; a point names an entry, and at a constraint entry the start that holds the written value must agree within 1 % or 0.5 ps and each start stored as `<=` must come out at most its bound plus that tolerance. Points at a corner below 0 °C go by the cold replay's own route (Cold replay, below) |
+| `python -m qualtick.coldreplay pick K C ...` | prints the cold points of the replay sample by the sample's rule, as TOML |
+| `python -m qualtick.keytrial [--keys NAME ...]` | tries `signoff`'s own keys at the cold corner, each in a configuration of its own under `build/keytrial/`, and writes `reports/keytrial.md`; exits 1 when no key passes |
 | `python -m qualtick.pending` | prints `signoff/pending` and fails if an accuracy gate stands on it |
 | `python -m qualtick.cost C K [--feature-point \| --survey]` | times one deck of each kind for cell C at corner K; with `--feature-point`, characterises the cell on the written 7 x 7 index, without the cache, and reports the cost of that one whole feature point; with `--survey`, times one clock-to-output point and one search per constraint arc at the largest slews |
 | `python -m qualtick.settling C K [--d-slew 80] [--clock-slew 40]` | searches both setup tables of cell C at corner K from the DC start and from the long idle's states at 100 ns to 10 ms |
@@ -67,7 +69,13 @@ Long commands print a count of finished decks. Each ngspice process runs in its 
 
 ## Corners and threshold shift
 
-The specification's corners are in `signoff/qualtick.limits.toml`. Direct libraries of the six cells are written at tt_0p70v_25c, tt_0p55v_125c_dvth40_direct and tt_0p50v_125c_dvth50_direct. The kit ships tables for tt_0p70v_25c only, so `signoff` compares the other two with ngspice alone. At the cold corner tt_0p50v_m40c_dvth50_direct, `make lib` writes a library of DFFHQNx1, DFFHQx4, DHLx1 and ICGx2, which CI maps with Yosys and which `signoff` does not judge yet. A constraint table whose rows are deck errors there (a start that does not settle by 10 ms, or a conditioning cycle that leaves the wrong value) is left out of it, named in its `comment` and on `signoff/pending`.
+The specification's corners are in `signoff/qualtick.limits.toml`. Direct libraries of the six cells are written at tt_0p70v_25c, tt_0p55v_125c_dvth40_direct and tt_0p50v_125c_dvth50_direct. The kit ships tables for tt_0p70v_25c only, so `signoff` compares the other two with ngspice alone. At the cold corner tt_0p50v_m40c_dvth50_direct, `make lib` writes a library of DFFHQNx1 and DHLx1, which CI reads with OpenSTA and which `signoff` does not judge (Cold replay, below). A constraint table whose rows are deck errors there (a start that does not settle by 10 ms, or a conditioning cycle that leaves the wrong value) is left out of it, named in its `comment` and on `signoff/pending`. DFFHQx4 and ICGx2 are labelled there but left out of the library, DFFHQx4 because none of its constraint tables and not its pin capacitance settle by 10 ms, and ICGx2 because the state that its CLK to GCLK arc starts from has no settled state (`plan:cold/DFFHQx4`, `plan:cold/ICGx2`).
+
+### Cold replay
+
+`signoff`'s logic run fails at the cold corner (`Transient op failed`), so its own keys were tried there first. `python -m qualtick.keytrial` runs `signoff` on a configuration of its own for each key (`[spice] options` with `reltol`, gmin and source stepping or `rshunt` from 1e9 to 1e15 ohm, `[spice] init` with `optran` of 2 ns, 1 µs and 10 ms, and `[[cell]] start` on the storage nets or on every net of the settled state) and judges it on DFFHQNx1: signoff's logic run must converge for every cell of the cold library, its arcs run with the key must give the library's clock-to-output delay within 0.5 % at the grid point, the project's leakage deck with the key within 5 % of each labelled state, and any shunt the key adds must carry less than 1 % of the smallest labelled cold leakage state. `reports/keytrial.md` gives each key's figures. No key passed, so the cold library is not handed to `signoff` and stands on `signoff/pending` as a `tool:` row.
+
+The project's own cold replay stands in, in CI's replay step (`qualtick/coldreplay.py`). It never takes a DC point: for each state that a cold point needs it runs a fresh power-up walk, then a 10 ms idle from the walk's end, then a second 10 ms idle from the walk's end in which every slow net (one that moved by more than 5 mV between the first idle's 1 ms and 10 ms states) starts at the rail opposite the one that the first idle left it nearer. Each cold point of `tests/cases/replay_sample.toml` is measured from both 10 ms states without the cache, and both values must agree with each other and with the stored label within the replay bound (1 % or 0.5 ps; a start stored as `<=` must come out at most its bound plus that; a leakage state within 5 %). At one point off the written grid of each delay arc (the middle of each index's third interval, 30 ps and 4.32 fF times the cell's load scale), the first idle's delay and transition must lie within 5 % or 2 ps of the bilinear lookup of the stored table (`qualtick/table.py`). The cold points are, per cell of the cold library and table kind, the first entry in index order of the kind's first table, DFFHQNx1's first leakage state, and per cell the first entry held by the settled start where it is not one of those already (DFFHQNx1 has none at the cold corner; DHLx1's is its D fall setup at 5 and 5 ps, the sample's setup point).
 
 A corner's `dvth` raises the threshold magnitude of every device by that amount, through the BSIM-CMG instance parameter `delvtrand={-dvth}` that the netlist conversion adds to each device. `python -m qualtick dvth` checks the knob, and a delay of DFFHQNx1 at 0.55 V, 125 °C and 40 mV agrees with a netlist whose devices carry a 40 mV gate source instead (`tests/test_dvth_route.py`).
 
@@ -91,7 +99,7 @@ A search starts from a predicted value on the 0.25 ps grid: the value you pass i
 
 Every timing and capacitance deck starts from a settled state with the inputs at their first levels and the cell holding the wanted value, never from a power-up. The settled state is the cell after a long idle, found once per cell, corner and input state, and the first of these that converges with the output at the stored value is used:
 
-1. a DC operating point from the nets of a short settling transient that starts at the leakage walk's nets (plain Newton, then gmin stepping, then `reltol=1e-2`);
+1. a DC operating point from the nets of a short settling transient that starts at the leakage walk's nets (plain Newton, then gmin stepping). A point at `reltol=1e-2` is no longer taken: at the cold corner it placed a slow net of DFFHQNx1 (CLK low, D low, 0 stored) where D rise setup at 5 ps on D and 80 ps on CLK came out 14.0 ps, against 17.25 ps from two 10 ms idles started with their slow nets at opposite rails (the cold replay of 88c84b6's first run), so the cold labels were measured again without it (Cold corner, below);
 2. the continuation: a DC point with `.options rshunt=1e9`, whose nets are the node set of a DC point without the shunt, tried once per state in a run, with its failure kept as a failure;
 3. the long idle: a transient of 10 ms with the inputs held, started at the walk's nets, at `abstol=1e-11` with its step free to grow to a fiftieth of the run, read at 100 ns and every factor of ten after it. It may take 20000 time points, and one that uses them up before its end is a deck error, kept as a failure for the rest of the run.
 

@@ -713,6 +713,8 @@ In the CI run of 78970e6 (2026-12-21, 8 cores, a clean clone), the replay of the
 
 ## Cold corner
 
+This section gives the cold labels up to db4beda, which took a DC point at `reltol=1e-2` as a settled state. The next section, Cold corner without reltol=1e-2 points, gives the labels that replace them.
+
 DFFHQNx1, DFFHQx4, DHLx1 and ICGx2 are characterised at tt_0p50v_m40c_dvth50_direct with the three starts, by `python -m qualtick characterise --cell C --corner tt_0p50v_m40c_dvth50_direct --without-leakage --keep-going` (at b07f4b6 for DFFHQNx1 and DHLx1, at 9f7f003 for DFFHQx4 and ICGx2), and their leakage is added by `python -m qualtick.leakage label --cell C --corner tt_0p50v_m40c_dvth50_direct` at 3cf3349 (the worktree's label files already changed, so the leakage run lines say 3cf3349-dirty). DFFHQNx1, DHLx1 and ICGx2 were run first with `--no-cache` and without `--keep-going`, and stopped at their first deck error, and the second run took every deck that had finished from the cache. DFFHQx4, which the mapping check needs because the others give no Q output, ran once with `--no-cache --keep-going`.
 
 ### Settled states
@@ -814,8 +816,55 @@ The idle-time test at the cold corner (`tests/test_cold.py`) found D fall setup 
 
 `tests/test_cold.py` checks two ICGx2 entries at the cold corner with one transient each from the start that holds the written value, every net pinned, at the written skew and 1 ps short of it. ENA fall setup at 320 ps on ENA and 320 ps on CLK (the largest of that column) is 268 ps from the long start: GCLK peaks at 0.0063 V at 268 ps, under the 0.05 V bound, and at 0.5637 V at 267 ps. ENA fall hold at 5 ps on ENA and 320 ps on CLK, the largest positive hold, is 36.75 ps from the short start: the CLK-to-GCLK delay is 229.75 ps at 36.75 ps, within the limit of 229.78 ps (10 % over the 208.89 ps reference), and 232.03 ps 1 ps short. Both pass at the written value and fail 1 ps short (`python -m pytest -s tests/test_cold.py` on 2026-12-21).
 
+## Cold corner without reltol=1e-2 points
+
+The cold replay's first run (`python -m qualtick replay` on a sample of the cold points, at 88c84b6 before the cold labels were measured again) missed two of DFFHQNx1's D rise setup entries whose starts rested on the DC point at `reltol=1e-2` of CLK low, D low, 0 stored: at 5 ps on D and 80 ps on CLK the settled start gave 17.25 ps from both 10 ms idles, whose slow nets started at opposite rails, where 14.0 ps was written, and at 5 and 5 ps the short start gave 50.75 and 50.25 ps where 49.75 ps was written. The delay from the same state agreed to five digits (192.45 ps), so the loose point misplaced a slow net that the clock-to-output path does not see. A `reltol=1e-2` point is therefore no longer taken as a settled state (`common.DC_METHODS`), and the four cold cells were characterised again at 88c84b6 (`python -m qualtick characterise --cell C --corner tt_0p50v_m40c_dvth50_direct --pushout 0.1 --without-leakage --keep-going`, with the deck cache of the earlier runs, four cells at once on 8 cores with 4 ngspice runs each), and their leakage added by `python -m qualtick.leakage label` at 88c84b6 (run lines 88c84b6-dirty, since the worktree's label files had changed).
+
+| Cell | Settled states now | Core-minutes | Wall | Transients | Constraint entries written | Left out |
+|---|---|---|---|---|---|---|
+| DFFHQNx1 | 000, 001, 010: long idle, 10 ms | 34.9 | 18 min 16 s | 724 | 98 of 196 | D fall setup and D fall hold, as before |
+| DFFHQx4 | 000, 001, 010, 011: long idle, 10 ms | 48.0 | 23 min 32 s | 126 | 0 of 196 | every constraint table and the capacitance: the cell |
+| DHLx1 | 000 gmin, 010 and 100 Newton; 001 and 111 long idle, 10 ms | 19.3 | 13 min 9 s | 1016 | 98 of 196 | both D hold_falling tables, as before |
+| ICGx2 | 0000 long idle; 0101 none (idle stopped at 2.0 ms after 20000 time points), 0011 none (stopped at 1.85 ms) | 20.7 | 17 min 55 s | 755 | 98 of 392 | CLK to GCLK and 49 decks: the cell |
+
+Core-minutes are user and system time from `/usr/bin/time -v`, with decks whose text had not changed taken from the cache, so they are no cost of a fresh run. Against the labels of db4beda, DFFHQNx1's D rise setup short start moved by +0.75 to +5.0 ps at 31 of its entries and DHLx1's D fall setup settled start by −0.25 ps at 29; no delay or transition moved by more than 0.01 ps, and the capacitances by at most 0.011 fF. DFFHQx4's starts that do not settle by 10 ms, with their first entry from the 1 ms and the 10 ms states: D rise setup short start 45.42 and 45.06 ps, D fall setup settled −0.5 and 3.68 ps, D rise hold settled −15.88 and −15.52 ps, D fall hold reference 301.367 and 298.487 ps, capacitance 0.471842 and 0.469724 fF (0.45 %, against 0.1 %). A flop with no setup, hold or pin capacitance, and a clock gate with no CLK to GCLK arc, are not written, so the cold library holds DFFHQNx1 and DHLx1 (`plan:cold/DFFHQx4`, `plan:cold/ICGx2`). With no Q-output flop and no inverter in it, the 4-bit shift register cannot be mapped onto it, and CI reads it with OpenSTA instead (`plan:cold/mapping`). The leakage figures did not change: DFFHQNx1 110 and 111 10.722 and 5.0038 pW, DHLx1 000 and 111 9.095 and 7.0127 pW, DFFHQx4 110 and 111 14.581 and 19.169 pW, and ICGx2's six states as before.
+
+The idle-time test at the cold corner has lost its start: the settled start of DFFHQNx1's D fall setup at 80 ps on D and 20 ps on CLK, a `reltol=1e-2` point before, gives 32.4 ps from the 1 ms state and 35.1 ps from the 10 ms state of its long idle, and does not settle (a listed miss of `tests/test_cold.py`, `plan:history/tt_0p50v_m40c_dvth50_direct`). The two ICGx2 checks against plain transients have no written entry to take (`plan:cold/ICGx2`).
+
+### Key trial
+
+`python -m qualtick.keytrial` writes `reports/keytrial.md`, with each key's figures; no key passed (see there).
+
+### Cold replay
+
+CI's replay step measures the cold points by the cold route (README, Cold replay). Its run at 88c84b6 with the new labels (a sample of the cold points alone, `/usr/bin/time -v`: 6 min 16 s wall, 18.1 core-minutes, on a machine shared with other runs):
+
+| Point | Stored | From the walk's idle | From the other rail's idle | Verdict |
+|---|---|---|---|---|
+| DFFHQNx1 CLK to QN cell_rise 5/0.72 | 192.45 ps | 192.45 | 192.45 | agrees |
+| DFFHQNx1 rise_transition 5/0.72 | 57.418 ps | 57.418 | 57.418 | agrees |
+| DFFHQNx1 D setup_rising rise_constraint 5/5, short (holds) | 50.75 ps | 50.75 | 50.25 | agrees |
+| the same, long and settled (bounds) | <= 50.75 ps | 50.75, 50.5 | 50.25, 50.5 | within the bound |
+| DFFHQNx1 D hold_rising rise_constraint 5/5, short (holds) | −13 ps | −13 | −13 | agrees |
+| the same, long and settled (bounds) | <= −13 ps | −13.5, −15.75 | −13.5, −15.25 | within the bound |
+| DFFHQNx1 leakage 110 (continuation) | 10.722 pW | 10.722 | 10.729 | agrees (5 %) |
+| DHLx1 CLK to Q cell_rise 5/0.72 | 136.44 ps | 136.44 | 136.44 | agrees |
+| DHLx1 rise_transition 5/0.72 | 37.294 ps | 37.294 | 37.294 | agrees |
+| DHLx1 D setup_falling rise_constraint 5/5, settled (holds) | 2.75 ps | 2.5 | 2.5 | agrees |
+| the same, long (bound) | <= 2 ps | 2 | 2 | within the bound |
+
+The slow nets, those that moved by more than 5 mV between the first idle's 1 ms and 10 ms states: DFFHQNx1 010 and 001 five each, 110 three, 000 none; DHLx1 100 and 000 five each, 001 none. Off the grid at 30 ps and 4.32 fF, from the first idle's state, against the bilinear lookup of the stored tables (bound 5 % or 2 ps):
+
+| Arc | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| DFFHQNx1 CLK to QN | 276.18 against 275.43 ps | 273.42 against 272.22 | 155.61 against 155.63 | 136.97 against 136.73 |
+| DHLx1 CLK to Q | 208.69 against 208.56 | 188.07 against 187.71 | 134.77 against 134.83 | 100.64 against 100.69 |
+| DHLx1 D to Q | 150.25 against 149.27 | 155.21 against 154.86 | 134.74 against 134.8 | 100.7 against 100.77 |
+
+All 13 measurements at the 8 points and all 12 off-grid values pass. The second simulation of cold leakage is the leakage point: 10.729 pW from the idle with three slow nets at the other rail against 10.722 pW labelled (0.07 %).
+
 ## Open items
 
 DFFASRHQNx1's recovery and removal of RESETN and SETN and the kit's non-sequential checks between the two are not built (`signoff/pending`). Minimum pulse width is not measured yet on any cell. A pulse narrower than 1.33 times the slew cannot be made of two whole driver-waveform edges, and the kit's own table reaches the slew itself at 40 ps and above, so the decks need truncated pulses first.
 
-Five cells are labelled with the three starts at the three direct corners (Three starts). SDFHx2 keeps the earlier settled and conditioned starts and stands on `signoff/pending` (`plan:starts/SDFHx2`) with the difference measured at 0.50 V. At 0.50 V, −40 °C the idle-time test passes and the history sweep is a listed miss (`plan:history/tt_0p50v_m40c_dvth50_direct`), and the cold library leaves out the tables and leakage states that did not settle (Cold corner). The plain transient with a conditioning cycle of half period H puts DFFHQNx1's D fall setup at 80 and 20 ps about 0.12 ps, and at 20 and 40 ps about 0.04 ps, above the written value at a 0.5 ps step, listed misses of the test (`plan:history/DFFHQNx1/setup_fall`). The settling deadline of a trial stands against the deck's 5 ps step, so a trial that reaches its rail within about one step of the deadline can be judged either way. A glitch-bound trial costs about four times a trial that decides on an edge, because of its 1 ps step over the whole window, and ICGx2's no-pulse hold departs most from the kit's tables. SDFHx2's walk at both hot corners ends only at `abstol=1e-11`, so its settled starts and leakage there rest on a walk at another tolerance than those of the other cells.
+Five cells are labelled with the three starts at the three direct corners (Three starts). SDFHx2 keeps the earlier settled and conditioned starts and stands on `signoff/pending` (`plan:starts/SDFHx2`) with the difference measured at 0.50 V. At 0.50 V, −40 °C the idle-time test and the history sweep are listed misses (`plan:history/tt_0p50v_m40c_dvth50_direct`), the cold library holds DFFHQNx1 and DHLx1 and leaves out the tables and leakage states that did not settle, and DFFHQx4 and ICGx2 are left out of it (Cold corner without reltol=1e-2 points). The plain transient with a conditioning cycle of half period H puts DFFHQNx1's D fall setup at 80 and 20 ps about 0.12 ps, and at 20 and 40 ps about 0.04 ps, above the written value at a 0.5 ps step, listed misses of the test (`plan:history/DFFHQNx1/setup_fall`). The settling deadline of a trial stands against the deck's 5 ps step, so a trial that reaches its rail within about one step of the deadline can be judged either way. A glitch-bound trial costs about four times a trial that decides on an edge, because of its 1 ps step over the whole window, and ICGx2's no-pulse hold departs most from the kit's tables. SDFHx2's walk at both hot corners ends only at `abstol=1e-11`, so its settled starts and leakage there rest on a walk at another tolerance than those of the other cells.
