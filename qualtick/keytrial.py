@@ -337,7 +337,7 @@ def trial(key, header):
             found = spice.run(key_deck(deck, key, nets[JUDGED], f" {label}"), expected=1)[0]
         except spice.DeckError as error:
             key_pw[label] = None
-            leak_note += f" {label}: {str(error).splitlines()[0][:160]}"
+            leak_note += f" {label}: {failure_text(str(error).splitlines()[0])[:160]};"
             continue
         level = common.output_level(cell, state_stored, state_levels)
         if abs(found["output"] - level * corner.vdd) > 0.1 * corner.vdd:
@@ -359,11 +359,19 @@ def trial(key, header):
             "accepted": ok, "reasons": reasons}
 
 
+EMPTY_OP = re.compile(r"RESULT value does not parse: current=output \(log \S*\)?")
+
+
+def failure_text(text):
+    """A deck failure as the report gives it: an op that printed no current is no DC point."""
+    return EMPTY_OP.sub("no DC point with the key (the op printed no current)", text)
+
+
 def _pct(value):
     return "none" if value is None else f"{100 * value:.3g} %"
 
 
-def write_report(results, commit):
+def write_report(results, commit, rewritten=False):
     lines = ["# Key trial of signoff at the cold corner",
              "",
              f"Written by `python -m qualtick.keytrial` at commit {commit}, ngspice 45, {CORNER}. Each key ran in a "
@@ -374,7 +382,8 @@ def write_report(results, commit):
              "labelled "
              "cold state with the key, against its label; the added current is what the key's shunts carry at the "
              "settled states, against 1 % of the smallest cold leakage state of the library's cells. Bounds: delay "
-             "0.5 %, leakage 5 %, added current under 1 % (architecture, Cold operating point).",
+             "0.5 %, leakage 5 %, added current under 1 % (architecture, Cold operating point)."
+             + (" This page was written again from that run's results by `--report-only`." if rewritten else ""),
              "",
              "| key | signoff logic converges | delay off | leakage off | added current | accepted |",
              "|---|---|---|---|---|---|"]
@@ -386,16 +395,33 @@ def write_report(results, commit):
                      f"{'yes' if result['accepted'] else 'no: ' + '; '.join(result['reasons'])} |")
     lines += ["", "Figures per key (ps and pW):", ""]
     for result in results:
-        lines.append(f"- {result['key']}: project {json.dumps(result['project_ps'])}, key {json.dumps(result['key_ps'])}; "
-                     f"labels {json.dumps(result['labels_pw'])}, key {json.dumps(result['key_pw'])}"
-                     + (f"; {result['leakage_note']}" if result["leakage_note"] else ""))
+        delays = ", ".join(f"{edge} {value:.5g} against {result['project_ps'][edge]:.5g}"
+                           for edge, value in result["key_ps"].items() if edge in result["project_ps"])
+        if "error" in result["key_ps"]:
+            delays = result["key_ps"]["error"]
+        leaks = ", ".join(f"{state} {'none' if value is None else f'{value:.5g}'} against "
+                          f"{result['labels_pw'][state]:.5g}" for state, value in result["key_pw"].items())
+        # each state's note without the deck's name
+        note = re.sub(r"(\d+): \S+ leakage \d+ \S+ key .*? \1: ", r"\1: ",
+                      failure_text(result["leakage_note"])).strip().rstrip(";")
+        lines.append(f"- {result['key']}: delay (ps) {delays or 'none'}; leakage (pW) {leaks}" +
+                     (f"; {note}" if note else ""))
     REPORT.write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m qualtick.keytrial")
     parser.add_argument("--keys", nargs="*", help="names of keys to try (default: all)")
+    parser.add_argument("--report-only", action="store_true",
+                        help=f"write {REPORT} again from the last trial's {FOLDER}/results.json, running nothing")
     args = parser.parse_args(argv)
+    if args.report_only:
+        path = FOLDER / "results.json"
+        if not path.is_file():
+            raise KeyError_(f"no {path}: run the trial first")
+        saved = json.loads(path.read_text())
+        write_report(saved["results"], saved["commit"], rewritten=True)
+        return 0 if any(result["accepted"] for result in saved["results"]) else 1
     header = kit.read_header()
     keys = [key for key in KEYS if not args.keys or key.name in args.keys]
     results = []
@@ -406,7 +432,7 @@ def main(argv=None):
         results.append(result)
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
     write_report(results, commit)
-    (FOLDER / "results.json").write_text(json.dumps(results, indent=1))
+    (FOLDER / "results.json").write_text(json.dumps({"commit": commit, "results": results}, indent=1))
     return 0 if any(result["accepted"] for result in results) else 1
 
 

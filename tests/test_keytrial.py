@@ -139,3 +139,8 @@ def test_storage_nets_differ_by_more_than_half_the_supply():
 def test_every_key_has_its_own_configuration_name():
     slugs = [key.slug() for key in keytrial.KEYS]
     assert len(set(slugs)) == len(slugs)
+
+
+def test_an_op_that_printed_no_current_is_no_dc_point():
+    text = "110: RESULT value does not parse: current=output (log build/runs/x/ngspice.log)"
+    assert keytrial.failure_text(text) == "110: no DC point with the key (the op printed no current)"

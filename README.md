@@ -22,7 +22,20 @@ To run the tests, run:
 make test
 ```
 
-The tests run ngspice on the kit's cells and on small test circuits in `tests/cases/`, and took 639 s on 8 cores in the CI run of commit 78970e6 (the whole CI run 1609 s, of which the replay took 105 s and `signoff run` 845 s).
+The tests run ngspice on the kit's cells and on small test circuits in `tests/cases/`, in parallel: `make test` starts one pytest-xdist worker per core that the process may use (`nproc`, so `taskset` narrows it), keeps each test file on one worker, and gives each worker one ngspice run at a time (`QUALTICK_SPICE_SLOTS=1`, set by `tests/conftest.py`), so the workers share the cores. Each process runs its decks in folders of its own, and the deck cache is written whole and then renamed.
+
+CI time, on a clean clone with an empty HOME (`bash .ci/run`; the 2-core run under `taskset -c 0,1`):
+
+| Step | 2 cores, 5e63ee5 | 8 cores |
+|---|---|---|
+| install and netlists | 15 s | see `reports/engine.md`, CI time |
+| unit tests | 478 s | |
+| replay: 24 direct points, then the cold route | 818 s (247 s and 567 s) | |
+| threshold shift, libraries, mapping, OpenSTA read, history, pending | 10 s | |
+| `signoff run` (three corners) | 895 s | |
+| whole | 2216 s (36.9 min) | |
+
+`reports/engine.md`, CI time, gives both runs and the projection to the specification's eight corners.
 
 ## Sign-off
 

@@ -863,6 +863,25 @@ The slow nets, those that moved by more than 5 mV between the first idle's 1 ms 
 
 All 13 measurements at the 8 points and all 12 off-grid values pass. The second simulation of cold leakage is the leakage point: 10.729 pW from the idle with three slow nets at the other rail against 10.722 pW labelled (0.07 %).
 
+## CI time
+
+`.ci/run` on a clean clone of 5e63ee5 with an empty HOME under `taskset -c 0,1` (2026-12-21, 2 of the machine's 8 cores, `/usr/bin/time -v`: 2216 s wall, 66.0 core-minutes). The unit tests ran on two pytest-xdist workers, one ngspice run each. The replay's split comes from its run folders' times.
+
+| Step | 2 cores |
+|---|---|
+| install | 13 s |
+| netlists | 2 s |
+| unit tests (576 passed, 6 listed misses) | 478 s |
+| replay: 43 measurements at 24 direct points | 247 s |
+| replay: 13 measurements at 8 cold points from two idles each, 12 off-grid values | 567 s |
+| threshold shift, libraries, mapping, OpenSTA read of the cold library, history check, pending list | 10 s |
+| `signoff run` (three corners) | 895 s |
+| whole | 2216 s |
+
+Within `signoff run` (checks overlap): logic 198 s, arcs 492 s (580 items), liberty 4 s, reference 9 s, faults 401 s. With `fails = "arcs:ITEM"` the two faults caught by arcs rerun only the item that catches them, and both were caught (DFFHQNx1 D rise setup at tt: the table gave 0.03175 ps, the cell still fails at 2.03 ps; SDFHx2 SE rise setup with D low and SI high: the table gave −13.25 ps, the cell still fails at −11.25 ps). The faults check took 760 s on 8 cores in the CI run of db4beda with `fails = "arcs"`, which reran the arcs check at every corner.
+
+Projection to the specification's eight corners, on 2 cores: the unit tests do not grow with corners (478 s). The replay's direct points cost about 10 s each, so two points at each of the four warm corners not yet written add about 80 s, and a second cold corner (tt_0p55v_m40c_dvth40) replayed by the cold route adds its 567 s: about 1460 s in all. `signoff`'s faults do not grow with corners (401 s), and the rest of its run, 494 s for three corners, grows by about 165 s a corner: about 1390 s for six corners (the two cold corners by the project's own replay), 1720 s if all eight were judged. The whole comes to about 15 + 478 + 1460 + 15 + 1390 = 3360 s (56 min) with six corners in `signoff`, and about 3690 s (61.5 min) with eight, against the hour. The cold route is the largest part that grows: its two 10 ms idles per state run one after the other.
+
 ## Open items
 
 DFFASRHQNx1's recovery and removal of RESETN and SETN and the kit's non-sequential checks between the two are not built (`signoff/pending`). Minimum pulse width is not measured yet on any cell. A pulse narrower than 1.33 times the slew cannot be made of two whole driver-waveform edges, and the kit's own table reaches the slew itself at 40 ps and above, so the decks need truncated pulses first.
