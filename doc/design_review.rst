@@ -283,7 +283,7 @@ Review of the cold operating point
      - The unit tests take 617 to 745 s and ``signoff`` 883 to 1198 s for three corners, so eight corners project past the hour before the cold rows are added.
      - medium
      - The unit tests run in parallel under pytest-xdist, one worker a core and one ngspice run a worker, each test file on one worker (``make test``, ``QUALTICK_SPICE_SLOTS``); each process runs its decks in its own folders and writes the deck cache whole. The cold tests share one settled start per state (``tests/conftest.py::cold_dff``) and failed DC attempts are kept as failures within a run (``start.Starts.dc``). The second simulation of cold leakage moved from the unit tests into the cold replay, and the cold history sweep stops at its first failing condition, since no written value exists for it to cover. The two faults caught by ``arcs`` rerun only the item that catches them (``fails = "arcs:ITEM"``).
-     - ``tests/test_start.py::test_failed_continuation_is_not_run_again``; ``.ci/run`` on a clean clone under ``taskset -c 0,1`` at 5e63ee5: 2216 s in all, unit tests 478 s, replay 818 s, ``signoff run`` 895 s (faults 401 s, against 760 s on 8 cores at db4beda), projected to about 56 minutes for the eight corners with the two cold ones by the project's replay and 61.5 with all eight in ``signoff`` (``reports/engine.md``, CI time).
+     - ``tests/test_start.py::test_failed_continuation_is_not_run_again``; ``.ci/run`` on a clean clone under ``taskset -c 0,1`` at 5e63ee5: 2216 s in all, unit tests 478 s, replay 818 s, ``signoff run`` 895 s (faults 401 s); on 8 cores at 3a2d15b: 1061 s, unit tests 244 s, replay 397 s, ``signoff run`` 398 s (faults 284 s, against 760 s at db4beda, whose whole run took 2567 s). Projected to the eight corners with the two cold ones by the project's replay: about 56 minutes on 2 cores and 25 on 8, and about 61 minutes on 2 cores with all eight in ``signoff`` (``reports/engine.md``, CI time).
 
 Cases measured for the cold corner
 ----------------------------------

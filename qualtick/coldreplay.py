@@ -212,21 +212,9 @@ def measure(points, header, corners, path_of=lambda point: Path("data/direct") /
             if len(found) != 1:
                 raise dataset.DatasetError(f"cold point {number}: {len(found)} leakage rows when {point.get('when')}")
             jobs.append((number, point, found[0][9], found[0][8], "value"))
-        elif point["group"] == "constraint":
-            key = ("constraint", point["pin"], point["related_pin"], point["timing_type"], point["table"],
-                   point.get("when", ""), point["index_1"], point["index_2"])
-            entries = dataset.constraint_entries(rows)
-            if key not in entries:
-                raise dataset.DatasetError(f"cold point {number} is not on the stored grid")
-            # the start that holds the written value, and every start stored as a bound
-            jobs += [(number, point, how, stored, kind) for how, stored, kind in replay.entry_jobs(entries[key])]
         else:
-            first, second, values = dataset.table(rows, point["group"], point["pin"], point["related_pin"],
-                                                  point["timing_type"], point["table"], point.get("when", ""))
-            if point["index_1"] not in first or point["index_2"] not in second:
-                raise dataset.DatasetError(f"cold point {number} is not on the stored grid")
-            jobs.append((number, point, None, values[first.index(point["index_1"])][second.index(point["index_2"])],
-                         "value"))
+            # at a constraint entry the start that holds the written value, and every start stored as a bound
+            jobs += replay.point_jobs(number, point, rows, "cold point")
 
     # one off-grid point per delay arc of each cell at a cold corner: its four tables in one deck
     grid_jobs = []

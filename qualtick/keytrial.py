@@ -68,29 +68,27 @@ KEYS = (
 
 # --- the judgement of one key: product code with its own tests
 
-def delay_error(project_ps, key_ps):
-    """Largest relative difference of the key's delays from the project's, edge by edge; a missing
-    delay on either side is an error."""
-    if set(project_ps) != set(key_ps) or not project_ps:
-        raise KeyError_(f"the key's edges {sorted(key_ps)} are not the project's {sorted(project_ps)}")
+def worst_share(reference, found, what):
+    """Largest relative difference of found from reference, item by item; an item missing on either
+    side, or a reference that is not positive, is an error."""
+    if not reference or set(reference) != set(found):
+        raise KeyError_(f"the key's {what}s {sorted(found)} are not the project's {sorted(reference)}")
     worst = 0.0
-    for edge, value in project_ps.items():
-        if value is None or key_ps[edge] is None or value <= 0:
-            raise KeyError_(f"no delay of the {edge} edge")
-        worst = max(worst, abs(key_ps[edge] - value) / value)
+    for name, value in reference.items():
+        if value is None or found[name] is None or value <= 0:
+            raise KeyError_(f"no figure of the {what} {name}")
+        worst = max(worst, abs(found[name] - value) / value)
     return worst
+
+
+def delay_error(project_ps, key_ps):
+    """Largest relative difference of the key's delays from the project's, edge by edge."""
+    return worst_share(project_ps, key_ps, "edge")
 
 
 def leakage_error(labels_pw, key_pw):
     """Largest relative difference of the key's leakage from each labelled state's."""
-    if not labels_pw or set(labels_pw) != set(key_pw):
-        raise KeyError_(f"the key's states {sorted(key_pw)} are not the labelled {sorted(labels_pw)}")
-    worst = 0.0
-    for state, value in labels_pw.items():
-        if value is None or key_pw[state] is None or value <= 0:
-            raise KeyError_(f"no leakage of state {state}")
-        worst = max(worst, abs(key_pw[state] - value) / value)
-    return worst
+    return worst_share(labels_pw, key_pw, "state")
 
 
 def shunt_current(nets, supplies, rshunt):

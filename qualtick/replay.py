@@ -33,6 +33,23 @@ def entry_jobs(values):
     return jobs
 
 
+def point_jobs(number, point, rows, what="sample point"):
+    """What the replay measures at a timing or constraint point of a label file, as (number, point,
+    start, stored value, "value" or "bound"); a point off the stored grid fails."""
+    if point["group"] == "constraint":
+        key = ("constraint", point["pin"], point["related_pin"], point["timing_type"], point["table"],
+               point.get("when", ""), point["index_1"], point["index_2"])
+        entries = dataset.constraint_entries(rows)
+        if key not in entries:
+            raise dataset.DatasetError(f"{what} {number} is not on the stored grid")
+        return [(number, point, how, stored, kind) for how, stored, kind in entry_jobs(entries[key])]
+    first, second, values = dataset.table(rows, point["group"], point["pin"], point["related_pin"],
+                                          point["timing_type"], point["table"], point.get("when", ""))
+    if point["index_1"] not in first or point["index_2"] not in second:
+        raise dataset.DatasetError(f"{what} {number} is not on the stored grid")
+    return [(number, point, None, values[first.index(point["index_1"])][second.index(point["index_2"])], "value")]
+
+
 def side_of(arc, when):
     """The side state of an arc whose `when` is given."""
     for side in arc.get("sides") or [{}]:
@@ -122,20 +139,7 @@ def main(sample_path, workers=None):
         path = Path("data/direct") / point["corner"] / f"{point['cell']}.csv"
         rows, _ = dataset.read(path, common.indices(common.load_cell(point["cell"]), header), point["cell"],
                                point["corner"])
-        if point["group"] == "constraint":
-            key = ("constraint", point["pin"], point["related_pin"], point["timing_type"], point["table"],
-                   point.get("when", ""), point["index_1"], point["index_2"])
-            entries = dataset.constraint_entries(rows)
-            if key not in entries:
-                raise dataset.DatasetError(f"sample point {number} is not on the stored grid")
-            jobs += [(number, point, how, stored, kind) for how, stored, kind in entry_jobs(entries[key])]
-            continue
-        first, second, values = dataset.table(rows, point["group"], point["pin"], point["related_pin"],
-                                              point["timing_type"], point["table"], point.get("when", ""))
-        if point["index_1"] not in first or point["index_2"] not in second:
-            raise dataset.DatasetError(f"sample point {number} is not on the stored grid")
-        jobs.append((number, point, None, values[first.index(point["index_1"])][second.index(point["index_2"])],
-                     "value"))
+        jobs += point_jobs(number, point, rows)
 
     # one fresh walk and set of settled states per cell and corner, shared by its points
     shared = {}

@@ -1,4 +1,6 @@
 # Runner: RESULT parsing and the cache key
+import os
+
 import pytest
 
 from qualtick import spice
@@ -72,3 +74,21 @@ def test_trial_stopped_twice_fails():
     output = "RESULT kind trial skew 94 code 8 status fail\n" + STOP * 2
     with pytest.raises(spice.DeckError, match="code 8"):
         spice.parse_results(output)
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "two", "1.5", ""])
+def test_garbled_slot_count_fails(monkeypatch, text):
+    monkeypatch.setenv("QUALTICK_SPICE_SLOTS", text)
+    with pytest.raises(ValueError, match="QUALTICK_SPICE_SLOTS"):
+        spice.slot_count()
+
+
+def test_slot_count_from_the_environment_or_the_cores(monkeypatch):
+    monkeypatch.setenv("QUALTICK_SPICE_SLOTS", "3")
+    assert spice.slot_count() == 3
+    monkeypatch.delenv("QUALTICK_SPICE_SLOTS")
+    assert spice.slot_count() == len(os.sched_getaffinity(0))
+
+
+def test_each_process_runs_a_deck_in_a_folder_of_its_own():
+    assert spice.run_folder("0123456789abcdef0123").name == f"0123456789abcdef.{os.getpid()}"

@@ -26,16 +26,16 @@ The tests run ngspice on the kit's cells and on small test circuits in `tests/ca
 
 CI time, on a clean clone with an empty HOME (`bash .ci/run`; the 2-core run under `taskset -c 0,1`):
 
-| Step | 2 cores, 5e63ee5 | 8 cores |
+| Step | 2 cores, 5e63ee5 | 8 cores, 3a2d15b |
 |---|---|---|
-| install and netlists | 15 s | see `reports/engine.md`, CI time |
-| unit tests | 478 s | |
-| replay: 24 direct points, then the cold route | 818 s (247 s and 567 s) | |
-| threshold shift, libraries, mapping, OpenSTA read, history, pending | 10 s | |
-| `signoff run` (three corners) | 895 s | |
-| whole | 2216 s (36.9 min) | |
+| install and netlists | 15 s | 14 s |
+| unit tests | 478 s | 244 s |
+| replay: 24 direct points, then the cold route | 818 s (247 s and 567 s) | 397 s (97 s and 295 s) |
+| threshold shift, libraries, mapping, OpenSTA read, history, pending | 10 s | 8 s |
+| `signoff run` (three corners) | 895 s | 398 s |
+| whole | 2216 s (36.9 min) | 1061 s (17.7 min) |
 
-`reports/engine.md`, CI time, gives both runs and the projection to the specification's eight corners.
+Projected to the specification's eight corners, with the two cold corners replayed by the project's own route and six in `signoff`, CI would take about 56 minutes on 2 cores and 25 on 8 (`reports/engine.md`, CI time, with the model).
 
 ## Sign-off
 

@@ -865,22 +865,32 @@ All 13 measurements at the 8 points and all 12 off-grid values pass. The second 
 
 ## CI time
 
-`.ci/run` on a clean clone of 5e63ee5 with an empty HOME under `taskset -c 0,1` (2026-12-21, 2 of the machine's 8 cores, `/usr/bin/time -v`: 2216 s wall, 66.0 core-minutes). The unit tests ran on two pytest-xdist workers, one ngspice run each. The replay's split comes from its run folders' times.
+`.ci/run` on clean clones with an empty HOME (2026-12-21, `/usr/bin/time -v`): at 5e63ee5 under `taskset -c 0,1` (2 of the machine's 8 cores: 2216 s wall, 66.0 core-minutes), and at 3a2d15b on all 8 cores (1061 s wall, 57.3 core-minutes); the two commits differ in documents, the key trial's report and its report code only. The unit tests ran on one pytest-xdist worker per core, one ngspice run each. The replay's split comes from its run folders' times.
 
-| Step | 2 cores |
-|---|---|
-| install | 13 s |
-| netlists | 2 s |
-| unit tests (576 passed, 6 listed misses) | 478 s |
-| replay: 43 measurements at 24 direct points | 247 s |
-| replay: 13 measurements at 8 cold points from two idles each, 12 off-grid values | 567 s |
-| threshold shift, libraries, mapping, OpenSTA read of the cold library, history check, pending list | 10 s |
-| `signoff run` (three corners) | 895 s |
-| whole | 2216 s |
+| Step | 2 cores | 8 cores |
+|---|---|---|
+| install | 13 s | 12 s |
+| netlists | 2 s | 2 s |
+| unit tests (6 listed misses) | 478 s (576 passed) | 244 s (577 passed) |
+| replay: 43 measurements at 24 direct points | 247 s | 97 s |
+| replay: 13 measurements at 8 cold points from two idles each, 12 off-grid values | 567 s | 295 s |
+| threshold shift, libraries, mapping, OpenSTA read of the cold library, history check, pending list | 10 s | 8 s |
+| `signoff run` (three corners) | 895 s | 398 s |
+| whole | 2216 s | 1061 s |
 
-Within `signoff run` (checks overlap): logic 198 s, arcs 492 s (580 items), liberty 4 s, reference 9 s, faults 401 s. With `fails = "arcs:ITEM"` the two faults caught by arcs rerun only the item that catches them, and both were caught (DFFHQNx1 D rise setup at tt: the table gave 0.03175 ps, the cell still fails at 2.03 ps; SDFHx2 SE rise setup with D low and SI high: the table gave −13.25 ps, the cell still fails at −11.25 ps). The faults check took 760 s on 8 cores in the CI run of db4beda with `fails = "arcs"`, which reran the arcs check at every corner.
+Within `signoff run` (its checks overlap): logic 198 and 48 s, arcs 492 and 113 s (580 items), liberty 4 and 3 s, reference 9 s, faults 401 and 284 s on 2 and 8 cores. The CI run of db4beda, before this work, took 2567 s on 8 cores: unit tests 1541 s run one file after another, replay 94 s, `signoff run` 911 s with faults 760 s. With `fails = "arcs:ITEM"` the two faults caught by arcs rerun only the item that catches them, and both were caught in both runs (DFFHQNx1 D rise setup at tt: the table gave 0.03175 ps, the cell still fails at 2.03 ps; SDFHx2 SE rise setup with D low and SI high: the table gave −13.25 ps, the cell still fails at −11.25 ps).
 
-Projection to the specification's eight corners, on 2 cores: the unit tests do not grow with corners (478 s). The replay's direct points cost about 10 s each, so two points at each of the four warm corners not yet written add about 80 s, and a second cold corner (tt_0p55v_m40c_dvth40) replayed by the cold route adds its 567 s: about 1460 s in all. `signoff`'s faults do not grow with corners (401 s), and the rest of its run, 494 s for three corners, grows by about 165 s a corner: about 1390 s for six corners (the two cold corners by the project's own replay), 1720 s if all eight were judged. The whole comes to about 15 + 478 + 1460 + 15 + 1390 = 3360 s (56 min) with six corners in `signoff`, and about 3690 s (61.5 min) with eight, against the hour. The cold route is the largest part that grows: its two 10 ms idles per state run one after the other.
+Projection to the specification's eight corners. The unit tests do not grow with corners. The replay's direct points cost about 10 s each on 2 cores (4 s on 8), so two points at each of the four warm corners not yet written add about 80 s (32 s), and a second cold corner (tt_0p55v_m40c_dvth40) by the cold route adds its 567 s (295 s). `signoff`'s faults do not grow with corners, and the rest of its run, 494 s (114 s) for three corners, grows by about 165 s (38 s) a corner. With the two cold corners by the project's own replay and six in `signoff`:
+
+| Part | 2 cores | 8 cores |
+|---|---|---|
+| install, netlists and the small steps | 25 s | 22 s |
+| unit tests | 478 s | 244 s |
+| replay | 1460 s | 720 s |
+| `signoff run`, six corners | 1390 s | 512 s |
+| whole | 3350 s (56 min) | 1500 s (25 min) |
+
+With all eight corners in `signoff`, its run grows by another 330 s (76 s), to about 61 minutes on 2 cores, past the hour. The cold route is the part that grows most: its two 10 ms idles per state run one after the other, whatever the cores.
 
 ## Open items
 
