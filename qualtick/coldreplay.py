@@ -130,20 +130,18 @@ def judge(stored, fresh, agrees=replay.agrees, kind="value"):
 
 
 def leakage_state(cell, when):
-    """Input levels and stored value of the leakage state whose `when` is given."""
+    """Input levels (sorted by pin) and stored value of the leakage state whose `when` is given."""
     labels = {text: label for label, text in leakage_labels.state_whens(cell["name"]).items()}
     if when not in labels:
         raise dataset.DatasetError(f"{cell['name']} has no leakage state when {when}")
-    for levels, stored, measured in leakage.walk_steps(cell):
-        if measured and common.state_label(levels, stored) == labels[when]:
-            return tuple(sorted(levels)), stored, labels[when]
-    raise dataset.DatasetError(f"{cell['name']} has no leakage state {labels[when]}")
+    levels, stored = leakage_labels.walk_state(cell, labels[when])
+    return tuple(sorted(levels)), stored
 
 
 def simulate_leakage(point, idles, run, method):
     """Leakage in pW of a state from one idle's 10 ms nets, by the state's labelled method."""
     cell, corner = idles.cell, idles.corner
-    levels, stored, _ = leakage_state(cell, point["when"])
+    levels, stored = leakage_state(cell, point["when"])
     found = idles.pair(levels, stored)
     state, current = found[run], found[3][run]
     if method == "dc":
@@ -182,10 +180,6 @@ def timing_tables(rows):
             if arc not in found:
                 found.append(arc)
     return found
-
-
-def cold_points(points, corners):
-    return [point for point in points if is_cold(corners[point["corner"]])]
 
 
 def measure(points, header, corners, path_of=lambda point: Path("data/direct") / point["corner"] /

@@ -133,16 +133,23 @@ def verdict(converged, delay, leak, current, smallest):
     return not reasons, reasons
 
 
-def logic_converged(report_path, cells, corner=CORNER):
-    """Cells whose signoff logic items at the corner all passed, from the run's report.json; a cell
-    with no item, or a report that is missing or does not parse, is an error."""
+def report_items(report_path, check):
+    """The items of one check in a signoff run's report.json; a report that is missing or does not
+    parse, or holds no such check, is an error."""
     path = Path(report_path)
     if not path.is_file():
         raise KeyError_(f"no signoff report {path}")
     try:
-        items = json.loads(path.read_text())["checks"]["logic"]["items"]
+        return json.loads(path.read_text())["checks"][check]["items"]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise KeyError_(f"{path} holds no logic items: {error}")
+        raise KeyError_(f"{path} holds no {check} items: {error}")
+
+
+def logic_converged(report_path, cells, corner=CORNER):
+    """Cells whose signoff logic items at the corner all passed, from the run's report.json; a cell
+    with no item, or a report that is missing or does not parse, is an error."""
+    path = Path(report_path)
+    items = report_items(path, "logic")
     found = {}
     for item in items:
         name = item.get("name", "")
@@ -220,14 +227,6 @@ def labelled_leakage(cell_name, corner_name, header):
     return found
 
 
-def levels_of(cell, label):
-    """Input levels and stored value of a leakage state by its label."""
-    for levels, stored, measured in leakage.walk_steps(cell):
-        if measured and common.state_label(levels, stored) == label:
-            return tuple(levels), stored
-    raise KeyError_(f"{cell['name']} has no leakage state {label}")
-
-
 # --- the trial
 
 def write_config(key, nets_by_cell):
@@ -256,12 +255,18 @@ def write_config(key, nets_by_cell):
     return path
 
 
-def signoff_logic(key, config):
-    proc = subprocess.run(["signoff", "run", str(config), "--only", "logic"], capture_output=True, text=True)
-    (FOLDER / f"{key.slug()}.out").write_text(proc.stdout + proc.stderr)
-    report = Path("build/signoff") / f"keytrial-{key.slug()}" / "report.json"
+def run_signoff(key, check):
+    """signoff's run of one check on the key's configuration; the path of its report.json. Its
+    printout is kept beside the configuration."""
+    proc = subprocess.run(["signoff", "run", str(FOLDER / f"{key.slug()}.toml"), "--only", check],
+                          capture_output=True, text=True)
+    (FOLDER / f"{key.slug()}.{check}.out").write_text(proc.stdout + proc.stderr)
+    return Path("build/signoff") / f"keytrial-{key.slug()}" / "report.json"
+
+
+def signoff_logic(key):
     names = {common.load_cell(c)["kit_name"]: c for c in CELLS}
-    converged = logic_converged(report, list(names))
+    converged = logic_converged(run_signoff(key, "logic"), list(names))
     return {names[kit_name]: ok for kit_name, ok in converged.items()}
 
 
@@ -269,12 +274,7 @@ def arcs_delays(report_path, kit_name, corner=CORNER):
     """signoff's delay items of a cell at the grid point: the library's value and ngspice's, by
     output edge; a missing or garbled report, or no such item, is an error."""
     path = Path(report_path)
-    if not path.is_file():
-        raise KeyError_(f"no signoff report {path}")
-    try:
-        items = json.loads(path.read_text())["checks"]["arcs"]["items"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise KeyError_(f"{path} holds no arcs items: {error}")
+    items = report_items(path, "arcs")
     project, keyed = {}, {}
     for item in items:
         parts = item.get("name", "").split("/")
@@ -290,10 +290,7 @@ def arcs_delays(report_path, kit_name, corner=CORNER):
 
 
 def signoff_delays(key, kit_name):
-    config = FOLDER / f"{key.slug()}.toml"
-    proc = subprocess.run(["signoff", "run", str(config), "--only", "arcs"], capture_output=True, text=True)
-    (FOLDER / f"{key.slug()}.arcs.out").write_text(proc.stdout + proc.stderr)
-    return arcs_delays(Path("build/signoff") / f"keytrial-{key.slug()}" / "report.json", kit_name)
+    return arcs_delays(run_signoff(key, "arcs"), kit_name)
 
 
 def trial(key, header):
@@ -308,7 +305,8 @@ def trial(key, header):
             nets[name] = ()
             print(f"keytrial {key.name}: {name} has no settled start at its first levels: "
                   f"{str(error).splitlines()[0][:160]}", file=sys.stderr)
-    converged = signoff_logic(key, write_config(key, nets))
+    write_config(key, nets)
+    converged = signoff_logic(key)
 
     cell = starts[JUDGED].cell
     netlist = starts[JUDGED].netlist
@@ -325,7 +323,7 @@ def trial(key, header):
     key_pw, leak_note = {}, ""
     worst_current = 0.0
     for label in sorted(labels):
-        state_levels, state_stored = levels_of(cell, label)
+        state_levels, state_stored = leakage_labels.walk_state(cell, label)
         state = settled(starts[JUDGED], state_levels, state_stored)
         supplies = [corner.vdd] + [level * corner.vdd for _, level in state_levels]
         worst_current = max(worst_current, shunt_current(state.nodes, supplies, key.rshunt))

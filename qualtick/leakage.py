@@ -278,6 +278,14 @@ def leakage_rows(cell, states, used):
     return rows
 
 
+def walk_state(cell, label):
+    """Input levels and stored value of the leakage state with the given label, from the walk."""
+    for levels, stored, measured in leakage.walk_steps(cell):
+        if measured and common.state_label(levels, stored) == label:
+            return tuple(levels), stored
+    raise LeakageError(f"{cell['name']} has no leakage state {label}")
+
+
 def state_whens(cell_name):
     """The `when` of every leakage state of a cell by its state label."""
     cell = common.load_cell(cell_name)

@@ -165,3 +165,10 @@ def test_cold_replay_fails_a_point_off_the_stored_grid(header):
                  table="cell_rise", index_1=7.0, index_2=0.72)
     with pytest.raises(dataset.DatasetError, match="not on the stored grid"):
         coldreplay.measure([point], header, common.load_corners())
+
+
+def test_leakage_state_by_its_when():
+    cell = common.load_cell("DFFHQNx1")
+    assert coldreplay.leakage_state(cell, "(CLK * D * QN)") == ((("CLK", 1), ("D", 1)), 0)
+    with pytest.raises(dataset.DatasetError, match="no leakage state when"):
+        coldreplay.leakage_state(cell, "(CLK * !D * QN * X)")

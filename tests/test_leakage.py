@@ -75,3 +75,11 @@ def test_continuation_against_newton_dc_at_tt():
 # The second simulation of cold leakage is a point of the cold replay (qualtick/coldreplay.py, a CI step):
 # DFFHQNx1 with CLK and D high and 0 stored, continued from two 10 ms idles whose slow nets start at
 # opposite rails, against its label within 5 %.
+
+
+def test_walk_state_by_label_and_an_unknown_label_fails():
+    from qualtick.decks import common
+    cell = common.load_cell("DFFHQNx1")
+    assert leakage.walk_state(cell, "110") == ((("CLK", 1), ("D", 1)), 0)
+    with pytest.raises(leakage.LeakageError, match="no leakage state 119"):
+        leakage.walk_state(cell, "119")
