@@ -21,6 +21,14 @@ def main(argv=None):
     run.add_argument("--out", help="label file (default data/direct/CORNER/CELL.csv)")
     run.add_argument("--keep-going", action="store_true",
                      help="write the labels of the decks that finished, name the others and exit 1")
+    late = commands.add_parser("late", help="add the late start to the holds of a file labelled before it")
+    late.add_argument("--cell", required=True)
+    late.add_argument("--corner", required=True)
+    late.add_argument("--pushout", type=float, default=0.10,
+                      help=f"clock-to-output pushout that ends a constraint, {low:.2f} to {high:.2f}")
+    late.add_argument("--data", default="data/direct", help="folder of the label files")
+    late.add_argument("--keep-going", action="store_true",
+                      help="leave out the tables whose late decks fail, name them and exit 1")
     lib = commands.add_parser("liberty", help="write a corner's library from stored labels")
     lib.add_argument("--corner", required=True)
     lib.add_argument("--cells", nargs="+", required=True)
@@ -33,8 +41,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     # refuse a bad pushout or output path before any deck runs or any file is written
-    if args.command == "characterise":
-        path = args.out or f"data/direct/{args.corner}/{args.cell}.csv"
+    if args.command in ("characterise", "late"):
+        path = (args.out if args.command == "characterise" else None) or \
+            f"{getattr(args, 'data', 'data/direct')}/{args.corner}/{args.cell}.csv"
         try:
             search.check_pushout(args.pushout)
             dataset.check_writable(path)
@@ -59,6 +68,23 @@ def main(argv=None):
             if info["failed_decks"]:
                 print(f"qualtick: {len(info['failed_decks'])} decks failed and their labels are left out: "
                       + ", ".join(info["failed_decks"]), file=sys.stderr)
+                return 1
+        elif args.command == "late":
+            code = dataset.commit()
+            cell = common.load_cell(args.cell)
+            indices = common.indices(cell, kit.read_header())
+            rows, found = dataset.read(path, indices, args.cell, args.corner)
+            rows, info = characterise.add_late(args.cell, args.corner, rows, pushout=args.pushout,
+                                               keep_going=args.keep_going)
+            late_text = (f"python -m qualtick late --cell {args.cell} --corner {args.corner} --pushout "
+                         f"{args.pushout:g}{' --keep-going' if args.keep_going else ''}, commit {code}, "
+                         f"ngspice {spice.ngspice_version()}, {json.dumps(info)}")
+            dataset.write(path, rows, args.cell, args.corner, indices, found["run"], found.get("leakage_run"),
+                          late_text)
+            print(f"wrote {path}: {len(rows)} labels, {json.dumps(info)}")
+            if info["failed_tables"]:
+                print(f"qualtick: {len(info['failed_tables'])} tables failed and are left out: "
+                      + ", ".join(info["failed_tables"]), file=sys.stderr)
                 return 1
         elif args.command == "liberty":
             from . import liberty

@@ -76,7 +76,7 @@ def side_states(arc):
 def search_rows(cell, corner, header, netlist, starts, references, arc, table, grid, pushout=0.10,
                 use_cache=True, keep_going=False, default_tolerance=False, side=None):
     """The rows of one constraint table in order of constrained-pin slew, each entry from the short,
-    the long and the settled start.
+    the long and the settled start, and a hold at a rising clock edge also from the late one.
 
     Only the first start of an entry is searched in full: the one that held the written value at
     the same entry of the previous row, and the short start in the first row. Its searches are
@@ -86,9 +86,10 @@ def search_rows(cell, corner, header, netlist, starts, references, arc, table, g
     out of the predictions.
     grid holds the constrained-pin slews (rows) and the related-pin slews (columns)."""
     d_slews, slews = grid
+    hows = constraint.table_starts(arc)
     decks, methods, failures = [], {}, {}
     written_rows = []
-    first_of = [constraint.STARTS[0]] * len(slews)
+    first_of = [hows[0]] * len(slews)
 
     def one(d_slew, how, positions, checks=None):
         name = constraint.deck_name(cell, corner, arc, table, side, d_slew, "search", how)
@@ -119,9 +120,9 @@ def search_rows(cell, corner, header, netlist, starts, references, arc, table, g
         methods[name] = state[0].method
         return deck
 
-    with ThreadPoolExecutor(max_workers=len(constraint.STARTS)) as pool:
+    with ThreadPoolExecutor(max_workers=len(hows)) as pool:
         for d_slew in d_slews:
-            firsts = {how: [j for j, first in enumerate(first_of) if first == how] for how in constraint.STARTS}
+            firsts = {how: [j for j, first in enumerate(first_of) if first == how] for how in hows}
             searched = {how: pool.submit(one, d_slew, how, positions)
                         for how, positions in firsts.items() if positions}
             found = {}
@@ -130,7 +131,7 @@ def search_rows(cell, corner, header, netlist, starts, references, arc, table, g
                 for j, r in zip(firsts[how], deck.results if deck else []):
                     found[j, how] = r
             checked = {}
-            for how in constraint.STARTS:
+            for how in hows:
                 checks = {j: found[j, first_of[j]]["value"] for j in range(len(slews))
                           if first_of[j] != how and (j, first_of[j]) in found}
                 if checks:
@@ -139,17 +140,17 @@ def search_rows(cell, corner, header, netlist, starts, references, arc, table, g
                 deck = future.result()
                 for j, r in zip(positions, deck.results if deck else []):
                     found[j, how] = r
-            complete = [j for j in range(len(slews)) if all((j, how) in found for how in constraint.STARTS)]
+            complete = [j for j in range(len(slews)) if all((j, how) in found for how in hows)]
             for deck in decks:
                 if deck.d_slew == d_slew:
                     deck.results = [r for r in deck.results if slews.index(r["sc"]) in complete]
             if len(complete) < len(slews):
                 continue
             values = [{how: None if found[j, how].get("bound") == 1 else found[j, how]["value"]
-                       for how in constraint.STARTS} for j in range(len(slews))]
+                       for how in hows} for j in range(len(slews))]
             first_of = [dataset.holder(entry) for entry in values]
             written_rows.insert(0, [max(v for v in entry.values() if v is not None) for entry in values])
-    decks.sort(key=lambda deck: (d_slews.index(deck.d_slew), constraint.STARTS.index(deck.start)))
+    decks.sort(key=lambda deck: (d_slews.index(deck.d_slew), hows.index(deck.start)))
     return decks, methods, failures
 
 
@@ -277,7 +278,7 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
     # seconds of the ngspice runs themselves; a deck read from the cache counts none
     search_seconds = sum(d.seconds for d in decks["search"]) + sum(d.seconds for d in references.decks.values())
     per_start = {how: [r["trials"] for d in decks["search"] if d.start == how for r in d.results]
-                 for how in constraint.STARTS}
+                 for how in constraint.STARTS + (constraint.LATE,)}
     info = {
         "decks": len(everything),
         "searches": len(trials),
@@ -285,7 +286,7 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
         "trials_by_start": {how: sum(found) for how, found in per_start.items()},
         "searches_by_start": {how: len(found) for how, found in per_start.items()},
         "bounds_by_start": {how: sum(int(r.get("bound", 0)) for d in decks["search"] if d.start == how
-                                     for r in d.results) for how in constraint.STARTS},
+                                     for r in d.results) for how in constraint.STARTS + (constraint.LATE,)},
         "half_period_ps": constraint.history_half(corner, header),
         "reference_points": reference_points,
         "transients": sum(trials) + 2 * reference_points,
@@ -305,3 +306,115 @@ def characterise(cell_name, corner_name, netlist_folder="build/netlists", use_ca
     for name, reason in sorted(failures.items()):
         print(f"{cell_name} at {corner_name}: {name} left out: {reason}", file=sys.stderr, flush=True)
     return rows, info
+
+
+def late_rows(cell, corner, header, netlist, starts, references, arc, table, grid, written, pushout=0.10,
+              use_cache=True, default_tolerance=False, side=None):
+    """The late start at every entry of one hold table labelled before it: one trial at the entry's
+    written value, a bound where it passes, searched upward where it fails, as the one-trial rule
+    checks a start that is not an entry's first. written maps (constrained-pin slew, clock slew) to
+    the written value; rows are run in order of constrained-pin slew. Returns the decks."""
+    d_slews, slews = grid
+    decks = []
+    for d_slew in d_slews:
+        positions = [j for j, sc in enumerate(slews) if (d_slew, sc) in written]
+        if not positions:
+            continue
+        checks = {j: written[d_slew, slews[j]] for j in positions}
+        columns = [slews[j] for j in positions]
+        name = constraint.deck_name(cell, corner, arc, table, side, d_slew, "search", constraint.LATE) + " checked"
+        shared = references.get(arc, table, side, d_slew, slews, constraint.LATE)
+        first_shared = references.get(arc, table, side, d_slews[0], slews, constraint.LATE)
+        probe = constraint.probe(cell, corner, header, netlist, arc, table, d_slews[0], slews[0], first_shared,
+                                 use_cache, pushout=pushout, default_tolerance=default_tolerance, side=side,
+                                 how=constraint.LATE)
+        state = constraint.start_states(starts, cell, arc, table, side, constraint.LATE, d_slew, columns, header,
+                                        name, probe=probe)
+        deck = constraint.deck(cell, corner, header, netlist, state, arc, table, d_slew, columns, shared,
+                               pushout=pushout, default_tolerance=default_tolerance, side=side, how=constraint.LATE,
+                               positions=positions, checks=checks)
+        spice.run(deck, use_cache, expected=len(columns))
+        print(f"  {name}: {sum(r['trials'] for r in deck.results):g} trials", file=sys.stderr, flush=True)
+        deck.arc, deck.table, deck.when, deck.start, deck.d_slew = (arc, table, constraint.side_when(side),
+                                                                    constraint.LATE, d_slew)
+        decks.append(deck)
+    return decks
+
+
+def add_late(cell_name, corner_name, rows, use_cache=True, pushout=0.10, keep_going=False, workers=None):
+    """Label rows of a file labelled before the late start, with the late start added at every
+    entry of each hold at a rising clock edge (late_rows). A table whose late decks fail is left
+    out of the rows where keep_going is set, and named with its reason. Returns (rows, info)."""
+    search.check_pushout(pushout)
+    if dataset.has_late(rows):
+        raise dataset.DatasetError(f"{cell_name} at {corner_name}: the labels already hold the late start")
+    started = time.time()
+    cell = common.load_cell(cell_name)
+    corner = common.corner(corner_name)
+    header = kit.read_header()
+    netlist = kit.write_netlist(cell_name)
+    constraint_slews = header.indices()["constraint"]
+    starts = start.Starts(cell, corner, header, netlist, use_cache)
+    starts.walk()
+    references = constraint.References(cell, corner, header, netlist, starts, constraint_slews,
+                                       max(constraint_slews), use_cache)
+    merged = dataset.larger_of_starts(rows)
+    jobs = []
+    for arc in cell.get("constraint", []):
+        if constraint.LATE not in constraint.table_starts(arc):
+            continue
+        for side in side_states(arc):
+            side = side or None
+            when = constraint.side_when(side)
+            for table in TABLES:
+                written = {(row[6], row[7]): row[8] for row in merged
+                           if row[0] == "constraint" and row[1:6] == (arc["pin"], arc["related_pin"],
+                                                                      arc["timing_type"], table, when)}
+                if written:
+                    jobs.append((arc, side, table, written))
+    failures, decks = {}, []
+    workers = workers or len(os.sched_getaffinity(0))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [(job, pool.submit(late_rows, cell, corner, header, netlist, starts, references, job[0], job[2],
+                                     (constraint_slews, constraint_slews), job[3], pushout, use_cache, False, job[1]))
+                   for job in jobs]
+        for (arc, side, table, _), future in futures:
+            try:
+                decks += future.result()
+            except spice.DeckError as error:
+                if not keep_going:
+                    pool.shutdown(cancel_futures=True)
+                    raise
+                failures[(arc["pin"], arc["related_pin"], arc["timing_type"], table, constraint.side_when(side))] = \
+                    str(error)
+    late = {}
+    for deck in decks:
+        arc = deck.arc
+        for r in deck.results:
+            late[("constraint", arc["pin"], arc["related_pin"], arc["timing_type"], deck.table, deck.when, r["sd"],
+                  r["sc"])] = None if r.get("bound") == 1 else r["value"]
+    out = []
+    entries = dataset.constraint_entries(rows)
+    for row in rows:
+        if row[0] == "constraint" and row[1:6] in failures:
+            continue
+        out.append(row)
+        key = row[:8]
+        if row[0] == "constraint" and key in late and row[9] == list(entries[key])[-1]:
+            out.append(key + (late[key], constraint.LATE))
+    trials = [r["trials"] for d in decks for r in d.results]
+    info = {
+        "searches": len(trials),
+        "trials": sum(trials),
+        "bounds": sum(int(r.get("bound", 0)) for d in decks for r in d.results),
+        "above_written": sum(1 for value in late.values() if value is not None),
+        "search_seconds": round(sum(d.seconds for d in decks) + sum(d.seconds for key, d in references.decks.items()
+                                                                    if key[-1] == constraint.LATE), 1),
+        "conditioning_cycles": starts.conditioned_count(),
+        "wall_s": round(time.time() - started, 1),
+        "failed_tables": sorted(" ".join(key[:4]) + (f" when {key[4]}" if key[4] else "") for key in failures),
+    }
+    for key, reason in sorted(failures.items()):
+        print(f"{cell_name} at {corner_name}: {' '.join(key[:4])} {key[4]} left out: {reason}", file=sys.stderr,
+              flush=True)
+    return out, info

@@ -13,6 +13,7 @@ HALF_PERIOD_PS = 550.0
 CONDITIONING_SLEW_PS = 40.0
 # starts of an entry in the order of the one-trial rule, and the long start's last phase in H
 STARTS = dataset.STARTS
+LATE = dataset.LATE
 LONG_SHARE = 4.0
 STEP_PS = 0.25
 # first bracket width of a predicted search per unit of corner speed; plain bisection takes 64
@@ -61,7 +62,38 @@ def start_levels(cell, arc, table, side=None):
     return levels, stored
 
 
-def conditioning(cell, arc, table, side=None):
+def late_levels(cell, arc, table, side=None):
+    """Start levels and stored value of the late start's deck: the constrained pin still at its new
+    level, which its previous edge leaves late in the deck; a latch open at these levels stores it."""
+    levels, stored = start_levels(cell, arc, table, side)
+    new = 1 if table == "rise_constraint" else 0
+    moved = tuple((name, new if name == arc["pin"] else level) for name, level in levels)
+    passed = common.transparent_value(cell, moved)
+    return moved, stored if passed is None else passed
+
+
+def table_starts(arc):
+    """The starts of every entry of an arc's tables, in the order of the one-trial rule."""
+    return dataset.starts_of(arc["timing_type"])
+
+
+def check_late(cell, arc, table):
+    """The late start is a hold's, at a rising related edge: a trial's previous edge then lies in
+    the clock-low phase, where the output holds still."""
+    if not arc["timing_type"].startswith("hold") or closing_edge_falls(arc):
+        raise spice.DeckError(f"{cell['name']} {arc['pin']} {arc['timing_type']} {table}: the late start is "
+                              "built for a hold at a rising clock edge only")
+
+
+def deck_levels(cell, arc, table, side=None, how="settled"):
+    """Start levels and stored value of a deck from the start how."""
+    if how == LATE:
+        check_late(cell, arc, table)
+        return late_levels(cell, arc, table, side)
+    return start_levels(cell, arc, table, side)
+
+
+def conditioning(cell, arc, table, side=None, late=False):
     """The clock cycle ahead of the measured edge, as (levels before it, stored value before it,
     edges, length), which leaves the cell at the deck's start levels holding the value opposite to
     the one that the measured edge must deliver. Each edge is (time in half periods after the
@@ -69,15 +101,17 @@ def conditioning(cell, arc, table, side=None):
 
     The constrained pin stands at the level that the cycle captures: its old level for setup, its
     new level for hold, moved back to the old level while the cell is closed. The cell starts
-    holding the other value, so the cycle moves the output, as it does in a clocked design.
+    holding the other value, so the cycle moves the output, as it does in a clocked design. The
+    late start's cycle leaves the pin at its new level instead, and the deck moves it back late.
     """
-    levels, stored = start_levels(cell, arc, table, side)
+    levels, stored = deck_levels(cell, arc, table, side, LATE if late else "settled")
     clock, pin = arc["related_pin"], arc["pin"]
-    old = dict(levels)[pin]
+    old = 1 - (1 if table == "rise_constraint" else 0)
     captured = old if arc["timing_type"].startswith("setup") else 1 - old
     opened = closing_edge_falls(arc)
     before = tuple((name, 0 if name == clock else captured if name == pin else level) for name, level in levels)
-    back = [] if captured == old else [(1.5 if opened else 0.5, pin, old)]
+    ending = dict(levels)[pin]
+    back = [] if captured == ending else [(1.5 if opened else 0.5, pin, ending)]
     if opened:
         # a latch closed on the other value, opened and closed on the captured one, then opened for
         # the measured high phase
@@ -129,7 +163,7 @@ def cycle_timing(corner, header, how):
     the short start, H and 4H for the long one, and k H for both where how is ("clock", k), a clock
     of half period k H as the history sweep runs it."""
     big = history_half(corner, header)
-    if how == "short":
+    if how in ("short", LATE):
         return big, big
     if how == "long":
         return big, LONG_SHARE * big
@@ -151,8 +185,8 @@ def start_states(starts, cell, arc, table, side, how, d_slew, clock_slews, heade
     state so that the measured edge falls exactly the cycle's last phase after its last clock edge."""
     if how in ("settled", "conditioned"):
         return [start_state(starts, cell, arc, table, side, how, probe, name)] * len(clock_slews)
-    levels, stored = start_levels(cell, arc, table, side)
-    cycle = conditioning(cell, arc, table, side)
+    levels, stored = deck_levels(cell, arc, table, side, how)
+    cycle = conditioning(cell, arc, table, side, late=how == LATE)
     half, last = cycle_timing(starts.corner, header, how)
     wave = common.Wave(header, starts.corner.vdd)
     rows = sorted(set(list(rows or header.indices()["constraint"]) + [d_slew]))
@@ -160,22 +194,22 @@ def start_states(starts, cell, arc, table, side, how, d_slew, clock_slews, heade
     step = 2.0 * max(1.0, (half + last) / (5 * history_half(starts.corner, header)))
     found = []
     for sc in clock_slews:
-        aheads = {sd: round(timeline(starts.corner, wave, sd, sc)[2], 6) for sd in rows}
+        aheads = {sd: round(timeline(starts.corner, wave, sd, sc, how=how)[2], 6) for sd in rows}
         if max(aheads.values()) + wave.end(sc) > last + 1e-6:
             raise spice.DeckError(f"{name}: the deck's edges need {max(aheads.values()) + wave.end(sc):g} ps "
                                   f"after the last clock edge, and the cycle's last phase lasts {last:g} ps")
         states = starts.conditioned(levels, stored, cycle, half, last, sc, list(aheads.values()), name, step,
                                     probe=cycle_probe(starts, cycle, levels, stored, half, last, step, wave, probe,
-                                                      name))
+                                                      name, how))
         found.append(states[aheads[d_slew]])
     return found
 
 
-def cycle_probe(starts, cycle, levels, stored, half, last, step, wave, probe, name):
+def cycle_probe(starts, cycle, levels, stored, half, last, step, wave, probe, name, how=None):
     """The probe of the state before a cycle: the deck's first entry from the cycle run from that state."""
     if probe is None:
         return None
-    ahead = round(timeline(starts.corner, wave, probe.d_slew, probe.clock_slew)[2], 6)
+    ahead = round(timeline(starts.corner, wave, probe.d_slew, probe.clock_slew, how=how)[2], 6)
 
     def first(before):
         states = starts.cycle(levels, stored, cycle, before, half, last, probe.clock_slew, [ahead], name, step)
@@ -204,22 +238,46 @@ def window_levels(arc, levels):
     return tuple(after.items())
 
 
+FAR_BASE_PS = 30.0
+FAR_SLEW_SHARE = 0.75
+FAR_SPEED_PS = 120.0
+
+
 def far_skew(corner, sd, sc):
     """Skew of the reference delay, which no seed moves, in ps."""
-    return 30 + 0.75 * (sd + sc) + 120 * corner.speed
+    return FAR_BASE_PS + FAR_SLEW_SHARE * (sd + sc) + FAR_SPEED_PS * corner.speed
 
 
-def timeline(corner, wave, sd, sc, idle=IDLE_PS):
-    """Far skew, clock-high time and the measured clock edge for one index point, in ps."""
+def late_gap(corner, wave, sd, sc):
+    """How far ahead of the measured clock edge the late start's previous edge lies, in ps: the far
+    skew, or the constrained pin's full ramp and 1 ps where that is longer, so that two edges of the
+    pin never overlap."""
+    return max(far_skew(corner, sd, sc), wave.start(sd) + wave.end(sd) + 1.0)
+
+
+def late_expression(corner, wave, arc):
+    """Deck expression of the 50 % time of the late start's previous edge: late_gap before the
+    measured clock edge, or before the measured edge of the constrained pin where a hold's skew
+    puts that first."""
+    far = (f"{FAR_BASE_PS:g}p+{FAR_SLEW_SHARE:g}*(sd+sc)+{FAR_SPEED_PS * corner.speed:.6g}p")
+    ramp = f"{wave.start(1.0) + wave.end(1.0):.6g}*sd+1p"
+    return f"t0-max({far},{ramp})+min(skew,0)"
+
+
+def timeline(corner, wave, sd, sc, idle=IDLE_PS, how=None):
+    """Far skew, clock-high time and the measured clock edge for one index point, in ps. The late
+    start's previous edge needs late_gap ahead of the earliest measured edge of the constrained pin,
+    at the far skew before the clock edge."""
     ref_estimate = 60 * corner.speed
     far = far_skew(corner, sd, sc)
     high = 1.4 * sc + 100 + 4 * ref_estimate
-    t0 = idle + max(2 * far + wave.start(sd), wave.start(sc))
+    ahead = far + late_gap(corner, wave, sd, sc) if how == LATE else 2 * far
+    t0 = idle + max(ahead + wave.start(sd), wave.start(sc))
     return far, high, t0
 
 
-def _event(cell, corner, wave, arc, table, side, d_slew, sc, idle):
-    far, high, t0 = timeline(corner, wave, d_slew, sc, idle)
+def _event(cell, corner, wave, arc, table, side, d_slew, sc, idle, how=None):
+    far, high, t0 = timeline(corner, wave, d_slew, sc, idle, how)
     levels, stored = start_levels(cell, arc, table, side)
     before = common.output_level(cell, stored, levels)
     after = common.output_level(cell, captured_value(cell, arc, table, side), window_levels(arc, levels))
@@ -268,7 +326,7 @@ def _start_check(cell, corner, arc, table, side):
     return common.start_check(arc["output"], common.output_level(cell, stored, levels), corner.vdd)
 
 
-def _render(cell, corner, netlist, state, arc, table, side, points, default_tolerance, load, header):
+def _render(cell, corner, netlist, state, arc, table, side, points, default_tolerance, load, header, how=None):
     wave = common.Wave(header, corner.vdd)
     pin, clock = arc["pin"], arc["related_pin"]
     new = 1 if table == "rise_constraint" else 0
@@ -277,7 +335,13 @@ def _render(cell, corner, netlist, state, arc, table, side, points, default_tole
         clock_source = wave.source("Vclk", clock, 1, [("t0", 0, "sc")])
     else:
         clock_source = wave.source("Vclk", clock, 0, [("t0", 1, "sc"), ("t0+high", 0, "sc")])
-    data_source = wave.source("Vdata", pin, 1 - new, [(skewed, new, "sd")])
+    if how == LATE:
+        # the pin left at its new level by the late start's cycle moves back to its old level late
+        check_late(cell, arc, table)
+        data_source = wave.source("Vdata", pin, new, [(late_expression(corner, wave, arc), 1 - new, "sd"),
+                                                      (skewed, new, "sd")])
+    else:
+        data_source = wave.source("Vdata", pin, 1 - new, [(skewed, new, "sd")])
     held = [f"V{name.lower()} {name} 0 {level * corner.vdd:g}" for name, level in side_levels(cell, arc, side)]
     load = header.templates["delay_template_7x7"]["index_2"][0] if load is None else load
     values = common.template_values(cell, corner, netlist, default_tolerance)
@@ -326,12 +390,12 @@ def reference_deck(cell, corner, header, netlist, state, arc, table, clock_slews
     check = _start_check(cell, corner, arc, table, side)
     points = []
     for sc in clock_slews:
-        far, event, values = _event(cell, corner, wave, arc, table, side, d_slew, sc, idle)
+        far, event, values = _event(cell, corner, wave, arc, table, side, d_slew, sc, idle, how)
         if event.glitch:
             raise spice.DeckError(f"{deck_name(cell, corner, arc, table, side, d_slew, 'reference', how)}: "
                                   "a search with no output edge has no reference")
         points.append((values, search.reference(event, far, check, f"sc {sc:g}")))
-    text = _render(cell, corner, netlist, state, arc, table, side, points, default_tolerance, load, header)
+    text = _render(cell, corner, netlist, state, arc, table, side, points, default_tolerance, load, header, how)
     return common.make_deck(deck_name(cell, corner, arc, table, side, d_slew, "reference", how), text,
                             corner, netlist)
 
@@ -402,7 +466,7 @@ def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, 
     positions = list(range(len(clock_slews))) if positions is None else list(positions)
     points = []
     for number, (j, sc) in enumerate(zip(positions, clock_slews)):
-        far, event, values = _event(cell, corner, wave, arc, table, side, d_slew, sc, idle)
+        far, event, values = _event(cell, corner, wave, arc, table, side, d_slew, sc, idle, how)
         if event.glitch:
             shared = None
         elif references is None or sc not in references:
@@ -420,7 +484,7 @@ def deck(cell, corner, header, netlist, state, arc, table, d_slew, clock_slews, 
         steps += search.search(event, check, first, span, trials, (-far, 2 * far), fields, stop)
         steps.append(f'set a{j} = "$hi"')
         points.append((values, steps))
-    text = _render(cell, corner, netlist, state, arc, table, side, points, default_tolerance, load, header)
+    text = _render(cell, corner, netlist, state, arc, table, side, points, default_tolerance, load, header, how)
     return common.make_deck(name, text, corner, netlist)
 
 

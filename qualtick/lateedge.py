@@ -1,0 +1,205 @@
+# Setup and hold against a late previous edge of the constrained pin, by plain transients
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import dataset, kit, spice
+from .decks import common, constraint
+
+PUSHOUT = 0.10
+STEP_PS = 0.25
+# skews per ngspice run of the bisection: one instance of the cell each, beside the far-skew one
+PER_RUN = 3
+# a bisection that has not closed to STEP_PS after this many runs is undecided, and fails
+RUN_LIMIT = 12
+
+
+class LateError(Exception):
+    pass
+
+
+def edge(header, t50, slew, rising, vdd):
+    """(time, volts) points of one edge that follows the kit's driver waveform, 50 % at t50, in ps."""
+    points = header.waveform(slew)
+    half = next(t0 + (0.5 - v0) / (v1 - v0) * (t1 - t0)
+                for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 <= 0.5 <= v1)
+    return [(t50 + t - half, vdd * (share if rising else 1 - share)) for t, share in points]
+
+
+def pwl(start_level, edges, vdd):
+    points = [(0.0, start_level * vdd)]
+    for found in edges:
+        points += found
+    times = [t for t, _ in points]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise LateError("two edges of one source overlap")
+    return "PWL(" + " ".join(f"{t:.4f}p {v:.6g}" for t, v in points) + ")"
+
+
+def data_edges(header, corner, arc, table, d_slew, first, half_period, measured, previous_ps, skew):
+    """Edges of the constrained pin, and its level before them. The cycle's first clock rise captures
+    the value opposite to the one the measured edge must leave stored; the pin is at its new level
+    from the middle of that clock-high phase at the latest, moves back to its old level previous_ps
+    before the measured clock edge, then to its new level at the skew (before the clock edge for
+    setup, after it for hold). Where the measured edge comes before the clock edge, the previous
+    edge lies at least one full ramp before it, so the two never overlap."""
+    vdd = corner.vdd
+    new = 1 if table == "rise_constraint" else 0
+    old = 1 - new
+    ramp = common.Wave(header, vdd).start(d_slew) + common.Wave(header, vdd).end(d_slew) + 1.0
+    setup = arc["timing_type"].startswith("setup")
+    previous_ps = max(previous_ps, (skew if setup else -skew) + ramp)
+    if setup:
+        # the cycle captures the old value, and the pin moves to the new one with CLK high
+        return old, [edge(header, first + 0.5 * half_period, d_slew, bool(new), vdd),
+                     edge(header, measured - previous_ps, d_slew, bool(old), vdd),
+                     edge(header, measured - skew, d_slew, bool(new), vdd)]
+    return new, [edge(header, measured - previous_ps, d_slew, bool(old), vdd),
+                 edge(header, measured + skew, d_slew, bool(new), vdd)]
+
+
+def plain_deck(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous_ps, skews):
+    """One instance of the cell per skew, from a DC point with no node set: a clock cycle of half
+    period H, the constrained pin's previous edge previous_ps before the measured clock rise, then
+    the measured rise and the pin's measured edge at the skew. Every edge follows the kit's driver
+    waveform at the index slews; the output carries the constraint decks' load; the step is at most
+    1 ps. Returns the deck and the output's level after a passing trial."""
+    if constraint.closing_edge_falls(arc):
+        raise LateError(f"{cell['name']} {arc['pin']} {arc['timing_type']}: no plain transient for a "
+                        "falling closing edge")
+    if constraint.event_kind(arc, table) != "clock_to_output":
+        raise LateError(f"{cell['name']} {arc['pin']} {arc['timing_type']} {table}: no plain transient for "
+                        f"the event {constraint.event_kind(arc, table)}")
+    half_period = constraint.history_half(corner, header)
+    wave = common.Wave(header, corner.vdd)
+    _, high, _ = constraint.timeline(corner, wave, d_slew, clock_slew)
+    first = 100.0 + wave.start(clock_slew)
+    measured = first + 2 * half_period
+    vdd = corner.vdd
+    clock = pwl(0, [edge(header, first, clock_slew, True, vdd),
+                    edge(header, first + half_period, clock_slew, False, vdd),
+                    edge(header, measured, clock_slew, True, vdd),
+                    edge(header, measured + high, clock_slew, False, vdd)], vdd)
+    lines = [f"* {cell['name']} {arc['pin']} {arc['timing_type']} {table}, plain transient, previous edge "
+             f"{previous_ps:g} ps before the measured edge, {corner.name}",
+             f".param dvth={corner.dvth:g}", f".include {kit.model_path(corner.process)}",
+             f".include {Path(netlist).resolve()}", f".temp {corner.temp:g}", ".options abstol=1e-11",
+             f"Vdd VDD 0 {vdd:g}", "Vss VSS 0 0", f"V{arc['related_pin']} {arc['related_pin']} 0 {clock}"]
+    lines += [f"V{name} {name} 0 {level * vdd:g}" for name, level in constraint.side_levels(cell, arc, side)]
+    load = header.templates["delay_template_7x7"]["index_2"][0]
+    output = arc["output"]
+    levels, _ = constraint.start_levels(cell, arc, table, side)
+    after = common.output_level(cell, constraint.captured_value(cell, arc, table, side),
+                                constraint.window_levels(arc, levels))
+    direction = "rise" if after else "fall"
+    window_end = measured + high - 0.5 * clock_slew
+    for number, skew in enumerate(skews):
+        start_level, edges = data_edges(header, corner, arc, table, d_slew, first, half_period, measured,
+                                        previous_ps, skew)
+        ports = {name: f"{name}{number}" if name in (arc["pin"], output) else name for name in cell["ports"]}
+        lines.append(f"V{arc['pin']}{number} {arc['pin']}{number} 0 {pwl(start_level, edges, vdd)}")
+        lines.append(f"X{number} {' '.join(ports[name] for name in cell['ports'])} {cell['kit_name']}")
+        lines.append(f"C{number} {output}{number} 0 {load:g}f")
+    stop = window_end + 20
+    rail = 0.9 * vdd if after else 0.1 * vdd
+    control = [".control", f"tran 1p {stop:.1f}p 0 1p"]
+    for number in range(len(skews)):
+        out = f"{output}{number}"
+        control += [
+            f"let try_d{number} = -1", f"let try_s{number} = -1",
+            f"meas tran try_d{number} trig v({arc['related_pin']}) val={vdd / 2:g} rise=2 "
+            f"targ v({out}) val={vdd / 2:g} {direction}=1 td={measured - 50:.1f}p",
+            f"meas tran try_s{number} trig v({out}) val={vdd / 2:g} {direction}=1 td={measured - 50:.1f}p "
+            f"targ v({out}) val={rail:g} {direction}=1 td={measured - 50:.1f}p",
+            f"meas tran b{number} find v({out}) at={measured - 50:.1f}p",
+        ]
+    # past the latest passing crossing (the limit) and twice the reference's settling, each output
+    # must stay at its new level to the window's end
+    extreme = "min" if after else "max"
+    control += [f"let since = {measured:.4f}e-12 + {1 + PUSHOUT:g} * try_d0 + 2 * try_s0", 'set since = "$&since"']
+    for number in range(len(skews)):
+        out = f"{output}{number}"
+        control += [f"meas tran try_e{number} {extreme} v({out}) from=$since to={window_end:.1f}p",
+                    f'echo "RESULT kind plain number {number} delay $&try_d{number} settle $&try_s{number} '
+                    f'before $&b{number} extreme $&try_e{number}"']
+    name = (f"{cell['name']} plain late edge {arc['pin']} {arc['timing_type']} {table}"
+            f"{' when ' + constraint.side_when(side) if side else ''} {d_slew:g}/{clock_slew:g} "
+            f"previous {previous_ps:g} {corner.name}")
+    deck = spice.Deck(name, "\n".join(lines + control + [".endc", ".end", ""]), Path(netlist), corner.process)
+    return deck, after
+
+
+def verdicts(rows, after, before_level, vdd):
+    """The reference delay (the first instance, at the far skew) and, per later instance, (delay,
+    passes): a trial passes when the output starts at its old level, crosses half the supply within
+    1.1 times the reference delay and stays past the rail share from then to the window's end. A
+    missing or garbled row fails."""
+    found = {}
+    for row in rows:
+        try:
+            found[int(row["number"])] = {key: float(row[key]) for key in ("delay", "settle", "before", "extreme")}
+        except (KeyError, TypeError, ValueError) as error:
+            raise LateError(f"a plain transient row does not parse ({error}): {row}")
+    if sorted(found) != list(range(len(found))) or len(found) < 2:
+        raise LateError(f"plain transient rows {sorted(found)}: the far skew and at least one trial are due")
+    reference = found[0]["delay"] * 1e12
+    if reference <= 0 or found[0]["settle"] <= 0:
+        raise LateError("no output edge at the far skew")
+    out = []
+    for number in range(1, len(found)):
+        row = found[number]
+        started = abs(row["before"] - before_level * vdd) < 0.1 * vdd
+        if not started:
+            raise LateError(f"trial {number}: the output was not at its old level before the measured edge")
+        delay = row["delay"] * 1e12
+        held = row["extreme"] > 0.9 * vdd if after else row["extreme"] < 0.1 * vdd
+        out.append((delay, 0 < delay <= (1 + PUSHOUT) * reference and held))
+    return reference, out
+
+
+def trial_verdicts(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous_ps, skews):
+    """(reference delay, [(delay, passes)] per skew) from one plain transient."""
+    far = constraint.far_skew(corner, d_slew, clock_slew)
+    deck, after = plain_deck(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous_ps,
+                             [far] + list(skews))
+    rows = spice.run(deck, use_cache=True, expected=len(skews) + 1)
+    return verdicts(rows, after, 1 - after, corner.vdd)
+
+
+def bisect(passes, low, high, step=STEP_PS, per_run=PER_RUN, limit=RUN_LIMIT):
+    """The least skew on the step's grid at which a trial passes, between low (fails) and high
+    (passes), where passes(skews) gives one verdict per skew; each call is one run. The ends are
+    checked first; an end on the wrong side, or a bracket not closed within limit runs, fails."""
+    low, high = step * round(low / step), step * round(high / step)
+    if high <= low:
+        raise LateError(f"bracket {low:g} to {high:g} ps is empty")
+    ends = passes([low, high])
+    if ends[0]:
+        raise LateError(f"the low end {low:g} ps already passes")
+    if not ends[1]:
+        raise LateError(f"the high end {high:g} ps still fails")
+    runs = 1
+    while high - low > step + 1e-9:
+        if runs >= limit:
+            raise LateError(f"bracket {low:g} to {high:g} ps not closed within {limit} runs")
+        cells = round((high - low) / step)
+        skews = sorted({low + step * max(1, min(cells - 1, round(cells * k / (per_run + 1))))
+                        for k in range(1, per_run + 1)})
+        found = passes(skews)
+        runs += 1
+        for skew, ok in zip(skews, found):
+            if ok:
+                high = min(high, skew)
+        low = max([low] + [skew for skew, ok in zip(skews, found) if not ok and skew < high])
+    return high
+
+
+def needed(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous_ps, low, high):
+    """Least passing skew (ps, on the 0.25 ps grid) with the previous edge previous_ps before the
+    measured clock edge."""
+    def passes(skews):
+        _, found = trial_verdicts(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous_ps,
+                                  skews)
+        return [ok for _, ok in found]
+    return bisect(passes, low, high)
