@@ -336,6 +336,9 @@ Cases measured for the constraint history
    * - Row 6 of this table named a pending row that ``signoff/pending`` did not hold.
      - The row named the pending row of SDFHx2's leakage walk at 0.50 V, 125 C. That row left the list when the walk was bounded and SDFHx2 was characterised at both hot corners, and row 6 now names the cost runs of those corners.
      - ``tests/test_pending.py`` checks that every pending row named in this file stands on ``signoff/pending``, and that a made-up name is caught.
+   * - SDFHx2's D fall hold at 0.50 V, 125 C was 3.5 to 7 ps short when D returned to 1 late in the clock-low phase.
+     - Holds at a rising clock edge take a late start.
+     - ``tests/test_late_edge.py``; ``reports/late.md``.
 
 Cases measured for the threshold shift and the hot corners
 ----------------------------------------------------------

@@ -351,13 +351,6 @@ def add_late(cell_name, corner_name, rows, use_cache=True, pushout=0.10, keep_go
     started = time.time()
     cell = common.load_cell(cell_name)
     corner = common.corner(corner_name)
-    header = kit.read_header()
-    netlist = kit.write_netlist(cell_name)
-    constraint_slews = header.indices()["constraint"]
-    starts = start.Starts(cell, corner, header, netlist, use_cache)
-    starts.walk()
-    references = constraint.References(cell, corner, header, netlist, starts, constraint_slews,
-                                       max(constraint_slews), use_cache)
     merged = dataset.larger_of_starts(rows)
     jobs = []
     for arc in cell.get("constraint", []):
@@ -372,6 +365,15 @@ def add_late(cell_name, corner_name, rows, use_cache=True, pushout=0.10, keep_go
                                                                       arc["timing_type"], table, when)}
                 if written:
                     jobs.append((arc, side, table, written))
+    if not jobs:
+        raise dataset.DatasetError(f"{cell_name} at {corner_name}: the labels have no hold table at a rising clock edge")
+    header = kit.read_header()
+    netlist = kit.write_netlist(cell_name)
+    constraint_slews = header.indices()["constraint"]
+    starts = start.Starts(cell, corner, header, netlist, use_cache)
+    starts.walk()
+    references = constraint.References(cell, corner, header, netlist, starts, constraint_slews,
+                                       max(constraint_slews), use_cache)
     failures, decks = {}, []
     workers = workers or len(os.sched_getaffinity(0))
     with ThreadPoolExecutor(max_workers=workers) as pool:

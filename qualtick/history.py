@@ -236,7 +236,7 @@ def check(folder=FOLDER, labels="data/direct", pending_path="signoff/pending", c
 
 
 def entries(cell_name, corner_name, entry=ENTRY, use_cache=True, labels="data/direct"):
-    """One entry of every constraint table of a cell searched with the three starts and the one-trial
+    """One entry of every constraint table of a cell searched with the starts of the labelling and the one-trial
     rule, as the labelling does but with each start's reference taken at the entry's own constrained-
     pin slew rather than the table's largest, against the written value of the cell's label file. Rows of (pin,
     related_pin, timing_type, table, when, written, new, holder of the new value)."""

@@ -64,7 +64,9 @@ def plain_deck(cell, corner, header, netlist, arc, table, side, d_slew, clock_sl
     period H, the constrained pin's previous edge previous_ps before the measured clock rise, then
     the measured rise and the pin's measured edge at the skew. Every edge follows the kit's driver
     waveform at the index slews; the output carries the constraint decks' load; the step is at most
-    1 ps. Returns the deck and the output's level after a passing trial."""
+    1 ps. Returns the deck and the output's level after a passing trial. At tt the DC point of three
+    DFFHQNx1 in one deck failed (Newton, gmin and source stepping, and the transient op) where that
+    of one converged, so the check runs one skew per deck (plain_rows)."""
     if constraint.closing_edge_falls(arc):
         raise LateError(f"{cell['name']} {arc['pin']} {arc['timing_type']}: no plain transient for a "
                         "falling closing edge")
@@ -103,7 +105,12 @@ def plain_deck(cell, corner, header, netlist, arc, table, side, d_slew, clock_sl
         lines.append(f"C{number} {output}{number} 0 {load:g}f")
     stop = window_end + 20
     rail = 0.9 * vdd if after else 0.1 * vdd
-    control = [".control", f"tran 1p {stop:.1f}p 0 1p"]
+    # a transient that ngspice stops (timestep too small, seen at tt on SDFHx2 with a 1 ps step) runs
+    # again at two finer steps; the runner matches the stops against the count in the RESULT line
+    control = [".control", "set ab = 0", f"tran 1p {stop:.1f}p 0 1p"]
+    for retry in ("0.5p", "0.2p"):
+        control += ["let tend = time[length(time) - 1]", f"if tend lt {stop * 0.999e-12:.6g}",
+                    "  let abv = $ab + 1", '  set ab = "$&abv"', f"  tran {retry} {stop:.1f}p 0 {retry}", "end"]
     for number in range(len(skews)):
         out = f"{output}{number}"
         control += [
@@ -122,7 +129,7 @@ def plain_deck(cell, corner, header, netlist, arc, table, side, d_slew, clock_sl
         out = f"{output}{number}"
         control += [f"meas tran try_e{number} {extreme} v({out}) from=$since to={window_end:.1f}p",
                     f'echo "RESULT kind plain number {number} delay $&try_d{number} settle $&try_s{number} '
-                    f'before $&b{number} extreme $&try_e{number}"']
+                    f'before $&b{number} extreme $&try_e{number}{" aborts $ab" if number == 0 else ""}"']
     name = (f"{cell['name']} plain late edge {arc['pin']} {arc['timing_type']} {table}"
             f"{' when ' + constraint.side_when(side) if side else ''} {d_slew:g}/{clock_slew:g} "
             f"previous {previous_ps:g} {corner.name}")
@@ -158,12 +165,22 @@ def verdicts(rows, after, before_level, vdd):
     return reference, out
 
 
-def trial_verdicts(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous_ps, skews):
-    """(reference delay, [(delay, passes)] per skew) from one plain transient."""
+def plain_rows(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous_ps, skews,
+               use_cache=True):
+    """The rows of plain transients at the far skew and at each skew, one deck each, run side by
+    side and numbered in that order, and the output's level after a passing trial."""
     far = constraint.far_skew(corner, d_slew, clock_slew)
-    deck, after = plain_deck(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous_ps,
-                             [far] + list(skews))
-    rows = spice.run(deck, use_cache=True, expected=len(skews) + 1)
+    decks = [plain_deck(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous_ps, [skew])
+             for skew in [far] + list(skews)]
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        found = list(pool.map(lambda pair: spice.run(pair[0], use_cache, expected=1)[0], decks))
+    rows = [dict(row, number=number) for number, row in enumerate(found)]
+    return rows, decks[0][1]
+
+
+def trial_verdicts(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous_ps, skews):
+    """(reference delay, [(delay, passes)] per skew) from plain transients."""
+    rows, after = plain_rows(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous_ps, skews)
     return verdicts(rows, after, 1 - after, corner.vdd)
 
 
@@ -203,3 +220,142 @@ def needed(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, 
                                   skews)
         return [ok for _, ok in found]
     return bisect(passes, low, high)
+
+
+def bound(value):
+    """The specification's error bound of a figure: 5 % of it or 2 ps, whichever is larger."""
+    return max(0.05 * abs(value), 2.0)
+
+
+def positions(corner, header, d_slew, clock_slew):
+    """Previous-edge positions of the check, in ps before the measured clock edge, by name: the late
+    start's (the far skew, or a full ramp where that is longer), the middle of the clock-low phase,
+    and the earliest in that phase, where the pin's ramp starts as the previous clock edge's ends
+    (an edge at the clock's own 50 % point stopped ngspice at tt with a timestep too small)."""
+    wave = common.Wave(header, corner.vdd)
+    half_period = constraint.history_half(corner, header)
+    return {"late": constraint.late_gap(corner, wave, d_slew, clock_slew), "0.5H": 0.5 * half_period,
+            "after the clock fall": half_period - wave.end(clock_slew) - wave.start(d_slew)}
+
+
+def tables(cell):
+    """(arc, table, side) of every setup and hold table at a rising clock edge whose passing trial
+    moves the output, first side state of each arc only."""
+    found = []
+    for arc in cell.get("constraint", []):
+        if constraint.closing_edge_falls(arc):
+            continue
+        side = (arc.get("sides") or [{}])[0] or None
+        for table in ("rise_constraint", "fall_constraint"):
+            if constraint.event_kind(arc, table) == "clock_to_output":
+                found.append((arc, table, side))
+    return found
+
+
+def sweep(cell_name, corner_name, d_slew, clock_slew, workers=None):
+    """Least passing skew of each table of the cell at one entry, per previous-edge position, as
+    rows (pin, timing_type, table, when, position, previous ps, needed ps). Each bisection runs from
+    half the far skew below zero to half the far skew above it."""
+    cell = common.load_cell(cell_name)
+    corner = common.corner(corner_name)
+    header = kit.read_header()
+    netlist = kit.write_netlist(cell_name)
+    far = constraint.far_skew(corner, d_slew, clock_slew)
+    jobs = [(arc, table, side, name, previous) for arc, table, side in tables(cell)
+            for name, previous in positions(corner, header, d_slew, clock_slew).items()]
+
+    def one(job):
+        arc, table, side, name, previous = job
+        value = needed(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous,
+                       -0.5 * far, 0.5 * far)
+        return (arc["pin"], arc["timing_type"], table, constraint.side_when(side), name, round(previous, 2), value)
+    with ThreadPoolExecutor(max_workers=workers or spice.slot_count()) as pool:
+        return list(pool.map(one, jobs))
+
+
+def compare(rows, labels, d_slew, clock_slew):
+    """Per sweep row: (row, written, shortfall, covers), where the shortfall is needed less written
+    and the written value covers the position when the shortfall is within the specification's
+    bound of the needed value. An entry that the labels lack fails."""
+    merged = dataset.larger_of_starts(labels)
+    written = {row[1:8]: row[8] for row in merged if row[0] == "constraint"}
+    out = []
+    for row in rows:
+        pin, timing_type, table, when, _, _, value = row
+        key = (pin, "CLK", timing_type, table, when, d_slew, clock_slew)
+        if key not in written:
+            raise LateError(f"the labels hold no {pin} {timing_type} {table} {when} at {d_slew:g}/{clock_slew:g}")
+        shortfall = value - written[key]
+        out.append((row, written[key], shortfall, shortfall <= bound(value)))
+    return out
+
+
+def report(found, corner_name, entry, run):
+    """Markdown of one corner's check, cell by cell; found maps a cell to its compare rows."""
+    lines = [f"## {corner_name}, entry {entry[0]:g}/{entry[1]:g} ps", "",
+             f"Run: {run}", "",
+             "| cell | table | previous edge | ps before the clock edge | needed (ps) | written (ps) | short by (ps) "
+             "| within 5 % or 2 ps |", "|---|---|---|---|---|---|---|---|"]
+    for cell, rows in found.items():
+        for (pin, timing_type, table, when, name, previous, value), written, shortfall, covers in rows:
+            lines.append(f"| {cell} | {pin} {timing_type} {table}{' when ' + when if when else ''} | {name} | "
+                         f"{previous:g} | {value:g} | {written:g} | {max(shortfall, 0):g} | "
+                         f"{'yes' if covers else 'no'} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m qualtick.lateedge",
+                                     description="least passing setup and hold by plain transients with the "
+                                                 "constrained pin's previous edge late, in the middle of the "
+                                                 "clock-low phase and just after the previous clock fall, against the "
+                                                 "written values")
+    parser.add_argument("corner")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--entry", default="320/320", help="constrained-pin and clock slews, ps")
+    parser.add_argument("--data", default="data/direct")
+    parser.add_argument("--report", help="also write the table to this file, with a title that names its generator")
+    parser.add_argument("--append", action="store_true", help="add the table to the report instead of starting it")
+    args = parser.parse_args(argv)
+    try:
+        try:
+            d_slew, clock_slew = (float(x) for x in args.entry.split("/"))
+        except ValueError:
+            raise LateError(f"--entry {args.entry!r} is not CONSTRAINED/CLOCK in ps")
+        header = kit.read_header()
+        found, misses = {}, 0
+        for name in args.cells:
+            cell = common.load_cell(name)
+            labels, _ = dataset.read(Path(args.data) / args.corner / f"{name}.csv", common.indices(cell, header),
+                                     name, args.corner)
+            found[name] = compare(sweep(name, args.corner, d_slew, clock_slew), labels, d_slew, clock_slew)
+            misses += sum(1 for *_, covers in found[name] if not covers)
+    except (ValueError, kit.KitError, dataset.DatasetError, spice.DeckError, LateError) as error:
+        print(f"lateedge: {error}", file=sys.stderr)
+        return 1
+    run = (f"python -m qualtick.lateedge {args.corner} {' '.join(args.cells)} --entry {args.entry}, "
+           f"commit {dataset.commit()}, ngspice {spice.ngspice_version()}")
+    text = report(found, args.corner, (d_slew, clock_slew), run)
+    print(text)
+    if args.report and args.append:
+        with open(args.report, "a") as out:
+            out.write("\n" + text)
+    elif args.report:
+        Path(args.report).write_text(
+            "# Setup and hold against a late previous edge\n\n"
+            "Generated by `python -m qualtick.lateedge` (the run line of each section); do not edit. Each figure "
+            "is the least passing skew, on the 0.25 ps grid, of plain transients from a DC point with no node "
+            "set, one instance of the cell per deck: a clock cycle of half period H whose first rise captures "
+            "the value opposite to the measured one, the constrained pin back at its old level the given time "
+            "before the measured clock edge (for a setup, no later than one full ramp before its own measured "
+            "edge), 1 ps steps, the pushout of 10 % and the output held at its new rail to the window's end. "
+            "The positions are the late start's (the far skew, or the pin's full ramp where longer), the middle "
+            "of the clock-low phase (0.5H), and the earliest in that phase, where the pin's ramp starts as the "
+            "previous clock fall's ends. Only tables whose passing trial moves the output are searched, in the "
+            "first side state of each arc. The written value is the library's (the largest of the entry's "
+            "starts); it covers a position where it is short by no more than 5 % of the need or 2 ps.\n\n" + text)
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -150,18 +150,20 @@ def storage_group(cell):
     raise dataset.DatasetError(f"{cell['name']}: no Liberty group for storage {kind}")
 
 
-def failed_tables(run):
+def failed_tables(run, late_run=""):
     """Constraint tables, as (pin, timing_type, table), that the failed decks of a label file's run
-    line name."""
-    try:
-        info = json.loads(run[run.index("{"):])
-    except (ValueError, AttributeError):
-        return set()
+    line, or the failed tables of its late run line, name."""
     found = set()
-    for name in info.get("failed_decks", []):
-        match = re.match(r"\S+ (\S+) (\S+) (rise_constraint|fall_constraint) sd=", name)
-        if match:
-            found.add(match.groups())
+    for line, field, pattern in ((run, "failed_decks", r"\S+ (\S+) (\S+) (rise_constraint|fall_constraint) sd="),
+                                 (late_run, "failed_tables", r"(\S+) \S+ (\S+) (rise_constraint|fall_constraint)")):
+        try:
+            info = json.loads(line[line.index("{"):])
+        except (ValueError, AttributeError):
+            continue
+        for name in info.get(field, []):
+            match = re.match(pattern, name)
+            if match:
+                found.add(match.groups())
     return found
 
 
@@ -290,16 +292,28 @@ def cell_group(cell, rows, header, area, left_out=None, failed=()):
     return "\n".join(lines) + "\n"
 
 
-def coverage(corner, header, earlier=()):
-    """The clock histories that the corner's constraints cover, for the library's comment."""
+def coverage(corner, header, earlier=(), latches=()):
+    """The clock and data histories that the corner's constraints cover, for the library's comment."""
     from .decks import constraint
 
     big = constraint.history_half(corner, header)
-    text = [f"constraints cover every clock of half period at least {big:g} ps (H) and any idle time after it"]
+    text = [f"constraints cover every clock of half period at least {big:g} ps (H) and any idle time after it",
+            "holds at a rising clock edge cover the constrained pin's previous edge from H before the measured "
+            "clock edge to the far skew before it (the late start), setups the pin at its old level since the "
+            "cycle's first clock edge (a later previous edge needed no more at the entries of reports/late.md)"]
+    if latches:
+        text.append(f"{', '.join(latches)}: holds at a falling clock edge with the constrained pin's previous edge "
+                    "1.5 H before the closing edge only")
     if earlier:
         text.append(f"{', '.join(earlier)}: constraints from the earlier settled and conditioned starts, "
                     f"half period {constraint.half_period(corner):g} ps, not yet from the three starts")
     return text
+
+
+def unchecked_holds(cell, rows):
+    """Whether a cell's holds at a rising clock edge lack the late start in its labels."""
+    return any(dataset.LATE in dataset.starts_of(arc["timing_type"]) for arc in cell.get("constraint", [])) \
+        and not dataset.has_late(rows)
 
 
 def write_corner(corner_name, cells, folder="build/lib", data="data/direct"):
@@ -309,23 +323,32 @@ def write_corner(corner_name, cells, folder="build/lib", data="data/direct"):
         print(f"  {flag}", file=sys.stderr)
     header = kit.read_header()
     lef_text = kit.lef_path().read_text()
-    groups, earlier, left_out = [], [], []
+    groups, earlier, left_out, latches, unchecked = [], [], [], [], []
     for name in cells:
         cell = common.load_cell(name)
         rows, file_header = dataset.read(Path(data) / corner_name / f"{name}.csv", common.indices(cell, header),
                                          name, corner_name)
         if any(row[9] == "conditioned" for row in rows):
             earlier.append(name)
+        if unchecked_holds(cell, rows):
+            # a hold at a rising clock edge is written only once the late start has checked it
+            unchecked.append(name)
+            print(f"  {name}: left out, its holds are not checked against a late previous edge", file=sys.stderr)
+            continue
+        if any(row[0] == "constraint" and row[3] == "hold_falling" for row in rows):
+            latches.append(name)
         # each constraint entry takes the largest searched value of its starts
         rows = dataset.larger_of_starts(rows)
         groups.append(cell_group(cell, rows, header, kit.cell_area(name, lef_text), left_out,
-                                 failed_tables(file_header.get("run", ""))))
+                                 failed_tables(file_header.get("run", ""), file_header.get("late_run", ""))))
         print(f"  {name}: written", file=sys.stderr)
     for name in left_out:
         print(f"  left out, not every entry measured: {name}", file=sys.stderr)
-    notes = list(flags) + coverage(corner, header, earlier)
+    notes = list(flags) + coverage(corner, header, earlier, latches)
     if left_out:
         notes.append("left out, not every entry measured: " + ", ".join(left_out))
+    if unchecked:
+        notes.append("left out, holds not checked against a late previous edge: " + ", ".join(unchecked))
     parts = [f"/* {corner_name}: generated by qualtick.liberty from data/direct/{corner_name} */\n",
              header_for(header, corner, f"qualtick_{corner_name}", notes)]
     parts += groups

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from qualtick import dataset, kit, spice
+from qualtick import dataset, kit, lateedge, spice
 from qualtick.decks import common, constraint, start
 
 CORNER = "tt_0p70v_25c"
@@ -204,18 +204,7 @@ def test_h_takes_the_larger_just_past_the_limit(header, past, larger):
 
 # Plain transient with a conditioning cycle
 
-def edge(header, t50, slew, rising, vdd):
-    points = header.waveform(slew)
-    half = next(t0 + (0.5 - v0) / (v1 - v0) * (t1 - t0)
-                for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 <= 0.5 <= v1)
-    return [(t50 + t - half, vdd * (share if rising else 1 - share)) for t, share in points]
-
-
-def pwl(start_level, edges, vdd):
-    points = [(0.0, start_level * vdd)]
-    for found in edges:
-        points += found
-    return "PWL(" + " ".join(f"{t:.4f}p {v:.6g}" for t, v in points) + ")"
+edge, pwl = lateedge.edge, lateedge.pwl
 
 
 def plain_deck(cell, header, netlist, vdd, table, timing_type, d_slew, clock_slew, skews):

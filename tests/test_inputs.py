@@ -9,7 +9,7 @@ import sys
 import pytest
 
 from qualtick import __main__ as command
-from qualtick import characterise, cost, dataset, history, kitcompare, search, settling, spice
+from qualtick import characterise, cost, dataset, history, kitcompare, lateedge, search, settling, spice
 from qualtick.decks import common
 
 LIBRARY = pathlib.Path("build/lib/tt_0p70v_25c.lib")
@@ -337,3 +337,16 @@ def test_module_refuses_the_output_path_before_ngspice(tmp_path, module, argumen
     program = "history" if module == "qualtick.history" else "qualtick"
     assert len(lines) == 1 and lines[0].startswith(f"{program}: ") and arguments[-1] in lines[0]
     assert not record.exists(), f"ngspice ran: {record.read_text()}"
+
+
+@pytest.mark.parametrize("cell, corner, name", [("nokit", CORNER, "nokit"), ("DHLx1", "nokit_corner", "nokit_corner")])
+def test_late_refuses(capsys, no_writes, cell, corner, name):
+    code = command.main(["late", "--cell", cell, "--corner", corner])
+    refused(capsys, code, "qualtick", name, no_writes)
+
+
+@pytest.mark.parametrize("arguments, name", [([CORNER, "nokit"], "nokit"), (["nokit_corner", "DFFHQNx1"], "nokit_corner"),
+                                             ([CORNER, "DFFHQNx1", "--entry", "320"], "--entry '320'")])
+def test_lateedge_refuses(capsys, no_writes, arguments, name):
+    code = lateedge.main(arguments)
+    assert refused(capsys, code, "lateedge", name, no_writes) == ""

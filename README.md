@@ -14,7 +14,7 @@ To characterise the six cells DFFHQNx1, DFFHQx4, DHLx1, ICGx2, SDFHx2 and DFFASR
 make tt
 ```
 
-This installs the Python packages of `pyproject.toml`, runs every deck of each cell, with every constraint entry searched from three starts, the second and third by one trial where it passes (`reports/engine.md`, Three starts), stores the labels in `data/direct/tt_0p70v_25c/CELL.csv` and writes the library from them. Finished decks are cached in `build/cache/`, so a second run only writes the library.
+This installs the Python packages of `pyproject.toml`, runs every deck of each cell, with every constraint entry searched from three starts (four for a hold at a rising clock edge), every start after the first by one trial where it passes (`reports/engine.md`, Three starts, and Measurement, below), stores the labels in `data/direct/tt_0p70v_25c/CELL.csv` and writes the library from them. Finished decks are cached in `build/cache/`, so a second run only writes the library.
 
 To run the tests, run:
 
@@ -59,6 +59,8 @@ The kit has no ASYNC_DFFHx1. Its nearest cell, the asynchronous set and reset fl
 | Command | What it does |
 |---|---|
 | `python -m qualtick characterise --cell C --corner K [--pushout 0.10] [--without-leakage] [--keep-going] [--out F]` | runs every deck of cell C at corner K and writes `data/direct/K/C.csv` (or F); the pushout is the share by which the clock-to-output delay may grow before a constraint trial fails, from 0.01 to 0.50 (1 % to 50 % of the reference delay), and any other value is refused before a deck runs; with `--keep-going` the labels of the decks that finished are written, the others are named, and the command exits 1 |
+| `python -m qualtick late --cell C --corner K [--keep-going]` | adds the late start to every hold at a rising clock edge of `data/direct/K/C.csv`, a file labelled before it: one trial at each entry's written value, searched upward where it fails, named on the file's `# late run` line |
+| `python -m qualtick.lateedge K C ... [--entry 320/320] [--report F]` | least passing setup and hold of each table of cells C at corner K whose passing trial moves the output (first side state), by plain transients with the constrained pin's previous edge late, in the middle of the clock-low phase and just after the previous clock fall, against the written values; exits 1 where a written value is short by more than 5 % or 2 ps; `--report F` writes `reports/late.md` and `--append` adds a corner to it |
 | `python -m qualtick liberty --corner K --cells C ...` | writes `build/lib/K.lib` from the stored labels |
 | `python -m qualtick netlist --cells C ...` | writes the ngspice-ready netlists to `build/netlists/` |
 | `python -m qualtick replay` | measures the fixed sample of `tests/cases/replay_sample.toml` again, without the cache; a point names an entry, and at a constraint entry the start that holds the written value must agree within 1 % or 0.5 ps and each start stored as `<=` must come out at most its bound plus that tolerance. Points at a corner below 0 °C go by the cold replay's own route (Cold replay, below) |
@@ -120,9 +122,11 @@ A state from the long idle is settled when the deck's first entry comes out with
 
 A constraint also depends on the clock history before the measured edge: a hold shrinks as the clock slows, and a flop's D fall setup peaks at a middle history. A library therefore states the histories that its constraints cover, and each library's `comment` gives them: every clock whose half period is at least the corner's H, and any idle time after it. H is one figure per corner, the larger of 550 ps times the corner's speed factor and the room that the corner's largest entry (320 ps on both pins) needs in the last phase of the cycle: from the last clock edge's 50 % point to the end of its ramp, then the deck's own timeline, whose earliest edge is the constrained pin's ramp at twice the far skew, up to the measured edge. The room sets H at each corner written so far: 1706 ps at tt_0p70v_25c, 2012.5 ps at tt_0p55v_125c_dvth40_direct, 2276 ps at tt_0p50v_125c_dvth50_direct and 2519 ps at tt_0p50v_m40c_dvth50_direct (550 ps times the speed is 550, 1252.3, 1856.3 and 2413.1 ps there).
 
-Each entry is searched from three starts, and the library takes the largest value, as it does over side states. The short start is the settled state followed by one clock cycle of half period H that leaves the cell holding the value opposite to the one that the measured edge must deliver, with its last clock edge exactly H before the measured edge. The long start is the same cycle with its last phase lasting 4H. The settled start is the long-idle limit above. For a flop's setup the cycle captures the old value over the other one. For its hold it captures the new value, and D returns to the old value while the clock is high. The latch is closed on the other value, opened and closed on the captured one, and opened again for the measured high phase, which holds the D edge. The clock gate makes one GCLK pulse, or none, opposite to the measured result. Each cycle is simulated once per table, side state, start and clock slew, with that clock slew and 40 ps on the other pins, from the settled state of its own first levels, and its nets are read at one point per row of the table, so that each search's deck, started there with every net pinned as `.ic`, holds its own edges and reaches the measured edge exactly H (or 4H) after the cycle's last clock edge. A row deck sets each point's nets as parameters, since its clock slews come from different cycles. The references of a start are measured from its own cycles. A flop of four tables runs 56 cycles per corner.
+Each entry is searched from three starts, a hold at a rising clock edge from four (below), and the library takes the largest value, as it does over side states. The short start is the settled state followed by one clock cycle of half period H that leaves the cell holding the value opposite to the one that the measured edge must deliver, with its last clock edge exactly H before the measured edge. The long start is the same cycle with its last phase lasting 4H. The settled start is the long-idle limit above. For a flop's setup the cycle captures the old value over the other one. For its hold it captures the new value, and D returns to the old value while the clock is high. The latch is closed on the other value, opened and closed on the captured one, and opened again for the measured high phase, which holds the D edge. The clock gate makes one GCLK pulse, or none, opposite to the measured result. Each cycle is simulated once per table, side state, start and clock slew, with that clock slew and 40 ps on the other pins, from the settled state of its own first levels, and its nets are read at one point per row of the table, so that each search's deck, started there with every net pinned as `.ic`, holds its own edges and reaches the measured edge exactly H (or 4H) after the cycle's last clock edge. A row deck sets each point's nets as parameters, since its clock slews come from different cycles. The references of a start are measured from its own cycles. A flop of four tables runs 56 cycles per corner.
 
 Only the first start of an entry is searched in full: the start that held the written value at the same entry of the previous row, and the short start in a table's first row. Every other start gets one trial at the first start's passing value. If it passes, the label file stores a bare `<=` in its value's place, meaning at most the first start's value, which is the smallest searched value of the entry. If it fails, it is searched upward from there and its value is stored, so a later start can hold the written value. A file accepts `<=` only on constraint rows and only in an entry that holds a searched value, and refuses anything else. The search of each row is predicted from the written values of the rows before it. Files of cells not yet labelled again hold the earlier settled and conditioned starts (a cycle of 550 ps times the speed with 40 ps edges, pinned at its end, before the deck's own preamble), are still read, and are named in their library's `comment`.
+
+A hold at a rising clock edge also depends on when the constrained pin last moved. In a clocked design the pin may return to its old level anywhere in the clock-low phase before the measured edge, and the hold grows as that return comes nearer to the edge: SDFHx2's D fall hold when !SE * !SI at 320 ps on both pins at tt_0p50v_125c_dvth50_direct needs 61.0 ps with D back at 1 just after the previous clock fall (1850 ps before the measured edge, where H is 2276 ps), 64.25 ps with it in the middle of the clock-low phase (1138 ps before) and 65.5 ps with it the far skew (915 ps) before (`reports/late.md`). Such a hold therefore has a fourth start, the late start. Its cycle is the short start's, except that it leaves the pin at its new level, and the deck moves the pin back to its old level the far skew before the measured clock edge, or the pin's full ramp and 1 ps before it where that is longer, and never later than that before the pin's own measured edge, then to its new level at the skew. Its deck starts earlier than the others by what that ramp needs beyond the far skew, and H is unchanged. A file labelled before the late start gets it by `python -m qualtick late`: one trial at each entry's written value, searched upward where it fails, as the one-trial rule checks a start that is not an entry's first. A library holds a cell only once the holds at a rising clock edge of its file all have the late start. The latch's holds, at its falling closing edge, have no late start yet (`plan:late/DHLx1`), and each library's `comment` says so. `python -m qualtick.lateedge` checks the coverage with plain transients from a DC point, one instance of the cell per deck, at 320 ps on both pins of every table whose passing trial moves the output (the first side state of each arc), with the return late, in the middle of the clock-low phase and just after the previous clock fall. In its runs at the three direct corners (`reports/late.md`, 252 figures) every hold needed most with the return latest and came within 0.5 ps of its written value, and no setup needed more than its written value at any of the three positions, nor more with the return late than just after the clock fall. A setup's labels keep the pin at its old level from the cycle's first clock edge on.
 
 The history sweep checks the coverage. `python -m qualtick.history sweep` searches the entry at 80 ps on the constrained pin and 160 ps on the related pin of every constraint table to a 0.05 ps bracket after clocks of half period H to 64H and from the settled start, and `data/history/CORNER/CELL.csv` keeps the crossings, with the run that made them. CI compares them with the written values without simulating: a written value must be at least the largest crossing of its entry less 0.25 ps, or stand on `signoff/pending` by entry with both figures.
 

@@ -705,7 +705,7 @@ No written value lay below the new one by more than 5 % or 2 ps, so every cell s
 | tt_0p55v_125c_dvth40_direct | DFFASRHQNx1 | +0.02 to +0.31 | +0.75 | D fall hold at 320/320 |
 | tt_0p50v_125c_dvth50_direct | DFFHQx4 | +0.01 to +0.35 | +1.50 | D rise hold at 320/320 |
 | tt_0p50v_125c_dvth50_direct | ICGx2 | +0.00 to +0.44 | +1.50 | ENA fall hold at 320/320 |
-| tt_0p50v_125c_dvth50_direct | DFFASRHQNx1 | +0.01 to +0.33 | +1.25 | D fall hold at 320/320 | SDFHx2 was not, and stands on `signoff/pending` as `plan:starts/SDFHx2` with the figure above.
+| tt_0p50v_125c_dvth50_direct | DFFASRHQNx1 | +0.01 to +0.33 | +1.25 | D fall hold at 320/320 | SDFHx2 was not labelled again then (it was later, with the late start; README, Measurement).
 
 ### Replay and sign-off with the three starts
 
@@ -896,4 +896,4 @@ With all eight corners in `signoff`, its run grows by another 330 s (76 s), to a
 
 DFFASRHQNx1's recovery and removal of RESETN and SETN and the kit's non-sequential checks between the two are not built (`signoff/pending`). Minimum pulse width is not measured yet on any cell. A pulse narrower than 1.33 times the slew cannot be made of two whole driver-waveform edges, and the kit's own table reaches the slew itself at 40 ps and above, so the decks need truncated pulses first.
 
-Five cells are labelled with the three starts at the three direct corners (Three starts). SDFHx2 keeps the earlier settled and conditioned starts and stands on `signoff/pending` (`plan:starts/SDFHx2`) with the difference measured at 0.50 V. At 0.50 V, −40 °C the idle-time test and the history sweep are listed misses (`plan:history/tt_0p50v_m40c_dvth50_direct`), the cold library holds DFFHQNx1 and DHLx1 and leaves out the tables and leakage states that did not settle, and DFFHQx4 and ICGx2 are left out of it (Cold corner without reltol=1e-2 points). The plain transient with a conditioning cycle of half period H puts DFFHQNx1's D fall setup at 80 and 20 ps about 0.12 ps, and at 20 and 40 ps about 0.04 ps, above the written value at a 0.5 ps step, listed misses of the test (`plan:history/DFFHQNx1/setup_fall`). The settling deadline of a trial stands against the deck's 5 ps step, so a trial that reaches its rail within about one step of the deadline can be judged either way. A glitch-bound trial costs about four times a trial that decides on an edge, because of its 1 ps step over the whole window, and ICGx2's no-pulse hold departs most from the kit's tables. SDFHx2's walk at both hot corners ends only at `abstol=1e-11`, so its settled starts and leakage there rest on a walk at another tolerance than those of the other cells.
+The six cells are labelled with the three starts at the three direct corners (Three starts), and their holds at a rising clock edge with the late start too (README, Measurement); DHLx1's holds at its falling closing edge have none (`plan:late/DHLx1`). At 0.50 V, −40 °C the idle-time test and the history sweep are listed misses (`plan:history/tt_0p50v_m40c_dvth50_direct`), the cold library holds DFFHQNx1 and DHLx1 and leaves out the tables and leakage states that did not settle, and DFFHQx4 and ICGx2 are left out of it (Cold corner without reltol=1e-2 points). The plain transient with a conditioning cycle of half period H puts DFFHQNx1's D fall setup at 80 and 20 ps about 0.12 ps, and at 20 and 40 ps about 0.04 ps, above the written value at a 0.5 ps step, listed misses of the test (`plan:history/DFFHQNx1/setup_fall`). The settling deadline of a trial stands against the deck's 5 ps step, so a trial that reaches its rail within about one step of the deadline can be judged either way. A glitch-bound trial costs about four times a trial that decides on an edge, because of its 1 ps step over the whole window, and ICGx2's no-pulse hold departs most from the kit's tables. SDFHx2's walk at both hot corners ends only at `abstol=1e-11`, so its settled starts and leakage there rest on a walk at another tolerance than those of the other cells.
