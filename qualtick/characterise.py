@@ -73,6 +73,34 @@ def side_states(arc):
     return arc.get("sides") or [{}]
 
 
+def row_name(cell, corner, arc, table, side, d_slew, how, checks=None):
+    name = constraint.deck_name(cell, corner, arc, table, side, d_slew, "search", how)
+    return name + " checked" if checks is not None else name
+
+
+def row_deck(cell, corner, header, netlist, starts, references, arc, table, grid, d_slew, how, positions, checks=None,
+             pushout=0.10, use_cache=True, default_tolerance=False, side=None, neighbours=None):
+    """One row's search deck from the start how at the given places of the row, run, with the
+    start's state of each column; checks gives the one trial of a start that is not an entry's
+    first. grid holds the table's constrained-pin and related-pin slews."""
+    d_slews, slews = grid
+    name = row_name(cell, corner, arc, table, side, d_slew, how, checks)
+    columns = [slews[j] for j in positions]
+    shared = references.get(arc, table, side, d_slew, slews, how)
+    # where no DC point holds a state, its long idle is judged by the table's first entry
+    first_shared = references.get(arc, table, side, d_slews[0], slews, how)
+    probe = constraint.probe(cell, corner, header, netlist, arc, table, d_slews[0], slews[0], first_shared,
+                             use_cache, pushout=pushout, default_tolerance=default_tolerance, side=side, how=how)
+    state = constraint.start_states(starts, cell, arc, table, side, how, d_slew, columns, header, name, probe=probe)
+    deck = constraint.deck(cell, corner, header, netlist, state, arc, table, d_slew, columns, shared,
+                           pushout=pushout, neighbours=neighbours, default_tolerance=default_tolerance, side=side,
+                           how=how, positions=positions, checks=checks)
+    spice.run(deck, use_cache, expected=len(columns))
+    print(f"  {name}: {sum(r['trials'] for r in deck.results):g} trials", file=sys.stderr, flush=True)
+    deck.arc, deck.table, deck.when, deck.start, deck.d_slew = arc, table, constraint.side_when(side), how, d_slew
+    return deck, state
+
+
 def search_rows(cell, corner, header, netlist, starts, references, arc, table, grid, pushout=0.10,
                 use_cache=True, keep_going=False, default_tolerance=False, side=None):
     """The rows of one constraint table in order of constrained-pin slew, each entry from the short,
@@ -92,32 +120,16 @@ def search_rows(cell, corner, header, netlist, starts, references, arc, table, g
     first_of = [hows[0]] * len(slews)
 
     def one(d_slew, how, positions, checks=None):
-        name = constraint.deck_name(cell, corner, arc, table, side, d_slew, "search", how)
-        if checks is not None:
-            name += " checked"
-        columns = [slews[j] for j in positions]
         try:
-            shared = references.get(arc, table, side, d_slew, slews, how)
-            # where no DC point holds a state, its long idle is judged by the table's first entry
-            first_shared = references.get(arc, table, side, d_slews[0], slews, how)
-            probe = constraint.probe(cell, corner, header, netlist, arc, table, d_slews[0], slews[0], first_shared,
-                                     use_cache, pushout=pushout, default_tolerance=default_tolerance, side=side,
-                                     how=how)
-            state = constraint.start_states(starts, cell, arc, table, side, how, d_slew, columns, header, name,
-                                            probe=probe)
-            deck = constraint.deck(cell, corner, header, netlist, state, arc, table, d_slew, columns, shared,
-                                   pushout=pushout, neighbours=written_rows[:3], default_tolerance=default_tolerance,
-                                   side=side, how=how, positions=positions, checks=checks)
-            spice.run(deck, use_cache, expected=len(columns))
+            deck, state = row_deck(cell, corner, header, netlist, starts, references, arc, table, grid, d_slew, how,
+                                   positions, checks, pushout, use_cache, default_tolerance, side, written_rows[:3])
         except spice.DeckError as error:
             if not keep_going:
                 raise
-            failures[name] = str(error)
+            failures[row_name(cell, corner, arc, table, side, d_slew, how, checks)] = str(error)
             return None
-        print(f"  {name}: {sum(r['trials'] for r in deck.results):g} trials", file=sys.stderr, flush=True)
-        deck.arc, deck.table, deck.when, deck.start, deck.d_slew = arc, table, constraint.side_when(side), how, d_slew
         decks.append(deck)
-        methods[name] = state[0].method
+        methods[row_name(cell, corner, arc, table, side, d_slew, how, checks)] = state[0].method
         return deck
 
     with ThreadPoolExecutor(max_workers=len(hows)) as pool:
@@ -318,26 +330,10 @@ def late_rows(cell, corner, header, netlist, starts, references, arc, table, gri
     decks = []
     for d_slew in d_slews:
         positions = [j for j, sc in enumerate(slews) if (d_slew, sc) in written]
-        if not positions:
-            continue
-        checks = {j: written[d_slew, slews[j]] for j in positions}
-        columns = [slews[j] for j in positions]
-        name = constraint.deck_name(cell, corner, arc, table, side, d_slew, "search", constraint.LATE) + " checked"
-        shared = references.get(arc, table, side, d_slew, slews, constraint.LATE)
-        first_shared = references.get(arc, table, side, d_slews[0], slews, constraint.LATE)
-        probe = constraint.probe(cell, corner, header, netlist, arc, table, d_slews[0], slews[0], first_shared,
-                                 use_cache, pushout=pushout, default_tolerance=default_tolerance, side=side,
-                                 how=constraint.LATE)
-        state = constraint.start_states(starts, cell, arc, table, side, constraint.LATE, d_slew, columns, header,
-                                        name, probe=probe)
-        deck = constraint.deck(cell, corner, header, netlist, state, arc, table, d_slew, columns, shared,
-                               pushout=pushout, default_tolerance=default_tolerance, side=side, how=constraint.LATE,
-                               positions=positions, checks=checks)
-        spice.run(deck, use_cache, expected=len(columns))
-        print(f"  {name}: {sum(r['trials'] for r in deck.results):g} trials", file=sys.stderr, flush=True)
-        deck.arc, deck.table, deck.when, deck.start, deck.d_slew = (arc, table, constraint.side_when(side),
-                                                                    constraint.LATE, d_slew)
-        decks.append(deck)
+        if positions:
+            checks = {j: written[d_slew, slews[j]] for j in positions}
+            decks.append(row_deck(cell, corner, header, netlist, starts, references, arc, table, grid, d_slew,
+                                  constraint.LATE, positions, checks, pushout, use_cache, default_tolerance, side)[0])
     return decks
 
 
@@ -366,7 +362,8 @@ def add_late(cell_name, corner_name, rows, use_cache=True, pushout=0.10, keep_go
                 if written:
                     jobs.append((arc, side, table, written))
     if not jobs:
-        raise dataset.DatasetError(f"{cell_name} at {corner_name}: the labels have no hold table at a rising clock edge")
+        raise dataset.DatasetError(f"{cell_name} at {corner_name}: the labels have no hold table at a rising "
+                                   "clock edge")
     header = kit.read_header()
     netlist = kit.write_netlist(cell_name)
     constraint_slews = header.indices()["constraint"]

@@ -255,7 +255,7 @@ def late_gap(corner, wave, sd, sc):
     return max(far_skew(corner, sd, sc), wave.start(sd) + wave.end(sd) + 1.0)
 
 
-def late_expression(corner, wave, arc):
+def late_expression(corner, wave):
     """Deck expression of the 50 % time of the late start's previous edge: late_gap before the
     measured clock edge, or before the measured edge of the constrained pin where a hold's skew
     puts that first."""
@@ -338,7 +338,7 @@ def _render(cell, corner, netlist, state, arc, table, side, points, default_tole
     if how == LATE:
         # the pin left at its new level by the late start's cycle moves back to its old level late
         check_late(cell, arc, table)
-        data_source = wave.source("Vdata", pin, new, [(late_expression(corner, wave, arc), 1 - new, "sd"),
+        data_source = wave.source("Vdata", pin, new, [(late_expression(corner, wave), 1 - new, "sd"),
                                                       (skewed, new, "sd")])
     else:
         data_source = wave.source("Vdata", pin, 1 - new, [(skewed, new, "sd")])
