@@ -59,14 +59,23 @@ def data_edges(header, corner, arc, table, d_slew, first, half_period, measured,
                  edge(header, measured + skew, d_slew, bool(new), vdd)]
 
 
-def plain_deck(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous_ps, skews):
+def measured_edge(corner, header, clock_slew):
+    """50 % time of the plain transient's measured clock rise, in ps: 100 ps and the clock's ramp
+    to the cycle's first rise, then two half periods H."""
+    return 100.0 + common.Wave(header, corner.vdd).start(clock_slew) + 2 * constraint.history_half(corner, header)
+
+
+def plain_deck(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous_ps, skews,
+               deadline_ps=None):
     """One instance of the cell per skew, from a DC point with no node set: a clock cycle of half
     period H, the constrained pin's previous edge previous_ps before the measured clock rise, then
     the measured rise and the pin's measured edge at the skew. Every edge follows the kit's driver
     waveform at the index slews; the output carries the constraint decks' load; the step is at most
-    1 ps. Returns the deck and the output's level after a passing trial. At tt the DC point of three
-    DFFHQNx1 in one deck failed (Newton, gmin and source stepping, and the transient op) where that
-    of one converged, so the check runs one skew per deck (plain_rows)."""
+    1 ps. The output must hold its new rail from deadline_ps to the window's end; where none is
+    given, the deadline is the first instance's own (the far skew's, as in plain_rows). Returns the
+    deck and the output's level after a passing trial. At tt the DC point of three DFFHQNx1 in one
+    deck failed (Newton, gmin and source stepping, and the transient op) where that of one
+    converged, so the check runs one skew per deck (plain_rows)."""
     if constraint.closing_edge_falls(arc):
         raise LateError(f"{cell['name']} {arc['pin']} {arc['timing_type']}: no plain transient for a "
                         "falling closing edge")
@@ -76,8 +85,8 @@ def plain_deck(cell, corner, header, netlist, arc, table, side, d_slew, clock_sl
     half_period = constraint.history_half(corner, header)
     wave = common.Wave(header, corner.vdd)
     _, high, _ = constraint.timeline(corner, wave, d_slew, clock_slew)
-    first = 100.0 + wave.start(clock_slew)
-    measured = first + 2 * half_period
+    measured = measured_edge(corner, header, clock_slew)
+    first = measured - 2 * half_period
     vdd = corner.vdd
     clock = pwl(0, [edge(header, first, clock_slew, True, vdd),
                     edge(header, first + half_period, clock_slew, False, vdd),
@@ -124,7 +133,10 @@ def plain_deck(cell, corner, header, netlist, arc, table, side, d_slew, clock_sl
     # past the latest passing crossing (the limit) and twice the reference's settling, each output
     # must stay at its new level to the window's end
     extreme = "min" if after else "max"
-    control += [f"let since = {measured:.4f}e-12 + {1 + PUSHOUT:g} * try_d0 + 2 * try_s0", 'set since = "$&since"']
+    if deadline_ps is None:
+        control += [f"let since = {measured:.4f}e-12 + {1 + PUSHOUT:g} * try_d0 + 2 * try_s0", 'set since = "$&since"']
+    else:
+        control += [f"set since = {deadline_ps * 1e-12:.8g}"]
     for number in range(len(skews)):
         out = f"{output}{number}"
         control += [f"meas tran try_e{number} {extreme} v({out}) from=$since to={window_end:.1f}p",
@@ -167,15 +179,24 @@ def verdicts(rows, after, before_level, vdd):
 
 def plain_rows(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous_ps, skews,
                use_cache=True):
-    """The rows of plain transients at the far skew and at each skew, one deck each, run side by
-    side and numbered in that order, and the output's level after a passing trial."""
+    """The rows of plain transients at the far skew and then at each skew, one deck each, numbered
+    in that order, and the output's level after a passing trial. The far skew's deck runs first, and
+    its delay and settling set every trial's deadline, as the constraint decks' reference does."""
     far = constraint.far_skew(corner, d_slew, clock_slew)
-    decks = [plain_deck(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous_ps, [skew])
-             for skew in [far] + list(skews)]
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        found = list(pool.map(lambda pair: spice.run(pair[0], use_cache, expected=1)[0], decks))
-    rows = [dict(row, number=number) for number, row in enumerate(found)]
-    return rows, decks[0][1]
+    reference, after = plain_deck(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous_ps,
+                                  [far])
+    first = spice.run(reference, use_cache, expected=1)[0]
+    try:
+        deadline = (measured_edge(corner, header, clock_slew) + 1e12 * ((1 + PUSHOUT) * float(first["delay"])
+                                                                       + 2 * float(first["settle"])))
+    except (KeyError, TypeError, ValueError) as error:
+        raise LateError(f"the far skew's row does not parse ({error}): {first}")
+    decks = [plain_deck(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous_ps, [skew],
+                        deadline)[0] for skew in skews]
+    with ThreadPoolExecutor(max_workers=max(1, len(decks))) as pool:
+        found = list(pool.map(lambda deck: spice.run(deck, use_cache, expected=1)[0], decks))
+    rows = [dict(row, number=number) for number, row in enumerate([first] + found)]
+    return rows, after
 
 
 def trial_verdicts(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous_ps, skews):

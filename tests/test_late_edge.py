@@ -492,3 +492,25 @@ def test_cell_whose_holds_lack_the_late_start_leaves_the_library(tmp_path, heade
     # the committed file, with the late start, is written
     path = liberty.write_corner("tt_0p70v_25c", ["DFFHQNx1"], folder=tmp_path / "lib2")
     assert "cell (DFFHQNx1_ASAP7_75t_R)" in path.read_text()
+
+
+def test_trials_take_their_deadline_from_the_far_skew(monkeypatch, header):
+    # the far skew's deck runs first; its delay (300 ps) and settling (20 ps) set the trials' deadline
+    # at the measured edge plus 1.1 x 300 + 2 x 20 = 370 ps
+    corner = common.corner(CORNER)
+    cell = common.load_cell("SDFHx2")
+    arc = arc_of(cell, "hold_rising")
+    texts = []
+
+    def fake_run(deck, use_cache=True, expected=None):
+        texts.append(deck.text)
+        return [dict(number=0, delay=300e-12, settle=20e-12, before=0.5, extreme=0.0)]
+    monkeypatch.setattr(spice, "run", fake_run)
+    rows, after = lateedge.plain_rows(cell, corner, header, "unused.sp", arc, "fall_constraint",
+                                      {"SE": 0, "SI": 0}, 320.0, 320.0, 1138.0, [60.0, 70.0])
+    measured = lateedge.measured_edge(corner, header, 320.0)
+    assert "* try_d0 + 2 * try_s0" in texts[0]
+    for text in texts[1:]:
+        deadline = float(re.search(r"set since = ([-+0-9.e]+)", text).group(1)) * 1e12
+        assert deadline == pytest.approx(measured + 370.0)
+    assert [row["number"] for row in rows] == [0, 1, 2] and after == 0
