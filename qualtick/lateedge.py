@@ -369,7 +369,7 @@ def main(argv=None):
             "set, one instance of the cell per deck: a clock cycle of half period H whose first rise captures "
             "the value opposite to the measured one, the constrained pin back at its old level the given time "
             "before the measured clock edge (for a setup, no later than one full ramp before its own measured "
-            "edge), 1 ps steps, the pushout of 10 % and the output held at its new rail to the window's end. "
+            "edge), 1 ps steps, the pushout of 10 % and the output held at its new rail from the far skew's settling deadline to the window's end. "
             "The positions are the late start's (the far skew, or the pin's full ramp where longer), the middle "
             "of the clock-low phase (0.5H), and the earliest in that phase, where the pin's ramp starts as the "
             "previous clock fall's ends. Only tables whose passing trial moves the output are searched, in the "
