@@ -1,6 +1,7 @@
 # Kit access
 import os
 import re
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -117,11 +118,18 @@ def convert_cell(cell, text):
 
 
 def write_netlist(cell, folder="build/netlists"):
+    """The cell's converted netlist, rewritten only where it differs, and then whole under a
+    temporary name and renamed: parallel test workers read it while others write it, and a cache key
+    once took the digest of a file that another worker had just truncated."""
     text = netlist_path().read_text()
     converted = convert_cell(cell, text)
     out = Path(folder) / f"{cell}{SUFFIX}.sp"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(converted)
+    if out.is_file() and out.read_text() == converted:
+        return out
+    partial = out.with_name(f"{out.name}.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text(converted)
+    os.replace(partial, out)
     return out
 
 

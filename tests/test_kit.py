@@ -65,3 +65,15 @@ def test_garbled_header_stops(header, damage, message):
     assert text != header.text
     with pytest.raises(kit.KitError, match=message):
         kit.parse_header(text + "cell (")
+
+
+def test_netlist_is_rewritten_only_where_it_differs(tmp_path):
+    # a second write of the same netlist leaves the file as it was; a stale one is replaced whole
+    first = kit.write_netlist("DHLx1", tmp_path)
+    stamp = first.stat().st_mtime_ns
+    again = kit.write_netlist("DHLx1", tmp_path)
+    assert again == first and again.stat().st_mtime_ns == stamp
+    first.write_text("* stale\n")
+    kit.write_netlist("DHLx1", tmp_path)
+    assert first.read_text() == kit.convert_cell("DHLx1", kit.netlist_path().read_text())
+    assert sorted(path.name for path in tmp_path.iterdir()) == [first.name]
