@@ -47,7 +47,8 @@ def data_edges(header, corner, arc, table, d_slew, first, half_period, measured,
     vdd = corner.vdd
     new = 1 if table == "rise_constraint" else 0
     old = 1 - new
-    ramp = common.Wave(header, vdd).start(d_slew) + common.Wave(header, vdd).end(d_slew) + 1.0
+    wave = common.Wave(header, vdd)
+    ramp = wave.start(d_slew) + wave.end(d_slew) + 1.0
     setup = arc["timing_type"].startswith("setup")
     previous_ps = max(previous_ps, (skew if setup else -skew) + ramp)
     if setup:
@@ -149,9 +150,9 @@ def plain_deck(cell, corner, header, netlist, arc, table, side, d_slew, clock_sl
     return deck, after
 
 
-def verdicts(rows, after, before_level, vdd):
+def verdicts(rows, after, vdd):
     """The reference delay (the first instance, at the far skew) and, per later instance, (delay,
-    passes): a trial passes when the output starts at its old level, crosses half the supply within
+    passes): a trial passes when the output starts at its old level (the other one than after), crosses half the supply within
     1.1 times the reference delay and stays past the rail share from then to the window's end. A
     missing or garbled row fails."""
     found = {}
@@ -168,7 +169,7 @@ def verdicts(rows, after, before_level, vdd):
     out = []
     for number in range(1, len(found)):
         row = found[number]
-        started = abs(row["before"] - before_level * vdd) < 0.1 * vdd
+        started = abs(row["before"] - (1 - after) * vdd) < 0.1 * vdd
         if not started:
             raise LateError(f"trial {number}: the output was not at its old level before the measured edge")
         delay = row["delay"] * 1e12
@@ -202,7 +203,7 @@ def plain_rows(cell, corner, header, netlist, arc, table, side, d_slew, clock_sl
 def trial_verdicts(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous_ps, skews):
     """(reference delay, [(delay, passes)] per skew) from plain transients."""
     rows, after = plain_rows(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew, previous_ps, skews)
-    return verdicts(rows, after, 1 - after, corner.vdd)
+    return verdicts(rows, after, corner.vdd)
 
 
 def bisect(passes, low, high, step=STEP_PS, per_run=PER_RUN, limit=RUN_LIMIT):

@@ -34,7 +34,7 @@ def test_written_hold_holds_with_the_previous_edge_in_the_clock_low_phase(name, 
     netlist = kit.write_netlist(name)
     rows, after = lateedge.plain_rows(cell, corner, header, netlist, arc, table, side, d_slew, clock_slew,
                                       0.5 * half_period, [written, written - 2.0], use_cache=False)
-    reference, found = lateedge.verdicts(rows, after, 1 - after, corner.vdd)
+    reference, found = lateedge.verdicts(rows, after, corner.vdd)
     for skew, (delay, passes) in zip((written, written - 2.0), found):
         print(f"{name} {pin} hold {table} when {when} at {d_slew:g}/{clock_slew:g} ps, previous edge "
               f"{0.5 * half_period:g} ps before the measured edge: reference {reference:.2f} ps at {far:g} ps, "
@@ -333,7 +333,7 @@ def test_trial_verdicts_at_the_pushout_limit():
     # rising output, reference 100 ps: 110 ps passes, 110.01 ps fails; a lost capture (extreme below 90 %)
     # and no output edge (-1) fail
     reference, found = lateedge.verdicts(plain_rows((110e-12, 0.64), (110.01e-12, 0.64), (105e-12, 0.62),
-                                                    (-1, 0.0)), 1, 0, 0.7)
+                                                    (-1, 0.0)), 1, 0.7)
     assert reference == pytest.approx(100.0)
     assert [ok for _, ok in found] == [True, False, False, False]
 
@@ -342,7 +342,7 @@ def test_trial_verdicts_of_a_falling_output():
     reference, found = lateedge.verdicts([dict(number=0, delay=50e-12, settle=5e-12, before=0.7, extreme=0.0),
                                           dict(number=1, delay=54e-12, settle=5e-12, before=0.7, extreme=0.069),
                                           dict(number=2, delay=54e-12, settle=5e-12, before=0.7, extreme=0.071)],
-                                         0, 1, 0.7)
+                                         0, 0.7)
     assert [ok for _, ok in found] == [True, False]
 
 
@@ -359,7 +359,7 @@ def test_trial_verdicts_of_a_falling_output():
 ])
 def test_missing_or_garbled_plain_rows_fail(rows, match):
     with pytest.raises(lateedge.LateError, match=match):
-        lateedge.verdicts(rows, 1, 0, 0.7)
+        lateedge.verdicts(rows, 1, 0.7)
 
 
 @pytest.mark.parametrize("value, expected", [(30.0, 2.0), (40.0, 2.0), (41.0, 2.05), (-60.0, 3.0)])
