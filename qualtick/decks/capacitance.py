@@ -12,15 +12,12 @@ def start_levels(cell, stored=0):
 
 
 def _still(cell, stored, pin):
-    """Whether a flop's output stays put while pin leaves rest and returns, the others at rest."""
+    """Whether the output stays put while pin leaves rest and returns, the others at rest."""
     levels = dict(start_levels(cell, stored)[0])
     before = common.output_level(cell, stored, levels.items())
     for level in (1 - levels[pin], levels[pin]):
-        clock_rises = cell.get("storage") == "ff" and pin == cell["ff"]["clocked_on"] and level == 1
-        if clock_rises:
-            stored = common.next_value(cell, stored, levels.items())
+        stored = common.after_edge(cell, stored, levels.items(), pin, level)
         levels[pin] = level
-        stored = common.stored_value(cell, stored, levels.items())
         if common.output_level(cell, stored, levels.items()) != before:
             return False
     return True

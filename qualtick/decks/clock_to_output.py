@@ -95,7 +95,7 @@ def _edge_measures(arc, output, number, edge, start, tq, vdd, trigger_edge="rise
     return steps, fields
 
 
-def _step(load):
+def step_ps(load):
     # a 5 ps step lengthened a 19 ps output edge by 4 %, so the step follows the edge
     return min(5.0, max(0.5, (10 + 6 * load) / 25))
 
@@ -104,7 +104,7 @@ def _point(cell, corner, arc, slew, load, tq, c0, stop, start_level, edges):
     """Control steps of one slew and load: the transient, the start check and the measures of each
     output edge, given as (crossing of the related pin, its edge, output edge, start time)."""
     output = arc["pin"]
-    steps = ["tran {} {}".format(common.ps(_step(load)), common.ps(stop))]
+    steps = ["tran {} {}".format(common.ps(step_ps(load)), common.ps(stop))]
     steps += common.start_check(output, start_level, corner.vdd)
     fields = [f"slew {slew:g} cload {load:g}"]
     for number, trigger_edge, edge, start in edges:

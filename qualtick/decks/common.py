@@ -222,6 +222,20 @@ def output_level(cell, stored, levels=()):
     return evaluate(pin.get("function") or pin["state_function"], values)
 
 
+def after_edge(cell, stored, levels, pin, level):
+    """The stored value once pin has moved to level from the given input levels: a flop captures at
+    its clock's rise from the levels before it, an asserted clear or preset forces, and an open latch
+    or gate takes its data."""
+    before = dict(levels)
+    after = dict(before)
+    after[pin] = level
+    if cell.get("storage") == "ff" and pin == cell["ff"]["clocked_on"] and before.get(pin) == 0 and level == 1:
+        stored = next_value(cell, stored, before.items())
+    stored = stored_value(cell, stored, after.items())
+    passed = transparent_value(cell, after.items())
+    return stored if passed is None else passed
+
+
 def transparent_value(cell, levels):
     """The value a latch passes through at these input levels, or None while it holds."""
     rule = cell.get("transparent")

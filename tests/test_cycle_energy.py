@@ -1,0 +1,272 @@
+# Energy over clock cycles against the library's internal_power entries
+import pytest
+
+from qualtick import cycleenergy, kit, liberty, spice
+from qualtick.cycleenergy import CycleError, Result
+from qualtick.decks import common
+
+CORNER = "tt_0p70v_25c"
+
+# DFFHQNx1 drew 5.79 fJ over its cycle at 5 ps and 0.72 fF against 6.65 fJ summed from the library,
+# whose CLK rise_power was charged on the two clock rises that move QN as well as the CLK-to-QN arc
+# energy that already holds it
+DOUBLE_COUNT = pytest.mark.xfail(reason="listed miss: the library charges CLK rise_power on the clock rises that "
+                                        "move QN as well as the CLK-to-QN arc energy (+14.9 %, plan:energy/DFFHQNx1)",
+                                 strict=True)
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lib")
+    return liberty.write_corner(CORNER, ["DFFHQNx1"], folder=folder)
+
+
+@DOUBLE_COUNT
+def test_two_clock_cycles_of_dffhqnx1_against_the_library(written):
+    result = cycleenergy.measure("DFFHQNx1", CORNER, written, points=((5.0, 0.72),), use_cache=False)[0]
+    print(f"DFFHQNx1 {CORNER} 5 ps 0.72 fF: {result.simulated:.4g} fJ simulated, {result.summed:.4g} fJ from "
+          f"the library ({result.error_pct:+.1f} %)")
+    for entry, value in result.parts:
+        print(f"  {entry}: {value:.4g} fJ")
+    assert cycleenergy.within(result)
+
+
+# The simulated figure against a hand calculation: a load 45.36 fF larger is charged once from VDD over
+# the cycle (QN rises once), so the energy grows by C·VDD² = 22.2 fJ at 0.7 V, plus the change in the
+# cell's own energy with load, which the library puts at under 1.5 fJ here
+def test_larger_load_adds_its_charge_once(header, tt, dff_netlist):
+    cell = common.load_cell("DFFHQNx1")
+    light, heavy = (cycleenergy.simulate(cell, tt, header, dff_netlist, 5.0, load) for load in (0.72, 46.08))
+    added = heavy - light
+    by_hand = (46.08 - 0.72) * tt.vdd ** 2
+    print(f"DFFHQNx1 cycle at 0.72 and 46.08 fF: {light:.4g} and {heavy:.4g} fJ, {added:.4g} fJ added against "
+          f"{by_hand:.4g} fJ by hand")
+    assert abs(added - by_hand) < 0.1 * by_hand
+
+
+# Liberty reading
+
+LIBRARY = """library (nokit) {
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  capacitive_load_unit (1,ff);
+  /* two templates */
+  power_lut_template (p1) {
+    variable_1 : input_transition_time;
+    index_1 ("10, 20");
+  }
+  power_lut_template (p2) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("10, 20");
+    index_2 ("1, 3");
+  }
+  cell (TOY) {
+    pin (CLK) {
+      direction : input;
+      internal_power () {
+        when : "!Q";
+        related_pg_pin : VDD;
+        rise_power (p1) { values ("0.4, 0.6"); }
+        fall_power (p1) { values ("0.2, 0.4"); }
+      }
+      internal_power () {
+        when : "Q";
+        related_pg_pin : VDD;
+        rise_power (scalar) { values ("0"); }
+        fall_power (p1) { values ("0.2, 0.4"); }
+      }
+      internal_power () {
+        related_pg_pin : VSS;
+        rise_power (p1) { values ("9, 9"); }
+      }
+    }
+    pin (D) {
+      direction : input;
+      internal_power () {
+        rise_power (p1) { index_1 ("0, 40"); values ("0.1, 0.5"); }
+        fall_power (p1) { values ("0.3, 0.3"); }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (p2) { values ("1, 2", "3, 5"); }
+        fall_power (p2) { values ("2, 2", "2, 4"); }
+      }
+    }
+  }
+}
+"""
+
+TOY = {"name": "TOY", "storage": "ff", "ff": {"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D"},
+       "pin": [{"name": "CLK", "direction": "input", "clock": True}, {"name": "D", "direction": "input"},
+               {"name": "Q", "direction": "output", "function": "IQ"}],
+       "cycle": {"preamble": ["CLK=1", "CLK=0"], "edges": ["D=1", "CLK=1", "CLK=0", "D=0", "CLK=1"]}}
+
+
+def toy_power():
+    library = cycleenergy.parse_liberty(LIBRARY)
+    cycleenergy.check_units(library)
+    return cycleenergy.cell_power(library, "TOY")
+
+
+def test_library_is_read_into_pin_and_arc_groups():
+    power = toy_power()
+    assert [(g.related_pin, g.when) for g in power["CLK"]] == [("", "!Q"), ("", "Q")]
+    assert [(g.related_pin, g.when) for g in power["Q"]] == [("CLK", "")]
+    assert power["D"][0].tables["rise"].index_1 == [0.0, 40.0]
+    assert power["Q"][0].tables["rise"].at(15.0, 2.0) == pytest.approx((1 + 2 + 3 + 5) / 4)
+
+
+# Hand sum of the toy's events at 15 ps and 2 fF, 1 V: D rise 0.1 + 0.4 * 15 / 40 = 0.25; CLK rise with
+# Q low 0.5 and the arc's rise 2.75 and the load 2; CLK fall 0.3; D fall 0.3; CLK rise with Q high 0 and
+# the arc's fall 2.5
+def test_tool_sum_by_hand():
+    _, counted = cycleenergy.sequence(TOY)
+    parts = cycleenergy.tool_sum(TOY, toy_power(), counted, 15.0, 2.0, 1.0)
+    assert [entry for entry, _ in parts] == ["D rise_power", "CLK rise_power", "CLK to Q rise_power", "Q load",
+                                             "CLK fall_power", "D fall_power", "CLK rise_power",
+                                             "CLK to Q fall_power"]
+    assert [value for _, value in parts] == pytest.approx([0.25, 0.5, 2.75, 2.0, 0.3, 0.3, 0.0, 2.5])
+
+
+def test_pin_group_that_no_when_covers_fails():
+    power = toy_power()
+    power["CLK"] = power["CLK"][:1]
+    _, counted = cycleenergy.sequence(TOY)
+    with pytest.raises(CycleError, match="0 internal_power groups of the pin"):
+        cycleenergy.tool_sum(TOY, power, counted, 15.0, 2.0, 1.0)
+
+
+def test_two_pin_groups_that_apply_fail():
+    power = toy_power()
+    power["CLK"][1].when = ""
+    _, counted = cycleenergy.sequence(TOY)
+    with pytest.raises(CycleError, match="2 internal_power groups of the pin"):
+        cycleenergy.tool_sum(TOY, power, counted, 15.0, 2.0, 1.0)
+
+
+def test_output_edge_with_no_arc_energy_fails():
+    power = toy_power()
+    del power["Q"][0].tables["fall"]
+    _, counted = cycleenergy.sequence(TOY)
+    with pytest.raises(CycleError, match="CLK to Q fall: 0 internal_power"):
+        cycleenergy.tool_sum(TOY, power, counted, 15.0, 2.0, 1.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (LIBRARY.replace('values ("0.1, 0.5");', 'values ("0.1, x");'), "not a number"),
+    (LIBRARY.replace("  }\n}\n", "\n}\n"), "not closed"),
+    (LIBRARY.replace("direction : input;", "direction input;", 1), "is followed by"),
+    (LIBRARY + "cell (X) { }\n", "one library group"),
+    (LIBRARY.replace("rise_power (p1) { index_1", "rise_power (p9) { index_1"), "p9"),
+    (LIBRARY.replace('"0.2, 0.4"); }\n      }\n      internal_power () {\n        when : "Q"',
+                     '"0.2, 0.4"); }\n        fall_power (p1) { values ("1, 1"); }\n      }\n'
+                     '      internal_power () {\n        when : "Q"', 1), "two fall_power"),
+    ("library (nokit) { a : b ; } \\ x", "cannot read"),
+])
+def test_garbled_library_fails(text, message):
+    with pytest.raises(CycleError, match=message):
+        cycleenergy.cell_power(cycleenergy.parse_liberty(text), "TOY")
+
+
+@pytest.mark.parametrize("old, new", [('time_unit : "1ps"', 'time_unit : "1ns"'), ("(1,ff)", "(1,pf)"),
+                                      ('voltage_unit : "1V"', 'voltage_unit : "1mV"')])
+def test_other_units_fail(old, new):
+    with pytest.raises(CycleError, match="units"):
+        cycleenergy.check_units(cycleenergy.parse_liberty(LIBRARY.replace(old, new)))
+
+
+def test_missing_cell_fails():
+    with pytest.raises(CycleError, match="0 cells named nokit"):
+        cycleenergy.cell_power(cycleenergy.parse_liberty(LIBRARY), "nokit")
+
+
+# Events and verdicts
+
+def test_preamble_must_set_the_stored_value():
+    cell = dict(TOY, cycle={"preamble": ["D=1"], "edges": ["CLK=1"]})
+    with pytest.raises(CycleError, match="does not set the stored value"):
+        cycleenergy.sequence(cell)
+
+
+@pytest.mark.parametrize("edges, message", [(["D=0"], "does not move D"), (["E=1"], "not INPUT=0"),
+                                            (["D=2"], "not INPUT=0"), ([], "no \\[cycle\\] edges")])
+def test_garbled_cycle_fails(edges, message):
+    with pytest.raises(CycleError, match=message):
+        cycleenergy.sequence(dict(TOY, cycle={"preamble": ["CLK=1", "CLK=0"], "edges": edges}))
+
+
+def test_every_cell_has_a_cycle_that_moves_its_output_both_ways():
+    for name in ("DFFHQNx1", "DFFHQx4", "DHLx1", "ICGx2", "SDFHx2", "DFFASRHQNx1"):
+        cell = common.load_cell(name)
+        _, counted = cycleenergy.sequence(cell)
+        moves = {(e.pin, e.output_after) for e in counted if e.output_after != e.output_before}
+        assert {level for _, level in moves} == {0, 1}, name
+        assert {e.pin for e in counted} == set(common.rest_levels(cell)), name
+
+
+def row_for(levels, vdd=0.7):
+    row = {"v_start": levels[0] * vdd}
+    row.update({f"v_{k}": level * vdd for k, level in enumerate(levels[1:])})
+    return row
+
+
+def test_output_off_its_level_fails():
+    _, counted = cycleenergy.sequence(TOY)
+    wanted = [counted[0].output_before] + [e.output_after for e in counted]
+    cycleenergy.check_levels(TOY, row_for(wanted), counted, 0.7)
+    row = row_for(wanted)
+    row["v_1"] = 0.7 - 0.071
+    with pytest.raises(CycleError, match="v_1"):
+        cycleenergy.check_levels(TOY, row, counted, 0.7)
+    del row["v_1"]
+    with pytest.raises(CycleError, match="printed no v_1"):
+        cycleenergy.check_levels(TOY, row, counted, 0.7)
+
+
+def result(simulated, summed):
+    return Result("TOY", CORNER, 5.0, 1.0, simulated, [("all", summed)])
+
+
+def test_bound_just_inside_and_past():
+    assert cycleenergy.within(result(100.0, 105.0))
+    assert not cycleenergy.within(result(100.0, 105.01))
+    assert cycleenergy.within(result(100.0, 95.0))
+    assert not cycleenergy.within(result(100.0, 94.99))
+
+
+def test_worst_in_both_orders():
+    small, large = result(100.0, 102.0), result(100.0, 93.0)
+    assert cycleenergy.worst([small, large]) is large
+    assert cycleenergy.worst([large, small]) is large
+    with pytest.raises(CycleError):
+        cycleenergy.worst([])
+
+
+def test_cycle_that_draws_nothing_fails():
+    with pytest.raises(CycleError, match="drew"):
+        result(0.0, 1.0).error_pct
+
+
+def test_energy_from_charge_and_quiet_current():
+    # 10 fC drawn at 0.5 V is 5 fJ; 1 nA over 1000 ps at 0.5 V is 0.0005 fJ of leakage
+    row = {"charge": -10e-15, "quiet": -1e-9, "window": 1000.0}
+    assert cycleenergy.energy_fj(row, 0.5) == pytest.approx(5.0 - 0.0005)
+
+
+def test_deck_measures_from_the_first_counted_edge(header, tt):
+    cell = common.load_cell("DFFHQNx1")
+    deck = cycleenergy.deck(cell, tt, header, kit.write_netlist("DFFHQNx1"), 5.0, 0.72)
+    assert "meas tran charge integ i(Vdd)" in deck.text and "Cload QN 0 0.72f" in deck.text
+    assert deck.text.count("find v(QN)") == 1 + len(cell["cycle"]["edges"])
+    assert isinstance(deck, spice.Deck)
+
+
+def test_cli_refuses_a_wrong_corner_and_cell(capsys):
+    assert cycleenergy.main(["nokit_corner", "DFFHQNx1"]) == 1
+    assert "unknown corner" in capsys.readouterr().err
+    assert cycleenergy.main([CORNER, "nokit"]) == 1
+    assert "unknown cell" in capsys.readouterr().err
