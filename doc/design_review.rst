@@ -339,6 +339,9 @@ Cases measured for the constraint history
    * - SDFHx2's D fall hold at 0.50 V, 125 C was 3.5 to 7 ps short when D returned to 1 late in the clock-low phase.
      - Holds at a rising clock edge take a late start.
      - ``tests/test_late_edge.py``; ``reports/late.md``.
+   * - Clock rises that moved the output were charged the pin's energy and the arc's, so DFFHQNx1's cycle summed 14.9 % high.
+     - Pin energy split by ``when``, 0 where the edge moves the output.
+     - ``tests/test_cycle_energy.py``; ``reports/cycle_energy.md``; ``plan:energy/SDFHx2``.
 
 Cases measured for the threshold shift and the hot corners
 ----------------------------------------------------------

@@ -43,6 +43,16 @@ def commit():
         return "unknown"
 
 
+def write_report(path, title, about, text, append=False):
+    """A generated report: its title and how it was made, then one section per run; append adds a
+    section to a report already started."""
+    if append:
+        with open(path, "a") as out:
+            out.write("\n" + text)
+    else:
+        Path(path).write_text(f"# {title}\n\n{about}\n\n{text}")
+
+
 def write(path, rows, cell, corner, indices, run, leakage_run=None, late_run=None):
     """Labels with five significant digits, the index points and the run in the header; leakage_run
     and late_run name the runs that measured the leakage rows and the late start where another run

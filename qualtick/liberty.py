@@ -1,4 +1,5 @@
 # Liberty writer
+import itertools
 import json
 import re
 import sys
@@ -27,6 +28,38 @@ def _table(name, template, index_1, index_2, values, scale, indent):
     lines.append(f"{pad}  );")
     lines.append(f"{pad}}}")
     return lines
+
+
+def pin_energy_classes(cell, pin):
+    """[(when, {edge: moves})] of an input pin: the states before its edges, over the other inputs and
+    the output, split by whether the rise and whether the fall moves the output, so that a pin edge
+    that moves the output is charged to the arc alone. One class with no `when` where no edge of the
+    pin moves the output."""
+    output = common.output_pin(cell)["name"]
+    others = [p["name"] for p in cell["pin"] if p["direction"] == "input" and p["name"] != pin]
+    names = others + [output]
+    found = {}
+    for values in itertools.product((0, 1), repeat=len(others)):
+        for stored, (edge, before) in itertools.product((0, 1), (("rise", 0), ("fall", 1))):
+            levels = dict(zip(others, values))
+            levels[pin] = before
+            if not common.holds(cell, stored, levels.items()):
+                continue
+            level = common.output_level(cell, stored, levels.items())
+            after = common.after_edge(cell, stored, levels.items(), pin, 1 - before)
+            moves = common.output_level(cell, after, {**levels, pin: 1 - before}.items()) != level
+            state = found.setdefault(values + (level,), {})
+            if state.setdefault(edge, moves) != moves:
+                raise common.LogicError(f"{cell['name']} {pin} {edge}: the pins and {output} at "
+                                        f"{values + (level,)} do not tell whether the edge moves {output}")
+    classes = {}
+    for state, moves in found.items():
+        classes.setdefault((moves.get("rise", False), moves.get("fall", False)), set()).add(state)
+    if set(classes) == {(False, False)}:
+        return [("", {"rise": False, "fall": False})]
+    ignored = set(itertools.product((0, 1), repeat=len(names))) - set(found)
+    return [(common.sum_of_products(names, states, ignored), {"rise": rise, "fall": fall})
+            for (rise, fall), states in sorted(classes.items())]
 
 
 def header_for(header, corner, library_name, flags=()):
@@ -240,9 +273,16 @@ def cell_group(cell, rows, header, area, left_out=None, failed=()):
                                         time_scale, 8)
                     lines.append("      }")
             passive = [r for r in rows if r[0] == "passive_power" and r[1] == name]
-            if passive:
-                lines += ["      internal_power () {", "        related_pg_pin : VDD;"]
+            # an edge that moves the output is charged to the arc, which holds the pin's share
+            for when, moves in pin_energy_classes(cell, name) if passive else []:
+                lines.append("      internal_power () {")
+                if when:
+                    lines.append(f'        when : "{when}";')
+                lines.append("        related_pg_pin : VDD;")
                 for edge in ("rise", "fall"):
+                    if moves[edge]:
+                        lines += [f"        {edge}_power (scalar) {{", '          values ("0");', "        }"]
+                        continue
                     picked = sorted((r for r in passive if r[4] == f"{edge}_power"), key=lambda r: r[6])
                     lines += _table(f"{edge}_power", "passive_power_template_7x1", [r[6] for r in picked], None,
                                     [r[8] for r in picked], energy_scale, 8)

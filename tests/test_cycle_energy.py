@@ -1,4 +1,7 @@
 # Energy over clock cycles against the library's internal_power entries
+import itertools
+import random
+
 import pytest
 
 from qualtick import cycleenergy, kit, liberty, spice
@@ -7,28 +10,62 @@ from qualtick.decks import common
 
 CORNER = "tt_0p70v_25c"
 
-# DFFHQNx1 drew 5.79 fJ over its cycle at 5 ps and 0.72 fF against 6.65 fJ summed from the library,
-# whose CLK rise_power was charged on the two clock rises that move QN as well as the CLK-to-QN arc
-# energy that already holds it
-DOUBLE_COUNT = pytest.mark.xfail(reason="listed miss: the library charges CLK rise_power on the clock rises that "
-                                        "move QN as well as the CLK-to-QN arc energy (+14.9 %, plan:energy/DFFHQNx1)",
-                                 strict=True)
+CELLS = ("DFFHQNx1", "DFFHQx4", "DHLx1", "ICGx2", "SDFHx2", "DFFASRHQNx1")
+
+# SDFHx2's SE and SI edges are charged the energy that they draw where they leave the value at the
+# mux's output alone, and its D edges the energy where they change it; in the cycle SE and SI change it
+# four times, so the library sum falls short
+MUX_MISS = pytest.mark.xfail(reason="listed miss: SDFHx2's pin energies are measured in one state of the scan mux "
+                                    "(-14.9 %, plan:energy/SDFHx2)", strict=True)
 
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
     folder = tmp_path_factory.mktemp("lib")
-    return liberty.write_corner(CORNER, ["DFFHQNx1"], folder=folder)
+    return liberty.write_corner(CORNER, CELLS, folder=folder)
 
 
-@DOUBLE_COUNT
-def test_two_clock_cycles_of_dffhqnx1_against_the_library(written):
-    result = cycleenergy.measure("DFFHQNx1", CORNER, written, points=((5.0, 0.72),), use_cache=False)[0]
-    print(f"DFFHQNx1 {CORNER} 5 ps 0.72 fF: {result.simulated:.4g} fJ simulated, {result.summed:.4g} fJ from "
-          f"the library ({result.error_pct:+.1f} %)")
+# The fault of the issue "Internal energy of an input edge that moves the output is counted twice":
+# DFFHQNx1 drew 5.79 fJ over its cycle at 5 ps and 0.72 fF against 6.65 fJ summed from the library,
+# whose CLK rise_power was charged on the two clock rises that move QN as well as the CLK-to-QN arc
+# energy, which holds the clock pin's share
+@pytest.mark.parametrize("name", [pytest.param(name, marks=MUX_MISS) if name == "SDFHx2" else name
+                                  for name in CELLS])
+def test_cycle_against_the_library(name, written):
+    result = cycleenergy.measure(name, CORNER, written, points=((5.0, 0.72),))[0]
+    print(f"{name} {CORNER} {result.slew:g} ps {result.load:g} fF: {result.simulated:.4g} fJ simulated, "
+          f"{result.summed:.4g} fJ from the library ({result.error_pct:+.1f} %)")
     for entry, value in result.parts:
         print(f"  {entry}: {value:.4g} fJ")
     assert cycleenergy.within(result)
+
+
+# Every state before an edge of an input finds exactly one of the pin's internal_power groups, and
+# its energy is 0 exactly where the edge moves the output
+@pytest.mark.parametrize("name", CELLS)
+def test_pin_energy_is_zero_exactly_where_the_edge_moves_the_output(name, written):
+    cell = common.load_cell(name)
+    power = cycleenergy.cell_power(cycleenergy.parse_liberty(written.read_text()), cell["kit_name"])
+    output = common.output_pin(cell)["name"]
+    inputs = list(common.rest_levels(cell))
+    checked = 0
+    for pin in inputs:
+        for values in itertools.product((0, 1), repeat=len(inputs)):
+            for stored in (0, 1):
+                levels = dict(zip(inputs, values))
+                if not common.holds(cell, stored, levels.items()):
+                    continue
+                edge = "fall" if levels[pin] else "rise"
+                state = dict(levels, **{output: common.output_level(cell, stored, levels.items())})
+                after = common.after_edge(cell, stored, levels.items(), pin, 1 - levels[pin])
+                moves = common.output_level(cell, after, {**levels, pin: 1 - levels[pin]}.items()) != state[output]
+                applies = [group for group in power[pin]
+                           if not group.when or common.evaluate(group.when, state)]
+                assert len(applies) == 1, (pin, edge, state)
+                energy = applies[0].tables[edge].at(5.0, 0.0)
+                assert (energy == 0.0) == moves, (pin, edge, state, energy)
+                checked += 1
+    print(f"{name}: {checked} pin edges from settled states checked")
 
 
 # The simulated figure against a hand calculation: a load 45.36 fF larger is charged once from VDD over
@@ -36,7 +73,8 @@ def test_two_clock_cycles_of_dffhqnx1_against_the_library(written):
 # cell's own energy with load, which the library puts at under 1.5 fJ here
 def test_larger_load_adds_its_charge_once(header, tt, dff_netlist):
     cell = common.load_cell("DFFHQNx1")
-    light, heavy = (cycleenergy.simulate(cell, tt, header, dff_netlist, 5.0, load) for load in (0.72, 46.08))
+    state = cycleenergy.settled_start(cell, tt, header, dff_netlist)
+    light, heavy = (cycleenergy.simulate(cell, tt, header, dff_netlist, 5.0, load, state) for load in (0.72, 46.08))
     added = heavy - light
     by_hand = (46.08 - 0.72) * tt.vdd ** 2
     print(f"DFFHQNx1 cycle at 0.72 and 46.08 fF: {light:.4g} and {heavy:.4g} fJ, {added:.4g} fJ added against "
@@ -259,10 +297,11 @@ def test_energy_from_charge_and_quiet_current():
 
 def test_deck_measures_from_the_first_counted_edge(header, tt):
     cell = common.load_cell("DFFHQNx1")
-    deck = cycleenergy.deck(cell, tt, header, kit.write_netlist("DFFHQNx1"), 5.0, 0.72)
+    netlist = kit.write_netlist("DFFHQNx1")
+    deck = cycleenergy.deck(cell, tt, header, netlist, 5.0, 0.72, cycleenergy.settled_start(cell, tt, header, netlist))
     assert "meas tran charge integ i(Vdd)" in deck.text and "Cload QN 0 0.72f" in deck.text
     assert deck.text.count("find v(QN)") == 1 + len(cell["cycle"]["edges"])
-    assert isinstance(deck, spice.Deck)
+    assert ".ic v(x1." in deck.text and isinstance(deck, spice.Deck)
 
 
 def test_cli_refuses_a_wrong_corner_and_cell(capsys):
@@ -270,3 +309,86 @@ def test_cli_refuses_a_wrong_corner_and_cell(capsys):
     assert "unknown corner" in capsys.readouterr().err
     assert cycleenergy.main([CORNER, "nokit"]) == 1
     assert "unknown cell" in capsys.readouterr().err
+
+
+# Pin energy classes of the writer
+
+def test_classes_of_the_latch_data_pin():
+    found = liberty.pin_energy_classes(common.load_cell("DHLx1"), "D")
+    assert found == [("!CLK", {"rise": False, "fall": False}), ("(CLK * Q)", {"rise": False, "fall": True}),
+                     ("(CLK * !Q)", {"rise": True, "fall": False})]
+
+
+def test_classes_of_the_clock_gate_clock():
+    found = liberty.pin_energy_classes(common.load_cell("ICGx2"), "CLK")
+    assert found == [("(!ENA * !SE * !GCLK)", {"rise": False, "fall": False}),
+                     ("GCLK", {"rise": False, "fall": True}),
+                     ("(ENA * !GCLK) + (SE * !GCLK)", {"rise": True, "fall": False})]
+
+
+def test_pin_that_never_moves_the_output_has_one_class():
+    assert liberty.pin_energy_classes(common.load_cell("DFFHQNx1"), "D") == [("", {"rise": False, "fall": False})]
+
+
+def test_output_that_hides_whether_an_edge_moves_it_fails():
+    # with EN low the output is low whatever is stored, and EN's rise shows the stored value
+    cell = {"name": "nokit", "storage": "ff",
+            "ff": {"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D"},
+            "pin": [{"name": "CLK", "direction": "input", "clock": True}, {"name": "D", "direction": "input"},
+                    {"name": "EN", "direction": "input"}, {"name": "Z", "direction": "output",
+                                                           "function": "IQ * EN"}]}
+    with pytest.raises(common.LogicError, match="do not tell whether"):
+        liberty.pin_energy_classes(cell, "EN")
+
+
+@pytest.mark.parametrize("cell, stored, levels, pin, level, after", [
+    # a flop captures the data before its clock rises, and not on the fall
+    (TOY, 0, {"CLK": 0, "D": 1}, "CLK", 1, 1),
+    (TOY, 0, {"CLK": 1, "D": 1}, "CLK", 0, 0),
+    # an asserted clear wins over the clock
+    ("DFFASRHQNx1", 1, {"CLK": 0, "D": 1, "RESETN": 1, "SETN": 1}, "RESETN", 0, 0),
+    ("DFFASRHQNx1", 1, {"CLK": 0, "D": 1, "RESETN": 0, "SETN": 1}, "CLK", 1, 0),
+    # an open latch takes its data, a closed one keeps its value
+    ("DHLx1", 0, {"CLK": 1, "D": 0}, "D", 1, 1),
+    ("DHLx1", 0, {"CLK": 0, "D": 0}, "D", 1, 0),
+])
+def test_after_edge(cell, stored, levels, pin, level, after):
+    cell = common.load_cell(cell) if isinstance(cell, str) else cell
+    assert common.after_edge(cell, stored, levels.items(), pin, level) == after
+
+
+def test_holds():
+    latch = common.load_cell("DHLx1")
+    assert common.holds(latch, 1, {"CLK": 1, "D": 1}.items())
+    assert not common.holds(latch, 0, {"CLK": 1, "D": 1}.items())
+    assert common.holds(latch, 0, {"CLK": 0, "D": 1}.items())
+    flop = common.load_cell("DFFASRHQNx1")
+    assert not common.holds(flop, 1, {"CLK": 0, "D": 0, "RESETN": 0, "SETN": 1}.items())
+
+
+@pytest.mark.parametrize("seed", range(20))
+def test_sum_of_products_is_true_exactly_on_its_states(seed):
+    generator = random.Random(seed)
+    names = ["A", "B", "C", "D"]
+    states = list(itertools.product((0, 1), repeat=4))
+    generator.shuffle(states)
+    ones, ignored = set(states[:6]), set(states[6:9])
+    text = common.sum_of_products(names, ones, ignored)
+    for state in states:
+        if state not in ignored:
+            assert common.evaluate(text, dict(zip(names, state))) == (state in ones), (text, state)
+    # the same states in another order give the same expression
+    assert common.sum_of_products(names, set(sorted(ones, reverse=True)), set(sorted(ignored))) == text
+
+
+def test_sum_of_products_merges_and_takes_the_terms_that_alone_cover_a_state():
+    names = ["SE", "D", "SI", "QN"]
+    ones = {s for s in itertools.product((0, 1), repeat=4) if (s[2] if s[0] else s[1]) == s[3]}
+    assert common.sum_of_products(names, ones) == ("(!SE * !D * !QN) + (!SE * D * QN) + (SE * !SI * !QN) + "
+                                                   "(SE * SI * QN)")
+    assert common.sum_of_products(["A", "B"], {(1, 0), (1, 1)}) == "A"
+
+
+def test_cli_refuses_a_missing_library(tmp_path, capsys):
+    assert cycleenergy.main([CORNER, "DFFHQNx1", "--lib", str(tmp_path / "none.lib")]) == 1
+    assert "none.lib" in capsys.readouterr().err

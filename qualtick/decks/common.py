@@ -236,6 +236,49 @@ def after_edge(cell, stored, levels, pin, level):
     return stored if passed is None else passed
 
 
+def holds(cell, stored, levels):
+    """Whether the cell can rest with these input levels and this stored value: no asserted clear,
+    preset or open latch would change it."""
+    if stored_value(cell, stored, levels) != stored:
+        return False
+    passed = transparent_value(cell, levels)
+    return passed is None or passed == stored
+
+
+def sum_of_products(names, ones, ignored=()):
+    """Liberty expression over names, true on every state in ones and false on every other state not
+    in ignored; states are tuples of 0 and 1 in the order of names. Prime terms by merging, the terms
+    that alone cover a state, then the term that covers most of what is left, fewest literals first."""
+    terms, primes = set(ones) | set(ignored), set()
+    while terms:
+        merged, used = set(), set()
+        for a in terms:
+            for b in terms:
+                apart = [k for k, (x, y) in enumerate(zip(a, b)) if x != y]
+                if len(apart) == 1 and None not in (a[apart[0]], b[apart[0]]):
+                    merged.add(a[:apart[0]] + (None,) + a[apart[0] + 1:])
+                    used |= {a, b}
+        primes |= terms - used
+        terms = merged
+
+    def covers(term, state):
+        return all(x is None or x == y for x, y in zip(term, state))
+
+    def text(term):
+        return when_text([(name, x) for name, x in zip(names, term) if x is not None])
+
+    chosen = {term for state in ones for term in primes
+              if covers(term, state) and sum(covers(other, state) for other in primes) == 1}
+    left = {state for state in ones if not any(covers(term, state) for term in chosen)}
+    chosen = list(chosen)
+    while left:
+        best = min(primes, key=lambda term: (-sum(covers(term, state) for state in left),
+                                             sum(x is not None for x in term), text(term)))
+        chosen.append(best)
+        left = {state for state in left if not covers(best, state)}
+    return " + ".join(sorted(text(term) for term in chosen))
+
+
 def transparent_value(cell, levels):
     """The value a latch passes through at these input levels, or None while it holds."""
     rule = cell.get("transparent")

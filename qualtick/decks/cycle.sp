@@ -9,6 +9,7 @@ Vss VSS 0 0
 $sources
 X1 $ports $kit_name
 Cload $output 0 $load
+$start
 .control
 $control
 .endc
