@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import dataset, kit, spice, table
 from .decks import clock_to_output, common, start
-from .lateedge import edge, pwl
+from .lateedge import LateError, edge, pwl
 
 BOUND_PCT = 5.0
 # input slew (ps) and load (fF, times the cell's load scale) of each point
@@ -319,7 +319,7 @@ def deck(cell, corner, header, netlist, slew, load, state):
     for pin, level in rest.items():
         try:
             drive = pwl(level, edges[pin], corner.vdd) if pin in edges else f"{level * corner.vdd:g}"
-        except Exception as error:
+        except LateError as error:
             raise CycleError(f"{cell['name']} {pin}: {error}")
         sources.append(f"V{pin.lower()} {pin} 0 {drive}")
     output = common.output_pin(cell)["name"]

@@ -76,10 +76,10 @@ def test_larger_load_adds_its_charge_once(header, tt, dff_netlist):
     state = cycleenergy.settled_start(cell, tt, header, dff_netlist)
     light, heavy = (cycleenergy.simulate(cell, tt, header, dff_netlist, 5.0, load, state) for load in (0.72, 46.08))
     added = heavy - light
-    by_hand = (46.08 - 0.72) * tt.vdd ** 2
+    charged = (46.08 - 0.72) * tt.vdd ** 2
     print(f"DFFHQNx1 cycle at 0.72 and 46.08 fF: {light:.4g} and {heavy:.4g} fJ, {added:.4g} fJ added against "
-          f"{by_hand:.4g} fJ by hand")
-    assert abs(added - by_hand) < 0.1 * by_hand
+          f"C·VDD² = {charged:.4g} fJ")
+    assert abs(added - charged) < 0.1 * charged
 
 
 # Liberty reading
