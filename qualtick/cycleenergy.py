@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import dataset, kit, spice, table
+from . import characterise, dataset, kit, spice, table
 from .decks import clock_to_output, common, start
 from .lateedge import LateError, edge, pwl
 
@@ -344,7 +344,7 @@ def deck(cell, corner, header, netlist, slew, load, state):
 
 def energy_fj(row, vdd):
     """Supply energy of the counted events less the leakage over their window, in fJ."""
-    return (-vdd * row["charge"] + vdd * row["quiet"] * row["window"] * 1e-12) * 1e15
+    return characterise.energy_fj(row["charge"], row["quiet"], row["window"], vdd)
 
 
 def check_levels(cell, row, counted, vdd):
