@@ -247,15 +247,34 @@ def walk(cell, edges, levels, stored):
     return found, stored
 
 
-def sequence(cell):
-    """Preamble and counted events of the cell's cycle; the preamble must store one value from either."""
-    cycle = cell.get("cycle")
-    if not cycle or not cycle.get("edges"):
-        raise CycleError(f"{cell['name']} has no [cycle] edges")
+def cycles(cell):
+    """The cell's [[cycle]] entries, each named once and with edges."""
+    found = cell.get("cycle")
+    if not isinstance(found, list) or not found:
+        raise CycleError(f"{cell['name']} has no [[cycle]] entries")
+    names = [cycle.get("name") for cycle in found]
+    if not all(isinstance(name, str) and name for name in names) or len(set(names)) != len(names):
+        raise CycleError(f"{cell['name']}: every [[cycle]] needs a name of its own, not {names}")
+    return found
+
+
+def cycle_named(cell, name):
+    found = [cycle for cycle in cycles(cell) if cycle["name"] == name]
+    if not found:
+        raise CycleError(f"{cell['name']} has no cycle named {name!r}")
+    return found[0]
+
+
+def sequence(cell, cycle):
+    """Preamble and counted events of one of the cell's cycles; the preamble must store one value
+    from either."""
+    if not cycle.get("edges"):
+        raise CycleError(f"{cell['name']}: the cycle {cycle.get('name')!r} has no edges")
     rest = common.rest_levels(cell)
     ends = {walk(cell, cycle.get("preamble", []), rest, stored)[1] for stored in (0, 1)}
     if len(ends) != 1:
-        raise CycleError(f"{cell['name']}: the cycle's preamble does not set the stored value")
+        raise CycleError(f"{cell['name']}: the preamble of the cycle {cycle.get('name')!r} does not set the "
+                         "stored value")
     preamble, stored = walk(cell, cycle.get("preamble", []), rest, 0)
     levels = dict(rest)
     for event in preamble:
@@ -299,12 +318,12 @@ def tool_sum(cell, power, events, slew, load, vdd):
 
 # Deck
 
-def deck(cell, corner, header, netlist, slew, load, state):
-    """The preamble's edges, then after a quiet half period the counted ones, each a half period tq
+def deck(cell, corner, header, netlist, slew, load, state, cycle):
+    """One cycle's preamble edges, then after a quiet half period the counted ones, each a half period tq
     apart at the kit's driver waveform, from the settled state given. Measures the supply charge
     from the first counted edge's start to EVENT_SHARE tq after the last's, the supply current over
     LEAKAGE_SHARE tq before, and the output at the end of each event."""
-    preamble, counted = sequence(cell)
+    preamble, counted = sequence(cell, cycle)
     wave = common.Wave(header, corner.vdd)
     tq, _ = clock_to_output.timeline(corner, wave, slew, load)
     first = 100.0 + wave.start(slew) + LEAKAGE_SHARE * tq
@@ -338,8 +357,8 @@ def deck(cell, corner, header, netlist, slew, load, state):
     values = common.template_values(cell, corner, netlist)
     text = common.render("cycle.sp", **values, sources="\n".join(sources), output=output, load=f"{load:g}f",
                          start=state.initial_conditions(), control="\n".join(control))
-    return common.make_deck(f"{cell['name']} cycle energy {slew:g} ps {load:g} fF {corner.name}", text, corner,
-                            netlist)
+    return common.make_deck(f"{cell['name']} cycle energy {cycle['name']} {slew:g} ps {load:g} fF {corner.name}",
+                            text, corner, netlist)
 
 
 def energy_fj(row, vdd):
@@ -362,6 +381,7 @@ def check_levels(cell, row, counted, vdd):
 @dataclass
 class Result:
     cell: str
+    cycle: str
     corner: str
     slew: float
     load: float
@@ -390,11 +410,11 @@ def worst(results):
     return max(results, key=lambda result: (abs(result.error_pct), -results.index(result)))
 
 
-def settled_start(cell, corner, header, netlist, use_cache=True):
+def settled_start(cell, corner, header, netlist, cycle, use_cache=True):
     """The cell at rest holding the value that the preamble stores, after a settling transient from
     its power-up walk. A DC point is not taken, as DFFHQNx1 has none at 0.50 V, -40 C; the preamble
     sets the stored value again before anything is counted."""
-    _, stored = walk(cell, cell["cycle"].get("preamble", []), common.rest_levels(cell), 0)
+    _, stored = walk(cell, cycle.get("preamble", []), common.rest_levels(cell), 0)
     levels = tuple(common.rest_levels(cell).items())
     if not common.holds(cell, stored, levels):
         raise CycleError(f"{cell['name']}: the cell cannot rest with {stored} stored")
@@ -402,39 +422,43 @@ def settled_start(cell, corner, header, netlist, use_cache=True):
     return starts.settled(levels, stored, starts.base_ps)
 
 
-def simulate(cell, corner, header, netlist, slew, load, state, use_cache=True):
-    """Energy of the cell's counted events at one slew and load, in fJ, once the output has followed them."""
-    _, counted = sequence(cell)
-    row = spice.run(deck(cell, corner, header, netlist, slew, load, state), use_cache, expected=1)[0]
+def simulate(cell, corner, header, netlist, slew, load, state, cycle, use_cache=True):
+    """Energy of one cycle's counted events at one slew and load, in fJ, once the output has followed them."""
+    _, counted = sequence(cell, cycle)
+    row = spice.run(deck(cell, corner, header, netlist, slew, load, state, cycle), use_cache, expected=1)[0]
     check_levels(cell, row, counted, corner.vdd)
     return energy_fj(row, corner.vdd)
 
 
-def measure(cell_name, corner_name, library_path, points=POINTS, netlist_folder="build/netlists", use_cache=True):
-    """One Result per point, each load times the cell's load scale."""
+def measure(cell_name, corner_name, library_path, points=POINTS, netlist_folder="build/netlists", use_cache=True,
+            cycle_names=None):
+    """One Result per cycle (those named, or all of the cell's) and point, each load times the cell's
+    load scale."""
     cell = common.load_cell(cell_name)
     corner = common.corner(corner_name)
+    picked = [cycle_named(cell, name) for name in cycle_names] if cycle_names else cycles(cell)
     header = kit.read_header()
     netlist = kit.write_netlist(cell_name, netlist_folder)
     library = parse_liberty(Path(library_path).read_text())
     check_units(library)
     power = cell_power(library, cell["kit_name"])
-    _, counted = sequence(cell)
-    state = settled_start(cell, corner, header, netlist, use_cache)
     found = []
-    for slew, load in points:
-        load = round(load * cell.get("load_scale", 1), 6)
-        simulated = simulate(cell, corner, header, netlist, slew, load, state, use_cache)
-        found.append(Result(cell_name, corner_name, slew, load, simulated,
-                            tool_sum(cell, power, counted, slew, load, corner.vdd)))
+    for cycle in picked:
+        _, counted = sequence(cell, cycle)
+        state = settled_start(cell, corner, header, netlist, cycle, use_cache)
+        for slew, load in points:
+            load = round(load * cell.get("load_scale", 1), 6)
+            simulated = simulate(cell, corner, header, netlist, slew, load, state, cycle, use_cache)
+            found.append(Result(cell_name, cycle["name"], corner_name, slew, load, simulated,
+                                tool_sum(cell, power, counted, slew, load, corner.vdd)))
     return found
 
 
 def report(results, run):
-    lines = [f"Run: `{run}`.", "", "| cell | corner | slew, ps | load, fF | simulated, fJ | library sum, fJ | error | "
-             "within 5 % |", "|---|---|---|---|---|---|---|---|"]
+    lines = [f"Run: `{run}`.", "", "| cell | cycle | corner | slew, ps | load, fF | simulated, fJ | library sum, fJ | "
+             "error | within 5 % |", "|---|---|---|---|---|---|---|---|---|"]
     for result in results:
-        lines.append(f"| {result.cell} | {result.corner} | {result.slew:g} | {result.load:g} | "
+        lines.append(f"| {result.cell} | {result.cycle} | {result.corner} | {result.slew:g} | {result.load:g} | "
                      f"{result.simulated:.4g} | {result.summed:.4g} | {result.error_pct:+.1f} % | "
                      f"{'yes' if within(result) else 'no'} |")
     return "\n".join(lines) + "\n"
@@ -467,8 +491,9 @@ def main(argv=None):
         dataset.write_report(
             args.report, "Energy over clock cycles",
             "Generated by `python -m qualtick.cycleenergy` (the run line of each section); do not edit. Each cell "
-            "is driven through the edges of its `[cycle]` in `qualtick/cells` at the kit's driver waveform, a half "
-            "period apart, after a preamble that sets its stored value, with one capacitor on its output. The "
+            "is driven through the edges of each of its `[[cycle]]` entries in `qualtick/cells` at the kit's "
+            "driver waveform, a half period apart, after a preamble that sets its stored value, with one capacitor "
+            "on its output. The "
             "simulated figure is the energy drawn from VDD from the first counted edge's start to 0.9 half period "
             "after the last's, less the leakage over that window. The library sum is what a power tool charges "
             "for the same edges from the written library: each input edge's pin `internal_power` whose `when` "

@@ -17,6 +17,12 @@ CELLS = ("DFFHQNx1", "DFFHQx4", "DHLx1", "ICGx2", "SDFHx2", "DFFASRHQNx1")
 # four times, so the library sum falls short
 MUX_MISS = pytest.mark.xfail(reason="listed miss: SDFHx2's pin energies are measured in one state of the scan mux "
                                     "(-14.9 %, plan:energy/SDFHx2)", strict=True)
+# in scan shift SI changes the mux's output and the master behind it with the clock low, and is charged
+# the energy of an SI edge that leaves them alone
+SHIFT_MISS = pytest.mark.xfail(reason="listed miss: SDFHx2's SI energy in scan shift is its functional-mode value "
+                                      "(plan:energy/SDFHx2/scan_shift)", strict=True)
+CYCLES = [(name, cycle["name"]) for name in CELLS for cycle in common.load_cell(name)["cycle"]]
+MISSES = {("SDFHx2", "capture then scan"): MUX_MISS, ("SDFHx2", "scan shift"): SHIFT_MISS}
 
 
 @pytest.fixture(scope="module")
@@ -29,11 +35,13 @@ def written(tmp_path_factory):
 # DFFHQNx1 drew 5.79 fJ over its cycle at 5 ps and 0.72 fF against 6.65 fJ summed from the library,
 # whose CLK rise_power was charged on the two clock rises that move QN as well as the CLK-to-QN arc
 # energy, which holds the clock pin's share
-@pytest.mark.parametrize("name", [pytest.param(name, marks=MUX_MISS) if name == "SDFHx2" else name
-                                  for name in CELLS])
-def test_cycle_against_the_library(name, written):
-    result = cycleenergy.measure(name, CORNER, written, points=((5.0, 0.72),))[0]
-    print(f"{name} {CORNER} {result.slew:g} ps {result.load:g} fF: {result.simulated:.4g} fJ simulated, "
+# The fault of the issue "SDFHx2's energy in scan shift sums 18 % short": over two clock cycles with SE
+# high and D low, SI moving with the clock low, 4.686 fJ drawn at 5 ps and 1.44 fF against 3.825 fJ summed
+@pytest.mark.parametrize("name, cycle", [pytest.param(*key, marks=MISSES[key]) if key in MISSES else key
+                                         for key in CYCLES])
+def test_cycle_against_the_library(name, cycle, written):
+    result = cycleenergy.measure(name, CORNER, written, points=((5.0, 0.72),), cycle_names=[cycle])[0]
+    print(f"{name} {cycle} {CORNER} {result.slew:g} ps {result.load:g} fF: {result.simulated:.4g} fJ simulated, "
           f"{result.summed:.4g} fJ from the library ({result.error_pct:+.1f} %)")
     for entry, value in result.parts:
         print(f"  {entry}: {value:.4g} fJ")
@@ -73,8 +81,10 @@ def test_pin_energy_is_zero_exactly_where_the_edge_moves_the_output(name, writte
 # cell's own energy with load, which the library puts at under 1.5 fJ here
 def test_larger_load_adds_its_charge_once(header, tt, dff_netlist):
     cell = common.load_cell("DFFHQNx1")
-    state = cycleenergy.settled_start(cell, tt, header, dff_netlist)
-    light, heavy = (cycleenergy.simulate(cell, tt, header, dff_netlist, 5.0, load, state) for load in (0.72, 46.08))
+    cycle = cell["cycle"][0]
+    state = cycleenergy.settled_start(cell, tt, header, dff_netlist, cycle)
+    light, heavy = (cycleenergy.simulate(cell, tt, header, dff_netlist, 5.0, load, state, cycle)
+                    for load in (0.72, 46.08))
     added = heavy - light
     charged = (46.08 - 0.72) * tt.vdd ** 2
     print(f"DFFHQNx1 cycle at 0.72 and 46.08 fF: {light:.4g} and {heavy:.4g} fJ, {added:.4g} fJ added against "
@@ -141,7 +151,8 @@ LIBRARY = """library (nokit) {
 TOY = {"name": "TOY", "storage": "ff", "ff": {"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D"},
        "pin": [{"name": "CLK", "direction": "input", "clock": True}, {"name": "D", "direction": "input"},
                {"name": "Q", "direction": "output", "function": "IQ"}],
-       "cycle": {"preamble": ["CLK=1", "CLK=0"], "edges": ["D=1", "CLK=1", "CLK=0", "D=0", "CLK=1"]}}
+       "cycle": [{"name": "toy", "preamble": ["CLK=1", "CLK=0"], "edges": ["D=1", "CLK=1", "CLK=0", "D=0", "CLK=1"]}]}
+TOY_CYCLE = TOY["cycle"][0]
 
 
 def toy_power():
@@ -162,7 +173,7 @@ def test_library_is_read_into_pin_and_arc_groups():
 # Q low 0.5 and the arc's rise 2.75 and the load 2; CLK fall 0.3; D fall 0.3; CLK rise with Q high 0 and
 # the arc's fall 2.5
 def test_tool_sum_by_hand():
-    _, counted = cycleenergy.sequence(TOY)
+    _, counted = cycleenergy.sequence(TOY, TOY_CYCLE)
     parts = cycleenergy.tool_sum(TOY, toy_power(), counted, 15.0, 2.0, 1.0)
     assert [entry for entry, _ in parts] == ["D rise_power", "CLK rise_power", "CLK to Q rise_power", "Q load",
                                              "CLK fall_power", "D fall_power", "CLK rise_power",
@@ -173,7 +184,7 @@ def test_tool_sum_by_hand():
 def test_pin_group_that_no_when_covers_fails():
     power = toy_power()
     power["CLK"] = power["CLK"][:1]
-    _, counted = cycleenergy.sequence(TOY)
+    _, counted = cycleenergy.sequence(TOY, TOY_CYCLE)
     with pytest.raises(CycleError, match="0 internal_power groups of the pin"):
         cycleenergy.tool_sum(TOY, power, counted, 15.0, 2.0, 1.0)
 
@@ -181,7 +192,7 @@ def test_pin_group_that_no_when_covers_fails():
 def test_two_pin_groups_that_apply_fail():
     power = toy_power()
     power["CLK"][1].when = ""
-    _, counted = cycleenergy.sequence(TOY)
+    _, counted = cycleenergy.sequence(TOY, TOY_CYCLE)
     with pytest.raises(CycleError, match="2 internal_power groups of the pin"):
         cycleenergy.tool_sum(TOY, power, counted, 15.0, 2.0, 1.0)
 
@@ -189,7 +200,7 @@ def test_two_pin_groups_that_apply_fail():
 def test_output_edge_with_no_arc_energy_fails():
     power = toy_power()
     del power["Q"][0].tables["fall"]
-    _, counted = cycleenergy.sequence(TOY)
+    _, counted = cycleenergy.sequence(TOY, TOY_CYCLE)
     with pytest.raises(CycleError, match="CLK to Q fall: 0 internal_power"):
         cycleenergy.tool_sum(TOY, power, counted, 15.0, 2.0, 1.0)
 
@@ -225,25 +236,54 @@ def test_missing_cell_fails():
 # Events and verdicts
 
 def test_preamble_must_set_the_stored_value():
-    cell = dict(TOY, cycle={"preamble": ["D=1"], "edges": ["CLK=1"]})
     with pytest.raises(CycleError, match="does not set the stored value"):
-        cycleenergy.sequence(cell)
+        cycleenergy.sequence(TOY, {"name": "toy", "preamble": ["D=1"], "edges": ["CLK=1"]})
 
 
 @pytest.mark.parametrize("edges, message", [(["D=0"], "does not move D"), (["E=1"], "not INPUT=0"),
-                                            (["D=2"], "not INPUT=0"), ([], "no \\[cycle\\] edges")])
+                                            (["D=2"], "not INPUT=0"), ([], "has no edges")])
 def test_garbled_cycle_fails(edges, message):
     with pytest.raises(CycleError, match=message):
-        cycleenergy.sequence(dict(TOY, cycle={"preamble": ["CLK=1", "CLK=0"], "edges": edges}))
+        cycleenergy.sequence(TOY, {"name": "toy", "preamble": ["CLK=1", "CLK=0"], "edges": edges})
+
+
+@pytest.mark.parametrize("entries, message", [(None, "no \\[\\[cycle\\]\\] entries"), ([], "no \\[\\[cycle"),
+                                              ([{"edges": ["CLK=1"]}], "a name of its own"),
+                                              ([TOY_CYCLE, TOY_CYCLE], "a name of its own")])
+def test_cycles_without_names_of_their_own_fail(entries, message):
+    cell = {key: value for key, value in TOY.items() if key != "cycle"}
+    if entries is not None:
+        cell["cycle"] = entries
+    with pytest.raises(CycleError, match=message):
+        cycleenergy.cycles(cell)
+
+
+def test_cycle_of_another_name_fails():
+    assert cycleenergy.cycle_named(TOY, "toy") is TOY_CYCLE
+    with pytest.raises(CycleError, match="no cycle named 'nokit'"):
+        cycleenergy.cycle_named(TOY, "nokit")
 
 
 def test_every_cell_has_a_cycle_that_moves_its_output_both_ways():
     for name in ("DFFHQNx1", "DFFHQx4", "DHLx1", "ICGx2", "SDFHx2", "DFFASRHQNx1"):
         cell = common.load_cell(name)
-        _, counted = cycleenergy.sequence(cell)
+        counted = [event for cycle in cycleenergy.cycles(cell) for event in cycleenergy.sequence(cell, cycle)[1]]
         moves = {(e.pin, e.output_after) for e in counted if e.output_after != e.output_before}
         assert {level for _, level in moves} == {0, 1}, name
         assert {e.pin for e in counted} == set(common.rest_levels(cell)), name
+        for cycle in cycleenergy.cycles(cell):
+            _, events = cycleenergy.sequence(cell, cycle)
+            assert any(e.output_after != e.output_before for e in events), (name, cycle["name"])
+
+
+def test_scan_shift_holds_se_high_and_d_low_and_moves_si_with_the_clock_low():
+    cell = common.load_cell("SDFHx2")
+    preamble, counted = cycleenergy.sequence(cell, cycleenergy.cycle_named(cell, "scan shift"))
+    assert all(e.levels["SE"] == 1 and e.levels["D"] == 0 for e in counted)
+    assert [(e.pin, e.edge, e.levels["CLK"]) for e in counted if e.pin == "SI"] == [("SI", "rise", 0),
+                                                                                  ("SI", "fall", 0)]
+    assert [(e.output_before, e.output_after) for e in counted if e.pin == "CLK" and e.edge == "rise"] == \
+        [(1, 0), (0, 1)]
 
 
 def row_for(levels, vdd=0.7):
@@ -253,7 +293,7 @@ def row_for(levels, vdd=0.7):
 
 
 def test_output_off_its_level_fails():
-    _, counted = cycleenergy.sequence(TOY)
+    _, counted = cycleenergy.sequence(TOY, TOY_CYCLE)
     wanted = [counted[0].output_before] + [e.output_after for e in counted]
     cycleenergy.check_levels(TOY, row_for(wanted), counted, 0.7)
     row = row_for(wanted)
@@ -266,7 +306,7 @@ def test_output_off_its_level_fails():
 
 
 def result(simulated, summed):
-    return Result("TOY", CORNER, 5.0, 1.0, simulated, [("all", summed)])
+    return Result("TOY", "toy", CORNER, 5.0, 1.0, simulated, [("all", summed)])
 
 
 def test_bound_just_inside_and_past():
@@ -298,9 +338,11 @@ def test_energy_from_charge_and_quiet_current():
 def test_deck_measures_from_the_first_counted_edge(header, tt):
     cell = common.load_cell("DFFHQNx1")
     netlist = kit.write_netlist("DFFHQNx1")
-    deck = cycleenergy.deck(cell, tt, header, netlist, 5.0, 0.72, cycleenergy.settled_start(cell, tt, header, netlist))
+    cycle = cell["cycle"][0]
+    deck = cycleenergy.deck(cell, tt, header, netlist, 5.0, 0.72, cycleenergy.settled_start(cell, tt, header, netlist,
+                                                                                           cycle), cycle)
     assert "meas tran charge integ i(Vdd)" in deck.text and "Cload QN 0 0.72f" in deck.text
-    assert deck.text.count("find v(QN)") == 1 + len(cell["cycle"]["edges"])
+    assert deck.text.count("find v(QN)") == 1 + len(cycle["edges"])
     assert ".ic v(x1." in deck.text and isinstance(deck, spice.Deck)
 
 
