@@ -29,6 +29,11 @@ def main(argv=None):
     late.add_argument("--data", default="data/direct", help="folder of the label files")
     late.add_argument("--keep-going", action="store_true",
                       help="leave out the tables whose late decks fail, name them and exit 1")
+    energy = commands.add_parser("energy", help="measure again, in each state of the pins that decide it, the "
+                                                "energy of every pin whose energy_over the cell names")
+    energy.add_argument("--cell", required=True)
+    energy.add_argument("--corner", required=True)
+    energy.add_argument("--data", default="data/direct", help="folder of the label files")
     lib = commands.add_parser("liberty", help="write a corner's library from stored labels")
     lib.add_argument("--corner", required=True)
     lib.add_argument("--cells", nargs="+", required=True)
@@ -41,11 +46,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     # refuse a bad pushout or output path before any deck runs or any file is written
-    if args.command in ("characterise", "late"):
+    if args.command in ("characterise", "late", "energy"):
         path = (args.out if args.command == "characterise" else None) or \
             f"{getattr(args, 'data', 'data/direct')}/{args.corner}/{args.cell}.csv"
         try:
-            search.check_pushout(args.pushout)
+            if args.command != "energy":
+                search.check_pushout(args.pushout)
             dataset.check_writable(path)
         except (ValueError, dataset.DatasetError) as error:
             print(f"qualtick: {error}", file=sys.stderr)
@@ -80,12 +86,23 @@ def main(argv=None):
                          f"{args.pushout:g}{' --keep-going' if args.keep_going else ''}, commit {code}, "
                          f"ngspice {spice.ngspice_version()}, {json.dumps(info)}")
             dataset.write(path, rows, args.cell, args.corner, indices, found["run"], found.get("leakage_run"),
-                          late_text)
+                          late_text, found.get("energy_run"))
             print(f"wrote {path}: {len(rows)} labels, {json.dumps(info)}")
             if info["failed_tables"]:
                 print(f"qualtick: {len(info['failed_tables'])} tables failed and are left out: "
                       + ", ".join(info["failed_tables"]), file=sys.stderr)
                 return 1
+        elif args.command == "energy":
+            code = dataset.commit()
+            common.corner(args.corner)
+            indices = common.indices(common.load_cell(args.cell), kit.read_header())
+            rows, found = dataset.read(path, indices, args.cell, args.corner)
+            rows, info = characterise.add_energy(args.cell, args.corner, rows)
+            energy_text = (f"python -m qualtick energy --cell {args.cell} --corner {args.corner}, commit {code}, "
+                           f"ngspice {spice.ngspice_version()}, {json.dumps(info)}")
+            dataset.write(path, rows, args.cell, args.corner, indices, found["run"], found.get("leakage_run"),
+                          found.get("late_run"), energy_text)
+            print(f"wrote {path}: {len(rows)} labels, {json.dumps(info)}")
         elif args.command == "liberty":
             from . import liberty
 

@@ -56,6 +56,19 @@ def jobs(cell, corner, header, netlist, slews, loads, default_tolerance=False, u
                                  default_tolerance=default_tolerance, stored=stored, pins=pins),
                          capacitance.probe(cell, corner, header, netlist, capacitance_slews[0], use_cache,
                                            stored, pins)))
+    return found + energy_jobs(cell, corner, header, netlist, capacitance_slews, default_tolerance, use_cache)
+
+
+def energy_jobs(cell, corner, header, netlist, slews, default_tolerance=False, use_cache=True):
+    """One deck for each pin whose energy is measured per state, and each of those states."""
+    found = []
+    for pin, held, stored in capacitance.energy_states(cell):
+        levels, _ = capacitance.start_levels(cell, stored, capacitance.reach(cell, held)[0])
+        found.append(Job(capacitance.deck_name(cell, stored, pin, held), "pin_energy", levels, stored,
+                         partial(capacitance.deck, cell, corner, header, netlist, slews=slews,
+                                 default_tolerance=default_tolerance, stored=stored, pins=[pin], held=held),
+                         capacitance.probe(cell, corner, header, netlist, slews[0], use_cache, stored, [pin],
+                                           held), side=held))
     return found
 
 
@@ -169,7 +182,7 @@ def search_rows(cell, corner, header, netlist, starts, references, arc, table, g
 def run_everything(cell, corner, header, netlist, starts, references, found, grids, pushout=0.10,
                    use_cache=True, keep_going=False, default_tolerance=False, workers=None):
     """Constraint tables, one row after another and longest first, and the other decks on one pool."""
-    decks = {"c2q": [], "search": [], "capacitance": []}
+    decks = {"c2q": [], "search": [], "capacitance": [], "pin_energy": []}
     methods, failures = {}, {}
     workers = workers or len(os.sched_getaffinity(0))
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -227,15 +240,49 @@ def labels_from(cell, corner, decks, states, methods=None):
             value = None if r.get("bound") == 1 else r["value"]
             rows.append(("constraint", arc["pin"], arc["related_pin"], arc["timing_type"], deck.table, deck.when,
                          r["sd"], r["sc"], value, deck.start))
+    per_state = {pin for pin, _, _ in capacitance.energy_states(cell)}
     for deck, r in ((deck, r) for deck in decks["capacitance"] for r in deck.results):
         for pin in deck.pins:
             for edge in ("rise", "fall"):
                 name = f"{pin.lower()}_{edge}"
                 charge = abs(r[f"q_{name}"]) / corner.vdd * 1e15
                 rows.append(("capacitance", pin, "", "", f"{edge}_capacitance", "", r["slew"], 0.0, charge, "settled"))
-                energy = energy_fj(r[f"e_{name}"], r[f"l_{name}"], r["window"], corner.vdd)
-                rows.append(("passive_power", pin, "", "", f"{edge}_power", "", r["slew"], 0.0, energy, "settled"))
+                # a pin measured per state takes its energy from those decks alone
+                if pin not in per_state:
+                    energy = energy_fj(r[f"e_{name}"], r[f"l_{name}"], r["window"], corner.vdd)
+                    rows.append(("passive_power", pin, "", "", f"{edge}_power", "", r["slew"], 0.0, energy, "settled"))
+    rows += energy_rows(corner, decks.get("pin_energy", []))
     return rows + leakage.leakage_rows(cell, states, methods or {})
+
+
+def energy_rows(corner, decks):
+    """passive_power rows of the decks that measure one pin's energy in one state, under that state's
+    `when`."""
+    rows = []
+    for deck, r in ((deck, r) for deck in decks for r in deck.results):
+        pin, = deck.pins
+        for edge in ("rise", "fall"):
+            name = f"{pin.lower()}_{edge}"
+            energy = energy_fj(r[f"e_{name}"], r[f"l_{name}"], r["window"], corner.vdd)
+            rows.append(("passive_power", pin, "", "", f"{edge}_power", deck.when, r["slew"], 0.0, energy, "settled"))
+    return rows
+
+
+def replace_energy(rows, fresh, pins):
+    """Rows with every passive_power row of pins taken out and the fresh rows in place of the first;
+    a pin none of whose rows is there fails."""
+    out, placed = [], False
+    for row in rows:
+        if row[0] == "passive_power" and row[1] in pins:
+            if not placed:
+                out += fresh
+                placed = True
+            continue
+        out.append(row)
+    missing = pins - {row[1] for row in rows if row[0] == "passive_power"}
+    if missing:
+        raise dataset.DatasetError(f"the labels hold no pin energy of {', '.join(sorted(missing))} to measure again")
+    return out
 
 
 def kind_of(arc):
@@ -416,4 +463,36 @@ def add_late(cell_name, corner_name, rows, use_cache=True, pushout=0.10, keep_go
     for key, reason in sorted(failures.items()):
         print(f"{cell_name} at {corner_name}: {' '.join(key[:4])} {key[4]} left out: {reason}", file=sys.stderr,
               flush=True)
+    return out, info
+
+
+def add_energy(cell_name, corner_name, rows, use_cache=True, workers=None):
+    """Label rows with the pin energies of every pin whose `energy_over` the cell names measured in
+    each of those states (energy_jobs), in place of that pin's earlier passive_power rows, which may
+    come from the capacitance deck's one state. A deck that fails fails the whole. Returns (rows, info)."""
+    started = time.time()
+    cell = common.load_cell(cell_name)
+    corner = common.corner(corner_name)
+    header = kit.read_header()
+    netlist = kit.write_netlist(cell_name)
+    slews = common.indices(cell, header)["delay"]
+    found = energy_jobs(cell, corner, header, netlist, slews, use_cache=use_cache)
+    if not found:
+        raise dataset.DatasetError(f"{cell_name}: no pin of the cell names the states of its energy (energy_over)")
+    starts = start.Starts(cell, corner, header, netlist, use_cache)
+    starts.walk()
+    workers = workers or len(os.sched_getaffinity(0))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_job, starts, job, use_cache) for job in found]
+        try:
+            done = [future.result() for future in futures]
+        except spice.DeckError:
+            pool.shutdown(cancel_futures=True)
+            raise
+    pins = {pin for pin, _, _ in capacitance.energy_states(cell)}
+    fresh = energy_rows(corner, [deck for deck, _ in done])
+    out = replace_energy(rows, fresh, pins)
+    info = {"decks": len(done), "rows": len(fresh),
+            "start_methods": dict(Counter(method for _, method in done)),
+            "walk_tolerance": starts.walk_tolerance, "wall_s": round(time.time() - started, 1)}
     return out, info

@@ -262,7 +262,8 @@ def relabel(cell_name, corner_name, path=None, use_cache=True):
             "walk_tolerance": starts.walk_tolerance}
     run = (f"python -m qualtick.leakage label --cell {cell_name} --corner {corner_name}, commit {code}, "
            f"ngspice {spice.ngspice_version()}, {json.dumps(info)}")
-    dataset.write(path, kept + fresh, cell_name, corner_name, indices, file_header["run"], leakage_run=run)
+    dataset.write(path, kept + fresh, cell_name, corner_name, indices, file_header["run"], leakage_run=run,
+                  late_run=file_header.get("late_run"), energy_run=file_header.get("energy_run"))
     return fresh, missing
 
 

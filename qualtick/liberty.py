@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import arcs, dataset, features, kit
-from .decks import common
+from .decks import capacitance, common
 
 ENERGY_GROUPS = ("internal_power", "passive_power")
 
@@ -31,12 +31,17 @@ def _table(name, template, index_1, index_2, values, scale, indent):
 
 
 def pin_energy_classes(cell, pin):
-    """[(when, {edge: moves})] of an input pin: the states before its edges, over the other inputs and
-    the output, split by whether the rise and whether the fall moves the output, so that a pin edge
-    that moves the output is charged to the arc alone. One class with no `when` where no edge of the
-    pin moves the output."""
+    """[(when, {edge: moves}, label when)] of an input pin: the states before its edges, over the
+    other inputs and the output, split by whether the rise and whether the fall moves the output, so
+    that a pin edge that moves the output is charged to the arc alone, and, for a pin whose
+    `energy_over` names the pins that decide its energy, by the levels of those pins, whose measured
+    state's `when` the label rows carry. One class with no `when` where neither split applies."""
     output = common.output_pin(cell)["name"]
+    spec = next(p for p in cell["pin"] if p["name"] == pin)
+    over = spec.get("energy_over", [])
     others = [p["name"] for p in cell["pin"] if p["direction"] == "input" and p["name"] != pin]
+    if not set(over) <= set(others):
+        raise common.LogicError(f"{cell['name']} {pin}: energy_over {over} names pins that are not its other inputs")
     names = others + [output]
     found = {}
     for values in itertools.product((0, 1), repeat=len(others)):
@@ -54,12 +59,13 @@ def pin_energy_classes(cell, pin):
                                         f"{values + (level,)} do not tell whether the edge moves {output}")
     classes = {}
     for state, moves in found.items():
-        classes.setdefault((moves.get("rise", False), moves.get("fall", False)), set()).add(state)
-    if set(classes) == {(False, False)}:
-        return [("", {"rise": False, "fall": False})]
+        measured = capacitance.energy_when({name: state[others.index(name)] for name in over}) if over else ""
+        classes.setdefault((moves.get("rise", False), moves.get("fall", False), measured), set()).add(state)
+    if set(classes) == {(False, False, "")}:
+        return [("", {"rise": False, "fall": False}, "")]
     ignored = set(itertools.product((0, 1), repeat=len(names))) - set(found)
-    return [(common.sum_of_products(names, states, ignored), {"rise": rise, "fall": fall})
-            for (rise, fall), states in sorted(classes.items())]
+    return [(common.sum_of_products(names, states, ignored), {"rise": rise, "fall": fall}, measured)
+            for (rise, fall, measured), states in sorted(classes.items())]
 
 
 def header_for(header, corner, library_name, flags=()):
@@ -274,7 +280,7 @@ def cell_group(cell, rows, header, area, left_out=None, failed=()):
                     lines.append("      }")
             passive = [r for r in rows if r[0] == "passive_power" and r[1] == name]
             # an edge that moves the output is charged to the arc, which holds the pin's share
-            for when, moves in pin_energy_classes(cell, name) if passive else []:
+            for when, moves, measured in pin_energy_classes(cell, name) if passive else []:
                 lines.append("      internal_power () {")
                 if when:
                     lines.append(f'        when : "{when}";')
@@ -283,7 +289,11 @@ def cell_group(cell, rows, header, area, left_out=None, failed=()):
                     if moves[edge]:
                         lines += [f"        {edge}_power (scalar) {{", '          values ("0");', "        }"]
                         continue
-                    picked = sorted((r for r in passive if r[4] == f"{edge}_power"), key=lambda r: r[6])
+                    picked = sorted((r for r in passive if r[4] == f"{edge}_power" and r[5] == measured),
+                                    key=lambda r: r[6])
+                    if not picked:
+                        raise dataset.DatasetError(f"no {edge}_power of pin {name}"
+                                                   + (f" measured when {measured}" if measured else ""))
                     lines += _table(f"{edge}_power", "passive_power_template_7x1", [r[6] for r in picked], None,
                                     [r[8] for r in picked], energy_scale, 8)
                 lines.append("      }")

@@ -357,19 +357,20 @@ def test_cli_refuses_a_wrong_corner_and_cell(capsys):
 
 def test_classes_of_the_latch_data_pin():
     found = liberty.pin_energy_classes(common.load_cell("DHLx1"), "D")
-    assert found == [("!CLK", {"rise": False, "fall": False}), ("(CLK * Q)", {"rise": False, "fall": True}),
-                     ("(CLK * !Q)", {"rise": True, "fall": False})]
+    assert found == [("!CLK", {"rise": False, "fall": False}, ""), ("(CLK * Q)", {"rise": False, "fall": True}, ""),
+                     ("(CLK * !Q)", {"rise": True, "fall": False}, "")]
 
 
 def test_classes_of_the_clock_gate_clock():
     found = liberty.pin_energy_classes(common.load_cell("ICGx2"), "CLK")
-    assert found == [("(!ENA * !SE * !GCLK)", {"rise": False, "fall": False}),
-                     ("GCLK", {"rise": False, "fall": True}),
-                     ("(ENA * !GCLK) + (SE * !GCLK)", {"rise": True, "fall": False})]
+    assert found == [("(!ENA * !SE * !GCLK)", {"rise": False, "fall": False}, ""),
+                     ("GCLK", {"rise": False, "fall": True}, ""),
+                     ("(ENA * !GCLK) + (SE * !GCLK)", {"rise": True, "fall": False}, "")]
 
 
 def test_pin_that_never_moves_the_output_has_one_class():
-    assert liberty.pin_energy_classes(common.load_cell("DFFHQNx1"), "D") == [("", {"rise": False, "fall": False})]
+    assert liberty.pin_energy_classes(common.load_cell("DFFHQNx1"), "D") == [("", {"rise": False, "fall": False},
+                                                                               "")]
 
 
 def test_output_that_hides_whether_an_edge_moves_it_fails():

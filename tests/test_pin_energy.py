@@ -1,0 +1,230 @@
+# Pin energy measured per state of the pins that decide it, and its `when` groups in the library
+import itertools
+from types import SimpleNamespace
+
+import pytest
+
+from qualtick import characterise, cycleenergy, dataset, kit, liberty, spice
+from qualtick.__main__ import main as qualtick_main
+from qualtick.decks import capacitance, common
+
+CORNER = "tt_0p70v_25c"
+
+
+def scan_flop(**changes):
+    cell = common.load_cell("SDFHx2")
+    for pin in cell["pin"]:
+        if pin["name"] in changes:
+            pin["energy_over"] = changes[pin["name"]]
+    return cell
+
+
+def test_every_state_of_the_scan_mux_pins_is_measured():
+    found = capacitance.energy_states(scan_flop())
+    assert len(found) == 24
+    for pin, over in (("SE", ["CLK", "D", "SI"]), ("D", ["CLK", "SE", "SI"]), ("SI", ["CLK", "SE", "D"])):
+        states = [held for name, held, _ in found if name == pin]
+        assert [list(held) for held in states] == [over] * 8
+        assert sorted(tuple(held.values()) for held in states) == list(itertools.product((0, 1), repeat=3))
+    # with the clock low no edge of SE, D or SI moves QN, so 0 is stored; a clock-high state stores the
+    # value that its clock rise captures
+    for pin, held, stored in found:
+        levels = capacitance.start_levels(common.load_cell("SDFHx2"), stored, capacitance.reach(scan_flop(), held)[0])
+        data = dict(levels[0])
+        wanted = 0 if held["CLK"] == 0 else (data["SI"] if data["SE"] else data["D"])
+        assert stored == wanted, (pin, held)
+
+
+@pytest.mark.parametrize("over", [["D"], ["nokit"], [], ["CLK", "CLK"]])
+def test_energy_over_must_name_other_inputs_once(over):
+    with pytest.raises(common.LogicError, match="energy_over"):
+        capacitance.energy_states(scan_flop(D=over))
+
+
+def test_state_in_which_every_edge_moves_the_output_fails():
+    # with the latch open, a D edge moves Q whatever is stored
+    latch = common.load_cell("DHLx1")
+    next(pin for pin in latch["pin"] if pin["name"] == "D")["energy_over"] = ["CLK"]
+    with pytest.raises(spice.DeckError, match="D moves when CLK"):
+        capacitance.energy_states(latch)
+
+
+def test_cells_that_name_no_states_have_none():
+    for name in ("DFFHQNx1", "DFFHQx4", "DHLx1", "ICGx2", "DFFASRHQNx1"):
+        assert capacitance.energy_states(common.load_cell(name)) == []
+
+
+class NoStart:
+    def initial_conditions(self):
+        return ""
+
+
+# The deck of SI in scan shift with the clock low: SE held high, D and CLK held low, SI driven
+def test_deck_holds_the_other_pins_at_the_state(header, tt):
+    netlist = kit.write_netlist("SDFHx2")
+    held = {"CLK": 0, "SE": 1, "D": 0}
+    deck = capacitance.deck(scan_flop(), tt, header, netlist, NoStart(), [5.0], pins=["SI"], held=held)
+    lines = deck.text.splitlines()
+    assert "Vse SE 0 0.7" in lines and "Vd D 0 0" in lines and "Vclk CLK 0 0" in lines
+    assert any(line.startswith("Vsi SI 0 PWL") for line in lines)
+    assert deck.pins == ["SI"] and deck.when == "(!CLK * !D * SE)"
+    assert deck.name == "SDFHx2 SI energy when (!CLK * !D * SE) tt_0p70v_25c"
+    assert "meas tran e_si_rise" in deck.text and "meas tran e_si_fall" in deck.text
+
+
+def test_classes_of_the_scan_data_pin():
+    found = liberty.pin_energy_classes(scan_flop(), "SI")
+    assert len(found) == 8
+    assert ("(!CLK * SE * !D)", {"rise": False, "fall": False}, "(!CLK * !D * SE)") in found
+    # each group's `when` holds exactly in the states of its measured state
+    for when, _, measured in found:
+        for levels in itertools.product((0, 1), repeat=5):
+            state = dict(zip(("CLK", "SE", "D", "SI", "QN"), levels))
+            assert common.evaluate(when, state) == common.evaluate(measured, state), (when, state)
+
+
+def test_energy_over_a_pin_that_is_no_other_input_fails_in_the_writer():
+    with pytest.raises(common.LogicError, match="energy_over"):
+        liberty.pin_energy_classes(scan_flop(D=["QN"]), "D")
+
+
+def deck_result(pin, when, slews, energies):
+    """A finished per-state deck: for each slew the supply charge of the rise and the fall, with no
+    leakage."""
+    name = pin.lower()
+    results = [{"slew": slew, "window": 100.0, f"e_{name}_rise": -rise * 1e-15 / 0.7, f"l_{name}_rise": 0.0,
+                f"e_{name}_fall": -fall * 1e-15 / 0.7, f"l_{name}_fall": 0.0, f"q_{name}_rise": -1e-16,
+                f"q_{name}_fall": 1e-16}
+               for slew, (rise, fall) in zip(slews, energies)]
+    return SimpleNamespace(pins=[pin], when=when, results=results)
+
+
+# 10 fC drawn at 0.5 V is 5 fJ, less 1 nA over 1000 ps at 0.5 V, 0.0005 fJ
+def test_energy_rows_by_hand():
+    deck = SimpleNamespace(pins=["SI"], when="(!CLK * !D * SE)", results=[
+        {"slew": 5.0, "window": 1000.0, "e_si_rise": -10e-15, "l_si_rise": -1e-9, "e_si_fall": -4e-15,
+         "l_si_fall": 0.0}])
+    rows = characterise.energy_rows(SimpleNamespace(vdd=0.5), [deck])
+    assert rows == [("passive_power", "SI", "", "", "rise_power", "(!CLK * !D * SE)", 5.0, 0.0,
+                     pytest.approx(5.0 - 0.0005), "settled"),
+                    ("passive_power", "SI", "", "", "fall_power", "(!CLK * !D * SE)", 5.0, 0.0,
+                     pytest.approx(2.0), "settled")]
+
+
+def test_capacitance_deck_gives_no_energy_of_a_pin_measured_per_state():
+    cell = scan_flop()
+    row = {"slew": 5.0, "window": 100.0}
+    for pin in ("se", "d", "si", "clk"):
+        for edge in ("rise", "fall"):
+            row.update({f"q_{pin}_{edge}": -1e-16, f"e_{pin}_{edge}": -1e-16, f"l_{pin}_{edge}": 0.0})
+    decks = {"c2q": [], "search": [], "pin_energy": [deck_result("SI", "(!CLK * !D * SE)", [5.0], [(0.3, 0.6)])],
+             "capacitance": [SimpleNamespace(pins=["SE", "D", "SI", "CLK"], results=[row])]}
+    rows = characterise.labels_from(cell, SimpleNamespace(vdd=0.7), decks, {})
+    assert {r[1] for r in rows if r[0] == "capacitance"} == {"SE", "D", "SI", "CLK"}
+    assert [(r[1], r[4], r[5], r[8]) for r in rows if r[0] == "passive_power"] == [
+        ("CLK", "rise_power", "", pytest.approx(0.07)), ("CLK", "fall_power", "", pytest.approx(0.07)),
+        ("SI", "rise_power", "(!CLK * !D * SE)", pytest.approx(0.3)),
+        ("SI", "fall_power", "(!CLK * !D * SE)", pytest.approx(0.6))]
+
+
+@pytest.fixture(scope="module")
+def labels(header):
+    cell = common.load_cell("SDFHx2")
+    rows, _ = dataset.read(f"data/direct/{CORNER}/SDFHx2.csv", common.indices(cell, header), "SDFHx2", CORNER)
+    return rows
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    return liberty.write_corner(CORNER, ["SDFHx2"], folder=tmp_path_factory.mktemp("lib"))
+
+
+# In every state before an edge of SE, D or SI, the one pin group whose `when` holds carries the
+# label of the state measured with the clock and the other two at those levels, both edges, every slew
+def test_library_charges_each_state_its_own_measurement(labels, written):
+    cell = common.load_cell("SDFHx2")
+    power = cycleenergy.cell_power(cycleenergy.parse_liberty(written.read_text()), cell["kit_name"])
+    inputs = list(common.rest_levels(cell))
+    checked = 0
+    for pin, held, _ in capacitance.energy_states(cell):
+        measured = capacitance.energy_when(held)
+        for rest in itertools.product((0, 1), repeat=len(inputs) - len(held)):
+            free = [name for name in inputs if name not in held]
+            levels = dict(held, **dict(zip(free, rest)))
+            for stored in (0, 1):
+                state = dict(levels, QN=common.output_level(cell, stored, levels.items()))
+                applies = [group for group in power[pin] if common.evaluate(group.when, state)]
+                assert len(applies) == 1, (pin, state)
+                for edge in ("rise", "fall"):
+                    wanted = sorted((r[6], r[8]) for r in labels
+                                    if r[:6] == ("passive_power", pin, "", "", f"{edge}_power", measured))
+                    assert len(wanted) == 7, (pin, measured, edge)
+                    table = applies[0].tables[edge]
+                    assert [(slew, table.at(slew, 0.0)) for slew, _ in wanted] == \
+                        [(slew, pytest.approx(value, rel=1e-5, abs=1e-9)) for slew, value in wanted]
+                    checked += 1
+    print(f"SDFHx2: {checked} pin edges of SE, D and SI checked against their state's labels")
+
+
+def test_library_fails_where_a_measured_state_has_no_labels(labels, tmp_path, header):
+    cell = common.load_cell("SDFHx2")
+    rows = [r for r in labels if not (r[0] == "passive_power" and r[5] == "(CLK * D * SE)")]
+    with pytest.raises(dataset.DatasetError, match="measured when \\(CLK \\* D \\* SE\\)"):
+        liberty.cell_group(cell, dataset.larger_of_starts(rows), header, kit.cell_area("SDFHx2"))
+
+
+def test_energy_run_line_is_kept(tmp_path):
+    path = tmp_path / "labels.csv"
+    rows = [("capacitance", "D", "", "", "rise_capacitance", "", 5.0, 0.0, 0.5, "settled")]
+    dataset.write(path, rows, "SDFHx2", CORNER, {"delay": [5.0]}, "first run", "leakage run", "late run",
+                  "energy run")
+    found, header = dataset.read(path, {"delay": [5.0]}, "SDFHx2", CORNER)
+    assert found == rows
+    assert (header["run"], header["leakage_run"], header["late_run"], header["energy_run"]) == \
+        ("first run", "leakage run", "late run", "energy run")
+
+
+def test_energy_command_refuses_a_cell_with_no_states_and_wrong_names(capsys, tmp_path):
+    assert qualtick_main(["energy", "--cell", "nokit", "--corner", CORNER, "--data", str(tmp_path)]) == 1
+    assert "unknown cell" in capsys.readouterr().err
+    assert qualtick_main(["energy", "--cell", "SDFHx2", "--corner", "nokit", "--data", str(tmp_path)]) == 1
+    assert "unknown corner" in capsys.readouterr().err
+    assert qualtick_main(["energy", "--cell", "SDFHx2", "--corner", CORNER, "--data", str(tmp_path)]) == 1
+    assert "no label file" in capsys.readouterr().err
+    with pytest.raises(dataset.DatasetError, match="no pin of the cell names"):
+        characterise.add_energy("DFFHQNx1", CORNER, [])
+
+
+def test_energy_rows_replace_only_the_pins_measured_per_state():
+    rows = [("capacitance", "D", "", "", "rise_capacitance", "", 5.0, 0.0, 0.5, "settled"),
+            ("passive_power", "CLK", "", "", "rise_power", "", 5.0, 0.0, 0.9, "settled"),
+            ("passive_power", "D", "", "", "rise_power", "", 5.0, 0.0, 0.3, "settled"),
+            ("passive_power", "SI", "", "", "rise_power", "", 5.0, 0.0, 0.1, "settled")]
+    fresh = [("passive_power", "D", "", "", "rise_power", "(!CLK * !SE * !SI)", 5.0, 0.0, 0.4, "settled")]
+    assert characterise.replace_energy(rows, fresh, {"D", "SI"}) == rows[:2] + fresh
+    with pytest.raises(dataset.DatasetError, match="no pin energy of SE"):
+        characterise.replace_energy(rows, fresh, {"SE"})
+
+
+def test_clock_high_state_is_reached_by_a_clock_rise_that_leaves_the_output_still():
+    cell = scan_flop()
+    assert capacitance.reach(cell, {"CLK": 0, "SE": 1, "D": 0}) == ({"CLK": 0, "SE": 1, "D": 0}, ())
+    assert capacitance.reach(cell, {"CLK": 1, "SE": 0, "D": 1}) == ({"CLK": 0, "SE": 0, "D": 1}, (("CLK", 1),))
+    # SI in the clock-high phase with D high and SE low: the rise captures D, so 1 is stored before it
+    found = {(pin, tuple(held.items())): stored for pin, held, stored in capacitance.energy_states(cell)}
+    assert found["SI", (("CLK", 1), ("SE", 0), ("D", 1))] == 1
+    assert found["SI", (("CLK", 1), ("SE", 0), ("D", 0))] == 0
+
+
+def test_deck_of_a_clock_high_state_raises_the_clock_a_half_period_before_the_pin(header, tt):
+    netlist = kit.write_netlist("SDFHx2")
+    deck = capacitance.deck(scan_flop(), tt, header, netlist, NoStart(), [5.0], stored=1, pins=["SI"],
+                            held={"CLK": 1, "SE": 0, "D": 1})
+    lines = deck.text.splitlines()
+    clock = lines.index("Vclk CLK 0 PWL(")
+    assert lines[clock + 1] == "+ 0 0" and lines[clock + 2].startswith("+ {c0+0*tq+")
+    si = lines.index("Vsi SI 0 PWL(")
+    assert lines[si + 2].startswith("+ {c0+1*tq+") and "Vd D 0 0.7" in lines and "Vse SE 0 0" in lines
+    # the output starts at QN = 0 for 1 stored, and the energies are measured from the pin's edges on
+    assert "meas tran start_v find v(QN) at=0.5p" in deck.text and "abs(start_v - 0)" in deck.text
+    assert deck.name == "SDFHx2 SI energy when (CLK * D * !SE) with 1 stored tt_0p70v_25c"
