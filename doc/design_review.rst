@@ -341,7 +341,10 @@ Cases measured for the constraint history
      - ``tests/test_late_edge.py``; ``reports/late.md``.
    * - Clock rises that moved the output were charged the pin's energy and the arc's, so DFFHQNx1's cycle summed 14.9 % high.
      - Pin energy split by ``when``, 0 where the edge moves the output.
-     - ``tests/test_cycle_energy.py``; ``reports/cycle_energy.md``; ``plan:energy/SDFHx2``.
+     - ``tests/test_cycle_energy.py``; ``reports/cycle_energy.md``.
+   * - SDFHx2's scan shift summed 18.4 % short: its SI and SE energies came from functional mode.
+     - SE, D, SI and CLK energies measured per state of the mux pins (CLK also QN), split by ``when``.
+     - ``tests/test_pin_energy.py``; ``tests/test_cycle_energy.py``; ``reports/cycle_energy.md``.
 
 Cases measured for the threshold shift and the hot corners
 ----------------------------------------------------------

@@ -62,13 +62,12 @@ def jobs(cell, corner, header, netlist, slews, loads, default_tolerance=False, u
 def energy_jobs(cell, corner, header, netlist, slews, default_tolerance=False, use_cache=True):
     """One deck for each pin whose energy is measured per state, and each of those states."""
     found = []
-    for pin, held, stored in capacitance.energy_states(cell):
-        levels, _ = capacitance.start_levels(cell, stored, capacitance.reach(cell, held)[0])
-        found.append(Job(capacitance.deck_name(cell, stored, pin, held), "pin_energy", levels, stored,
+    for plan in capacitance.energy_states(cell):
+        found.append(Job(capacitance.deck_name(cell, plan.stored, plan), "pin_energy", plan.start, plan.stored,
                          partial(capacitance.deck, cell, corner, header, netlist, slews=slews,
-                                 default_tolerance=default_tolerance, stored=stored, pins=[pin], held=held),
-                         capacitance.probe(cell, corner, header, netlist, slews[0], use_cache, stored, [pin],
-                                           held), side=held))
+                                 default_tolerance=default_tolerance, plan=plan),
+                         capacitance.probe(cell, corner, header, netlist, slews[0], use_cache, plan=plan),
+                         side=plan.held))
     return found
 
 
@@ -240,7 +239,7 @@ def labels_from(cell, corner, decks, states, methods=None):
             value = None if r.get("bound") == 1 else r["value"]
             rows.append(("constraint", arc["pin"], arc["related_pin"], arc["timing_type"], deck.table, deck.when,
                          r["sd"], r["sc"], value, deck.start))
-    per_state = {pin for pin, _, _ in capacitance.energy_states(cell)}
+    per_state = {plan.pin for plan in capacitance.energy_states(cell)}
     for deck, r in ((deck, r) for deck in decks["capacitance"] for r in deck.results):
         for pin in deck.pins:
             for edge in ("rise", "fall"):
@@ -260,8 +259,7 @@ def energy_rows(corner, decks):
     `when`."""
     rows = []
     for deck, r in ((deck, r) for deck in decks for r in deck.results):
-        pin, = deck.pins
-        for edge in ("rise", "fall"):
+        for pin, edge in deck.edges:
             name = f"{pin.lower()}_{edge}"
             energy = energy_fj(r[f"e_{name}"], r[f"l_{name}"], r["window"], corner.vdd)
             rows.append(("passive_power", pin, "", "", f"{edge}_power", deck.when, r["slew"], 0.0, energy, "settled"))
@@ -489,7 +487,7 @@ def add_energy(cell_name, corner_name, rows, use_cache=True, workers=None):
         except spice.DeckError:
             pool.shutdown(cancel_futures=True)
             raise
-    pins = {pin for pin, _, _ in capacitance.energy_states(cell)}
+    pins = {plan.pin for plan in capacitance.energy_states(cell)}
     fresh = energy_rows(corner, [deck for deck, _ in done])
     out = replace_energy(rows, fresh, pins)
     info = {"decks": len(done), "rows": len(fresh),

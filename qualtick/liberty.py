@@ -34,15 +34,17 @@ def pin_energy_classes(cell, pin):
     """[(when, {edge: moves}, label when)] of an input pin: the states before its edges, over the
     other inputs and the output, split by whether the rise and whether the fall moves the output, so
     that a pin edge that moves the output is charged to the arc alone, and, for a pin whose
-    `energy_over` names the pins that decide its energy, by the levels of those pins, whose measured
-    state's `when` the label rows carry. One class with no `when` where neither split applies."""
+    `energy_over` names the pins (and perhaps the output) that decide its energy, by their levels,
+    whose measured state's `when` the label rows carry. One class with no `when` where neither split
+    applies."""
     output = common.output_pin(cell)["name"]
     spec = next(p for p in cell["pin"] if p["name"] == pin)
     over = spec.get("energy_over", [])
     others = [p["name"] for p in cell["pin"] if p["direction"] == "input" and p["name"] != pin]
-    if not set(over) <= set(others):
-        raise common.LogicError(f"{cell['name']} {pin}: energy_over {over} names pins that are not its other inputs")
     names = others + [output]
+    if not set(over) <= set(names):
+        raise common.LogicError(f"{cell['name']} {pin}: energy_over {over} names pins that are neither its other "
+                                "inputs nor the output")
     found = {}
     for values in itertools.product((0, 1), repeat=len(others)):
         for stored, (edge, before) in itertools.product((0, 1), (("rise", 0), ("fall", 1))):
@@ -59,7 +61,7 @@ def pin_energy_classes(cell, pin):
                                         f"{values + (level,)} do not tell whether the edge moves {output}")
     classes = {}
     for state, moves in found.items():
-        measured = capacitance.energy_when({name: state[others.index(name)] for name in over}) if over else ""
+        measured = capacitance.energy_when({name: state[names.index(name)] for name in over}) if over else ""
         classes.setdefault((moves.get("rise", False), moves.get("fall", False), measured), set()).add(state)
     if set(classes) == {(False, False, "")}:
         return [("", {"rise": False, "fall": False}, "")]

@@ -12,17 +12,7 @@ CORNER = "tt_0p70v_25c"
 
 CELLS = ("DFFHQNx1", "DFFHQx4", "DHLx1", "ICGx2", "SDFHx2", "DFFASRHQNx1")
 
-# SDFHx2's SE and SI edges are charged the energy that they draw where they leave the value at the
-# mux's output alone, and its D edges the energy where they change it; in the cycle SE and SI change it
-# four times, so the library sum falls short
-MUX_MISS = pytest.mark.xfail(reason="listed miss: SDFHx2's pin energies are measured in one state of the scan mux "
-                                    "(-14.9 %, plan:energy/SDFHx2)", strict=True)
-# in scan shift SI changes the mux's output and the master behind it with the clock low, and is charged
-# the energy of an SI edge that leaves them alone
-SHIFT_MISS = pytest.mark.xfail(reason="listed miss: SDFHx2's SI energy in scan shift is its functional-mode value "
-                                      "(plan:energy/SDFHx2/scan_shift)", strict=True)
 CYCLES = [(name, cycle["name"]) for name in CELLS for cycle in common.load_cell(name)["cycle"]]
-MISSES = {("SDFHx2", "capture then scan"): MUX_MISS, ("SDFHx2", "scan shift"): SHIFT_MISS}
 
 
 @pytest.fixture(scope="module")
@@ -35,10 +25,11 @@ def written(tmp_path_factory):
 # DFFHQNx1 drew 5.79 fJ over its cycle at 5 ps and 0.72 fF against 6.65 fJ summed from the library,
 # whose CLK rise_power was charged on the two clock rises that move QN as well as the CLK-to-QN arc
 # energy, which holds the clock pin's share
-# The fault of the issue "SDFHx2's energy in scan shift sums 18 % short": over two clock cycles with SE
-# high and D low, SI moving with the clock low, 4.686 fJ drawn at 5 ps and 1.44 fF against 3.825 fJ summed
-@pytest.mark.parametrize("name, cycle", [pytest.param(*key, marks=MISSES[key]) if key in MISSES else key
-                                         for key in CYCLES])
+# The fault of the issue "SDFHx2's energy in scan shift sums 18 % short": SDFHx2's scan-shift cycle drew
+# 4.688 fJ at 5 ps and 1.44 fF against 3.825 fJ summed from the library written before SE, D and SI were
+# measured per state; its cycle with D moving with the clock high drew 5.987 fJ against 5.055 fJ summed
+# before CLK was measured per state as well
+@pytest.mark.parametrize("name, cycle", CYCLES)
 def test_cycle_against_the_library(name, cycle, written):
     result = cycleenergy.measure(name, CORNER, written, points=((5.0, 0.72),), cycle_names=[cycle])[0]
     print(f"{name} {cycle} {CORNER} {result.slew:g} ps {result.load:g} fF: {result.simulated:.4g} fJ simulated, "

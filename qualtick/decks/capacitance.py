@@ -1,5 +1,6 @@
 # Capacitance deck: charge over swing and supply energy of input edges that leave the output still
 import itertools
+from dataclasses import dataclass
 
 from .. import spice
 from . import common
@@ -45,85 +46,157 @@ def energy_when(held):
     return common.when_text(sorted(held.items()))
 
 
-def reach(cell, held):
-    """How a deck reaches a state: its start, held with the clock at rest, which the walk gives a
-    settled state, and the clock edge that then brings the clock to its level in held (none where
-    held leaves the clock at rest)."""
-    held = dict(held or {})
+@dataclass
+class Plan:
+    """How one pin's energy is measured in one state: the deck starts at start (levels of every
+    input) holding stored, moves the lead edges (pin, level) with the output still, then the pin's
+    measured edges (pin, edge)."""
+    pin: str
+    held: dict
+    start: tuple
+    stored: int
+    lead: tuple
+    edges: tuple
+
+    @property
+    def when(self):
+        return energy_when(self.held)
+
+
+def _moves(cell, levels, stored, pin, level):
+    """(stored value after pin goes to level, whether the output moves)."""
+    after = common.after_edge(cell, stored, levels.items(), pin, level)
+    moved = dict(levels, **{pin: level})
+    return after, common.output_level(cell, after, moved.items()) != common.output_level(cell, stored, levels.items())
+
+
+def reach(cell, levels, stored):
+    """The shortest lead of edges, each leaving the output still, from a state with the clock at
+    rest, which the walk gives a settled state, to these levels and stored value: (start levels,
+    start stored, lead), or None where no lead reaches it. Starts and pins are tried in a fixed
+    order, so the lead is the same on every run."""
+    inputs = common.input_pins(cell)
     clock = common.clock_pin(cell)
     rest = common.rest_levels(cell)[clock]
-    if held.get(clock, rest) == rest:
-        return held, ()
-    return dict(held, **{clock: rest}), ((clock, held[clock]),)
+    target = (tuple(levels[pin] for pin in inputs), stored)
+    parents, queue = {}, []
+    for values in itertools.product((0, 1), repeat=len(inputs)):
+        for value in (0, 1):
+            state = dict(zip(inputs, values))
+            if state[clock] == rest and common.holds(cell, value, state.items()):
+                parents[values, value] = None
+                queue.append((values, value))
+    for node in queue:
+        if node == target:
+            break
+        values, value = node
+        state = dict(zip(inputs, values))
+        for pin in inputs:
+            after, moved = _moves(cell, state, value, pin, 1 - state[pin])
+            following = (tuple(1 - v if name == pin else v for name, v in zip(inputs, values)), after)
+            if not moved and following not in parents:
+                parents[following] = (node, (pin, 1 - state[pin]))
+                queue.append(following)
+    if target not in parents:
+        return None
+    lead, node = [], target
+    while parents[node] is not None:
+        node, edge = parents[node]
+        lead.insert(0, edge)
+    return tuple(zip(inputs, node[0])), node[1], tuple(lead)
 
 
 def energy_states(cell):
-    """(pin, held, stored) of every input whose `energy_over` names the pins that decide its energy:
-    one for each state of those pins, the others at rest. stored is the first value held at the
-    state's start (reach) under which the clock edge to the state leaves the output still and the
-    pin's edges then leave it still too."""
+    """The Plan of every state in which an input whose `energy_over` names the pins that decide its
+    energy is measured: each state of those pins, the others at rest, and where the output is named,
+    the stored value that gives its level. The pin leaves its rest level and returns where neither
+    edge moves the output; where the edge from rest moves it (the arc's energy), the pin's other
+    edge is measured alone, from the state with the pin away from rest. Where the output is not
+    named, the stored value is the one reached by the shorter lead, the lower on a tie."""
     inputs = common.input_pins(cell)
+    output = common.output_pin(cell)["name"]
     found = []
     for pin in (p for p in cell["pin"] if p["direction"] == "input" and "energy_over" in p):
-        over = pin["energy_over"]
-        if not over or len(set(over)) != len(over) or pin["name"] in over or not set(over) <= set(inputs):
-            raise common.LogicError(f"{cell['name']} {pin['name']}: energy_over {over} must name other inputs, "
-                                    "each once")
+        name, over = pin["name"], pin["energy_over"]
+        if not over or len(set(over)) != len(over) or name in over or not set(over) <= set(inputs) | {output}:
+            raise common.LogicError(f"{cell['name']} {name}: energy_over {over} must name other inputs or the "
+                                    "output, each once")
         for values in itertools.product((0, 1), repeat=len(over)):
             held = dict(zip(over, values))
-            start, lead = reach(cell, held)
-            stored = next((value for value in (0, 1) if _reaches_still(cell, value, start, lead, pin["name"])), None)
-            if stored is None:
-                raise spice.DeckError(f"{cell['name']}: no stored value leaves the output still while "
-                                      f"{pin['name']} moves when {energy_when(held)}")
-            found.append((pin["name"], held, stored))
+            levels = dict(start_levels(cell, 0, {k: v for k, v in held.items() if k != output})[0])
+            options = []
+            for stored in (0, 1):
+                if output in held and common.output_level(cell, stored, levels.items()) != held[output]:
+                    continue
+                plan = _plan(cell, name, held, levels, stored)
+                if plan is not None:
+                    options.append((len(plan.lead), stored, plan))
+            if not options:
+                raise spice.DeckError(f"{cell['name']}: no lead with the output still reaches a state in which "
+                                      f"{name} moves when {energy_when(held)}")
+            found.append(min(options, key=lambda option: option[:2])[2])
     return found
 
 
-def _reaches_still(cell, stored, start, lead, pin):
-    """Whether the cell rests at start with stored, the lead edges leave the output still, and pin's
-    edges then leave it still too."""
-    levels = dict(start_levels(cell, stored, start)[0])
+def _plan(cell, pin, held, levels, stored):
+    """The Plan of pin in the state of levels and stored, or None where the cell cannot be brought
+    there with the output still, or where no edge of pin can be measured with the output still."""
+    rest = levels[pin]
     if not common.holds(cell, stored, levels.items()):
-        return False
-    before = common.output_level(cell, stored, levels.items())
-    for name, level in lead:
-        stored = common.after_edge(cell, stored, levels.items(), name, level)
-        levels[name] = level
-        if common.output_level(cell, stored, levels.items()) != before:
-            return False
-    return _still(cell, stored, pin, levels)
+        return None
+    away = "rise" if rest == 0 else "fall"
+    back = "fall" if rest == 0 else "rise"
+    after, moved = _moves(cell, levels, stored, pin, 1 - rest)
+    if not moved:
+        _, moved_back = _moves(cell, dict(levels, **{pin: 1 - rest}), after, pin, rest)
+        if moved_back:
+            return None
+        path = reach(cell, levels, stored)
+        edges = ((pin, away), (pin, back))
+    else:
+        # the arc takes the edge from rest; the other edge is measured from the state beyond it
+        levels = dict(levels, **{pin: 1 - rest})
+        if not common.holds(cell, stored, levels.items()) or _moves(cell, levels, stored, pin, rest)[1]:
+            return None
+        path = reach(cell, levels, stored)
+        edges = ((pin, back),)
+    if path is None:
+        return None
+    start, start_stored, lead = path
+    return Plan(pin, held, start, start_stored, lead, edges)
 
 
-def deck_name(cell, stored=0, pin=None, held=None):
-    if held:
-        return f"{cell['name']} {pin} energy when {energy_when(held)}" + (f" with {stored} stored" if stored else "")
+def deck_name(cell, stored=0, plan=None):
+    if plan:
+        return f"{cell['name']} {plan.pin} energy when {plan.when}" + (f" with {stored} stored" if stored else "")
     return f"{cell['name']} capacitance" + (f" with {stored} stored" if stored else "")
 
 
 def deck(cell, corner, header, netlist, state, slews, default_tolerance=False, idle=IDLE_PS, stored=0, pins=None,
-         held=None):
-    """Each input of pins in turn leaves its level and returns, the clock last, with the others at rest
-    or at their levels in held; where held has the clock away from rest, the deck starts with the
-    clock at rest, holding stored, and moves it to its level a half period before the first edge."""
+         plan=None):
+    """Each input of pins in turn leaves its rest level and returns, the clock last, with the others
+    at rest; or, for a plan, its lead edges and then its measured edges, each a half period apart,
+    from its start."""
     wave = common.Wave(header, corner.vdd)
-    begin, lead = reach(cell, held)
-    all_levels, stored = start_levels(cell, stored, begin)
-    pins = pins or [pin for pin, _ in all_levels]
-    levels = [(pin, rest) for pin, rest in all_levels if pin in pins]
-    sources, events = [], []
+    if plan:
+        all_levels, stored = plan.start, plan.stored
+        lead, events = plan.lead, [(pin, edge, len(plan.lead) + k) for k, (pin, edge) in enumerate(plan.edges)]
+    else:
+        all_levels, stored = start_levels(cell, stored)
+        chosen = [(pin, rest) for pin, rest in all_levels if pin in (pins or [p for p, _ in all_levels])]
+        lead, events = (), []
+        for k, (pin, rest) in enumerate(chosen):
+            events += [(pin, "rise" if rest == 0 else "fall", 2 * k), (pin, "fall" if rest == 0 else "rise", 2 * k + 1)]
+    moves = {}
     for k, (pin, level) in enumerate(lead):
-        sources.append(wave.source(f"V{pin.lower()}", pin, dict(all_levels)[pin], [(f"c0+{k}*tq", level, "slew")]))
-    first = len(lead)
-    for k, (pin, rest) in enumerate(levels):
-        away, back = ("rise", "fall") if rest == 0 else ("fall", "rise")
-        sources.append(wave.source(f"V{pin.lower()}", pin, rest, [(f"c0+{first + 2 * k}*tq", 1 - rest, "slew"),
-                                                                   (f"c0+{first + 2 * k + 1}*tq", rest, "slew")]))
-        events += [(pin, away, first + 2 * k), (pin, back, first + 2 * k + 1)]
-    moved = pins + [pin for pin, _ in lead]
-    sources += [f"V{pin.lower()} {pin} 0 {rest * corner.vdd:g}" for pin, rest in all_levels if pin not in moved]
+        moves.setdefault(pin, []).append((f"c0+{k}*tq", level, "slew"))
+    for pin, edge, k in events:
+        moves.setdefault(pin, []).append((f"c0+{k}*tq", 1 if edge == "rise" else 0, "slew"))
+    start = dict(all_levels)
+    sources = [wave.source(f"V{pin.lower()}", pin, start[pin], edges) for pin, edges in moves.items()]
+    sources += [f"V{pin.lower()} {pin} 0 {rest * corner.vdd:g}" for pin, rest in all_levels if pin not in moves]
     output = common.output_pin(cell)["name"]
-    last = first + 2 * len(levels) - 1
+    last = max(k for _, _, k in events)
     points = []
     for slew in slews:
         tq = corner.speed * (150 + 2 * slew)
@@ -139,13 +212,13 @@ def deck(cell, corner, header, netlist, state, slews, default_tolerance=False, i
         steps += common.start_check(output, common.output_level(cell, stored, all_levels), corner.vdd)
         fields = [f"slew {slew:g}"]
         for pin, edge, k in events:
-            start = c0 + k * tq - wave.start(slew)
+            begin = c0 + k * tq - wave.start(slew)
             name = f"{pin.lower()}_{edge}"
             steps += [
-                f"meas tran q_{name} integ i(V{pin.lower()}) from={common.ps(start)} "
-                f"to={common.ps(start + 0.8 * tq)}",
-                f"meas tran e_{name} integ i(Vdd) from={common.ps(start)} to={common.ps(start + 0.8 * tq)}",
-                f"meas tran l_{name} avg i(Vdd) from={common.ps(start - 0.3 * tq)} to={common.ps(start)}",
+                f"meas tran q_{name} integ i(V{pin.lower()}) from={common.ps(begin)} "
+                f"to={common.ps(begin + 0.8 * tq)}",
+                f"meas tran e_{name} integ i(Vdd) from={common.ps(begin)} to={common.ps(begin + 0.8 * tq)}",
+                f"meas tran l_{name} avg i(Vdd) from={common.ps(begin - 0.3 * tq)} to={common.ps(begin)}",
             ]
             fields.append(f"q_{name} $&q_{name} e_{name} $&e_{name} l_{name} $&l_{name}")
         fields += [f"window {0.8 * tq:g}", "aborts $ab"]
@@ -155,20 +228,25 @@ def deck(cell, corner, header, netlist, state, slews, default_tolerance=False, i
     text = common.render("capacitance.sp", **values, slew=common.ps(slews[0]), tq=common.ps(100),
                          sources="\n".join(sources), loads=f"Cload {output} 0 0.72f",
                          start=state.initial_conditions(), loop=common.control(points))
-    found = common.make_deck(f"{deck_name(cell, stored, pins[0], held)} {corner.name}", text, corner, netlist)
-    found.pins = [pin for pin, _ in levels]
-    found.when = energy_when(held) if held else ""
+    found = common.make_deck(f"{deck_name(cell, stored, plan)} {corner.name}", text, corner, netlist)
+    found.pins = list(dict.fromkeys(pin for pin, _, _ in events))
+    found.edges = [(pin, edge) for pin, edge, _ in events]
+    found.when = plan.when if plan else ""
     return found
 
 
-def probe(cell, corner, header, netlist, slew, use_cache=True, stored=0, pins=None, held=None):
-    """First result of the deck: the first input's charge over swing on leaving its level, in fF."""
-    levels, _ = start_levels(cell, stored, reach(cell, held)[0])
-    pin, rest = next((pin, rest) for pin, rest in levels if pins is None or pin in pins)
-    name = f"{pin.lower()}_{'rise' if rest == 0 else 'fall'}"
+def probe(cell, corner, header, netlist, slew, use_cache=True, stored=0, pins=None, plan=None):
+    """First result of the deck: the charge over swing of its first measured edge, in fF."""
+    if plan:
+        pin, edge = plan.edges[0]
+    else:
+        levels, _ = start_levels(cell, stored)
+        pin, rest = next((pin, rest) for pin, rest in levels if pins is None or pin in pins)
+        edge = "rise" if rest == 0 else "fall"
+    name = f"{pin.lower()}_{edge}"
 
     def first(state):
-        row = spice.run(deck(cell, corner, header, netlist, state, [slew], stored=stored, pins=pins, held=held),
+        row = spice.run(deck(cell, corner, header, netlist, state, [slew], stored=stored, pins=pins, plan=plan),
                         use_cache, expected=1)[0]
         return abs(row[f"q_{name}"]) / corner.vdd * 1e15, "fF"
     return first
