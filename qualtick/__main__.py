@@ -125,7 +125,7 @@ def main(argv=None):
         elif args.command == "dvth":
             from . import dvth
             return dvth.main(args.plot)
-    except (kit.KitError, spice.DeckError, dataset.DatasetError) as error:
+    except (kit.KitError, spice.DeckError, dataset.DatasetError, common.LogicError) as error:
         print(f"qualtick: {error}", file=sys.stderr)
         return 1
     return 0

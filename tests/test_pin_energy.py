@@ -309,3 +309,12 @@ def test_deck_of_the_clock_fall_that_moves_the_master(header, tt):
     assert lines[data + 1] == "+ 0 0.7" and lines[data + 2].startswith("+ {c0+1*tq+")
     assert deck.edges == [("CLK", "fall")] and "e_clk_rise" not in deck.text
     assert "abs(start_v - 0)" in deck.text
+
+
+def test_energy_command_refuses_a_garbled_energy_over(monkeypatch, capsys, tmp_path):
+    (tmp_path / CORNER).mkdir()
+    (tmp_path / CORNER / "SDFHx2.csv").write_text(open(f"data/direct/{CORNER}/SDFHx2.csv").read())
+    garbled = scan_flop(D=["D"])
+    monkeypatch.setattr(common, "load_cell", lambda name, *args: garbled)
+    assert qualtick_main(["energy", "--cell", "SDFHx2", "--corner", CORNER, "--data", str(tmp_path)]) == 1
+    assert "energy_over ['D'] must name other inputs" in capsys.readouterr().err
