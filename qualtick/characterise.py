@@ -62,12 +62,12 @@ def jobs(cell, corner, header, netlist, slews, loads, default_tolerance=False, u
 def energy_jobs(cell, corner, header, netlist, slews, default_tolerance=False, use_cache=True):
     """One deck for each pin whose energy is measured per state, and each of those states."""
     found = []
-    for plan in capacitance.energy_states(cell):
-        found.append(Job(capacitance.deck_name(cell, plan.stored, plan), "pin_energy", plan.start, plan.stored,
+    for state in capacitance.energy_states(cell):
+        found.append(Job(capacitance.deck_name(cell, state.stored, state), "pin_energy", state.start, state.stored,
                          partial(capacitance.deck, cell, corner, header, netlist, slews=slews,
-                                 default_tolerance=default_tolerance, plan=plan),
-                         capacitance.probe(cell, corner, header, netlist, slews[0], use_cache, plan=plan),
-                         side=plan.held))
+                                 default_tolerance=default_tolerance, energy_state=state),
+                         capacitance.probe(cell, corner, header, netlist, slews[0], use_cache, energy_state=state),
+                         side=state.held))
     return found
 
 
@@ -239,7 +239,7 @@ def labels_from(cell, corner, decks, states, methods=None):
             value = None if r.get("bound") == 1 else r["value"]
             rows.append(("constraint", arc["pin"], arc["related_pin"], arc["timing_type"], deck.table, deck.when,
                          r["sd"], r["sc"], value, deck.start))
-    per_state = {plan.pin for plan in capacitance.energy_states(cell)}
+    per_state = {state.pin for state in capacitance.energy_states(cell)}
     for deck, r in ((deck, r) for deck in decks["capacitance"] for r in deck.results):
         for pin in deck.pins:
             for edge in ("rise", "fall"):
@@ -487,7 +487,7 @@ def add_energy(cell_name, corner_name, rows, use_cache=True, workers=None):
         except spice.DeckError:
             pool.shutdown(cancel_futures=True)
             raise
-    pins = {plan.pin for plan in capacitance.energy_states(cell)}
+    pins = {state.pin for state in capacitance.energy_states(cell)}
     fresh = energy_rows(corner, [deck for deck, _ in done])
     out = replace_energy(rows, fresh, pins)
     info = {"decks": len(done), "rows": len(fresh),

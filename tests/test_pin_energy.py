@@ -26,40 +26,40 @@ def test_every_state_of_the_scan_mux_pins_is_measured():
     assert len(found) == 40
     for pin, over in (("SE", ["CLK", "D", "SI"]), ("D", ["CLK", "SE", "SI"]), ("SI", ["CLK", "SE", "D"]),
                       ("CLK", ["SE", "D", "SI", "QN"])):
-        states = [plan.held for plan in found if plan.pin == pin]
+        states = [one.held for one in found if one.pin == pin]
         assert [list(held) for held in states] == [over] * 2 ** len(over)
         assert sorted(tuple(held.values()) for held in states) == list(itertools.product((0, 1), repeat=len(over)))
     cell = common.load_cell("SDFHx2")
-    for plan in found:
-        # each plan's lead, from a state with the clock low, leaves QN still and ends in the state named
-        levels, stored = dict(plan.start), plan.stored
+    for one in found:
+        # each preamble, from a state with the clock low, leaves QN still and ends in the state named
+        levels, stored = dict(one.start), one.stored
         assert levels["CLK"] == 0 and common.holds(cell, stored, levels.items())
         output = common.output_level(cell, stored, levels.items())
-        for pin, level in plan.lead:
+        for pin, level in one.preamble:
             stored = common.after_edge(cell, stored, levels.items(), pin, level)
             levels[pin] = level
-            assert common.output_level(cell, stored, levels.items()) == output, plan
-        assert all(levels[pin] == level for pin, level in plan.held.items() if pin != "QN"), plan
-        if "QN" in plan.held:
-            assert output == plan.held["QN"], plan
+            assert common.output_level(cell, stored, levels.items()) == output, one
+        assert all(levels[pin] == level for pin, level in one.held.items() if pin != "QN"), one
+        if "QN" in one.held:
+            assert output == one.held["QN"], one
         # the measured edges leave QN still too
-        for pin, edge in plan.edges:
+        for pin, edge in one.edges:
             stored = common.after_edge(cell, stored, levels.items(), pin, int(edge == "rise"))
             levels[pin] = int(edge == "rise")
-            assert common.output_level(cell, stored, levels.items()) == output, plan
+            assert common.output_level(cell, stored, levels.items()) == output, one
 
 
 def test_clock_is_measured_falling_alone_where_its_rise_moves_qn():
-    found = {plan.when: plan for plan in capacitance.energy_states(scan_flop()) if plan.pin == "CLK"}
+    found = {one.when: one for one in capacitance.energy_states(scan_flop()) if one.pin == "CLK"}
     # D low and QN low: 1 stored, which a clock rise with D low would change; the clock rises with D
     # high, D falls with the clock high, and the clock's fall, which moves the master to 0, is measured
-    plan = found["(!D * !QN * !SE * !SI)"]
-    assert dict(plan.start) == {"SE": 0, "D": 1, "SI": 0, "CLK": 0} and plan.stored == 1
-    assert plan.lead == (("CLK", 1), ("D", 0)) and plan.edges == (("CLK", "fall"),)
+    one = found["(!D * !QN * !SE * !SI)"]
+    assert dict(one.start) == {"SE": 0, "D": 1, "SI": 0, "CLK": 0} and one.stored == 1
+    assert one.preamble == (("CLK", 1), ("D", 0)) and one.edges == (("CLK", "fall"),)
     # D low and QN high: 0 stored, which the clock's rise keeps; both edges from rest
-    plan = found["(!D * QN * !SE * !SI)"]
-    assert plan.lead == () and plan.edges == (("CLK", "rise"), ("CLK", "fall")) and plan.stored == 0
-    assert sum(1 for plan in found.values() if plan.edges == (("CLK", "fall"),)) == 8
+    one = found["(!D * QN * !SE * !SI)"]
+    assert one.preamble == () and one.edges == (("CLK", "rise"), ("CLK", "fall")) and one.stored == 0
+    assert sum(1 for one in found.values() if one.edges == (("CLK", "fall"),)) == 8
 
 
 @pytest.mark.parametrize("over", [["D"], ["nokit"], [], ["CLK", "CLK"]])
@@ -76,7 +76,7 @@ def test_state_in_which_both_edges_move_the_output_fails():
         capacitance.energy_states(latch)
 
 
-def test_state_no_lead_reaches_is_none():
+def test_state_no_preamble_reaches_is_none():
     cell = scan_flop()
     levels = {"SE": 0, "D": 0, "SI": 0, "CLK": 0}
     assert capacitance.reach(cell, levels, 1) == (tuple(levels.items()), 1, ())
@@ -85,7 +85,7 @@ def test_state_no_lead_reaches_is_none():
     assert capacitance.reach(flop, {"D": 0, "RESETN": 0, "SETN": 1, "CLK": 0}, 1) is None
 
 
-def test_lead_is_the_same_in_both_orders_of_search():
+def test_preamble_is_the_same_in_both_orders_of_search():
     cell = scan_flop()
     first = capacitance.reach(cell, {"SE": 0, "D": 0, "SI": 0, "CLK": 1}, 1)
     assert first == ((("SE", 0), ("D", 1), ("SI", 0), ("CLK", 0)), 1, (("CLK", 1), ("D", 0)))
@@ -102,15 +102,15 @@ class NoStart:
         return ""
 
 
-def plan_of(pin, when):
-    return next(plan for plan in capacitance.energy_states(scan_flop()) if plan.pin == pin and plan.when == when)
+def state_of(pin, when):
+    return next(one for one in capacitance.energy_states(scan_flop()) if one.pin == pin and one.when == when)
 
 
 # The deck of SI in scan shift with the clock low: SE held high, D and CLK held low, SI driven
 def test_deck_holds_the_other_pins_at_the_state(header, tt):
     netlist = kit.write_netlist("SDFHx2")
-    plan = plan_of("SI", "(!CLK * !D * SE)")
-    deck = capacitance.deck(scan_flop(), tt, header, netlist, NoStart(), [5.0], plan=plan)
+    one = state_of("SI", "(!CLK * !D * SE)")
+    deck = capacitance.deck(scan_flop(), tt, header, netlist, NoStart(), [5.0], energy_state=one)
     lines = deck.text.splitlines()
     assert "Vse SE 0 0.7" in lines and "Vd D 0 0" in lines and "Vclk CLK 0 0" in lines
     assert any(line.startswith("Vsi SI 0 PWL") for line in lines)
@@ -276,15 +276,16 @@ def test_energy_rows_replace_only_the_pins_measured_per_state():
 
 def test_clock_high_state_is_reached_by_a_clock_rise_that_leaves_the_output_still():
     # SI in the clock-high phase with D high and SE low: the rise captures D, so 1 is stored before it
-    found = {(plan.pin, plan.when): plan for plan in capacitance.energy_states(scan_flop())}
-    assert found["SI", "(CLK * D * !SE)"].stored == 1 and found["SI", "(CLK * D * !SE)"].lead == (("CLK", 1),)
+    found = {(one.pin, one.when): one for one in capacitance.energy_states(scan_flop())}
+    assert found["SI", "(CLK * D * !SE)"].stored == 1 and found["SI", "(CLK * D * !SE)"].preamble == (("CLK", 1),)
     assert found["SI", "(CLK * !D * !SE)"].stored == 0
-    assert found["SI", "(!CLK * D * !SE)"].lead == ()
+    assert found["SI", "(!CLK * D * !SE)"].preamble == ()
 
 
 def test_deck_of_a_clock_high_state_raises_the_clock_a_half_period_before_the_pin(header, tt):
     netlist = kit.write_netlist("SDFHx2")
-    deck = capacitance.deck(scan_flop(), tt, header, netlist, NoStart(), [5.0], plan=plan_of("SI", "(CLK * D * !SE)"))
+    deck = capacitance.deck(scan_flop(), tt, header, netlist, NoStart(), [5.0],
+                            energy_state=state_of("SI", "(CLK * D * !SE)"))
     lines = deck.text.splitlines()
     clock = lines.index("Vclk CLK 0 PWL(")
     assert lines[clock + 1] == "+ 0 0" and lines[clock + 2].startswith("+ {c0+0*tq+")
@@ -300,7 +301,7 @@ def test_deck_of_a_clock_high_state_raises_the_clock_a_half_period_before_the_pi
 def test_deck_of_the_clock_fall_that_moves_the_master(header, tt):
     netlist = kit.write_netlist("SDFHx2")
     deck = capacitance.deck(scan_flop(), tt, header, netlist, NoStart(), [5.0],
-                            plan=plan_of("CLK", "(!D * !QN * !SE * !SI)"))
+                            energy_state=state_of("CLK", "(!D * !QN * !SE * !SI)"))
     lines = deck.text.splitlines()
     clock = lines.index("Vclk CLK 0 PWL(")
     assert lines[clock + 2].startswith("+ {c0+0*tq+") and any(line.startswith("+ {c0+2*tq+")

@@ -15,10 +15,9 @@ def start_levels(cell, stored=0, held=None):
     return tuple((pin, rest[pin]) for pin in common.input_pins(cell)), stored
 
 
-def _still(cell, stored, pin, held=None):
-    """Whether the output stays put while pin leaves its level and returns, the others at rest or
-    at their levels in held."""
-    levels = dict(start_levels(cell, stored, held)[0])
+def _still(cell, stored, pin):
+    """Whether the output stays put while pin leaves rest and returns, the others at rest."""
+    levels = dict(start_levels(cell, stored)[0])
     before = common.output_level(cell, stored, levels.items())
     for level in (1 - levels[pin], levels[pin]):
         stored = common.after_edge(cell, stored, levels.items(), pin, level)
@@ -47,15 +46,15 @@ def energy_when(held):
 
 
 @dataclass
-class Plan:
+class EnergyState:
     """How one pin's energy is measured in one state: the deck starts at start (levels of every
-    input) holding stored, moves the lead edges (pin, level) with the output still, then the pin's
-    measured edges (pin, edge)."""
+    input) holding stored, moves the preamble edges (pin, level) with the output still, then the
+    pin's measured edges (pin, edge)."""
     pin: str
     held: dict
     start: tuple
     stored: int
-    lead: tuple
+    preamble: tuple
     edges: tuple
 
     @property
@@ -71,10 +70,10 @@ def _moves(cell, levels, stored, pin, level):
 
 
 def reach(cell, levels, stored):
-    """The shortest lead of edges, each leaving the output still, from a state with the clock at
+    """The shortest preamble of edges, each leaving the output still, from a state with the clock at
     rest, which the walk gives a settled state, to these levels and stored value: (start levels,
-    start stored, lead), or None where no lead reaches it. Starts and pins are tried in a fixed
-    order, so the lead is the same on every run."""
+    start stored, preamble), or None where no preamble reaches it. Starts and pins are tried in a
+    fixed order, so the preamble is the same on every run."""
     inputs = common.input_pins(cell)
     clock = common.clock_pin(cell)
     rest = common.rest_levels(cell)[clock]
@@ -99,20 +98,21 @@ def reach(cell, levels, stored):
                 queue.append(following)
     if target not in parents:
         return None
-    lead, node = [], target
+    preamble, node = [], target
     while parents[node] is not None:
         node, edge = parents[node]
-        lead.insert(0, edge)
-    return tuple(zip(inputs, node[0])), node[1], tuple(lead)
+        preamble.insert(0, edge)
+    return tuple(zip(inputs, node[0])), node[1], tuple(preamble)
 
 
 def energy_states(cell):
-    """The Plan of every state in which an input whose `energy_over` names the pins that decide its
-    energy is measured: each state of those pins, the others at rest, and where the output is named,
-    the stored value that gives its level. The pin leaves its rest level and returns where neither
-    edge moves the output; where the edge from rest moves it (the arc's energy), the pin's other
-    edge is measured alone, from the state with the pin away from rest. Where the output is not
-    named, the stored value is the one reached by the shorter lead, the lower on a tie."""
+    """The EnergyState of every state in which an input whose `energy_over` names the pins that
+    decide its energy is measured: each state of those pins, the others at rest, and where the
+    output is named, the stored value that gives its level. The pin leaves its rest level and
+    returns where neither edge moves the output; where the edge from rest moves it (the arc's
+    energy), the pin's other edge is measured alone, from the state with the pin away from rest.
+    Where the output is not named, the stored value is the one reached by the shorter preamble, the
+    lower on a tie."""
     inputs = common.input_pins(cell)
     output = common.output_pin(cell)["name"]
     found = []
@@ -128,19 +128,20 @@ def energy_states(cell):
             for stored in (0, 1):
                 if output in held and common.output_level(cell, stored, levels.items()) != held[output]:
                     continue
-                plan = _plan(cell, name, held, levels, stored)
-                if plan is not None:
-                    options.append((len(plan.lead), stored, plan))
+                energy_state = _energy_state(cell, name, held, levels, stored)
+                if energy_state is not None:
+                    options.append((len(energy_state.preamble), stored, energy_state))
             if not options:
-                raise spice.DeckError(f"{cell['name']}: no lead with the output still reaches a state in which "
+                raise spice.DeckError(f"{cell['name']}: no preamble with the output still reaches a state in which "
                                       f"{name} moves when {energy_when(held)}")
             found.append(min(options, key=lambda option: option[:2])[2])
     return found
 
 
-def _plan(cell, pin, held, levels, stored):
-    """The Plan of pin in the state of levels and stored, or None where the cell cannot be brought
-    there with the output still, or where no edge of pin can be measured with the output still."""
+def _energy_state(cell, pin, held, levels, stored):
+    """The EnergyState of pin in the state of levels and stored, or None where the cell cannot be
+    brought there with the output still, or where no edge of pin can be measured with the output
+    still."""
     rest = levels[pin]
     if not common.holds(cell, stored, levels.items()):
         return None
@@ -162,33 +163,35 @@ def _plan(cell, pin, held, levels, stored):
         edges = ((pin, back),)
     if path is None:
         return None
-    start, start_stored, lead = path
-    return Plan(pin, held, start, start_stored, lead, edges)
+    start, start_stored, preamble = path
+    return EnergyState(pin, held, start, start_stored, preamble, edges)
 
 
-def deck_name(cell, stored=0, plan=None):
-    if plan:
-        return f"{cell['name']} {plan.pin} energy when {plan.when}" + (f" with {stored} stored" if stored else "")
+def deck_name(cell, stored=0, energy_state=None):
+    if energy_state:
+        return (f"{cell['name']} {energy_state.pin} energy when {energy_state.when}"
+                + (f" with {stored} stored" if stored else ""))
     return f"{cell['name']} capacitance" + (f" with {stored} stored" if stored else "")
 
 
 def deck(cell, corner, header, netlist, state, slews, default_tolerance=False, idle=IDLE_PS, stored=0, pins=None,
-         plan=None):
+         energy_state=None):
     """Each input of pins in turn leaves its rest level and returns, the clock last, with the others
-    at rest; or, for a plan, its lead edges and then its measured edges, each a half period apart,
-    from its start."""
+    at rest; or, for an energy state, its preamble edges and then its measured edges, each a half
+    period apart, from its start."""
     wave = common.Wave(header, corner.vdd)
-    if plan:
-        all_levels, stored = plan.start, plan.stored
-        lead, events = plan.lead, [(pin, edge, len(plan.lead) + k) for k, (pin, edge) in enumerate(plan.edges)]
+    if energy_state:
+        all_levels, stored = energy_state.start, energy_state.stored
+        preamble = energy_state.preamble
+        events = [(pin, edge, len(preamble) + k) for k, (pin, edge) in enumerate(energy_state.edges)]
     else:
         all_levels, stored = start_levels(cell, stored)
         chosen = [(pin, rest) for pin, rest in all_levels if pin in (pins or [p for p, _ in all_levels])]
-        lead, events = (), []
+        preamble, events = (), []
         for k, (pin, rest) in enumerate(chosen):
             events += [(pin, "rise" if rest == 0 else "fall", 2 * k), (pin, "fall" if rest == 0 else "rise", 2 * k + 1)]
     moves = {}
-    for k, (pin, level) in enumerate(lead):
+    for k, (pin, level) in enumerate(preamble):
         moves.setdefault(pin, []).append((f"c0+{k}*tq", level, "slew"))
     for pin, edge, k in events:
         moves.setdefault(pin, []).append((f"c0+{k}*tq", 1 if edge == "rise" else 0, "slew"))
@@ -228,17 +231,17 @@ def deck(cell, corner, header, netlist, state, slews, default_tolerance=False, i
     text = common.render("capacitance.sp", **values, slew=common.ps(slews[0]), tq=common.ps(100),
                          sources="\n".join(sources), loads=f"Cload {output} 0 0.72f",
                          start=state.initial_conditions(), loop=common.control(points))
-    found = common.make_deck(f"{deck_name(cell, stored, plan)} {corner.name}", text, corner, netlist)
+    found = common.make_deck(f"{deck_name(cell, stored, energy_state)} {corner.name}", text, corner, netlist)
     found.pins = list(dict.fromkeys(pin for pin, _, _ in events))
     found.edges = [(pin, edge) for pin, edge, _ in events]
-    found.when = plan.when if plan else ""
+    found.when = energy_state.when if energy_state else ""
     return found
 
 
-def probe(cell, corner, header, netlist, slew, use_cache=True, stored=0, pins=None, plan=None):
+def probe(cell, corner, header, netlist, slew, use_cache=True, stored=0, pins=None, energy_state=None):
     """First result of the deck: the charge over swing of its first measured edge, in fF."""
-    if plan:
-        pin, edge = plan.edges[0]
+    if energy_state:
+        pin, edge = energy_state.edges[0]
     else:
         levels, _ = start_levels(cell, stored)
         pin, rest = next((pin, rest) for pin, rest in levels if pins is None or pin in pins)
@@ -246,7 +249,7 @@ def probe(cell, corner, header, netlist, slew, use_cache=True, stored=0, pins=No
     name = f"{pin.lower()}_{edge}"
 
     def first(state):
-        row = spice.run(deck(cell, corner, header, netlist, state, [slew], stored=stored, pins=pins, plan=plan),
-                        use_cache, expected=1)[0]
+        row = spice.run(deck(cell, corner, header, netlist, state, [slew], stored=stored, pins=pins,
+                             energy_state=energy_state), use_cache, expected=1)[0]
         return abs(row[f"q_{name}"]) / corner.vdd * 1e15, "fF"
     return first

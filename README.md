@@ -132,6 +132,6 @@ A hold at a rising clock edge also depends on when the constrained pin last move
 
 The history sweep checks the coverage. `python -m qualtick.history sweep` searches the entry at 80 ps on the constrained pin and 160 ps on the related pin of every constraint table to a 0.05 ps bracket after clocks of half period H to 64H and from the settled start, and `data/history/CORNER/CELL.csv` keeps the crossings, with the run that made them. CI compares them with the written values without simulating: a written value must be at least the largest crossing of its entry less 0.25 ps, or stand on `signoff/pending` by entry with both figures.
 
-Internal energy is the energy drawn from VDD over the event, less the leakage over the same window and, for a rising output, less the load's CV². An arc's energy is that of the input edge that moves the output, so it holds the input pin's own share. A pin's energy is measured on edges that leave the output still, and the library splits it by `when` over the other inputs and the output: where an edge of the pin moves the output, that edge's `rise_power` or `fall_power` is 0 and the arc alone is charged, as in the kit's own library. `python -m qualtick.cycleenergy` checks the sum that a power tool takes from the library. It drives each cell through the edges of each of its `[[cycle]]` entries in `qualtick/cells`, each in one transient, and compares the energy drawn from VDD, less leakage, with the sum of the pin and arc entries for those edges and C·VDD² for each rising output, within 5 % (`reports/cycle_energy.md`). A pin whose entry in `qualtick/cells` names `energy_over` is measured in every state of those pins, the others at rest, and written split by those states. SDFHx2's SE, D and SI are measured over the clock and the other two, as whether an edge moves the scan mux's output, and with the clock low the master behind it, depends on them; its CLK over SE, D, SI and QN, as the clock's fall moves the master where data moved with the clock high. A deck reaches its state by the shortest lead of edges that leave the output still from a state with the clock low, and where the pin's edge from rest moves the output (the arc's energy), it measures the pin's other edge alone. `python -m qualtick energy` measures those rows again in a label file. Pin capacitance is the charge drawn by the pin over its swing.
+Internal energy is the energy drawn from VDD over the event, less the leakage over the same window and, for a rising output, less the load's CV². An arc's energy is that of the input edge that moves the output, so it holds the input pin's own share. A pin's energy is measured on edges that leave the output still, and the library splits it by `when` over the other inputs and the output: where an edge of the pin moves the output, that edge's `rise_power` or `fall_power` is 0 and the arc alone is charged, as in the kit's own library. `python -m qualtick.cycleenergy` checks the sum that a power tool takes from the library. It drives each cell through the edges of each of its `[[cycle]]` entries in `qualtick/cells`, each in one transient, and compares the energy drawn from VDD, less leakage, with the sum of the pin and arc entries for those edges and C·VDD² for each rising output, within 5 % (`reports/cycle_energy.md`). A pin whose entry in `qualtick/cells` names `energy_over` is measured in every state of those pins, the others at rest, and written split by those states. SDFHx2's SE, D and SI are measured over the clock and the other two, as whether an edge moves the scan mux's output, and with the clock low the master behind it, depends on them; its CLK over SE, D, SI and QN, as the clock's fall moves the master where data moved with the clock high. A deck reaches its state by the shortest preamble of edges that leave the output still from a state with the clock low, and where the pin's edge from rest moves the output (the arc's energy), it measures the pin's other edge alone. `python -m qualtick energy` measures those rows again in a label file. Pin capacitance is the charge drawn by the pin over its swing.
 
 Leakage is the VDD current of each settled state, and every state is labelled by one method at every corner, which `data/leakage_methods.toml` gives. `python -m qualtick.leakage decide` writes that file at the coldest corner of the specification, tt_0p50v_m40c_dvth50_direct: a state is `dc` where a DC point at default tolerances (Newton, then gmin stepping) started from the leakage walk's nets holds the stored value there, and `continuation` otherwise. A `continuation` state's current is the average over two windows, from 1 to 1.5 ms and from 1.5 to 2 ms, of a 2 ms transient started from the nets of the state's 10 ms idle, with `abstol` at 1 % of the current that the idle drew over its last 5 ms, VSS tied to ground and a largest step of 5 µs. Each window must hold at least 50 time points, the two averages must agree within 0.5 %, and the run may take 20000 time points. A `reltol=1e-2` point never labels leakage, because one state of DFFHQNx1 at tt gave 165.5 to 176.4 pW from it, depending on the nets it started from. Before a `continuation` state is labelled, its continuation at tt_0p70v_25c must agree within 1 % with a Newton DC point started from the same nets (or, where that point holds the other stored value, from the walk's nets). `python -m qualtick.leakage compare --write` makes that comparison and writes `data/leakage_check.toml`. A state that misses, or whose windows disagree, is left out of the label file and its library and stands on `signoff/pending` with its figures. In that comparison (committed with 3cf3349) the continuation agreed within 1 % at 28 of the 69 continuation states of the six cells, nearly all of them with CLK high, and came out 1.5 to 11 % below Newton at most of the states with CLK low. Where a state is labelled both ways, the continuation moved the earlier DC label by −2.25 to +1.37 % at tt_0p70v_25c and by at most 0.48 % at the two hot corners. A label file's leakage row names its state's method in the start column, and a file that labels a state by another method, or twice, is refused. The walk may take 10000 time points. One that uses them up before its end is run again at the timing decks' `abstol=1e-11`, and the run line names the walk's tolerance.
